@@ -1,0 +1,258 @@
+"""Closed-loop settling run and ten-cycle check of the PLL core on transistors."""
+
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import spice  # noqa: E402
+import vco  # noqa: E402
+from model import measure  # noqa: E402
+
+CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_vco", "pll_bank", "pll_div2",
+         "pll_cml2cmos", "pll_tspc_div2"]
+LEVELS = ["spice/pll_osc.spice", "spice/pll_div16.spice", "spice/pll_core.spice", "build/spice/pll_coil.spice"]
+STDCELLS = spice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+F_REF = 156.25e6
+T_REF = 1 / F_REF
+DIVIDE = 32
+F_TARGET = DIVIDE * F_REF
+ICP_CODE = 9
+C1, C2 = 13.2e-12, 1.10e-12
+
+PHASE_STEP = 1e-9
+LATE = 300e-12
+T_START = 8e-9
+SETTLE_CYCLES = 96
+JUDGED_CYCLES = 10
+PROBE_TIME = 20e-9
+STEP_MAX = 4e-12
+
+# The transistor settling run must fit in this, or the two-run substitute takes its place
+BUDGET_S = 30 * 60
+
+
+def code_bits(code, width=5):
+    return [(code >> bit) & 1 for bit in reversed(range(width))]
+
+
+# DECK
+def reference(vdd, pulses, edge=30e-12):
+    """A PWL clock of (rise time, width) pulses. With no pulse the reference stays low."""
+    points = ["0 0"]
+    for rise, width in pulses:
+        points += [f"{rise - edge / 2:.9e} 0", f"{rise + edge / 2:.9e} {vdd}",
+                   f"{rise + width - edge / 2:.9e} {vdd}", f"{rise + width + edge / 2:.9e} 0"]
+    return "vref ref_src 0 pwl(" + " ".join(points) + ")"
+
+
+def behavioural_core(blocks, folder, vdd, vctrl, gain):
+    """pll_core with the named blocks swapped for their behavioural stand-ins, for bringing the loop up."""
+    text = (spice.ROOT / "spice/pll_core.spice").read_text().replace("pll_core", "pll_core_b")
+    if "pfd" in blocks:
+        text = re.sub(r"(?m) pll_pfd$", " pll_pfd_b", text)
+    if "cp" in blocks:
+        text = re.sub(r"(?m) pll_cp$", " pll_cp_b", text)
+    if "osc" in blocks:
+        text = re.sub(r"(?m)^x(osc|div2|buf_out|buf_fb|div16|cnt) .*\n", "", text)
+        text = text.replace(".ends", f"xphase vdd vss vctrl fb cnt_clk pll_osc_phase f0={F_TARGET:.6e} v0={vctrl:.4f} "
+                                     f"kvco={gain:.4e}\nrclk clk_out vss 1meg\n.ends")
+    path = folder / "pll_core_b.spice"
+    path.write_text(text)
+    return f'.include "{spice.ROOT / "spice/behavioural.spice"}"\n.include "{path}"\n'
+
+
+def deck(vdd, band, vctrl, pulses, enable_time, stop, core="pll_core", extra="", tank=True):
+    """The bench around pll_core. Digital inputs come through 1 kohm, the reference through a kit buffer."""
+    bands = dict(zip(["band4", "band3", "band2", "band1", "band0"], code_bits(band)))
+    icps = dict(zip(["icp4", "icp3", "icp2", "icp1", "icp0"], code_bits(ICP_CODE)))
+    lines = ["* closed loop", spice.header(), spice.netlist(CELLS), spice.include(*LEVELS), f'.include "{STDCELLS}"', extra]
+
+    lines += ["", "* SUPPLIES", f"vcore vdd 0 {vdd}", f"vbench vdd_bench 0 {vdd}"]
+
+    # reference through a kit buffer, 30 ps edges at the source
+    lines += ["", "* REFERENCE",
+              reference(vdd, pulses),
+              "xrefbuf ref_in ref_src vdd_bench 0 sg13g2_buf_2"]
+
+    # static controls as the logic would hold them
+    lines += ["", "* CONTROLS"]
+    for name, level in [("pd", 0), ("frc_mid", 0), ("frc_lo", 0), ("frc_hi", 0), *bands.items(), *icps.items()]:
+        lines += [f"v{name} {name}_src 0 {vdd * level}", f"r{name} {name}_src {name} 1k"]
+    lines += [f"vcp_en cp_en_src 0 pwl(0 0 {enable_time:.9e} 0 {enable_time + 50e-12:.9e} {vdd})",
+              "rcp_en cp_en_src cp_en 1k"]
+
+    lines += ["", "* CORE",
+              f"xcore vdd 0 ref_in clk_out cnt_clk logic_clk pd cp_en frc_mid frc_lo frc_hi "
+              f"{' '.join(bands)} {' '.join(icps)} {core}"]
+
+    # loads: clk_out wire and one buffer, the logic's two clock inputs
+    lines += ["", "* LOADS", "cwire clk_out 0 100f", "xclkbuf clk_load clk_out vdd_bench 0 sg13g2_buf_4",
+              "cclk_load clk_load 0 5f", "xcntbuf cnt_load cnt_clk vdd_bench 0 sg13g2_buf_1", "ccnt_load cnt_load 0 5f",
+              "xlogbuf logic_load logic_clk vdd_bench 0 sg13g2_buf_1", "clog_load logic_load 0 5f"]
+
+    # preset: the filter at its locked voltage and a kick to start the tank
+    lines += ["", "* PRESET", f".ic v(xcore.vctrl)={vctrl:.4f} v(xcore.xlf.c1)={vctrl:.4f}"]
+    if tank:
+        lines += [f".ic v(xcore.outp)={vdd / 2 + 0.05:.4f} v(xcore.outn)={vdd / 2 - 0.05:.4f}"]
+    else:
+        lines += [".ic v(xcore.xphase.x)=1 v(xcore.xphase.y)=0"]
+
+    lines += ["", ".option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 minbreak=1e-15",
+              f".tran 2p {stop:.6e} 0 {STEP_MAX:.3e}",
+              ".control", "set wr_vecnames", "run", "rusage all",
+              "let osc = " + ("v(xcore.outp) - v(xcore.outn)" if tank else "v(xcore.fb) - 0.5*v(vdd)"),
+              "let q = " + f"{C1:.4e}*v(xcore.xlf.c1) + {C2:.4e}*v(xcore.vctrl)",
+              "let icore = i(vcore)",
+              "wrdata loop.dat v(ref_in) v(xcore.fb) osc q icore v(xcore.vctrl)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def cpu(text):
+    seconds = re.search(r"Transient analysis time\s*=\s*(\S+)", text)
+    points = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
+    if not seconds or not points:
+        raise spice.SimulationError("ngspice printed no analysis time or time-point count")
+    return float(seconds[1]), int(points[1])
+
+
+def waveforms(folder):
+    return measure.read_wrdata(folder / "loop.dat", ["v(ref_in)", "v(xcore.fb)", "osc", "q", "icore", "v(xcore.vctrl)"])
+
+
+# PRESET
+def preset(vdd):
+    """Band nearest 5.0 GHz at V_mid, and the control voltage that puts it there, from the oscillator's band table."""
+    v_mid = vdd / 2
+    text, segments = vco.deck(spice.corner())
+    table = vco.table(spice.measures(spice.run(text, spice.workdir("loop_preset"), "sweep")), segments)
+    candidates = []
+    for band in range(vco.BANDS):
+        low, high = table[band, 0], table[band, 1]
+        gain = (high - low) * 1e9 / (2 * vco.WINDOW)
+        if gain <= 0:
+            continue
+        vctrl = v_mid - vco.WINDOW + (F_TARGET - low * 1e9) / gain
+        candidates.append((abs(vctrl - v_mid), band, vctrl, gain))
+    if not candidates:
+        raise spice.SimulationError("no band has a positive oscillator gain")
+    _, band, vctrl, gain = min(candidates)
+    if abs(vctrl - v_mid) > 0.15:
+        raise spice.SimulationError(f"the preset vctrl {vctrl:.3f} V lies more than 0.15 V from V_mid {v_mid:.3f} V")
+    return band, vctrl, gain
+
+
+# PROBE
+def probe(setup):
+    """A short run of the whole deck with the pump off and no reference. It times the deck and finds the feedback phase."""
+    folder = spice.workdir("loop_probe")
+    text = spice.run(deck(pulses=[], enable_time=1.0, stop=PROBE_TIME, **setup), folder, "probe")
+    seconds, points = cpu(text)
+    t, wave = waveforms(folder)
+    fb = measure.crossings(t, wave["v(xcore.fb)"], setup["vdd"] / 2)
+    for previous, edge in zip(fb, fb[1:]):
+        if edge > T_START and edge - previous > 4.5e-9:
+            return seconds, points, previous, edge
+    raise spice.SimulationError("the feedback divider gave no regular edges in the probe")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--settle-cycles", type=int, default=SETTLE_CYCLES)
+    parser.add_argument("--behavioural", default="", help="blocks to swap for stand-ins while bringing the loop up: pfd,cp,osc")
+    args = parser.parse_args()
+    blocks = [block for block in args.behavioural.split(",") if block]
+
+    vdd = spice.corner()["vdd"]
+    started = time.process_time()
+
+    # preset
+    if "osc" in blocks:
+        band, vctrl, gain = 16, vdd / 2, 280e6
+    else:
+        band, vctrl, gain = preset(vdd)
+    print(f"preset_band = {band}")
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"preset_kvco_mhz_per_v = {gain / 1e6:.1f}")
+    setup = {"vdd": vdd, "band": band, "vctrl": vctrl}
+    if blocks:
+        setup |= {"core": "pll_core_b", "tank": "osc" not in blocks,
+                  "extra": behavioural_core(blocks, spice.workdir("loop_core"), vdd, vctrl, gain)}
+
+    # probe and choice
+    probe_s, probe_points, fb_previous, fb_first = probe(setup)
+    per_point = probe_s / probe_points
+    stop = fb_first + (args.settle_cycles + JUDGED_CYCLES + 1.5) * T_REF
+    predicted = per_point * stop * probe_points / PROBE_TIME
+    full = predicted < BUDGET_S
+    print(f"probe_ms_per_point = {per_point * 1e3:.3f}")
+    print(f"probe_predicted_min = {predicted / 60:.2f}")
+    print(f"probe_choice = {1 if full else 2}")
+    print(f"choice: {'whole transistor settling run' if full else 'two-run substitute'}", file=sys.stderr)
+    if not full:
+        raise spice.SimulationError("the whole transistor run would exceed 30 minutes and the substitute is not built")
+
+    # One pulse just after a feedback edge leaves the detector idle whatever state it woke in. Then the
+    # reference leads the feedback by the phase step, and arrives 300 ps late for the judged cycles.
+    enable = fb_first + 0.5e-9
+    shift_at = fb_first + args.settle_cycles * T_REF
+    pulses = [(fb_previous + 0.5e-9, 1e-9)]
+    rise = fb_first - PHASE_STEP
+    while rise < stop:
+        pulses.append((rise + LATE * (rise > shift_at), T_REF / 2))
+        rise += T_REF
+    folder = spice.workdir("loop_settle")
+    text = spice.run(deck(pulses=pulses, enable_time=enable, stop=stop, **setup), folder, "settle")
+    settle_s, settle_points = cpu(text)
+    print(f"settle_cpu_s = {settle_s:.1f}")
+    print(f"settle_points = {settle_points}")
+
+    # settling
+    t, wave = waveforms(folder)
+    ref = measure.crossings(t, wave["v(ref_in)"], vdd / 2)
+    fb = measure.crossings(t, wave["v(xcore.fb)"], vdd / 2)
+    ref_before = ref[(ref > enable) & (ref < shift_at)]
+    errors = measure.phase_errors(ref_before, fb)
+    static = float(sum(errors[-JUDGED_CYCLES:]) / JUDGED_CYCLES)
+    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"lock_error_ps = {measure.settled_error(errors, JUDGED_CYCLES) * 1e12:.2f}")
+    print(f"static_error_ps = {static * 1e12:.2f}")
+    write_errors(folder, ref_before, errors)
+
+    window = (ref_before[-JUDGED_CYCLES], ref_before[-1])
+    print(f"power_mw = {measure.supply_power(t, wave['icore'], vdd, *window) * 1e3:.3f}")
+
+    # ten cycles with the reference late
+    ref_after = ref[ref > shift_at][:JUDGED_CYCLES + 1]
+    osc = measure.crossings(t, wave["osc"], 0.0)
+    charges = measure.net_charge(t, wave["q"], ref_after - T_REF / 2)
+    count, verdicts = measure.judge_cycles(ref_after, fb, osc, charges, static,
+                                           expected_count=DIVIDE if setup.get("tank", True) else 1)
+    print(f"cycles_ok = {count}")
+    for line in verdicts:
+        print(line, file=sys.stderr)
+
+    print(f"loop_cpu_s = {time.process_time() - started + probe_s + settle_s:.1f}")
+
+
+def write_errors(folder, ref, errors):
+    """Phase error against time, for the lock transient plot."""
+    with open(folder / "phase_error.csv", "w") as out:
+        out.write("time_s,error_s\n")
+        for when, error in zip(ref, errors):
+            out.write(f"{when:.6e},{error:.6e}\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+        sys.exit(f"loop: {error}")

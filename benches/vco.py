@@ -1,0 +1,174 @@
+"""Band table of pll_osc at one corner: every band at both edges of the lock window, in one transient."""
+
+import resource
+import sys
+
+import spice
+
+BANDS = 32
+WINDOW = 0.15          # V either side of V_mid
+CYCLES = 16
+START = 5e-9           # start-up, vctrl already at its first value
+RETUNE = 15e-9         # vctrl step through the forcing resistance
+SETTLE = 1.0e-9        # after a change of band bit 0
+SETTLE_BIT = 0.8e-9    # more for each higher bit
+FLOOR = 5.3e9          # Hz, band 0 at the bottom of the window, 10 % below the slow corner
+FLOOR_SLOPE = 0.0285   # growth of 1/f**2 per band, as a share of band 0
+EDGE = 30e-12
+STEP = 4e-12
+
+CELLS = ["pll_bias", "pll_vco", "pll_bank", "pll_div2", "pll_cml2cmos"]
+INCLUDES = ["spice/pll_osc.spice", "build/spice/pll_coil.spice"]
+
+
+def gray(count):
+    return [index ^ (index >> 1) for index in range(count)]
+
+
+def span_of(band):
+    """Room for CYCLES + 1 rising edges at a floor frequency of the band, so a window can wait one period for its first edge."""
+    floor = FLOOR / (1 + FLOOR_SLOPE * band) ** 0.5
+    return (CYCLES + 1.2) / floor
+
+
+def schedule(vdd):
+    """Segments (band, vctrl, switch time, start of the measure window, end): every band low, then every band high.
+
+    Bands go in Gray order, so one bit moves at a time, and a higher bit gets a longer wait because the
+    oscillator takes longer to settle after a larger step of tank capacitance.
+    """
+    middle = vdd / 2
+    order = gray(BANDS)
+    segments = []
+    time = START
+    for level, bands in ((middle - WINDOW, order), (middle + WINDOW, order[::-1])):
+        for band in bands:
+            switch = time
+            if not segments:
+                switch = 0.0
+            elif segments[-1][1] != level:
+                time += RETUNE
+            else:
+                bit = (segments[-1][0] ^ band).bit_length() - 1
+                time += SETTLE + SETTLE_BIT * bit
+            span = span_of(band)
+            segments.append((band, level, switch, time, time + span))
+            time += span
+    return segments
+
+
+def pwl(points):
+    """PWL text with EDGE transitions at the listed (time, value) steps."""
+    text = [f"0 {points[0][1]:.4f}"]
+    for (time, value), (_, previous) in zip(points[1:], points):
+        if value != previous:
+            text += [f"{time:.4e} {previous:.4f}", f"{time + EDGE:.4e} {value:.4f}"]
+    return "pwl(" + " ".join(text) + ")"
+
+
+def stimulus(segments, vdd):
+    """Band bits through 1 kohm and vctrl through the 5 kohm of the forcing switches."""
+    lines = []
+    for bit in range(5):
+        points = [(switch, vdd * ((band >> bit) & 1)) for band, _, switch, _, _ in segments]
+        lines.append(f"vband{bit} drive{bit} 0 {pwl(points)}")
+        lines.append(f"rband{bit} drive{bit} band{bit} 1k")
+    points = [(switch, level) for _, level, switch, _, _ in segments]
+    lines.append(f"vforce force 0 {pwl(points)}")
+    lines.append("rforce force vctrl 5k")
+    return "\n".join(lines)
+
+
+def loads():
+    """The real next stages: one CML divider on the tank and one CML-to-CMOS buffer after it."""
+    return "\n".join([
+        "xdiv vdd 0 ib_div outp outn divp divn pll_div2",
+        "xbuffer vdd 0 divp divn clock pll_cml2cmos",
+        "xwire clock 0 cparasitic C=20f",   # estimate: wire to the next TSPC stage
+    ])
+
+
+def bias():
+    """The bias cell, with its unused outputs run into resistors near their diode voltage."""
+    return "\n".join([
+        "vpd pd 0 0",
+        "xbias vdd 0 pd ib_cp ib_vf ib_div ib_osc pll_bias",
+        "rcp ib_cp 0 45k",
+        "rvf ib_vf 0 45k",
+    ])
+
+
+def measure_cards(segments):
+    lines = []
+    for index, (_, _, _, start, _) in enumerate(segments):
+        for name, edge in (("first", 1), ("last", CYCLES + 1)):
+            lines.append(f".meas tran {name}{index:02d} when v(outp)=v(outn) td={start:.4e} rise={edge}")
+    return "\n".join(lines)
+
+
+def deck(here):
+    vdd = here["vdd"]
+    segments = schedule(vdd)
+    stop = segments[-1][4]
+    body = [
+        "* pll_osc band table",
+        spice.header(),
+        spice.netlist(CELLS),
+        spice.include(*INCLUDES),
+        "vsupply vdd 0 {vdd}",
+        bias(),
+        stimulus(segments, vdd),
+        "xosc vdd 0 ib_osc vctrl outp outn band4 band3 band2 band1 band0 pll_osc",
+        loads(),
+        # Start the tank off balance, because a symmetric tank sits at its metastable point.
+        f".ic v(outp)={0.55 * vdd:.3f} v(outn)={0.25 * vdd:.3f}",
+        ".option method=trap",
+        ".save v(outp) v(outn)",
+        f".tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+        measure_cards(segments),
+        ".end",
+        "",
+    ]
+    return "\n".join(body), segments
+
+
+def table(found, segments):
+    """Frequencies in GHz by (band, level index); every window must end inside its own segment."""
+    frequencies = {}
+    levels = sorted({level for _, level, _, _, _ in segments})
+    for index, (band, level, _, start, stop) in enumerate(segments):
+        first, last = found.get(f"first{index:02d}"), found.get(f"last{index:02d}")
+        if first is None or last is None or not last > first > start:
+            raise spice.SimulationError(f"segment {index} (band {band}) has no frequency")
+        if last > stop:
+            raise spice.SimulationError(f"segment {index} (band {band}) ran past its end at {last:.4e} s")
+        frequencies[band, levels.index(level)] = CYCLES / (last - first) / 1e9
+    return frequencies
+
+
+def figures(frequencies):
+    """fmin at the top of the window on the last band, fmax at the bottom on band 0, least overlap."""
+    overlap = min(frequencies[band + 1, 1] - frequencies[band, 0] for band in range(BANDS - 1))
+    return {"fmin_ghz": frequencies[BANDS - 1, 1], "fmax_ghz": frequencies[0, 0], "overlap_mhz": overlap * 1e3}
+
+
+def main():
+    try:
+        here = spice.corner()
+        text, segments = deck(here)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        log = spice.run(text, spice.workdir("vco"), "vco")
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        frequencies = table(spice.measures(log), segments)
+    except spice.SimulationError as error:
+        sys.exit(str(error))
+
+    for name, value in figures(frequencies).items():
+        print(f"{name} = {value:.4f}")
+    for (band, level), value in sorted(frequencies.items()):
+        print(f"f_b{band:02d}_{('lo', 'hi')[level]}_ghz = {value:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

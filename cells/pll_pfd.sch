@@ -1,0 +1,225 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=ref}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=fb}
+C {opin.sym} -400 160 0 0 {name=p5 lab=up}
+C {opin.sym} -400 200 0 0 {name=p6 lab=upb}
+C {opin.sym} -400 240 0 0 {name=p7 lab=dn}
+C {opin.sym} -400 280 0 0 {name=p8 lab=dnb}
+T {REFERENCE FLOP} 0 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1u l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l9 lab=hu}
+C {lab_pin.sym} -20 0 0 0 {name=l10 lab=rst}
+C {lab_pin.sym} 20 -30 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 20 0 0 1 {name=l12 lab=vdd}
+T {precharge of x, off the timed paths} 60 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MP2u l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 150 0 1 {name=l13 lab=xu}
+C {lab_pin.sym} -20 120 0 0 {name=l14 lab=ref}
+C {lab_pin.sym} 20 90 0 1 {name=l15 lab=hu}
+C {lab_pin.sym} 20 120 0 1 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MN1u l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 210 0 1 {name=l17 lab=xu}
+C {lab_pin.sym} -20 240 0 0 {name=l18 lab=rst}
+C {lab_pin.sym} 20 270 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 20 240 0 1 {name=l20 lab=vss}
+T {discharges x and the large MP3, MN3 gates} 60 220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP3u l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 30 0 1 {name=l21 lab=qu}
+C {lab_pin.sym} 280 0 0 0 {name=l22 lab=xu}
+C {lab_pin.sym} 320 -30 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 320 0 0 1 {name=l24 lab=vdd}
+T {clears q, part of the reset loop} 360 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 120 0 0 {name=MN2u l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 90 0 1 {name=l25 lab=qu}
+C {lab_pin.sym} 280 120 0 0 {name=l26 lab=ref}
+C {lab_pin.sym} 320 150 0 1 {name=l27 lab=eu}
+C {lab_pin.sym} 320 120 0 1 {name=l28 lab=vss}
+T {strong, so q settles well inside the overlap} 360 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 240 0 0 {name=MN3u l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 210 0 1 {name=l29 lab=eu}
+C {lab_pin.sym} 280 240 0 0 {name=l30 lab=xu}
+C {lab_pin.sym} 320 270 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 320 240 0 1 {name=l32 lab=vss}
+T {UP AND UPB} 600 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPAu l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 30 0 1 {name=l33 lab=yu}
+C {lab_pin.sym} 580 0 0 0 {name=l34 lab=qu}
+C {lab_pin.sym} 620 -30 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 620 0 0 1 {name=l36 lab=vdd}
+T {light load on the dynamic node} 660 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=MNAu l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 90 0 1 {name=l37 lab=yu}
+C {lab_pin.sym} 580 120 0 0 {name=l38 lab=qu}
+C {lab_pin.sym} 620 150 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 620 120 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPDu l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 30 0 1 {name=l41 lab=zu}
+C {lab_pin.sym} 880 0 0 0 {name=l42 lab=yu}
+C {lab_pin.sym} 920 -30 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 920 0 0 1 {name=l44 lab=vdd}
+T {taper to the output stage} 960 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=MNDu l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 90 0 1 {name=l45 lab=zu}
+C {lab_pin.sym} 880 120 0 0 {name=l46 lab=yu}
+C {lab_pin.sym} 920 150 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 920 120 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPCu l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l49 lab=up}
+C {lab_pin.sym} 1180 0 0 0 {name=l50 lab=zu}
+C {lab_pin.sym} 1220 -30 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 1220 0 0 1 {name=l52 lab=vdd}
+T {drives about 10 fF of switch gate} 1260 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 120 0 0 {name=MNCu l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 90 0 1 {name=l53 lab=up}
+C {lab_pin.sym} 1180 120 0 0 {name=l54 lab=zu}
+C {lab_pin.sym} 1220 150 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1220 120 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MPEu l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 330 0 1 {name=l57 lab=wu}
+C {lab_pin.sym} 580 300 0 0 {name=l58 lab=qu}
+C {lab_pin.sym} 620 270 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 620 300 0 1 {name=l60 lab=vdd}
+T {own stage keeps y light, sized so upb low matches dn high} 660 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=MNEu l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 390 0 1 {name=l61 lab=wu}
+C {lab_pin.sym} 580 420 0 0 {name=l62 lab=qu}
+C {lab_pin.sym} 620 450 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 620 420 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MPBu l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 330 0 1 {name=l65 lab=upb}
+C {lab_pin.sym} 880 300 0 0 {name=l66 lab=wu}
+C {lab_pin.sym} 920 270 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 920 300 0 1 {name=l68 lab=vdd}
+T {drives about 10 fF of switch gate} 960 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 0 {name=MNBu l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 390 0 1 {name=l69 lab=upb}
+C {lab_pin.sym} 880 420 0 0 {name=l70 lab=wu}
+C {lab_pin.sym} 920 450 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 920 420 0 1 {name=l72 lab=vss}
+T {FEEDBACK FLOP} 0 500 0 0 0.3 0.3 {}
+T {same sizes as the reference side, so UP and DN match} 0 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP1d l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l73 lab=hd}
+C {lab_pin.sym} -20 600 0 0 {name=l74 lab=rst}
+C {lab_pin.sym} 20 570 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 20 600 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MP2d l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l77 lab=xd}
+C {lab_pin.sym} -20 720 0 0 {name=l78 lab=fb}
+C {lab_pin.sym} 20 690 0 1 {name=l79 lab=hd}
+C {lab_pin.sym} 20 720 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=MN1d l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 810 0 1 {name=l81 lab=xd}
+C {lab_pin.sym} -20 840 0 0 {name=l82 lab=rst}
+C {lab_pin.sym} 20 870 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 20 840 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MP3d l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 630 0 1 {name=l85 lab=qd}
+C {lab_pin.sym} 280 600 0 0 {name=l86 lab=xd}
+C {lab_pin.sym} 320 570 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 320 600 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 720 0 0 {name=MN2d l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 690 0 1 {name=l89 lab=qd}
+C {lab_pin.sym} 280 720 0 0 {name=l90 lab=fb}
+C {lab_pin.sym} 320 750 0 1 {name=l91 lab=ed}
+C {lab_pin.sym} 320 720 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 840 0 0 {name=MN3d l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 810 0 1 {name=l93 lab=ed}
+C {lab_pin.sym} 280 840 0 0 {name=l94 lab=xd}
+C {lab_pin.sym} 320 870 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 320 840 0 1 {name=l96 lab=vss}
+T {DN AND DNB} 600 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MPAd l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 630 0 1 {name=l97 lab=yd}
+C {lab_pin.sym} 580 600 0 0 {name=l98 lab=qd}
+C {lab_pin.sym} 620 570 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 620 600 0 1 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 720 0 0 {name=MNAd l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 690 0 1 {name=l101 lab=yd}
+C {lab_pin.sym} 580 720 0 0 {name=l102 lab=qd}
+C {lab_pin.sym} 620 750 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 620 720 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MPDd l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 630 0 1 {name=l105 lab=zd}
+C {lab_pin.sym} 880 600 0 0 {name=l106 lab=yd}
+C {lab_pin.sym} 920 570 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 920 600 0 1 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 720 0 0 {name=MNDd l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 690 0 1 {name=l109 lab=zd}
+C {lab_pin.sym} 880 720 0 0 {name=l110 lab=yd}
+C {lab_pin.sym} 920 750 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 920 720 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MPCd l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 1 {name=l113 lab=dn}
+C {lab_pin.sym} 1180 600 0 0 {name=l114 lab=zd}
+C {lab_pin.sym} 1220 570 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 1220 600 0 1 {name=l116 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MNCd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 690 0 1 {name=l117 lab=dn}
+C {lab_pin.sym} 1180 720 0 0 {name=l118 lab=zd}
+C {lab_pin.sym} 1220 750 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 1220 720 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MPEd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 930 0 1 {name=l121 lab=wd}
+C {lab_pin.sym} 580 900 0 0 {name=l122 lab=qd}
+C {lab_pin.sym} 620 870 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 620 900 0 1 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1020 0 0 {name=MNEd l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 990 0 1 {name=l125 lab=wd}
+C {lab_pin.sym} 580 1020 0 0 {name=l126 lab=qd}
+C {lab_pin.sym} 620 1050 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 620 1020 0 1 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=MPBd l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 930 0 1 {name=l129 lab=dnb}
+C {lab_pin.sym} 880 900 0 0 {name=l130 lab=wd}
+C {lab_pin.sym} 920 870 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 920 900 0 1 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1020 0 0 {name=MNBd l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 990 0 1 {name=l133 lab=dnb}
+C {lab_pin.sym} 880 1020 0 0 {name=l134 lab=wd}
+C {lab_pin.sym} 920 1050 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 920 1020 0 1 {name=l136 lab=vss}
+T {RESET} 1700 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MPR1 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 30 0 1 {name=l137 lab=hr1}
+C {lab_pin.sym} 1680 0 0 0 {name=l138 lab=qu}
+C {lab_pin.sym} 1720 -30 0 1 {name=l139 lab=vdd}
+C {lab_pin.sym} 1720 0 0 1 {name=l140 lab=vdd}
+T {width sets the overlap, 150 ps at the slow corner} 1760 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 120 0 0 {name=MPR2 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 150 0 1 {name=l141 lab=rst}
+C {lab_pin.sym} 1680 120 0 0 {name=l142 lab=qd}
+C {lab_pin.sym} 1720 90 0 1 {name=l143 lab=hr1}
+C {lab_pin.sym} 1720 120 0 1 {name=l144 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPR3 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 30 0 1 {name=l145 lab=hr2}
+C {lab_pin.sym} 1980 0 0 0 {name=l146 lab=qd}
+C {lab_pin.sym} 2020 -30 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 2020 0 0 1 {name=l148 lab=vdd}
+T {inputs swapped, so both flops see the same load} 2060 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 120 0 0 {name=MPR4 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 150 0 1 {name=l149 lab=rst}
+C {lab_pin.sym} 1980 120 0 0 {name=l150 lab=qu}
+C {lab_pin.sym} 2020 90 0 1 {name=l151 lab=hr2}
+C {lab_pin.sym} 2020 120 0 1 {name=l152 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MNR1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 270 0 1 {name=l153 lab=rst}
+C {lab_pin.sym} 1680 300 0 0 {name=l154 lab=qu}
+C {lab_pin.sym} 1720 330 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 1720 300 0 1 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MNR2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=l157 lab=rst}
+C {lab_pin.sym} 1980 300 0 0 {name=l158 lab=qd}
+C {lab_pin.sym} 2020 330 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 2020 300 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2300 300 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2300 270 0 0 {name=l161 lab=rst}
+C {lab_pin.sym} 2300 330 0 0 {name=l162 lab=vss}
+T {estimate, rst wire across both flops} 2360 280 0 0 0.15 0.15 {}

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+G {}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 -20 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+L 4 -100 0 -80 0 {}
+T {vdd} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+L 4 -100 20 -80 20 {}
+T {vss} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=ib dir=in}
+L 4 -100 40 -80 40 {}
+T {ib} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=frc_mid dir=in}
+L 4 -100 60 -80 60 {}
+T {frc_mid} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=frc_lo dir=in}
+L 4 -100 80 -80 80 {}
+T {frc_lo} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=frc_hi dir=in}
+L 4 -100 100 -80 100 {}
+T {frc_hi} -75 94 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vctrl dir=inout}
+L 4 100 0 80 0 {}
+T {vctrl} 75 -6 0 1 0.2 0.2 {}
+T {@symname} -60 145 0 0 0.25 0.25 {}
+T {@name} -60 -40 0 0 0.25 0.25 {}

@@ -1,0 +1,88 @@
+# Charge pump
+
+pll_cp sources an UP current and sinks a DN current of I_cp = (5 + icp) · I_u, with I_u = 5 µA, so 25 µA at code 0, 70 µA at code 9 and 180 µA at code 31. Both currents flow all the time. Current-steering switches send each one either to out or to a dump node, and a unity-gain buffer holds the dump node at the voltage of out, so the cascode nodes barely move when a current is steered.
+
+## Design
+
+The reference starts at ib, where pll_bias delivers 10 µA (2 I_u) into the NMOS diode M1. The trim array M2 to M7 mirrors it in unit fingers of 1u/2u, five fixed units plus binary bits of 1 to 16 units. Each bit is steered either into vbp (M8 to M12, gated by its icp bit) or to vdd (M13 to M17), so the mirror sources always see a drain voltage and the code can change without a glitch at the mirror gate. The sum flows through the cascoded PMOS diode M18/M19, which sets vbp for the UP source.
+
+- UP: M24 (80u/0.5u) with the cascode M25, then the switch pair M26 (to out) and M27 (to dump).
+- DN: M20/M21 copy the reference into the cascoded NMOS diode M22/M23, which sets vbn for M28 (40u/0.5u) with the cascode M29 and the switch pair M30 (from out) and M31 (from dump).
+- The PMOS and NMOS diodes are cascoded like the outputs, so each output source sees the drain voltage of its diode.
+- vcp comes from the weak PMOS diode M35, fed with 1/8 of the pump current by M34. vcn comes from M33 on top of M59: M33 runs at the current density of the DN cascodes and M59 sits in triode below it, so vcn is one cascode Vgs plus the drop across M59. That drop is the headroom of the DN sources and follows both the code and the temperature (see the note on DN headroom).
+- The buffer is a five-transistor OTA (M54 to M58) with an NMOS input pair, connected as a follower from out to dump. Its tail is 1.25 I_cp, so it can supply a whole pump current while one side is on. C1 (0.94 pF cap_cmim) holds dump through the switching edges.
+- cp_en gates the switch drivers. The out switches are driven by NAND(up, cp_en) and NOR(dnb, not cp_en), the dump switches by NOR(upb, not cp_en) and NAND(dn, cp_en). Each switch is therefore one gate delay after its PFD output, and with cp_en low both currents go to dump while out sees only off switches.
+
+Estimated wire loads (cap_cpara) are 5 fF on out, dump, xu and xd and 2 fF on each switch gate.
+
+| Port | Dir | Meaning |
+|---|---|---|
+| vdd, vss | inout | 1.2 V supply |
+| ib | in | 10 µA from pll_bias (ib_cp) into the diode M1 |
+| cp_en | in | high enables the pump, low steers both currents to dump |
+| up, upb | in | UP and its complement from pll_pfd |
+| dn, dnb | in | DN and its complement from pll_pfd |
+| icp4 ... icp0 | in | pump code, I_cp = (5 + icp) · 5 µA |
+| out | inout | drives vctrl |
+
+The cell has 60 devices (59 transistors and C1) plus 8 estimated wire loads.
+
+## Testbenches
+
+Each bench feeds ib from pll_bias, whose other outputs drive stand-in diodes, and drives every digital input through kit inverters.
+
+- benches/tb_cp.sp holds out with a voltage source through the measurement and sweeps it at codes 0, 9 and 31. It runs UP alone, DN alone and both together. Compliance is the largest deviation from the mid-rail current between 0.35 V and vdd − 0.35 V. Mismatch is |I_up − I_dn| over the smaller current, worst over V_mid ± 0.15 V.
+- benches/tb_cp_charge.sp drives UP and DN with equal 150 ps pulses every 6.4 ns into the loop filter (R1 21.8 kΩ rppd, C1 13.2 pF and C2 1.10 pF cap_cmim), with vctrl and the C1 node started at V_mid and at V_mid ± 0.15 V. The net charge is the integral of the output current over the seventh cycle, and the equivalent static phase offset is that charge over the pump current. The current is measured in the same setting, from a first cycle with UP 0.5 ns longer. The ripple on vctrl at its reference fundamental gives a spur figure for an oscillator gain of 400 MHz/V.
+- benches/tb_cp_leak.sp holds out across the compliance range with cp_en low, and across the lock window with cp_en high and both pulses low (the state between pulses in lock).
+
+```
+python3 benches/run_deck.py benches/tb_cp.sp --corner slow --cells pll_cp pll_bias \
+    --include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+```
+
+The other two benches run the same way. The crossings were run from copies of the decks with a `.temp` line added and `--param vdd=1.14`.
+
+## Results
+
+All figures come from the schematic. The DC currents are at mid-rail. "slow −40 °C" is ss at 1.14 V and −40 °C with the slow resistors and capacitors, and "fast 105 °C" is ff at 1.14 V and 105 °C with the fast ones.
+
+benches/tb_cp.sp:
+
+| Figure | tt | slow | fast | slow −40 °C | fast 105 °C |
+|---|---|---|---|---|---|
+| ib, µA | 10.11 | 11.71 | 9.10 | 6.32 | 16.17 |
+| I_up at codes 0, 9, 31, µA | 26.9, 73.1, 185.2 | 30.2, 81.9, 205.1 | 25.2, 68.4, 173.7 | 16.6, 44.8, 113.2 | 42.3, 115.4, 290.2 |
+| I_dn at codes 0, 9, 31, µA | 28.0, 74.4, 186.9 | 31.2, 83.0, 206.3 | 26.4, 70.0, 175.8 | 17.1, 45.2, 113.6 | 44.4, 119.2, 297.3 |
+| compliance, worse of UP and DN, codes 0, 9, 31, % | 2.75, 1.49, 1.41 | 2.13, 1.24, 4.18 | 3.15, 1.71, 1.09 | 3.21, 1.27, 0.58 | 1.90, 1.57, 5.44 |
+| UP/DN mismatch over the lock window, codes 0, 9, 31, % | 4.75, 2.22, 1.36 | 3.89, 1.75, 2.79 | 5.58, 2.74, 1.60 | 3.35, 1.15, 0.53 | 5.74, 3.85, 5.50 |
+| pump supply current between pulses, code 9, µA | 472 | 516 | 453 | 292 | 732 |
+
+benches/tb_cp_charge.sp, at V_mid, V_mid − 0.15 V and V_mid + 0.15 V:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| code 0, current, µA | 26.4 | 30.6 | 24.1 |
+| code 0, net charge per cycle, fC | 0.23, 0.38, 0.02 | 0.08, 0.02, 0.19 | 0.62, 0.67, 0.16 |
+| code 0, equivalent offset, ps | 8.8, 14.5, 0.6 | 2.8, 0.6, 6.3 | 25.8, 27.8, 6.6 |
+| code 31, current, µA | 176.3 | 199.5 | 162.8 |
+| code 31, net charge per cycle, fC | −1.46, −0.57, −2.30 | −0.35, 0.82, −1.71 | −0.86, −0.17, −1.49 |
+| code 31, equivalent offset, ps | −8.3, −3.2, −13.1 | −1.7, 4.1, −8.6 | −5.3, −1.0, −9.2 |
+| ripple at 156.25 MHz, codes 0 and 31, µV | 95, 504 | 66, 125 | 223, 320 |
+| spur at 400 MHz/V, codes 0 and 31, dBc | −78.3, −63.8 | −81.5, −75.9 | −70.9, −67.7 |
+
+benches/tb_cp_leak.sp:
+
+| Figure | tt | slow | fast | slow −40 °C | fast 105 °C |
+|---|---|---|---|---|---|
+| out current with cp_en low, worst, nA | 0.009 | 0.151 | 0.022 | 0.003 | 0.187 |
+| out current between pulses, codes 0 and 31, nA | 0.003, 0.007 | 0.138, 0.137 | 0.006, 0.014 | 0.001, 0.002 | 0.183, 0.164 |
+| offset from that current, codes 0 and 31, ps | 0.001, 0.0002 | 0.029, 0.004 | 0.002, 0.0005 | 0.0002, 0.0001 | 0.028, 0.004 |
+
+A supply ramp of 1 µs from zero brings every bias node to its DC value at tt, slow and fast.
+
+## Limits and open points
+
+- Compliance stays within 5 % at the slow corner for every code run (worst 4.18 % at code 31). At the fast 105 °C crossing it reaches 5.44 % at code 31, where pll_bias gives 16.2 µA and the pump runs at 290 µA, 1.6 times its design current.
+- The fast corner at code 0 has the largest equivalent offset, 27.8 ps. With the buffer replaced by an ideal follower in a scratch run it falls to 2.6 ps, so it comes from the buffer offset acting on the capacitance of xu and xd. In a DC sweep at code 0 and the fast corner, dump sits 17 mV above out at the bottom of the lock window and 10 mV above it at V_mid. The offset comes from the unequal drain voltages of the two OTA halves, and longer devices in the OTA reduced it by only a fifth. A buffer with more gain would remove it but needs more devices.
+- I_dn runs about 1 µA above I_up at every code, which gives most of the mismatch at code 0.
+- Unused trim bits are steered to vdd, so the trim draws 36 I_u whatever the code. That is 110 µA at code 9 and most of the difference between the codes' supply currents.

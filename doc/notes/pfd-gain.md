@@ -1,0 +1,25 @@
+# PFD gain above 1 near zero offset
+
+## Symptom
+
+The first working version of pll_pfd met the overlap (150 ps at the slow corner) but its UP − DN width grew 1.6 times faster than the phase offset near zero, at every corner. A loop gain that high pushes the bandwidth well past its ±30 % window, and the trim does not see it because it only measures the oscillator gain.
+
+That version made upb from the same first inverter as up, through an always-on pass gate that stood in for one inverter delay.
+
+## Cause
+
+With 150 ps of overlap at the slow corner, the set edge of the late flop has had only about three gate delays to settle when the reset edge arrives behind it. Any node that is still moving then starts its reset transition from a different level than the same node in the early flop, so the early output falls later than it should. The widths then differ by more than the offset.
+
+The pass gate made this much worse. Its output settles as an RC tail (about 100 ps at the slow corner), and it pulled the shared first inverter's output along with it, so every later stage inherited the tail. With the pass gate taken out and nothing else changed, the slope fell to about 1.1, at a longer overlap.
+
+## Fix
+
+- upb has its own first inverter on q, so no node carries the pass gate's tail.
+- The evaluate pair (MN2, MN3) and the reset devices (MN1, MP3) are several times larger, so q falls and recovers faster than the reset loop around it.
+- The reset NOR was widened to bring the overlap back to 150 ps at the slow corner.
+
+The slope is now 1.17 within ±5 ps, 1.15 within ±20 ps and 1.04 within ±100 ps at every corner (benches/tb_pfd.sp, schematic). Between 20 and 100 ps it is 1.0, so the excess is a nearly fixed 3 to 5 ps that builds up within the first 20 ps of offset on either side.
+
+## What is left
+
+The remaining 15 % is set by the ratio of the overlap to the gate delay. It shrinks as the overlap grows (1.08 at 170 ps in our trials at the slow corner), but the overlap is held to 150 ps at the slow corner. The loop model should take the measured slope from this bench rather than 1. Otherwise it will understate the bandwidth by that much.

@@ -1,0 +1,13 @@
+# Band 4 step short of 16 units
+
+## Symptom
+
+With every plate of pll_bank scaled as the square root of its weight, the step from band 15 to band 16 at typical was 32 MHz, against about 45 MHz for the average step near 5 GHz. The overlap of bands 15 and 16 fell to 36 MHz and the tuning curve showed a flat spot at the middle of the bank.
+
+## Cause
+
+cap_cmim has a perimeter term of 0.04 fF/um beside its 1.5 fF/um² area term. Scaling only the area leaves the large plates short of their weight, by about 7 fF on the 16-unit plate, which is half a band step.
+
+## Fix
+
+Each plate side is now solved from area and perimeter together, so every plate holds exactly its weight in units of the bit 0 plate. The step from band 15 to 16 became 48 MHz at typical, within the spread of the other steps, which come from the switch junctions.
