@@ -4,7 +4,7 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists coil test lock clean
+.PHONY: all netlists coil test lock plots bringup clean
 
 all: netlists coil
 
@@ -24,6 +24,25 @@ coil: build/spice/pll_coil.spice
 build/spice/pll_coil.spice: model/coil.py model/tank.toml
 	@mkdir -p build/spice doc/plots
 	$(PYTHON) -m model.coil --out $@ --plot doc/plots/coil_fom.png
+
+# PLOTS
+# Both runs take minutes of CPU; the lock transient comes from a settling run at typical.
+plots: doc/plots/vco_tuning.png doc/plots/lock_transient.png
+
+doc/plots/vco_tuning.png: benches/vco_curves.py benches/vco.py spice/pll_osc.spice build/spice/pll_coil.spice $(NETLISTS)
+	$(PYTHON) benches/vco_curves.py
+
+doc/plots/lock_transient.png: benches/loop.py benches/plot_lock.py $(NETLISTS) build/spice/pll_coil.spice
+	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py
+	$(PYTHON) benches/plot_lock.py build/work/tt/settle $@ --title "settling run, tt, schematic"
+
+# LOOP BRING-UP
+# Stand-ins first, then the transistor cells one at a time
+bringup: all
+	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural pfd,cp,osc
+	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural cp,osc
+	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural osc
+	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py
 
 test: all
 	$(PYTHON) -m pytest -q tests

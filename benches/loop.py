@@ -5,7 +5,7 @@ import math
 import os
 import re
 import sys
-import time
+import resource
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -28,15 +28,18 @@ ICP_CODE = 9
 C1, C2 = 13.2e-12, 1.10e-12
 
 PHASE_STEP = 1e-9
+# 5.0 GHz lies near band 16 at typical and moves by up to five codes over the cap_cmim corners
+PRESET_BANDS = range(8, 25)
 LATE = 300e-12
 T_START = 8e-9
 SETTLE_CYCLES = 96
 JUDGED_CYCLES = 10
 PROBE_TIME = 20e-9
-STEP_MAX = 4e-12
+STEP_MAX = 5e-12
 
-# The transistor settling run must fit in this, or the two-run substitute takes its place
+# The whole bench must fit in this, or the two-run substitute takes the transistor settling run's place
 BUDGET_S = 30 * 60
+MARGIN_S = 3 * 60
 
 
 def code_bits(code, width=5):
@@ -69,7 +72,7 @@ def behavioural_core(blocks, folder, vdd, vctrl, gain):
     return f'.include "{spice.ROOT / "spice/behavioural.spice"}"\n.include "{path}"\n'
 
 
-def deck(vdd, band, vctrl, pulses, enable_time, stop, core="pll_core", extra="", tank=True):
+def deck(vdd, band, vctrl, pulses, enable_time, stop, core="pll_core", extra="", tank=True, c1=None):
     """The bench around pll_core. Digital inputs come through 1 kohm, the reference through a kit buffer."""
     bands = dict(zip(["band4", "band3", "band2", "band1", "band0"], code_bits(band)))
     icps = dict(zip(["icp4", "icp3", "icp2", "icp1", "icp0"], code_bits(ICP_CODE)))
@@ -99,9 +102,11 @@ def deck(vdd, band, vctrl, pulses, enable_time, stop, core="pll_core", extra="",
               "xlogbuf logic_load logic_clk vdd_bench 0 sg13g2_buf_1", "clog_load logic_load 0 5f"]
 
     # preset: the filter at its locked voltage and a kick to start the tank
-    lines += ["", "* PRESET", f".ic v(xcore.vctrl)={vctrl:.4f} v(xcore.xlf.c1)={vctrl:.4f}"]
+    lines += ["", "* PRESET", f".ic v(xcore.vctrl)={vctrl:.4f} v(xcore.xlf.c1)={vctrl if c1 is None else c1:.4f}"]
     if tank:
-        lines += [f".ic v(xcore.outp)={vdd / 2 + 0.05:.4f} v(xcore.outn)={vdd / 2 - 0.05:.4f}"]
+        # A noiseless divider latch can sit balanced for ever, so its outputs start apart too
+        lines += [f".ic v(xcore.outp)={vdd / 2 + 0.05:.4f} v(xcore.outn)={vdd / 2 - 0.05:.4f}",
+                  f".ic v(xcore.d2p)={vdd - 0.1:.4f} v(xcore.d2n)={vdd - 0.5:.4f}"]
     else:
         lines += [".ic v(xcore.xphase.x)=1 v(xcore.xphase.y)=0"]
 
@@ -111,7 +116,7 @@ def deck(vdd, band, vctrl, pulses, enable_time, stop, core="pll_core", extra="",
               "let osc = " + ("v(xcore.outp) - v(xcore.outn)" if tank else "v(xcore.fb) - 0.5*v(vdd)"),
               "let q = " + f"{C1:.4e}*v(xcore.xlf.c1) + {C2:.4e}*v(xcore.vctrl)",
               "let icore = i(vcore)",
-              "wrdata loop.dat v(ref_in) v(xcore.fb) osc q icore v(xcore.vctrl)",
+              "wrdata loop.dat v(ref_in) v(xcore.fb) osc q icore v(xcore.vctrl) v(xcore.xlf.c1)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -125,17 +130,18 @@ def cpu(text):
 
 
 def waveforms(folder):
-    return measure.read_wrdata(folder / "loop.dat", ["v(ref_in)", "v(xcore.fb)", "osc", "q", "icore", "v(xcore.vctrl)"])
+    return measure.read_wrdata(folder / "loop.dat", ["v(ref_in)", "v(xcore.fb)", "osc", "q", "icore", "v(xcore.vctrl)",
+                                                     "v(xcore.xlf.c1)"])
 
 
 # PRESET
 def preset(vdd):
     """Band nearest 5.0 GHz at V_mid, and the control voltage that puts it there, from the oscillator's band table."""
     v_mid = vdd / 2
-    text, segments = vco.deck(spice.corner())
+    text, segments = vco.deck(spice.corner(), PRESET_BANDS)
     table = vco.table(spice.measures(spice.run(text, spice.workdir("loop_preset"), "sweep")), segments)
     candidates = []
-    for band in range(vco.BANDS):
+    for band in PRESET_BANDS:
         low, high = table[band, 0], table[band, 1]
         gain = (high - low) * 1e9 / (2 * vco.WINDOW)
         if gain <= 0:
@@ -164,25 +170,81 @@ def probe(setup):
     raise spice.SimulationError("the feedback divider gave no regular edges in the probe")
 
 
+def reference_train(fb_previous, fb_first, step, stop, shift_at=None):
+    """One pulse just after a feedback edge leaves the detector idle whatever state it woke in. Then the reference
+    leads the feedback by step, and from shift_at on it arrives 300 ps later than that."""
+    pulses = [(fb_previous + 0.5e-9, 1e-9)]
+    rise = fb_first - step
+    while rise < stop:
+        late = shift_at is not None and rise > shift_at
+        pulses.append((rise + LATE * late, T_REF / 2))
+        rise += T_REF
+    return pulses
+
+
+def transient(setup, name, fb_previous, fb_first, step, cycles, shift_at=None):
+    """One closed-loop run with the pump enabled just after fb_first. Returns the edges and waveforms."""
+    stop = fb_first + (cycles + 1.5) * T_REF
+    enable = fb_first + 0.5e-9
+    pulses = reference_train(fb_previous, fb_first, step, stop, shift_at)
+    folder = spice.workdir(name)
+    seconds, points = cpu(spice.run(deck(pulses=pulses, enable_time=enable, stop=stop, **setup), folder, name))
+    print(f"{name}_cpu_s = {seconds:.1f}")
+    print(f"{name}_points = {points}")
+    t, wave = waveforms(folder)
+    ref = measure.crossings(t, wave["v(ref_in)"], setup["vdd"] / 2)
+    fb = measure.crossings(t, wave["v(xcore.fb)"], setup["vdd"] / 2)
+    return folder, t, wave, ref[ref > enable], fb
+
+
+def settling(folder, t, wave, ref, fb, vdd, power=True):
+    """Largest error of the last ten cycles, and their mean as the static error."""
+    errors = measure.phase_errors(ref, fb)
+    static = float(sum(errors[-JUDGED_CYCLES:]) / JUDGED_CYCLES)
+    write_errors(folder, ref, errors)
+    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"lock_error_ps = {measure.settled_error(errors, JUDGED_CYCLES) * 1e12:.2f}")
+    print(f"static_error_ps = {static * 1e12:.2f}")
+    if power:
+        window = (ref[-JUDGED_CYCLES], ref[-1])
+        print(f"power_mw = {measure.supply_power(t, wave['icore'], vdd, *window) * 1e3:.3f}")
+    return static
+
+
+def judge(t, wave, ref, fb, static, expected):
+    ref = ref[:JUDGED_CYCLES + 1]
+    osc = measure.crossings(t, wave["osc"], 0.0)
+    charges = measure.net_charge(t, wave["q"], ref - T_REF / 2)
+    count, verdicts = measure.judge_cycles(ref, fb, osc, charges, static, expected_count=expected)
+    print(f"cycles_ok = {count}")
+    for line in verdicts:
+        print(line, file=sys.stderr)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--settle-cycles", type=int, default=SETTLE_CYCLES)
+    parser.add_argument("--preset", default="", help="band,vctrl in place of the oscillator sweep, while designing")
+    parser.add_argument("--probe-only", action="store_true")
+    parser.add_argument("--substitute", action="store_true", help="take the two-run substitute whatever the probe says")
     parser.add_argument("--behavioural", default="", help="blocks to swap for stand-ins while bringing the loop up: pfd,cp,osc")
     args = parser.parse_args()
     blocks = [block for block in args.behavioural.split(",") if block]
-
     vdd = spice.corner()["vdd"]
-    started = time.process_time()
 
     # preset
     if "osc" in blocks:
         band, vctrl, gain = 16, vdd / 2, 280e6
+    elif args.preset:
+        band, vctrl = int(args.preset.split(",")[0]), float(args.preset.split(",")[1])
+        gain = 280e6
     else:
         band, vctrl, gain = preset(vdd)
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"preset_kvco_mhz_per_v = {gain / 1e6:.1f}")
-    setup = {"vdd": vdd, "band": band, "vctrl": vctrl}
+    transistors = {"vdd": vdd, "band": band, "vctrl": vctrl}
+    setup = dict(transistors)
     if blocks:
         setup |= {"core": "pll_core_b", "tank": "osc" not in blocks,
                   "extra": behavioural_core(blocks, spice.workdir("loop_core"), vdd, vctrl, gain)}
@@ -190,57 +252,42 @@ def main():
     # probe and choice
     probe_s, probe_points, fb_previous, fb_first = probe(setup)
     per_point = probe_s / probe_points
-    stop = fb_first + (args.settle_cycles + JUDGED_CYCLES + 1.5) * T_REF
-    predicted = per_point * stop * probe_points / PROBE_TIME
-    full = predicted < BUDGET_S
+    span = fb_first + (args.settle_cycles + JUDGED_CYCLES + 1.5) * T_REF
+    predicted = per_point * span * probe_points / PROBE_TIME
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    full = spent + predicted + MARGIN_S < BUDGET_S and not args.substitute
     print(f"probe_ms_per_point = {per_point * 1e3:.3f}")
     print(f"probe_predicted_min = {predicted / 60:.2f}")
     print(f"probe_choice = {1 if full else 2}")
     print(f"choice: {'whole transistor settling run' if full else 'two-run substitute'}", file=sys.stderr)
-    if not full:
-        raise spice.SimulationError("the whole transistor run would exceed 30 minutes and the substitute is not built")
+    if args.probe_only:
+        return
 
-    # One pulse just after a feedback edge leaves the detector idle whatever state it woke in. Then the
-    # reference leads the feedback by the phase step, and arrives 300 ps late for the judged cycles.
-    enable = fb_first + 0.5e-9
-    shift_at = fb_first + args.settle_cycles * T_REF
-    pulses = [(fb_previous + 0.5e-9, 1e-9)]
-    rise = fb_first - PHASE_STEP
-    while rise < stop:
-        pulses.append((rise + LATE * (rise > shift_at), T_REF / 2))
-        rise += T_REF
-    folder = spice.workdir("loop_settle")
-    text = spice.run(deck(pulses=pulses, enable_time=enable, stop=stop, **setup), folder, "settle")
-    settle_s, settle_points = cpu(text)
-    print(f"settle_cpu_s = {settle_s:.1f}")
-    print(f"settle_points = {settle_points}")
+    if full:
+        shift_at = fb_first + args.settle_cycles * T_REF
+        folder, t, wave, ref, fb = transient(setup, "settle", fb_previous, fb_first, PHASE_STEP,
+                                             args.settle_cycles + JUDGED_CYCLES, shift_at)
+        static = settling(folder, t, wave, ref[ref < shift_at], fb, vdd)
+        judge(t, wave, ref[ref > shift_at], fb, static, DIVIDE if setup.get("tank", True) else 1)
+    else:
+        # settling with the oscillator and dividers in the phase domain, fitted to the band table
+        phase = dict(transistors) | {"core": "pll_core_b", "tank": False,
+                                     "extra": behavioural_core(["osc"], spice.workdir("loop_core"), vdd, vctrl, gain)}
+        _, _, phase_previous, phase_first = probe(phase)
+        folder, t, wave, ref, fb = transient(phase, "settle", phase_previous, phase_first, PHASE_STEP,
+                                             args.settle_cycles)
+        static = settling(folder, t, wave, ref, fb, vdd, power=False)
+        locked = {"vctrl": float(wave["v(xcore.vctrl)"][-1]), "c1": float(wave["v(xcore.xlf.c1)"][-1])}
 
-    # settling
-    t, wave = waveforms(folder)
-    ref = measure.crossings(t, wave["v(ref_in)"], vdd / 2)
-    fb = measure.crossings(t, wave["v(xcore.fb)"], vdd / 2)
-    ref_before = ref[(ref > enable) & (ref < shift_at)]
-    errors = measure.phase_errors(ref_before, fb)
-    static = float(sum(errors[-JUDGED_CYCLES:]) / JUDGED_CYCLES)
-    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"lock_error_ps = {measure.settled_error(errors, JUDGED_CYCLES) * 1e12:.2f}")
-    print(f"static_error_ps = {static * 1e12:.2f}")
-    write_errors(folder, ref_before, errors)
+        # ten cycles on transistors from the locked state, reference 300 ps late
+        cycles = transistors | locked
+        _, _, fb_previous, fb_first = probe(cycles)
+        folder, t, wave, ref, fb = transient(cycles, "cycles", fb_previous, fb_first, static - LATE, JUDGED_CYCLES)
+        window = (ref[0], ref[JUDGED_CYCLES])
+        print(f"power_mw = {measure.supply_power(t, wave['icore'], vdd, *window) * 1e3:.3f}")
+        judge(t, wave, ref, fb, static, DIVIDE)
 
-    window = (ref_before[-JUDGED_CYCLES], ref_before[-1])
-    print(f"power_mw = {measure.supply_power(t, wave['icore'], vdd, *window) * 1e3:.3f}")
-
-    # ten cycles with the reference late
-    ref_after = ref[ref > shift_at][:JUDGED_CYCLES + 1]
-    osc = measure.crossings(t, wave["osc"], 0.0)
-    charges = measure.net_charge(t, wave["q"], ref_after - T_REF / 2)
-    count, verdicts = measure.judge_cycles(ref_after, fb, osc, charges, static,
-                                           expected_count=DIVIDE if setup.get("tank", True) else 1)
-    print(f"cycles_ok = {count}")
-    for line in verdicts:
-        print(line, file=sys.stderr)
-
-    print(f"loop_cpu_s = {time.process_time() - started + probe_s + settle_s:.1f}")
+    print(f"loop_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 def write_errors(folder, ref, errors):

@@ -7,8 +7,11 @@
 vbias vbias 0 {vdd}
 vdiv2 vdd_div2 0 {vdd}
 vload vdd_load 0 {vdd}
-vclkp clkp 0 sin({vcm} {amp} {fin}) ac 0.5
-vclkn clkn 0 sin({vcm} {-amp} {fin}) ac -0.5
+vclkp tankp 0 sin({vcm} {amp} {fin}) ac 0.5
+vclkn tankn 0 sin({vcm} {-amp} {fin}) ac -0.5
+rclkp tankp clkp 50
+rclkn tankn clkn 50
+
 * BIAS
 * The other outputs feed diodes sized as the input devices of pll_cp, pll_vforce and pll_vco.
 xbias vbias 0 0 ib_cp ib_vf ib_div ib_osc pll_bias
@@ -16,26 +19,30 @@ vmib ib_div ib 0
 xcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1
 xvf ib_vf ib_vf 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1
 xosc ib_osc ib_osc vbias vbias sg13_lv_pmos w=8u l=0.2u ng=2 m=1
+
+* Kick one output so that the noiseless simulation leaves the balanced state
 ikick div2p 0 pulse(0 1m 0.3n 20p 20p 100p 1)
 
+* DIVIDER AND ITS LOADS
 xdiv2 vdd_div2 0 ib clkp clkn div2p div2n pll_div2
 xout vdd_load 0 div2p div2n clk_out pll_cml2cmos
 xfb vdd_load 0 div2n div2p fb_in pll_cml2cmos
 cwire clk_out 0 100f
 
-* The sources drive the pins directly, so the fundamental of each source current over whole
-* cycles gives the admittance of one side with the other side in antiphase.
+* The fundamental of the source current against that of the pin voltage, over whole cycles,
+* gives the admittance of one side with the other side in antiphase.
 .option method=trap
 .tran {0.01 / fin} {tstop}
 .meas tran ic integ par('-i(vclkp) * cos(6.283185307 * fin * time)') from={settle} to={tstop}
 .meas tran is integ par('-i(vclkp) * sin(6.283185307 * fin * time)') from={settle} to={tstop}
 .meas tran vs integ par('(v(clkp) - vcm) * sin(6.283185307 * fin * time)') from={settle} to={tstop}
-.meas tran cin_large_ff param='ic / vs / (6.283185307 * fin) * 1e15'
-.meas tran gin_large_us param='is / vs * 1e6'
+.meas tran vc integ par('(v(clkp) - vcm) * cos(6.283185307 * fin * time)') from={settle} to={tstop}
+.meas tran cin_large_ff param='(ic * vs - is * vc) / (vc * vc + vs * vs) / (6.283185307 * fin) * 1e15'
+.meas tran gin_large_us param='(ic * vc + is * vs) / (vc * vc + vs * vs) * 1e6'
 
 .control
 ac lin 1 5e9 5e9
-let cin_small_ff = imag(-i(vclkp)) / (2 * 3.14159265 * 5e9) * 1e15 / 0.5
+let cin_small_ff = imag(-i(vclkp) / v(clkp)) / (2 * 3.14159265 * 5e9) * 1e15
 print cin_small_ff
 run
 .endc

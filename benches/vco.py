@@ -9,12 +9,13 @@ BANDS = 32
 WINDOW = 0.15          # V either side of V_mid
 CYCLES = 16
 START = 5e-9           # start-up, vctrl already at its first value
-RETUNE = 15e-9         # vctrl step through the forcing resistance
-SETTLE = 1.0e-9        # after a change of band bit 0
-SETTLE_BIT = 0.8e-9    # more for each higher bit
-FLOOR = 5.3e9          # Hz, band 0 at the bottom of the window, 10 % below the slow corner
+RETUNE = 18e-9         # vctrl step through the forcing resistance
+SETTLE = 1.1e-9        # after a change of band bit 0
+SETTLE_BIT = 1.0e-9    # more for each higher bit
+FLOOR = 5.5e9          # Hz, band 0 at the bottom of the window, 7 % below the slow corner
 FLOOR_SLOPE = 0.0285   # growth of 1/f**2 per band, as a share of band 0
 EDGE = 30e-12
+RESOLUTION = 2e-12     # of the times that .meas prints
 STEP = 4e-12
 
 CELLS = ["pll_bias", "pll_vco", "pll_bank", "pll_div2", "pll_cml2cmos"]
@@ -31,14 +32,14 @@ def span_of(band):
     return (CYCLES + 1.2) / floor
 
 
-def schedule(vdd):
+def schedule(vdd, bands=range(BANDS)):
     """Segments (band, vctrl, switch time, start of the measure window, end): every band low, then every band high.
 
-    Bands go in Gray order, so one bit moves at a time, and a higher bit gets a longer wait because the
-    oscillator takes longer to settle after a larger step of tank capacitance.
+    Bands go in Gray order, so one bit moves at a time. A higher bit gets a longer wait because its wider
+    switch gate settles more slowly behind the 1 kohm drive.
     """
     middle = vdd / 2
-    order = gray(BANDS)
+    order = [band for band in gray(BANDS) if band in bands]
     segments = []
     time = START
     for level, bands in ((middle - WINDOW, order), (middle + WINDOW, order[::-1])):
@@ -51,7 +52,8 @@ def schedule(vdd):
             else:
                 bit = (segments[-1][0] ^ band).bit_length() - 1
                 time += SETTLE + SETTLE_BIT * bit
-            span = span_of(band)
+            time = round(time, 12)
+            span = round(span_of(band), 12)
             segments.append((band, level, switch, time, time + span))
             time += span
     return segments
@@ -62,7 +64,7 @@ def pwl(points):
     text = [f"0 {points[0][1]:.4f}"]
     for (time, value), (_, previous) in zip(points[1:], points):
         if value != previous:
-            text += [f"{time:.4e} {previous:.4f}", f"{time + EDGE:.4e} {value:.4f}"]
+            text += [f"{time:.6e} {previous:.4f}", f"{time + EDGE:.6e} {value:.4f}"]
     return "pwl(" + " ".join(text) + ")"
 
 
@@ -102,13 +104,13 @@ def measure_cards(segments):
     lines = []
     for index, (_, _, _, start, _) in enumerate(segments):
         for name, edge in (("first", 1), ("last", CYCLES + 1)):
-            lines.append(f".meas tran {name}{index:02d} when v(outp)=v(outn) td={start:.4e} rise={edge}")
+            lines.append(f".meas tran {name}{index:02d} when v(outp)=v(outn) td={start:.6e} rise={edge}")
     return "\n".join(lines)
 
 
-def deck(here):
+def deck(here, bands=range(BANDS)):
     vdd = here["vdd"]
-    segments = schedule(vdd)
+    segments = schedule(vdd, bands)
     stop = segments[-1][4]
     body = [
         "* pll_osc band table",
@@ -138,7 +140,7 @@ def table(found, segments):
     levels = sorted({level for _, level, _, _, _ in segments})
     for index, (band, level, _, start, stop) in enumerate(segments):
         first, last = found.get(f"first{index:02d}"), found.get(f"last{index:02d}")
-        if first is None or last is None or not last > first > start:
+        if first is None or last is None or not last > first > start - RESOLUTION:
             raise spice.SimulationError(f"segment {index} (band {band}) has no frequency")
         if last > stop:
             raise spice.SimulationError(f"segment {index} (band {band}) ran past its end at {last:.4e} s")

@@ -16,7 +16,7 @@ BANDS = list(range(0, vco.BANDS, 4)) + [vco.BANDS - 1]
 LOW, HIGH = 0.2, 1.0
 START = 8e-9
 SETTLE = 5e-9
-RAMP = 80e-9           # slow enough that vctrl at the varactors trails the forcing node by under 10 mV
+RAMP = 60e-9           # the varactor gate bias trails a ramp this slow by about 10 mV
 CYCLES = 8             # cycles averaged into one point of a curve
 PLOT = spice.ROOT / "doc/plots/vco_tuning.png"
 

@@ -34,16 +34,16 @@ C {lab_pin.sym} 20 570 0 0 {name=l11 lab=a0}
 C {lab_pin.sym} -20 600 0 0 {name=l12 lab=band0}
 C {lab_pin.sym} 20 630 0 0 {name=l13 lab=b0}
 C {lab_pin.sym} 20 600 0 0 {name=l14 lab=vss}
-T {switch, 20 um a unit: on-resistance for Q near 40 against C_on/C_off of 2.5 or more} 80 570 0 0 0.2 0.2 {}
+T {switch, 20 um a unit: bank Q near 85 when on, C_on/C_off of 3} 80 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CN0 model=cap_cmim w=3.83u l=3.83u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l15 lab=outn}
 C {lab_pin.sym} 0 830 0 0 {name=l16 lab=b0}
 T {matched to CP0} 80 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=RA0 w=0.5u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=RA0 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 370 0 0 {name=l17 lab=a0}
 C {lab_pin.sym} 300 430 0 0 {name=l18 lab=off0}
-T {bias, 8 kohm at bit 0 and shorter for higher bits, so every bit settles alike} 380 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=RB0 w=0.5u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {bias, 21 kohm at bit 0 and 1/weight above, so every bit settles alike and the off bank keeps Q near 11} 380 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=RB0 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 770 0 0 {name=l19 lab=b0}
 C {lab_pin.sym} 300 830 0 0 {name=l20 lab=off0}
 T {matched to RA0} 380 770 0 0 0.2 0.2 {}
@@ -81,11 +81,11 @@ C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=CN1 model=cap_cmim w=5.438u l=5.43
 C {lab_pin.sym} 1000 770 0 0 {name=l39 lab=outn}
 C {lab_pin.sym} 1000 830 0 0 {name=l40 lab=b1}
 T {matched to CP1} 1080 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 400 0 0 {name=RA1 w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 400 0 0 {name=RA1 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 370 0 0 {name=l41 lab=a1}
 C {lab_pin.sym} 1300 430 0 0 {name=l42 lab=off1}
 T {bias, 1/2 of bit 0 down to 2 squares} 1380 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 800 0 0 {name=RB1 w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 800 0 0 {name=RB1 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 770 0 0 {name=l43 lab=b1}
 C {lab_pin.sym} 1300 830 0 0 {name=l44 lab=off1}
 T {matched to RA1} 1380 770 0 0 0.2 0.2 {}
@@ -123,11 +123,11 @@ C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=CN2 model=cap_cmim w=7.713u l=7.71
 C {lab_pin.sym} 2000 770 0 0 {name=l63 lab=outn}
 C {lab_pin.sym} 2000 830 0 0 {name=l64 lab=b2}
 T {matched to CP2} 2080 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 400 0 0 {name=RA2 w=0.5u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 400 0 0 {name=RA2 w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 370 0 0 {name=l65 lab=a2}
 C {lab_pin.sym} 2300 430 0 0 {name=l66 lab=off2}
 T {bias, 1/4 of bit 0 down to 2 squares} 2380 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 800 0 0 {name=RB2 w=0.5u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 800 0 0 {name=RB2 w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 770 0 0 {name=l67 lab=b2}
 C {lab_pin.sym} 2300 830 0 0 {name=l68 lab=off2}
 T {matched to RA2} 2380 770 0 0 0.2 0.2 {}
@@ -165,11 +165,11 @@ C {sg13g2_pr/cap_cmim.sym} 3000 800 0 0 {name=CN3 model=cap_cmim w=10.929u l=10.
 C {lab_pin.sym} 3000 770 0 0 {name=l87 lab=outn}
 C {lab_pin.sym} 3000 830 0 0 {name=l88 lab=b3}
 T {matched to CP3} 3080 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3300 400 0 0 {name=RA3 w=0.5u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3300 400 0 0 {name=RA3 w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3300 370 0 0 {name=l89 lab=a3}
 C {lab_pin.sym} 3300 430 0 0 {name=l90 lab=off3}
 T {bias, 1/8 of bit 0 down to 2 squares} 3380 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3300 800 0 0 {name=RB3 w=0.5u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3300 800 0 0 {name=RB3 w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3300 770 0 0 {name=l91 lab=b3}
 C {lab_pin.sym} 3300 830 0 0 {name=l92 lab=off3}
 T {matched to RA3} 3380 770 0 0 0.2 0.2 {}
@@ -207,11 +207,11 @@ C {sg13g2_pr/cap_cmim.sym} 4000 800 0 0 {name=CN4 model=cap_cmim w=15.479u l=15.
 C {lab_pin.sym} 4000 770 0 0 {name=l111 lab=outn}
 C {lab_pin.sym} 4000 830 0 0 {name=l112 lab=b4}
 T {matched to CP4} 4080 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4300 400 0 0 {name=RA4 w=0.5u l=1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4300 400 0 0 {name=RA4 w=0.5u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4300 370 0 0 {name=l113 lab=a4}
 C {lab_pin.sym} 4300 430 0 0 {name=l114 lab=off4}
 T {bias, 1/16 of bit 0 down to 2 squares} 4380 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4300 800 0 0 {name=RB4 w=0.5u l=1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4300 800 0 0 {name=RB4 w=0.5u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4300 770 0 0 {name=l115 lab=b4}
 C {lab_pin.sym} 4300 830 0 0 {name=l116 lab=off4}
 T {matched to RA4} 4380 770 0 0 0.2 0.2 {}

@@ -75,7 +75,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=l49 lab=up}
 C {lab_pin.sym} 1180 0 0 0 {name=l50 lab=zu}
 C {lab_pin.sym} 1220 -30 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l52 lab=vdd}
-T {drives about 10 fF of switch gate} 1260 -20 0 0 0.15 0.15 {}
+T {drives the pump input, about 10 fF} 1260 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 120 0 0 {name=MNCu l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 90 0 1 {name=l53 lab=up}
 C {lab_pin.sym} 1180 120 0 0 {name=l54 lab=zu}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 620 330 0 1 {name=l57 lab=wu}
 C {lab_pin.sym} 580 300 0 0 {name=l58 lab=qu}
 C {lab_pin.sym} 620 270 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 620 300 0 1 {name=l60 lab=vdd}
-T {own stage keeps y light, sized so upb low matches dn high} 660 280 0 0 0.15 0.15 {}
+T {own stage keeps y light, sized so up and dnb pulses match} 660 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=MNEu l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 390 0 1 {name=l61 lab=wu}
 C {lab_pin.sym} 580 420 0 0 {name=l62 lab=qu}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 920 330 0 1 {name=l65 lab=upb}
 C {lab_pin.sym} 880 300 0 0 {name=l66 lab=wu}
 C {lab_pin.sym} 920 270 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 920 300 0 1 {name=l68 lab=vdd}
-T {drives about 10 fF of switch gate} 960 280 0 0 0.15 0.15 {}
+T {drives the pump input, about 10 fF} 960 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 0 {name=MNBu l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 390 0 1 {name=l69 lab=upb}
 C {lab_pin.sym} 880 420 0 0 {name=l70 lab=wu}
@@ -187,24 +187,24 @@ C {lab_pin.sym} 880 1020 0 0 {name=l134 lab=wd}
 C {lab_pin.sym} 920 1050 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 920 1020 0 1 {name=l136 lab=vss}
 T {RESET} 1700 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MPR1 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MPR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 30 0 1 {name=l137 lab=hr1}
 C {lab_pin.sym} 1680 0 0 0 {name=l138 lab=qu}
 C {lab_pin.sym} 1720 -30 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1720 0 0 1 {name=l140 lab=vdd}
 T {width sets the overlap, 150 ps at the slow corner} 1760 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 120 0 0 {name=MPR2 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 120 0 0 {name=MPR2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 150 0 1 {name=l141 lab=rst}
 C {lab_pin.sym} 1680 120 0 0 {name=l142 lab=qd}
 C {lab_pin.sym} 1720 90 0 1 {name=l143 lab=hr1}
 C {lab_pin.sym} 1720 120 0 1 {name=l144 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPR3 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPR3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l145 lab=hr2}
 C {lab_pin.sym} 1980 0 0 0 {name=l146 lab=qd}
 C {lab_pin.sym} 2020 -30 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 2020 0 0 1 {name=l148 lab=vdd}
 T {inputs swapped, so both flops see the same load} 2060 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 120 0 0 {name=MPR4 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 120 0 0 {name=MPR4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 150 0 1 {name=l149 lab=rst}
 C {lab_pin.sym} 1980 120 0 0 {name=l150 lab=qu}
 C {lab_pin.sym} 2020 90 0 1 {name=l151 lab=hr2}

@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 230 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 20 170 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
-T {tail, 20 x the diode for 2 mA, wide so it keeps 0.15 V of headroom} 80 170 0 0 0.2 0.2 {}
+T {tail, 20 x the diode for 2 mA, wide so it works with about 0.15 V across it} 80 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CF model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 0 430 0 0 {name=l10 lab=ib}
@@ -79,7 +79,7 @@ T {varactor slice, three a side give 0.1 pF/V, each centred by its gate tap} 188
 C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CV1P model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -30 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 2200 30 0 0 {name=l42 lab=g1p}
-T {coupling, 4 x the varactor maximum so the swing reaches the gate} 2280 -30 0 0 0.2 0.2 {}
+T {coupling, 0.34 pF, about 9 x the varactor maximum so most of the swing reaches the gate} 2280 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 250 0 0 {name=RV1P w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 220 0 0 {name=l43 lab=g1p}
 C {lab_pin.sym} 2200 280 0 0 {name=l44 lab=tap1}

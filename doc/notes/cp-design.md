@@ -78,7 +78,7 @@ benches/tb_cp_leak.sp:
 | out current between pulses, codes 0 and 31, nA | 0.003, 0.007 | 0.138, 0.137 | 0.006, 0.014 | 0.001, 0.002 | 0.183, 0.164 |
 | offset from that current, codes 0 and 31, ps | 0.001, 0.0002 | 0.029, 0.004 | 0.002, 0.0005 | 0.0002, 0.0001 | 0.028, 0.004 |
 
-A supply ramp of 1 µs from zero brings every bias node to its DC value at tt, slow and fast.
+A supply ramp of 1 µs from zero brings every bias node to its DC value at tt, slow and fast. In a one-off run of the charge deck at code 31, the out-switch gates sit within 10 % of their rails for 89 ps (UP) and 53 ps (DN) of each 150 ps overlap at the slow corner, and for 106 ps and 86 ps at tt. Neither run is kept as a bench.
 
 ## Limits and open points
 

@@ -14,16 +14,25 @@ The Bazes stage was replaced by a pair of AC-coupled inverters, each biased at i
 
 ## Open point
 
-At ss, -40 °C, 1.14 V and 6 GHz input, the instance that drives clk_out (100 fF of wire and a sg13g2_buf_4) swings only 0.06 to 0.72 V with a duty cycle of 29 %. The instance that drives pll_div16 still counts correctly there (ratio_div32 32.008, ratio_div64 64.006). At the nominal 5 GHz the clk_out instance is rail to rail at that crossing, with a duty cycle of 52.9 %. Only the band search visits 6 GHz, and it counts through the divider chain, so this has been left as it is.
+At ss, -40 °C, 1.14 V with res wcs, pll_bias delivers only 63 µA on ib_div, so pll_div2 runs at about 0.9 mA a latch and its output swing falls to 0.30 V. The self-biased inverters are close to subthreshold at their trip point there, and the converter does not keep up at the top of the range. From the schematic, copies of benches/tb_div.sp with the input frequency and temperature changed:
+
+| Input | ratio_div2 | Divider chain (fb_in) | clk_out swing (V) |
+|---|---|---|---|
+| 4.3 GHz | 2.000 | counts correctly (ratio_div64 64.000) | 0.00 to 1.15 |
+| 5 GHz | 2.000 | counts correctly (ratio_div64 64.011) | 0.11 to 0.96, duty 48.0 % |
+| 5.5 GHz | 2.000 | counts correctly (ratio_div64 64.010) | 0.04 to 0.66, fails |
+| 6 GHz | 2.000 | miscounts (ratio_tspc1 3.964, ratio_div32 31.91) | 0.04 to 0.53, fails |
+
+pll_div2 itself divides at every point. Neither a larger coupling capacitor, a wider first inverter, a stronger driver nor 20 % larger loads in pll_div2 fixed the 6 GHz case. A fix needs either more current from ib_div at the cold corners (80 µA or more) or a first stage that does not rely on both thresholds fitting under the supply. Until then the band search must not visit bands above about 5.5 GHz at that crossing.
 
 ## Result
 
-From the schematic, deck benches/tb_div_nominal.sp, 5 GHz input, clk_out loaded by 100 fF and a sg13g2_buf_4:
+From the schematic, deck benches/tb_div_nominal.sp with pll_bias feeding ib, 5 GHz input, clk_out loaded by 100 fF and a sg13g2_buf_4. The crossings are copies of the deck with the temperature and supply changed.
 
 | Corner | duty_clk_out | duty_fb_in | clk_out swing (V) |
 |---|---|---|---|
-| slow | 51.3 % | 51.5 % | -0.01 to 1.15 |
+| slow | 51.1 % | 51.1 % | -0.02 to 1.16 |
 | tt | 50.7 % | 50.7 % | -0.02 to 1.23 |
-| fast | 50.3 % | 50.2 % | -0.02 to 1.30 |
-| ss, -40 °C, 1.14 V | 52.9 % | 52.8 % | 0.02 to 1.14 |
-| ff, 105 °C, 1.14 V | 50.2 % | 49.9 % | -0.02 to 1.16 |
+| fast | 50.3 % | 50.2 % | -0.02 to 1.29 |
+| ss, -40 °C, 1.14 V | 48.0 % | 54.7 % | 0.11 to 0.96 |
+| ff, 105 °C, 1.14 V | 50.2 % | 50.1 % | -0.02 to 1.17 |

@@ -6,7 +6,7 @@ The first pll_div2 had the clock gates biased at 0.7 vdd behind the coupling cap
 
 ## Cause
 
-The SG13G2 low-voltage NMOS carries only about 80 µA/µm at 0.8 V of gate drive (typical, 1 µm / 0.13 µm at 0.5 V drain), so a pair steering 1.5 mA through a few microns needs close to 0.75 V of Vgs. With the load, the pair, the clock switch and the tail stacked in 1.14 V, the tail was left with 0.1 to 0.2 V and sat in triode, and the clock switch dropped another 0.2 V. The hold pair's gm·R was below 1, so the latch could not regenerate.
+The SG13G2 low-voltage NMOS carries only about 80 µA/µm at a Vgs of 0.8 V (typical, 1 µm / 0.13 µm at 0.5 V drain), so a pair steering 1.5 mA through a few microns needs close to 0.75 V of Vgs. With the load, the pair, the clock switch and the tail stacked in 1.14 V, the tail was left with 0.1 to 0.2 V and sat in triode, and the clock switch dropped another 0.2 V. The hold pair's gm·R was below 1, so the latch could not regenerate.
 
 Note that a noiseless simulation of a balanced divider can stay in the balanced state for ever. The benches therefore kick one output with a 1 mA, 100 ps current pulse at 0.3 ns, and any deck above pll_div2 should do the same.
 
@@ -20,12 +20,12 @@ Note that the clock gates swing above vdd by the coupled amplitude, up to about 
 
 ## Result
 
-From the schematic, deck benches/tb_div.sp, tank modelled as 0.6 V a side through 50 Ω:
+From the schematic, deck benches/tb_div.sp with pll_bias feeding ib, tank modelled as 0.6 V a side through 50 Ω:
 
-| Corner | Input | ratio_div2 | Output swing (V) | Supply current (mA) |
-|---|---|---|---|---|
-| slow | 6 GHz | 2.000 | 0.73 to 1.03 | 2.19 (ib 81 µA) |
-| tt | 5 GHz | 2.000 | 0.68 to 1.08 | 2.99 (ib 103 µA) |
-| fast | 4.3 GHz | 2.000 | 0.63 to 1.14 | 3.90 (ib 130 µA) |
+| Corner | Input | ratio_div2 | Output swing (V) | Supply current (mA) | ib (µA) |
+|---|---|---|---|---|---|
+| slow | 6 GHz | 2.000 | 0.66 to 1.02 | 2.58 | 116.5 |
+| tt | 5 GHz | 2.000 | 0.69 to 1.09 | 2.94 | 100.8 |
+| fast | 4.3 GHz | 2.000 | 0.79 to 1.16 | 2.88 | 90.7 |
 
-The same deck divides correctly with a 1.0 V swing a side at each corner (ratio_div2_swing1v).
+The same deck divides correctly with a 1.0 V swing a side at each corner (ratio_div2_swing1v), and a copy of it at 7 GHz still divides at the slow corner.

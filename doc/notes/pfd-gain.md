@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The first working version of pll_pfd met the overlap (150 ps at the slow corner) but its UP − DN width grew 1.6 times faster than the phase offset near zero, at every corner. A loop gain that high pushes the bandwidth well past its ±30 % window, and the trim does not see it because it only measures the oscillator gain.
+The first working version of pll_pfd met the overlap (150 ps at the slow corner) but its UP − DN width grew 1.6 times faster than the phase offset near zero, at every corner, with kit transistor gates of about 10 fF standing in for the pump. A loop gain that high pushes the bandwidth well past its ±30 % window, and the trim does not see it because it only measures the oscillator gain.
 
 That version made upb from the same first inverter as up, through an always-on pass gate that stood in for one inverter delay.
 
@@ -18,8 +18,10 @@ The pass gate made this much worse. Its output settles as an RC tail (about 100 
 - The evaluate pair (MN2, MN3) and the reset devices (MN1, MP3) are several times larger, so q falls and recovers faster than the reset loop around it.
 - The reset NOR was widened to bring the overlap back to 150 ps at the slow corner.
 
-The slope is now 1.17 within ±5 ps, 1.15 within ±20 ps and 1.04 within ±100 ps at every corner (benches/tb_pfd.sp, schematic). Between 20 and 100 ps it is 1.0, so the excess is a nearly fixed 3 to 5 ps that builds up within the first 20 ps of offset on either side.
+With pll_cp as the load, the slope is now 1.19 to 1.20 within ±5 ps, 1.18 to 1.20 within ±20 ps and 1.05 to 1.07 within ±100 ps at the slow, typical and fast corners (benches/tb_pfd.sp, schematic). Between 20 and 100 ps it is 1.00 to 1.04, so the excess is a nearly fixed 3 to 6 ps that builds up within the first 20 ps of offset on either side.
 
 ## What is left
 
-The remaining 15 % is set by the ratio of the overlap to the gate delay. It shrinks as the overlap grows (1.08 at 170 ps in our trials at the slow corner), but the overlap is held to 150 ps at the slow corner. The loop model should take the measured slope from this bench rather than 1. Otherwise it will understate the bandwidth by that much.
+The remaining 18 to 20 % is set by the ratio of the overlap to the gate delay. It shrinks as the overlap grows (1.08 at 170 ps in trials with plain gate loads at the slow corner), but the overlap is held to 150 ps at the slow corner. The loop model should take the measured slope from this bench rather than 1. Otherwise it will understate the bandwidth by that much.
+
+The fix has a price. upb and dnb now come through one stage less than up and dn, so they lead by 18 to 39 ps on both edges. The pass gate had held that skew under 10 ps.

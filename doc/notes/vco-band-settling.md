@@ -10,6 +10,6 @@ The step from band 15 to 16 moves every bit. The band bits reach the switches th
 
 ## Fix
 
-The bench now visits the bands in Gray order, so only one bit changes at a time, and the wait after a change is 1.0 ns plus 0.8 ns for each bit position above bit 0 (4.2 ns for band 4). Readings taken this way agree with readings after a 6 ns wait within about 1 MHz. The wait after the vctrl step is 16 ns because the varactor gate bias (21 kohm with the 0.34 pF coupling capacitor) takes a share of each step and releases it over about 8 ns.
+The bench now visits the bands in Gray order, so only one bit changes at a time, and the wait after a change is 1.1 ns plus 1.0 ns for each bit position above bit 0 (5.1 ns for bit 4). Readings taken this way agree with readings after an 8 ns wait within about 1 MHz, except just after the vctrl step. There the varactor gate bias (21 kohm with the 0.34 pF coupling capacitor) takes a share of the step and releases it over about 8 ns. The bench waits 18 ns after that step, which leaves an error of 1 to 2 MHz on the first bands read at the top of the window. Both errors are small against the overlap, and longer waits would take the bench past its CPU budget.
 
 ngspice allows only 99 `par()` expressions in a deck, so the 128 measures cannot use `par('v(outp)-v(outn)')`. They use `when v(outp)=v(outn)` instead.

@@ -10,4 +10,4 @@ cap_cmim has a perimeter term of 0.04 fF/um beside its 1.5 fF/um² area term. Sc
 
 ## Fix
 
-Each plate side is now solved from area and perimeter together, so every plate holds exactly its weight in units of the bit 0 plate. The step from band 15 to 16 became 48 MHz at typical, within the spread of the other steps, which come from the switch junctions.
+Each plate side is now solved from area and perimeter together, so every plate holds exactly its weight in units of the bit 0 plate. In the final design the step from band 15 to 16 is 56 MHz at typical (benches/vco.py), the same as the other steps into an even band near 5 GHz (51 to 56 MHz).

@@ -13,4 +13,4 @@ The thresholds of sg13_lv_nmos and sg13_lv_pmos are near 0.5 V at the currents o
 - The pairs went to 32 um (NMOS) and 50 um (PMOS), and the PMOS wells were tied to the tail node to lower their threshold.
 - The mirror went to 0.2 um length with 4 um fingers (diode 8 um, tail 160 um), which keeps it near saturation with about 0.15 V across it.
 
-The core now starts on every band at the three corners (benches/vco.py). At typical the tank runs voltage-limited with about 0.95 V peak differential swing, and the tail carries about 1.5 mA rather than the 2 mA that the mirror ratio sets, because the tail has only 0.15 to 0.17 V across it. Wider pairs would raise the current but add tank capacitance beyond what the band plan leaves.
+The core now starts on every band at the three corners (benches/vco.py). At typical the tank runs voltage-limited with about 1.0 V peak differential swing, and the tail carries about 1.5 mA rather than the 2 mA that the mirror ratio sets, because it has only about 0.15 V across it. Wider pairs would raise the current but add tank capacitance beyond what the band plan leaves.

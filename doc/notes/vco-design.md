@@ -1,0 +1,101 @@
+# LC oscillator
+
+pll_osc is the 5 GHz oscillator of the loop. It joins three parts across the tank nodes outp and outn: the core pll_vco, the switched bank pll_bank and the coil (two spirals in series, the pi model `pll_coil` that model/coil.py writes). The core and the bank are xschem leaves, and pll_osc itself is hand-written SPICE in spice/pll_osc.spice. Frequency rises with vctrl and falls with the band code.
+
+| pll_osc port | Dir | Meaning |
+|---|---|---|
+| vdd, vss | inout | 1.2 V supply |
+| ib | inout | bias input, pll_bias sinks 100 uA from it (ib_osc) |
+| vctrl | in | control voltage, the loop filter node, sees only gates and junctions |
+| outp, outn | inout | tank, loaded by the pll_div2 clock inputs |
+| band4 ... band0 | in | band code, 1.2 V CMOS, 0 is the highest frequency |
+
+pll_vco has the ports `vdd vss ib vctrl outp outn` and pll_bank `vdd vss outp outn band4 band3 band2 band1 band0`, in that order.
+
+## Core
+
+The core is a complementary cross-coupled pair with a PMOS tail.
+
+- MPD (8u/0.2u, 2 fingers) is the diode that pll_bias pulls 100 uA from. MPT (160u/0.2u, 40 fingers of the same width) is the tail, set for 2 mA. CF (0.6 pF cap_cmim) holds the mirror gate to vdd at the tank frequency.
+- MP1/MP2 (50u/0.13u) and MN1/MN2 (32u/0.13u) are the cross-coupled pairs. The PMOS wells sit on the tail node, which removes the body effect that wells at vdd would add to their threshold.
+- CWP and CWN are estimated wire loads of 20 fF on each tank node.
+
+At 1.2 V the pairs take most of the supply, so the tank runs voltage-limited (about 1.0 V peak differential at typical, band 16) and the tail has only about 0.15 V across it. It carries about 1.5 mA rather than the 2 mA that the mirror sets, so the core draws 1.6 mA (1.95 mW) with its bias branches (see the note on the core that did not start).
+
+## Varactors
+
+Each side has three MOS varactor slices of sg13_lv_nmos with rfmode=1 (4.3u/0.5u, 4 fingers). Source and drain of every slice sit on vctrl and the bulk on vss. The gate is coupled to its tank node through CV (15 x 15 um cap_cmim, 0.34 pF) and biased through RV (21 kohm rppd) from its own tap: tap1 (0.71 vdd) for slice 1, tap2 (0.86 vdd) for slice 2 and vdd for slice 3. The taps come from the rppd divider RTA, RTB, RTC (16 uA).
+
+A slice changes from inversion to depletion when vctrl rises past its gate bias less a threshold, so its capacitance falls with vctrl and the frequency rises. The three taps place the three transitions about 0.18 V apart, the middle one near V_mid, and the tank swing on the gates spreads each transition further, so the sum tunes smoothly over the whole control range. The taps are fractions of vdd, so the tuning curve follows V_mid = vdd/2 with the supply. vctrl drives only the channels of the six slices, and no DC current flows into it.
+
+## Bank
+
+pll_bank holds five binary bits. Bit k is a cap_cmim plate from outp to node ak, an NMOS switch MSk from ak to bk, and a matched plate from bk to outn. A switch that is on makes ak and bk a virtual ground, so each side sees the whole plate. A switch that is off leaves each plate in series with the junction capacitance of its node.
+
+- The bit 0 plate is 3.83 x 3.83 um (22.6 fF). Every larger plate is solved from area and perimeter together, so it holds exactly its weight (see the note on the band 4 step).
+- The switches are 20 um per unit (bit 4 is 320 um in 96 fingers), for a bank Q of 85 with every bit on.
+- Each bit has its own inverter (MNk, MPk). When the bit is low, the inverter lifts ak and bk to vdd through RAk and RBk, which turns the switch hard off and reverse-biases its junctions. When the bit is high, the nodes sit at vss. The resistors are 21 kohm at bit 0 and 1/weight of that above, so every bit settles alike (see the note on bank losses).
+- CWAk and CWBk are estimated wire loads, 1 fF per unit.
+
+## Tank capacitance
+
+The table gives the capacitance of one side at typical. The total comes from the band table of benches/vco.py with L_s = 1.199 nH and includes the 18 fF that the coil model holds a side. The bank values are small-signal figures at 5 GHz from benches/tb_vco_caps.sp (`python3 benches/run_deck.py benches/tb_vco_caps.sp --corner tt --cells pll_vco pll_bank pll_div2`), and they agree with the band table within 2 fF on the bank span. The varactor value at V_mid is a small-signal estimate (the varactor minimum plus the change of the core between V_mid and vctrl = vdd), and the fixed part is what remains.
+
+| Part, one side, typical | pF |
+|---|---|
+| fixed: cross-coupled pairs, divider clock input (0.026), estimated wires | 0.29 |
+| varactor at V_mid | 0.06 |
+| bank off (band 0) | 0.23 |
+| bank on (band 31) | 0.70 |
+| total at V_mid, band 0 / 16 / 31 | 0.60 / 0.84 / 1.07 |
+
+The bank off is 0.08 pF below the 0.31 pF of the tank budget (PLL architecture, Budgets) and the fixed part 0.04 pF above its 0.25 pF, so band 0 sits a little higher than planned. C_on/C_off of the bank is 3.0. The varactor slope over the lock window is 94 to 101 fF/V a side, read from the band table at bands 0, 16 and 31.
+
+## Testbench
+
+benches/vco.py reads the whole band table in one transient per corner. pll_osc is biased from pll_bias (ib_osc), and its tank drives the clock inputs of one pll_div2, whose outputs drive one pll_cml2cmos. The band bits are PWL sources with 30 ps edges through 1 kohm, and vctrl is forced through 5 kohm, the output resistance of the forcing switches. The deck comes from benches/spice.py, so signoff supplies the models and the cells through its own header and netlist.
+
+- The tank starts off balance from an initial condition, with vctrl at V_mid - 0.15 V.
+- Every band is read at V_mid - 0.15 V, then vctrl steps to V_mid + 0.15 V and every band is read again. V_mid is vdd/2 of the corner.
+- The bands go in Gray order. The wait after a change is 1.1 ns plus 1.0 ns for each bit position above bit 0, and 18 ns after the vctrl step (see the note on band settling).
+- Each reading is 16 periods of v(outp) - v(outn) between two `.meas ... when v(outp)=v(outn)` crossings. The bench fails when a measure finds no crossing, or when a window runs past its segment. The segment length allows 17 periods at a floor frequency 7 % below the slow corner.
+
+The bench prints fmin_ghz (band 31 at V_mid + 0.15 V), fmax_ghz (band 0 at V_mid - 0.15 V), overlap_mhz (the least f(band k + 1, V_mid + 0.15 V) - f(band k, V_mid - 0.15 V)), f_bNN_lo_ghz and f_bNN_hi_ghz for every band, and cpu_s, the CPU time of the ngspice run. The ngspice log stays in the run folder.
+
+```
+SIGNOFF_CORNER=slow python3 benches/vco.py
+```
+
+## Results
+
+All figures come from the schematic (pll_vco and pll_bank netlists, the coil model of model/coil.py), from one run of benches/vco.py at each corner. CPU is that of the ngspice run on one core. Repeated runs of one short deck on this shared machine differed by up to a factor of 1.6 in CPU time, so the 4 minutes a corner has little margin at the high end.
+
+| Corner | fmin_ghz (max 4.9) | fmax_ghz (min 5.1) | overlap_mhz (min 10) | least overlap at | CPU s |
+|---|---|---|---|---|---|
+| tt | 4.482 | 5.878 | 28.6 | bands 27/28 | 226 |
+| slow | 4.376 | 5.921 | 24.0 | bands 23/24 | 156 |
+| fast | 4.578 | 5.812 | 36.5 | bands 27/28 | 160 |
+
+At typical, 5.0 GHz lies in band 16 (4.969 to 5.057 GHz across the lock window), the band step near 5 GHz is 38 to 56 MHz and the gain at V_mid of band 16 is 293 MHz/V. The gain falls from 465 MHz/V at band 0 to 210 MHz/V at band 31, as the tank capacitance grows.
+
+The step into an odd band is smaller than the step into an even band (for example 45 and 56 MHz around band 12 at typical). The bias resistor of bit 0 is 16 times longer than that of bit 4, so its own capacitance adds more to the bit 0 switch nodes than their weight, and bit 0 moves less capacitance than its share. The least overlap falls on a step into an even band, and it stays 14 MHz or more above its limit at every corner.
+
+## Tuning curves
+
+benches/vco_curves.py ramps vctrl from 0.2 to 1.0 V and back on every 4th band and on band 31, in one transient at typical with the same loads as the bench (`python3 benches/vco_curves.py`, 5.3 min of CPU). Each point averages 8 periods against the mean vctrl at the varactors over those periods. The gain printed for each band is a straight-line fit inside the lock window: 467 MHz/V at band 0, 291 MHz/V at band 16 and 214 MHz/V at band 31.
+
+![tuning curves at typical](../plots/vco_tuning.png)
+
+## Devices
+
+| Cell | MOS | cap_cmim | rppd | cap_cpara (estimates) | Total |
+|---|---|---|---|---|---|
+| pll_vco | 12 | 7 | 9 | 2 | 30 |
+| pll_bank | 15 | 10 | 10 | 10 | 45 |
+
+## Open points
+
+- The tail runs at about 1.5 mA at typical, not the 2 mA of the power budget (PLL architecture, Budgets), because the tank is voltage-limited (see the note on the core that did not start).
+- With every bit off the bank Q is 11 at 5 GHz, which costs tank Q in the upper bands (see the note on bank losses).
+- The bench CPU time at typical reached 226 s in one run, against the 4 minutes a corner of the PLL architecture, Verification.
+- The bank is still the schematic with estimated wire loads. The extracted bank will move the band table, and the floor frequency of the bench leaves 7 % for that.
