@@ -32,7 +32,7 @@ PHASE_STEP = 1e-9
 PRESET_BANDS = range(8, 25)
 LATE = 300e-12
 T_START = 8e-9
-SETTLE_CYCLES = 96
+SETTLE_CYCLES = 80
 JUDGED_CYCLES = 10
 PROBE_TIME = 20e-9
 STEP_MAX = 5e-12
@@ -112,7 +112,11 @@ def deck(vdd, band, vctrl, pulses, enable_time, stop, core="pll_core", extra="",
 
     lines += ["", ".option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 minbreak=1e-15",
               f".tran 2p {stop:.6e} 0 {STEP_MAX:.3e}",
-              ".control", "set wr_vecnames", "run", "rusage all",
+              ".control", "set wr_vecnames",
+              # only what the analysis reads is kept, which saves memory and time on a long run
+              "save v(ref_in) v(xcore.fb) v(xcore.vctrl) v(xcore.xlf.c1) i(vcore)"
+              + (" v(xcore.outp) v(xcore.outn)" if tank else ""),
+              "run", "rusage all",
               "let osc = " + ("v(xcore.outp) - v(xcore.outn)" if tank else "v(xcore.fb) - 0.5*v(vdd)"),
               "let q = " + f"{C1:.4e}*v(xcore.xlf.c1) + {C2:.4e}*v(xcore.vctrl)",
               "let icore = i(vcore)",
@@ -135,18 +139,15 @@ def waveforms(folder):
 
 
 # PRESET
-def preset(vdd):
-    """Band nearest 5.0 GHz at V_mid, and the control voltage that puts it there, from the oscillator's band table."""
-    v_mid = vdd / 2
-    text, segments = vco.deck(spice.corner(), PRESET_BANDS)
-    table = vco.table(spice.measures(spice.run(text, spice.workdir("loop_preset"), "sweep")), segments)
+def lock_point(table, bands, v_mid):
+    """The band whose straight line between the window's edges reaches 5.0 GHz nearest V_mid: (band, vctrl, gain)."""
     candidates = []
-    for band in PRESET_BANDS:
-        low, high = table[band, 0], table[band, 1]
-        gain = (high - low) * 1e9 / (2 * vco.WINDOW)
+    for band in bands:
+        low, high = table[band, 0] * 1e9, table[band, 1] * 1e9
+        gain = (high - low) / (2 * vco.WINDOW)
         if gain <= 0:
             continue
-        vctrl = v_mid - vco.WINDOW + (F_TARGET - low * 1e9) / gain
+        vctrl = v_mid - vco.WINDOW + (F_TARGET - low) / gain
         candidates.append((abs(vctrl - v_mid), band, vctrl, gain))
     if not candidates:
         raise spice.SimulationError("no band has a positive oscillator gain")
@@ -154,6 +155,13 @@ def preset(vdd):
     if abs(vctrl - v_mid) > 0.15:
         raise spice.SimulationError(f"the preset vctrl {vctrl:.3f} V lies more than 0.15 V from V_mid {v_mid:.3f} V")
     return band, vctrl, gain
+
+
+def preset(vdd):
+    """Band nearest 5.0 GHz at V_mid, and the control voltage that puts it there, from the oscillator's band table."""
+    text, segments = vco.deck(spice.corner(), PRESET_BANDS)
+    table = vco.table(spice.measures(spice.run(text, spice.workdir("loop_preset"), "sweep")), segments)
+    return lock_point(table, PRESET_BANDS, vdd / 2)
 
 
 # PROBE

@@ -22,7 +22,7 @@ def main():
 
     table = np.loadtxt(args.folder / "phase_error.csv", delimiter=",", skiprows=1, ndmin=2)
     t, wave = measure.read_wrdata(args.folder / "loop.dat", ["v(ref_in)", "v(xcore.fb)", "osc", "q", "icore",
-                                                             "v(xcore.vctrl)"])
+                                                             "v(xcore.vctrl)", "v(xcore.xlf.c1)"])
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
     upper.plot(table[:, 0] * 1e6, table[:, 1] * 1e12, ".-", markersize=3)
     upper.axhline(100, color="grey", linestyle=":")

@@ -111,5 +111,7 @@ covers the fix in this repository, or says plainly that nothing covers it yet. T
      - Serious
      - The pump's minimum is lowered to 5 I_u, I_cp = (5 + icp) I_u, and the trim becomes icp = round(K_t / dn) - 5
        with the gain-count limits widened to match. The ss, 105 C, res bcs crossing is added to the budget.
-     - pll_cp is built with the 5 I_u minimum (benches/tb_cp.sp). The ladder voltage at the crossing is measured by
-       benches/tb_vforce.sp. The widened limits and the model's calibration at the crossing are not built yet.
+     - pll_cp is built with the 5 I_u minimum (benches/tb_cp.sp: 26.9 uA at code 0, tt). benches/tb_vforce.sp
+       on the schematic gives V_hi - V_lo of 0.410 V at the crossing against 0.375 V at the slow corner, so the
+       crossing is the worst case, though less far out than the estimate. The widened limits and the model's
+       calibration at the crossing are not built yet and stand in signoff/pending.
