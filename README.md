@@ -20,7 +20,24 @@ Every figure comes from ngspice on the schematics (no block is drawn yet) unless
 column names the bench and corner; the sign-off benches run under `signoff run signoff/pll.toml`, the design decks
 under `python3 benches/run_deck.py`. CPU times are of one core.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Source and run |
+|---|---|---|---|
+| lock_typical | 38.8 ps largest phase error over the last ten cycles | at most 100 ps | schematic, `benches/loop.py` at tt (whole transistor settling run) |
+| lock_corners | 38.8 / 51.9 / 67.4 ps at tt / slow / fast | at most 100 ps | schematic, `benches/loop.py` at each corner |
+| cycles_typical, cycles_corners | 10 of 10 at tt, slow and fast | 10 | schematic, `benches/loop.py`, ten cycles with the reference 300 ps late |
+| power | 9.0 mW at tt (7.6 slow, 10.2 fast) | at most 36 mW | schematic, `benches/loop.py`, pll_core in lock |
+| vco_low | 4.482 / 4.376 / 4.578 GHz at tt / slow / fast | at most 4.9 GHz | schematic (bank not drawn yet), `benches/vco.py` |
+| vco_high | 5.878 / 5.921 / 5.812 GHz | at least 5.1 GHz | schematic, `benches/vco.py` |
+| vco_overlap | 28.6 / 24.0 / 36.5 MHz | at least 10 MHz | schematic, `benches/vco.py` |
+| coil | 2 turns, 270 um, L_s 1.199 nH, Q 9.1 at 5 GHz | L_s 1.10 to 1.20 nH | model, `make coil` |
+| bw_low, bw_high, phase_margin, jitter, search_window, lock_time | not built | | the loop model is not built yet |
+| spur, static_phase | not built | | the PFD and pump bench is not built yet |
+| agreement | not built | | needs the loop model |
+| logic and flow rows | not built | | pll_ctrl is not built yet |
+
+The loop figures come from one run of `SIGNOFF_CORNER=C python3 benches/loop.py` at each corner, which is the command
+that `signoff` runs as the bench loop. It took 782, 977 and 1002 s of CPU at tt, slow and fast. The timed probe
+chose the whole transistor settling run at every corner. The vco bench took 226, 156 and 160 s.
 
 Rows of the specification that are not met or not built yet are listed, each with its reason, in `signoff/pending`,
 which CI prints. Until every one of them is closed the sign-off ends SIGNOFF OPEN, not SIGNOFF PASS.

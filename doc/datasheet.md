@@ -26,7 +26,36 @@ from an extracted layout. Each names the deck or bench that produced it and the 
 
 ## Closed loop
 
-LOOP_TABLE
+The loop bench (benches/loop.py) presets each corner from its own band sweep (bands 8 to 24 at the edges of the
+lock window), starts the loop with the filter at the locked vctrl and a 1 ns phase error, runs 80 reference cycles,
+and then delays the reference by 300 ps for ten judged cycles. A timed probe of the whole transistor deck (20 ns,
+pump off) decides between the whole transistor settling run and the two-run substitute, which settles with the
+oscillator and dividers as a phase-domain block and then runs the ten cycles on transistors alone. Phase error is
+t_fb - t_ref at the detector's inputs. A judged cycle counts when the oscillator gave 32 cycles between its
+feedback edges and the net charge into the filter (C1 v(c1) + C2 v(vctrl)) has the sign of the error less the
+static error of the settling run.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Preset band / vctrl | 16 / 0.554 V | 15 / 0.535 V | 18 / 0.692 V | within 0.15 V of V_mid |
+| K_vco of the preset band | 290 MHz/V | 307 MHz/V | 286 MHz/V | |
+| Probe, CPU per time point | 5.6 ms | 8.3 ms | 9.0 ms | |
+| Choice | whole transistor run | whole transistor run | whole transistor run | |
+| Phase error at the first judged edge | 944 ps | 915 ps | 963 ps | |
+| Largest error over the last ten cycles (lock_typical, lock_corners) | 38.8 ps | 51.9 ps | 67.4 ps | at most 100 ps |
+| Mean error over those cycles | -34.3 ps | -48.7 ps | -58.9 ps | |
+| Judged cycles that counted (cycles_typical, cycles_corners) | 10 | 10 | 10 | 10 |
+| Power of pll_core in lock | 9.0 mW | 7.6 mW | 10.2 mW | at most 36 mW at tt |
+| CPU of the bench, one core | 782 s | 977 s | 1002 s | 1800 s |
+
+All from the schematic, each from one run of `SIGNOFF_CORNER=C python3 benches/loop.py`. The mean error over the
+last ten cycles still holds some of the settling tail. The static phase error row is judged by the PFD and pump
+bench, which is not built yet.
+
+![lock transient](plots/lock_transient.png)
+
+The lock transient above is the settling run at tt (`python3 benches/plot_lock.py` on the run folder of
+`SIGNOFF_CORNER=tt python3 benches/loop.py`). The reference moves 300 ps late at 0.53 us, where vctrl drops.
 
 ## Oscillator
 
@@ -104,6 +133,6 @@ The whole core in lock is in the closed-loop table above (row power).
 
 | Bench | CPU, one core | Run |
 |---|---|---|
-| vco | CPU_VCO | `signoff sim signoff/pll.toml vco` |
-| loop | CPU_LOOP | `signoff sim signoff/pll.toml loop` |
-| CI, whole | CPU_CI | `bash .ci/run` on 8 cores |
+| vco | 226 s tt, 156 s slow, 160 s fast | `SIGNOFF_CORNER=C python3 benches/vco.py` |
+| loop | 782 s tt, 977 s slow, 1002 s fast | `SIGNOFF_CORNER=C python3 benches/loop.py` |
+| CI, whole | CI_WALL | `bash .ci/run` on 8 cores, in a clean clone |
