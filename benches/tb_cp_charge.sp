@@ -112,7 +112,7 @@ repeat 2
       set worst_value = $&spe
     end
 
-    * RIPPLE AND THE SPUR IT GIVES WITH THE LARGEST OSCILLATOR GAIN OF THE PLAN, 400 MHz/V
+    * RIPPLE AND THE SPUR IT GIVES WITH THE LARGEST OSCILLATOR GAIN BUDGETED, 400 MHz/V
     if offset_index eq 0
       linearize v(vctrl)
       let inside = (time ge first) * (time lt last)

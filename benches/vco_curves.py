@@ -1,4 +1,4 @@
-"""Tuning curves of pll_osc at typical: every 4th band over vctrl 0.2 to 1.0 V, in one transient."""
+"""Tuning curves of pll_osc at typical: every band over vctrl 0.2 to 1.0 V, in one transient."""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,8 @@ import numpy as np
 import spice
 import vco
 
-BANDS = list(range(0, vco.BANDS, 4)) + [vco.BANDS - 1]
+BANDS = list(range(vco.BANDS))
+LABELLED = (0, 8, 16, 24, 31)
 LOW, HIGH = 0.2, 1.0
 START = 8e-9
 SETTLE = 5e-9
@@ -96,8 +97,10 @@ def plot(result, vdd):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     middle = vdd / 2
     axes.axvspan(middle - vco.WINDOW, middle + vco.WINDOW, color="0.9", label="lock window")
+    colours = plt.get_cmap("viridis")
     for band, (level, frequency) in result.items():
-        axes.plot(level, frequency, lw=1.2, label=f"band {band}")
+        label = f"band {band}" if band in LABELLED else None
+        axes.plot(level, frequency, lw=0.9, color=colours(band / (vco.BANDS - 1)), label=label)
     axes.axhspan(4.9, 5.1, color="tab:green", alpha=0.12)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, and again later for a second set of
+The architecture was reviewed before design work by reading it against the specification, and again later for a second set of
 cases. Each row below is a fault that was shown with a concrete failing case. The last column names the test or run that
 covers the fix in this repository, or says plainly that nothing covers it yet. The row numbers are the review's own.
 
@@ -63,8 +63,9 @@ covers the fix in this repository, or says plainly that nothing covers it yet. T
      - Serious
      - One oscillator transient that steps band and vctrl, a phase-domain substitute with no 5 GHz node, and a timed
        probe of the whole deck that chooses.
-     - benches/vco.py (one transient a corner) and benches/loop.py (prints the probe's CPU per time point and its
-       choice). The substitute is not built, so a corner where the probe refuses the whole run fails.
+     - benches/vco.py (one transient a corner) and benches/loop.py, which prints the probe's CPU per time point and
+       its choice. The whole transistor run was chosen at every corner in the datasheet's runs. The substitute was
+       run once at tt with `--substitute` (lock error 39.0 ps, 10 of 10 cycles, 668 s of CPU, schematic).
    * - DR-8
      - The closed-loop bandwidth is 3.30 MHz where the open-loop crossover is 2.00 MHz, so a -3 dB reading fails
        bw_high everywhere.

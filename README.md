@@ -50,7 +50,7 @@ of `SIGNOFF PASS` from `signoff run` means signed off.
 
 | Command | What it does |
 |---|---|
-| `make lock` | builds every netlist and the coil model, then runs the closed loop at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`, about 25 minutes of CPU) |
+| `make lock` | builds every netlist and the coil model, then runs the closed loop at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`, about 13 minutes of CPU) |
 | `make test` | builds everything and passes the Python tests |
 | `signoff run signoff/pll.toml` | the whole sign-off: every bench at the typical, slow and fast corners against the locked limits |
 | `make plots` | the tuning curves and the lock transient (minutes of CPU each) |

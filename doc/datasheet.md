@@ -2,7 +2,7 @@
 
 pll5g multiplies a 156.25 MHz reference by 32 in an LC oscillator at 5.0 GHz and delivers 2.5 GHz to the fabric
 clock of a switch chip. The loop is a type-2 charge-pump loop with a 2 MHz open-loop unity-gain frequency. This
-issue of the datasheet covers the analog core on schematics. The calibration logic (pll_ctrl), the loop model and
+edition of the datasheet covers the analog core on schematics. The calibration logic (pll_ctrl), the loop model and
 the drawn bank are not built yet, so the rows that depend on them are open (signoff/pending).
 
 All figures below come from ngspice on the schematics with the kit's models, unless a row says model. None comes
@@ -46,7 +46,7 @@ static error of the settling run.
 | Mean error over those cycles | -34.3 ps | -48.7 ps | -58.9 ps | |
 | Judged cycles that counted (cycles_typical, cycles_corners) | 10 | 10 | 10 | 10 |
 | Power of pll_core in lock | 9.0 mW | 7.6 mW | 10.2 mW | at most 36 mW at tt |
-| CPU of the bench, one core | 782 s | 977 s | 1002 s | 1800 s |
+| CPU of the bench, one core | 782 s | 977 s | 1002 s | 1800 s (CPU budget) |
 
 All from the schematic, each from one run of `SIGNOFF_CORNER=C python3 benches/loop.py`. The mean error over the
 last ten cycles still holds some of the settling tail. The static phase error row is judged by the PFD and pump
@@ -68,11 +68,11 @@ pll_cml2cmos.
 | Lowest band at V_mid + 0.15 V (vco_low) | 4.482 GHz | 4.376 GHz | 4.578 GHz | at most 4.9 GHz |
 | Highest band at V_mid - 0.15 V (vco_high) | 5.878 GHz | 5.921 GHz | 5.812 GHz | at least 5.1 GHz |
 | Least overlap of adjacent bands (vco_overlap) | 28.6 MHz | 24.0 MHz | 36.5 MHz | at least 10 MHz |
-| CPU of the bench, one core | 226 s | 156 s | 160 s | 240 s (plan) |
+| CPU of the bench, one core | 226 s | 156 s | 160 s | 240 s (CPU budget) |
 
 At tt 5.0 GHz falls in band 16 (4.969 to 5.057 GHz across the window), steps near 5 GHz are 38 to 56 MHz, and
 K_vco is 293 MHz/V at band 16, falling from 465 MHz/V at band 0 to 210 MHz/V at band 31 (benches/vco.py and
-benches/vco_curves.py at tt). The tail runs at about 1.5 mA rather than the planned 2 mA, because the tank is
+benches/vco_curves.py at tt). The tail runs at about 1.5 mA rather than the budgeted 2 mA, because the tank is
 voltage-limited at about 1.0 V peak differential. The core draws 1.95 mW with its bias branches.
 
 ![tuning curves](plots/vco_tuning.png)
@@ -90,6 +90,8 @@ the tank capacitances of model/tank.toml the bank spans 4.56 to 6.01 GHz at cap 
 (model), so both contain 4.9 to 5.1 GHz.
 
 ![coil figure of merit](plots/coil_fom.png)
+
+The plot above is written by `make coil` (model/coil.py), on the kit's substrate.
 
 ## Blocks
 
@@ -111,7 +113,7 @@ the tank capacitances of model/tank.toml the bank spans 4.56 to 6.01 GHz at cap 
 
 At the ss, 1.14 V, -40 C crossing pll_bias gives only 63 uA on ib_div, and pll_cml2cmos stops following above about
 5.5 GHz input, so the divider chain miscounts at 6 GHz there (benches/tb_div.sp on a copy with the temperature and
-supply changed). The plan's design-review case for pll_div2 (6 GHz at the slow corner) holds, but this crossing
+supply changed). Design-review row DR-10 (6 GHz at the slow corner) holds, but this crossing
 does not, and the band search must stay below 5.5 GHz there until the bias or the converter is changed. The notes
 under doc/notes/ give the design of each block and each failure met.
 
@@ -135,4 +137,4 @@ The whole core in lock is in the closed-loop table above (row power).
 |---|---|---|
 | vco | 226 s tt, 156 s slow, 160 s fast | `SIGNOFF_CORNER=C python3 benches/vco.py` |
 | loop | 782 s tt, 977 s slow, 1002 s fast | `SIGNOFF_CORNER=C python3 benches/loop.py` |
-| CI, whole | CI_WALL | `bash .ci/run` on 8 cores, in a clean clone |
+| CI, whole | 748 s of wall time | `bash .ci/run` on 8 cores, in a clean clone with an empty HOME |

@@ -13,7 +13,7 @@ phase error (feedback late), runs 96 reference cycles, and then delays the refer
 
 The stand-in oscillator is the phase-domain block pll_osc_phase (5.0 GHz at V_mid, 280 MHz/V). With it the ten-cycle
 judge can't count oscillator cycles, so only the charge signs of steps 1 to 3 mean anything there. They were right
-in every counted cycle. The error trajectory follows the linear model of the plan's nominal loop (error below 100 ps
+in every counted cycle. The error trajectory follows the linear model of the nominal loop (PLL architecture, Budgets) (error below 100 ps
 after about 0.46 us), so the filter and the pump gain are as designed.
 
 Step 4 is the whole transistor deck, preset from its own band table (band 16, vctrl 0.554 V). It settles faster
@@ -33,6 +33,6 @@ K_vco is 290 MHz/V rather than 280. Its ten judged cycles all counted 32 oscilla
 - A first whole transistor run was preset by hand to band 10 from an early band table. The bank had changed since,
   so the oscillator started about 300 MHz high, the loop slipped cycles for the whole run and ended 1.9 ns off.
   Fix: the loop bench always presets from a band sweep of the oscillator at the same corner (bands 8 to 24), as the
-  plan asks for every corner, and refuses a preset more than 0.15 V from V_mid.
+  architecture asks for every corner (PLL architecture, Verification), and refuses a preset more than 0.15 V from V_mid.
 - The stand-in pump first switched cp_en and the code bits with hard comparisons and also stopped the transient.
   Fix: smooth tanh thresholds in pll_cp_b.
