@@ -77,7 +77,7 @@ voltage-limited at about 1.0 V peak differential. The core draws 1.95 mW with it
 
 ![tuning curves](plots/vco_tuning.png)
 
-The tuning curves above come from `python3 benches/vco_curves.py` at tt (every fourth band, vctrl from 0.2 to
+The tuning curves above come from `python3 benches/vco_curves.py` at tt (every band, vctrl from 0.2 to
 1.0 V, schematic).
 
 ## Coil

@@ -82,7 +82,7 @@ The step into an odd band is smaller than the step into an even band (for exampl
 
 ## Tuning curves
 
-benches/vco_curves.py ramps vctrl from 0.2 to 1.0 V and back on every 4th band and on band 31, in one transient at typical with the same loads as the bench (`python3 benches/vco_curves.py`, 5.3 min of CPU). Each point averages 8 periods against the mean vctrl at the varactors over those periods. The gain printed for each band is a straight-line fit inside the lock window: 467 MHz/V at band 0, 291 MHz/V at band 16 and 214 MHz/V at band 31.
+benches/vco_curves.py ramps vctrl from 0.2 to 1.0 V and back on every band, in one transient at typical with the same loads as the bench (`python3 benches/vco_curves.py`, about 16 min of CPU). Each point averages 8 periods against the mean vctrl at the varactors over those periods. The gain printed for each band is a straight-line fit inside the lock window: 467 MHz/V at band 0, 290 MHz/V at band 16 and 210 MHz/V at band 31.
 
 ![tuning curves at typical](../plots/vco_tuning.png)
 
