@@ -15,7 +15,8 @@ xn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xref ref_src ref vdd vss drive
 xfb fb_src fb vdd vss drive
 xpfd vpfd vss ref fb up upb dn dnb pll_pfd
-iib vdd ib 10u
+* about 10 uA from vdd through a kit resistor, since pll_bias needs 0.5 us to start and the run is 52 ns
+xrib vdd ib vss rppd w=1e-6 l=280e-6 b=0 m=1
 xcp vdd vss ib vdd up upb dn dnb vss vss vdd vdd vss out pll_cp
 .ends
 
