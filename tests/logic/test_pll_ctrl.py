@@ -1,0 +1,558 @@
+"""Self-checking bench of pll_ctrl in Icarus, with the oscillator plant closing its loops."""
+
+import functools
+import json
+import math
+import os
+import random
+import re
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+
+import plant
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests/cases"
+PACKAGE = ROOT / "rtl/pll_ctrl_pkg.sv"
+SEED = 2061
+CLOCK_FS = 12_800_000
+FS = 1e-15
+TAU = 0.5e-6                 # closed-loop settling of the plant's vctrl
+WINDOW_V = 0.15              # lock window either side of V_mid
+LOCK_TIME_LIMIT = 80e-6
+
+OUTPUTS = ["pd", "cp_en", "frc_mid", "frc_lo", "frc_hi", "band", "icp", "lock", "lol", "cal_fail", "reg_rdata"]
+STATES = {"IDLE": 0, "POWERUP": 1, "SEARCH": 2, "NEAREST": 3, "GAIN": 4, "TRIM": 5, "CLOSE": 6, "ACQUIRE": 7,
+          "LOCKED": 8, "FAILED": 9, "HOLD": 10, "LOST": 11}
+CTRL, BAND_OVR, ICP_OVR, STATUS, BAND, ICP, GAIN, COUNT = range(8)
+RUN, RELOCK, BAND_OVERRIDE, PUMP_OVERRIDE, HOLD_OPEN = (1 << bit for bit in range(5))
+
+
+def constants():
+    text = PACKAGE.read_text()
+    return {name: int(value) for name, value in re.findall(r"localparam int (\w+) = (-?\d+);", text)}
+
+
+K = constants()
+
+
+def table(corner):
+    return plant.load_table(CASES / f"osc_table_{corner}.csv")
+
+
+def shifted(source, hertz):
+    lines = {band: (slope, middle + hertz) for band, (slope, middle) in source.lines.items()}
+    return plant.Table(source.corner, source.v_lo, source.v_mid, source.v_hi, lines)
+
+
+def now():
+    return get_sim_time("fs") * FS
+
+
+def signed8(value):
+    return value - 256 if value >= 128 else value
+
+
+class Bench:
+    def __init__(self, dut, name):
+        self.dut = dut
+        self.name = name
+        self.rng = random.Random(f"{SEED}-{name}")
+        self.checks = 0
+        self.failed = []
+        self.unknown = 0
+        self.crash = None
+        self.table = table("tt")
+        self.phase = 0.0
+        self.vctrl = self.table.v_mid
+        self.lock_shift = 0.0        # closed loop settles at the target times (1 + lock_shift)
+        self.forced_hz = None        # oscillator frequency whatever the codes
+        self.cnt_stopped = False
+        self.tau = TAU
+        self.clock = Clock(dut.clk, CLOCK_FS, unit="fs")
+        self.tasks = []
+
+    # CHECKS
+    def check(self, condition, what):
+        self.checks += 1
+        if not condition:
+            self.failed.append(what)
+            self.dut._log.error("check failed: %s", what)
+
+    def record(self):
+        path = Path(os.environ.get("LOGIC_RECORDS", "logic_records.jsonl"))
+        entry = {"case": self.name, "checks": self.checks, "failed": self.failed, "unknown": self.unknown,
+                 "crash": self.crash}
+        with open(path, "a") as out:
+            out.write(json.dumps(entry) + "\n")
+
+    # SIGNALS
+    @staticmethod
+    def level(handle):
+        value = handle.value
+        return int(value) if value.is_resolvable else None
+
+    def out(self, name):
+        return self.level(getattr(self.dut, name))
+
+    def state(self):
+        return self.level(self.dut.state)
+
+    def sample_outputs(self):
+        for name in OUTPUTS:
+            if not getattr(self.dut, name).value.is_resolvable:
+                self.unknown += 1
+
+    async def watch_outputs(self):
+        await RisingEdge(self.dut.clk)
+        while True:
+            await FallingEdge(self.dut.clk)
+            self.sample_outputs()
+
+    # OSCILLATOR PLANT
+    def codes(self):
+        names = ("pd", "frc_mid", "frc_lo", "frc_hi", "cp_en", "band")
+        values = tuple(self.out(name) for name in names)
+        return None if None in values or values[0] == 1 else values[1:]
+
+    def frequency(self, codes, step):
+        mid, low, high, closed, band = codes
+        if mid:
+            self.vctrl = self.table.v_mid
+        elif low:
+            self.vctrl = self.table.v_lo
+        elif high:
+            self.vctrl = self.table.v_hi
+        elif closed:
+            settled = plant.locked_vctrl(self.table, band, plant.TARGET_HZ * (1 + self.lock_shift))
+            self.vctrl += (settled - self.vctrl) * (1 - math.exp(-step / self.tau))
+        if self.forced_hz is not None:
+            return self.forced_hz
+        return self.table.frequency(band, self.vctrl)
+
+    async def drive_cnt_clk(self):
+        dut = self.dut
+        dut.cnt_clk.value = 0
+        level = 0
+        previous = None
+        step = 0.0
+        while True:
+            codes = self.codes()
+            if self.cnt_stopped:
+                await Timer(100, "ns")
+                continue
+            if codes is None:
+                previous = None
+                if self.out("pd") == 1:
+                    await FallingEdge(dut.pd)
+                else:
+                    await Timer(10, "ns")
+                continue
+            half = plant.DIVIDE / self.frequency(codes, step) / 2
+            wait = half
+            if previous is None:
+                wait = 2 * half * self.phase + 1e-12
+            elif codes != previous:
+                # A new band or forcing starts the divider at an arbitrary phase.
+                wait += 2 * half * self.rng.random()
+            previous = codes
+            await Timer(round(wait / FS), "fs")
+            step = wait
+            if not self.cnt_stopped:
+                level ^= 1
+                dut.cnt_clk.value = level
+
+    # REGISTER PORT
+    async def write(self, address, data):
+        await FallingEdge(self.dut.clk)
+        self.dut.reg_addr.value = address
+        self.dut.reg_wdata.value = data
+        self.dut.reg_we.value = 1
+        await FallingEdge(self.dut.clk)
+        self.dut.reg_we.value = 0
+
+    async def read(self, address):
+        await FallingEdge(self.dut.clk)
+        self.dut.reg_addr.value = address
+        await Timer(1, "ns")
+        return self.level(self.dut.reg_rdata)
+
+    # SEQUENCES
+    async def begin(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.reg_we.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        self.clock.start(start_high=False)
+        self.tasks = [cocotb.start_soon(self.watch_outputs()), cocotb.start_soon(self.drive_cnt_clk())]
+        await Timer(40, "ns")
+
+    async def restart(self, source=None, phase=None, hold_cycles=3):
+        """Reset with a given table and count phase, released between clock edges."""
+        if source is not None:
+            self.table = source
+        if phase is not None:
+            self.phase = phase
+        self.dut.rst_n.value = 0
+        self.vctrl = self.table.v_mid
+        for _ in range(hold_cycles):
+            await FallingEdge(self.dut.clk)
+        await Timer(3, "ns")
+        self.dut.rst_n.value = 1
+        return now()
+
+    async def wait_for(self, predicate, cycles):
+        for _ in range(cycles):
+            await RisingEdge(self.dut.clk)
+            await Timer(1, "ns")
+            if predicate():
+                return True
+        return False
+
+    async def wait_state(self, name, cycles=20000):
+        """Wait for a state, then two cycles more so that the registered outputs follow it."""
+        reached = await self.wait_for(lambda: self.state() == STATES[name], cycles)
+        await self.wait_for(lambda: False, 2)
+        return reached
+
+    async def lock_from(self, released, limit=12000):
+        locked = await self.wait_for(lambda: self.out("lock") == 1, limit)
+        elapsed = now() - released
+        return locked, elapsed
+
+    async def check_calibration(self, label, elapsed=None):
+        """Lock, band, gain and pump code against the plant's exact values."""
+        source = self.table
+        band, icp = self.out("band"), self.out("icp")
+        self.check(self.out("lock") == 1 and self.out("cal_fail") == 0, f"{label}: locked without cal_fail")
+        self.check(self.out("cp_en") == 1 and not (self.out("frc_mid") or self.out("frc_lo") or self.out("frc_hi")),
+                   f"{label}: loop closed, nothing forced")
+        if elapsed is not None:
+            self.check(elapsed <= LOCK_TIME_LIMIT, f"{label}: lock {elapsed * 1e6:.1f} us after reset")
+        if band is None or icp is None:
+            self.check(False, f"{label}: band and icp known")
+            return
+        gain = await self.read(GAIN)
+        exact = plant.gain_counts(source, band, K["GAIN_WINDOW"])
+        self.check(gain is not None and abs(gain - exact) <= 2, f"{label}: GAIN {gain} against exact {exact:.2f}")
+        if gain:
+            self.check(icp == plant.trim_code(gain, K["K_T"], K["ICP_OFFSET"]), f"{label}: icp {icp} for GAIN {gain}")
+        self.check(abs(self.vctrl - source.v_mid) <= WINDOW_V,
+                   f"{label}: locked vctrl {self.vctrl:.3f} V, V_mid {source.v_mid:.3f} V")
+        nearest = plant.nearest_band(source)
+        self.dut._log.info("%s: band %s icp %s GAIN %s (exact %.2f) vctrl %.3f V lock %s us", label, band, icp, gain,
+                           exact, self.vctrl, "-" if elapsed is None else f"{elapsed * 1e6:.1f}")
+        count_hz = plant.frequency_for_counts(1, K["FINE_WINDOW"])
+        error = abs(source.frequency(band, source.v_mid) - plant.TARGET_HZ)
+        best = abs(source.frequency(nearest, source.v_mid) - plant.TARGET_HZ)
+        self.check(error <= best + 2 * count_hz, f"{label}: band {band} ({error / 1e6:.1f} MHz off), "
+                                                 f"nearest {nearest} ({best / 1e6:.1f} MHz off)")
+
+    async def check_failed(self, label, band=None):
+        """cal_fail, no lock, loop closed at the default pump code."""
+        self.check(self.out("cal_fail") == 1 and self.out("lock") == 0, f"{label}: cal_fail without lock")
+        self.check(self.out("cp_en") == 1 and not (self.out("frc_mid") or self.out("frc_lo") or self.out("frc_hi")),
+                   f"{label}: loop left closed")
+        self.check(self.out("icp") == K["ICP_DEFAULT"], f"{label}: icp {self.out('icp')} is the default")
+        if band is not None:
+            self.check(self.out("band") == band, f"{label}: band {self.out('band')}, expected {band}")
+
+    async def calibrate(self, label, source=None, phase=None):
+        released = await self.restart(source, phase)
+        locked, elapsed = await self.lock_from(released)
+        self.check(locked, f"{label}: lock reached")
+        if locked:
+            await self.check_calibration(label, elapsed)
+        return locked
+
+
+def case(function):
+    @functools.wraps(function)
+    async def run(dut):
+        bench = Bench(dut, function.__name__)
+        try:
+            await bench.begin()
+            await function(bench)
+            bench.sample_outputs()
+        except Exception as error:
+            bench.crash = repr(error)
+            raise
+        finally:
+            for task in bench.tasks:
+                task.cancel()
+            bench.clock.stop()
+            bench.record()
+        assert not bench.failed, f"{len(bench.failed)} of {bench.checks} checks failed"
+    return cocotb.test()(run)
+
+
+# CASES
+@case
+async def phase_sweep(bench):
+    for step in range(8):
+        await bench.calibrate(f"phase {step}/8", table("tt"), step / 8 + 0.013)
+
+
+@case
+async def capacitance_corners(bench):
+    for factor in (0.9, 1.1):
+        for phase in (0.1, 0.6):
+            await bench.calibrate(f"cap x{factor} phase {phase}", plant.capacitance_scaled(table("tt"), factor), phase)
+
+
+@case
+async def half_count_decision(bench):
+    # Band 16 at V_mid reads 256.5 counts in the first coarse window, so the decision goes either way.
+    source = table("tt")
+    middle = source.frequency(16, source.v_mid)
+    source = shifted(source, plant.frequency_for_counts(256.5, K["COARSE_WINDOW"]) - middle)
+    for phase in (0.0, 0.25, 0.5, 0.75):
+        if await bench.calibrate(f"half count phase {phase}", source, phase):
+            bench.check(bench.out("band") == 16, f"half count phase {phase}: band {bench.out('band')} is 16")
+
+
+@case
+async def count_of_63_5_cycles(bench):
+    bench.forced_hz = plant.frequency_for_counts(127, K["COARSE_WINDOW"])
+    for phase in (0.0, 0.3, 0.55, 0.8):
+        await bench.restart(table("tt"), phase)
+        for window in range(K["COARSE_STEPS"]):
+            done = await bench.wait_for(lambda: bench.level(bench.dut.window_done) == 1, 2000)
+            value = bench.level(bench.dut.window_count)
+            bench.check(done and value == 127, f"phase {phase} window {window}: {value} counts, expected 127")
+
+
+@case
+async def target_outside_bank(bench):
+    source = table("tt")
+    top = source.frequency(0, source.v_mid)
+    bottom = source.frequency(31, source.v_mid)
+    for label, factor, band in (("all bands high", 1.02 * plant.TARGET_HZ / bottom, 31),
+                                ("all bands low", 0.98 * plant.TARGET_HZ / top, 0)):
+        await bench.restart(plant.scaled(source, factor), 0.2)
+        failed = await bench.wait_state("FAILED", 4000)
+        bench.check(failed, f"{label}: calibration ends in FAILED")
+        await bench.check_failed(label, band)
+        status = await bench.read(STATUS)
+        bench.check(status == (STATES["FAILED"] << 4 | 0b0100), f"{label}: STATUS {status}")
+
+    # Half a band step beyond band 0 the search must still succeed.
+    step = source.frequency(0, source.v_mid) - source.frequency(1, source.v_mid)
+    inside = plant.scaled(source, (plant.TARGET_HZ - 0.5 * step) / top)
+    if await bench.calibrate("half a step beyond band 0", inside, 0.4):
+        bench.check(bench.out("band") == 0, f"half a step beyond band 0: band {bench.out('band')}")
+
+
+@case
+async def stopped_reference(bench):
+    await bench.calibrate("before the stop", table("tt"), 0.3)
+    bench.clock.stop()
+    bench.dut.clk.value = 0
+    await Timer(200, "ns")
+    bench.check(bench.out("lock") == 0, "lock cleared 200 ns after logic_clk stopped")
+    bench.check(bench.out("lol") == 1, "lol set 200 ns after logic_clk stopped")
+    await Timer(1800, "ns")
+    bench.check(bench.out("lock") == 0 and bench.out("lol") == 1, "lock low, lol high at the end of the 2 us stop")
+    bench.clock.start(start_high=False)
+    released = now()
+    await Timer(100, "ns")
+    bench.check(bench.out("lol") == 1, "lol sticky after logic_clk returns")
+    locked, _ = await bench.lock_from(released)
+    bench.check(locked, "relock after logic_clk returns")
+    bench.check(bench.out("lol") == 1, "lol still set after relock")
+    await bench.write(STATUS, 0b10)
+    await Timer(20, "ns")
+    bench.check(bench.out("lol") == 0, "lol cleared by writing 1")
+
+
+@case
+async def cnt_clk_stopped_in_calibration(bench):
+    for step, extra in (("SEARCH", 40), ("GAIN", 300)):
+        await bench.restart(table("tt"), 0.7)
+        bench.cnt_stopped = False
+        reached = await bench.wait_state(step, 4000)
+        await bench.wait_for(lambda: False, extra)
+        bench.cnt_stopped = True
+        window = K["GAIN_WINDOW"] if step == "GAIN" else K["FINE_WINDOW"]
+        limit = 2 * window + K["GAIN_SETTLE"] + K["CLOSE_CYCLES"] + 16
+        failed = await bench.wait_state("FAILED", limit)
+        bench.check(reached and failed, f"cnt_clk stopped in {step}: FAILED within {limit} cycles")
+        await bench.check_failed(f"cnt_clk stopped in {step}")
+    bench.cnt_stopped = False
+
+
+@case
+async def cnt_clk_stopped_in_lock(bench):
+    await bench.calibrate("before the stop", table("tt"), 0.45)
+    bench.cnt_stopped = True
+    limit = 3 * K["LOCK_WINDOW"] + 16
+    cleared = await bench.wait_for(lambda: bench.out("lock") == 0, limit)
+    bench.check(cleared, f"lock cleared within {limit} cycles of cnt_clk stopping")
+    bench.check(bench.out("lol") == 1, "lol set when cnt_clk stopped")
+    failed = await bench.wait_state("FAILED", 4000)
+    bench.check(failed and bench.out("cal_fail") == 1, "the relock attempt without cnt_clk ends in cal_fail")
+    bench.cnt_stopped = False
+
+
+@case
+async def gain_zero_and_negative(bench):
+    for label, slope in (("K_vco 0", 0.0), ("K_vco -250 MHz/V", -250e6)):
+        source = plant.with_gain(table("tt"), slope)
+        await bench.restart(source, 0.15)
+        failed = await bench.wait_state("FAILED", 8000)
+        bench.check(failed, f"{label}: calibration ends in FAILED")
+        await bench.check_failed(label, plant.nearest_band(source))
+        gain = await bench.read(GAIN)
+        exact = max(plant.gain_counts(source, plant.nearest_band(source), K["GAIN_WINDOW"]), 0)
+        bench.check(gain is not None and abs(gain - exact) <= 2, f"{label}: GAIN {gain}, exact {exact:.1f}")
+
+
+@case
+async def frequency_step_in_lock(bench):
+    source = table("tt")
+    await bench.calibrate("before the step", source, 0.6)
+    first = bench.out("band")
+    bench.table = shifted(source, 250e6)
+    lost = await bench.wait_for(lambda: bench.out("lol") == 1, 6 * K["LOCK_WINDOW"])
+    bench.check(lost and bench.out("lock") == 0, "250 MHz step: lol set, lock cleared")
+    relocked = await bench.wait_for(lambda: bench.out("lock") == 1, 12000)
+    bench.check(relocked, "250 MHz step: relock with relock enabled")
+    if relocked:
+        await bench.check_calibration("after the step")
+        bench.check(bench.out("band") != first, f"after the step: band moved from {first}")
+
+    await bench.write(CTRL, RUN)
+    await bench.write(STATUS, 0b10)
+    bench.table = source
+    lost = await bench.wait_for(lambda: bench.out("lol") == 1, 6 * K["LOCK_WINDOW"])
+    bench.check(lost and bench.out("lock") == 0, "step back: lol set, lock cleared")
+    stays = await bench.wait_for(lambda: bench.out("lock") == 1 or bench.state() != STATES["LOST"], 2000)
+    bench.check(not stays, "relock disabled: no new lock, the loop waits in LOST")
+
+
+@case
+async def reset_in_every_step(bench):
+    source = table("tt")
+    expected = {"pd": 1, "cp_en": 0, "frc_mid": 0, "frc_lo": 0, "frc_hi": 0, "band": K["BAND_DEFAULT"],
+                "icp": K["ICP_DEFAULT"], "lock": 0, "lol": 0, "cal_fail": 0}
+    await bench.restart(source, 0.35)
+    for step, into in (("POWERUP", 50), ("SEARCH", 70), ("NEAREST", 150), ("GAIN", 600), ("TRIM", 5),
+                       ("CLOSE", 60), ("ACQUIRE", 90), ("LOCKED", 200)):
+        reached = await bench.wait_state(step, 20000)
+        bench.check(reached, f"reached {step}")
+        await bench.wait_for(lambda: False, into)
+        await Timer(4, "ns")
+        bench.dut.rst_n.value = 0
+        await Timer(1, "ns")
+        wrong = {name: bench.out(name) for name, value in expected.items() if bench.out(name) != value}
+        bench.check(not wrong, f"reset in {step}: outputs {wrong} at once")
+        control = await bench.read(CTRL)
+        bench.check(control == RUN | RELOCK, f"reset in {step}: CTRL {control}")
+        await bench.restart()
+    locked, elapsed = await bench.lock_from(now())
+    bench.check(locked, "lock after the last reset")
+    if locked:
+        await bench.check_calibration("after the last reset", elapsed)
+
+
+@case
+async def register_overrides(bench):
+    source = table("tt")
+    nearest = plant.nearest_band(source)
+    other = nearest + 1
+    await bench.restart(source, 0.05)
+    await bench.wait_state("GAIN", 4000)
+    await bench.write(BAND_OVR, other)
+    await bench.write(ICP_OVR, 3)
+    await bench.write(CTRL, RUN | RELOCK | BAND_OVERRIDE | PUMP_OVERRIDE)
+    locked, _ = await bench.lock_from(0.0)
+    bench.check(locked, "overrides written in GAIN: this calibration still locks")
+    if locked:
+        await bench.check_calibration("overrides written in GAIN")
+    readback = [await bench.read(address) for address in (CTRL, BAND_OVR, ICP_OVR)]
+    bench.check(readback == [RUN | RELOCK | BAND_OVERRIDE | PUMP_OVERRIDE, other, 3], f"readback {readback}")
+
+    await bench.write(CTRL, RELOCK | BAND_OVERRIDE | PUMP_OVERRIDE)
+    await bench.wait_for(lambda: False, 2)
+    bench.check(bench.out("pd") == 1 and bench.out("lock") == 0, "run cleared: powered down")
+    await bench.write(CTRL, RUN | RELOCK | BAND_OVERRIDE | PUMP_OVERRIDE)
+    visited = set()
+    bands = set()
+
+    def watch():
+        visited.add(bench.state())
+        if bench.state() not in (STATES["IDLE"], STATES["POWERUP"]):
+            bands.add(bench.out("band"))
+        return bench.out("lock") == 1
+    locked = await bench.wait_for(watch, 12000)
+    bench.check(locked, "next start with overrides locks")
+    bench.check(STATES["SEARCH"] not in visited and bands == {other}, f"band held at {other}: {sorted(bands)}")
+    bench.check(bench.out("icp") == 3, f"pump override: icp {bench.out('icp')}")
+    gain = await bench.read(GAIN)
+    exact = plant.gain_counts(source, other, K["GAIN_WINDOW"])
+    bench.check(gain is not None and abs(gain - exact) <= 2, f"override run: GAIN {gain}, exact {exact:.1f}")
+
+    await bench.write(CTRL, RUN | RELOCK | HOLD_OPEN)
+    held = await bench.wait_for(lambda: bench.out("lock") == 0 or bench.out("frc_mid") == 1, 600)
+    bench.check(not held, "hold written in lock: nothing changes")
+    await bench.write(CTRL, RELOCK | HOLD_OPEN)
+    await bench.write(CTRL, RUN | RELOCK | HOLD_OPEN)
+    reached = await bench.wait_state("HOLD", 8000)
+    bench.check(reached, "hold open: calibration ends in HOLD")
+    closed = await bench.wait_for(lambda: bench.out("cp_en") == 1 or bench.out("frc_mid") != 1 or
+                                  bench.out("lock") != 0, 1000)
+    bench.check(not closed, "hold open: vctrl forced to V_mid, pump off, no lock")
+    bench.check(bench.out("band") == nearest, f"hold open: band {bench.out('band')} calibrated")
+
+
+@case
+async def count_register(bench):
+    source = table("tt")
+    lock_counts = K["COUNTS_PER_CYCLE"] * K["LOCK_WINDOW"]
+    # A quick loop, so that both windows after the shift read it in full.
+    bench.tau = 0.1e-6
+    for shift in (4, -4):
+        await bench.calibrate(f"before {shift:+d} counts", source, 0.85)
+        await bench.write(CTRL, RUN)
+        count = await bench.read(COUNT)
+        bench.check(count is not None and abs(signed8(count)) <= 1, f"COUNT {count} in lock")
+        bench.lock_shift = shift / lock_counts
+        lost = await bench.wait_for(lambda: bench.out("lol") == 1, 6 * K["LOCK_WINDOW"])
+        await bench.wait_for(lambda: False, 2)
+        bench.check(lost and bench.out("lock") == 0, f"{shift:+d} counts off in lock: lol set, lock cleared")
+        bench.check(bench.state() == STATES["LOST"], f"{shift:+d} counts off, relock disabled: LOST")
+        count = await bench.read(COUNT)
+        bench.check(count is not None and signed8(count) == shift, f"COUNT {count} at {shift:+d} counts")
+        await bench.write(STATUS, 0b10)
+        bench.check(bench.out("lol") == 0, "lol cleared by writing 1")
+        bench.lock_shift = 0.0
+
+    # Four counts low from the start: no lock within the time-out.
+    bench.lock_shift = -4 / lock_counts
+    await bench.restart(source, 0.85)
+    closed = await bench.wait_state("ACQUIRE", 8000)
+    failed = await bench.wait_state("FAILED", K["LOCK_TIMEOUT"] + 8)
+    bench.check(closed and failed, f"-4 counts from closing: FAILED within {K['LOCK_TIMEOUT']} cycles")
+    await bench.check_failed("-4 counts from closing")
+    count = await bench.read(COUNT)
+    bench.check(count is not None and signed8(count) == -4, f"COUNT {count} at -4 counts while acquiring")
+    bench.lock_shift = 0.0
+
+    for factor, expected in ((1.6, 127), (0.4, -128)):
+        await bench.calibrate(f"before the x{factor} step", source, 0.2)
+        bench.forced_hz = factor * plant.TARGET_HZ
+        await bench.wait_for(lambda: bench.out("lol") == 1, 6 * K["LOCK_WINDOW"])
+        count = await bench.read(COUNT)
+        bench.check(count is not None and signed8(count) == expected, f"COUNT {count} saturates at {expected}")
+        bench.forced_hz = None
+
+
+@case
+async def corner_tables(bench):
+    for corner, phase in (("tt", 0.3), ("slow", 0.5), ("fast", 0.7)):
+        await bench.calibrate(f"{corner} table", table(corner), phase)
