@@ -4,7 +4,7 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists coil test lock plots bringup clean
+.PHONY: all netlists coil test lock plots bringup clean osc-tables logic
 
 all: netlists coil
 
@@ -49,6 +49,19 @@ test: all
 
 lock: all
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
+
+# OSCILLATOR TABLES FOR THE LOGIC BENCH
+# One vco bench run a corner, about 4 min of CPU each, so the three corners run side by side.
+OSC_CORNERS := tt slow fast
+
+osc-tables: all
+	$(MAKE) -j3 $(OSC_CORNERS:%=osc-table-%)
+
+osc-table-%:
+	SIGNOFF_CORNER=$* SIGNOFF_DIR=build/work/osc_table_$* $(PYTHON) benches/osc_table.py --corner $*
+
+logic:
+	$(PYTHON) benches/logic.py
 
 clean:
 	rm -rf build
