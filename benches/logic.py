@@ -71,8 +71,12 @@ def tally(records, results):
     entries = {}
     if records.exists():
         for line in records.read_text().splitlines():
-            entry = json.loads(line)
-            entries[entry["case"]] = entry
+            try:
+                entry = json.loads(line)
+                entries[entry["case"]] = entry
+                int(entry["checks"]), len(entry["failed"]), int(entry["unknown"])
+            except (ValueError, KeyError, TypeError) as error:
+                raise BenchError(f"garbled record in {records}: {error}") from None
 
     checks, failures, unknown, misses = 0, 0, 0, []
     for case in cases:

@@ -1,0 +1,2 @@
+module pll_ctrl (input logic clk;
+endmodule
