@@ -400,15 +400,16 @@ async def cnt_clk_stopped_in_lock(bench):
 
 
 @case
-async def gain_zero_and_negative(bench):
-    for label, slope in (("K_vco 0", 0.0), ("K_vco -250 MHz/V", -250e6)):
+async def gain_out_of_range(bench):
+    # The last gain overflows GAIN, which must hold 255.
+    for label, slope in (("K_vco 0", 0.0), ("K_vco -250 MHz/V", -250e6), ("K_vco 2.5 GHz/V", 2.5e9)):
         source = plant.with_gain(table("tt"), slope)
         await bench.restart(source, 0.15)
         failed = await bench.wait_state("FAILED", 8000)
         bench.check(failed, f"{label}: calibration ends in FAILED")
         await bench.check_failed(label, plant.nearest_band(source))
         gain = await bench.read(GAIN)
-        exact = max(plant.gain_counts(source, plant.nearest_band(source), K["GAIN_WINDOW"]), 0)
+        exact = min(max(plant.gain_counts(source, plant.nearest_band(source), K["GAIN_WINDOW"]), 0), 255)
         bench.check(gain is not None and abs(gain - exact) <= 2, f"{label}: GAIN {gain}, exact {exact:.1f}")
 
 
