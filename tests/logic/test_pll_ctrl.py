@@ -421,8 +421,14 @@ async def frequency_step_in_lock(bench):
     bench.table = shifted(source, 250e6)
     lost = await bench.wait_for(lambda: bench.out("lol") == 1, 6 * K["LOCK_WINDOW"])
     bench.check(lost and bench.out("lock") == 0, "250 MHz step: lol set, lock cleared")
-    relocked = await bench.wait_for(lambda: bench.out("lock") == 1, 12000)
+    powered = set()
+
+    def relock():
+        powered.add(bench.out("pd"))
+        return bench.out("lock") == 1
+    relocked = await bench.wait_for(relock, 12000)
     bench.check(relocked, "250 MHz step: relock with relock enabled")
+    bench.check(powered == {0}, f"250 MHz step: pd held low through the relock, saw {sorted(powered)}")
     if relocked:
         await bench.check_calibration("after the step")
         bench.check(bench.out("band") != first, f"after the step: band moved from {first}")
