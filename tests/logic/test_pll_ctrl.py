@@ -414,6 +414,34 @@ async def gain_out_of_range(bench):
 
 
 @case
+async def trim_range(bench):
+    # Gains that put dn near both ends of its range; the wide span is V_hi - V_lo at ss, 105 C, res bcs.
+    source = table("tt")
+    for label, slope, span in (("118 MHz/V", 118e6, None), ("465 MHz/V, 0.41 V span", 465e6, 0.41),
+                               ("860 MHz/V", 860e6, None), ("1 GHz/V", 1000e6, None)):
+        varied = plant.with_gain(source, slope)
+        if span is not None:
+            varied.v_lo, varied.v_hi = varied.v_mid - span / 2, varied.v_mid + span / 2
+        await bench.restart(varied, 0.65)
+        ended = await bench.wait_for(lambda: bench.out("lock") == 1 or bench.out("cal_fail") == 1, 12000)
+        gain = await bench.read(GAIN)
+        exact = plant.gain_counts(varied, bench.out("band"), K["GAIN_WINDOW"])
+        bench.check(ended and gain is not None and abs(gain - exact) <= 2, f"{label}: GAIN {gain}, exact {exact:.1f}")
+        bench.dut._log.info("%s: GAIN %s (exact %.1f) icp %s cal_fail %s", label, gain, exact, bench.out("icp"),
+                            bench.out("cal_fail"))
+        if gain is None:
+            continue
+        if K["DN_MIN"] <= gain <= K["DN_MAX"]:
+            bench.check(bench.out("lock") == 1 and bench.out("cal_fail") == 0, f"{label}: GAIN {gain} in range locks")
+            expected = plant.trim_code(gain, K["K_T"], K["ICP_OFFSET"])
+            bench.check(bench.out("icp") == expected, f"{label}: icp {bench.out('icp')}, expected {expected}")
+        else:
+            failed = await bench.wait_state("FAILED", K["CLOSE_CYCLES"] + 8)
+            bench.check(failed, f"{label}: FAILED after closing")
+            await bench.check_failed(f"{label}: GAIN {gain} out of range")
+
+
+@case
 async def frequency_step_in_lock(bench):
     source = table("tt")
     await bench.calibrate("before the step", source, 0.6)
