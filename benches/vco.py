@@ -32,18 +32,21 @@ def span_of(band):
     return (CYCLES + 1.2) / floor
 
 
-def schedule(vdd, bands=range(BANDS)):
-    """Segments (band, vctrl, switch time, start of the measure window, end): every band low, then every band high.
+def schedule(vdd, bands=range(BANDS), levels=None):
+    """Segments (band, vctrl, switch time, start of the measure window, end): every band at the first level,
+    then every band at the next, by default the lock window's edges.
 
-    Bands go in Gray order, so one bit moves at a time. A higher bit gets a longer wait because its wider
-    switch gate settles more slowly behind the 1 kohm drive.
+    Bands go in Gray order, forward and back at alternate levels, so one bit moves at a time. A higher bit gets
+    a longer wait because its wider switch gate settles more slowly behind the 1 kohm drive.
     """
     middle = vdd / 2
+    if levels is None:
+        levels = (middle - WINDOW, middle + WINDOW)
     order = [band for band in gray(BANDS) if band in bands]
     segments = []
     time = START
-    for level, bands in ((middle - WINDOW, order), (middle + WINDOW, order[::-1])):
-        for band in bands:
+    for index, level in enumerate(levels):
+        for band in (order if index % 2 == 0 else order[::-1]):
             switch = time
             if not segments:
                 switch = 0.0
@@ -108,9 +111,9 @@ def measure_cards(segments):
     return "\n".join(lines)
 
 
-def deck(here, bands=range(BANDS)):
+def deck(here, bands=range(BANDS), levels=None):
     vdd = here["vdd"]
-    segments = schedule(vdd, bands)
+    segments = schedule(vdd, bands, levels)
     stop = segments[-1][4]
     body = [
         "* pll_osc band table",

@@ -1,0 +1,450 @@
+"""Block runs at one corner and the phase-domain model of the loop that they feed: bandwidth, phase margin,
+the band search's window and the lock time."""
+
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import spice  # noqa: E402
+import vco  # noqa: E402
+from model import calibration, constants, measure  # noqa: E402
+from model import loop as phase_loop  # noqa: E402
+
+WINDOW = 0.15              # lock window, V either side of V_mid
+CODES = 32
+PHASE_STEP = 1e-9
+EDGE_MARGIN = 0.01         # V; window edges closer than this to V_lo or V_hi are not read again
+NEAR_BANDS = 6             # either side of the nominal band, read at the window's edges
+TANK_SWING = 0.4           # V a side into the divider, the low end of the oscillator's swing
+DIVIDER_SETTLE = 8e-9
+DIVIDER_STOP = 30e-9
+STARTUP_STOP = 4e-6
+PD_FALL = 50e-9
+SETTLE_LEVEL = 0.01
+ACQUIRE_PHASES = (-0.4, -0.15, 0.15, 0.4)   # of a reference period between the edges at closing
+# Logic cycles that the window engine spends outside its counting window: start, the settle test and the drain
+# wait for both counters' acknowledgements through their synchronisers.
+WINDOW_OVERHEAD = 10
+RESET_CYCLES = 3           # reset synchroniser and the step out of idle
+STDCELLS = spice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_vco", "pll_bank", "pll_div2",
+         "pll_cml2cmos", "pll_tspc_div2"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def _cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def _bias_lines():
+    """pll_bias with pd low and its divider and oscillator outputs into diodes sized as their input devices."""
+    return ["xbias vdd 0 pd ib_cp ib_vf ib_div ib_osc pll_bias",
+            "xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1",
+            "xosc_load ib_osc ib_osc vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 m=1"]
+
+
+# FORCED LEVELS
+def force_levels(here):
+    """V_lo, V_mid and V_hi on vctrl, each forcing gate on in turn, with the loop filter on the node."""
+    vdd = here["vdd"]
+    lines = ["* forced control voltages", spice.header(), spice.netlist(["pll_bias", "pll_vforce", "pll_lf"]),
+             ".param mid_on=0 lo_on=0 hi_on=0",
+             f"vsupply vdd 0 {vdd}",
+             "vpd pd_src 0 0", "rpd pd_src pd 1k",
+             *(f"v{name} {name}_src 0 {{vdd*{name[4:]}_on}}\nr{name} {name}_src {name} 1k"
+               for name in ("frc_mid", "frc_lo", "frc_hi")),
+             *_bias_lines(),
+             "xdiv_load ib_div ib_div 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1",
+             "xvf vdd 0 ib_vf frc_mid frc_lo frc_hi vctrl pll_vforce",
+             "xlf vctrl 0 pll_lf",
+             ".control"]
+    for level in ("mid", "lo", "hi"):
+        lines += ["alterparam mid_on = 0", "alterparam lo_on = 0", "alterparam hi_on = 0",
+                  f"alterparam {level}_on = 1", "reset", "op", "let forced = v(vctrl)", f'echo "v_{level} = $&forced"']
+    lines += [".endc", ".end", ""]
+    found = spice.measures(spice.run("\n".join(lines), spice.workdir("model_levels"), "levels"))
+    levels = {}
+    for name in ("v_lo", "v_mid", "v_hi"):
+        if name not in found:
+            raise BenchError(f"the forcing run printed no {name}")
+        levels[name] = found[name]
+    if not 0 < levels["v_lo"] < levels["v_mid"] < levels["v_hi"] < vdd:
+        raise BenchError(f"forced levels out of order: {levels}")
+    return levels
+
+
+# BAND TABLE
+def band_table(here, levels):
+    """Every band at V_lo, V_mid and V_hi in one transient, and the bands near 5.0 GHz again at the lock
+    window's edges where those lie outside V_lo to V_hi."""
+    v_mid = levels["v_mid"]
+    first = [levels["v_lo"], v_mid, levels["v_hi"]]
+    table = _sweep(here, range(vco.BANDS), first, "model_vco")
+    edges = [level for level in (v_mid - WINDOW, v_mid + WINDOW)
+             if level < first[0] - EDGE_MARGIN or level > first[-1] + EDGE_MARGIN]
+    if not edges:
+        return calibration.BandTable.from_dict(table, first), {}
+    rough = calibration.BandTable.from_dict(table, first)
+    nominal = min(range(vco.BANDS), key=lambda band: abs(rough.frequency(band, v_mid) - calibration.F_TARGET))
+    near = range(max(0, nominal - NEAR_BANDS), min(vco.BANDS, nominal + NEAR_BANDS + 1))
+    extra = _sweep(here, near, edges, "model_vco_edges")
+    return merge_tables(table, first, extra, edges), {"near": list(near), "edges": edges}
+
+
+def _sweep(here, bands, levels, name):
+    text, segments = vco.deck(here, bands, levels)
+    found = spice.measures(spice.run(text, spice.workdir(name), "sweep"))
+    return vco.table(found, segments)
+
+
+def merge_tables(table, levels, extra, extra_levels):
+    """One BandTable from a sweep of every band and a sweep of some bands at more levels. Bands missing at the
+    extra levels get them from their own curve, so their slope there is the end slope of the first levels."""
+    rough = calibration.BandTable.from_dict(table, levels)
+    everything = sorted(levels + extra_levels)
+    rows = []
+    for band in range(rough.bands):
+        row = []
+        for level in everything:
+            if level in extra_levels and (band, extra_levels.index(level)) in extra:
+                row.append(extra[band, extra_levels.index(level)] * 1e9)
+            elif level in extra_levels:
+                row.append(rough.frequency(band, level))
+            else:
+                row.append(table[band, levels.index(level)] * 1e9)
+        rows.append(row)
+    return calibration.BandTable(everything, rows)
+
+
+# LOOP FILTER
+def filter_values(here):
+    """R1, C1 and C2 of pll_lf from its admittance at 100 kHz, with the inner node splitting the current."""
+    lines = ["* pll_lf element values", spice.header(), spice.netlist(["pll_lf"]),
+             f"vin vctrl 0 dc {here['vdd'] / 2} ac 1", "xlf vctrl 0 pll_lf",
+             ".control", "ac dec 10 10k 1meg",
+             "let omega = 2*pi*frequency", "let current = -i(vin)", "let inner = v(xlf.c1)",
+             "let c1_all = -real(current)/(omega*imag(inner))",
+             "let c2_all = (imag(current) - omega*c1_all*real(inner))/omega",
+             "let r1_all = real((1 - inner)/(current - j(omega*c2_all)))",
+             "meas ac r1 find r1_all at=100k", "meas ac c1 find c1_all at=100k", "meas ac c2 find c2_all at=100k",
+             ".endc", ".end", ""]
+    found = spice.measures(spice.run("\n".join(lines), spice.workdir("model_filter"), "filter"))
+    values = {}
+    for name, low, high in (("r1", 1e3, 1e6), ("c1", 1e-12, 1e-10), ("c2", 1e-14, 1e-11)):
+        if name not in found or not low < found[name] < high:
+            raise BenchError(f"the filter run gave {name} = {found.get(name)}")
+        values[name] = found[name]
+    return values
+
+
+# DIVIDER DELAY
+def divider_delay(here):
+    """Latency from a tank crossing to the feedback edge at the detector's buffer, traced back edge by edge
+    through pll_div2, pll_cml2cmos, the four stages of pll_div16 and the detector's input buffer."""
+    vdd = here["vdd"]
+    frequency = calibration.F_TARGET
+    lines = ["* divider chain latency", spice.header(), spice.netlist(["pll_bias", "pll_div2", "pll_cml2cmos",
+                                                                        "pll_tspc_div2"]),
+             spice.include("spice/pll_div16.spice"), f'.include "{STDCELLS}"',
+             f"vsupply vdd 0 {vdd}", "vpd pd 0 0", *_bias_lines(),
+             f"vtankp tankp_src 0 sin({vdd / 2} {TANK_SWING} {frequency})",
+             f"vtankn tankn_src 0 sin({vdd / 2} {-TANK_SWING} {frequency})",
+             "rtankp tankp_src outp 50", "rtankn tankn_src outn 50",
+             # a noiseless latch can sit balanced, so one output gets a kick
+             "ikick d2p 0 pulse(0 1m 0.3n 20p 20p 100p 1)",
+             "xdiv2 vdd 0 ib_div outp outn d2p d2n pll_div2",
+             "xbuf_out vdd 0 d2p d2n clk_out pll_cml2cmos", "cwire clk_out 0 100f",
+             "xclk_load clk_load clk_out vdd 0 sg13g2_buf_4",
+             "xbuf_fb vdd 0 d2n d2p d2cmos pll_cml2cmos",
+             "xdiv16 vdd 0 d2cmos fb pll_div16",
+             "xfb_det fb_det fb vdd 0 sg13g2_buf_2", "cfb_wire fb_det 0 3f",
+             "xfb_tap fb_tap fb vdd 0 sg13g2_buf_1", "xcnt vdd 0 fb_tap cnt_clk pll_tspc_div2",
+             ".option method=trap rshunt=1e12",
+             f".tran {0.02 / frequency:.3e} {DIVIDER_STOP:.3e}",
+             ".control", "set wr_vecnames", "run",
+             "let tank = v(outp) - v(outn)", "let half = v(d2n) - v(d2p)",
+             "wrdata chain.dat tank half v(d2cmos) v(xdiv16.div2) v(xdiv16.div4) v(xdiv16.div8) v(fb) v(fb_det)",
+             ".endc", ".end", ""]
+    folder = spice.workdir("model_divider")
+    spice.run("\n".join(lines), folder, "divider")
+    names = ["tank", "half", "v(d2cmos)", "v(xdiv16.div2)", "v(xdiv16.div4)", "v(xdiv16.div8)", "v(fb)", "v(fb_det)"]
+    time, wave = measure.read_wrdata(folder / "chain.dat", names)
+    return chain_latency(time, wave, names, names[2:6], vdd, DIVIDER_SETTLE)
+
+
+def chain_latency(time, wave, names, clocks, vdd, settle):
+    """Mean latency from the first named signal to the last over the last signal's rising edges after settle.
+    The first two signals are differential (crossing zero), the rest logic levels. Each edge is traced back to
+    the latest edge of the signal before it in the list: a rising edge of a signal in clocks, which clock a
+    TSPC stage, and a crossing either way of any other, whose stage must follow it within half its period."""
+    def edges(name, rising):
+        return measure.crossings(time, wave[name], 0.0 if name in names[:2] else vdd / 2, rising)
+
+    sources = [edges(name, True) if name in clocks else np.sort(np.concatenate([edges(name, True),
+                                                                                 edges(name, False)]))
+               for name in names[:-1]]
+    last = edges(names[-1], True)
+    last = last[last > settle]
+    if last.size < 2:
+        raise BenchError(f"the divider chain gave {last.size} feedback edges after {settle:.1e} s")
+    latencies = []
+    for edge in last:
+        moment = edge
+        for stage in range(len(names) - 1, 0, -1):
+            earlier = sources[stage - 1][sources[stage - 1] < moment]
+            if earlier.size == 0:
+                raise BenchError(f"no {names[stage - 1]} edge before {names[stage]} at {moment:.4e} s")
+            moment = earlier[-1]
+        latencies.append(edge - moment)
+    latency = float(np.mean(latencies))
+    if not 0 < latency < 2e-9 or np.ptp(latencies) > 20e-12:
+        raise BenchError(f"divider latencies {np.array(latencies) * 1e12} ps are not consistent")
+    return latency
+
+
+# BIAS START-UP
+def bias_startup(here):
+    """Time from pd falling until every pll_bias output stays within SETTLE_LEVEL of its final current."""
+    vdd = here["vdd"]
+    lines = ["* pll_bias start-up", spice.header(), spice.netlist(["pll_bias"]),
+             # Gear at a tight reltol, because trap lets the core current drift by a few percent at ss, -40 C.
+             ".option method=gear reltol=1e-4",
+             f"vsupply vdd 0 {vdd}",
+             f"vpd pd_src 0 pwl(0 {vdd} {PD_FALL:.3e} {vdd} {PD_FALL + 30e-12:.4e} 0)", "rpd pd_src pd 1k",
+             "xbias vdd 0 pd ib_cp ib_vf ib_div ib_osc pll_bias",
+             "vmcp ib_cp cp_in 0", "xcp_load cp_in cp_in 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1",
+             "vmvf ib_vf vf_in 0", "xvf_load vf_in vf_in 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1",
+             "vmdiv ib_div div_in 0", "xdiv_load div_in div_in 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1",
+             "vmosc osc_in ib_osc 0", "xosc_load osc_in osc_in vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 m=1",
+             f".tran 5n {STARTUP_STOP:.3e} 0 5n",
+             ".control", "set wr_vecnames", "run",
+             "wrdata bias.dat i(vmcp) i(vmvf) i(vmdiv) i(vmosc) v(pd)", ".endc", ".end", ""]
+    folder = spice.workdir("model_bias")
+    spice.run("\n".join(lines), folder, "bias")
+    names = ["i(vmcp)", "i(vmvf)", "i(vmdiv)", "i(vmosc)", "v(pd)"]
+    time, wave = measure.read_wrdata(folder / "bias.dat", names)
+    falling = measure.crossings(time, wave["v(pd)"], vdd / 2, rising=False)
+    if falling.size != 1:
+        raise BenchError(f"pd fell {falling.size} times in the start-up run")
+    return max(settling_time(time, wave[name], falling[0], SETTLE_LEVEL) for name in names[:4])
+
+
+def settling_time(time, value, start, level, final_share=0.25):
+    """Time after start until value stays within level of its mean over the last final_share of the run."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.size < 10 or time.size != value.size or not np.all(np.isfinite(value)):
+        raise BenchError("a start-up waveform is missing or garbled")
+    tail = time >= time[-1] - final_share * (time[-1] - start)
+    final = float(np.mean(value[tail]))
+    if final == 0:
+        raise BenchError("a bias output carries no current at the end of the run")
+    outside = np.flatnonzero((time > start) & (np.abs(value / final - 1) > level))
+    if outside.size == 0:
+        return 0.0
+    if time[outside[-1]] >= time[-1] - final_share * (time[-1] - start):
+        raise BenchError("a bias output is still moving at the end of the run")
+    return float(time[outside[-1] + 1] - start)
+
+
+# DETECTOR AND PUMP
+def pump_blocks(here, levels, code):
+    """Currents at every code across the lock window, and the charge curve and slopes from the PFD and pump bench."""
+    import pfdcp
+    v_mid = levels["v_mid"]
+    window = [v_mid - WINDOW, v_mid, v_mid + WINDOW]
+    currents = pfdcp.pump_currents(here, range(CODES), window)
+    offsets, charges = pfdcp.charge_curve(here, code, pfdcp.CURVE_OFFSETS, v_mid)
+    order = np.argsort(offsets)
+    slopes = {each: pfdcp.lock_slope(here, each, v_mid) for each in sorted({0, code, CODES - 1})}
+    return {"levels": window, "currents": currents, "curve_code": code, "offsets": [float(offsets[index]) for index in order],
+            "charges": [float(charges[index]) for index in order], "slopes": slopes}
+
+
+# BLOCKS
+def measure_blocks(here):
+    """Every block run of the model at the corner, with the CPU seconds of each."""
+    blocks = {"corner": here, "cpu_s": {}}
+
+    def timed(name, function, *arguments):
+        before = _cpu()
+        value = function(*arguments)
+        blocks["cpu_s"][name] = _cpu() - before
+        return value
+
+    levels = timed("levels", force_levels, here)
+    blocks["levels"] = levels
+    blocks["table"], blocks["table_extra"] = timed("vco", band_table, here, levels)
+    preset = nominal(blocks["table"], levels, constants.read())
+    blocks["pump"] = timed("pfdcp", pump_blocks, here, levels, preset["icp"])
+    blocks["filter"] = timed("filter", filter_values, here)
+    blocks["delay"] = timed("divider", divider_delay, here)
+    blocks["startup"] = timed("bias", bias_startup, here)
+    return blocks
+
+
+# MODEL
+def nominal(table, levels, logic):
+    """The calibration at the corner's own table with every count at mid-phase: band, vctrl, dn and code."""
+    outcomes = calibration.calibrate(table, levels["v_lo"], levels["v_mid"], levels["v_hi"], logic, phases=[0.5])
+    band, vctrl, dn, code = outcomes[0]
+    return {"band": band, "vctrl": vctrl, "dn": dn, "icp": logic["ICP_DEFAULT"] if code is None else code,
+            "trimmed": code is not None}
+
+
+def pump_current(pump, code, vctrl):
+    """Mean of up and down currents of the code at vctrl, straight between the levels read."""
+    levels = pump["levels"]
+    try:
+        means = [sum(pump["currents"][code, level]) / 2 for level in levels]
+    except KeyError as missing:
+        raise BenchError(f"the pump run has no current at {missing}") from None
+    if min(means) <= 0:
+        raise BenchError(f"the pump's code {code} gives no current")
+    return float(np.interp(vctrl, levels, means))
+
+
+def detector_gain(pump, code):
+    """Detector and pump slope at the lock point over I_cp, straight between the codes measured."""
+    slopes = pump["slopes"]
+    codes = sorted(slopes)
+    relative = [slopes[each] for each in codes]
+    if not codes or not np.all(np.isfinite(relative)) or min(relative) <= 0:
+        raise BenchError(f"a detector slope is not positive: {slopes}")
+    return float(np.interp(code, codes, relative))
+
+
+def loop_at(blocks, band, code, vctrl, curve=False):
+    """Loop parameters of a band locked at vctrl on pump code `code`."""
+    pump, values = blocks["pump"], blocks["filter"]
+    arguments = {"kvco": blocks["table"].gain(band, vctrl), "icp": pump_current(pump, code, vctrl),
+                 "kd": detector_gain(pump, code), "r1": values["r1"], "c1": values["c1"], "c2": values["c2"],
+                 "delay": blocks["delay"], "v_lock": vctrl}
+    if curve:
+        arguments |= {"offsets": tuple(pump["offsets"]), "charges": tuple(pump["charges"])}
+    return phase_loop.Loop(**arguments)
+
+
+def bandwidth(blocks, logic, window_v):
+    """Unity-gain frequency and phase margin over every band, every gain reading within two counts of the exact
+    difference, and lock points at V_mid and V_mid +- window_v. K_vco is the band's local gain there."""
+    table, levels = blocks["table"], blocks["levels"]
+    v_mid = levels["v_mid"]
+    cases, failed = [], []
+    for band in range(table.bands):
+        for dn in calibration.worst_gain_counts(table, band, levels["v_lo"], levels["v_hi"], logic):
+            code = calibration.trim(dn, logic)
+            if code is None:
+                failed.append((band, dn))
+                continue
+            for vctrl in (v_mid - window_v, v_mid, v_mid + window_v):
+                frequency, margin = phase_loop.crossover(loop_at(blocks, band, code, vctrl))
+                cases.append((frequency, margin, band, dn, code, vctrl))
+    if not cases:
+        raise BenchError("no band passes the trim's range check")
+    return cases, failed
+
+
+def lock_time(blocks, logic, cases):
+    """Worst time from reset to lock over the sweep's cases with the largest residual on each side of V_mid."""
+    v_mid = blocks["levels"]["v_mid"]
+    logic_period = calibration.T_LOGIC
+    windows = logic["COARSE_STEPS"] + logic["FINE_STEPS"] + 2 + 2
+    before = (RESET_CYCLES + calibration.sequence_cycles(logic) + WINDOW_OVERHEAD * windows) * logic_period
+    before += max(0.0, blocks["startup"] - logic["POWERUP_CYCLES"] * logic_period)
+
+    trimmed = [case for case in cases if case["icp"] is not None]
+    if not trimmed:
+        raise BenchError("no case of the sweep passes the trim")
+    low = min(trimmed, key=lambda case: case["vctrl"] - v_mid)
+    high = max(trimmed, key=lambda case: case["vctrl"] - v_mid)
+    worst = 0.0
+    for case in (low, high):
+        params = phase_loop.Loop(kvco=case["table"].gain(case["band"], case["vctrl"]),
+                                 icp=pump_current(blocks["pump"], case["icp"], case["vctrl"]),
+                                 kd=detector_gain(blocks["pump"], case["icp"]), r1=blocks["filter"]["r1"],
+                                 c1=blocks["filter"]["c1"], c2=blocks["filter"]["c2"], delay=blocks["delay"],
+                                 v_lock=case["vctrl"])
+        for phase in ACQUIRE_PHASES:
+            count = phase_loop.lock_windows(params, v_mid, phase * params.t_ref, 2 * logic["LOCK_WINDOW"],
+                                            logic["LOCK_TARGET"], logic["LOCK_TOLERANCE"], logic["LOCK_WINDOWS"],
+                                            gap_cycles=2 * WINDOW_OVERHEAD)
+            worst = max(worst, count)
+    acquire = worst * (logic["LOCK_WINDOW"] + WINDOW_OVERHEAD) * logic_period
+    return before + acquire, before, worst
+
+
+def evaluate(blocks):
+    """Figures of the corner from its block runs, and the preset of the nominal target for the settling run."""
+    logic = constants.read()
+    table, levels = blocks["table"], blocks["levels"]
+    v_lo, v_mid, v_hi = levels["v_lo"], levels["v_mid"], levels["v_hi"]
+    result = {}
+
+    preset = nominal(table, levels, logic)
+    params = loop_at(blocks, preset["band"], preset["icp"], preset["vctrl"], curve=True)
+    result |= {"band": preset["band"], "icp": preset["icp"], "dn": preset["dn"], "vctrl_lock": preset["vctrl"],
+               "trimmed": int(preset["trimmed"]), "kd": params.kd, "icp_ua": params.icp * 1e6,
+               "kvco_mhz_per_v": params.kvco / 1e6, "r1_kohm": params.r1 / 1e3, "c1_pf": params.c1 * 1e12,
+               "c2_pf": params.c2 * 1e12, "v_lo": v_lo, "v_mid": v_mid, "v_hi": v_hi,
+               "divider_delay_ps": blocks["delay"] * 1e12, "bias_startup_ns": blocks["startup"] * 1e9}
+    frequency, margin = phase_loop.crossover(params)
+    result |= {"bw_nominal_mhz": frequency / 1e6, "pm_nominal_deg": margin,
+               "static_error_ps": phase_loop.static_error(params) * 1e12,
+               "settle_cycles": phase_loop.settle_cycles(params, PHASE_STEP)}
+
+    # search window over target positions, count phases and the bank's spread
+    cases = calibration.window_sweep(table, v_lo, v_mid, v_hi, logic)
+    distance, worst = calibration.worst_window(cases, v_mid)
+    result |= {"window_v": distance, "window_band": worst["band"],
+               "search_bands": len({case["band"] for case in cases}),
+               "search_trim_fails": sum(case["icp"] is None for case in cases)}
+
+    # bandwidth over every band after trim
+    loops, failed = bandwidth(blocks, logic, result["window_v"])
+    result |= {"bw_min_mhz": min(case[0] for case in loops) / 1e6, "bw_max_mhz": max(case[0] for case in loops) / 1e6,
+               "pm_min_deg": min(case[1] for case in loops), "trim_fail_readings": len(failed)}
+
+    total, before, windows = lock_time(blocks, logic, cases)
+    result |= {"lock_time_us": total * 1e6, "sequence_us": before * 1e6, "lock_windows": windows}
+    result["cpu_s"] = sum(blocks["cpu_s"].values())    # block runs only
+    result["preset"] = {"band": preset["band"], "icp": preset["icp"], "vctrl": preset["vctrl"],
+                        "c1": preset["vctrl"], "kvco": params.kvco, "params": params}
+    return result
+
+
+def print_figures(result):
+    for name, value in result.items():
+        if name == "preset":
+            continue
+        if isinstance(value, (bool, int, np.integer)):
+            print(f"{name} = {int(value)}")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
+def main():
+    try:
+        here = spice.corner()
+        blocks = measure_blocks(here)
+        for name, seconds in blocks["cpu_s"].items():
+            print(f"cpu_{name}_s = {seconds:.1f}")
+        result = evaluate(blocks)
+    except (spice.SimulationError, measure.MeasureError, calibration.CalibrationError, phase_loop.ModelError,
+            constants.ConstantError, BenchError) as error:
+        sys.exit(f"model: {error}")
+    print_figures(result)
+    print(f"cpu_total_s = {_cpu() + resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,39 @@
+// Sequence lengths, count targets and trim constants of pll_ctrl.
+package pll_ctrl_pkg;
+
+  // SEQUENCE, IN LOGIC CYCLES
+  localparam int POWERUP_CYCLES = 128;
+  localparam int BAND_SETTLE = 16;
+  localparam int COARSE_WINDOW = 128;
+  localparam int COARSE_STEPS = 3;
+  localparam int FINE_WINDOW = 256;
+  localparam int FINE_STEPS = 2;
+  localparam int GAIN_SETTLE = 32;
+  localparam int GAIN_WINDOW = 1024;
+  localparam int TRIM_CYCLES = 16;
+  localparam int CLOSE_CYCLES = 128;
+  localparam int LOCK_WINDOW = 128;
+  localparam int LOCK_TIMEOUT = 4096;   // from closing to lock
+
+  // COUNTS
+  // Both edges of cnt_clk are counted, so a window of W logic cycles reads 2 W at 5.0 GHz.
+  localparam int COUNTS_PER_CYCLE = 2;
+  localparam int COUNTER_BITS = 12;     // each edge's counter, saturating
+  localparam int LOCK_TARGET = COUNTS_PER_CYCLE * LOCK_WINDOW;
+  localparam int LOCK_TOLERANCE = 1;
+  localparam int LOCK_WINDOWS = 3;
+  localparam int LOL_OFFSET = 3;
+  localparam int LOL_WINDOWS = 2;
+  localparam int WATCHDOG_CYCLES = 8;   // cnt_clk cycles without logic_clk
+
+  // TRIM
+  // icp = round(K_T / dn) - ICP_OFFSET. DN_MIN and DN_MAX are the gain counts for which that code lies in
+  // 0 to 31, so the range is checked before any division.
+  localparam int K_T = 5O0;
+  localparam int ICP_OFFSET = 5;
+  localparam int ICP_DEFAULT = 9;
+  localparam int DN_MIN = 14;           // round(500 / 14) - 5 = 31
+  localparam int DN_MAX = 111;          // round(500 / 111) - 5 = 0
+  localparam int BAND_DEFAULT = 16;
+
+endpackage

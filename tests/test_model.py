@@ -1,0 +1,249 @@
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import loop as phase_loop
+from model.calibration import BandTable
+from model.loop import Loop, ModelError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import model_bench  # noqa: E402
+
+# Nominal loop of the architecture's budget
+NOMINAL = Loop(kvco=280e6, icp=71e-6, r1=21.8e3, c1=13.2e-12, c2=1.10e-12)
+
+
+def curve_loop(shift=0.0, slope=1.0):
+    """NOMINAL with a measured-style charge curve: slope times icp, through zero at shift, flattening to the
+    plain pump current beyond 100 ps."""
+    offsets = np.array([-1.2e-9, -0.4e-9, -0.1e-9, -0.02e-9, 0.0, 0.02e-9, 0.1e-9, 0.4e-9, 1.2e-9]) + shift
+    charges = []
+    for offset in offsets - shift:
+        inner = slope * 71e-6 * np.clip(offset, -20e-12, 20e-12)
+        charges.append(inner + 71e-6 * (offset - np.clip(offset, -20e-12, 20e-12)))
+    return replace(NOMINAL, offsets=tuple(offsets), charges=tuple(charges))
+
+
+# OPEN LOOP
+def test_nominal_loop_crosses_at_2_mhz_with_56_7_degrees():
+    frequency, margin = phase_loop.crossover(NOMINAL)
+    # the budget's element values are rounded to three figures, which leaves the crossover at 1.990 MHz
+    assert frequency == pytest.approx(1.990e6, abs=5e3)
+    assert frequency == pytest.approx(2.0e6, rel=0.01)
+    assert margin == pytest.approx(56.7, abs=0.05)
+
+
+def test_detector_gain_and_pump_current_act_alike():
+    doubled = phase_loop.crossover(replace(NOMINAL, icp=142e-6))
+    assert phase_loop.crossover(replace(NOMINAL, kd=2.0)) == pytest.approx(doubled)
+    assert 1.6 < doubled[0] / phase_loop.crossover(NOMINAL)[0] < 2.0
+
+
+def test_delay_costs_phase():
+    frequency, margin = phase_loop.crossover(replace(NOMINAL, delay=0.5e-9))
+    assert frequency == pytest.approx(phase_loop.crossover(NOMINAL)[0], rel=1e-3)
+    assert margin == pytest.approx(56.7 - 360 * frequency * 0.5e-9, abs=0.05)
+
+
+def test_a_loop_without_crossing_fails():
+    with pytest.raises(ModelError):
+        phase_loop.crossover(replace(NOMINAL, kvco=1.0))
+
+
+@pytest.mark.parametrize("change", [{"icp": -71e-6}, {"c1": 0.0}, {"kvco": float("nan")}, {"delay": 4e-9},
+                                    {"offsets": (0.0, 1e-9), "charges": (0.0,)},
+                                    {"offsets": (1e-9, 0.0, -1e-9), "charges": (-1e-13, 0.0, 1e-13)},
+                                    {"offsets": (-1e-9, 0.0, 1e-9), "charges": (1e-13, 2e-13, 3e-13)}])
+def test_garbled_loop_parameters_fail(change):
+    with pytest.raises(ModelError):
+        replace(NOMINAL, **change)
+
+
+# SAMPLED STEP RESPONSE
+def test_small_step_follows_the_linear_loop():
+    step, cycles = 10e-12, 800
+    sampled = phase_loop.step_errors(NOMINAL, step, cycles)
+    linear = phase_loop.linear_step_errors(NOMINAL, step, cycles)
+    assert sampled[0] == pytest.approx(step, rel=0.01)
+    assert np.max(np.abs(sampled - linear)) < 0.07 * step
+
+
+def test_sampled_and_linear_converge_as_the_loop_slows():
+    """The sampled loop differs from the continuous one by about f_c T_ref, so a ten times slower loop must
+    agree ten times better."""
+    step = 10e-12
+    gaps = []
+    for scale in (1.0, 0.1):
+        slow = replace(NOMINAL, kvco=280e6 * scale, r1=21.8e3 / np.sqrt(scale))
+        cycles = int(800 / np.sqrt(scale))
+        gap = phase_loop.step_errors(slow, step, cycles) - phase_loop.linear_step_errors(slow, step, cycles)
+        gaps.append(np.max(np.abs(gap)) / step)
+    assert gaps[1] < 0.025
+    assert gaps[1] < gaps[0] / 2
+
+
+@pytest.mark.parametrize("step", [1e-9, -1e-9])
+def test_step_sign_and_settling(step):
+    errors = phase_loop.step_errors(NOMINAL, step, 600)
+    assert errors[0] == pytest.approx(step, rel=0.01)
+    assert np.sign(errors[1] - errors[0]) == -np.sign(step)
+    assert abs(errors[-1]) < 1e-3 * abs(step)
+
+
+def test_settle_cycles_matches_the_linear_loop():
+    linear = phase_loop.linear_step_errors(NOMINAL, 1e-12, 1000)
+    outside = np.flatnonzero(np.abs(linear) > 0.01e-12)
+    expected = outside[-1] + 1
+    found = phase_loop.settle_cycles(NOMINAL, 1e-12)
+    assert abs(found - expected) <= 0.1 * expected
+
+
+def test_static_error_of_a_shifted_curve():
+    shifted = curve_loop(shift=5e-12)
+    assert phase_loop.static_error(shifted) == pytest.approx(5e-12, abs=1e-15)
+    errors = phase_loop.step_errors(shifted, 1e-9, 800)
+    assert errors[0] == pytest.approx(1e-9 + 5e-12, rel=0.01)
+    assert errors[-1] == pytest.approx(5e-12, abs=0.5e-12)
+
+
+def test_steep_curve_near_zero_only_speeds_small_errors():
+    """A slope of 2 within 20 ps must hardly change a 1 ns step's first cycles but must change a 10 ps one."""
+    plain, steep = curve_loop(slope=1.0), curve_loop(slope=2.0)
+    large = [phase_loop.step_errors(loop, 1e-9, 5) for loop in (plain, steep)]
+    small = [phase_loop.step_errors(loop, 10e-12, 5) for loop in (plain, steep)]
+    assert abs(large[1][4] - large[0][4]) < 0.01 * 1e-9
+    assert (small[0][0] - small[0][4]) * 1.7 < small[1][0] - small[1][4]
+
+
+def test_charge_beyond_the_curve_adds_pump_current():
+    loop = curve_loop()
+    assert phase_loop.charge(loop, 2.2e-9) == pytest.approx(phase_loop.charge(loop, 1.2e-9) + 71e-6 * 1e-9)
+    assert phase_loop.charge(loop, 1.0) == pytest.approx(phase_loop.charge(loop, 0.9 * loop.t_ref))
+
+
+def test_settling_of_a_zero_step_fails():
+    with pytest.raises(ModelError):
+        phase_loop.settle_cycles(NOMINAL, 0.0)
+
+
+# ACQUISITION
+def test_lock_windows_in_lock_and_off_frequency():
+    locked = phase_loop.lock_windows(NOMINAL, 0.6, 0.0, 256, 256, 1, 3)
+    assert locked == 3
+    # the nominal loop pulls 84 MHz in within a third of a period, so no window misses
+    assert phase_loop.lock_windows(NOMINAL, 0.3, 0.0, 256, 256, 1, 3) == 3
+    # a loop fifty times weaker slips about three cycles in the first window, which then misses
+    weak = replace(NOMINAL, icp=71e-6 / 50, r1=21.8e3 * 7)
+    errors, _ = phase_loop.simulate(weak, 256, 0.0, 0.3, 0.3)
+    assert errors[255] > 2 * weak.t_ref
+    assert phase_loop.lock_windows(weak, 0.3, 0.0, 256, 256, 1, 3) == 4
+
+
+# BENCH HELPERS
+def test_chain_latency_traces_each_stage():
+    """A tank at 5 GHz, a divide-by-2 30 ps behind either tank crossing, a buffer 80 ps behind, a divide-by-2
+    toggling 100 ps after the buffer's rising edge, and a last buffer 50 ps behind that: 260 ps in all."""
+    time = np.arange(0.0, 20e-9, 1e-12)
+    tank = np.sin(2 * np.pi * 5e9 * time)
+    half = np.sign(np.sin(2 * np.pi * 2.5e9 * (time - 30e-12)))
+    buffered = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * 2.5e9 * (time - 110e-12)))
+    divided = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * 1.25e9 * (time - 210e-12)))
+    last = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * 1.25e9 * (time - 260e-12)))
+    names = ["tank", "half", "buffered", "divided", "last"]
+    wave = dict(zip(names, [tank, half, buffered, divided, last]))
+    assert model_bench.chain_latency(time, wave, names, ["buffered"], 1.2, 5e-9) == pytest.approx(260e-12, abs=2e-12)
+
+
+def test_chain_latency_takes_only_rising_clock_edges():
+    """A divide-by-2 toggling 250 ps after a rising clock edge is 50 ps after the clock's falling edge; taking
+    either clock edge would read 200 ps less. The tank leads the clock by 10 + 20 ps."""
+    time = np.arange(0.0, 20e-9, 1e-12)
+    wave = {"tank": np.sin(2 * np.pi * 5e9 * (time + 30e-12)),
+            "half": np.sign(np.sin(2 * np.pi * 2.5e9 * (time + 20e-12))),
+            "clock": 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * 2.5e9 * time)),
+            "divided": 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * 1.25e9 * (time - 250e-12)))}
+    names = ["tank", "half", "clock", "divided"]
+    assert model_bench.chain_latency(time, wave, names, ["clock"], 1.2, 5e-9) == pytest.approx(280e-12, abs=2e-12)
+
+
+def test_chain_latency_without_edges_fails():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    names = ["tank", "half", "last"]
+    wave = {"tank": np.sin(2 * np.pi * 5e9 * time), "half": np.sin(2 * np.pi * 2.5e9 * time),
+            "last": np.zeros_like(time)}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.chain_latency(time, wave, names, [], 1.2, 5e-9)
+
+
+def test_settling_time_known_answer():
+    time = np.linspace(0, 4e-6, 4001)
+    value = 10e-6 * (1 - np.exp(-np.clip(time - 50e-9, 0, None) / 100e-9))
+    found = model_bench.settling_time(time, value, 50e-9, 0.01)
+    assert found == pytest.approx(100e-9 * np.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("value", [np.zeros(4001), np.full(4001, np.nan), np.linspace(0, 1e-5, 4001)])
+def test_settling_time_refuses_a_bad_waveform(value):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settling_time(np.linspace(0, 4e-6, 4001), value, 50e-9, 0.01)
+
+
+def pump_blocks():
+    levels = [0.45, 0.6, 0.75]
+    currents = {(code, level): ((5 + code) * 5e-6 * (1 + 0.1 * (level - 0.6)), (5 + code) * 5e-6)
+                for code in range(32) for level in levels}
+    return {"levels": levels, "currents": currents, "slopes": {0: 1.2, 31: 1.0}}
+
+
+def test_pump_current_and_detector_gain_interpolate():
+    pump = pump_blocks()
+    assert model_bench.pump_current(pump, 9, 0.6) == pytest.approx(70e-6)
+    assert model_bench.pump_current(pump, 9, 0.75) == pytest.approx(70e-6 * (1 + 0.0075))
+    assert model_bench.detector_gain(pump, 0) == pytest.approx(1.2)
+    assert model_bench.detector_gain(pump, 31) == pytest.approx(1.0)
+    assert model_bench.detector_gain(pump, 15.5) == pytest.approx(1.1)
+
+
+def test_pump_without_a_code_fails():
+    pump = pump_blocks()
+    del pump["currents"][9, 0.75]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.pump_current(pump, 9, 0.7)
+
+
+def test_merge_tables_takes_the_extra_levels():
+    table = {(band, index): 5.0 + 0.1 * index - 0.05 * band for band in range(32) for index in range(3)}
+    extra = {(band, index): 4.9 + 0.3 * index - 0.05 * band for band in (15, 16) for index in range(2)}
+    merged = model_bench.merge_tables(table, [0.5, 0.6, 0.7], extra, [0.45, 0.75])
+    assert list(merged.levels) == [0.45, 0.5, 0.6, 0.7, 0.75]
+    assert merged.frequency(16, 0.45) == pytest.approx(4.1e9)
+    assert merged.frequency(16, 0.75) == pytest.approx(4.4e9)
+    assert merged.frequency(3, 0.45) == pytest.approx(4.8e9)
+
+
+def blocks_for_bandwidth():
+    levels = {"v_lo": 0.45, "v_mid": 0.6, "v_hi": 0.75}
+    rows = [[5.9e9 - 45e6 * band + 84e6 * share for share in (0.0, 0.5, 1.0)] for band in range(32)]
+    return {"levels": levels, "table": BandTable([0.45, 0.6, 0.75], rows), "pump": pump_blocks(),
+            "filter": {"r1": 21.8e3, "c1": 13.2e-12, "c2": 1.1e-12}, "delay": 0.0}
+
+
+def test_bandwidth_extremes_come_from_the_worst_readings():
+    cases, failed = model_bench.bandwidth(blocks_for_bandwidth(), model_bench.constants.read(), 0.1)
+    frequencies = [case[0] for case in cases]
+    low = min(cases, key=lambda case: case[0])
+    high = max(cases, key=lambda case: case[0])
+    assert not failed
+    # more counts read means a smaller code and less bandwidth, so the extremes sit at opposite readings
+    assert low[3] > high[3]
+    assert min(frequencies) == low[0] and max(frequencies) == high[0]
+    blocks = blocks_for_bandwidth()
+    for frequency, margin, band, dn, code, vctrl in (low, high):
+        expected = phase_loop.crossover(Loop(kvco=84e6 / 0.3, icp=(5 + code) * 5e-6 * (1 + 0.05 * (vctrl - 0.6)),
+                                             kd=1.2 - 0.2 * code / 31, r1=21.8e3, c1=13.2e-12, c2=1.1e-12))
+        assert (frequency, margin) == pytest.approx(expected, rel=1e-6)
+    assert blocks["table"].gain(16, 0.6) == pytest.approx(84e6 / 0.3)
