@@ -221,9 +221,16 @@ class Bench:
         return reached
 
     async def lock_from(self, released, limit=12000):
-        locked = await self.wait_for(lambda: self.out("lock") == 1, limit)
+        entered = {}
+
+        def locked():
+            entered.setdefault(self.state(), round((now() - released) * 1e9 / 12.8))
+            return self.out("lock") == 1
+        found = await self.wait_for(locked, limit)
         elapsed = now() - released
-        return locked, elapsed
+        steps = ", ".join(f"{name} {entered[code]}" for name, code in STATES.items() if code in entered)
+        self.dut._log.info("cycles from release to each step: %s", steps)
+        return found, elapsed
 
     async def check_calibration(self, label, elapsed=None):
         """Lock, band, gain and pump code against the plant's exact values."""

@@ -69,4 +69,17 @@ An output monitor counts every output that is x or z at each falling clk edge, f
 | tt, capacitance x0.9 | 22 or 23 | 10 or 11 | 32 to 34 | 0.520 to 0.658 | 0.600 |
 | tt, capacitance x1.1 | 11 | 8 | 38 to 39 (38.20) | 0.530 | 0.600 |
 
+Each window costs 8 cycles beyond its settle time and length, for the synchronisers and the handshake, so the steps begin later than the sum of their lengths. The bench logs the cycle at which each step begins, counted from the release of rst_n, and every corner table gives the same figures.
+
+| Step | Begins at cycle | Length (cycles) | Nominal length |
+|---|---|---|---|
+| POWERUP | 2 | 128 | 128 |
+| SEARCH | 130 | 1016 | 976 |
+| NEAREST | 1146 | 560 | 544 |
+| GAIN | 1706 | 2128 | 2112 |
+| TRIM | 3834 | 16 | 16 |
+| CLOSE | 3850 | 128 | 128 |
+| ACQUIRE | 3978 | 408 (three windows of 136) | 384 |
+| LOCKED | 4386 (56.1 µs) | | |
+
 Over the eight starting phases at tt GAIN read 35 to 37 against an exact 36.10. Yosys (read_slang, generic synth) maps the module to 1606 cells with 251 flops, and about 25400 µm² with the typical SG13G2 Liberty.
