@@ -59,7 +59,7 @@ An output monitor counts every output that is x or z at each falling clk edge, f
 
 ## Results
 
-`signoff sim signoff/pll.toml logic` ran 15 cases with 373 checks, none failed, no unknown output, in 46.9 s of CPU. Calibrations of the tt table lock 56.1 µs after reset in the bench.
+`signoff sim signoff/pll.toml logic` ran 15 cases with 373 checks, none failed, no unknown output, in 38.3 s of CPU (46.9 s in an earlier run of the same bench on a busier machine). Calibrations of the tt table lock 56.1 µs after reset in the bench.
 
 | Table | Band | icp | GAIN (exact) | Locked vctrl (V) | V_mid (V) |
 |---|---|---|---|---|---|
