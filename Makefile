@@ -27,21 +27,27 @@ build/spice/pll_coil.spice: model/coil.py model/tank.toml
 
 # PLOTS
 # Both runs take minutes of CPU; the lock transient comes from a settling run at typical.
-plots: doc/plots/vco_tuning.png doc/plots/lock_transient.png
+plots: doc/plots/vco_tuning.png doc/plots/lock_transient.png doc/plots/loop_agreement.png
 
 doc/plots/vco_tuning.png: benches/vco_curves.py benches/vco.py spice/pll_osc.spice build/spice/pll_coil.spice $(NETLISTS)
 	$(PYTHON) benches/vco_curves.py
 
-doc/plots/lock_transient.png: benches/loop.py benches/plot_lock.py $(NETLISTS) build/spice/pll_coil.spice
-	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py
-	$(PYTHON) benches/plot_lock.py build/work/tt/settle $@ --title "settling run, tt, schematic"
+# The whole transistor settling run at typical, whatever its probe says; its figures are kept in loop_whole.txt
+doc/plots/lock_transient.png doc/plots/loop_agreement.png &: benches/loop.py benches/plot_lock.py spice/pll_core.spice \
+  spice/pll_div16.spice spice/pll_osc.spice $(NETLISTS) build/spice/pll_coil.spice
+	@mkdir -p build/work/plots
+	SIGNOFF_CORNER=tt SIGNOFF_DIR=build/work/plots $(PYTHON) benches/loop.py --whole > build/work/plots/loop_whole.txt
+	$(PYTHON) benches/plot_lock.py build/work/plots/loop_settle doc/plots/lock_transient.png \
+	  --title "whole transistor settling run, tt, schematic"
+	$(PYTHON) benches/plot_lock.py build/work/plots/loop_settle doc/plots/loop_agreement.png --compare \
+	  --title "phase step at tt: model and whole transistor run (schematic)"
 
 # LOOP BRING-UP
-# Stand-ins first, then the transistor cells one at a time
+# Stand-ins first, then the transistor cells one at a time. With the stand-in oscillator the preset is fixed.
 bringup: all
-	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural pfd,cp,osc
-	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural cp,osc
-	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural osc
+	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural pfd,cp,osc --preset 16,9,0.6,280 --settle-cycles 140
+	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural cp,osc --preset 16,9,0.6,280 --settle-cycles 140
+	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural osc --preset 16,9,0.6,280 --settle-cycles 140
 	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py
 
 test: all

@@ -1,11 +1,13 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
+from model import measure  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 
@@ -74,37 +76,164 @@ def test_table_refuses_a_window_past_its_segment():
         vco.table(found, segments)
 
 
-# LOCK POINT
-def test_lock_point_known_answer():
-    table = band_table()
-    band, vctrl, gain = loop.lock_point(table, range(8, 25), 0.6)
-    low = 5.9 - 0.045 * band
-    assert gain == pytest.approx(0.084e9 / 0.3)
-    assert vctrl == pytest.approx(0.45 + (5.0 - low) / 0.084 * 0.3)
-    assert abs(vctrl - 0.6) <= 0.045e9 / gain / 2 + 1e-9
+# PRESET FROM THE MODEL
+PRESET = {"band": 15, "icp": 9, "vctrl": 0.62, "c1": 0.621, "kvco": 290e6, "params": {}}
 
 
-@pytest.mark.parametrize("above", [True, False])
-def test_lock_point_takes_the_nearer_band_either_side(above):
-    table = {}
-    offsets = {10: 0.05, 11: -0.02} if above else {10: 0.02, 11: -0.05}
-    for band, offset in offsets.items():
-        table[band, 0] = 5.0 - 0.042 - offset * 0.28
-        table[band, 1] = table[band, 0] + 0.084
-    band, vctrl, _ = loop.lock_point(table, [10, 11], 0.6)
-    assert band == (11 if above else 10)
-    assert vctrl == pytest.approx(0.6 + offsets[band], abs=1e-6)
+def test_preset_is_taken_from_the_model():
+    preset = loop.check_preset(PRESET, 1.2)
+    assert (preset["band"], preset["icp"]) == (15, 9)
+    assert preset["vctrl"] == pytest.approx(0.62)
+    assert preset["c1"] == pytest.approx(0.621)
 
 
-def test_lock_point_refuses_a_window_miss():
-    table = {(5, 0): 5.2, (5, 1): 5.284}
+@pytest.mark.parametrize("name, level", [("vctrl", 0.7501), ("vctrl", 0.4499), ("c1", 0.76)])
+def test_preset_outside_the_lock_window_is_refused(name, level):
+    with pytest.raises(spice.SimulationError, match="more than 0.15 V"):
+        loop.check_preset(PRESET | {name: level}, 1.2)
+
+
+@pytest.mark.parametrize("change", [{"icp": 32}, {"band": -1}, {"kvco": 0.29}, {"vctrl": "high"}, {"c1": None}])
+def test_garbled_preset_is_refused(change):
     with pytest.raises(spice.SimulationError):
-        loop.lock_point(table, [5], 0.6)
+        loop.check_preset(PRESET | change, 1.2)
 
 
-def test_lock_point_skips_a_band_with_wrong_gain():
-    table = {(5, 0): 5.05, (5, 1): 4.95, (6, 0): 4.96, (6, 1): 5.044}
-    assert loop.lock_point(table, [5, 6], 0.6)[0] == 6
+def test_preset_without_a_pump_code_is_refused():
+    with pytest.raises(spice.SimulationError, match="incomplete"):
+        loop.check_preset({key: value for key, value in PRESET.items() if key != "icp"}, 1.2)
+
+
+class StandInModel:
+    """A loop model of known answers in place of the project's model."""
+
+    def __init__(self, cycles=137, errors=None):
+        self.cycles, self.errors, self.asked = cycles, errors, []
+
+    def settle_cycles(self, params, step_s, tolerance=0.01):
+        self.asked.append((step_s, tolerance))
+        return self.cycles
+
+    def step_errors(self, params, step_s, cycles):
+        return self.errors[:cycles] if self.errors is not None else step_s * 0.9 ** np.arange(cycles)
+
+
+def test_settling_length_is_the_model_s_at_one_percent_of_the_step():
+    model = StandInModel(137)
+    assert loop.settle_length(model, {}) == 137
+    assert model.asked == [(loop.PHASE_STEP, 0.01)]
+
+
+@pytest.mark.parametrize("cycles", [0, -5, 12.5, None, True])
+def test_settling_length_refuses_a_bad_answer(cycles):
+    with pytest.raises(spice.SimulationError):
+        loop.settle_length(StandInModel(cycles), {})
+
+
+def test_calibrate_runs_the_model_bench_in_order(monkeypatch):
+    calls = []
+
+    class Bench:
+        @staticmethod
+        def measure_blocks(here):
+            calls.append(("blocks", here["name"]))
+            return {"table": 1}
+
+        @staticmethod
+        def evaluate(blocks):
+            calls.append(("evaluate", blocks))
+            return {"preset": PRESET}
+
+        @staticmethod
+        def print_figures(result):
+            calls.append(("print", result["preset"]["band"]))
+
+    monkeypatch.setattr(loop.importlib, "import_module", lambda name: Bench)
+    assert loop.calibrate({"name": "slow"}) is PRESET
+    assert calls == [("blocks", "slow"), ("evaluate", {"table": 1}), ("print", 15)]
+
+
+# SETTLED FIGURES
+def test_drift_is_the_change_of_the_mean_between_the_last_two_windows():
+    errors = np.concatenate([np.full(5, 99e-12), np.full(10, -40e-12), np.full(10, -34e-12)])
+    assert loop.window_drift(errors) == pytest.approx(6e-12)
+    assert loop.window_drift(np.concatenate([np.full(10, -34e-12), np.full(10, -40e-12)])) == pytest.approx(-6e-12)
+
+
+@pytest.mark.parametrize("errors", [np.zeros(19), [1e-12] * 15 + [float("nan")] * 5, ["a"] * 20, np.zeros((4, 5))])
+def test_drift_refuses_short_or_garbled_errors(errors):
+    with pytest.raises(measure.MeasureError):
+        loop.window_drift(errors)
+
+
+@pytest.mark.parametrize("first", [+1, -1])
+def test_alternation_of_a_known_square_wave_on_a_ramp(first):
+    index = np.arange(30)
+    errors = -20e-12 + 0.4e-12 * index + first * 3e-12 * (-1.0) ** index
+    assert loop.alternation(errors) == pytest.approx(6e-12, rel=1e-9)
+
+
+def test_alternation_ignores_a_straight_tail():
+    assert loop.alternation(-30e-12 + 0.8e-12 * np.arange(20)) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_alternation_reads_only_the_last_cycles():
+    index = np.arange(40)
+    errors = np.where(index < 20, 5e-12 * (-1.0) ** index, 0.5e-12 * (-1.0) ** index)
+    assert loop.alternation(errors) == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("errors", [np.zeros(19), [0.0] * 19 + [float("inf")], "garbled"])
+def test_alternation_refuses_short_or_garbled_errors(errors):
+    with pytest.raises(measure.MeasureError):
+        loop.alternation(errors)
+
+
+class StaticModel(StandInModel):
+    """Settles to a static error of -12 ps."""
+
+    def step_errors(self, params, step_s, cycles):
+        return -12e-12 + step_s * 0.9 ** np.arange(cycles)
+
+
+def test_model_starts_from_the_run_s_first_error():
+    run = np.array([950e-12, 800e-12, 700e-12])
+    found, locked = loop.model_errors(StaticModel(), {}, run)
+    assert locked == pytest.approx(-12e-12)
+    assert found == pytest.approx([950e-12, -12e-12 + 962e-12 * 0.9, -12e-12 + 962e-12 * 0.81])
+
+
+def test_agreement_is_the_largest_difference_over_the_initial_error():
+    run = np.array([1000e-12, 400e-12, -150e-12, -60e-12])
+    model = np.array([1000e-12, 350e-12, -200e-12, -20e-12])
+    assert loop.agreement(model, run) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("worst", [1, 3])
+def test_agreement_finds_the_worst_edge_wherever_it_is(worst):
+    run = np.array([-800e-12, -300e-12, 100e-12, 40e-12, 0.0])
+    model = run.copy()
+    model[worst] += 120e-12
+    model[4 - worst] -= 40e-12
+    assert loop.agreement(model, run) == pytest.approx(15.0)
+
+
+def test_agreement_of_a_model_twice_as_fast_is_large():
+    cycles = np.arange(60)
+    run = 1e-9 * np.exp(-cycles / 20)
+    assert loop.agreement(1e-9 * np.exp(-cycles / 10), run) > 20
+
+
+@pytest.mark.parametrize("model, run", [
+    (np.zeros(5), np.zeros(5)),
+    (np.ones(4) * 1e-9, np.ones(5) * 1e-9),
+    ([1e-9, float("nan"), 0.0], [1e-9, 0.0, 0.0]),
+    ([1e-9], [1e-9]),
+    ("garbled", [1e-9, 0.0]),
+])
+def test_agreement_refuses_a_missing_or_garbled_input(model, run):
+    with pytest.raises(measure.MeasureError):
+        loop.agreement(model, run)
 
 
 # REFERENCE
@@ -117,3 +246,38 @@ def test_reference_train_leads_then_arrives_late():
     assert train[0][0] == pytest.approx(15.4e-9)
     assert train[2][0] == pytest.approx(15.4e-9 + 2 * period)
     assert train[3][0] == pytest.approx(15.4e-9 + 3 * period + 300e-12)
+
+
+def test_reference_train_leaves_early_by_the_path_delay():
+    pulses = loop.reference_train(10e-9, 16.4e-9, 1e-9, 30e-9, delay=120e-12)
+    assert pulses[1][0] == pytest.approx(15.4e-9 - 120e-12)
+
+
+# FILTER CHARGE
+def test_window_mean_removes_a_whole_number_of_ripple_periods():
+    t = np.unique(np.concatenate([np.linspace(0.0, 20e-9, 20001), np.random.default_rng(3).uniform(0.0, 20e-9, 777)]))
+    ramp = 1e-6 * t
+    q = ramp + 5e-3 * np.sin(2 * np.pi * 5e9 * t + 0.7)
+    centres = np.array([3e-9, 9.1e-9, 15.55e-9])
+    found = loop.window_mean(t, q, centres, 1e-9)
+    assert found == pytest.approx(1e-6 * centres, abs=2e-8)
+    assert np.abs(q[np.searchsorted(t, centres)] - 1e-6 * centres).max() > 1e-3
+
+
+def test_window_mean_of_a_step_is_its_share_of_the_window():
+    t = np.array([0.0, 1e-9, 1e-9 + 1e-15, 4e-9])
+    v = np.array([0.0, 0.0, 1.0, 1.0])
+    assert loop.window_mean(t, v, [1.25e-9, 0.75e-9], 1e-9) == pytest.approx([0.75, 0.25], abs=1e-5)
+
+
+@pytest.mark.parametrize("centres, width", [([0.3e-9], 1e-9), ([3.8e-9], 1e-9), ([2e-9], 0.0), ([float("nan")], 1e-9),
+                                            ([], 1e-9)])
+def test_window_mean_refuses_a_window_off_the_waveform(centres, width):
+    t = np.linspace(0.0, 4e-9, 50)
+    with pytest.raises(measure.MeasureError):
+        loop.window_mean(t, np.ones(50), centres, width)
+
+
+def test_window_mean_refuses_a_garbled_waveform():
+    with pytest.raises(measure.MeasureError):
+        loop.window_mean([0.0, 2e-9, 1e-9], [0.0, 1.0, 2.0], [1e-9], 0.5e-9)
