@@ -28,10 +28,10 @@ STARTUP_STOP = 4e-6
 PD_FALL = 50e-9
 SETTLE_LEVEL = 0.01
 ACQUIRE_PHASES = (-0.4, -0.15, 0.15, 0.4)   # of a reference period between the edges at closing
-# Logic cycles that the window engine spends outside its counting window: start, the settle test and the drain
-# wait for both counters' acknowledgements through their synchronisers.
-WINDOW_OVERHEAD = 10
-RESET_CYCLES = 3           # reset synchroniser and the step out of idle
+# Logic cycles that the window engine spends on each window beyond its settle time and length, for the
+# counters' synchronisers and the handshake, as the logic bench logs them.
+WINDOW_OVERHEAD = 8
+RESET_CYCLES = 2           # reset synchroniser
 STDCELLS = spice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_vco", "pll_bank", "pll_div2",

@@ -81,8 +81,15 @@ def crossover(loop):
     if excess(low) <= 0 or excess(high) >= 0:
         raise ModelError("the open-loop gain does not cross unity between 1 kHz and half the reference")
     frequency = brentq(excess, low, high, xtol=1e-3, rtol=1e-12)
-    margin = 180 + math.degrees(np.angle(open_loop(loop, frequency)))
-    return frequency, margin
+    return frequency, 180 + phase(loop, frequency)
+
+
+def phase(loop, frequency):
+    """Phase of G in degrees, unwrapped: two integrators, the zero, the pole and the delays."""
+    omega = 2 * math.pi * frequency
+    delay = loop.t_ref / 2 + loop.delay
+    radians = -math.pi + math.atan(omega * loop.r1 * loop.c1) - math.atan(omega * loop.tau) - omega * delay
+    return math.degrees(radians)
 
 
 def transfer(loop, pade_order=6):

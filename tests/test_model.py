@@ -49,6 +49,15 @@ def test_delay_costs_phase():
     assert margin == pytest.approx(56.7 - 360 * frequency * 0.5e-9, abs=0.05)
 
 
+def test_phase_is_unwrapped_past_minus_180_degrees():
+    """C1 and C2 swapped put the zero far above the crossover, so the margin goes negative, not near 360."""
+    swapped = replace(NOMINAL, c1=1.10e-12, c2=13.2e-12)
+    frequency, margin = phase_loop.crossover(swapped)
+    assert margin < 0
+    assert np.angle(phase_loop.open_loop(swapped, frequency), deg=True) == pytest.approx(
+        phase_loop.phase(swapped, frequency) + 360, abs=1e-6)
+
+
 def test_a_loop_without_crossing_fails():
     with pytest.raises(ModelError):
         phase_loop.crossover(replace(NOMINAL, kvco=1.0))

@@ -1,0 +1,52 @@
+# Loop model
+
+The loop model is Python (model/loop.py, model/calibration.py, model/constants.py) fed by block runs that the model bench (benches/model_bench.py) makes at the corner it is run at. Every figure it prints comes from the model, with its parameters from the schematic runs listed below.
+
+## Open loop
+
+The open-loop gain is
+
+G(s) = K_d · I_cp / 2π · Z(s) · 2π K_vco / s / N · exp(−s (T_ref/2 + t_div)),
+
+with Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2))), N = 32, T_ref = 6.4 ns and t_div the latency of the divider chain. The half-period term stands for the detector's sampling. Bandwidth is the unity-gain frequency of G, and the phase margin is read there.
+
+On the nominal loop of the PLL architecture (Budgets), with K_vco 280 MHz/V, I_cp 71 µA, C1 13.2 pF, C2 1.10 pF, R1 21.8 kΩ, K_d = 1 and no divider latency, the model gives 1.990 MHz and 56.70°. The budget's 2.0 MHz comes from the same element values rounded to three figures.
+
+## Sampled loop
+
+The settling length and the acquisition come from a cycle-by-cycle model of the same loop. At each reference edge the pump delivers the net charge that the detector and pump bench measured at that cycle's error, as a pulse of I_cp. Between pulses the filter's two states evolve exactly, and the oscillator's phase integrates K_vco (vctrl − v_lock) in closed form, so each feedback edge time is solved rather than stepped. Beyond one reference period the detector pairs the feedback edge with a later reference edge and keeps the error's sign.
+
+For a 10 ps step the sampled response lies within 6 % of the step of the continuous one at the nominal loop. The difference scales with f_c · T_ref, falling to 2 % for a loop ten times slower, because the pump's charge arrives at the sampling instant while the continuous model spreads it over the period.
+
+The error returned is t_fb − t_ref at the detector's inputs, positive when the feedback is late. A step starts with the reference that much early, so the first error is the step plus the static error at which the measured curve gives no charge. The settling length is the number of cycles after which the error stays within 1 % of the step from that static error.
+
+## Calibration
+
+model/calibration.py runs the logic's sequence on the band table of the corner, with every constant read from the logic's package:
+
+- A count is the number of cnt_clk edges, both of them, in a window of W logic cycles, W · 12.8 ns · f / 32 rounded down after the cnt_clk phase at the window's start is added. Each window can read every value that 16 phases give, which is the exact count rounded down or up.
+- The binary search sets each trial bit and keeps it when the count is above 2 W. The nearest-band step counts the result and its neighbour across the target (the inner one at either end) and keeps the neighbour only if it counts strictly nearer. Every combination of readings is followed, so the result is the set of bands the search can end on.
+- The gain step counts at V_lo and V_hi over 1024 cycles. The trim checks DN_MIN ≤ Δn ≤ DN_MAX and then takes icp = floor((2 K_T + Δn) / 2Δn) − 5, as the logic's divider does.
+- The locked control voltage is where the chosen band reaches 5.0 GHz on a monotone cubic through the band's table.
+
+The cap_cmim spread moves the bank's share of the tank capacitance by ±10 %. That share is read from the straight line of 1/f² against band code at V_mid, whose slope is one unit of the bank, with the off state of all 31 units added at C_on/C_off = 3.0 (the oscillator's design note).
+
+## Figures
+
+| Figure | How it is taken |
+|---|---|
+| window_v | largest \|vctrl_lock − V_mid\| over the table moved through ±1.5 % in 61 steps (about three band steps), the bank's share at −10 %, 0 and +10 %, and every count reading |
+| bw_min_mhz, bw_max_mhz, pm_min_deg | every band as if the search had chosen it, every Δn within two counts of the exact difference that passes the trim, lock points at V_mid and V_mid ± window_v with K_vco the band's local gain there, I_cp the mean of the code's up and down currents there, and K_d interpolated in code between the codes measured |
+| lock_time_us | reset synchroniser, the sequence's own cycles with 8 cycles of handshake per window, any part of the bias start-up beyond the power-up wait, and the lock windows that the sampled loop needs after closing at V_mid, for the sweep's largest residual on each side and four phases at closing |
+| settle_cycles | the sampled loop at the nominal target's band, code and lock point, with the measured charge curve, for a 1 ns step |
+
+## Block runs
+
+| Run | What it gives |
+|---|---|
+| pll_bias, pll_vforce and pll_lf, one operating point per forcing gate | V_lo, V_mid, V_hi on vctrl |
+| pll_osc with its divider and buffer loads, one transient (vco bench sweep) | every band at V_lo, V_mid and V_hi, and the bands within six of the nominal one again at the lock window's edges where those lie outside V_lo to V_hi |
+| detector and pump bench | up and down currents of every code at V_mid and V_mid ± 0.15 V, the charge against offset at the nominal code, and the slope at the lock point over I_cp at codes 0, 31 and the nominal code |
+| pll_lf, AC at 100 kHz | R1, C1 and C2 at the corner |
+| pll_div2, pll_cml2cmos, pll_div16 and the detector's input buffer, driven at 5.0 GHz and 0.4 V a side through 50 Ω | latency from a tank crossing to the feedback edge, traced stage by stage |
+| pll_bias with its input diodes, pd falling | time until every output stays within 1 % of its final current |
