@@ -48,7 +48,7 @@ bringup: all
 	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural pfd,cp,osc --preset 16,9,0.6,280 --settle-cycles 140
 	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural cp,osc --preset 16,9,0.6,280 --settle-cycles 140
 	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural osc --preset 16,9,0.6,280 --settle-cycles 140
-	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py
+	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --whole
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -48,7 +48,7 @@ PHASE_STEP_MAX = 100e-12
 BUDGET_S = 30 * 60
 MARGIN_S = 3 * 60
 
-WAVES = ["v(xcore.ref_det)", "v(xcore.fb_det)", "v(ref_in)", "v(xcore.fb)", "osc", "q", "icore", "v(xcore.vctrl)",
+WAVES = ["v(xcore.ref_det)", "v(xcore.fb_det)", "v(ref_in)", "v(xcore.fb)", "osc", "icore", "v(xcore.vctrl)",
          "v(xcore.xlf.c1)"]
 
 
@@ -129,7 +129,6 @@ def deck(vdd, band, icp, vctrl, pulses, enable_time, stop, core="pll_core", extr
               + (" v(xcore.outp) v(xcore.outn)" if tank else ""),
               "run", "rusage all",
               "let osc = " + ("v(xcore.outp) - v(xcore.outn)" if tank else f"v(xcore.fb) - {vdd / 2:.4f}"),
-              "let q = " + f"{C1:.4e}*v(xcore.xlf.c1) + {C2:.4e}*v(xcore.vctrl)",
               "let icore = i(vcore)",
               "wrdata loop.dat " + " ".join(WAVES),
               ".endc", ".end", ""]
@@ -349,12 +348,12 @@ def compare(folder, loop_model, params, errors):
             out.write(f"{when:.6e},{error:.6e},{model:.6e}\n")
 
 
-def judge(t, wave, ref, fb, static, expected):
+def judge(t, wave, ref, fb, static, expected, capacitors=(C1, C2)):
     ref = ref[:JUDGED_CYCLES + 1]
     osc = measure.crossings(t, wave["osc"], 0.0)
     # the filter's charge is read as its mean over AVERAGE around each point, half a cycle before each edge
-    points = ref - T_REF / 2
-    charges = np.diff(window_mean(t, wave["q"], points, AVERAGE))
+    charge = capacitors[0] * wave["v(xcore.xlf.c1)"] + capacitors[1] * wave["v(xcore.vctrl)"]
+    charges = np.diff(window_mean(t, charge, ref - T_REF / 2, AVERAGE))
     count, verdicts = measure.judge_cycles(ref, fb, osc, charges, static, expected_count=expected)
     print(f"cycles_ok = {count}")
     for _, line in verdicts:
@@ -449,6 +448,7 @@ def main():
     if args.probe_only:
         return
     expected = DIVIDE if setup.get("tank", True) else 1
+    capacitors = (params.c1, params.c2) if params is not None else (C1, C2)
 
     # the reference moves half a cycle after the last edge held in place, so no edge sits near the shift
     if full:
@@ -459,7 +459,7 @@ def main():
         last = settled[-HOLD_CYCLES:]
         held(last, fb, *pins(t, wave, vdd, last[0] - T_REF / 2, shift_at))
         power(t, wave, vdd, settled[-JUDGED_CYCLES], settled[-1])
-        judge(t, wave, ref[ref > shift_at], fb, static, expected)
+        judge(t, wave, ref[ref > shift_at], fb, static, expected, capacitors)
     else:
         # settling with the oscillator and dividers in the phase domain, fitted to the model's oscillator table
         folder, t, wave, ref, fb = transient(phase, "settle", phase_found, PHASE_STEP, run_cycles)
@@ -474,7 +474,7 @@ def main():
         hold = ref[ref < shift_at]
         held(hold, fb, *pins(t, wave, vdd, hold[0] - T_REF / 2, shift_at), prefix="hold_")
         power(t, wave, vdd, hold[-JUDGED_CYCLES], hold[-1])
-        judge(t, wave, ref[ref > shift_at], fb, static, expected)
+        judge(t, wave, ref[ref > shift_at], fb, static, expected, capacitors)
 
     if loop_model is not None:
         compare(folder, loop_model, params, errors)

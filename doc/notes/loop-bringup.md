@@ -11,6 +11,9 @@ phase error (feedback late), runs 96 reference cycles, and then delays the refer
 | 3 | oscillator and dividers | 126 / -189 / -101 / -56 ps | 44.6 ps | 420 s |
 | 4 | none | 44 / -76 / -41 / -29 ps (at 0.17 / 0.22 / 0.43 / 0.53 us) | 32.1 ps | 1319 s |
 
+The table records the first bring-up. `make bringup` now runs the stand-in steps for 160 cycles from a fixed
+preset (band 16, icp 9, V_mid) and the last step as a whole transistor run from the model's calibration.
+
 The stand-in oscillator is the phase-domain block pll_osc_phase (5.0 GHz at V_mid, 280 MHz/V). With it the ten-cycle
 judge can't count oscillator cycles, so only the charge signs of steps 1 to 3 mean anything there. They were right
 in every counted cycle. The error trajectory follows the linear model of the nominal loop (PLL architecture, Budgets) (error below 100 ps
@@ -32,7 +35,8 @@ K_vco is 290 MHz/V rather than 280. Its ten judged cycles all counted 32 oscilla
   loop deck and nine digits in the reference's PWL times.
 - A first whole transistor run was preset by hand to band 10 from an early band table. The bank had changed since,
   so the oscillator started about 300 MHz high, the loop slipped cycles for the whole run and ended 1.9 ns off.
-  Fix: the loop bench always presets from a band sweep of the oscillator at the same corner (bands 8 to 24), as the
-  architecture asks for every corner (PLL architecture, Verification), and refuses a preset more than 0.15 V from V_mid.
+  Fix: the loop bench presets from the band table of its own corner and refuses a preset more than 0.15 V from
+  V_mid. The table and the pump code now come from the loop model's calibration at that corner (PLL architecture,
+  Verification), which replaced the loop's own band sweep.
 - The stand-in pump first switched cp_en and the code bits with hard comparisons and also stopped the transient.
   Fix: smooth tanh thresholds in pll_cp_b.
