@@ -256,3 +256,31 @@ def test_bandwidth_extremes_come_from_the_worst_readings():
                                              kd=1.2 - 0.2 * code / 31, r1=21.8e3, c1=13.2e-12, c2=1.1e-12))
         assert (frequency, margin) == pytest.approx(expected, rel=1e-6)
     assert blocks["table"].gain(16, 0.6) == pytest.approx(84e6 / 0.3)
+
+
+def test_evaluate_gives_every_figure_and_the_preset():
+    blocks = blocks_for_bandwidth()
+    offsets = [-1.2e-9, -0.1e-9, 0.0, 0.1e-9, 1.2e-9]
+    blocks["pump"] |= {"offsets": offsets, "charges": [70e-6 * offset for offset in offsets]}
+    blocks |= {"startup": 500e-9, "cpu_s": {"vco": 1.0}}
+    result = model_bench.evaluate(blocks)
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "window_v", "lock_time_us", "band", "icp", "dn",
+                 "vctrl_lock", "kd", "icp_ua", "kvco_mhz_per_v", "r1_kohm", "c1_pf", "c2_pf", "v_lo", "v_mid", "v_hi",
+                 "bias_startup_ns", "settle_cycles", "cpu_s"):
+        assert np.isfinite(result[name]), name
+    preset = result["preset"]
+    assert set(preset) == {"band", "icp", "vctrl", "c1", "kvco", "params"}
+    assert abs(preset["vctrl"] - 0.6) <= result["window_v"] + 1e-9
+    assert blocks["table"].frequency(preset["band"], preset["vctrl"]) == pytest.approx(5.0e9)
+    # reset, the sequence with 8 cycles of handshake on each of its nine windows, and three lock windows
+    assert result["lock_time_us"] == pytest.approx((2 + 3904 + 72 + 3 * 136) * 12.8e-3)
+    assert phase_loop.settle_cycles(preset["params"], 1e-9) == result["settle_cycles"]
+
+
+def test_evaluate_refuses_blocks_without_a_detector_slope():
+    blocks = blocks_for_bandwidth()
+    blocks["pump"]["slopes"] = {}
+    blocks |= {"startup": 500e-9, "cpu_s": {}}
+    blocks["pump"] |= {"offsets": [-1e-9, 0.0, 1e-9], "charges": [-7e-14, 0.0, 7e-14]}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.evaluate(blocks)
