@@ -1,0 +1,281 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import pfdcp  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+I_CP = 100e-6
+
+
+def line(offsets, lock=-7e-12, slope=I_CP):
+    offsets = np.asarray(offsets, dtype=float)
+    return offsets, slope * (offsets - lock)
+
+
+# ZERO-CHARGE OFFSET
+def test_zero_crossing_inside():
+    offsets, charges = line(np.array([-20, -10, 0, 10, 20]) * 1e-12)
+    assert pfdcp.zero_crossing(offsets, charges) == pytest.approx(-7e-12, abs=1e-15)
+
+
+def test_zero_crossing_sign():
+    offsets, charges = line(np.array([-20, -10, 0, 10, 20]) * 1e-12, lock=12e-12)
+    assert pfdcp.zero_crossing(offsets, charges) == pytest.approx(12e-12, abs=1e-15)
+
+
+def test_zero_crossing_order_free():
+    offsets, charges = line(np.array([10, -20, 20, 0, -10]) * 1e-12)
+    assert pfdcp.zero_crossing(offsets, charges) == pytest.approx(-7e-12, abs=1e-15)
+
+
+def test_zero_crossing_just_outside():
+    offsets, charges = line(np.array([-20, -10, 0, 10, 20]) * 1e-12, lock=35e-12)
+    assert pfdcp.zero_crossing(offsets, charges) == pytest.approx(35e-12, abs=1e-15)
+
+
+def test_zero_crossing_far_outside_fails():
+    offsets, charges = line(np.array([-20, -10, 0, 10, 20]) * 1e-12, lock=80e-12)
+    with pytest.raises(MeasureError, match="outside"):
+        pfdcp.zero_crossing(offsets, charges)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([0.0], [1e-15]),
+    ([0.0, 1e-12], [1e-15]),
+    ([0.0, 0.0], [1e-15, 2e-15]),
+    ([0.0, float("nan")], [1e-15, 2e-15]),
+    (["a", 1e-12], [1e-15, 2e-15]),
+])
+def test_zero_crossing_garbled(offsets, charges):
+    with pytest.raises(MeasureError):
+        pfdcp.zero_crossing(offsets, charges)
+
+
+def test_zero_crossing_flat_fails():
+    with pytest.raises(MeasureError):
+        pfdcp.zero_crossing([-10e-12, 10e-12], [1e-15, 1e-15])
+
+
+# SLOPE AT THE LOCK POINT
+def test_slope_known():
+    offsets, charges = line(np.array([-20, -10, 0, 10, 20]) * 1e-12, slope=2 * I_CP)
+    assert pfdcp.slope_at(offsets, charges, -7e-12) == pytest.approx(2 * I_CP, rel=1e-9)
+
+
+def test_slope_uses_only_the_span():
+    # a bend beyond 20 ps of the lock point must not enter
+    offsets = np.array([-100, -20, -10, 0, 10, 100]) * 1e-12
+    charges = I_CP * offsets
+    charges[[0, -1]] *= 3
+    assert pfdcp.slope_at(offsets, charges, 0.0) == pytest.approx(I_CP, rel=1e-9)
+
+
+def test_slope_too_few_points_fails():
+    with pytest.raises(MeasureError, match="at least 2"):
+        pfdcp.slope_at([-100e-12, 0.0, 100e-12], [0.0, 1e-15, 2e-15], 0.0)
+
+
+# RIPPLE AND SPUR
+def ripple_wave(amplitude=200e-6, phase=0.4, drift=3e-3, points=4000, seed=2):
+    rng = np.random.default_rng(seed)
+    time = np.sort(rng.uniform(0, 2 * pfdcp.T_REF, points))
+    time[0], time[-1] = 0.0, 2 * pfdcp.T_REF
+    value = 0.6 + drift * time / pfdcp.T_REF + amplitude * np.cos(2 * np.pi * pfdcp.F_REF * time + phase)
+    value += 0.3 * amplitude * np.cos(4 * np.pi * pfdcp.F_REF * time)
+    return time, value
+
+
+def test_fundamental_amplitude_and_phase():
+    time, value = ripple_wave()
+    found = pfdcp.fundamental(time, value, 0.5 * pfdcp.T_REF, 1.5 * pfdcp.T_REF)
+    assert abs(found) == pytest.approx(200e-6, rel=2e-3)
+    assert found / abs(found) == pytest.approx(np.exp(1j * (0.4 + np.pi)), abs=5e-3)
+
+
+def test_fundamental_wrong_window_fails():
+    time, value = ripple_wave()
+    with pytest.raises(MeasureError, match="not one period"):
+        pfdcp.fundamental(time, value, 0.0, 0.5 * pfdcp.T_REF)
+
+
+def test_fundamental_outside_fails():
+    time, value = ripple_wave()
+    with pytest.raises(MeasureError):
+        pfdcp.fundamental(time, value, 1.5 * pfdcp.T_REF, 2.5 * pfdcp.T_REF)
+
+
+def test_fundamental_garbled_fails():
+    time, value = ripple_wave()
+    value[100] = np.nan
+    with pytest.raises(MeasureError):
+        pfdcp.fundamental(time, value, 0.5 * pfdcp.T_REF, 1.5 * pfdcp.T_REF)
+
+
+def test_spur_known():
+    # 300 MHz/V and 100 uV: 20 log10(300e6 * 1e-4 / 312.5e6) = -80.35 dB
+    assert pfdcp.spur_dbc(300e6, 100e-6) == pytest.approx(-80.355, abs=1e-3)
+    assert pfdcp.spur_dbc(300e6, 200e-6 * 1j) == pytest.approx(-80.355 + 6.021, abs=1e-3)
+
+
+@pytest.mark.parametrize("gain, ripple", [(0.0, 1e-4), (-3e8, 1e-4), (3e8, 0.0), ("x", 1e-4)])
+def test_spur_garbled(gain, ripple):
+    with pytest.raises(MeasureError):
+        pfdcp.spur_dbc(gain, ripple)
+
+
+def test_ripple_at_interpolates():
+    steps = [{"offset": offset, "ripple": complex(offset * 1e7, 1e-5)}
+             for offset in (10e-12, -10e-12, 0.0)]
+    assert pfdcp.ripple_at(steps, 5e-12) == pytest.approx(complex(5e-5, 1e-5))
+
+
+# WINDOWS THAT AGREE
+def steps_for(offsets, slope=I_CP, lock=0.0, spread=0.0, share=0.0):
+    """Two windows a step, the second off by spread plus share of the charge."""
+    steps = []
+    for offset in offsets:
+        first = slope * (offset - lock)
+        steps.append({"offset": offset, "ripple": 0j, "overlap": 100e-12,
+                      "charges": [first, first + spread + share * abs(first)]})
+    return steps
+
+
+def test_settled_means():
+    offsets, charges = pfdcp.settled(steps_for(np.array([-20, 0, 20]) * 1e-12, spread=0.004e-15))
+    assert offsets == pytest.approx(np.array([-20, 0, 20]) * 1e-12)
+    assert charges == pytest.approx(I_CP * offsets + 0.002e-15, abs=1e-21)
+
+
+def test_settled_disagreeing_windows_fail():
+    # 0.01 fC plus a quarter picosecond at 100 uA is 0.035 fC
+    with pytest.raises(MeasureError, match="apart"):
+        pfdcp.settled(steps_for(np.array([-20, 0, 20]) * 1e-12, spread=0.04e-15))
+
+
+def test_settled_scatter_within_a_quarter_picosecond_passes():
+    pfdcp.settled(steps_for(np.array([-20, 0, 20]) * 1e-12, spread=0.03e-15))
+
+
+def test_settled_low_slope_keeps_the_tight_limit():
+    with pytest.raises(MeasureError, match="apart"):
+        pfdcp.settled(steps_for(np.array([-20, 0, 20]) * 1e-12, slope=1e-6, spread=0.02e-15))
+
+
+def test_settled_share_of_a_large_charge_passes():
+    pfdcp.settled(steps_for(np.array([-1000, 0, 1000]) * 1e-12, share=0.005))
+
+
+def test_settled_large_spread_at_a_large_charge_fails():
+    with pytest.raises(MeasureError, match="apart"):
+        pfdcp.settled(steps_for(np.array([-1000, 0, 1000]) * 1e-12, share=0.02))
+
+
+def test_settled_one_step_fails():
+    with pytest.raises(MeasureError):
+        pfdcp.settled(steps_for([0.0]))
+
+
+def test_settled_garbled_charge_fails():
+    steps = steps_for([0.0, 1e-11])
+    steps[1]["charges"][0] = float("nan")
+    with pytest.raises(MeasureError):
+        pfdcp.settled(steps)
+
+
+# OVERLAP
+def test_overlap_known():
+    up_rise, up_fall = np.array([1.00e-9, 7.40e-9]), np.array([1.15e-9, 7.55e-9])
+    dn_rise, dn_fall = np.array([1.02e-9, 7.42e-9]), np.array([1.16e-9, 7.56e-9])
+    assert pfdcp.pulse_overlap(up_rise, up_fall, dn_rise, dn_fall, 0.5e-9, 6.9e-9) == pytest.approx(130e-12)
+
+
+def test_overlap_missing_edge_fails():
+    edges = np.array([1.0e-9])
+    with pytest.raises(MeasureError, match="DN fall"):
+        pfdcp.pulse_overlap(edges, edges + 1e-10, edges, np.array([]), 0.5e-9, 6.9e-9)
+
+
+# EVERY CODE
+def test_phase_errors_known():
+    # 1 uA more DN at every code, 100 ps overlap, no injection, no leakage, gain 1: -(-1 uA * 100 ps) / I_cp
+    level = 0.6
+    currents = {(code, level): ((5 + code) * 5e-6, (5 + code) * 5e-6 + 1e-6, 0.0) for code in range(32)}
+    measured = {}
+    for code in (0, 31):
+        up, down, _ = currents[code, level]
+        cp = (up + down) / 2
+        lock = 1e-6 * 100e-12 / cp
+        measured[code, level] = (lock, cp)
+    errors = pfdcp.phase_errors(currents, measured, 100e-12)
+    for code in range(32):
+        cp = (5 + code) * 5e-6 + 0.5e-6
+        assert errors[code, level] == pytest.approx(1e-6 * 100e-12 / cp, rel=1e-9)
+
+
+def test_phase_errors_injection_and_gain_interpolate():
+    # injection of +2 fC at code 0 and -4 fC at code 31, gain 2 at both ends
+    level = 0.45
+    currents = {(code, level): ((5 + code) * 5e-6,) * 2 + (0.0,) for code in range(32)}
+    measured = {(0, level): (-2e-15 / (2 * 25e-6), 2 * 25e-6), (31, level): (4e-15 / (2 * 180e-6), 2 * 180e-6)}
+    errors = pfdcp.phase_errors(currents, measured, 150e-12)
+    injection = 2e-15 + (-6e-15) * 15 / 31
+    assert errors[15, level] == pytest.approx(-injection / (2 * 100e-6), rel=1e-9)
+    assert errors[0, level] == pytest.approx(-2e-15 / 50e-6, rel=1e-9)
+
+
+def test_phase_errors_leakage():
+    level = 0.6
+    currents = {(code, level): (50e-6, 50e-6, 1e-9) for code in (0, 31)}
+    measured = {(code, level): (0.0, 50e-6) for code in (0, 31)}
+    errors = pfdcp.phase_errors(currents, measured, 100e-12)
+    assert errors[0, level] == pytest.approx(0.0, abs=1e-18)
+    currents[5, level] = (50e-6, 50e-6, 2e-9)
+    assert pfdcp.phase_errors(currents, measured, 100e-12)[5, level] == pytest.approx(-1e-9 * pfdcp.T_REF / 50e-6)
+
+
+def test_phase_errors_one_code_fails():
+    with pytest.raises(MeasureError, match="two needed"):
+        pfdcp.phase_errors({(0, 0.6): (1e-5, 1e-5, 0.0)}, {(0, 0.6): (0.0, 1e-5)}, 1e-10)
+
+
+def test_phase_errors_missing_currents_fails():
+    with pytest.raises(MeasureError, match="no DC currents"):
+        pfdcp.phase_errors({(0, 0.6): (1e-5, 1e-5, 0.0)}, {(0, 0.6): (0.0, 1e-5), (31, 0.6): (0.0, 1e-4)}, 1e-10)
+
+
+@pytest.mark.parametrize("values, key", [({"a": 3.0, "b": -5.0}, "b"), ({"a": -5.0, "b": 3.0}, "a"),
+                                         ({"a": 2.0, "b": 1.0}, "a"), ({"a": 1.0, "b": 2.0}, "b")])
+def test_worst_either_order(values, key):
+    assert pfdcp.worst(values) == (key, values[key])
+
+
+@pytest.mark.parametrize("values", [{}, {"a": float("nan")}, {"a": "x"}])
+def test_worst_garbled(values):
+    with pytest.raises(MeasureError):
+        pfdcp.worst(values)
+
+
+# STIMULUS
+def test_schedule_holds_each_offset():
+    rises, steps = pfdcp._schedule([0.0, 5e-12])
+    assert len(rises) == pfdcp.LEAD + 2 * pfdcp.HOLD
+    assert np.allclose(np.diff(rises), pfdcp.T_REF)
+    assert list(steps) == [0.0] * (pfdcp.LEAD + pfdcp.HOLD) + [5e-12] * pfdcp.HOLD
+
+
+def test_order_near_ascending_then_far_alternating():
+    offsets = [-1e-9, 5e-12, 0.0, 2e-10, -5e-12, 1e-9, -2e-10, 4e-11]
+    assert [offsets[index] for index in pfdcp._order(offsets)] == [-5e-12, 0.0, 5e-12, 4e-11, -2e-10, 2e-10,
+                                                                   -1e-9, 1e-9]
+
+
+def test_code_bits():
+    assert pfdcp.code_bits(9) == {"icp0": 1, "icp1": 0, "icp2": 0, "icp3": 1, "icp4": 0}
+    with pytest.raises(ValueError):
+        pfdcp.code_bits(32)
