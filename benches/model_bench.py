@@ -258,16 +258,21 @@ def settling_time(time, value, start, level, final_share=0.25):
 
 # DETECTOR AND PUMP
 def pump_blocks(here, levels, code):
-    """Currents at every code across the lock window, and the charge curve and slopes from the PFD and pump bench."""
+    """Currents at every code across the lock window, and the charge curve and slopes from the PFD and pump bench.
+
+    The charge curve is the nominal code's lock-point runs, which bracket the lock point and which its slope
+    reuses. The offsets out to 1.2 ns lose a feedback edge in that bench where one offset is 1.7 ns below the
+    last, so the sampled loop adds I_cp per second of offset beyond these runs."""
     import pfdcp
     v_mid = levels["v_mid"]
     window = [v_mid - WINDOW, v_mid, v_mid + WINDOW]
     currents = pfdcp.pump_currents(here, range(CODES), window)
-    offsets, charges = pfdcp.charge_curve(here, code, pfdcp.CURVE_OFFSETS, v_mid)
-    order = np.argsort(offsets)
+    _, _, offsets, charges = pfdcp.lock_point(here, code, v_mid)
+    offsets, unique = np.unique(np.asarray(offsets, dtype=float), return_index=True)
+    charges = np.asarray(charges, dtype=float)[unique]
     slopes = {each: pfdcp.lock_slope(here, each, v_mid) for each in sorted({0, code, CODES - 1})}
-    return {"levels": window, "currents": currents, "curve_code": code, "offsets": [float(offsets[index]) for index in order],
-            "charges": [float(charges[index]) for index in order], "slopes": slopes}
+    return {"levels": window, "currents": currents, "curve_code": code, "offsets": offsets.tolist(),
+            "charges": charges.tolist(), "slopes": slopes}
 
 
 # BLOCKS
