@@ -26,15 +26,18 @@ EDGE = 30e-12
 SLOPE_SPAN = 20e-12         # slope fitted within this of the lock point
 AGREE = 0.01e-15            # C, two windows at one offset
 AGREE_OFFSET = 0.25e-12
-AGREE_SHARE = 0.01
+AGREE_SHARE = 0.025
 SCATTER = 1.5e-12           # largest distance of a cycle's offset reading from the one set
+BIAS_LINES = ("v(xcp.vcp)", "v(xcp.vcn)")
 LOCK_OFFSETS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12)
 END_OFFSETS = (-30e-12, -10e-12, 10e-12, 30e-12)   # at the ends of the lock window
+BRACKET = (-15e-12, 0.0, 15e-12)                     # around a lock point found outside them
+RECENTRE = 4
 CURVE_OFFSETS = tuple(sign * step * 1e-12 for step in (1200, 1000, 700, 400, 200, 100, 50, 20, 10, 5)
                       for sign in (-1, 1)) + (0.0,)
 FIRST_EDGE = 3e-9           # first reference edge after the operating point
 HOLD = 3                    # reference cycles at each offset: one to settle, two measured
-LEAD = 2                    # more cycles before the first offset, for the detector's first edges
+LEAD = 4                    # more cycles before the first offset, while the divider and buffers settle
 NEAR = 50e-12
 OSC_DELTA = 0.05            # V either side of V_mid for K_vco
 
@@ -136,7 +139,7 @@ def transient_deck(here, code, level, offsets, skew=0.0):
              "", ".option method=trap reltol=1e-4",
              f".tran 1p {stop:.6e} 0 50p",
              ".control", "set wr_vecnames", "run", "rusage all",
-             "wrdata charge.dat v(ref) v(fb) v(up) v(dn) i(vfilter) v(out)",
+             "wrdata charge.dat v(ref) v(fb) v(up) v(dn) i(vfilter) v(out) v(xcp.vcp) v(xcp.vcn)",
              ".endc", ".end", ""]
     return "\n".join(lines), rises, steps
 
@@ -186,8 +189,22 @@ def analyse(time, wave, vdd, requested):
         steps.append({"offset": float(requested[step] + skew),
                       "charges": [_integral(time, wave["i(vfilter)"], *window) for window in windows],
                       "overlap": pulse_overlap(up_rise, up_fall, dn_rise, dn_fall, start, stop),
-                      "ripple": fundamental(time, wave["v(out)"], start, stop)})
+                      "ripple": fundamental(time, wave["v(out)"], start, stop),
+                      "kick": tuple(max(pair) for pair in zip(*(bias_kick(time, wave[name], start, ref[cycles[-1]])
+                                                                for name in BIAS_LINES if name in wave)))})
     return steps
+
+
+def bias_kick(time, value, start, edge, settle=1e-9):
+    """(largest swing, largest swing from settle after the edge on) of a bias line in a cycle, against its
+    level just before the edge. A line that rings is still off by the second figure."""
+    time, value = measure._waveform(time, value)
+    level = float(np.interp(edge - 0.5e-9, time, value))
+    inside = (time >= start) & (time < start + T_REF)
+    late = inside & (time >= edge + settle)
+    if not np.any(late):
+        raise measure.MeasureError("no bias samples after the settling time")
+    return float(np.max(np.abs(value[inside] - level))), float(np.max(np.abs(value[late] - level)))
 
 
 def settled(steps):
@@ -195,7 +212,8 @@ def settled(steps):
 
     They agree within AGREE, plus the charge of AGREE_OFFSET of offset at the curve's local slope, plus
     AGREE_SHARE of the charge. The second term is the simulator's own scatter on the large UP and DN charges
-    that cancel at high codes, and the third is real, since a net charge moves vctrl between the windows."""
+    that cancel at high codes. The third is real: a net charge moves vctrl between the windows, C2 hands it
+    on to C1 over about 22 ns, and the pump's charge follows vctrl by about 20 fC/V at code 31."""
     if len(steps) < 2:
         raise measure.MeasureError(f"{len(steps)} offset steps, at least 2 needed")
     offsets = np.array([measure._scalar("offset", step["offset"]) for step in steps])
@@ -333,7 +351,7 @@ def _steps(here, code, level, offsets):
         folder = spice.workdir(name)
         text, _, _ = transient_deck(here, code, level, offsets, _skew(here))
         spice.run(text, folder, "charge")
-        names = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vfilter)", "v(out)"]
+        names = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vfilter)", "v(out)", "v(xcp.vcp)", "v(xcp.vcn)"]
         time, wave = measure.read_wrdata(folder / "charge.dat", names)
         _STEPS[key] = analyse(time, wave, here["vdd"], list(offsets))
     return _STEPS[key]
@@ -363,13 +381,39 @@ def charge_curve(here, code, offsets=CURVE_OFFSETS, level=None):
     return measured[back], charges[back]
 
 
+def lock_point(here, code, level=None, offsets=LOCK_OFFSETS):
+    """(lock offset in s, slope there in C/s, offsets run, charges). Where fewer than two of the offsets lie
+    within SLOPE_SPAN of the lock point, a further run brackets the lock point found so far."""
+    level = here["vdd"] / 2 if level is None else level
+    runs = [tuple(offsets)]
+    found, charges = charge_curve(here, code, offsets, level)
+    residual = float(np.mean(found) - np.mean(offsets))       # path skew left after its compensation
+    for attempt in range(RECENTRE + 1):
+        lock = zero_crossing(found, charges, reach=np.inf)
+        if np.count_nonzero(np.abs(found - lock) <= SLOPE_SPAN) >= 2 and found.min() <= lock <= found.max():
+            return lock, slope_at(found, charges, lock), found, charges
+        if attempt == RECENTRE:
+            break
+        # the bracket widens with the distance still to go, so that a far lock point is caught in one run
+        centre = round((lock - residual) / 0.5e-12) * 0.5e-12
+        scale = max(1.0, np.min(np.abs(found - lock)) / (2 * BRACKET[-1]))
+        done = np.concatenate(runs)
+        run = tuple(centre + scale * step for step in BRACKET
+                    if np.min(np.abs(done - centre - scale * step)) > 0.1e-12)
+        if len(run) < 2:
+            run = tuple(centre + scale * step / 2 for step in BRACKET)
+        runs.append(run)
+        more, extra = charge_curve(here, code, run, level)
+        found, charges = np.concatenate((found, more)), np.concatenate((charges, extra))
+    raise measure.MeasureError(f"code {code} at {level:.3f} V: no lock point bracketed after {RECENTRE} more runs")
+
+
 def lock_slope(here, code, level=None):
     """Slope of net charge against offset within SLOPE_SPAN of the lock point, over I_cp of the code there."""
     level = here["vdd"] / 2 if level is None else level
-    offsets, charges = charge_curve(here, code, LOCK_OFFSETS, level)
-    lock = zero_crossing(offsets, charges)
+    _, slope, _, _ = lock_point(here, code, level)
     up, down = pump_currents(here, [code], [level])[code, level]
-    return slope_at(offsets, charges, lock) / ((up + down) / 2)
+    return slope / ((up + down) / 2)
 
 
 def overlap(here):
@@ -613,14 +657,13 @@ def main():
         for code in (0, 31):
             for name, level in zip(("low", "mid", "high"), levels):
                 run = LOCK_OFFSETS if name == "mid" else END_OFFSETS
-                offsets, charges = charge_curve(here, code, run, level)
-                lock = zero_crossing(offsets, charges)
-                slope = slope_at(offsets, charges, lock)
+                lock, slope, _, _ = lock_point(here, code, level, run)
                 up, down, _ = currents[code, level]
                 measured[code, level] = (lock, slope)
                 figures[f"lock_c{code}_{name}_ps"] = lock * 1e12
                 figures[f"slope_c{code}_{name}"] = slope / ((up + down) / 2)
-                steps = _steps(here, code, level, [run[index] for index in _order(list(run))])
+                steps = [step for key, found in _STEPS.items() if key[1:3] == (code, round(level, 6))
+                         for step in found]
                 spurs[code, name] = spur_dbc(gain, ripple_at(steps, lock))
                 figures[f"spur_c{code}_{name}_dbc"] = spurs[code, name]
         errors = phase_errors(currents, measured, overlap_s)
@@ -637,7 +680,10 @@ def main():
     print(f"spur_dbc = {max(spurs.values()):.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    kicks = [step["kick"] for run in _STEPS.values() for step in run]
     print(f"overlap_ps = {overlap_s * 1e12:.2f}")
+    print(f"bias_kick_mv = {1e3 * max(kick[0] for kick in kicks):.3f}")
+    print(f"bias_tail_mv = {1e3 * max(kick[1] for kick in kicks):.3f}")
     print(f"mismatch_pct = {100 * max(mismatch.values()):.3f}")
     print(f"leak_na = {abs(leak) * 1e9:.4f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")

@@ -20,9 +20,10 @@ xrib vdd ib vss rppd w=1e-6 l=280e-6 b=0 m=1
 xcp vdd vss ib vdd up upb dn dnb vss vss vdd vdd vss out pll_cp
 .ends
 
-* The flops hold no DC state, so the supply ramps up from zero and the run starts from uic.
-vdd vdd 0 pwl(0 0 0.3n {vdd})
-vpfd vpfd 0 pwl(0 0 0.3n {vdd})
+* The run starts from the operating point, so the pump's bias and dump nodes start settled. The flops'
+* dynamic nodes have no DC state and are set idle there.
+vdd vdd 0 {vdd}
+vpfd vpfd 0 {vdd}
 
 * STIMULI
 * Rising edges reach the PFD near t0 + k*period, plus the offset on fb.
@@ -58,8 +59,18 @@ xm100 rs fm100 upm100 upbm100 dnm100 dnbm100 vdd vdd 0 outm100 cell
 xslow rs fslow upslow upbslow dnslow dnbslow vdd vdd 0 outslow cell
 xfast rs ffast upfast upbfast dnfast dnbfast vdd vdd 0 outfast cell
 
+.ic v(x0.xpfd.qu)={vdd} v(x0.xpfd.qd)={vdd} v(x0.xpfd.xu)={vdd} v(x0.xpfd.xd)={vdd}
+.ic v(xp5.xpfd.qu)={vdd} v(xp5.xpfd.qd)={vdd} v(xp5.xpfd.xu)={vdd} v(xp5.xpfd.xd)={vdd}
+.ic v(xm5.xpfd.qu)={vdd} v(xm5.xpfd.qd)={vdd} v(xm5.xpfd.xu)={vdd} v(xm5.xpfd.xd)={vdd}
+.ic v(xp20.xpfd.qu)={vdd} v(xp20.xpfd.qd)={vdd} v(xp20.xpfd.xu)={vdd} v(xp20.xpfd.xd)={vdd}
+.ic v(xm20.xpfd.qu)={vdd} v(xm20.xpfd.qd)={vdd} v(xm20.xpfd.xu)={vdd} v(xm20.xpfd.xd)={vdd}
+.ic v(xp100.xpfd.qu)={vdd} v(xp100.xpfd.qd)={vdd} v(xp100.xpfd.xu)={vdd} v(xp100.xpfd.xd)={vdd}
+.ic v(xm100.xpfd.qu)={vdd} v(xm100.xpfd.qd)={vdd} v(xm100.xpfd.xu)={vdd} v(xm100.xpfd.xd)={vdd}
+.ic v(xslow.xpfd.qu)={vdd} v(xslow.xpfd.qd)={vdd} v(xslow.xpfd.xu)={vdd} v(xslow.xpfd.xd)={vdd}
+.ic v(xfast.xpfd.qu)={vdd} v(xfast.xpfd.qd)={vdd} v(xfast.xpfd.xu)={vdd} v(xfast.xpfd.xd)={vdd}
+
 .option method=trap
-.tran 2p {t0+8*period} 0 10p uic
+.tran 2p {t0+8*period} 0 10p
 
 * Times below follow t0 = 1 ns and period = 6.4 ns.
 .control
@@ -74,7 +85,9 @@ let at = 1n + 5*6.4n - 1n
 
 * WIDTH DIFFERENCES OVER FOUR CYCLES
 * width_diff is UP minus DN. width_diff_main is UP minus DNB low, the pair that pll_cp
-* steers its main switches with. pump_charge is the charge the pump takes from out per cycle.
+* steers its main switches with. pump_charge is the charge the pump takes from out per cycle,
+* over the same four cycles, and pump_settle the change of that charge from the first two to the last two.
+let half_way = start + 2*6.4n
 foreach case p5 m5 p20 m20 p100 m100 0
   let diff = v(up$case) - v(dn$case)
   meas tran charge_$case integ diff from=$&start to=$&stop
@@ -83,7 +96,9 @@ foreach case p5 m5 p20 m20 p100 m100 0
   meas tran main_$case integ diff from=$&start to=$&stop
   let width_diff_main_$case = main_$case/(4*supply)
   meas tran pump_$case integ i(vout$case) from=$&start to=$&stop
+  meas tran early_$case integ i(vout$case) from=$&start to=$&half_way
   let pump_charge_$case = pump_$case/4
+  let pump_settle_$case = (pump_$case - 2*early_$case)/2
 end
 
 * OVERLAP AND SKEW AT ZERO OFFSET
@@ -127,5 +142,6 @@ let pfd_power = -pfd_current*supply
 print width_diff_p5 width_diff_m5 width_diff_p20 width_diff_m20 width_diff_p100 width_diff_m100 width_diff_0
 print width_diff_main_p5 width_diff_main_m5 width_diff_main_p20 width_diff_main_m20 width_diff_main_p100 width_diff_main_m100 width_diff_main_0
 print pump_charge_p5 pump_charge_m5 pump_charge_p20 pump_charge_m20 pump_charge_p100 pump_charge_m100 pump_charge_0
+print pump_settle_p5 pump_settle_m5 pump_settle_p20 pump_settle_m20 pump_settle_p100 pump_settle_m100 pump_settle_0
 print overlap skew_on skew_off full_on up_share_slow dn_share_fast pfd_power
 .endc

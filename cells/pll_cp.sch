@@ -246,102 +246,102 @@ C {lab_pin.sym} 2020 190 0 0 {name=l150 lab=vss}
 C {lab_pin.sym} 1980 160 0 0 {name=l151 lab=cp_en}
 C {lab_pin.sym} 2020 160 0 0 {name=l152 lab=vss}
 T {cp_en inverter, minimum} 2060 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 320 0 0 {name=M38 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 320 0 0 {name=M38 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 290 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 2020 350 0 0 {name=l154 lab=upon}
 C {lab_pin.sym} 1980 320 0 0 {name=l155 lab=up}
 C {lab_pin.sym} 2020 320 0 0 {name=l156 lab=vdd}
-T {NAND up cp_en, 2u pull-up} 2060 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 480 0 0 {name=M39 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND up cp_en, 4u pull-up turns the UP switch off within 35 ps} 2060 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 480 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 450 0 0 {name=l157 lab=vdd}
 C {lab_pin.sym} 2020 510 0 0 {name=l158 lab=upon}
 C {lab_pin.sym} 1980 480 0 0 {name=l159 lab=cp_en}
 C {lab_pin.sym} 2020 480 0 0 {name=l160 lab=vdd}
-T {NAND, 2u pull-up sets the UP off edge} 2060 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 640 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {static enable, pulls up only with cp_en low} 2060 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 640 0 0 {name=M40 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 610 0 0 {name=l161 lab=upon}
 C {lab_pin.sym} 2020 670 0 0 {name=l162 lab=g1}
 C {lab_pin.sym} 1980 640 0 0 {name=l163 lab=up}
 C {lab_pin.sym} 2020 640 0 0 {name=l164 lab=vss}
-T {NAND, 2u series pull-down sets the UP on edge} 2060 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=M41 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND, 4u series pull-down with M41 turns the UP switch on} 2060 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=M41 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 770 0 0 {name=l165 lab=g1}
 C {lab_pin.sym} 2020 830 0 0 {name=l166 lab=vss}
 C {lab_pin.sym} 1980 800 0 0 {name=l167 lab=cp_en}
 C {lab_pin.sym} 2020 800 0 0 {name=l168 lab=vss}
-T {NAND, static enable} 2060 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 960 0 0 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {static enable, wide so the stack acts as M40 alone} 2060 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 960 0 0 {name=M42 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 930 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 2020 990 0 0 {name=l170 lab=g2}
 C {lab_pin.sym} 1980 960 0 0 {name=l171 lab=enb}
 C {lab_pin.sym} 2020 960 0 0 {name=l172 lab=vdd}
-T {NOR upb enb, series pull-up 4u} 2060 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1120 0 0 {name=M43 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR upb enb, static series pull-up, wide so M43 sets the edge} 2060 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1120 0 0 {name=M43 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1090 0 0 {name=l173 lab=g2}
 C {lab_pin.sym} 2020 1150 0 0 {name=l174 lab=upoff}
 C {lab_pin.sym} 1980 1120 0 0 {name=l175 lab=upb}
 C {lab_pin.sym} 2020 1120 0 0 {name=l176 lab=vdd}
-T {NOR, 4u series pull-up sets the UP off edge} 2060 1100 0 0 0.2 0.2 {}
+T {2u holds the dump on until the UP switch is on, because upb leads up by about 25 ps} 2060 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1280 0 0 {name=M44 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1250 0 0 {name=l177 lab=upoff}
 C {lab_pin.sym} 2020 1310 0 0 {name=l178 lab=vss}
 C {lab_pin.sym} 1980 1280 0 0 {name=l179 lab=upb}
 C {lab_pin.sym} 2020 1280 0 0 {name=l180 lab=vss}
-T {NOR, 2u pull-down, sized with M48 for equal UP and DN widths} 2060 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1440 0 0 {name=M45 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NOR, 2u pull-down turns the dump on} 2060 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1440 0 0 {name=M45 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1410 0 0 {name=l181 lab=upoff}
 C {lab_pin.sym} 2020 1470 0 0 {name=l182 lab=vss}
 C {lab_pin.sym} 1980 1440 0 0 {name=l183 lab=enb}
 C {lab_pin.sym} 2020 1440 0 0 {name=l184 lab=vss}
 T {NOR, static enable} 2060 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1600 0 0 {name=M46 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1600 0 0 {name=M46 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1570 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 2020 1630 0 0 {name=l186 lab=g3}
 C {lab_pin.sym} 1980 1600 0 0 {name=l187 lab=enb}
 C {lab_pin.sym} 2020 1600 0 0 {name=l188 lab=vdd}
-T {NOR dnb enb, series pull-up 4u} 2060 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1760 0 0 {name=M47 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR dnb enb, static series pull-up, wide so M47 sets the edge} 2060 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1760 0 0 {name=M47 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1730 0 0 {name=l189 lab=g3}
 C {lab_pin.sym} 2020 1790 0 0 {name=l190 lab=dnon}
 C {lab_pin.sym} 1980 1760 0 0 {name=l191 lab=dnb}
 C {lab_pin.sym} 2020 1760 0 0 {name=l192 lab=vdd}
-T {NOR, 4u series pull-up sets the DN on edge} 2060 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1920 0 0 {name=M48 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NOR, 8u series pull-up turns the DN switch on} 2060 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1920 0 0 {name=M48 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1890 0 0 {name=l193 lab=dnon}
 C {lab_pin.sym} 2020 1950 0 0 {name=l194 lab=vss}
 C {lab_pin.sym} 1980 1920 0 0 {name=l195 lab=dnb}
 C {lab_pin.sym} 2020 1920 0 0 {name=l196 lab=vss}
-T {NOR, 2u pull-down sets the DN off edge} 2060 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2080 0 0 {name=M49 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1u keeps the DN switch on until dn has turned the dump back on, because dnb leads dn} 2060 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2080 0 0 {name=M49 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2050 0 0 {name=l197 lab=dnon}
 C {lab_pin.sym} 2020 2110 0 0 {name=l198 lab=vss}
 C {lab_pin.sym} 1980 2080 0 0 {name=l199 lab=enb}
 C {lab_pin.sym} 2020 2080 0 0 {name=l200 lab=vss}
 T {NOR, static enable} 2060 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2240 0 0 {name=M50 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2240 0 0 {name=M50 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2210 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 2020 2270 0 0 {name=l202 lab=dnoff}
 C {lab_pin.sym} 1980 2240 0 0 {name=l203 lab=dn}
 C {lab_pin.sym} 2020 2240 0 0 {name=l204 lab=vdd}
-T {NAND dn cp_en, 2u pull-up} 2060 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=M51 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND dn cp_en, 6u pull-up turns the dump on as the DN switch turns off} 2060 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=M51 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2370 0 0 {name=l205 lab=vdd}
 C {lab_pin.sym} 2020 2430 0 0 {name=l206 lab=dnoff}
 C {lab_pin.sym} 1980 2400 0 0 {name=l207 lab=cp_en}
 C {lab_pin.sym} 2020 2400 0 0 {name=l208 lab=vdd}
 T {NAND, static enable} 2060 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2560 0 0 {name=M52 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2560 0 0 {name=M52 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2530 0 0 {name=l209 lab=dnoff}
 C {lab_pin.sym} 2020 2590 0 0 {name=l210 lab=g4}
 C {lab_pin.sym} 1980 2560 0 0 {name=l211 lab=dn}
 C {lab_pin.sym} 2020 2560 0 0 {name=l212 lab=vss}
-T {NAND, 2u series pull-down} 2060 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2720 0 0 {name=M53 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND, 4u series pull-down with M53 turns the dump off} 2060 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2720 0 0 {name=M53 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2690 0 0 {name=l213 lab=g4}
 C {lab_pin.sym} 2020 2750 0 0 {name=l214 lab=vss}
 C {lab_pin.sym} 1980 2720 0 0 {name=l215 lab=cp_en}
 C {lab_pin.sym} 2020 2720 0 0 {name=l216 lab=vss}
-T {NAND, static enable} 2060 2700 0 0 0.2 0.2 {}
+T {static enable, wide so the stack acts as M52 alone} 2060 2700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M54 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l217 lab=a1}
 C {lab_pin.sym} 2420 30 0 0 {name=l218 lab=a0}
@@ -416,3 +416,11 @@ T {CASCODE} 1160 -120 0 0 0.4 0.4 {}
 T {PUMP} 1560 -120 0 0 0.4 0.4 {}
 T {LOGIC} 1960 -120 0 0 0.4 0.4 {}
 T {BUFFER} 2360 -120 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 840 0 0 {name=C10 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 810 0 0 {name=l255 lab=vcp}
+C {lab_pin.sym} 1200 870 0 0 {name=l256 lab=vdd}
+T {1 pF to vdd holds vcp within 3 mV as the drain of the 80u UP cascode steps} 1240 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C11 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 970 0 0 {name=l257 lab=vcn}
+C {lab_pin.sym} 1200 1030 0 0 {name=l258 lab=vss}
+T {1 pF to vss holds vcn the same way. Both settle within 0.5 ns without ringing} 1240 980 0 0 0.2 0.2 {}

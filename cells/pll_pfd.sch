@@ -59,46 +59,46 @@ C {lab_pin.sym} 620 90 0 1 {name=l37 lab=yu}
 C {lab_pin.sym} 580 120 0 0 {name=l38 lab=qu}
 C {lab_pin.sym} 620 150 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 620 120 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPDu l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPDu l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 30 0 1 {name=l41 lab=zu}
 C {lab_pin.sym} 880 0 0 0 {name=l42 lab=yu}
 C {lab_pin.sym} 920 -30 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 920 0 0 1 {name=l44 lab=vdd}
-T {taper to the output stage} 960 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=MNDu l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {taper, fan-out of two} 960 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=MNDu l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 90 0 1 {name=l45 lab=zu}
 C {lab_pin.sym} 880 120 0 0 {name=l46 lab=yu}
 C {lab_pin.sym} 920 150 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 920 120 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPCu l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPCu l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l49 lab=up}
 C {lab_pin.sym} 1180 0 0 0 {name=l50 lab=zu}
 C {lab_pin.sym} 1220 -30 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l52 lab=vdd}
-T {drives the pump input, about 10 fF} 1260 -20 0 0 0.15 0.15 {}
+T {drives the pump's 4u NAND input and the keeper, about 15 fF} 1260 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 120 0 0 {name=MNCu l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 90 0 1 {name=l53 lab=up}
 C {lab_pin.sym} 1180 120 0 0 {name=l54 lab=zu}
 C {lab_pin.sym} 1220 150 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1220 120 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MPEu l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MPEu l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 330 0 1 {name=l57 lab=wu}
 C {lab_pin.sym} 580 300 0 0 {name=l58 lab=qu}
 C {lab_pin.sym} 620 270 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 620 300 0 1 {name=l60 lab=vdd}
-T {own stage keeps y light, sized so up and dnb pulses match} 660 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=MNEu l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {own stage keeps y light} 660 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=MNEu l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 390 0 1 {name=l61 lab=wu}
 C {lab_pin.sym} 580 420 0 0 {name=l62 lab=qu}
 C {lab_pin.sym} 620 450 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 620 420 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MPBu l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MPBu l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 330 0 1 {name=l65 lab=upb}
 C {lab_pin.sym} 880 300 0 0 {name=l66 lab=wu}
 C {lab_pin.sym} 920 270 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 920 300 0 1 {name=l68 lab=vdd}
-T {drives the pump input, about 10 fF} 960 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 0 {name=MNBu l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the pump's NOR input and the keeper, about 15 fF} 960 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 0 {name=MNBu l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 390 0 1 {name=l69 lab=upb}
 C {lab_pin.sym} 880 420 0 0 {name=l70 lab=wu}
 C {lab_pin.sym} 920 450 0 1 {name=l71 lab=vss}
@@ -146,17 +146,17 @@ C {lab_pin.sym} 620 690 0 1 {name=l101 lab=yd}
 C {lab_pin.sym} 580 720 0 0 {name=l102 lab=qd}
 C {lab_pin.sym} 620 750 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 620 720 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MPDd l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MPDd l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 630 0 1 {name=l105 lab=zd}
 C {lab_pin.sym} 880 600 0 0 {name=l106 lab=yd}
 C {lab_pin.sym} 920 570 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 920 600 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 720 0 0 {name=MNDd l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 720 0 0 {name=MNDd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 690 0 1 {name=l109 lab=zd}
 C {lab_pin.sym} 880 720 0 0 {name=l110 lab=yd}
 C {lab_pin.sym} 920 750 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 920 720 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MPCd l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MPCd l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 1 {name=l113 lab=dn}
 C {lab_pin.sym} 1180 600 0 0 {name=l114 lab=zd}
 C {lab_pin.sym} 1220 570 0 1 {name=l115 lab=vdd}
@@ -166,22 +166,22 @@ C {lab_pin.sym} 1220 690 0 1 {name=l117 lab=dn}
 C {lab_pin.sym} 1180 720 0 0 {name=l118 lab=zd}
 C {lab_pin.sym} 1220 750 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1220 720 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MPEd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MPEd l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 930 0 1 {name=l121 lab=wd}
 C {lab_pin.sym} 580 900 0 0 {name=l122 lab=qd}
 C {lab_pin.sym} 620 870 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 620 900 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1020 0 0 {name=MNEd l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1020 0 0 {name=MNEd l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 990 0 1 {name=l125 lab=wd}
 C {lab_pin.sym} 580 1020 0 0 {name=l126 lab=qd}
 C {lab_pin.sym} 620 1050 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 620 1020 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=MPBd l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=MPBd l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 930 0 1 {name=l129 lab=dnb}
 C {lab_pin.sym} 880 900 0 0 {name=l130 lab=wd}
 C {lab_pin.sym} 920 870 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 920 900 0 1 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1020 0 0 {name=MNBd l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1020 0 0 {name=MNBd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 990 0 1 {name=l133 lab=dnb}
 C {lab_pin.sym} 880 1020 0 0 {name=l134 lab=wd}
 C {lab_pin.sym} 920 1050 0 1 {name=l135 lab=vss}
@@ -223,3 +223,46 @@ C {sg13g2_pr/cap_cpara.sym} 2300 300 0 0 {name=CW1 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 2300 270 0 0 {name=l161 lab=rst}
 C {lab_pin.sym} 2300 330 0 0 {name=l162 lab=vss}
 T {estimate, rst wire across both flops} 2360 280 0 0 0.15 0.15 {}
+T {KEEPERS} 1400 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MX1u l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} 1380 0 0 0 {name=l301 lab=up}
+C {lab_pin.sym} 1420 30 0 1 {name=l302 lab=upb}
+C {lab_pin.sym} 1420 0 0 1 {name=l303 lab=vdd}
+T {cross-coupled, a third of the output stage, so up and upb cross nearer mid-rail} 1460 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=MX2u l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 90 0 1 {name=l304 lab=upb}
+C {lab_pin.sym} 1380 120 0 0 {name=l305 lab=up}
+C {lab_pin.sym} 1420 150 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 1420 120 0 1 {name=l307 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MX3u l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 270 0 1 {name=l308 lab=vdd}
+C {lab_pin.sym} 1380 300 0 0 {name=l309 lab=upb}
+C {lab_pin.sym} 1420 330 0 1 {name=l310 lab=up}
+C {lab_pin.sym} 1420 300 0 1 {name=l311 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 420 0 0 {name=MX4u l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 390 0 1 {name=l312 lab=up}
+C {lab_pin.sym} 1380 420 0 0 {name=l313 lab=upb}
+C {lab_pin.sym} 1420 450 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 1420 420 0 1 {name=l315 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MX1d l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 1 {name=l316 lab=vdd}
+C {lab_pin.sym} 1380 600 0 0 {name=l317 lab=dn}
+C {lab_pin.sym} 1420 630 0 1 {name=l318 lab=dnb}
+C {lab_pin.sym} 1420 600 0 1 {name=l319 lab=vdd}
+T {cross-coupled, a third of the output stage, so dn and dnb cross nearer mid-rail} 1460 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 720 0 0 {name=MX2d l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 690 0 1 {name=l320 lab=dnb}
+C {lab_pin.sym} 1380 720 0 0 {name=l321 lab=dn}
+C {lab_pin.sym} 1420 750 0 1 {name=l322 lab=vss}
+C {lab_pin.sym} 1420 720 0 1 {name=l323 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 900 0 0 {name=MX3d l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 870 0 1 {name=l324 lab=vdd}
+C {lab_pin.sym} 1380 900 0 0 {name=l325 lab=dnb}
+C {lab_pin.sym} 1420 930 0 1 {name=l326 lab=dn}
+C {lab_pin.sym} 1420 900 0 1 {name=l327 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1020 0 0 {name=MX4d l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 990 0 1 {name=l328 lab=dn}
+C {lab_pin.sym} 1380 1020 0 0 {name=l329 lab=dnb}
+C {lab_pin.sym} 1420 1050 0 1 {name=l330 lab=vss}
+C {lab_pin.sym} 1420 1020 0 1 {name=l331 lab=vss}

@@ -173,7 +173,7 @@ def test_settled_share_of_a_large_charge_passes():
 
 def test_settled_large_spread_at_a_large_charge_fails():
     with pytest.raises(MeasureError, match="apart"):
-        pfdcp.settled(steps_for(np.array([-1000, 0, 1000]) * 1e-12, share=0.02))
+        pfdcp.settled(steps_for(np.array([-1000, 0, 1000]) * 1e-12, share=0.04))
 
 
 def test_settled_one_step_fails():
@@ -199,6 +199,37 @@ def test_overlap_missing_edge_fails():
     edges = np.array([1.0e-9])
     with pytest.raises(MeasureError, match="DN fall"):
         pfdcp.pulse_overlap(edges, edges + 1e-10, edges, np.array([]), 0.5e-9, 6.9e-9)
+
+
+# CASCODE BIAS
+def kicked_line(peak=3e-3, tail=0.0, ring=False):
+    time = np.linspace(0, pfdcp.T_REF, 3000)
+    edge = 2.4e-9
+    after = np.clip(time - edge, 0, None)
+    value = 0.44 + peak * np.exp(-after / 100e-12) * (time > edge)
+    if ring:
+        value += 0.5e-3 * np.sin(2 * np.pi * after / 400e-12) * (time > edge)
+    value += tail * (time > edge)
+    return time, value, edge
+
+
+def test_bias_kick_known():
+    time, value, edge = kicked_line()
+    swing, late = pfdcp.bias_kick(time, value, 0.0, edge)
+    assert swing == pytest.approx(3e-3, rel=1e-2)
+    assert late == pytest.approx(3e-3 * np.exp(-10), abs=1e-6)
+
+
+def test_bias_kick_sees_ringing_and_steps():
+    assert pfdcp.bias_kick(*kicked_line(ring=True)[:2], 0.0, 2.4e-9)[1] > 0.4e-3
+    assert pfdcp.bias_kick(*kicked_line(tail=-1e-3)[:2], 0.0, 2.4e-9)[1] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_bias_kick_garbled():
+    time, value, edge = kicked_line()
+    value[10] = np.nan
+    with pytest.raises(MeasureError):
+        pfdcp.bias_kick(time, value, 0.0, edge)
 
 
 # EVERY CODE
