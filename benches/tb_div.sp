@@ -1,11 +1,10 @@
-* divider chain at the corner's highest input frequency
+* divider chain at 0.4 V a side over the bands that the search can visit
 
 * STIMULUS
-* The input frequency follows the corner's supply: 6 GHz at 1.14 V (slow), 5 GHz at 1.2 V (typical)
-* and 4.3 GHz at 1.26 V (fast). The tank is modelled by a sine of 0.6 V a side, the low end of its swing.
-.param fin={vdd < 1.17 ? 6e9 : (vdd < 1.23 ? 5e9 : 4.3e9)}
-.param amp=0.6 vcm={vdd/2} settle=8n
-.param tstop={settle + 5 * 32 / fin}
+* The tank is modelled by a sine of 0.4 V a side through 50 ohm, below the least oscillator swing
+* (0.41 V a side at ss, -40 C, 1.14 V). A second chain sees 1.0 V a side, the top of the swing.
+.param fin=6e9
+.param amp=0.4 big=1.0 vcm={vdd/2}
 
 vbias vbias 0 {vdd}
 vdiv2 vdd_div2 0 {vdd}
@@ -42,9 +41,9 @@ xbuf clk_buf clk_out vdd_load 0 sg13g2_buf_4
 ccnt fb 0 5f
 xcnt vdd_load 0 fb cnt_clk pll_tspc_div2
 
-* Same divider at the top of the tank swing, 1.0 V a side
-vbigp bigp0 0 sin({vcm} 1.0 {fin})
-vbign bign0 0 sin({vcm} -1.0 {fin})
+* SAME CHAIN AT THE TOP OF THE SWING
+vbigp bigp0 0 sin({vcm} {big} {fin})
+vbign bign0 0 sin({vcm} {-big} {fin})
 rbigp bigp0 bigp 50
 rbign bign0 bign 50
 xbias2 vbias 0 0 ib_cp2 ib_vf2 ib2 ib_osc2 pll_bias
@@ -56,59 +55,98 @@ xbig vdd_load 0 ib2 bigp bign big2p big2n pll_div2
 xbigout vdd_load 0 big2p big2n big_out pll_cml2cmos
 xbigfb vdd_load 0 big2n big2p big_fb pll_cml2cmos
 cbig big_out 0 100f
+xbig16 vdd_load 0 big_fb big16 pll_div16
+cbig16 big16 0 5f
 
 * The TSPC flops leave nodes without a DC path, and at -40 C the operating point does not
 * converge without a weak path to ground, so every node gets 1 Tohm.
 .option method=trap rshunt=1e12
-.tran {0.02 / fin} {tstop}
 
-* DIVISION RATIOS
-.meas tran a1 when v(div2p)=v(div2n) rise=1 td={settle}
-.meas tran a2 when v(div2p)=v(div2n) rise=21 td={settle}
-.meas tran ratio_div2 param='(a2 - a1) / 20 * fin'
-.meas tran b1 when v(clk_out)={vdd/2} rise=1 td={settle}
-.meas tran b2 when v(clk_out)={vdd/2} rise=21 td={settle}
-.meas tran b3 when v(clk_out)={vdd/2} fall=1 td={settle}
-.meas tran ratio_clk_out param='(b2 - b1) / 20 * fin'
-.meas tran duty_clk_out param='(b3 - b1) * fin / 2 - floor((b3 - b1) * fin / 2)'
-.meas tran c1 when v(fb_in)={vdd/2} rise=1 td={settle}
-.meas tran c2 when v(fb_in)={vdd/2} rise=21 td={settle}
-.meas tran c3 when v(fb_in)={vdd/2} fall=1 td={settle}
-.meas tran ratio_fb_in param='(c2 - c1) / 20 * fin'
-.meas tran duty_fb_in param='(c3 - c1) * fin / 2 - floor((c3 - c1) * fin / 2)'
-.meas tran d1 when v(xdiv16.div2)={vdd/2} rise=1 td={settle}
-.meas tran d2 when v(xdiv16.div2)={vdd/2} rise=11 td={settle}
-.meas tran ratio_tspc1 param='(d2 - d1) / 10 * fin'
-.meas tran e1 when v(xdiv16.div4)={vdd/2} rise=1 td={settle}
-.meas tran e2 when v(xdiv16.div4)={vdd/2} rise=9 td={settle}
-.meas tran ratio_tspc2 param='(e2 - e1) / 8 * fin'
-.meas tran f1 when v(xdiv16.div8)={vdd/2} rise=1 td={settle}
-.meas tran f2 when v(xdiv16.div8)={vdd/2} rise=5 td={settle}
-.meas tran ratio_tspc3 param='(f2 - f1) / 4 * fin'
-.meas tran g1 when v(fb)={vdd/2} rise=1 td={settle}
-.meas tran g2 when v(fb)={vdd/2} rise=4 td={settle}
-.meas tran ratio_div32 param='(g2 - g1) / 3 * fin'
-.meas tran h1 when v(cnt_clk)={vdd/2} rise=1 td={settle}
-.meas tran h2 when v(cnt_clk)={vdd/2} rise=2 td={settle}
-.meas tran ratio_div64 param='(h2 - h1) * fin'
-.meas tran k1 when v(big2p)=v(big2n) rise=1 td={settle}
-.meas tran k2 when v(big2p)=v(big2n) rise=21 td={settle}
-.meas tran ratio_div2_swing1v param='(k2 - k1) / 20 * fin'
+.control
+* Every counting stage is timed over a window of whole output periods after 8 ns. A stage that drops or adds
+* an input edge moves its window by at least one input period, so the slip in input periods is the figure.
+* clk_out is judged at 5 GHz alone, the only rate at which the fabric takes it.
+let settle = 8e-9
+let worst = 0
+foreach mhz 4300 5000 5500 6000
+  alterparam fin = {$mhz}e6
+  reset
+  let f = $mhz * 1e6
+  let stop = settle + 160 / f
+  let step = 0.02 / f
+  tran $&step $&stop
+  let half = v(vbias)[0] / 2
 
-* SWINGS
-.meas tran div2_high max v(div2p) from={settle} to={tstop}
-.meas tran div2_low min v(div2p) from={settle} to={tstop}
-.meas tran clk_out_high max v(clk_out) from={settle} to={tstop}
-.meas tran clk_out_low min v(clk_out) from={settle} to={tstop}
+  * COUNTING CHAIN
+  meas tran a1_$mhz when v(div2p)=v(div2n) rise=1 td=8n
+  meas tran a2_$mhz when v(div2p)=v(div2n) rise=21 td=8n
+  meas tran c1_$mhz when v(fb_in)=$&half rise=1 td=8n
+  meas tran c2_$mhz when v(fb_in)=$&half rise=21 td=8n
+  meas tran d1_$mhz when v(xdiv16.div2)=$&half rise=1 td=8n
+  meas tran d2_$mhz when v(xdiv16.div2)=$&half rise=11 td=8n
+  meas tran e1_$mhz when v(xdiv16.div4)=$&half rise=1 td=8n
+  meas tran e2_$mhz when v(xdiv16.div4)=$&half rise=9 td=8n
+  meas tran g1_$mhz when v(fb)=$&half rise=1 td=8n
+  meas tran g2_$mhz when v(fb)=$&half rise=4 td=8n
+  meas tran h1_$mhz when v(cnt_clk)=$&half rise=1 td=8n
+  meas tran h2_$mhz when v(cnt_clk)=$&half rise=2 td=8n
+  meas tran k1_$mhz when v(big2p)=v(big2n) rise=1 td=8n
+  meas tran k2_$mhz when v(big2p)=v(big2n) rise=21 td=8n
+  meas tran n1_$mhz when v(big16)=$&half rise=1 td=8n
+  meas tran n2_$mhz when v(big16)=$&half rise=4 td=8n
+  let slip = abs((a2_$mhz - a1_$mhz) * f - 40)
+  let slip = max(slip, abs((c2_$mhz - c1_$mhz) * f - 40))
+  let slip = max(slip, abs((d2_$mhz - d1_$mhz) * f - 40))
+  let slip = max(slip, abs((e2_$mhz - e1_$mhz) * f - 64))
+  let slip = max(slip, abs((g2_$mhz - g1_$mhz) * f - 96))
+  let slip = max(slip, abs((h2_$mhz - h1_$mhz) * f - 64))
+  let slip = max(slip, abs((k2_$mhz - k1_$mhz) * f - 40))
+  let slip = max(slip, abs((n2_$mhz - n1_$mhz) * f - 96))
+  let worst = max(worst, slip)
+  let ratio = (g2_$mhz - g1_$mhz) * f / 3
+  echo "slip_$mhz = $&slip"
+  echo "ratio_div32_$mhz = $&ratio"
 
-* SUPPLY CURRENTS (mA), over the last five fb periods
-.meas tran i_div2 avg i(vdiv2) from={settle} to={tstop}
-.meas tran i_out avg i(vout) from={settle} to={tstop}
-.meas tran i_fb avg i(vfb) from={settle} to={tstop}
-.meas tran i_div16 avg i(vdiv16) from={settle} to={tstop}
-.meas tran i_ib avg i(vmib) from={settle} to={tstop}
-.meas tran ma_div2 param='-1000 * i_div2'
-.meas tran ma_cml2cmos_out param='-1000 * i_out'
-.meas tran ma_cml2cmos_fb param='-1000 * i_fb'
-.meas tran ma_div16 param='-1000 * i_div16'
-.meas tran ua_ib param='1e6 * i_ib'
+  * CLK_OUT AT THE LOCK RATE
+  if $mhz = 5000
+    meas tran b1 when v(clk_out)=$&half rise=1 td=8n
+    meas tran b2 when v(clk_out)=$&half rise=21 td=8n
+    meas tran b3 when v(clk_out)=$&half fall=1 td=8n
+    meas tran m1 when v(big_out)=$&half rise=1 td=8n
+    meas tran m2 when v(big_out)=$&half rise=21 td=8n
+    meas tran clk_out_high max v(clk_out) from=$&settle to=$&stop
+    meas tran clk_out_low min v(clk_out) from=$&settle to=$&stop
+    let clk_slip = max(abs((b2 - b1) * f - 40), abs((m2 - m1) * f - 40))
+    let duty = (b3 - b1) * f / 2
+    let duty = 100 * (duty - floor(duty))
+    echo "clk_out_slip = $&clk_slip"
+    echo "duty_clk_out = $&duty"
+  end
+
+  * SWINGS
+  meas tran div2_high_$mhz max v(div2p) from=$&settle to=$&stop
+  meas tran div2_low_$mhz min v(div2p) from=$&settle to=$&stop
+  meas tran fb_high_$mhz max v(fb_in) from=$&settle to=$&stop
+  meas tran fb_low_$mhz min v(fb_in) from=$&settle to=$&stop
+  let swing = div2_high_$mhz - div2_low_$mhz
+  echo "div2_swing_$mhz = $&swing"
+
+  * SUPPLY CURRENTS (mA)
+  meas tran i_div2_$mhz avg i(vdiv2) from=$&settle to=$&stop
+  meas tran i_out_$mhz avg i(vout) from=$&settle to=$&stop
+  meas tran i_fb_$mhz avg i(vfb) from=$&settle to=$&stop
+  meas tran i_div16_$mhz avg i(vdiv16) from=$&settle to=$&stop
+  meas tran i_ib_$mhz avg i(vmib) from=$&settle to=$&stop
+  let current = -1000 * i_div2_$mhz
+  echo "ma_div2_$mhz = $&current"
+  let current = -1000 * i_out_$mhz
+  echo "ma_cml2cmos_out_$mhz = $&current"
+  let current = -1000 * i_fb_$mhz
+  echo "ma_cml2cmos_fb_$mhz = $&current"
+  let current = -1000 * i_div16_$mhz
+  echo "ma_div16_$mhz = $&current"
+  let current = 1e6 * i_ib_$mhz
+  echo "ua_ib_div_$mhz = $&current"
+end
+echo "max_slip_cycles = $&worst"
+.endc

@@ -12,11 +12,16 @@ START = 5e-9           # start-up, vctrl already at its first value
 RETUNE = 18e-9         # vctrl step through the forcing resistance
 SETTLE = 1.1e-9        # after a change of band bit 0
 SETTLE_BIT = 1.0e-9    # more for each higher bit
-FLOOR = 5.5e9          # Hz, band 0 at the bottom of the window, 7 % below the slow corner
+FLOOR = 5.1e9          # Hz, band 0 at the bottom of the window, 7 % below the slow corner
 FLOOR_SLOPE = 0.0285   # growth of 1/f**2 per band, as a share of band 0
 EDGE = 30e-12
 RESOLUTION = 2e-12     # of the times that .meas prints
 STEP = 4e-12
+PUSH_SUPPLY = 0.03     # V either side of the corner's vdd
+PUSH_START = 8e-9
+PUSH_CYCLES = 64
+PUSH_STOP = 22.5e-9    # room for 64 periods down to 4.5 GHz
+PUSH_STEP_TIME = 4e-12
 
 CELLS = ["pll_bias", "pll_vco", "pll_bank", "pll_div2", "pll_cml2cmos"]
 INCLUDES = ["spice/pll_osc.spice", "build/spice/pll_coil.spice"]
@@ -157,6 +162,72 @@ def figures(frequencies):
     return {"fmin_ghz": frequencies[BANDS - 1, 1], "fmax_ghz": frequencies[0, 0], "overlap_mhz": overlap * 1e3}
 
 
+def pushing_band(frequencies, target=5.0):
+    """The band whose mean over the vctrl levels read lies nearest the target (GHz)."""
+    bands = {}
+    for (band, _), value in frequencies.items():
+        bands.setdefault(band, []).append(value)
+    if not bands:
+        raise spice.SimulationError("no band table to pick the pushing band from")
+    return min(sorted(bands), key=lambda band: abs(sum(bands[band]) / len(bands[band]) - target))
+
+
+def pushing_deck(here, band, supply):
+    """One band at the corner's V_mid with the supply moved; the operating point settles the varactor taps."""
+    lines = [
+        "* pll_osc supply pushing",
+        spice.header(),
+        spice.netlist(CELLS),
+        spice.include(*INCLUDES),
+        f"vsupply vdd 0 {supply:.4f}",
+        bias(),
+    ]
+    for bit in range(5):
+        lines.append(f"vband{bit} drive{bit} 0 {supply * ((band >> bit) & 1):.4f}")
+        lines.append(f"rband{bit} drive{bit} band{bit} 1k")
+    lines += [
+        f"vforce force 0 {here['vdd'] / 2:.4f}",
+        "rforce force vctrl 5k",
+        "xosc vdd 0 ib_osc vctrl outp outn band4 band3 band2 band1 band0 pll_osc",
+        loads(),
+        f".ic v(outp)={0.55 * supply:.3f} v(outn)={0.25 * supply:.3f}",
+        ".option method=trap",
+        ".save v(outp) v(outn)",
+        f".tran {PUSH_STEP_TIME:.3e} {PUSH_STOP:.4e} 0 {PUSH_STEP_TIME:.3e}",
+        f".meas tran first when v(outp)=v(outn) td={PUSH_START:.4e} rise=1",
+        f".meas tran last when v(outp)=v(outn) td={PUSH_START:.4e} rise={PUSH_CYCLES + 1}",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def pushing_frequency(found):
+    """GHz over the PUSH_CYCLES periods of one pushing run; a missing or reversed window fails."""
+    first, last = found.get("first"), found.get("last")
+    if first is None or last is None or not last > first >= PUSH_START - RESOLUTION:
+        raise spice.SimulationError("pushing run has no frequency")
+    if last > PUSH_STOP:
+        raise spice.SimulationError("pushing run window ran past its end")
+    return PUSH_CYCLES / (last - first) / 1e9
+
+
+def pushing_figure(low, high, step=PUSH_SUPPLY):
+    """MHz/V from the frequencies (GHz) at the supply step below and above the corner's vdd."""
+    return (high - low) * 1e3 / (2 * step)
+
+
+def pushing(here, frequencies):
+    """Supply pushing on the band nearest 5.0 GHz, vctrl held at the corner's V_mid."""
+    band = pushing_band(frequencies)
+    folder = spice.workdir("vco")
+    readings = []
+    for name, supply in (("push_low", here["vdd"] - PUSH_SUPPLY), ("push_high", here["vdd"] + PUSH_SUPPLY)):
+        log = spice.run(pushing_deck(here, band, supply), folder, name)
+        readings.append(pushing_frequency(spice.measures(log)))
+    return band, sum(readings) / 2, pushing_figure(*readings)
+
+
 def main():
     try:
         here = spice.corner()
@@ -165,6 +236,8 @@ def main():
         log = spice.run(text, spice.workdir("vco"), "vco")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         frequencies = table(spice.measures(log), segments)
+        push_band, push_ghz, push = pushing(here, frequencies)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     except spice.SimulationError as error:
         sys.exit(str(error))
 
@@ -172,6 +245,9 @@ def main():
         print(f"{name} = {value:.4f}")
     for (band, level), value in sorted(frequencies.items()):
         print(f"f_b{band:02d}_{('lo', 'hi')[level]}_ghz = {value:.4f}")
+    print(f"pushing_band = {push_band}")
+    print(f"pushing_f_ghz = {push_ghz:.4f}")
+    print(f"pushing_mhz_per_v = {push:.1f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -22,7 +22,7 @@ C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=mtail}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 480 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=vss}
-T {17 times the diode, 1.5 mA at typical} 500 40 0 0 0.2 0.2 {}
+T {17 times the diode, 1.5 mA at typical; more makes the divider run free at ff and 105 C} 500 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=mtrack}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=ckp}
@@ -56,11 +56,11 @@ C {lab_pin.sym} 480 190 0 0 {name=l29 lab=mp}
 C {lab_pin.sym} 440 220 0 0 {name=l30 lab=mn}
 C {lab_pin.sym} 480 250 0 0 {name=l31 lab=mhold}
 C {lab_pin.sym} 480 220 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/rppd.sym} 720 220 0 0 {name=R1 w=2e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 220 0 0 {name=R1 w=2e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 190 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 720 250 0 0 {name=l34 lab=mp}
-T {about 420 ohm, 0.4 V swing at 5 GHz} 760 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 980 220 0 0 {name=R2 w=2e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 560 ohm, 0.5 V swing at typical, enough for pll_cml2cmos at ss and -40 C} 760 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 980 220 0 0 {name=R2 w=2e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 190 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 980 250 0 0 {name=l36 lab=mn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 220 0 0 {name=M9 l=0.5u w=68u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 1260 190 0 0 {name=l37 lab=stail}
 C {lab_pin.sym} 1220 220 0 0 {name=l38 lab=ib}
 C {lab_pin.sym} 1260 250 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1260 220 0 0 {name=l40 lab=vss}
-T {17 times the diode, 1.5 mA at typical} 1280 260 0 0 0.2 0.2 {}
+T {17 times the diode, 1.5 mA at typical; more makes the divider run free at ff and 105 C} 1280 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 220 0 0 {name=M10 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 190 0 0 {name=l41 lab=strack}
 C {lab_pin.sym} 1480 220 0 0 {name=l42 lab=ckn}
@@ -99,10 +99,10 @@ C {lab_pin.sym} 1260 410 0 0 {name=l61 lab=outp}
 C {lab_pin.sym} 1220 440 0 0 {name=l62 lab=outn}
 C {lab_pin.sym} 1260 470 0 0 {name=l63 lab=shold}
 C {lab_pin.sym} 1260 440 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/rppd.sym} 1500 440 0 0 {name=R3 w=2e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 440 0 0 {name=R3 w=2e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 410 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1500 470 0 0 {name=l66 lab=outp}
-C {sg13g2_pr/rppd.sym} 200 660 0 0 {name=R4 w=2e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 660 0 0 {name=R4 w=2e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 630 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 200 690 0 0 {name=l68 lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 460 660 0 0 {name=C1 model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}

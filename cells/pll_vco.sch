@@ -31,20 +31,20 @@ C {lab_pin.sym} 620 30 0 0 {name=l11 lab=outp}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=outn}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 620 0 0 0 {name=l14 lab=tail}
-T {cross-coupled PMOS, 1.6 x the NMOS to balance them, well at tail for a lower threshold} 680 -30 0 0 0.2 0.2 {}
+T {cross-coupled PMOS, well at tail for a lower threshold} 680 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP2 l=0.13u w=50u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 230 0 0 {name=l15 lab=outn}
 C {lab_pin.sym} 580 200 0 0 {name=l16 lab=outp}
 C {lab_pin.sym} 620 170 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 620 200 0 0 {name=l18 lab=tail}
 T {matched to MP1} 680 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MN1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MN1 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l19 lab=outp}
 C {lab_pin.sym} 580 400 0 0 {name=l20 lab=outn}
 C {lab_pin.sym} 620 430 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l22 lab=vss}
-T {cross-coupled NMOS, wide enough to start band 31 at the slow corner with the coil loss} 680 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MN2 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled NMOS, wide enough to start band 31 from a small kick at ss, -40 C, 1.14 V, where the tail has under 20 mV} 680 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MN2 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l23 lab=outn}
 C {lab_pin.sym} 580 600 0 0 {name=l24 lab=outp}
 C {lab_pin.sym} 620 630 0 0 {name=l25 lab=vss}
@@ -58,15 +58,15 @@ C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=CWN model=cparasitic C=20f spicep
 C {lab_pin.sym} 600 970 0 0 {name=l29 lab=outn}
 C {lab_pin.sym} 600 1030 0 0 {name=l30 lab=vss}
 T {estimated wire load, as CWP} 680 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RTA w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RTA w=0.5u l=200u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1200 30 0 0 {name=l32 lab=tap2}
-T {tap divider, tap2 at 0.86 vdd, 16 uA} 1280 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RTB w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {tap divider, tap2 at 0.86 vdd, 1.6 uA, long so a small plate filters it} 1280 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RTB w=0.5u l=200u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l33 lab=tap2}
 C {lab_pin.sym} 1200 230 0 0 {name=l34 lab=tap1}
 T {tap divider, tap1 at 0.71 vdd} 1280 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RTC w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RTC w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l35 lab=tap1}
 C {lab_pin.sym} 1200 430 0 0 {name=l36 lab=vss}
 T {tap divider, bottom leg} 1280 370 0 0 0.2 0.2 {}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 2200 1230 0 0 {name=l74 lab=g3p}
 T {coupling, as CV1P} 2280 1170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 1450 0 0 {name=RV3P w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1420 0 0 {name=l75 lab=g3p}
-C {lab_pin.sym} 2200 1480 0 0 {name=l76 lab=vdd}
+C {lab_pin.sym} 2200 1480 0 0 {name=l76 lab=tap3}
 T {gate bias, as RV1P} 2280 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1200 0 0 {name=MV3N l=0.5u w=4.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {lab_pin.sym} 3020 1170 0 0 {name=l77 lab=vctrl}
@@ -152,5 +152,21 @@ C {lab_pin.sym} 3400 1230 0 0 {name=l82 lab=g3n}
 T {coupling, as CV1P} 3480 1170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3400 1450 0 0 {name=RV3N w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 1420 0 0 {name=l83 lab=g3n}
-C {lab_pin.sym} 3400 1480 0 0 {name=l84 lab=vdd}
+C {lab_pin.sym} 3400 1480 0 0 {name=l84 lab=tap3}
 T {gate bias, as RV1P} 3480 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RTD w=0.5u l=290u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 570 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 1200 630 0 0 {name=l86 lab=tap3}
+T {tap3 at vdd with no DC current, 150 kohm like the tap1 source} 1280 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=CT1 model=cap_cmim w=74u l=74u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 770 0 0 {name=l87 lab=tap1}
+C {lab_pin.sym} 1200 830 0 0 {name=l88 lab=vss}
+T {tap filter, 8.2 pF on 150 kohm, about 90 kHz, within 1 mV 13 us after the supply} 1280 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CT2 model=cap_cmim w=74u l=74u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 970 0 0 {name=l89 lab=tap2}
+C {lab_pin.sym} 1200 1030 0 0 {name=l90 lab=vss}
+T {tap filter, as CT1 on 89 kohm} 1280 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CT3 model=cap_cmim w=74u l=74u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l91 lab=tap3}
+C {lab_pin.sym} 1200 1230 0 0 {name=l92 lab=vss}
+T {tap filter, as CT1} 1280 1170 0 0 0.2 0.2 {}

@@ -179,12 +179,12 @@ C {lab_pin.sym} 820 2360 0 0 {name=l102 lab=frc_hi}
 C {lab_pin.sym} 860 2390 0 1 {name=l103 lab=vhi}
 C {lab_pin.sym} 860 2360 0 1 {name=l104 lab=vss}
 T {helps at V_hi near the fast corner} 900 2405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2360 0 0 {name=M24 w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2360 0 0 {name=M24 w=24u l=0.13u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 2390 0 1 {name=l105 lab=vctrl}
 C {lab_pin.sym} 1240 2360 0 0 {name=l106 lab=frcb_hi}
 C {lab_pin.sym} 1280 2330 0 1 {name=l107 lab=vhi}
 C {lab_pin.sym} 1280 2360 0 1 {name=l108 lab=vdd}
-T {carries V_hi} 1320 2405 0 0 0.2 0.2 {}
+T {carries V_hi, wide enough for 5 kohm with R_lad at ss and -40 C} 1320 2405 0 0 0.2 0.2 {}
 T {ESTIMATED WIRE LOADS} 0 2670 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2780 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 2750 0 1 {name=l109 lab=vctrl}

@@ -1,0 +1,175 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import crossings  # noqa: E402
+import spice  # noqa: E402
+import vco  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+# SUPPLY PUSHING
+def test_pushing_known_answer_and_sign():
+    assert vco.pushing_figure(5.000, 5.006, 0.03) == pytest.approx(100.0)
+    assert vco.pushing_figure(5.006, 5.000, 0.03) == pytest.approx(-100.0)
+
+
+@pytest.mark.parametrize("low, high, expected", [(4.99, 5.02, 3), (5.02, 4.99, 4)])
+def test_pushing_band_is_the_one_nearest_5ghz(low, high, expected):
+    table = {(2, 0): 5.05, (2, 1): 5.09, (3, 0): low - 0.01, (3, 1): low + 0.01,
+             (4, 0): high - 0.01, (4, 1): high + 0.01, (5, 0): 4.90, (5, 1): 4.94}
+    assert vco.pushing_band(table) == expected
+
+
+def test_pushing_band_needs_a_table():
+    with pytest.raises(spice.SimulationError):
+        vco.pushing_band({})
+
+
+def test_pushing_frequency_from_its_window():
+    first = vco.PUSH_START + 1e-11
+    found = {"first": first, "last": first + vco.PUSH_CYCLES / 5e9}
+    assert vco.pushing_frequency(found) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("found", [
+    {"first": 9e-9},
+    {"first": 12e-9, "last": 10e-9},
+    {"first": 1e-9, "last": 14e-9},
+    {"first": 9e-9, "last": 30e-9},
+])
+def test_pushing_frequency_refuses_a_bad_window(found):
+    with pytest.raises(spice.SimulationError):
+        vco.pushing_frequency(found)
+
+
+# FIGURES
+def test_parse_reads_figures():
+    found = crossings.parse("noise\nfmin_ghz = 4.4818\nOverlap_MHz = -2.5e1\n")
+    assert found == {"fmin_ghz": 4.4818, "overlap_mhz": -25.0}
+
+
+def test_parse_refuses_garbled_output():
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse("fmin_ghz: 4.48\nngspice failed\n")
+
+
+def test_span_range_of_the_trim():
+    low, high = crossings.SPAN_RANGE
+    assert low == pytest.approx(500 / 36.5 / (0.4096 * 210), rel=1e-3)
+    assert high == pytest.approx(500 / 5.5 / (0.4096 * 465), rel=1e-3)
+
+
+# JUDGEMENT
+GOOD_VCO = {"fmin_ghz": 4.48, "fmax_ghz": 5.88, "overlap_mhz": 29.0, "count_slip": 0.02, "swing_min_v": 0.45,
+            "pushing_mhz_per_v": -499.0}
+
+
+def test_vco_passes_a_good_table():
+    assert crossings.judge_vco(GOOD_VCO)[0]
+
+
+@pytest.mark.parametrize("name, value", [("fmin_ghz", 4.95), ("fmax_ghz", 5.05), ("overlap_mhz", 9.0),
+                                         ("count_slip", 1.0), ("swing_min_v", 0.002)])
+def test_vco_fails_each_miss(name, value):
+    assert not crossings.judge_vco(GOOD_VCO | {name: value})[0]
+
+
+def test_vco_refuses_a_missing_figure():
+    found = dict(GOOD_VCO)
+    del found["count_slip"]
+    with pytest.raises(crossings.CrossingError):
+        crossings.judge_vco(found)
+
+
+@pytest.mark.parametrize("slip, expected", [(0.02, True), (1.0, False), (-1.0, False)])
+def test_divider_slip(slip, expected):
+    assert crossings.judge_div({"max_slip_cycles": slip, "div2_swing_5000": 0.4})[0] is expected
+
+
+def test_divider_refuses_missing_swings():
+    with pytest.raises(crossings.CrossingError):
+        crossings.judge_div({"max_slip_cycles": 0.0})
+
+
+GOOD_VFORCE = {"v_span": 0.30, "mid_error_mv": 2.0, "leak_window_pa": 100.0, "r_out_mid": 3000.0,
+               "r_out_lo": 3500.0, "r_out_hi": 3900.0}
+
+
+@pytest.mark.parametrize("change, expected", [({}, True), ({"v_span": 0.12}, False), ({"v_span": 0.50}, False),
+                                              ({"r_out_lo": 6000.0}, False), ({"mid_error_mv": -20.0}, False)])
+def test_vforce(change, expected):
+    assert crossings.judge_vforce(GOOD_VFORCE | change)[0] is expected
+
+
+def test_bias_start_up_must_fit_the_power_up_step():
+    found = {"startup_cp_ns": 500.0, "startup_osc_ns": 520.0, "bias_icp_ua": 10.0, "bias_idiv_ua": 100.0}
+    assert crossings.judge_bias(found)[0]
+    assert not crossings.judge_bias(found | {"startup_osc_ns": 1700.0})[0]
+
+
+# COIL WITH HALF R_S
+def test_half_series_resistance_halves_both_and_nothing_else():
+    text = (CASES / "coil_pi_model.spice").read_text()
+    halved = crossings.half_series_resistance(text)
+    assert "r1 s1 mid 2.08139" in halved
+    assert "r2 s2 n 2.08139" in halved
+    assert "l1 p s1 1.19869e-09" in halved
+    assert "rsi1a x1a sub 2901.79" in halved
+    assert len(halved.splitlines()) == len(text.splitlines())
+
+
+def test_half_series_resistance_refuses_a_model_without_r2():
+    with pytest.raises(crossings.CrossingError):
+        crossings.half_series_resistance((CASES / "coil_pi_model_no_r2.spice").read_text())
+
+
+# OSCILLATOR SWING AND COUNT
+def segment_found(frequency, lost=0, top=1.1, bottom=0.2):
+    start, stop = 10e-9, 14e-9
+    period = 1 / frequency
+    found = {"first00": start + 0.1 * period, "last00": start + (0.1 + vco.CYCLES) * period,
+             "top00": top, "bottom00": bottom,
+             "clocka00": start + 0.3 * period, "clockb00": start + (0.3 + 12 + lost) * period,
+             "quartera00": start + 0.5 * period, "quarterb00": start + (0.5 + 8) * period}
+    return found, [(16, 0.45, 0.0, start, stop)]
+
+
+def test_swing_and_slip_known_answer():
+    found, segments = segment_found(5e9)
+    swing, slip = crossings.swing_and_slip(found, segments)
+    assert swing == pytest.approx(0.45)
+    assert slip == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_lost_edge_shows_as_a_slip():
+    found, segments = segment_found(5e9, lost=2)
+    assert crossings.swing_and_slip(found, segments)[1] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.30, 0.40), (0.40, 0.30)])
+def test_least_swing_over_segments(first, second):
+    one, segments = segment_found(5e9, top=0.6 + first, bottom=0.6 - first)
+    two, _ = segment_found(5e9, top=0.6 + second, bottom=0.6 - second)
+    found = one | {key.replace("00", "01"): value + 5e-9 for key, value in two.items()}
+    found["top01"], found["bottom01"] = two["top00"], two["bottom00"]
+    segments = segments + [(17, 0.45, 5e-9, 15e-9, 19e-9)]
+    assert crossings.swing_and_slip(found, segments)[0] == pytest.approx(min(first, second))
+
+
+def test_swing_and_slip_refuses_a_missing_edge():
+    found, segments = segment_found(5e9)
+    del found["quarterb00"]
+    with pytest.raises(crossings.CrossingError):
+        crossings.swing_and_slip(found, segments)
+
+
+def test_table_marks_failures():
+    text = crossings.table([("dividers", "ss_cold", False, "slip 1.000", 40.0),
+                            ("pll_bias", "ss_cold", True, "ok", 12.0)])
+    assert "| dividers | ss_cold | slip 1.000 | FAIL | 40 |" in text
+    assert "| pll_bias | ss_cold | ok | pass | 12 |" in text
