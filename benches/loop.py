@@ -213,6 +213,17 @@ def probe(setup, name="probe"):
     raise spice.SimulationError("the feedback divider gave no regular edges in the probe")
 
 
+def lock_level(found, gain, vdd):
+    """vctrl at which the whole deck runs at 5.0 GHz, from the probe's frequency and vctrl and the model's K_vco.
+    The model's table comes from the oscillator bench, whose loads differ slightly from pll_core's, so the
+    settling run starts here rather than at the table's lock point."""
+    level = found["vctrl"] + (F_TARGET - found["frequency"]) / gain
+    if abs(level - vdd / 2) > WINDOW:
+        raise spice.SimulationError(f"the whole deck reaches 5.0 GHz at vctrl {level:.3f} V, more than {WINDOW} V "
+                                    f"from V_mid {vdd / 2:.3f} V")
+    return level
+
+
 def predicted_cpu(seconds, span):
     """CPU of a run of span seconds from a probe's CPU over PROBE_TIME."""
     return seconds * span / PROBE_TIME
@@ -427,6 +438,10 @@ def main():
         print(f"probe_vctrl_v = {found['vctrl']:.4f}")
         print(f"probe_model_offset_mhz = {(found['frequency'] - table) / 1e6:.2f}")
         anchor = found["vctrl"], found["frequency"]
+        level = lock_level(found, preset["kvco"], vdd)
+        print(f"lock_vctrl_v = {level:.4f}")
+        for each in (transistors, setup):
+            each |= {"vctrl": level, "c1": level}
     else:
         anchor = preset["vctrl"], F_TARGET
     phase = dict(transistors) | {"core": "pll_core_b", "tank": False,

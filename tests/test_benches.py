@@ -281,3 +281,15 @@ def test_window_mean_refuses_a_window_off_the_waveform(centres, width):
 def test_window_mean_refuses_a_garbled_waveform():
     with pytest.raises(measure.MeasureError):
         loop.window_mean([0.0, 2e-9, 1e-9], [0.0, 1.0, 2.0], [1e-9], 0.5e-9)
+
+
+# LOCK POINT OF THE WHOLE DECK
+@pytest.mark.parametrize("frequency, expected", [(4.98e9, 0.62 + 20e6 / 250e6), (5.02e9, 0.62 - 20e6 / 250e6)])
+def test_lock_level_moves_vctrl_by_the_frequency_error_over_the_gain(frequency, expected):
+    found = {"vctrl": 0.62, "frequency": frequency}
+    assert loop.lock_level(found, 250e6, 1.2) == pytest.approx(expected)
+
+
+def test_lock_level_outside_the_window_is_refused():
+    with pytest.raises(spice.SimulationError, match="more than 0.15 V"):
+        loop.lock_level({"vctrl": 0.70, "frequency": 4.9e9}, 300e6, 1.2)
