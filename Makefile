@@ -4,7 +4,7 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists coil test lock plots bringup clean osc-tables logic
+.PHONY: all netlists coil test lock plots bringup clean osc-tables logic crossings
 
 all: netlists coil
 
@@ -49,6 +49,13 @@ bringup: all
 	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural cp,osc --preset 16,9,0.6,280 --settle-cycles 140
 	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural osc --preset 16,9,0.6,280 --settle-cycles 140
 	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --whole
+
+# BLOCK CROSSINGS
+# Each block's shortest bench at the crossings of process, supply, temperature and passives, and the oscillator
+# with half the coil's R_s, two runs at a time. About an hour of CPU; the table lands in build/crossings.md,
+# failed rows too.
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 test: all
 	$(PYTHON) -m pytest -q tests

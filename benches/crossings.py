@@ -275,7 +275,7 @@ def cases(blocks, crossings, half_rs, late):
         chosen += [(block, name, command, judge, CROSSINGS[name]) for name in crossings]
     if half_rs:
         command = [sys.executable, "benches/crossings.py", "--oscillator", HALF_COIL]
-        chosen += [("pll_vco half R_s", corner, command, judge_vco, None) for corner in HALF_RS_CORNERS]
+        chosen += [("pll_vco_half_rs", corner, command, judge_vco, None) for corner in HALF_RS_CORNERS]
     if late:
         for block, (command, judge) in LATE_BLOCKS.items():
             chosen += [(block, name, command, judge, CROSSINGS[name]) for name in crossings]
