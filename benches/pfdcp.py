@@ -37,8 +37,8 @@ CURVE_OFFSETS = tuple(sign * step * 1e-12 for step in (1200, 1000, 700, 400, 200
                       for sign in (-1, 1)) + (0.0,)
 FIRST_EDGE = 3e-9           # first reference edge after the operating point
 HOLD = 3                    # reference cycles at each offset: one to settle, two measured
+HOLD_LONG = 8               # for an offset whose two windows did not agree
 LEAD = 4                    # more cycles before the first offset, while the divider and buffers settle
-NEAR = 50e-12
 OSC_DELTA = 0.05            # V either side of V_mid for K_vco
 
 # Sign convention: a positive offset means the reference edge leads the feedback edge at the detector's
@@ -97,18 +97,18 @@ def _pulses(rises, width, vdd):
     return _pwl(points)
 
 
-def _schedule(offsets):
-    """Reference edges and the requested offset of each cycle: every offset held for HOLD cycles."""
-    steps = [offsets[0]] * LEAD + [offset for offset in offsets for _ in range(HOLD)]
+def _schedule(offsets, hold=HOLD):
+    """Reference edges and the requested offset of each cycle: every offset held for hold cycles."""
+    steps = [offsets[0]] * LEAD + [offset for offset in offsets for _ in range(hold)]
     rises = FIRST_EDGE + T_REF * np.arange(len(steps))
     return rises, np.array(steps)
 
 
-def transient_deck(here, code, level, offsets, skew=0.0):
+def transient_deck(here, code, level, offsets, skew=0.0, hold=HOLD):
     """The reference through a kit buffer and the feedback from a pll_tspc_div2 stage, both with a tap buffer
     as pll_core has. The feedback stage's clock edges are moved by the offset less the path skew."""
     vdd = here["vdd"]
-    rises, steps = _schedule(offsets)
+    rises, steps = _schedule(offsets, hold)
     stop = rises[-1] + T_REF - 2.3e-9
     clock = [rise + step - skew + half for rise, step in zip(rises, steps) for half in (0.0, T_REF / 2)]
     lines = ["* pfdcp charge against offset", spice.header(), spice.netlist(CELLS), f'.include "{STDCELLS}"',
@@ -155,9 +155,10 @@ def cycle_windows(ref_edges, start=2.4e-9):
     return [(edge - start, edge - start + T_REF) for edge in ref_edges]
 
 
-def analyse(time, wave, vdd, requested):
-    """Per offset step, in the order run: the offset of each of its two measured windows, their net charges, the
-    overlap, and the vctrl ripple's fundamental (complex, V) in the last window with the filter's drift taken out.
+def analyse(time, wave, vdd, requested, hold=HOLD):
+    """Per offset step, in the order run: its offset, the net charges of its two measured windows, the overlap,
+    the vctrl ripple's fundamental (complex, V) in the last window with the filter's drift taken out, and the
+    kick on the cascode bias lines.
 
     An offset is the one requested plus the path skew measured over the whole run. Crossing times interpolated
     between time points scatter by a few tenths of a picosecond, which would swamp the charge of a single
@@ -166,11 +167,11 @@ def analyse(time, wave, vdd, requested):
     count = len(requested)
     ref = measure.crossings(time, wave["v(ref)"], half)
     fb = measure.crossings(time, wave["v(fb)"], half)
-    if ref.size != LEAD + count * HOLD:
-        raise measure.MeasureError(f"{ref.size} reference edges, {LEAD + count * HOLD} expected")
+    if ref.size != LEAD + count * hold:
+        raise measure.MeasureError(f"{ref.size} reference edges, {LEAD + count * hold} expected")
     readings = measure.phase_errors(ref, fb)
-    wanted = np.array([requested[0]] * LEAD + [offset for offset in requested for _ in range(HOLD)])
-    measured = [LEAD + step * HOLD + cycle for step in range(count) for cycle in range(HOLD)]
+    wanted = np.array([requested[0]] * LEAD + [offset for offset in requested for _ in range(hold)])
+    measured = [LEAD + step * hold + cycle for step in range(count) for cycle in range(hold)]
     skew = float(np.mean(readings[measured] - wanted[measured]))
     scatter = np.abs(readings[measured] - wanted[measured] - skew)
     if scatter.max() > SCATTER:
@@ -181,7 +182,7 @@ def analyse(time, wave, vdd, requested):
     dn_rise, dn_fall = (measure.crossings(time, wave["v(dn)"], half, rising) for rising in (True, False))
     steps = []
     for step in range(count):
-        cycles = [LEAD + step * HOLD + HOLD - 2, LEAD + step * HOLD + HOLD - 1]
+        cycles = [LEAD + step * hold + hold - 2, LEAD + step * hold + hold - 1]
         windows = [cycle_windows([ref[cycle]])[0] for cycle in cycles]
         if windows[-1][1] > time[-1]:
             raise measure.MeasureError(f"window of cycle {cycles[-1]} ends after the run")
@@ -207,13 +208,12 @@ def bias_kick(time, value, start, edge, settle=1e-9):
     return float(np.max(np.abs(value[inside] - level))), float(np.max(np.abs(value[late] - level)))
 
 
-def settled(steps):
-    """Offsets and charges of the steps, each charge the mean of its two windows, once the windows agree.
-
-    They agree within AGREE, plus the charge of AGREE_OFFSET of offset at the curve's local slope, plus
-    AGREE_SHARE of the charge. The second term is the simulator's own scatter on the large UP and DN charges
-    that cancel at high codes. The third is real: a net charge moves vctrl between the windows, C2 hands it
-    on to C1 over about 22 ns, and the pump's charge follows vctrl by about 20 fC/V at code 31."""
+def window_spread(steps):
+    """Per step, how far its two windows differ (C) and how far they may: AGREE, plus the charge of AGREE_OFFSET
+    of offset at the curve's local slope, plus AGREE_SHARE of the charge. The second term is the simulator's own
+    scatter on the large UP and DN charges that cancel at high codes. The third is real: a net charge moves vctrl
+    between the windows, C2 hands it on to C1 over about 22 ns, and the pump's charge follows vctrl by about
+    20 fC/V at code 31."""
     if len(steps) < 2:
         raise measure.MeasureError(f"{len(steps)} offset steps, at least 2 needed")
     offsets = np.array([measure._scalar("offset", step["offset"]) for step in steps])
@@ -226,12 +226,19 @@ def settled(steps):
     order = np.argsort(offsets)
     slopes = np.empty_like(charges)
     slopes[order] = np.abs(np.gradient(charges[order], offsets[order]))
-    for offset, (first, second), slope in zip(offsets, pairs, slopes):
-        tolerance = AGREE + AGREE_OFFSET * slope + AGREE_SHARE * max(abs(first), abs(second))
-        if abs(second - first) > tolerance:
-            raise measure.MeasureError(f"offset {offset * 1e12:+.1f} ps: windows give {first:.4e} and "
+    return [(abs(second - first), AGREE + AGREE_OFFSET * slope + AGREE_SHARE * max(abs(first), abs(second)))
+            for (first, second), slope in zip(pairs, slopes)]
+
+
+def settled(steps):
+    """Offsets and charges of the steps, each charge the mean of its two windows, once every pair agrees."""
+    for step, (difference, tolerance) in zip(steps, window_spread(steps)):
+        if difference > tolerance:
+            first, second = step["charges"]
+            raise measure.MeasureError(f"offset {step['offset'] * 1e12:+.1f} ps: windows give {first:.4e} and "
                                        f"{second:.4e} C, more than {tolerance:.1e} C apart")
-    return offsets, charges
+    return (np.array([step["offset"] for step in steps]),
+            np.array([np.mean(step["charges"]) for step in steps]))
 
 
 def zero_crossing(offsets, charges, reach=30e-12):
@@ -310,7 +317,7 @@ _SKEWS = {}
 def _skew(here):
     """Delay of the feedback path (clock buffer and divider stage) less that of the reference buffer,
     from a short run of the input paths with the detector as their load. Kept for the life of the process."""
-    key = tuple(sorted((name, str(value)) for name, value in here.items()))
+    key = _key(here)
     if key not in _SKEWS:
         vdd = here["vdd"]
         rises = FIRST_EDGE + T_REF * np.arange(2)
@@ -343,55 +350,65 @@ def _key(here):
 _STEPS = {}
 
 
-def _steps(here, code, level, offsets):
+def _steps(here, code, level, offsets, hold=HOLD):
     """One transient of the loaded detector and pump, kept for the life of the process."""
-    key = (_key(here), code, round(level, 6), tuple(offsets))
+    key = (_key(here), code, round(level, 6), tuple(offsets), hold)
     if key not in _STEPS:
         name = f"pfdcp_c{code:02d}_v{level * 1000:04.0f}_{len(_STEPS):02d}"
         folder = spice.workdir(name)
-        text, _, _ = transient_deck(here, code, level, offsets, _skew(here))
+        text, _, _ = transient_deck(here, code, level, offsets, _skew(here), hold)
         spice.run(text, folder, "charge")
         names = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vfilter)", "v(out)", "v(xcp.vcp)", "v(xcp.vcn)"]
         time, wave = measure.read_wrdata(folder / "charge.dat", names)
-        _STEPS[key] = analyse(time, wave, here["vdd"], list(offsets))
+        _STEPS[key] = analyse(time, wave, here["vdd"], list(offsets), hold)
     return _STEPS[key]
 
 
 def _order(offsets):
-    """Run order: the offsets near the lock point in ascending order, so that each step is small, then the large
-    ones by size and alternating in sign, so that the filter stays near its start."""
-    def rank(index):
-        offset = offsets[index]
-        return (0, offset, False) if abs(offset) <= NEAR else (1, abs(offset), offset > 0)
-    return sorted(range(len(offsets)), key=rank)
+    """Run order: ascending, so that no cycle moves the divider's clock by more than the largest gap between
+    offsets. A jump from -1.2 ns to +1.2 ns would put two clock edges of the divider stage 1.6 ns apart."""
+    return sorted(range(len(offsets)), key=lambda index: offsets[index])
 
 
 # INTERFACE FOR THE LOOP MODEL
 def charge_curve(here, code, offsets=CURVE_OFFSETS, level=None):
     """Measured offsets (s, reference ahead of feedback positive) and the net charge per reference cycle into
     the filter (C, UP positive) at pump code `code`, with vctrl started at `level` (V_mid by default)."""
+    steps = _settled_steps(here, code, offsets, level)
+    return settled(steps)
+
+
+def _settled_steps(here, code, offsets, level=None):
+    """The steps of a run in the caller's order, each with windows that agree."""
     level = here["vdd"] / 2 if level is None else level
     requested = [float(offset) for offset in offsets]
     if len(set(requested)) != len(requested):
         raise ValueError("offsets repeat")
     order = _order(requested)
-    steps = _steps(here, code, level, [requested[index] for index in order])
-    measured, charges = settled(steps)
-    back = np.argsort(order)
-    return measured[back], charges[back]
+    ordered = [requested[index] for index in order]
+    steps = list(_steps(here, code, level, ordered))
+    # an offset whose windows still differ is run again and held longer
+    late = [index for index, (difference, tolerance) in enumerate(window_spread(steps)) if difference > tolerance]
+    if late:
+        again = _steps(here, code, level, [ordered[index] for index in late], HOLD_LONG)
+        for index, step in zip(late, again):
+            steps[index] = step
+    settled(steps)
+    return [steps[index] for index in np.argsort(order)]
 
 
 def lock_point(here, code, level=None, offsets=LOCK_OFFSETS):
-    """(lock offset in s, slope there in C/s, offsets run, charges). Where fewer than two of the offsets lie
-    within SLOPE_SPAN of the lock point, a further run brackets the lock point found so far."""
+    """(lock offset in s, slope there in C/s, the steps run). Where fewer than two of the offsets lie within
+    SLOPE_SPAN of the lock point, a further run brackets the lock point found so far."""
     level = here["vdd"] / 2 if level is None else level
     runs = [tuple(offsets)]
-    found, charges = charge_curve(here, code, offsets, level)
+    steps = _settled_steps(here, code, offsets, level)
+    found, charges = settled(steps)
     residual = float(np.mean(found) - np.mean(offsets))       # path skew left after its compensation
     for attempt in range(RECENTRE + 1):
         lock = zero_crossing(found, charges, reach=np.inf)
         if np.count_nonzero(np.abs(found - lock) <= SLOPE_SPAN) >= 2 and found.min() <= lock <= found.max():
-            return lock, slope_at(found, charges, lock), found, charges
+            return lock, slope_at(found, charges, lock), steps
         if attempt == RECENTRE:
             break
         # the bracket widens with the distance still to go, so that a far lock point is caught in one run
@@ -403,15 +420,15 @@ def lock_point(here, code, level=None, offsets=LOCK_OFFSETS):
         if len(run) < 2:
             run = tuple(centre + scale * step / 2 for step in BRACKET)
         runs.append(run)
-        more, extra = charge_curve(here, code, run, level)
-        found, charges = np.concatenate((found, more)), np.concatenate((charges, extra))
+        steps = steps + _settled_steps(here, code, run, level)
+        found, charges = settled(steps)
     raise measure.MeasureError(f"code {code} at {level:.3f} V: no lock point bracketed after {RECENTRE} more runs")
 
 
 def lock_slope(here, code, level=None):
     """Slope of net charge against offset within SLOPE_SPAN of the lock point, over I_cp of the code there."""
     level = here["vdd"] / 2 if level is None else level
-    _, slope, _, _ = lock_point(here, code, level)
+    _, slope, _ = lock_point(here, code, level)
     up, down = pump_currents(here, [code], [level])[code, level]
     return slope / ((up + down) / 2)
 
@@ -657,13 +674,11 @@ def main():
         for code in (0, 31):
             for name, level in zip(("low", "mid", "high"), levels):
                 run = LOCK_OFFSETS if name == "mid" else END_OFFSETS
-                lock, slope, _, _ = lock_point(here, code, level, run)
+                lock, slope, steps = lock_point(here, code, level, run)
                 up, down, _ = currents[code, level]
                 measured[code, level] = (lock, slope)
                 figures[f"lock_c{code}_{name}_ps"] = lock * 1e12
                 figures[f"slope_c{code}_{name}"] = slope / ((up + down) / 2)
-                steps = [step for key, found in _STEPS.items() if key[1:3] == (code, round(level, 6))
-                         for step in found]
                 spurs[code, name] = spur_dbc(gain, ripple_at(steps, lock))
                 figures[f"spur_c{code}_{name}_dbc"] = spurs[code, name]
         errors = phase_errors(currents, measured, overlap_s)
@@ -673,7 +688,8 @@ def main():
     except (spice.SimulationError, measure.MeasureError) as error:
         sys.exit(f"pfdcp: {error}")
 
-    # The spur is referred to the oscillator; clk_out, after the divide-by-2, is 6 dB lower.
+    # The spur is referred to the oscillator. After the divide-by-2 it is 6 dB lower at clk_out, so this is the
+    # conservative figure.
     print(f"spe_ps = {abs(error) * 1e12:.3f}")
     print(f"spe_code = {code}")
     print(f"spe_level_v = {level:.3f}")

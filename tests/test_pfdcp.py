@@ -300,10 +300,9 @@ def test_schedule_holds_each_offset():
     assert list(steps) == [0.0] * (pfdcp.LEAD + pfdcp.HOLD) + [5e-12] * pfdcp.HOLD
 
 
-def test_order_near_ascending_then_far_alternating():
+def test_order_ascending():
     offsets = [-1e-9, 5e-12, 0.0, 2e-10, -5e-12, 1e-9, -2e-10, 4e-11]
-    assert [offsets[index] for index in pfdcp._order(offsets)] == [-5e-12, 0.0, 5e-12, 4e-11, -2e-10, 2e-10,
-                                                                   -1e-9, 1e-9]
+    assert [offsets[index] for index in pfdcp._order(offsets)] == sorted(offsets)
 
 
 def test_code_bits():
