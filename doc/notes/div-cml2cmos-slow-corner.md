@@ -12,7 +12,9 @@ At the slow corner the two threshold voltages add up to nearly the whole supply.
 
 The Bazes stage was replaced by a pair of AC-coupled inverters, each biased at its own trip point by 15 kΩ of rppd from output to input. These inverters have no tail, so the input devices see the whole supply. A second inverter on each side, a weak cross-coupled pair that keeps the two sides complementary, and the output driver follow. The b side drives a dummy inverter equal to the driver, so that both sides carry the same load. The PMOS of the second inverter (9 µm against 4 µm NMOS) sets the duty cycle. The first inverters were widened to 6 µm / 12 µm after a run at ss, -40 °C and 1.14 V, where the input devices are close to subthreshold at the trip point.
 
-## Open point
+## Cold crossing
+
+The case below was mended by raising the loads of pll_div2 to about 560 Ω (see the note on the count at ss, -40 °C). The table keeps the figures from before that change.
 
 At ss, -40 °C, 1.14 V with res wcs, pll_bias delivers only 63 µA on ib_div, so pll_div2 runs at about 0.9 mA a latch and its output swing falls to 0.30 V. The self-biased inverters are close to subthreshold at their trip point there, and the converter does not keep up at the top of the range. From the schematic, copies of benches/tb_div.sp with the input frequency and temperature changed:
 
@@ -23,7 +25,7 @@ At ss, -40 °C, 1.14 V with res wcs, pll_bias delivers only 63 µA on ib_div, so
 | 5.5 GHz | 2.000 | counts correctly (ratio_div64 64.010) | 0.04 to 0.66, fails |
 | 6 GHz | 2.000 | miscounts (ratio_tspc1 3.964, ratio_div32 31.91) | 0.04 to 0.53, fails |
 
-pll_div2 itself divides at every point. Neither a larger coupling capacitor, a wider first inverter, a stronger driver nor 20 % larger loads in pll_div2 fixed the 6 GHz case. A fix needs either more current from ib_div at the cold corners (80 µA or more) or a first stage that does not rely on both thresholds fitting under the supply. Until then the band search must not visit bands above about 5.5 GHz at that crossing.
+pll_div2 itself divides at every point. Neither a larger coupling capacitor, a wider first inverter, a stronger driver nor 20 % larger loads in pll_div2 fixed the 6 GHz case at 0.6 V a side. Loads 33 % larger did, at 0.4 V a side, and more tail current did too but made pll_div2 run free at ff, 105 °C (see the note on the count at ss, -40 °C).
 
 ## Result
 

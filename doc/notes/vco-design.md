@@ -17,14 +17,14 @@ pll_vco has the ports `vdd vss ib vctrl outp outn` and pll_bank `vdd vss outp ou
 The core is a complementary cross-coupled pair with a PMOS tail.
 
 - MPD (8u/0.2u, 2 fingers) is the diode that pll_bias pulls 100 uA from. MPT (160u/0.2u, 40 fingers of the same width) is the tail, set for 2 mA. CF (0.6 pF cap_cmim) holds the mirror gate to vdd at the tank frequency.
-- MP1/MP2 (50u/0.13u) and MN1/MN2 (32u/0.13u) are the cross-coupled pairs. The PMOS wells sit on the tail node, which removes the body effect that wells at vdd would add to their threshold.
+- MP1/MP2 (50u/0.13u) and MN1/MN2 (64u/0.13u) are the cross-coupled pairs. The PMOS wells sit on the tail node, which removes the body effect that wells at vdd would add to their threshold. The NMOS width is set by start-up at ss, -40 °C and 1.14 V, where the tail is left with under 20 mV (see the note on start-up at ss, -40 °C).
 - CWP and CWN are estimated wire loads of 20 fF on each tank node.
 
 At 1.2 V the pairs take most of the supply, so the tank runs voltage-limited (about 1.0 V peak differential at typical, band 16) and the tail has only about 0.15 V across it. It carries about 1.5 mA rather than the 2 mA that the mirror sets, so the core draws 1.6 mA (1.95 mW) with its bias branches (see the note on the core that did not start).
 
 ## Varactors
 
-Each side has three MOS varactor slices of sg13_lv_nmos with rfmode=1 (4.3u/0.5u, 4 fingers). Source and drain of every slice sit on vctrl and the bulk on vss. The gate is coupled to its tank node through CV (15 x 15 um cap_cmim, 0.34 pF) and biased through RV (21 kohm rppd) from its own tap: tap1 (0.71 vdd) for slice 1, tap2 (0.86 vdd) for slice 2 and vdd for slice 3. The taps come from the rppd divider RTA, RTB, RTC (16 uA).
+Each side has three MOS varactor slices of sg13_lv_nmos with rfmode=1 (4.3u/0.5u, 4 fingers). Source and drain of every slice sit on vctrl and the bulk on vss. The gate is coupled to its tank node through CV (15 x 15 um cap_cmim, 0.34 pF) and biased through RV (21 kohm rppd) from its own tap: tap1 (0.71 vdd) for slice 1, tap2 (0.86 vdd) for slice 2 and tap3 (vdd) for slice 3. tap1 and tap2 come from the rppd divider RTA, RTB, RTC (1.6 uA), and tap3 from vdd through RTD (150 kohm, no DC current). Each tap has an 8.2 pF cap_cmim to vss (CT1 to CT3), which filters the divider's noise and supply ripple above about 90 kHz. The taps settle to 1 mV within 13 us of the supply (see the note on supply pushing).
 
 A slice changes from inversion to depletion when vctrl rises past its gate bias less a threshold, so its capacitance falls with vctrl and the frequency rises. The three taps place the three transitions about 0.18 V apart, the middle one near V_mid, and the tank swing on the gates spreads each transition further, so the sum tunes smoothly over the whole control range. The taps are fractions of vdd, so the tuning curve follows V_mid = vdd/2 with the supply. vctrl drives only the channels of the six slices, and no DC current flows into it.
 
@@ -43,13 +43,13 @@ The table gives the capacitance of one side at typical. The total comes from the
 
 | Part, one side, typical | pF |
 |---|---|
-| fixed: cross-coupled pairs, divider clock input (0.026), estimated wires | 0.29 |
+| fixed: cross-coupled pairs, divider clock input (0.026), estimated wires | 0.39 |
 | varactor at V_mid | 0.06 |
 | bank off (band 0) | 0.23 |
 | bank on (band 31) | 0.70 |
-| total at V_mid, band 0 / 16 / 31 | 0.60 / 0.84 / 1.07 |
+| total at V_mid, band 0 / 16 / 31 | 0.70 / 0.94 / 1.17 |
 
-The bank off is 0.08 pF below the 0.31 pF of the tank budget (PLL architecture, Budgets) and the fixed part 0.04 pF above its 0.25 pF, so band 0 sits a little higher than planned. C_on/C_off of the bank is 3.0. The varactor slope over the lock window is 94 to 101 fF/V a side, read from the band table at bands 0, 16 and 31.
+The fixed part and the totals were 0.10 pF lower before the cross-coupled NMOS was doubled, and the present figures are scaled from the band table by 1/f² (tb_vco_caps.sp was not rerun). The bank off is 0.08 pF below the 0.31 pF of the tank budget (PLL architecture, Budgets) and the fixed part 0.14 pF above its 0.25 pF, so 5.0 GHz now sits at band 10 rather than near band 16. C_on/C_off of the bank is 3.0. The varactor slope over the lock window is 94 to 101 fF/V a side, read from the band table at bands 0, 16 and 31.
 
 ## Testbench
 
@@ -60,7 +60,9 @@ benches/vco.py reads the whole band table in one transient per corner. pll_osc i
 - The bands go in Gray order. The wait after a change is 1.1 ns plus 1.0 ns for each bit position above bit 0, and 18 ns after the vctrl step (see the note on band settling).
 - Each reading is 16 periods of v(outp) - v(outn) between two `.meas ... when v(outp)=v(outn)` crossings. The bench fails when a measure finds no crossing, or when a window runs past its segment. The segment length allows 17 periods at a floor frequency 7 % below the slow corner.
 
-The bench prints fmin_ghz (band 31 at V_mid + 0.15 V), fmax_ghz (band 0 at V_mid - 0.15 V), overlap_mhz (the least f(band k + 1, V_mid + 0.15 V) - f(band k, V_mid - 0.15 V)), f_bNN_lo_ghz and f_bNN_hi_ghz for every band, and cpu_s, the CPU time of the ngspice run. The ngspice log stays in the run folder.
+The bench prints fmin_ghz (band 31 at V_mid + 0.15 V), fmax_ghz (band 0 at V_mid - 0.15 V), overlap_mhz (the least f(band k + 1, V_mid + 0.15 V) - f(band k, V_mid - 0.15 V)), f_bNN_lo_ghz and f_bNN_hi_ghz for every band, and cpu_s, the CPU time of the ngspice runs. The ngspice logs stay in the run folder.
+
+After the band table, two short runs on the band nearest 5.0 GHz at V_mid (pushing_band) hold vctrl at the corner's V_mid and set the supply 30 mV below and above the corner's vdd. Each starts from its own operating point, so the filtered taps start settled, and each reads 64 periods after 8 ns. pushing_mhz_per_v is the frequency change over the 60 mV step, and pushing_f_ghz the mean of the two readings.
 
 ```
 SIGNOFF_CORNER=slow python3 benches/vco.py
@@ -72,17 +74,23 @@ All figures come from the schematic (pll_vco and pll_bank netlists, the coil mod
 
 | Corner | fmin_ghz (max 4.9) | fmax_ghz (min 5.1) | overlap_mhz (min 10) | least overlap at | CPU s |
 |---|---|---|---|---|---|
-| tt | 4.482 | 5.878 | 28.6 | bands 27/28 | 226 |
-| slow | 4.376 | 5.921 | 24.0 | bands 23/24 | 156 |
-| fast | 4.578 | 5.812 | 36.5 | bands 27/28 | 160 |
+| tt | 4.291 | 5.449 | 23.8 | bands 23/24 | 158 |
+| slow | 4.216 | 5.523 | 18.1 | bands 15/16 | 145 |
+| fast | 4.360 | 5.370 | 28.2 | bands 23/24 | 157 |
 
-At typical, 5.0 GHz lies in band 16 (4.969 to 5.057 GHz across the lock window), the band step near 5 GHz is 38 to 56 MHz and the gain at V_mid of band 16 is 293 MHz/V. The gain falls from 465 MHz/V at band 0 to 210 MHz/V at band 31, as the tank capacitance grows.
+The CPU column includes the two pushing runs. At typical, 5.0 GHz lies in band 10 (4.950 to 5.031 GHz across the lock window) at every corner, the band step near 5 GHz is 38 to 57 MHz and the gain across the window of band 10 is 271 MHz/V. The gain falls from 336 MHz/V at band 0 to 182 MHz/V at band 31, as the tank capacitance grows.
 
-The step into an odd band is smaller than the step into an even band (for example 45 and 56 MHz around band 12 at typical). The bias resistor of bit 0 is 16 times longer than that of bit 4, so its own capacitance adds more to the bit 0 switch nodes than their weight, and bit 0 moves less capacitance than its share. The least overlap falls on a step into an even band, and it stays 14 MHz or more above its limit at every corner.
+| Corner | pushing_band | pushing_f_ghz | pushing_mhz_per_v |
+|---|---|---|---|
+| tt | 10 | 4.995 | -635 |
+| slow | 10 | 4.996 | -605 |
+| fast | 10 | 4.986 | -582 |
+
+The step into an odd band is smaller than the step into an even band (for example 45 and 56 MHz around band 12 at typical). The bias resistor of bit 0 is 16 times longer than that of bit 4, so its own capacitance adds more to the bit 0 switch nodes than their weight, and bit 0 moves less capacitance than its share. The least overlap falls on a step into an even band, and it stays 8 MHz or more above its limit at every corner.
 
 ## Tuning curves
 
-benches/vco_curves.py ramps vctrl from 0.2 to 1.0 V and back on every band, in one transient at typical with the same loads as the bench (`python3 benches/vco_curves.py`, about 16 min of CPU). Each point averages 8 periods against the mean vctrl at the varactors over those periods. The gain printed for each band is a straight-line fit inside the lock window: 467 MHz/V at band 0, 290 MHz/V at band 16 and 210 MHz/V at band 31.
+benches/vco_curves.py ramps vctrl from 0.2 to 1.0 V and back on every band, in one transient at typical with the same loads as the bench (`python3 benches/vco_curves.py`, about 16 min of CPU). Each point averages 8 periods against the mean vctrl at the varactors over those periods. The gain printed for each band is a straight-line fit inside the lock window: 467 MHz/V at band 0, 290 MHz/V at band 16 and 210 MHz/V at band 31. These curves and gains were taken before the cross-coupled NMOS was widened, so they sit about 4 to 8 % above the present band table; `make plots` renews them.
 
 ![tuning curves at typical](../plots/vco_tuning.png)
 
@@ -90,12 +98,13 @@ benches/vco_curves.py ramps vctrl from 0.2 to 1.0 V and back on every band, in o
 
 | Cell | MOS | cap_cmim | rppd | cap_cpara (estimates) | Total |
 |---|---|---|---|---|---|
-| pll_vco | 12 | 7 | 9 | 2 | 30 |
+| pll_vco | 12 | 10 | 10 | 2 | 34 |
 | pll_bank | 15 | 10 | 10 | 10 | 45 |
 
 ## Open points
 
 - The tail runs at about 1.5 mA at typical, not the 2 mA of the power budget (PLL architecture, Budgets), because the tank is voltage-limited (see the note on the core that did not start).
 - With every bit off the bank Q is 11 at 5 GHz, which costs tank Q in the upper bands (see the note on bank losses).
-- The bench CPU time at typical reached 226 s in one run, against the 4 minutes a corner of the PLL architecture, Verification.
-- The bank is still the schematic with estimated wire loads. The extracted bank will move the band table, and the floor frequency of the bench leaves 7 % for that.
+- The bench CPU time at typical reached 226 s in one run before the pushing runs were added, against the 4 minutes a corner of the PLL architecture, Verification. The last runs took 145 to 158 s with them.
+- Supply pushing is -580 to -635 MHz/V on band 10. The tap filters take the taps' share out above about 90 kHz, but the core's share stays (see the note on supply pushing).
+- The bank is still the schematic with estimated wire loads. The extracted bank will move the band table, and the floor frequency of the bench (5.1 GHz for band 0) leaves 7 % for that.

@@ -6,7 +6,7 @@ V_mid is taken from vdd by two equal rppd resistors (R3, R4, 29 kohm each) and b
 
 We chose the ladder over separate buffers for V_lo and V_hi. It needs one amplifier instead of three, adds no amplifier offset between the levels, and costs 60 uA. The price is that R_lad sits in series with the output at V_lo and V_hi, so R_lad is held to 2.5 kohm (and I_lad raised to 60 uA) to leave room for the gate within 5 kohm at the slow corner.
 
-Each level reaches vctrl through its own transmission gate, driven by its control and an inverted copy made inside the cell. The gates are sized per level. The NMOS carries V_lo and the PMOS carries V_hi, while both halves share the work at V_mid. The PMOS widths are set by leakage at 105 C rather than by resistance (see the note on gate leakage).
+Each level reaches vctrl through its own transmission gate, driven by its control and an inverted copy made inside the cell. The gates are sized per level. The NMOS carries V_lo and the PMOS carries V_hi, while both halves share the work at V_mid. The PMOS widths at V_lo and V_mid are set by leakage at 105 C rather than by resistance (see the note on gate leakage). The PMOS at V_hi is 24 um, set by the output resistance at ss, -40 C, 1.14 V (see the note on the output resistance at V_hi).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -35,13 +35,13 @@ Output resistance is read at vctrl from the voltage change between -20 and +20 u
 
 | Corner | at V_mid (kohm) | at V_lo (kohm) | at V_hi (kohm) |
 |---|---|---|---|
-| tt | 0.97 | 2.82 | 3.36 |
-| slow | 1.65 | 3.15 | 3.89 |
-| fast | 0.59 | 2.48 | 2.83 |
-| ss, 105 C, 1.14 V, res bcs | 1.60 | 2.55 | 3.25 |
-| ff, -40 C, 1.26 V, res wcs | 0.61 | 2.99 | 3.33 |
+| tt | 0.97 | 2.82 | 2.84 |
+| slow | 1.65 | 3.15 | 3.21 |
+| fast | 0.59 | 2.48 | 2.48 |
+| ss, 105 C, 1.14 V, res bcs | 1.60 | 2.55 | 2.64 |
+| ff, -40 C, 1.26 V, res wcs | 0.61 | 2.99 | 2.99 |
 
-With all three gates off, the current into vctrl is at most 262 pA at the slow corner for vctrl anywhere from 0.35 V to vdd - 0.35 V, and 239 pA within V_mid +- 0.15 V. At tt it is 5.9 pA. Nearly all of it is the PMOS drain junction of the gates.
+With all three gates off, the current into vctrl is at most 565 pA at the slow corner for vctrl anywhere from 0.35 V to vdd - 0.35 V, and 516 pA within V_mid +- 0.15 V. At tt it is 13 pA. Nearly all of it is the PMOS drain junction of the gates.
 
 The supply current is 152 uA for pll_bias (including its four outputs) and 143 uA for pll_vforce at tt, 354 uW together. The 106 uA of ib_osc is drawn through the oscillator's diode and is not in that figure (it would add 127 uW). At slow the two cells take 376 uW, and at the ss, 105 C, res bcs crossing 505 uW.
 
@@ -57,4 +57,4 @@ The supply current is 152 uA for pll_bias (including its four outputs) and 143 u
 | ss, 105 C, 1.14 V, res bcs | 1488 | 1208 | 1481 | 1156 | 660 | 497 | 818 |
 | ff, -40 C, 1.26 V, res wcs | 1385 | 989 | 1235 | 915 | 276 | 290 | 562 |
 
-The close step (frc_mid for 128 cycles, 1.64 us) is long enough for C1 at every corner. From a fully discharged filter, C1 needs 1.79 us at slow, longer than the power-up step, but the band search that follows still runs with vctrl forced, and vctrl itself settles in 0.72 us. At slow, vctrl is still settling for up to 0.54 us after the 32-cycle wait before each gain count. By its time constant we estimate the error at under 0.2% of the count difference, well below one count.
+These settling times were taken with the 8 um PMOS at V_hi and were not rerun after it was widened, which can only shorten the steps into V_hi. The close step (frc_mid for 128 cycles, 1.64 us) is long enough for C1 at every corner. From a fully discharged filter, C1 needs 1.79 us at slow, longer than the power-up step, but the band search that follows still runs with vctrl forced, and vctrl itself settles in 0.72 us. At slow, vctrl is still settling for up to 0.54 us after the 32-cycle wait before each gain count. By its time constant we estimate the error at under 0.2% of the count difference, well below one count.
