@@ -419,8 +419,8 @@ T {BUFFER} 2360 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 840 0 0 {name=C10 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 810 0 0 {name=l255 lab=vcp}
 C {lab_pin.sym} 1200 870 0 0 {name=l256 lab=vdd}
-T {1 pF to vdd holds vcp within 3 mV as the drain of the 80u UP cascode steps} 1240 820 0 0 0.2 0.2 {}
+T {1 pF to vdd holds vcp within 4 mV as the drain of the 80u UP cascode steps} 1240 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C11 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 970 0 0 {name=l257 lab=vcn}
 C {lab_pin.sym} 1200 1030 0 0 {name=l258 lab=vss}
-T {1 pF to vss holds vcn the same way. Both settle within 0.5 ns without ringing} 1240 980 0 0 0.2 0.2 {}
+T {1 pF to vss holds vcn the same way. Both are back within 0.2 mV 1 ns after an edge, without ringing} 1240 980 0 0 0.2 0.2 {}

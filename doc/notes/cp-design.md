@@ -12,6 +12,9 @@ The reference starts at ib, where pll_bias delivers 10 µA (2 I_u) into the NMOS
 - vcp comes from the weak PMOS diode M35, fed with 1/8 of the pump current by M34. vcn comes from M33 on top of M59: M33 runs at the current density of the DN cascodes and M59 sits in triode below it, so vcn is one cascode Vgs plus the drop across M59. That drop is the headroom of the DN sources and follows both the code and the temperature (see the note on DN headroom).
 - The buffer is a five-transistor OTA (M54 to M58) with an NMOS input pair, connected as a follower from out to dump. Its tail is 1.25 I_cp, so it can supply a whole pump current while one side is on. C1 (0.94 pF cap_cmim) holds dump through the switching edges.
 - cp_en gates the switch drivers. The out switches are driven by NAND(up, cp_en) and NOR(dnb, not cp_en), the dump switches by NOR(upb, not cp_en) and NAND(dn, cp_en). Each switch is therefore one gate delay after its PFD output, and with cp_en low both currents go to dump while out sees only off switches.
+- The drivers swing every switch gate in 22 to 40 ps (10 to 90 %). Each gate's dynamic device is 4 µm (8 µm in the NOR's PMOS stack) and its static enable device is twice as wide, so the stack acts as the dynamic device alone.
+- upb and dnb lead up and dn by about 25 ps. To steer each pair at one instant the UP dump's NOR has a 2 µm pull-up (M43), so the dump stays on until the UP switch is on, and the DN switch's NOR has a 1 µm pull-down (M48) with a 6 µm pull-up in the dump's NAND (M50), so the dump is back on before the DN switch turns off.
+- vcp and vcn each carry 1 pF of cap_cmim to their rail (C10, C11). Without it a steering edge moved vcn by up to 73 mV at code 31.
 
 Estimated wire loads (cap_cpara) are 5 fF on out, dump, xu and xd and 2 fF on each switch gate.
 
@@ -25,7 +28,7 @@ Estimated wire loads (cap_cpara) are 5 fF on out, dump, xu and xd and 2 fF on ea
 | icp4 ... icp0 | in | pump code, I_cp = (5 + icp) · 5 µA |
 | out | inout | drives vctrl |
 
-The cell has 60 devices (59 transistors and C1) plus 8 estimated wire loads.
+The cell has 62 devices (59 transistors, C1, C10 and C11) plus 8 estimated wire loads.
 
 ## Testbenches
 
@@ -34,6 +37,7 @@ Each bench feeds ib from pll_bias, whose other outputs drive stand-in diodes, an
 - benches/tb_cp.sp holds out with a voltage source through the measurement and sweeps it at codes 0, 9 and 31. It runs UP alone, DN alone and both together. Compliance is the largest deviation from the mid-rail current between 0.35 V and vdd − 0.35 V. Mismatch is |I_up − I_dn| over the smaller current, worst over V_mid ± 0.15 V.
 - benches/tb_cp_charge.sp drives UP and DN with equal 150 ps pulses every 6.4 ns into the loop filter (R1 21.8 kΩ rppd, C1 13.2 pF and C2 1.10 pF cap_cmim), with vctrl and the C1 node started at V_mid and at V_mid ± 0.15 V. The net charge is the integral of the output current over the seventh cycle, and the equivalent static phase offset is that charge over the pump current. The current is measured in the same setting, from a first cycle with UP 0.5 ns longer. The ripple on vctrl at its reference fundamental gives a spur figure for an oscillator gain of 400 MHz/V.
 - benches/tb_cp_leak.sp holds out across the compliance range with cp_en low, and across the lock window with cp_en high and both pulses low (the state between pulses in lock).
+- benches/pfdcp.py, the sign-off bench, loads the pump with pll_lf and pll_vforce (forcing off) and drives it from pll_pfd, whose reference comes through a kit buffer and whose feedback comes from a pll_tspc_div2 stage. It starts from the operating point. A DC sweep gives I_up, I_dn and the idle out current at all 32 codes at V_mid and at V_mid ± 0.15 V. Transients at codes 0 and 31 at the same three levels hold each offset for three reference cycles and measure the net charge into the filter in the last two. From them come the lock point (zero net charge), the slope within ±20 ps of it over I_cp, and the vctrl ripple at the reference rate. The static phase error of every code combines the two (mismatch over the overlap, charge injection taken linear in the code, leakage). The spur uses K_vco from a short pll_osc run at the band nearest 5.0 GHz and is referred to the oscillator.
 
 ```
 python3 benches/run_deck.py benches/tb_cp.sp --corner slow --cells pll_cp pll_bias \
@@ -57,18 +61,20 @@ benches/tb_cp.sp:
 | UP/DN mismatch over the lock window, codes 0, 9, 31, % | 4.75, 2.22, 1.36 | 3.89, 1.75, 2.79 | 5.58, 2.74, 1.60 | 3.35, 1.15, 0.53 | 5.74, 3.85, 5.50 |
 | pump supply current between pulses, code 9, µA | 472 | 516 | 453 | 292 | 732 |
 
-benches/tb_cp_charge.sp, at V_mid, V_mid − 0.15 V and V_mid + 0.15 V:
+benches/pfdcp.py with the pump driven by pll_pfd and loaded by pll_lf and pll_vforce, no mismatch. The static phase error is the worst over every code and the three levels; lock points and slopes are at V_mid.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| code 0, current, µA | 26.4 | 30.6 | 24.1 |
-| code 0, net charge per cycle, fC | 0.23, 0.38, 0.02 | 0.08, 0.02, 0.19 | 0.62, 0.67, 0.16 |
-| code 0, equivalent offset, ps | 8.8, 14.5, 0.6 | 2.8, 0.6, 6.3 | 25.8, 27.8, 6.6 |
-| code 31, current, µA | 176.3 | 199.5 | 162.8 |
-| code 31, net charge per cycle, fC | −1.46, −0.57, −2.30 | −0.35, 0.82, −1.71 | −0.86, −0.17, −1.49 |
-| code 31, equivalent offset, ps | −8.3, −3.2, −13.1 | −1.7, 4.1, −8.6 | −5.3, −1.0, −9.2 |
-| ripple at 156.25 MHz, codes 0 and 31, µV | 95, 504 | 66, 125 | 223, 320 |
-| spur at 400 MHz/V, codes 0 and 31, dBc | −78.3, −63.8 | −81.5, −75.9 | −70.9, −67.7 |
+| static phase error, ps | 23.7 | 25.1 | 28.4 |
+| lock point, codes 0 and 31, ps | 1.0, −12.7 | −7.4, −18.3 | 6.5, −6.4 |
+| slope at the lock point over I_cp, codes 0 and 31 | 1.67, 1.34 | 1.50, 1.30 | 2.11, 1.48 |
+| reference spur at the oscillator, worst, dBc | −83.0 | −78.4 | −84.5 |
+| K_vco at band 10, the band nearest 5.0 GHz, MHz/V | 257 | 265 | 250 |
+| UP/DN overlap, ps | 107.7 | 151.3 | 77.4 |
+| largest kick on vcp or vcn, and what is left 1 ns after the edge, mV | 2.19, 0.10 | 3.45, 0.10 | 1.80, 0.09 |
+| CPU, s | 110 | 94 | 113 |
+
+benches/tb_cp_charge.sp drives the pump from kit inverters with equal pulses. Its figures in earlier versions of this note were taken with the first switch drivers and are superseded by pfdcp.
 
 benches/tb_cp_leak.sp:
 
@@ -78,11 +84,12 @@ benches/tb_cp_leak.sp:
 | out current between pulses, codes 0 and 31, nA | 0.003, 0.007 | 0.138, 0.137 | 0.006, 0.014 | 0.001, 0.002 | 0.183, 0.164 |
 | offset from that current, codes 0 and 31, ps | 0.001, 0.0002 | 0.029, 0.004 | 0.002, 0.0005 | 0.0002, 0.0001 | 0.028, 0.004 |
 
-A supply ramp of 1 µs from zero brings every bias node to its DC value at tt, slow and fast. In a one-off run of the charge deck at code 31, the out-switch gates sit within 10 % of their rails for 89 ps (UP) and 53 ps (DN) of each 150 ps overlap at the slow corner, and for 106 ps and 86 ps at tt. Neither run is kept as a bench.
+A supply ramp of 1 µs from zero brings every bias node to its DC value at tt, slow and fast. The sign-off bench starts from the operating point instead (see the note "Detector and pump benches: charge measured during start-up").
 
 ## Limits and open points
 
 - Compliance stays within 5 % at the slow corner for every code run (worst 4.18 % at code 31). At the fast 105 °C crossing it reaches 5.44 % at code 31, where pll_bias gives 16.2 µA and the pump runs at 290 µA, 1.6 times its design current.
-- The fast corner at code 0 has the largest equivalent offset, 27.8 ps. With the buffer replaced by an ideal follower in a scratch run it falls to 2.6 ps, so it comes from the buffer offset acting on the capacitance of xu and xd. In a DC sweep at code 0 and the fast corner, dump sits 17 mV above out at the bottom of the lock window and 10 mV above it at V_mid. The offset comes from the unequal drain voltages of the two OTA halves, and longer devices in the OTA reduced it by only a fifth. A buffer with more gain would remove it but needs more devices.
+- The fast corner gives the largest static phase error, 28.4 ps at code 0 at the top of the lock window. In the first landing's charge deck the same point read 27.8 ps, and with the buffer replaced by an ideal follower in a scratch run it falls to 2.6 ps, so most of it comes from the buffer offset acting on the capacitance of xu and xd. In a DC sweep at code 0 and the fast corner, dump sits 17 mV above out at the bottom of the lock window and 10 mV above it at V_mid. The offset comes from the unequal drain voltages of the two OTA halves, and longer devices in the OTA reduced it by only a fifth. A buffer with more gain would remove it but needs more devices.
 - I_dn runs about 1 µA above I_up at every code, which gives most of the mismatch at code 0.
 - Unused trim bits are steered to vdd, so the trim draws 36 I_u whatever the code. That is 110 µA at code 9 and most of the difference between the codes' supply currents.
+- The detector and pump gain at the lock point is 1.3 to 2.1 times I_cp, not within the architecture's ±3 % (see the note "Detector and pump gain at the lock point").

@@ -18,10 +18,10 @@ The pass gate made this much worse. Its output settles as an RC tail (about 100 
 - The evaluate pair (MN2, MN3) and the reset devices (MN1, MP3) are several times larger, so q falls and recovers faster than the reset loop around it.
 - The reset NOR was widened to bring the overlap back to 150 ps at the slow corner.
 
-With pll_cp as the load, the slope is now 1.19 to 1.20 within ±5 ps, 1.18 to 1.20 within ±20 ps and 1.05 to 1.07 within ±100 ps at the slow, typical and fast corners (benches/tb_pfd.sp, schematic). Between 20 and 100 ps it is 1.00 to 1.04, so the excess is a nearly fixed 3 to 6 ps that builds up within the first 20 ps of offset on either side.
+With pll_cp as the load, the slope was then 1.19 to 1.20 within ±5 ps, 1.18 to 1.20 within ±20 ps and 1.05 to 1.07 within ±100 ps at the slow, typical and fast corners (benches/tb_pfd.sp, schematic). With the wider output stages and keepers of the present cell, which drive the pump's faster switch drivers, it is 1.26 within ±20 ps and 1.08 within ±100 ps at tt and slow (benches/tb_pfd.sp, schematic). The excess builds up within the first 20 ps of offset on either side.
 
 ## What is left
 
-The remaining 18 to 20 % is set by the ratio of the overlap to the gate delay. It shrinks as the overlap grows (1.08 at 170 ps in trials with plain gate loads at the slow corner), but the overlap is held to 150 ps at the slow corner. The loop model should take the measured slope from this bench rather than 1. Otherwise it will understate the bandwidth by that much.
+At the q nodes the width difference follows the offset within 4 %. The three output stages add the rest, because the late pulse, about 110 ps at tt, is only about three stage delays long, so each stage's falling edge depends on how far its rising edge got. The excess shrinks as the overlap grows (1.14 at 134 ps and about 1.0 at 240 ps, with the pump and filter as the load at tt), but the overlap is held to 150 ps at the slow corner, so the detector keeps a gain of about 1.2 near lock. The loop model takes the measured slope of net charge against offset from the pfdcp bench rather than 1 (see the note "Detector and pump gain at the lock point").
 
-The fix has a price. upb and dnb now come through one stage less than up and dn, so they lead by 18 to 39 ps on both edges. The pass gate had held that skew under 10 ps.
+upb and dnb come through one stage less than up and dn, so they lead by 18 to 44 ps over the corners even with the keepers. The pass gate had held that skew under 10 ps.
