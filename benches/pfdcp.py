@@ -187,8 +187,11 @@ def analyse(time, wave, vdd, requested, hold=HOLD):
         if windows[-1][1] > time[-1]:
             raise measure.MeasureError(f"window of cycle {cycles[-1]} ends after the run")
         start, stop = windows[-1]
+        series = [_integral(time, wave["i(vfilter)"], *cycle_windows([ref[cycle]])[0])
+                  for cycle in range(LEAD + step * hold + 1, LEAD + step * hold + hold)]
         steps.append({"offset": float(requested[step] + skew),
-                      "charges": [_integral(time, wave["i(vfilter)"], *window) for window in windows],
+                      "charges": series[-2:],
+                      "series": series,
                       "overlap": pulse_overlap(up_rise, up_fall, dn_rise, dn_fall, start, stop),
                       "ripple": fundamental(time, wave["v(out)"], start, stop),
                       "kick": tuple(max(pair) for pair in zip(*(bias_kick(time, wave[name], start, ref[cycles[-1]])
@@ -222,12 +225,30 @@ def window_spread(steps):
         raise measure.MeasureError("each offset step needs exactly two windows")
     if np.unique(offsets).size != offsets.size:
         raise measure.MeasureError("two offset steps landed on the same offset")
-    charges = pairs.mean(axis=1)
+    slopes = local_slopes(offsets, pairs.mean(axis=1))
+    return [(abs(second - first), tolerance(first, second, slope)) for (first, second), slope in zip(pairs, slopes)]
+
+
+def local_slopes(offsets, charges):
+    """|dQ/dt| at each point of a curve given in any order."""
     order = np.argsort(offsets)
-    slopes = np.empty_like(charges)
-    slopes[order] = np.abs(np.gradient(charges[order], offsets[order]))
-    return [(abs(second - first), AGREE + AGREE_OFFSET * slope + AGREE_SHARE * max(abs(first), abs(second)))
-            for (first, second), slope in zip(pairs, slopes)]
+    slopes = np.empty(len(offsets))
+    slopes[order] = np.abs(np.gradient(np.asarray(charges, dtype=float)[order], np.asarray(offsets)[order]))
+    return slopes
+
+
+def tolerance(first, second, slope):
+    """How far two windows may differ, with slope the curve's local slope (C/s)."""
+    return AGREE + AGREE_OFFSET * abs(slope) + AGREE_SHARE * max(abs(first), abs(second))
+
+
+def latest_agreeing(series, slope):
+    """The latest two successive windows of a long hold that agree, else its last two."""
+    for index in range(len(series) - 1, 0, -1):
+        first, second = series[index - 1], series[index]
+        if abs(second - first) <= tolerance(first, second, slope):
+            return [first, second]
+    return list(series[-2:])
 
 
 def settled(steps):
@@ -388,11 +409,14 @@ def _settled_steps(here, code, offsets, level=None):
     ordered = [requested[index] for index in order]
     steps = list(_steps(here, code, level, ordered))
     # an offset whose windows still differ is run again and held longer
-    late = [index for index, (difference, tolerance) in enumerate(window_spread(steps)) if difference > tolerance]
+    spread = window_spread(steps)
+    late = [index for index, (difference, allowed) in enumerate(spread) if difference > allowed]
     if late:
+        # the slope of the first run sets the allowance, and the latest pair of the longer hold that agrees counts
+        slopes = local_slopes([step["offset"] for step in steps], [np.mean(step["charges"]) for step in steps])
         again = _steps(here, code, level, [ordered[index] for index in late], HOLD_LONG)
         for index, step in zip(late, again):
-            steps[index] = step
+            steps[index] = dict(step, charges=latest_agreeing(step["series"], slopes[index]))
     settled(steps)
     return [steps[index] for index in np.argsort(order)]
 

@@ -188,6 +188,20 @@ def test_settled_garbled_charge_fails():
         pfdcp.settled(steps)
 
 
+def test_latest_agreeing_skips_a_glitch():
+    series = [-0.0582e-15, -0.0585e-15, -0.0587e-15, -0.0989e-15, -0.0588e-15, -0.0595e-15, -0.0991e-15]
+    assert pfdcp.latest_agreeing(series, 40e-6) == [-0.0588e-15, -0.0595e-15]
+
+
+def test_latest_agreeing_falls_back_to_the_last_pair():
+    series = [0.0, 1e-15, 0.0, 1e-15]
+    assert pfdcp.latest_agreeing(series, 40e-6) == [0.0, 1e-15]
+
+
+def test_local_slopes_any_order():
+    assert pfdcp.local_slopes([10e-12, -10e-12, 0.0], [1e-15, -1e-15, 0.0]) == pytest.approx([1e-4] * 3)
+
+
 # OVERLAP
 def test_overlap_known():
     up_rise, up_fall = np.array([1.00e-9, 7.40e-9]), np.array([1.15e-9, 7.55e-9])
