@@ -258,16 +258,13 @@ def settling_time(time, value, start, level, final_share=0.25):
 
 # DETECTOR AND PUMP
 def pump_blocks(here, levels, code):
-    """Currents at every code across the lock window, and the charge curve and slopes from the PFD and pump bench.
-
-    The charge curve is the nominal code's lock-point runs, which bracket the lock point and which its slope
-    reuses. The offsets out to 1.2 ns lose a feedback edge in that bench where one offset is 1.7 ns below the
-    last, so the sampled loop adds I_cp per second of offset beyond these runs."""
+    """Currents at every code across the lock window, the nominal code's charge against offset out to 1.2 ns,
+    and the slopes at the lock point, all from the PFD and pump bench."""
     import pfdcp
     v_mid = levels["v_mid"]
     window = [v_mid - WINDOW, v_mid, v_mid + WINDOW]
     currents = pfdcp.pump_currents(here, range(CODES), window)
-    _, _, offsets, charges = pfdcp.lock_point(here, code, v_mid)
+    offsets, charges = pfdcp.charge_curve(here, code, pfdcp.CURVE_OFFSETS, v_mid)
     offsets, unique = np.unique(np.asarray(offsets, dtype=float), return_index=True)
     charges = np.asarray(charges, dtype=float)[unique]
     slopes = {each: pfdcp.lock_slope(here, each, v_mid) for each in sorted({0, code, CODES - 1})}

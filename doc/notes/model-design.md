@@ -18,7 +18,7 @@ The settling length and the acquisition come from a cycle-by-cycle model of the 
 
 For a 10 ps step the sampled response lies within 6 % of the step of the continuous one at the nominal loop. The difference scales with f_c · T_ref, falling to 2 % for a loop ten times slower, because the pump's charge arrives at the sampling instant while the continuous model spreads it over the period.
 
-The measured charge curve is the set of runs that the detector and pump bench makes to bracket the lock point, ±30 ps and more where the lock point lies outside that, the same runs that give the detector's slope. Beyond it the pump adds I_cp for each second of offset. The detector and pump bench also offers a curve out to ±1.2 ns, but there an offset 1.7 ns below the previous one merges two clock pulses of its feedback stage and loses an edge, so the model does not ask for it yet.
+The charge curve is measured at the nominal code out to ±1.2 ns, so a 1 ns step meets the detector's steep slope near the lock point only in its last cycles. Beyond the curve the pump adds I_cp for each second of offset.
 
 The error returned is t_fb − t_ref at the detector's inputs, positive when the feedback is late. A step starts with the reference that much early, so the first error is the step plus the static error at which the measured curve gives no charge. The settling length is the number of cycles after which the error stays within 1 % of the step from that static error.
 
@@ -48,7 +48,7 @@ The cap_cmim spread moves the bank's share of the tank capacitance by ±10 %. Th
 |---|---|
 | pll_bias, pll_vforce and pll_lf, one operating point per forcing gate | V_lo, V_mid, V_hi on vctrl |
 | pll_osc with its divider and buffer loads, one transient (vco bench sweep) | every band at V_lo, V_mid and V_hi, and the bands within six of the nominal one again at the lock window's edges where those lie outside V_lo to V_hi |
-| detector and pump bench | up and down currents of every code at V_mid and V_mid ± 0.15 V, the charge against offset around the lock point at the nominal code, and the slope at the lock point over I_cp at codes 0, 31 and the nominal code |
+| detector and pump bench | up and down currents of every code at V_mid and V_mid ± 0.15 V, the charge against offset out to ±1.2 ns at the nominal code, and the slope at the lock point over I_cp at codes 0, 31 and the nominal code |
 | pll_lf, AC at 100 kHz | R1, C1 and C2 at the corner |
 | pll_div2, pll_cml2cmos, pll_div16 and the detector's input buffer, driven at 5.0 GHz and 0.4 V a side through 50 Ω | latency from a tank crossing to the feedback edge, traced stage by stage |
 | pll_bias with its input diodes, pd falling | time until every output stays within 1 % of its final current |
