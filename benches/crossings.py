@@ -43,6 +43,10 @@ LEAKAGE = 1000                   # pA into vctrl with every gate off
 MID_ERROR = 15                   # mV
 OSCILLATING = 0.1                # V a side; a stopped tank still crosses itself on numerical noise
 
+PUMP_COMPLIANCE = 5              # % current change from 0.35 V to vdd - 0.35 V
+PUMP_MISMATCH = 20               # % of the smaller current in the lock window
+FREQUENCY_SHARE = 0.9            # share of the time the detector drives the right way with fb off rate
+
 # Windows of the real oscillator's divided clock inside each band's segment, in oscillator periods
 CLOCK_PERIODS = 6                # of pll_cml2cmos, 12 oscillator periods
 TSPC_PERIODS = 2                 # of the first pll_tspc_div2, 8 oscillator periods
@@ -108,8 +112,20 @@ def judge_tspc(found):
     return ok, f"ratio {fast:.3f} at 3 GHz, {slow:.3f} at 156.25 MHz"
 
 
-def judge_any(found):
-    return True, f"{len(found)} figures, judged by their own rows"
+def judge_cp(found):
+    compliance = [value for name, value in found.items() if name.endswith("_compliance_pct")]
+    mismatch = [value for name, value in found.items() if name.endswith("_mismatch_pct")]
+    if not compliance or not mismatch:
+        raise CrossingError("missing code_*_compliance_pct or code_*_mismatch_pct")
+    ok = max(compliance) <= PUMP_COMPLIANCE and max(mismatch) <= PUMP_MISMATCH
+    return ok, f"compliance {max(compliance):.2f} %, up/down mismatch {max(mismatch):.2f} % over every code"
+
+
+def judge_pfd(found):
+    overlap, full_on, up_share, dn_share = need(found, "overlap", "full_on", "up_share_slow", "dn_share_fast")
+    ok = full_on > 0 and overlap > 0 and up_share >= FREQUENCY_SHARE and dn_share >= FREQUENCY_SHARE
+    return ok, (f"overlap {overlap * 1e12:.0f} ps, all switches fully on for {full_on * 1e12:.0f} ps, "
+                f"{up_share:.2f} / {dn_share:.2f} of the time on the right side at 0.8 / 1.2 times the rate")
 
 
 # COIL WITH HALF ITS SERIES RESISTANCE
@@ -222,8 +238,8 @@ BLOCKS = {
     "pll_tspc_div2": (deck_command("benches/tb_div_tspc.sp", ["pll_tspc_div2"], [STDCELLS]), judge_tspc),
 }
 LATE_BLOCKS = {
-    "pll_cp": (deck_command("benches/tb_cp.sp", ["pll_cp", "pll_bias"], [STDCELLS]), judge_any),
-    "pll_pfd": (deck_command("benches/tb_pfd.sp", ["pll_pfd", "pll_cp", "pll_bias"], [STDCELLS]), judge_any),
+    "pll_cp": (deck_command("benches/tb_cp.sp", ["pll_cp", "pll_bias"], [STDCELLS]), judge_cp),
+    "pll_pfd": (deck_command("benches/tb_pfd.sp", ["pll_pfd", "pll_cp", "pll_bias"], [STDCELLS]), judge_pfd),
 }
 
 

@@ -173,3 +173,34 @@ def test_table_marks_failures():
                             ("pll_bias", "ss_cold", True, "ok", 12.0)])
     assert "| dividers | ss_cold | slip 1.000 | FAIL | 40 |" in text
     assert "| pll_bias | ss_cold | ok | pass | 12 |" in text
+
+
+# PUMP AND DETECTOR
+GOOD_CP = {"code_0_up_compliance_pct": 0.2, "code_0_dn_compliance_pct": 2.8, "code_0_mismatch_pct": 2.9,
+           "code_31_up_compliance_pct": 0.5, "code_31_dn_compliance_pct": 0.5, "code_31_mismatch_pct": 0.5}
+
+
+@pytest.mark.parametrize("change, expected", [({}, True), ({"code_31_dn_compliance_pct": 7.6}, False),
+                                              ({"code_0_mismatch_pct": 25.0}, False)])
+def test_pump_compliance_and_mismatch(change, expected):
+    ok, summary = crossings.judge_cp(GOOD_CP | change)
+    assert ok is expected
+    assert "%" in summary
+
+
+def test_pump_refuses_output_without_codes():
+    with pytest.raises(crossings.CrossingError):
+        crossings.judge_cp({"up_mid": 1e-4})
+
+
+GOOD_PFD = {"overlap": 1.49e-10, "full_on": 2.8e-11, "up_share_slow": 0.96, "dn_share_fast": 0.96}
+
+
+@pytest.mark.parametrize("change, expected", [({}, True), ({"full_on": 0.0}, False),
+                                              ({"up_share_slow": 0.4}, False), ({"dn_share_fast": 0.4}, False)])
+def test_detector(change, expected):
+    assert crossings.judge_pfd(GOOD_PFD | change)[0] is expected
+
+
+def test_detector_summary_in_picoseconds():
+    assert "overlap 149 ps" in crossings.judge_pfd(GOOD_PFD)[1]

@@ -25,13 +25,13 @@ The benches and what makes a pass:
 
 ## Results
 
-Three blocks failed at first, and each was mended in its cell:
+Three blocks failed at first, and each was mended in its cell (the pump's case is in the next section):
 
 - pll_vco at ss_cold: the upper bands did not start (see the note on start-up at ss, -40 °C).
 - dividers at ss_cold: the count failed at 6 GHz (see the note on the count at ss, -40 °C).
 - pll_vforce at ss_cold and ss_bcs_cold: 6.3 and 6.1 kΩ at V_hi (see the note on the output resistance at V_hi).
 
-After the mends every row passes. CPU is that of one run on one core.
+After the mends every row of these five benches passes. CPU is that of one run on one core.
 
 | Crossing | pll_bias: ib_cp, ib_div, start-up | pll_vforce: V_hi - V_lo, worst r_out, leakage | dividers: slip, least pll_div2 swing |
 |---|---|---|---|
@@ -62,6 +62,23 @@ The count slip of 0.17 at ss_cold is band 24 right after bit 4 switched on, whil
 Note that fmax at ff_wcs_hot is only 97 MHz above its 5.1 GHz limit, because the doubled NMOS pair lowered every band (see the note on start-up at ss, -40 °C). The extracted bank will add capacitance, so that crossing must be rerun with it.
 
 At ss_hot_res_bcs pll_vforce gives V_hi - V_lo = 0.410 V, the top of the range in the PLL architecture, Budgets. At ff_cold_res_wcs it gives 0.234 V, wider than the 0.17 V that the budget allows for.
+
+## Pump and detector
+
+tb_cp.sp and tb_pfd.sp were run last, as they stood in the tree, with `python3 benches/crossings.py --blocks --no-half-rs --late`. The pump passes when its current moves by at most 5 % from 0.35 V to vdd - 0.35 V (the compliance budget of the PLL architecture) and up and down differ by at most 20 % in the lock window, at codes 0, 9 and 31. The detector passes when it turns every pump switch fully on at zero offset and drives the right way at least 90 % of the time with fb at 0.8 and 1.2 times the reference rate.
+
+| Crossing | pll_cp: compliance, up/down mismatch | pll_pfd: overlap, all switches fully on | CPU s (pump, detector) |
+|---|---|---|---|
+| ss_cold | 2.85 %, 2.90 % | 149 ps, 28 ps | 12, 118 |
+| ff_hot_low | 4.81 %, 6.30 % | 99 ps, 5 ps | 6, 132 |
+| ss_bcs_hot | 7.62 %, 5.09 % (fails) | 153 ps, 21 ps | 7, 119 |
+| ss_bcs_cold | 2.48 %, 2.47 % | 148 ps, 26 ps | 10, 129 |
+| ff_wcs_cold | 3.79 %, 6.95 % | 80 ps, 9 ps | 8, 131 |
+| ff_wcs_hot | 4.44 %, 7.32 % | 84 ps, 1 ps | 8, 129 |
+| ss_hot_res_bcs | 7.62 %, 5.09 % (fails) | 154 ps, 22 ps | 7, 118 |
+| ff_cold_res_wcs | 3.79 %, 6.95 % | 79 ps, 8 ps | 7, 110 |
+
+At ss, 105 °C, 1.14 V with res bcs the up current at code 31 falls by 7.6 % toward the top of the compliance range. That case was not mended here and stands in the pending list as crossing_ss_hot_pump. The detector drives the right way 96 to 98 % of the time at every crossing, but at ff, 105 °C, 1.26 V with res and cap wcs all four switches are fully on together for only 1 ps.
 
 ## Coil with half its R_s
 
