@@ -34,7 +34,7 @@ HALF_RS_CORNERS = ["tt", "slow", "fast"]
 # The span must keep that true from the flattest band to the steepest.
 K_T = 500
 COUNTS_PER_MHZ = 2 * 1024 / 78.125e6 / 64 * 1e6
-GAIN_RANGE = (210, 465)          # MHz/V, band 31 and band 0 at typical
+GAIN_RANGE = (182, 336)          # MHz/V, band 31 and band 0 at typical
 SPAN_RANGE = (K_T / 36.5 / COUNTS_PER_MHZ / GAIN_RANGE[0], K_T / 5.5 / COUNTS_PER_MHZ / GAIN_RANGE[1])
 
 POWER_UP = 1600                  # ns, the sequencer's power-up step

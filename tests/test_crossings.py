@@ -60,8 +60,8 @@ def test_parse_refuses_garbled_output():
 
 def test_span_range_of_the_trim():
     low, high = crossings.SPAN_RANGE
-    assert low == pytest.approx(500 / 36.5 / (0.4096 * 210), rel=1e-3)
-    assert high == pytest.approx(500 / 5.5 / (0.4096 * 465), rel=1e-3)
+    assert low == pytest.approx(500 / 36.5 / (0.4096 * 182), rel=1e-3)
+    assert high == pytest.approx(500 / 5.5 / (0.4096 * 336), rel=1e-3)
 
 
 # JUDGEMENT
@@ -100,7 +100,7 @@ GOOD_VFORCE = {"v_span": 0.30, "mid_error_mv": 2.0, "leak_window_pa": 100.0, "r_
                "r_out_lo": 3500.0, "r_out_hi": 3900.0}
 
 
-@pytest.mark.parametrize("change, expected", [({}, True), ({"v_span": 0.12}, False), ({"v_span": 0.50}, False),
+@pytest.mark.parametrize("change, expected", [({}, True), ({"v_span": 0.17}, False), ({"v_span": 0.67}, False),
                                               ({"r_out_lo": 6000.0}, False), ({"mid_error_mv": -20.0}, False)])
 def test_vforce(change, expected):
     assert crossings.judge_vforce(GOOD_VFORCE | change)[0] is expected

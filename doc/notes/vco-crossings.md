@@ -18,7 +18,7 @@ The benches and what makes a pass:
 | Block | Bench | Pass |
 |---|---|---|
 | pll_bias | tb_bias.sp | ib_cp and ib_osc settle within the 128-cycle power-up step (1.6 µs) |
-| pll_vforce | tb_vforce.sp | V_hi - V_lo within 0.16 to 0.47 V, which keeps the trim's pump code in 0 to 31 from band 31 to band 0; V_mid within 15 mV of vdd/2; output resistance at most 5 kΩ at each level; at most 1 nA into vctrl with the gates off |
+| pll_vforce | tb_vforce.sp | V_hi - V_lo within 0.18 to 0.66 V, which keeps the trim's pump code in 0 to 31 from band 31 (182 MHz/V) to band 0 (336 MHz/V); V_mid within 15 mV of vdd/2; output resistance at most 5 kΩ at each level; at most 1 nA into vctrl with the gates off |
 | pll_vco | the vco bench's deck, with a pll_tspc_div2 after the converter | the specification's range and overlap rows, a swing of at least 0.1 V a side in every band, and both divided clocks slipping less than half an oscillator period in every band's window |
 | dividers | tb_div.sp | max_slip_cycles below 0.5 |
 | pll_tspc_div2 | tb_div_tspc.sp | ratio 2 within 0.01 at 3 GHz and at 156.25 MHz |
