@@ -259,7 +259,8 @@ def settling_time(time, value, start, level, final_share=0.25):
 # DETECTOR AND PUMP
 def pump_blocks(here, levels, code):
     """Currents at every code across the lock window, the nominal code's charge against offset out to 1.2 ns,
-    and the slopes at the lock point, all from the PFD and pump bench."""
+    and the slopes at the lock point over I_cp, all from the PFD and pump bench. The nominal code's slope comes
+    from its own curve, which holds points within 20 ps of the lock point, so it needs no run of its own."""
     import pfdcp
     v_mid = levels["v_mid"]
     window = [v_mid - WINDOW, v_mid, v_mid + WINDOW]
@@ -267,7 +268,9 @@ def pump_blocks(here, levels, code):
     offsets, charges = pfdcp.charge_curve(here, code, pfdcp.CURVE_OFFSETS, v_mid)
     offsets, unique = np.unique(np.asarray(offsets, dtype=float), return_index=True)
     charges = np.asarray(charges, dtype=float)[unique]
-    slopes = {each: pfdcp.lock_slope(here, each, v_mid) for each in sorted({0, code, CODES - 1})}
+    slopes = {each: pfdcp.lock_slope(here, each, v_mid) for each in sorted({0, CODES - 1} - {code})}
+    lock = pfdcp.zero_crossing(offsets, charges)
+    slopes[code] = pfdcp.slope_at(offsets, charges, lock) / (sum(currents[code, v_mid]) / 2)
     return {"levels": window, "currents": currents, "curve_code": code, "offsets": offsets.tolist(),
             "charges": charges.tolist(), "slopes": slopes}
 
