@@ -4,7 +4,7 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists coil test lock plots bringup clean osc-tables logic crossings
+.PHONY: all netlists coil test lock plots bringup clean osc-tables logic model-crossings crossings
 
 all: netlists coil
 
@@ -75,6 +75,22 @@ osc-table-%:
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# LOOP MODEL AT THE GAIN TRIM'S CROSSINGS
+# ss, 105 C, res bcs has the widest V_hi - V_lo and ff, -40 C, res wcs the narrowest. About 10 min of CPU
+# each; the figures land in build/crossings/model_<crossing>.txt, a failed run too.
+MODEL_CROSSINGS := ss_hot_resbcs ff_cold_reswcs
+model_ss_hot_resbcs := SIGNOFF_PROCESS=ss SIGNOFF_VDD=1.14 SIGNOFF_TEMP=105 SIGNOFF_RES=bcs
+model_ff_cold_reswcs := SIGNOFF_PROCESS=ff SIGNOFF_VDD=1.26 SIGNOFF_TEMP=-40 SIGNOFF_RES=wcs
+
+model-crossings: all
+	$(MAKE) -j2 $(MODEL_CROSSINGS:%=model-crossing-%)
+
+model-crossing-%:
+	@mkdir -p build/crossings
+	SIGNOFF_CORNER=$* $(model_$*) SIGNOFF_CAP=typ SIGNOFF_HBT=typ SIGNOFF_DIR=build/work/model_$* \
+	  $(PYTHON) benches/model_bench.py > build/crossings/model_$*.txt 2>&1; \
+	  status=$$?; cat build/crossings/model_$*.txt; exit $$status
 
 clean:
 	rm -rf build
