@@ -74,6 +74,8 @@ benches/pfdcp.py with the pump driven by pll_pfd and loaded by pll_lf and pll_vf
 | largest kick on vcp or vcn, and what is left 1 ns after the edge, mV | 2.19, 0.10 | 3.45, 0.10 | 1.80, 0.09 |
 | CPU, s | 110 | 94 | 113 |
 
+With the ten mismatch samples of each corner (the kit's mismatch sections, seeds 1 to 10, as signoff runs the row), the static phase error is at most 30.5 ps at tt, 36.8 ps at slow and 37.5 ps at fast, and the spur at most −81.2, −74.9 and −82.7 dBc. A sample run takes 90 to 157 s of CPU.
+
 benches/tb_cp_charge.sp drives the pump from kit inverters with equal pulses. Its figures in earlier versions of this note were taken with the first switch drivers and are superseded by pfdcp.
 
 benches/tb_cp_leak.sp:
