@@ -29,6 +29,7 @@ C1, C2 = 13.2e-12, 1.10e-12
 
 PHASE_STEP = 1e-9
 WINDOW = 0.15           # V either side of V_mid that the preset may use
+COMPLIANCE = 0.35       # V from either rail, the pump's compliance range
 TOLERANCE = 0.01        # of the step, for the model's settling length
 LATE = 300e-12
 T_START = 8e-9
@@ -216,11 +217,12 @@ def probe(setup, name="probe"):
 def lock_level(found, gain, vdd):
     """vctrl at which the whole deck runs at 5.0 GHz, from the probe's frequency and vctrl and the model's K_vco.
     The model's table comes from the oscillator bench, whose loads differ slightly from pll_core's, so the
-    settling run starts here rather than at the table's lock point."""
+    settling run starts here rather than at the table's lock point. The model's own preset is held to the lock
+    window; this level is held to the pump's compliance range, where the loop can still lock."""
     level = found["vctrl"] + (F_TARGET - found["frequency"]) / gain
-    if abs(level - vdd / 2) > WINDOW:
-        raise spice.SimulationError(f"the whole deck reaches 5.0 GHz at vctrl {level:.3f} V, more than {WINDOW} V "
-                                    f"from V_mid {vdd / 2:.3f} V")
+    if not COMPLIANCE < level < vdd - COMPLIANCE:
+        raise spice.SimulationError(f"the whole deck reaches 5.0 GHz at vctrl {level:.3f} V, outside the pump's "
+                                    f"compliance range {COMPLIANCE} V to vdd - {COMPLIANCE} V")
     return level
 
 
@@ -440,6 +442,7 @@ def main():
         anchor = found["vctrl"], found["frequency"]
         level = lock_level(found, preset["kvco"], vdd)
         print(f"lock_vctrl_v = {level:.4f}")
+        print(f"lock_offset_from_mid_v = {level - vdd / 2:.4f}")
         for each in (transistors, setup):
             each |= {"vctrl": level, "c1": level}
     else:

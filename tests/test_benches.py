@@ -290,6 +290,11 @@ def test_lock_level_moves_vctrl_by_the_frequency_error_over_the_gain(frequency, 
     assert loop.lock_level(found, 250e6, 1.2) == pytest.approx(expected)
 
 
-def test_lock_level_outside_the_window_is_refused():
-    with pytest.raises(spice.SimulationError, match="more than 0.15 V"):
-        loop.lock_level({"vctrl": 0.70, "frequency": 4.9e9}, 300e6, 1.2)
+@pytest.mark.parametrize("frequency", [4.75e9, 5.3e9])
+def test_lock_level_outside_the_pump_s_range_is_refused(frequency):
+    with pytest.raises(spice.SimulationError, match="compliance"):
+        loop.lock_level({"vctrl": 0.60, "frequency": frequency}, 300e6, 1.2)
+
+
+def test_lock_level_just_outside_the_lock_window_is_kept():
+    assert loop.lock_level({"vctrl": 0.70, "frequency": 4.97e9}, 300e6, 1.2) == pytest.approx(0.80)
