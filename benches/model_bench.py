@@ -19,8 +19,8 @@ from model import loop as phase_loop  # noqa: E402
 WINDOW = 0.15              # lock window, V either side of V_mid
 CODES = 32
 PHASE_STEP = 1e-9
-EDGE_MARGIN = 0.01         # V; window edges closer than this to V_lo or V_hi are not read again
-NEAR_BANDS = 6             # either side of the nominal band, read at the window's edges
+# Lock points this far beyond V_lo or V_hi take the end slope; further out, the window's edges are read too.
+EDGE_MARGIN = 0.05         # V
 TANK_SWING = 0.4           # V a side into the divider, the low end of the oscillator's swing
 DIVIDER_SETTLE = 8e-9
 DIVIDER_STOP = 30e-9
@@ -85,45 +85,16 @@ def force_levels(here):
 
 # BAND TABLE
 def band_table(here, levels):
-    """Every band at V_lo, V_mid and V_hi in one transient, and the bands near 5.0 GHz again at the lock
-    window's edges where those lie outside V_lo to V_hi."""
-    v_mid = levels["v_mid"]
-    first = [levels["v_lo"], v_mid, levels["v_hi"]]
-    table = _sweep(here, range(vco.BANDS), first, "model_vco")
+    """Every band at five control voltages evenly spaced from V_lo to V_hi, in one transient, with the lock
+    window's edges added where they lie more than EDGE_MARGIN beyond those."""
+    v_lo, v_mid, v_hi = levels["v_lo"], levels["v_mid"], levels["v_hi"]
+    points = [v_lo, (v_lo + v_mid) / 2, v_mid, (v_mid + v_hi) / 2, v_hi]
     edges = [level for level in (v_mid - WINDOW, v_mid + WINDOW)
-             if level < first[0] - EDGE_MARGIN or level > first[-1] + EDGE_MARGIN]
-    if not edges:
-        return calibration.BandTable.from_dict(table, first), {}
-    rough = calibration.BandTable.from_dict(table, first)
-    nominal = min(range(vco.BANDS), key=lambda band: abs(rough.frequency(band, v_mid) - calibration.F_TARGET))
-    near = range(max(0, nominal - NEAR_BANDS), min(vco.BANDS, nominal + NEAR_BANDS + 1))
-    extra = _sweep(here, near, edges, "model_vco_edges")
-    return merge_tables(table, first, extra, edges), {"near": list(near), "edges": edges}
-
-
-def _sweep(here, bands, levels, name):
-    text, segments = vco.deck(here, bands, levels)
-    found = spice.measures(spice.run(text, spice.workdir(name), "sweep"))
-    return vco.table(found, segments)
-
-
-def merge_tables(table, levels, extra, extra_levels):
-    """One BandTable from a sweep of every band and a sweep of some bands at more levels. Bands missing at the
-    extra levels get them from their own curve, so their slope there is the end slope of the first levels."""
-    rough = calibration.BandTable.from_dict(table, levels)
-    everything = sorted(levels + extra_levels)
-    rows = []
-    for band in range(rough.bands):
-        row = []
-        for level in everything:
-            if level in extra_levels and (band, extra_levels.index(level)) in extra:
-                row.append(extra[band, extra_levels.index(level)] * 1e9)
-            elif level in extra_levels:
-                row.append(rough.frequency(band, level))
-            else:
-                row.append(table[band, levels.index(level)] * 1e9)
-        rows.append(row)
-    return calibration.BandTable(everything, rows)
+             if level < v_lo - EDGE_MARGIN or level > v_hi + EDGE_MARGIN]
+    points = sorted(points + edges)
+    text, segments = vco.deck(here, range(vco.BANDS), points)
+    found = spice.measures(spice.run(text, spice.workdir("model_vco"), "sweep"))
+    return calibration.BandTable.from_dict(vco.table(found, segments), points), {"edges": edges}
 
 
 # LOOP FILTER

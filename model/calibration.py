@@ -3,7 +3,6 @@ from dataclasses import dataclass
 from itertools import product
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from model import constants
@@ -39,7 +38,12 @@ class BandTable:
                                    f"{self.levels.size} levels")
         if not np.all(np.isfinite(self.frequencies)) or np.any(self.frequencies <= 0):
             raise CalibrationError("a band table holds a missing or non-positive frequency")
-        self._curves = [PchipInterpolator(self.levels, row) for row in self.frequencies]
+        # A least-squares quadratic in vctrl, because each reading carries a few MHz of timing resolution,
+        # which the slope between levels 75 mV apart would turn into tens of MHz/V.
+        self._centre = float(np.mean(self.levels))
+        degree = min(2, self.levels.size - 1)
+        self._curves = [np.polynomial.Polynomial.fit(self.levels - self._centre, row, degree).convert()
+                        for row in self.frequencies]
 
     @classmethod
     def from_dict(cls, table, levels):
@@ -61,16 +65,13 @@ class BandTable:
         """Hz, straight on beyond the outer levels with the end slopes."""
         low, high = self.levels[0], self.levels[-1]
         curve = self._curves[band]
-        if vctrl < low:
-            return float(curve(low) + curve.derivative()(low) * (vctrl - low))
-        if vctrl > high:
-            return float(curve(high) + curve.derivative()(high) * (vctrl - high))
-        return float(curve(vctrl))
+        edge = min(max(vctrl, low), high)
+        return float(curve(edge - self._centre) + curve.deriv()(edge - self._centre) * (vctrl - edge))
 
     def gain(self, band, vctrl):
         """Local K_vco (Hz/V)."""
         vctrl = min(max(vctrl, self.levels[0]), self.levels[-1])
-        return float(self._curves[band].derivative()(vctrl))
+        return float(self._curves[band].deriv()(vctrl - self._centre))
 
     def lock_voltage(self, band, target=F_TARGET, reach=1.0):
         """Control voltage at which the band reaches target, within reach of the outer levels."""

@@ -190,3 +190,14 @@ def test_a_band_table_missing_an_entry_fails():
     del table[7, 1]
     with pytest.raises(CalibrationError):
         BandTable.from_dict(table, [0.45, 0.75])
+
+
+def test_gain_of_noisy_readings_follows_the_curve():
+    """A band whose gain falls from 350 to 250 MHz/V across 0.45 to 0.75 V, read with +-1 MHz of alternating
+    error at five levels: the local gain must stay within 10 % of the true one at the middle and both ends."""
+    levels = np.linspace(0.45, 0.75, 5)
+    true = 5.0e9 + 300e6 * (levels - 0.6) - 0.5 * (100e6 / 0.3) * (levels - 0.6) ** 2
+    noisy = true + 1e6 * np.array([1, -1, 1, -1, 1])
+    table = BandTable(levels, [noisy] * 32)
+    for vctrl, gain in ((0.45, 350e6), (0.6, 300e6), (0.75, 250e6)):
+        assert table.gain(0, vctrl) == pytest.approx(gain, rel=0.1)

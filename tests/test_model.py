@@ -224,16 +224,6 @@ def test_pump_without_a_code_fails():
         model_bench.pump_current(pump, 9, 0.7)
 
 
-def test_merge_tables_takes_the_extra_levels():
-    table = {(band, index): 5.0 + 0.1 * index - 0.05 * band for band in range(32) for index in range(3)}
-    extra = {(band, index): 4.9 + 0.3 * index - 0.05 * band for band in (15, 16) for index in range(2)}
-    merged = model_bench.merge_tables(table, [0.5, 0.6, 0.7], extra, [0.45, 0.75])
-    assert list(merged.levels) == [0.45, 0.5, 0.6, 0.7, 0.75]
-    assert merged.frequency(16, 0.45) == pytest.approx(4.1e9)
-    assert merged.frequency(16, 0.75) == pytest.approx(4.4e9)
-    assert merged.frequency(3, 0.45) == pytest.approx(4.8e9)
-
-
 def blocks_for_bandwidth():
     levels = {"v_lo": 0.45, "v_mid": 0.6, "v_hi": 0.75}
     rows = [[5.9e9 - 45e6 * band + 84e6 * share for share in (0.0, 0.5, 1.0)] for band in range(32)]

@@ -29,7 +29,7 @@ model/calibration.py runs the logic's sequence on the band table of the corner, 
 - A count is the number of cnt_clk edges, both of them, in a window of W logic cycles, W · 12.8 ns · f / 32 rounded down after the cnt_clk phase at the window's start is added. Each window can read every value that 16 phases give, which is the exact count rounded down or up.
 - The binary search sets each trial bit and keeps it when the count is above 2 W. The nearest-band step counts the result and its neighbour across the target (the inner one at either end) and keeps the neighbour only if it counts strictly nearer. Every combination of readings is followed, so the result is the set of bands the search can end on.
 - The gain step counts at V_lo and V_hi over 1024 cycles. The trim checks DN_MIN ≤ Δn ≤ DN_MAX and then takes icp = floor((2 K_T + Δn) / 2Δn) − 5, as the logic's divider does.
-- The locked control voltage is where the chosen band reaches 5.0 GHz on a monotone cubic through the band's table.
+- The locked control voltage is where the chosen band reaches 5.0 GHz on a least-squares quadratic through the band's readings, and the local K_vco is that quadratic's slope there. A reading carries about 3 MHz of timing resolution, which the slope between levels 75 mV apart turns into ±80 MHz/V, so the readings are fitted rather than interpolated. All levels come from one transient, because a level from a second run 30 mV beyond V_hi once gave band 6 at the ff, −40 °C, res wcs crossing a local gain of 115 MHz/V against 345 MHz/V just below.
 
 The cap_cmim spread moves the bank's share of the tank capacitance by ±10 %. That share is read from the straight line of 1/f² against band code at V_mid, whose slope is one unit of the bank, with the off state of all 31 units added at C_on/C_off = 3.0 (the oscillator's design note).
 
@@ -47,7 +47,7 @@ The cap_cmim spread moves the bank's share of the tank capacitance by ±10 %. Th
 | Run | What it gives |
 |---|---|
 | pll_bias, pll_vforce and pll_lf, one operating point per forcing gate | V_lo, V_mid, V_hi on vctrl |
-| pll_osc with its divider and buffer loads, one transient (vco bench sweep) | every band at V_lo, V_mid and V_hi, and the bands within six of the nominal one again at the lock window's edges where those lie outside V_lo to V_hi |
+| pll_osc with its divider and buffer loads, one transient (vco bench sweep) | every band at five control voltages evenly spaced from V_lo to V_hi, and at the lock window's edges where those lie more than 50 mV beyond them |
 | detector and pump bench | up and down currents of every code at V_mid and V_mid ± 0.15 V, the charge against offset out to ±1.2 ns at the nominal code, and the slope at the lock point over I_cp at codes 0, 31 and the nominal code |
 | pll_lf, AC at 100 kHz | R1, C1 and C2 at the corner |
 | pll_div2, pll_cml2cmos, pll_div16 and the detector's input buffer, driven at 5.0 GHz and 0.4 V a side through 50 Ω | latency from a tank crossing to the feedback edge, traced stage by stage |
@@ -55,30 +55,23 @@ The cap_cmim spread moves the bank's share of the tank capacitance by ±10 %. Th
 
 ## Results
 
-All figures come from the model with its parameters from schematic runs. tt is `signoff sim signoff/pll.toml model --corner tt`, fast and slow are `SIGNOFF_CORNER=C python3 benches/model_bench.py`, and the two crossings are `make model-crossings` (ss, 105 °C, 1.14 V, res bcs and ff, −40 °C, 1.26 V, res wcs, both cap and hbt typical). The slow run and the crossings were made with an earlier version of the bench that took the charge curve from the pump bench's lock-point runs; the current version stops at slow in the pump bench (see the note on the pump bench's window check).
+All figures come from the model with its parameters from schematic runs. tt is `signoff sim signoff/pll.toml model --corner tt` and fast is `SIGNOFF_CORNER=fast python3 benches/model_bench.py`, both with the bench as it stands (five levels a band, fitted). slow and the two crossings (`make model-crossings`: ss, 105 °C, 1.14 V, res bcs and ff, −40 °C, 1.26 V, res wcs, cap and hbt typical) were run with an earlier version that read three levels a band and took the pump's lock-point runs before its repair, so their bandwidth and phase margin are not comparable. The current version stops at slow in the pump bench (see the note on the pump bench's window check).
 
-| Figure | tt | slow | fast | ss, 105 °C, res bcs | ff, −40 °C, res wcs |
+| Figure | tt | fast | slow (earlier) | ss, 105 °C, res bcs (earlier) | ff, −40 °C, res wcs (earlier) |
 |---|---|---|---|---|---|
-| V_lo / V_mid / V_hi (V) | 0.452 / 0.600 / 0.752 | 0.383 / 0.569 / 0.758 | 0.507 / 0.630 / 0.759 | 0.364 / 0.568 / 0.774 | 0.517 / 0.630 / 0.751 |
-| nominal band / icp / Δn | 10 / 10 / 33 | 10 / 8 / 40 | 10 / 13 / 28 | 12 / 7 / 43 | 9 / 12 / 29 |
-| Δn of band 0 and band 31 (exact) | 41.8, 21.9 | 52.5, 26.0 | 34.0, 19.7 | 58.8, 29.4 | 31.9, 19.4 |
-| vctrl at lock (V) | 0.623 | 0.593 | 0.695 | 0.650 | 0.597 |
-| K_d at the lock point | 1.51 | 1.38 | 1.61 | 1.36 | 1.60 |
-| I_cp (µA) / K_vco (MHz/V) | 78.9 / 262 | 76.7 / 257 | 88.5 / 259 | 95.2 / 239 | 63.9 / 348 |
-| R1 (kΩ) / C1 (pF) / C2 (pF) | 21.80 / 13.22 / 1.120 | 24.33 / 14.54 / 1.230 | 19.45 / 11.91 / 1.010 | 19.93 / 13.23 / 1.120 | 23.74 / 13.22 / 1.120 |
-| divider latency (ps) | 562 | 777 | 423 | 758 | 448 |
-| bias start-up (ns) | 492 | 649 | 355 | 619 | 314 |
-| bandwidth, nominal (MHz) | 2.93 | 2.77 | 3.16 | 2.74 | 3.45 |
-| bw_min_mhz / bw_max_mhz | 2.36 / 3.77 | 2.12 / 3.40 | 2.68 / 3.99 | 2.35 / 3.36 | 1.82 / 4.08 |
-| pm_min_deg | 48.5 | 47.1 | 50.6 | 51.6 | 45.4 |
-| window_v (V) | 0.127 | 0.140 | 0.101 | 0.126 | 0.119 |
+| V_lo / V_mid / V_hi (V) | 0.452 / 0.600 / 0.752 | 0.507 / 0.630 / 0.759 | 0.383 / 0.569 / 0.758 | 0.364 / 0.568 / 0.774 | 0.517 / 0.630 / 0.751 |
+| nominal band / icp / Δn | 10 / 10 / 33 | 10 / 13 / 28 | 10 / 8 / 40 | 12 / 7 / 43 | 9 / 12 / 29 |
+| vctrl at lock (V) | 0.626 | 0.694 | 0.593 | 0.650 | 0.597 |
+| K_d at the lock point, nominal code | 1.14 | 1.08 | 1.38 | 1.36 | 1.60 |
+| I_cp (µA) / K_vco (MHz/V) | 78.9 / 263 | 88.4 / 266 | 76.7 / 257 | 95.2 / 239 | 63.9 / 348 |
+| R1 (kΩ) / C1 (pF) / C2 (pF) | 21.80 / 13.22 / 1.120 | 19.45 / 11.91 / 1.010 | 24.33 / 14.54 / 1.230 | 19.93 / 13.23 / 1.120 | 23.74 / 13.22 / 1.120 |
+| divider latency (ps) / bias start-up (ns) | 562 / 492 | 423 / 355 | 777 / 649 | 758 / 619 | 448 / 314 |
+| bandwidth and margin, nominal | 2.31 MHz, 55.4° | 2.30 MHz, 55.7° | | | |
+| bw_min_mhz / bw_max_mhz | 1.40 / 3.20 | 1.84 / 2.87 | 2.12 / 3.40 | 2.35 / 3.36 | 1.82 / 4.08 |
+| pm_min_deg | 51.5 | 54.7 | 47.1 | 51.6 | 45.4 |
+| window_v (V) | 0.126 | 0.103 | 0.140 | 0.126 | 0.119 |
 | lock_time_us | 56.1 | 56.1 | 56.1 | 56.1 | 56.1 |
-| static error (ps) / settling cycles after 1 ns | −8.0 / 126 | −17.6 / 144 | −2.0 / 100 | −18.9 / 117 | −0.5 / 123 |
-| CPU of the bench, one core (s) | 358 | 296 | 415 | 289 | 372 |
+| static error (ps) / settling cycles after 1 ns | −1.0 / 131 | −4.0 / 110 | −17.6 / 144 | −18.9 / 117 | −0.5 / 123 |
+| CPU of the bench, one core (s) | 638 | 638 | 296 | 289 | 372 |
 
-The search window and the lock time hold everywhere. Bandwidth and phase margin do not, because the detector and pump's slope at the lock point is 1.4 to 1.6 times I_cp while the trim's K_T assumes 1. Two cases worked from the same block runs at tt, slow and fast show what is needed:
-
-- With K_d set to 1 and K_T = 500, the model gives 2.05 to 2.11 MHz at the nominal band but 1.61 to 2.67 MHz over every band, reading and lock point, and at least 52°, so bw_high would still be missed by up to 0.07 MHz. The extremes sit at the edges of the search window, where the local K_vco differs from its mean over V_lo to V_hi by much more than the budget's ±10 % (band 5 at tt: 233 and 377 MHz/V against 302 MHz/V).
-- With K_d set to 1 and K_T = 475, it gives 1.51 to 2.55 MHz and at least 53°, inside both rows at all three corners. The trim's range check would then be DN_MIN = 14 and DN_MAX = 105.
-
-The lock time is the sequence's 3978 cycles plus three lock windows of 136 cycles in every case, because the sampled loop never slips a cycle after closing with up to 0.14 V of residual.
+The search window and the lock time hold everywhere. The lock time is the sequence's 3978 cycles plus three lock windows of 136 cycles in every case, because the sampled loop never slips a cycle after closing with up to 0.14 V of residual. The bandwidth rows do not hold yet. The nominal band sits at 2.3 MHz, and the extremes come from lock points at the edges of the search window, where the fitted local K_vco of some bands lies far from its mean over V_lo to V_hi, and from the detector's slope, which is interpolated between the codes measured.
