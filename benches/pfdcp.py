@@ -37,7 +37,7 @@ CURVE_OFFSETS = tuple(sign * step * 1e-12 for step in (1200, 1000, 700, 400, 200
                       for sign in (-1, 1)) + (0.0,)
 FIRST_EDGE = 3e-9           # first reference edge after the operating point
 HOLD = 3                    # reference cycles at each offset: one to settle, two measured
-HOLD_LONG = 8               # for an offset whose two windows did not agree
+HOLD_LONGER = (8, 16)       # holds for an offset whose two windows did not agree, tried in turn
 LEAD = 4                    # more cycles before the first offset, while the divider and buffers settle
 OSC_DELTA = 0.05            # V either side of V_mid for K_vco
 
@@ -414,9 +414,14 @@ def _settled_steps(here, code, offsets, level=None):
     if late:
         # the slope of the first run sets the allowance, and the latest pair of the longer hold that agrees counts
         slopes = local_slopes([step["offset"] for step in steps], [np.mean(step["charges"]) for step in steps])
-        again = _steps(here, code, level, [ordered[index] for index in late], HOLD_LONG)
-        for index, step in zip(late, again):
-            steps[index] = dict(step, charges=latest_agreeing(step["series"], slopes[index]))
+        for hold in HOLD_LONGER:
+            again = _steps(here, code, level, [ordered[index] for index in late], hold)
+            for index, step in zip(late, again):
+                steps[index] = dict(step, charges=latest_agreeing(step["series"], slopes[index]))
+            spread = window_spread(steps)
+            late = [index for index in late if spread[index][0] > spread[index][1]]
+            if not late:
+                break
     settled(steps)
     return [steps[index] for index in np.argsort(order)]
 
