@@ -48,6 +48,8 @@ PHASE_STEP_MAX = 100e-12
 # The whole bench must fit in this, or the two-run substitute takes the transistor settling run's place
 BUDGET_S = 30 * 60
 MARGIN_S = 3 * 60
+# A closed-loop run of the whole deck has taken up to 23 % more CPU than the probe's pump-off rate predicts
+ALLOWANCE = 1.25
 
 WAVES = ["v(xcore.ref_det)", "v(xcore.fb_det)", "v(ref_in)", "v(xcore.fb)", "osc", "icore", "v(xcore.vctrl)",
          "v(xcore.xlf.c1)"]
@@ -456,7 +458,7 @@ def main():
                   + found["seconds"]
                   + predicted_cpu(found["seconds"], found["first"] + (HOLD_CYCLES + JUDGED_CYCLES + 1.5) * T_REF))
     spent = spent_cpu()
-    full = (spent + whole + MARGIN_S < BUDGET_S or args.whole) and not args.substitute
+    full = (spent + ALLOWANCE * whole + MARGIN_S < BUDGET_S or args.whole) and not args.substitute
     print(f"probe_ms_per_point = {found['seconds'] / found['points'] * 1e3:.3f}")
     print(f"probe_predicted_min = {whole / 60:.2f}")
     print(f"substitute_predicted_min = {substitute / 60:.2f}")

@@ -30,3 +30,7 @@ to +6 ps. At every corner the error also alternated by about 6 ps from one cycle
 With the first landing's detector and pump, the buffered core gave static errors of -14.8, -32.6 and -21.1 ps at
 tt, slow and fast in the substitute's settled run, and alternation of 0.04, 0.43 and 0.41 ps over twenty locked
 transistor cycles (`benches/loop.py --substitute`, fixed preset, schematic).
+
+On the detector and pump of the lock-point fix, the whole transistor settling run at tt settles to a static error
+of +0.98 ps with alternation below 0.01 ps over its last twenty cycles, and the buffers add -7.09 ps of skew
+between the core's pins (`signoff sim signoff/pll.toml loop --corner tt`, schematic).

@@ -29,3 +29,7 @@ within 1 % of the step, so 80 cycles caught the tail at a few tens of picosecond
 With the detector and pump of the first landing and a fixed preset, the substitute's settling run drifted by
 0.22, 0.62 and 0.35 ps between its last two windows at tt, slow and fast (`benches/loop.py --substitute`,
 schematic).
+
+On the detector and pump of the lock-point fix the model asks for 126 cycles at tt. The whole transistor run of
+146 cycles then drifts by 1.41 ps between its last two windows, with 1.57 ps of largest error over its last ten
+cycles (`signoff sim signoff/pll.toml loop --corner tt`, schematic, 1605 s of CPU with the model's block runs).
