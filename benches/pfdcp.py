@@ -243,9 +243,18 @@ def tolerance(first, second, slope):
 
 
 def latest_agreeing(series, slope):
-    """The latest two successive windows of a long hold that agree, else its last two."""
+    """The latest two successive windows of a long hold that agree, else its last two.
+
+    Where no two single cycles agree, windows of two cycles are tried from the end of the hold. The feedback
+    comes from a divide-by-2 stage, so a pattern that repeats every second cycle is steady over two.
+    """
     for index in range(len(series) - 1, 0, -1):
         first, second = series[index - 1], series[index]
+        if abs(second - first) <= tolerance(first, second, slope):
+            return [first, second]
+    pairs = [(series[index] + series[index + 1]) / 2 for index in range(len(series) % 2, len(series) - 1, 2)]
+    for index in range(len(pairs) - 1, 0, -1):
+        first, second = pairs[index - 1], pairs[index]
         if abs(second - first) <= tolerance(first, second, slope):
             return [first, second]
     return list(series[-2:])

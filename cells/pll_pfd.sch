@@ -81,13 +81,13 @@ C {lab_pin.sym} 1220 90 0 1 {name=l53 lab=up}
 C {lab_pin.sym} 1180 120 0 0 {name=l54 lab=zu}
 C {lab_pin.sym} 1220 150 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1220 120 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MPEu l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MPEu l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 330 0 1 {name=l57 lab=wu}
 C {lab_pin.sym} 580 300 0 0 {name=l58 lab=qu}
 C {lab_pin.sym} 620 270 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 620 300 0 1 {name=l60 lab=vdd}
-T {own stage keeps y light} 660 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=MNEu l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak, so upb switches with up instead of one stage ahead} 660 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=MNEu l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 390 0 1 {name=l61 lab=wu}
 C {lab_pin.sym} 580 420 0 0 {name=l62 lab=qu}
 C {lab_pin.sym} 620 450 0 1 {name=l63 lab=vss}
@@ -166,12 +166,12 @@ C {lab_pin.sym} 1220 690 0 1 {name=l117 lab=dn}
 C {lab_pin.sym} 1180 720 0 0 {name=l118 lab=zd}
 C {lab_pin.sym} 1220 750 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1220 720 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MPEd l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MPEd l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 930 0 1 {name=l121 lab=wd}
 C {lab_pin.sym} 580 900 0 0 {name=l122 lab=qd}
 C {lab_pin.sym} 620 870 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 620 900 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1020 0 0 {name=MNEd l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1020 0 0 {name=MNEd l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 990 0 1 {name=l125 lab=wd}
 C {lab_pin.sym} 580 1020 0 0 {name=l126 lab=qd}
 C {lab_pin.sym} 620 1050 0 1 {name=l127 lab=vss}
@@ -192,9 +192,9 @@ C {lab_pin.sym} 1720 30 0 1 {name=l137 lab=hr1}
 C {lab_pin.sym} 1680 0 0 0 {name=l138 lab=qu}
 C {lab_pin.sym} 1720 -30 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1720 0 0 1 {name=l140 lab=vdd}
-T {width sets the overlap, 150 ps at the slow corner} 1760 -20 0 0 0.15 0.15 {}
+T {fast NOR, the delay stage after it sets the overlap} 1760 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 120 0 0 {name=MPR2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 150 0 1 {name=l141 lab=rst}
+C {lab_pin.sym} 1720 150 0 1 {name=l141 lab=rst_nor}
 C {lab_pin.sym} 1680 120 0 0 {name=l142 lab=qd}
 C {lab_pin.sym} 1720 90 0 1 {name=l143 lab=hr1}
 C {lab_pin.sym} 1720 120 0 1 {name=l144 lab=vdd}
@@ -205,17 +205,17 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 2020 0 0 1 {name=l148 lab=vdd}
 T {inputs swapped, so both flops see the same load} 2060 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 120 0 0 {name=MPR4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 150 0 1 {name=l149 lab=rst}
+C {lab_pin.sym} 2020 150 0 1 {name=l149 lab=rst_nor}
 C {lab_pin.sym} 1980 120 0 0 {name=l150 lab=qu}
 C {lab_pin.sym} 2020 90 0 1 {name=l151 lab=hr2}
 C {lab_pin.sym} 2020 120 0 1 {name=l152 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MNR1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 270 0 1 {name=l153 lab=rst}
+C {lab_pin.sym} 1720 270 0 1 {name=l153 lab=rst_nor}
 C {lab_pin.sym} 1680 300 0 0 {name=l154 lab=qu}
 C {lab_pin.sym} 1720 330 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 1720 300 0 1 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MNR2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 1 {name=l157 lab=rst}
+C {lab_pin.sym} 2020 270 0 1 {name=l157 lab=rst_nor}
 C {lab_pin.sym} 1980 300 0 0 {name=l158 lab=qd}
 C {lab_pin.sym} 2020 330 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 2020 300 0 1 {name=l160 lab=vss}
@@ -266,3 +266,26 @@ C {lab_pin.sym} 1420 990 0 1 {name=l328 lab=dn}
 C {lab_pin.sym} 1380 1020 0 0 {name=l329 lab=dnb}
 C {lab_pin.sym} 1420 1050 0 1 {name=l330 lab=vss}
 C {lab_pin.sym} 1420 1020 0 1 {name=l331 lab=vss}
+T {RESET DELAY} 2600 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MPS1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 30 0 1 {name=l340 lab=rstb}
+C {lab_pin.sym} 2580 0 0 0 {name=l341 lab=rst_nor}
+C {lab_pin.sym} 2620 -30 0 1 {name=l342 lab=vdd}
+C {lab_pin.sym} 2620 0 0 1 {name=l343 lab=vdd}
+T {long channel, the reset delay: 175 ps of overlap at fast, 360 ps at slow} 2660 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 120 0 0 {name=MNS1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 90 0 1 {name=l344 lab=rstb}
+C {lab_pin.sym} 2580 120 0 0 {name=l345 lab=rst_nor}
+C {lab_pin.sym} 2620 150 0 1 {name=l346 lab=vss}
+C {lab_pin.sym} 2620 120 0 1 {name=l347 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 300 0 0 {name=MPS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 330 0 1 {name=l348 lab=rst}
+C {lab_pin.sym} 2580 300 0 0 {name=l349 lab=rstb}
+C {lab_pin.sym} 2620 270 0 1 {name=l350 lab=vdd}
+C {lab_pin.sym} 2620 300 0 1 {name=l351 lab=vdd}
+T {sharp edge into the four reset devices} 2660 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 420 0 0 {name=MNS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 390 0 1 {name=l352 lab=rst}
+C {lab_pin.sym} 2580 420 0 0 {name=l353 lab=rstb}
+C {lab_pin.sym} 2620 450 0 1 {name=l354 lab=vss}
+C {lab_pin.sym} 2620 420 0 1 {name=l355 lab=vss}

@@ -194,8 +194,8 @@ def test_latest_agreeing_skips_a_glitch():
 
 
 def test_latest_agreeing_falls_back_to_the_last_pair():
-    series = [0.0, 1e-15, 0.0, 1e-15]
-    assert pfdcp.latest_agreeing(series, 40e-6) == [0.0, 1e-15]
+    series = [0.0, 1e-15, 0.3e-15, 2e-15]
+    assert pfdcp.latest_agreeing(series, 40e-6) == [0.3e-15, 2e-15]
 
 
 def test_local_slopes_any_order():
@@ -323,3 +323,14 @@ def test_code_bits():
     assert pfdcp.code_bits(9) == {"icp0": 1, "icp1": 0, "icp2": 0, "icp3": 1, "icp4": 0}
     with pytest.raises(ValueError):
         pfdcp.code_bits(32)
+
+
+def test_latest_agreeing_takes_two_cycle_windows_of_a_steady_alternation():
+    series = [0.5e-15] + [0.010e-15, -0.011e-15] * 8
+    first, second = pfdcp.latest_agreeing(series, 25e-6)
+    assert first == pytest.approx(-0.0005e-15) and second == pytest.approx(-0.0005e-15)
+
+
+def test_latest_agreeing_refuses_a_growing_alternation():
+    series = [0.1e-15 * 1.5 ** index * (-1) ** index for index in range(16)]
+    assert pfdcp.latest_agreeing(series, 25e-6) == series[-2:]

@@ -65,14 +65,14 @@ benches/pfdcp.py with the pump driven by pll_pfd and loaded by pll_lf and pll_vf
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| static phase error, ps | 23.7 | 25.1 | 28.4 |
-| lock point, codes 0 and 31, ps | 1.0, −12.7 | −7.4, −18.3 | 6.5, −6.4 |
-| slope at the lock point over I_cp, codes 0 and 31 | 1.67, 1.34 | 1.50, 1.30 | 2.11, 1.48 |
-| reference spur at the oscillator, worst, dBc | −83.0 | −78.4 | −84.5 |
+| static phase error, ps | 33.0 | 35.4 | 37.4 |
+| lock point, codes 0 and 31, ps | −8.7, 7.9 | 2.2, 13.2 | −21.8, 5.1 |
+| slope at the lock point over I_cp, codes 0 and 31 | 1.07, 1.00 | 1.00, 0.97 | 0.85, 1.04 |
+| reference spur at the oscillator, worst, dBc | −81.0 | −70.5 | −83.8 |
 | K_vco at band 10, the band nearest 5.0 GHz, MHz/V | 257 | 265 | 250 |
-| UP/DN overlap, ps | 107.7 | 151.3 | 77.4 |
-| largest kick on vcp or vcn, and what is left 1 ns after the edge, mV | 2.19, 0.10 | 3.45, 0.10 | 1.80, 0.09 |
-| CPU, s | 110 | 94 | 113 |
+| UP/DN overlap, ps | 245.9 | 357.2 | 173.9 |
+| largest kick on vcp or vcn, and what is left 1 ns after the edge, mV | 1.52, 0.09 | 2.30, 0.19 | 1.25, 0.10 |
+| CPU, s | 127 | 113 | 140 |
 
 With the ten mismatch samples of each corner (the kit's mismatch sections, seeds 1 to 10, as signoff runs the row), the static phase error is at most 30.5 ps at tt, 36.8 ps at slow and 37.5 ps at fast, and the spur at most −81.2, −74.9 and −82.7 dBc. A sample run takes 90 to 157 s of CPU.
 
@@ -91,7 +91,7 @@ A supply ramp of 1 µs from zero brings every bias node to its DC value at tt, s
 ## Limits and open points
 
 - Compliance stays within 5 % at the slow corner for every code run (worst 4.18 % at code 31). At the fast 105 °C crossing it reaches 5.44 % at code 31, where pll_bias gives 16.2 µA and the pump runs at 290 µA, 1.6 times its design current.
-- The fast corner gives the largest static phase error, 28.4 ps at code 0 at the top of the lock window. In the first landing's charge deck the same point read 27.8 ps, and with the buffer replaced by an ideal follower in a scratch run it falls to 2.6 ps, so most of it comes from the buffer offset acting on the capacitance of xu and xd. In a DC sweep at code 0 and the fast corner, dump sits 17 mV above out at the bottom of the lock window and 10 mV above it at V_mid. The offset comes from the unequal drain voltages of the two OTA halves, and longer devices in the OTA reduced it by only a fifth. A buffer with more gain would remove it but needs more devices.
+- The largest static phase error lies at code 0 at one end of the lock window at every corner, 33.0 ps at tt, 35.4 ps at slow and 37.4 ps at fast. Before the overlap was lengthened the worst point was code 0 at the top of the window at fast, 28.4 ps. In the first landing's charge deck that point read 27.8 ps, and with the buffer replaced by an ideal follower in a scratch run it fell to 2.6 ps, so most of it came from the buffer offset acting on the capacitance of xu and xd. The longer overlap adds the recovery of xd after the DN switch's gate edge (see the note "Detector and pump gain at the lock point"). In a DC sweep at code 0 and the fast corner, dump sits 17 mV above out at the bottom of the lock window and 10 mV above it at V_mid. The offset comes from the unequal drain voltages of the two OTA halves, and longer devices in the OTA reduced it by only a fifth. A buffer with more gain would remove it but needs more devices.
 - I_dn runs about 1 µA above I_up at every code, which gives most of the mismatch at code 0.
 - Unused trim bits are steered to vdd, so the trim draws 36 I_u whatever the code. That is 110 µA at code 9 and most of the difference between the codes' supply currents.
-- The detector and pump gain at the lock point is 1.3 to 2.1 times I_cp, not within the architecture's ±3 % (see the note "Detector and pump gain at the lock point").
+- The detector and pump gain at the lock point is 0.85 to 1.07 times I_cp. That is not within the architecture's ±3 %, but its spread is about ±12 % around a fixed ratio (see the note "Detector and pump gain at the lock point").

@@ -1,8 +1,8 @@
 # Phase-frequency detector
 
-pll_pfd is a tri-state PFD built from two TSPC flops with D tied high. Each flop has a precharged node x (MP1, MP2, MN1) and a dynamic stage q (MP3, MN2, MN3) that falls on the rising clock edge. A reset NOR of the two q nodes, which is the AND of UP and DN, pulls x low in both flops, and x clears q. After reset, x stays low until the clock input falls again, so the flop cannot fire twice on one edge. The NOR has two PMOS stacks with their inputs swapped, so both q nodes see the same load. Its PMOS width is the delay element of the reset path and sets the UP/DN overlap: 2 µm gives 151 ps at the slow corner with pll_cp as the load.
+pll_pfd is a tri-state PFD built from two TSPC flops with D tied high. Each flop has a precharged node x (MP1, MP2, MN1) and a dynamic stage q (MP3, MN2, MN3) that falls on the rising clock edge. A reset NOR of the two q nodes, which is the AND of UP and DN, pulls x low in both flops, and x clears q. After reset, x stays low until the clock input falls again, so the flop cannot fire twice on one edge. The NOR has two PMOS stacks with their inputs swapped, so both q nodes see the same load. The NOR drives rst through two inverters. The first has 0.5 µm channels and is the delay element of the reset path, so it sets the UP/DN overlap: 362 ps at the slow corner, 246 ps at tt and 174 ps at fast with pll_cp as the load. The overlap is that long so that even the shortest late pulse passes the output stages with its width unchanged (see the note "Detector and pump gain at the lock point").
 
-Each q drives two inverters of its own. One feeds up through a taper of three stages, the other feeds upb through two, so upb leads up by one stage. A weak cross-coupled pair between up and upb (and between dn and dnb) holds the leading output back until the other one moves, which cuts the lead from 25 to 31 ps to 18 to 25 ps at tt. The output stages are 4 µm/2 µm, so they drive the pump's wider switch drivers within about 40 ps (see the note "Detector and pump gain at the lock point").
+Each q drives two inverters of its own. One feeds up through a taper of three stages, the other feeds upb through two. The first inverter of the upb path is narrow (0.9 µm/0.45 µm), so upb switches with up in spite of the stage it lacks, and a weak cross-coupled pair between up and upb (and between dn and dnb) holds the two together. The output stages are 4 µm/2 µm, so they drive the pump's wider switch drivers within about 40 ps.
 
 | Port | Dir | Meaning |
 |---|---|---|
@@ -12,7 +12,7 @@ Each q drives two inverters of its own. One feeds up through a taper of three st
 | up, upb | out | UP and its complement, 1.2 V CMOS |
 | dn, dnb | out | DN and its complement |
 
-The cell has 46 transistors and one estimated wire load (2 fF on rst), 47 devices in all.
+The cell has 50 transistors and one estimated wire load (2 fF on rst), 51 devices in all.
 
 ## Testbenches
 
@@ -32,31 +32,31 @@ All figures come from the schematic, benches/tb_pfd.sp at the corner named. Each
 
 | Figure | slow | tt | fast |
 |---|---|---|---|
-| overlap, ps | 155.0 | 110.2 | 78.9 |
-| full_on, ps | 23.1 | 13.0 | 6.6 |
-| upb fall minus up rise, ps | −32.4 | −23.0 | −16.5 |
-| upb rise minus up fall, ps | −44.4 | −31.9 | −23.7 |
-| UP share, fb at 0.8 × ref | 0.962 | 0.973 | 0.981 |
-| DN share, fb at 1.2 × ref | 0.957 | 0.969 | 0.978 |
-| PFD supply power at zero offset, µW | 61.6 | 70.1 | 79.7 |
+| overlap, ps | 361.7 | 249.0 | 175.4 |
+| full_on, ps | 259.0 | 170.8 | 117.2 |
+| upb fall minus up rise, ps | −7.4 | −4.2 | −3.0 |
+| upb rise minus up fall, ps | −5.7 | −5.2 | −4.5 |
+| UP share, fb at 0.8 × ref | 0.915 | 0.938 | 0.955 |
+| DN share, fb at 1.2 × ref | 0.884 | 0.933 | 0.951 |
+| PFD supply power at zero offset, µW | 62.4 | 71.4 | 81.8 |
 
 UP minus DN width (ps) and the pump's net charge per cycle (fC) against the fb offset:
 
 | Offset, ps | width slow | width tt | width fast | charge slow | charge tt | charge fast |
 |---|---|---|---|---|---|---|
-| −100 | −109.3 | −107.7 | −106.9 | −5.63 | −7.17 | −9.02 |
-| −20 | −23.6 | −24.0 | −25.1 | −1.41 | −1.98 | −2.82 |
-| −5 | −4.8 | −5.1 | −5.5 | −0.39 | −0.68 | −1.36 |
-| 0 | 1.7 | 1.3 | 0.9 | −0.04 | −0.29 | −0.88 |
-| +5 | 8.1 | 7.7 | 7.4 | 0.33 | 0.10 | −0.26 |
-| +20 | 26.6 | 26.4 | 26.7 | 1.43 | 1.56 | 2.04 |
-| +100 | 111.6 | 109.0 | 107.9 | 5.72 | 6.71 | 8.16 |
+| −100 | −102.3 | −101.7 | −101.5 | −5.61 | −6.76 | −7.93 |
+| −20 | −21.1 | −21.1 | −21.6 | −1.85 | −2.03 | −2.25 |
+| −5 | −4.9 | −4.9 | −5.1 | −1.12 | −0.96 | −1.00 |
+| 0 | 0.5 | 0.4 | 0.1 | −0.88 | −0.62 | −0.47 |
+| +5 | 5.9 | 5.7 | 5.3 | −0.63 | −0.35 | −0.13 |
+| +20 | 21.5 | 21.5 | 21.7 | 0.15 | 0.53 | 0.95 |
+| +100 | 101.8 | 101.1 | 100.8 | 3.80 | 5.26 | 6.83 |
 
-The two windows of pump_settle agree within 0.003 fC at every offset and corner. There is no dead zone: 5 ps of either sign moves the width difference by 5 to 8 ps. Frequency errors of ±20 % give UP or DN for more than 95 % of the pulse time. The width slope is 1.26 to 1.30 within ±20 ps and about 1.08 within ±100 ps; the note "PFD gain above 1 near zero offset" explains the excess.
+The two windows of pump_settle agree within 0.01 fC at every offset and corner. There is no dead zone: 5 ps of either sign moves the width difference by about 5 ps. With frequency errors of ±20 % the detector gives UP or DN for more than 88 % of the pulse time, against 95 % with the earlier 150 ps of overlap at slow, so it still steers the right way at the highest feedback rate it meets. The width slope is 1.07 to 1.08 within ±20 ps and 1.02 within ±100 ps.
 
 The first landing's figures of −6.0 fC (tt) and −23 fC (ss, 1.14 V, −40 °C) at zero offset came from a run that started with uic and measured the pump while it was still starting up.
 
 ## Open points
 
-- upb still leads up (and dnb leads dn) by 18 to 44 ps over the corners. pll_cp compensates part of it in its drivers. A delay equaliser in the complementary path (a transmission gate) aligned the edges within 10 ps in trials, but narrowed the late pulse of the complementary output so much that the gain at the lock point rose to 2 to 4.
-- full_on is 13 ps at tt and 6.6 ps at fast, against 34 and 22 ps before, because the outputs now drive the pump's larger driver inputs and the keepers. The switch gates themselves are set by the pump's drivers, which swing them in 22 to 40 ps at tt.
+- upb still leads up (and dnb leads dn) by 3 to 7 ps. The pump's drivers keep the timing set for the earlier lead of about 25 ps (M43, M48 and M50 in pll_cp) and were not tuned again.
+- The overlap now costs about 10 ps of static phase error at every corner against the earlier 150 ps at slow (see the note "Detector and pump gain at the lock point").

@@ -22,6 +22,6 @@ With pll_cp as the load, the slope was then 1.19 to 1.20 within ±5 ps, 1.18 to 
 
 ## What is left
 
-At the q nodes the width difference follows the offset within 4 %. The three output stages add the rest, because the late pulse, about 110 ps at tt, is only about three stage delays long, so each stage's falling edge depends on how far its rising edge got. The excess shrinks as the overlap grows (1.14 at 134 ps and about 1.0 at 240 ps, with the pump and filter as the load at tt), but the overlap is held to 150 ps at the slow corner, so the detector keeps a gain of about 1.2 near lock. The loop model takes the measured slope of net charge against offset from the pfdcp bench rather than 1 (see the note "Detector and pump gain at the lock point").
+At the q nodes the width difference follows the offset within 4 %. The three output stages added the rest, because the late pulse, about 110 ps at tt, was only about three stage delays long, so each stage's falling edge depended on how far its rising edge got. The excess shrinks as the overlap grows (1.14 at 134 ps and about 1.0 at 240 ps, with the pump and filter as the load at tt).
 
-upb and dnb come through one stage less than up and dn, so they lead by 18 to 44 ps over the corners even with the keepers. The pass gate had held that skew under 10 ps.
+A delay stage after the reset NOR now gives 174 ps of overlap at fast and 362 ps at slow. The width slope within ±20 ps is then 1.07 at slow (benches/tb_pfd.sp, schematic), and the first inverter of each complementary path is narrower, so upb and dnb switch within 8 ps of up and dn. The note "Detector and pump gain at the lock point" gives the gain with the pump and filter as the load and what the longer overlap costs in static phase error.
