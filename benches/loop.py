@@ -390,6 +390,8 @@ def main():
     parser.add_argument("--settle-cycles", type=int, help="settling cycles in place of the model's length")
     parser.add_argument("--preset", default="", help="band,icp,vctrl[,kvco MHz/V] in place of the model, while designing")
     parser.add_argument("--probe-only", action="store_true")
+    parser.add_argument("--model-only", action="store_true", help="stop after the model's block runs and figures "
+                        "(bench model)")
     choice = parser.add_mutually_exclusive_group()
     choice.add_argument("--substitute", action="store_true", help="take the two-run substitute whatever the probe says")
     choice.add_argument("--whole", action="store_true", help="take the whole transistor run whatever the probe says")
@@ -409,6 +411,9 @@ def main():
         from model import loop as loop_model
         preset = calibrate(here)
         params = preset.get("params")
+        if args.model_only:
+            print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+            return
     preset = check_preset(preset, vdd)
     print(f"preset_band = {preset['band']}")
     print(f"preset_icp = {preset['icp']}")
