@@ -359,9 +359,12 @@ def lock_time(blocks, logic, cases):
     return before + acquire, before, worst
 
 
-def evaluate(blocks):
-    """Figures of the corner from its block runs, and the preset of the nominal target for the settling run."""
+def evaluate(blocks, k_t=None):
+    """Figures of the corner from its block runs, and the preset of the nominal target for the settling run.
+    k_t evaluates a gain constant other than the logic's own."""
     logic = constants.read()
+    if k_t is not None:
+        logic = calibration.with_gain_constant(logic, k_t)
     table, levels = blocks["table"], blocks["levels"]
     v_lo, v_mid, v_hi = levels["v_lo"], levels["v_mid"], levels["v_hi"]
     result = {}

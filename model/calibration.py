@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from itertools import product
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, least_squares
 
 from model import constants
 
@@ -38,12 +38,37 @@ class BandTable:
                                    f"{self.levels.size} levels")
         if not np.all(np.isfinite(self.frequencies)) or np.any(self.frequencies <= 0):
             raise CalibrationError("a band table holds a missing or non-positive frequency")
-        # A least-squares quadratic in vctrl, because each reading carries a few MHz of timing resolution,
-        # which the slope between levels 75 mV apart would turn into tens of MHz/V.
         self._centre = float(np.mean(self.levels))
-        degree = min(2, self.levels.size - 1)
-        self._curves = [np.polynomial.Polynomial.fit(self.levels - self._centre, row, degree).convert()
-                        for row in self.frequencies]
+        self.shape = self._fit_shape()
+        self._curves = [self._curve(row, self.shape) for row in self.frequencies]
+
+    # One varactor sets the gain's shape in vctrl for every band, while a reading carries a few MHz of timing
+    # resolution. The shape K(band, v) = K_band (1 + a x + b x**2), x = v - centre, is therefore fitted once
+    # over all bands, and each band gets only its own offset and mean gain.
+    def _basis(self, shape):
+        x = self.levels - self._centre
+        a, b = shape
+        return np.column_stack([np.ones_like(x), x + a * x ** 2 / 2 + b * x ** 3 / 3])
+
+    def _residuals(self, shape):
+        basis = self._basis(shape)
+        coefficients = np.linalg.lstsq(basis, self.frequencies.T, rcond=None)[0]
+        return (basis @ coefficients - self.frequencies.T).ravel()
+
+    def _fit_shape(self):
+        terms = min(2, self.levels.size - 2)
+        if terms == 0:
+            return (0.0, 0.0)
+        fit = least_squares(lambda shape: self._residuals(tuple(shape) + (0.0,) * (2 - terms)),
+                            np.zeros(terms), x_scale=1.0, xtol=1e-12, ftol=1e-12)
+        if not fit.success:
+            raise CalibrationError(f"the shape of the band table's gain does not converge: {fit.message}")
+        return tuple(float(value) for value in fit.x) + (0.0,) * (2 - terms)
+
+    def _curve(self, row, shape):
+        offset, gain = np.linalg.lstsq(self._basis(shape), row, rcond=None)[0]
+        a, b = shape
+        return np.polynomial.Polynomial([offset, gain, gain * a / 2, gain * b / 3])
 
     @classmethod
     def from_dict(cls, table, levels):
@@ -181,6 +206,21 @@ def trim(dn, logic):
     if not 0 <= code <= 31:
         raise CalibrationError(f"dn = {dn} passes the range check but gives code {code}")
     return code
+
+
+def with_gain_constant(logic, k_t):
+    """The logic's constants with K_T changed, and DN_MIN and DN_MAX the least and largest dn whose code still
+    lies in 0 to 31."""
+    if not isinstance(k_t, int) or k_t <= 0:
+        raise CalibrationError(f"K_T must be a positive integer, got {k_t!r}")
+
+    def code(dn):
+        return (2 * k_t + dn) // (2 * dn) - logic["ICP_OFFSET"]
+
+    passing = [dn for dn in range(1, 2 * k_t + 1) if 0 <= code(dn) <= 31]
+    if not passing:
+        raise CalibrationError(f"no gain count gives a code in 0 to 31 at K_T = {k_t}")
+    return logic | {"K_T": k_t, "DN_MIN": min(passing), "DN_MAX": max(passing)}
 
 
 def sequence_cycles(logic):

@@ -201,3 +201,47 @@ def test_gain_of_noisy_readings_follows_the_curve():
     table = BandTable(levels, [noisy] * 32)
     for vctrl, gain in ((0.45, 350e6), (0.6, 300e6), (0.75, 250e6)):
         assert table.gain(0, vctrl) == pytest.approx(gain, rel=0.1)
+
+
+def curved_table(noise=0.0, seed=1):
+    """Bands whose gain runs K_band (1 - 1.2 x + 4 x**2) about 0.6 V, K_band from 340 to 180 MHz/V, read at
+    five levels with an independent timing error of up to noise (Hz) on every reading."""
+    levels = np.linspace(0.45, 0.75, 5)
+    x = levels - 0.6
+    gains = np.linspace(340e6, 180e6, 32)
+    rows = [5.9e9 - 45e6 * band + gains[band] * (x - 0.6 * x ** 2 + 4 / 3 * x ** 3) for band in range(32)]
+    rows = np.array(rows) + noise * np.random.default_rng(seed).uniform(-1, 1, (32, 5))
+    return BandTable(levels, rows), gains
+
+
+def test_shared_gain_shape_of_exact_readings():
+    table, gains = curved_table()
+    assert table.shape == pytest.approx((-1.2, 4.0), rel=1e-6)
+    for band in (0, 16, 31):
+        for vctrl in (0.45, 0.6, 0.75):
+            x = vctrl - 0.6
+            assert table.gain(band, vctrl) == pytest.approx(gains[band] * (1 - 1.2 * x + 4 * x ** 2), rel=1e-6)
+
+
+def test_shared_gain_shape_averages_the_timing_error():
+    """With 3 MHz of error on each reading, a quadratic of its own would miss a band's gain at the outer levels
+    by up to about 25 %. Fitted over all bands, every band stays within 12 % there."""
+    table, gains = curved_table(noise=3e6)
+    for band in range(32):
+        for vctrl in (0.45, 0.75):
+            x = vctrl - 0.6
+            assert table.gain(band, vctrl) == pytest.approx(gains[band] * (1 - 1.2 * x + 4 * x ** 2), rel=0.12)
+
+
+def test_gain_constant_gives_the_package_range():
+    assert calibration.with_gain_constant(LOGIC, 500) == LOGIC
+    other = calibration.with_gain_constant(LOGIC, 440)
+    # 880 + dn over 2 dn, less 5: 32 at dn = 12, 29 at 13, 0 at 97 and -1 at 98
+    assert (other["DN_MIN"], other["DN_MAX"]) == (13, 97)
+    assert calibration.trim(13, other) == 29 and calibration.trim(97, other) == 0
+
+
+@pytest.mark.parametrize("k_t", [0, -500, 500.0, "500"])
+def test_a_garbled_gain_constant_fails(k_t):
+    with pytest.raises(CalibrationError):
+        calibration.with_gain_constant(LOGIC, k_t)

@@ -274,3 +274,16 @@ def test_evaluate_refuses_blocks_without_a_detector_slope():
     blocks["pump"] |= {"offsets": [-1e-9, 0.0, 1e-9], "charges": [-7e-14, 0.0, 7e-14]}
     with pytest.raises(model_bench.BenchError):
         model_bench.evaluate(blocks)
+
+
+def test_a_smaller_gain_constant_lowers_every_bandwidth():
+    results = []
+    for k_t in (None, 440):
+        blocks = blocks_for_bandwidth()
+        offsets = [-1.2e-9, 0.0, 1.2e-9]
+        blocks["pump"] |= {"offsets": offsets, "charges": [70e-6 * offset for offset in offsets]}
+        blocks |= {"startup": 500e-9, "cpu_s": {}}
+        results.append(model_bench.evaluate(blocks, k_t))
+    own, smaller = results
+    assert smaller["bw_max_mhz"] < own["bw_max_mhz"] and smaller["bw_min_mhz"] < own["bw_min_mhz"]
+    assert smaller["icp"] < own["icp"]
