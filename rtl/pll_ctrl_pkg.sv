@@ -28,12 +28,13 @@ package pll_ctrl_pkg;
 
   // TRIM
   // icp = round(K_T / dn) - ICP_OFFSET. DN_MIN and DN_MAX are the gain counts for which that code lies in
-  // 0 to 31, so the range is checked before any division.
-  localparam int K_T = 500;
+  // 0 to 31, so the range is checked before any division. K_T is 500 divided by the detector and pump's
+  // measured slope at the lock point, 1.14 times I_cp at typical.
+  localparam int K_T = 440;
   localparam int ICP_OFFSET = 5;
   localparam int ICP_DEFAULT = 9;
-  localparam int DN_MIN = 14;           // round(500 / 14) - 5 = 31
-  localparam int DN_MAX = 111;          // round(500 / 111) - 5 = 0
+  localparam int DN_MIN = 13;           // round(440 / 13) - 5 = 29, and 12 gives 32
+  localparam int DN_MAX = 97;           // round(440 / 97) - 5 = 0
   localparam int BAND_DEFAULT = 16;
 
 endpackage

@@ -26,7 +26,7 @@ def frequency_for(exact, window):
 
 # CONSTANTS
 def test_constants_come_from_the_package():
-    assert LOGIC["K_T"] == 500
+    assert LOGIC["K_T"] == 440
     assert LOGIC["LOCK_TARGET"] == LOGIC["COUNTS_PER_CYCLE"] * LOGIC["LOCK_WINDOW"]
     assert calibration.sequence_cycles(LOGIC) == 128 + 3 * 144 + 2 * 272 + 2 * 272 + 2 * 1056 + 16 + 128
 
@@ -113,7 +113,7 @@ def test_search_refuses_a_table_of_the_wrong_size():
 
 
 # GAIN AND TRIM
-@pytest.mark.parametrize("dn, code", [(13, None), (14, 31), (35, 9), (36, 9), (50, 5), (111, 0), (112, None),
+@pytest.mark.parametrize("dn, code", [(12, None), (13, 29), (33, 8), (35, 8), (36, 7), (50, 4), (97, 0), (98, None),
                                       (0, None), (-4, None)])
 def test_trim_range_check_and_rounding(dn, code):
     assert calibration.trim(dn, LOGIC) == code
@@ -234,11 +234,14 @@ def test_shared_gain_shape_averages_the_timing_error():
 
 
 def test_gain_constant_gives_the_package_range():
-    assert calibration.with_gain_constant(LOGIC, 500) == LOGIC
-    other = calibration.with_gain_constant(LOGIC, 440)
+    assert calibration.with_gain_constant(LOGIC, 440) == LOGIC
+    assert (LOGIC["DN_MIN"], LOGIC["DN_MAX"]) == (13, 97)
     # 880 + dn over 2 dn, less 5: 32 at dn = 12, 29 at 13, 0 at 97 and -1 at 98
-    assert (other["DN_MIN"], other["DN_MAX"]) == (13, 97)
-    assert calibration.trim(13, other) == 29 and calibration.trim(97, other) == 0
+    assert calibration.trim(13, LOGIC) == 29 and calibration.trim(97, LOGIC) == 0
+    other = calibration.with_gain_constant(LOGIC, 500)
+    # 1000 + dn over 2 dn, less 5: 31 at dn = 14, 0 at 111
+    assert (other["DN_MIN"], other["DN_MAX"]) == (14, 111)
+    assert calibration.trim(14, other) == 31 and calibration.trim(111, other) == 0
 
 
 @pytest.mark.parametrize("k_t", [0, -500, 500.0, "500"])

@@ -278,7 +278,7 @@ def test_evaluate_refuses_blocks_without_a_detector_slope():
 
 def test_a_smaller_gain_constant_lowers_every_bandwidth():
     results = []
-    for k_t in (None, 440):
+    for k_t in (None, 400):
         blocks = blocks_for_bandwidth()
         offsets = [-1.2e-9, 0.0, 1.2e-9]
         blocks["pump"] |= {"offsets": offsets, "charges": [70e-6 * offset for offset in offsets]}
