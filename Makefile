@@ -50,13 +50,6 @@ bringup: all
 	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural osc --preset 16,9,0.6,280 --settle-cycles 140
 	SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --whole
 
-# BLOCK CROSSINGS
-# Each block's shortest bench at the crossings of process, supply, temperature and passives, and the oscillator
-# with half the coil's R_s, two runs at a time. About an hour of CPU; the table lands in build/crossings.md,
-# failed rows too.
-crossings: all
-	$(PYTHON) benches/crossings.py
-
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -75,6 +68,13 @@ osc-table-%:
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# BLOCK CROSSINGS
+# Each block's shortest bench at the crossings of process, supply, temperature and passives, and the oscillator
+# with half the coil's R_s, two runs at a time. About an hour of CPU; the table lands in build/crossings.md,
+# failed rows too.
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 # LOOP MODEL AT THE GAIN TRIM'S CROSSINGS
 # ss, 105 C, res bcs has the widest V_hi - V_lo and ff, -40 C, res wcs the narrowest. About 10 min of CPU
