@@ -2,8 +2,10 @@ Design review
 =============
 
 The architecture was reviewed before design work by reading it against the specification, and again later for a second set of
-cases. Each row below is a fault that was shown with a concrete failing case. The last column names the test or run that
-covers the fix in this repository, or says plainly that nothing covers it yet. The row numbers are the review's own.
+cases, and the first landing on transistors was read the same way (rows R3-1 to R3-8). Each row below is a fault that
+was shown with a concrete failing case. The last column names the test or run that covers the fix in this repository,
+or says plainly that nothing covers it yet. The row numbers are the review's own. Rows added at the end (X-) are
+failures that the crossing runs found.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +22,17 @@ covers the fix in this repository, or says plainly that nothing covers it yet. T
      - Serious
      - Each edge's counter has its own synchroniser (half-cycle resolution), coarse windows of 128 cycles, the last two
        of 256, and a final nearest-of-two step. Residual at most 32 MHz (0.12 V). New row search_window.
-     - Not covered yet. The logic and the model are not built; both stand in signoff/pending.
+     - Logic bench (benches/logic.py): phase_sweep, capacitance_corners, half_count_decision, count_of_63_5_cycles
+       (127 at four phases) and corner_tables. tests/test_calibration.py (63.5 cycles read 127, phase sweep). Model
+       rows search_window and lock_time at every corner (bench model).
    * - DR-2
      - With even counts the gain count is off by up to 4, the pump code comes out 19 % high at the fast corner and the
        bandwidth reaches 2.63 MHz.
      - Serious
      - One-count resolution as DR-1, and a per-corner bandwidth budget.
-     - Not covered yet (logic bench, model rows bw_low and bw_high are pending).
+     - Logic bench phase_sweep: GAIN reads 35 to 37 against an exact 36.10 at tt. The model computes the bandwidth
+       rows from every gain count within 2 of the exact value (bench model), and the ff, -40 C, res wcs crossing is
+       run by `make model-crossings`.
    * - DR-3
      - With a 1.0 nH coil the bank puts 5.0 GHz at code 26 and band 31 misses 4.9 GHz at the fast corner.
      - Serious
@@ -40,38 +46,41 @@ covers the fix in this repository, or says plainly that nothing covers it yet. T
      - Serious
      - Each corner starts on its own band, with vctrl and C1 at their locked values, and the bench refuses a preset
        more than 0.15 V from V_mid.
-     - benches/loop.py presets from its own oscillator sweep at each corner and refuses a preset outside the window.
-       The model's calibration does not exist yet, so it does not pick the band.
+     - benches/loop.py at tt, slow and fast presets band and pump code from the model's calibration at that corner,
+       refuses a model preset more than 0.15 V from V_mid, and starts vctrl and C1 where the whole deck itself runs
+       at 5.0 GHz.
    * - DR-5
      - 150 ps of reset overlap taken at typical grows to about 180 ps at the slow corner, and the static phase error
        budget sums to 65 ps.
      - Serious
      - Reset delay sized for 150 ps at the slow corner, and up/down mismatch within 20 %.
-     - The PFD's design deck benches/tb_pfd.sp measures the overlap at every corner. The pfdcp bench with mismatch
-       samples is not built yet.
+     - pfdcp bench with ten mismatch samples at tt, slow and fast (row static_phase). The overlap has since grown
+       (R3-1, attempt 3) and the row still holds, see R3-1. The planted fault of a DN source at five of eight
+       fingers fails the row.
    * - DR-6
      - Ten cycles started exactly in lock carry zero net charge, so drift sets the sign and a working loop can score
        below ten.
      - Serious
      - The ten cycles start from lock with the reference 300 ps late, and a cycle counts when it has 32 oscillator
        cycles and a net pump charge of the sign of the error less the static error.
-     - benches/loop.py at typical (row cycles_typical), and tests/test_measure.py, where the judge scores 0 with UP and
-       DN swapped.
+     - benches/loop.py at every corner (rows cycles_typical and cycles_corners), and tests/test_measure.py, where the
+       judge scores 0 with UP and DN swapped.
    * - DR-7
      - Separate oscillator runs and a 38-minute loop bench break the CPU budget, while a fitting whole transistor run
        would be refused by a fixed choice of the substitute.
      - Serious
      - One oscillator transient that steps band and vctrl, a phase-domain substitute with no 5 GHz node, and a timed
        probe of the whole deck that chooses.
-     - benches/vco.py (one transient a corner) and benches/loop.py, which prints the probe's CPU per time point and
-       its choice. The whole transistor run was chosen at every corner in the datasheet's runs. The substitute was
-       run once at tt with `--substitute` (lock error 39.0 ps, 10 of 10 cycles, 668 s of CPU, schematic).
+     - benches/vco.py (one transient a corner) and benches/loop.py, which prints the probe's CPU prediction for both
+       kinds of run and its choice, with the model's block runs counted in the 30-minute budget. Each bench's
+       `minutes` in signoff/pll.toml comes from a timed run (datasheet, CPU of the benches).
    * - DR-8
      - The closed-loop bandwidth is 3.30 MHz where the open-loop crossover is 2.00 MHz, so a -3 dB reading fails
        bw_high everywhere.
      - Minor
      - Bandwidth means the open-loop unity-gain frequency.
-     - Not covered yet (the model is not built).
+     - tests/test_model.py: the nominal loop of the budget crosses at 1.99 MHz with 56.7 degrees (the 2.00 MHz of the
+       budget comes from rounded R1, C1 and C2). The model bench prints the unity-gain frequency.
    * - DR-9
      - Bands read at V_lo and V_hi, which move with the corner, overstate the overlap at slow.
      - Minor
@@ -81,22 +90,24 @@ covers the fix in this repository, or says plainly that nothing covers it yet. T
      - The hazard is pll_div2 failing on a band that the search visits, which corrupts a count.
      - Minor
      - pll_div2 is designed for 6 GHz at the slow corner, the first TSPC stage for 3 GHz.
-     - benches/tb_div.sp at the slow corner (run by hand, see the datasheet).
+     - Bench divider (benches/tb_div.sp at 0.4 V a side, 4.3 to 6 GHz) at every corner, row divider_count, and at
+       ss, -40 C, 1.14 V, row crossing_ss_cold_divider.
    * - DR-11
      - A stopped reference leaves lock high while vctrl runs to 0 V.
      - Minor
      - A watchdog on cnt_clk clears lock and sets lol after 8 cycles without logic_clk.
-     - Not covered yet (the logic is not built).
+     - Logic bench stopped_reference: clk stopped 2 us in lock, lock low and lol high within 200 ns, lol sticky,
+       relock afterwards.
    * - DR-12
      - A lock count of 256 reads 0 in the 8-bit COUNT register.
      - Minor
      - COUNT holds the count less 256, signed and saturating.
-     - Not covered yet (the logic is not built).
+     - Logic bench count_register: +1 and -1 in lock, +4 and -4, +127 and -128.
    * - DR-13
      - A gain of zero or of the wrong sign divides by zero or less in the trim and never sets cal_fail.
      - Minor
      - The gain count is range-checked before the division.
-     - Not covered yet (the logic is not built).
+     - Logic bench gain_out_of_range: K_vco of 0, -250 MHz/V and 2.5 GHz/V end in cal_fail with no unknown output.
    * - R2-1
      - With lock high, a stopped oscillator or divider stops cnt_clk, so no count window ends. Lock stays high and lol
        low, and an oscillator that never starts leaves calibration busy for ever without cal_fail. The cnt_clk watchdog
@@ -104,7 +115,8 @@ covers the fix in this repository, or says plainly that nothing covers it yet. T
      - Serious
      - A time-out in the clk domain on a fresh count acknowledgement, which clears lock and sets lol in lock and ends
        calibration with cal_fail. The logic bench stops cnt_clk during calibration and in lock.
-     - Not covered yet (the logic is not built). The rule and the two cases stand in signoff/pending.
+     - Logic bench cnt_clk_stopped_in_calibration (in the search and in the gain step, cal_fail within the time-out)
+       and cnt_clk_stopped_in_lock (lock cleared, lol set).
    * - R2-2
      - V_hi - V_lo follows 1/(mu R). At ss, 105 C with res bcs it grows to about 0.51 V, the gain count to 62, and an
        oscillator gain 7 % high makes the gain count exceed 66 and sets cal_fail on a working chip. A gain of
@@ -114,5 +126,98 @@ covers the fix in this repository, or says plainly that nothing covers it yet. T
        with the gain-count limits widened to match. The ss, 105 C, res bcs crossing is added to the budget.
      - pll_cp is built with the 5 I_u minimum (benches/tb_cp.sp: 26.9 uA at code 0, tt). benches/tb_vforce.sp
        on the schematic gives V_hi - V_lo of 0.410 V at the crossing against 0.375 V at the slow corner, so the
-       crossing is the worst case, though less far out than the estimate. The widened limits and the model's
-       calibration at the crossing are not built yet and stand in signoff/pending.
+       crossing is the worst case, though less far out than the estimate. Logic bench trim_range: with K_T = 440 and
+       the range 13 to 97, dn of 78 (465 MHz/V over 0.41 V) gives icp 1, and 106 and 123 end in cal_fail. The model's
+       calibration at the crossing (`make model-crossings`) gives dn 43 at the nominal band and 58.8 at band 0, both
+       inside that range.
+   * - R3-1
+     - The detector and pump deliver 2.1 (code 0) and 1.6 (code 31) times I_cp per unit offset at the lock point at tt,
+       falling to 1.0 to 1.2 beyond 90 ps. With the nominal filter f_c reaches 3.0 to 3.8 MHz and the phase margin
+       falls to 49 degrees. upb and dnb led up and dn by 25 to 39 ps, main and dump switches were driven by different
+       gate types, and the cascode bias lines were kicked by up to 73 mV a cycle.
+     - Serious
+     - Attempt 1: switch drivers that swing in 22 to 40 ps, keepers on up/upb and dn/dnb, 1 pF of cap_cmim on vcp and
+       vcn (kicks now at most 3.5 mV, settled within 1 ns, no ringing), giving 1.23 to 2.11. Attempt 2: a delay stage
+       after the reset NOR, 0.87 to 1.13 with static phase error up to 53.8 ps nominal. Attempt 3, in the cells: attempt
+       2 with narrower first stages of the upb and dnb paths (lead now 3 to 7 ps), 0.85 to 1.07 at codes 0 and 31 at
+       every corner and window position, overlap 246, 357 and 174 ps at tt, slow and fast. The plan's 3 % is not met.
+       The model takes the measured slope at each code and corner, and K_T is 440, 500 over the slope at typical.
+       Attempts and figures are in the note on the lock-point gain.
+     - pfdcp prints slope_c0_* and slope_c31_* at the window's ends and middle, and bias_kick_mv, at every corner; its
+       functions feed the model bench (kd). Model rows bw_low, bw_high and phase_margin: 1.54 to 2.36 MHz and at
+       least 54.2 degrees over the three corners.
+   * - R3-2
+     - The PFD deck integrated the pump's charge 19 ns after a 0.3 ns supply ramp from uic, while the pump settles by
+       50 ns at tt and 300 ns at ss, -40 C, 1.14 V, so its zero-offset charge (-5.2 fC at tt) was start-up.
+     - Serious
+     - Every pump deck starts from the operating point with the detector's dynamic nodes set idle. pfdcp accepts a
+       charge only where two successive windows agree, holds an offset for 8 and then 16 cycles where they do not,
+       and compares windows of two cycles where single cycles alternate behind the feedback divide-by-2. Settled, the
+       zero-offset charge at tt is -0.29 fC.
+     - pfdcp bench; benches/tb_pfd.sp prints pump_settle (at most 0.003 fC); tests/test_pfdcp.py.
+   * - R3-3
+     - The settling run stopped after 80 cycles with the error still moving (tt -60 to -34 ps, fast -92 to -52 ps over
+       the last 25 cycles), so lock_error_ps read the R1 C1 tail.
+     - Serious
+     - The run lasts the model's settling length at the corner (its own error within 1 % of the step) plus 20 cycles,
+       and the probe chooses the whole run or the substitute for that length. settle_drift_ps is printed.
+     - Loop bench at tt, slow and fast: 130, 152 and 110 cycles, drift 0.54, 14.7 and 3.47 ps. The drift at slow shows
+       the substitute still moving at its end, which the datasheet says.
+   * - R3-4
+     - At slow the loop sat near -49 ps while the detector and pump alone lock within -24 to +6 ps.
+     - Serious
+     - Both detector inputs pass through matched sg13g2_buf_2 buffers in pll_core, the error is read at the detector,
+       and the skew that the buffers add between the core's pins is printed (pin_skew_ps) and left in. Most of the -49
+       ps was the unsettled tail and the unmatched edges.
+     - Loop bench static_error_ps -4.4, +0.7 and -8.0 ps at tt, slow and fast, beside pfdcp's 33 to 37 ps worst over
+       every code.
+   * - R3-5
+     - The error alternated by about 6 ps every other cycle, because the logic_clk and cnt_clk divide-by-2 taps load
+       ref_in and fb by state.
+     - Minor
+     - sg13g2_buf_1 buffers in front of both taps in pll_core.
+     - Loop bench alternation_ps 0.44, 0.51 and 0.36 ps at tt, slow and fast.
+   * - R3-6
+     - The varactor bias taps were bare fractions of vdd: -493 MHz/V of supply pushing at tt on band 16 (about -200 of
+       it through the taps), and 15 to 21 kohm of resistor noise straight onto the varactors.
+     - Minor
+     - 8.2 pF of cap_cmim on every tap, a divider ten times longer and slice 3 on a filtered tap, corners near 90 kHz.
+       Static pushing stays, because the core pushes -260 to -290 MHz/V itself and the taps must follow V_mid. The
+       taps settle within 13 us of a supply step.
+     - vco bench prints pushing_mhz_per_v at the band nearest 5.0 GHz (-635, -605 and -582 MHz/V at tt, slow and
+       fast). The noise benefit is not measured yet (jitter estimate).
+   * - R3-7
+     - The divider bench drove pll_div2 with 0.6 V a side, more than the oscillator gives at slow (0.46 V) and at ss,
+       -40 C, 1.14 V (0.41 V).
+     - Minor
+     - benches/tb_div.sp drives 0.4 V a side at 4.3, 5.0, 5.5 and 6.0 GHz and reads the slip of every counting stage.
+     - Bench divider at every corner (row divider_count) and at ss, -40 C, 1.14 V (row crossing_ss_cold_divider).
+   * - R3-8
+     - The coil's R_s comes from a one-face skin term and a low-frequency eddy term, so Q 9.1 is likely low by up to 2.
+     - Minor
+     - The choice keeps the reference's equations. The oscillator is also run with half that R_s.
+     - `make crossings`: with half R_s the range is 4.24 to 5.39, 4.19 to 5.48 and 4.29 to 5.29 GHz at tt, slow and fast,
+       the least overlap 10.6 MHz at slow, 0.52 to 0.60 V a side at the divider, and the chain counts in every band.
+   * - X-1
+     - At ss, -40 C, 1.14 V the oscillator did not start in bands with bit 4 set.
+     - Serious
+     - The cross-coupled NMOS pair doubled to 64 um. The band table moved down by about 7 %, so 5.0 GHz now lies in
+       band 10 at tt.
+     - `make crossings`, vco at ss_cold; the vco bench at every corner.
+   * - X-2
+     - At ss, -40 C, 1.14 V pll_bias gives 63 uA on ib_div and the divider chain miscounted at 6 GHz.
+     - Serious
+     - pll_div2 loads raised to about 560 ohm (a first try with a larger tail made pll_div2 run free at ff, 105 C,
+       1.14 V and was reverted).
+     - Row crossing_ss_cold_divider (0.082 input periods of slip against 0.5).
+   * - X-3
+     - At ss, -40 C the forcing output resistance at V_hi was 6.3 kohm against the 5 kohm budget.
+     - Minor
+     - The V_hi gate PMOS widened to 24 um (2.84 kohm at tt, 3.21 kohm at slow).
+     - `make crossings`, tb_vforce at every crossing (at most 4.54 kohm).
+   * - X-4
+     - At ss, 105 C, 1.14 V with res bcs the pump's current at code 31 moves by 7.6 % between 0.35 V and vdd - 0.35 V,
+       beyond the 5 % of the compliance budget.
+     - Minor
+     - Not fixed. It stands in signoff/pending as crossing_ss_hot_pump.
+     - `make crossings`, tb_cp at that crossing.

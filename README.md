@@ -4,56 +4,70 @@ pll5g is a charge-pump PLL delivered as IP for the fabric clock of a network swi
 reference by 32 to 5.0 GHz in an LC oscillator, and a CML divide-by-2 hands 2.5 GHz to the fabric. The loop
 bandwidth is 2 MHz. It runs from 1.2 V (5 % either way) at -40 to 105 C and is designed at transistor level on IHP
 SG13G2. The tank coil is chosen by phase noise with a spiral model of its own, and the oscillator has a 5-bit band
-bank that the on-chip logic is meant to calibrate at every start.
+bank. The calibration logic pll_ctrl chooses the band and trims the pump current from the oscillator's measured gain
+at every start.
 
 ```
  ref_in -> pll_pfd -> pll_cp -> pll_lf --+--> vctrl -> pll_osc (pll_vco + pll_bank + coil) -> pll_div2 --+--> pll_cml2cmos -> clk_out 2.5 GHz
     |         ^          ^ icp[4:0]      |                   ^ band[4:0]                              +--> pll_cml2cmos -> pll_div16 --+
     |         +----------+---------------+-- fb 156.25 MHz <-+------------------------------------------------------------------------+
     |                    |       pll_vforce (V_lo, V_mid, V_hi) <-- frc_*                fb -> pll_tspc_div2 -> cnt_clk (f_vco/64)
-    +-> pll_tspc_div2 -> logic_clk 78.125 MHz -> pll_ctrl (not built yet)        pll_bias feeds every analog block
+    +-> pll_tspc_div2 -> logic_clk 78.125 MHz -> pll_ctrl (pd, cp_en, frc_*, band, icp)   pll_bias feeds every analog block
 ```
 
 ## Results
 
-Every figure comes from ngspice on the schematics (no block is drawn yet) unless the row says otherwise. The run
-column names the bench and corner; the sign-off benches run under `signoff run signoff/pll.toml`, the design decks
-under `python3 benches/run_deck.py`. CPU times are of one core.
+Every figure comes from ngspice on the schematics (no block is drawn yet) or from the loop model fed by schematic
+block runs at the same corner, as the source column says. The runs are the bench scripts that `signoff` runs, each
+run once at each corner with `SIGNOFF_CORNER=C` (loop and model: `python3 benches/loop.py`, which runs the model
+first; pfdcp: `python3 benches/pfdcp.py`). CPU times are of one core.
 
-| Row | Figure | Limit | Source and run |
+| Row | Figure at tt / slow / fast | Limit | Source and run |
 |---|---|---|---|
-| lock_typical | 38.8 ps largest phase error over the last ten cycles | at most 100 ps | schematic, `benches/loop.py` at tt (whole transistor settling run) |
-| lock_corners | 38.8 / 51.9 / 67.4 ps at tt / slow / fast | at most 100 ps | schematic, `benches/loop.py` at each corner |
-| cycles_typical, cycles_corners | 10 of 10 at tt, slow and fast | 10 | schematic, `benches/loop.py`, ten cycles with the reference 300 ps late |
-| power | 9.0 mW at tt (7.6 slow, 10.2 fast) | at most 36 mW | schematic, `benches/loop.py`, pll_core in lock |
-| vco_low | 4.482 / 4.376 / 4.578 GHz at tt / slow / fast | at most 4.9 GHz | schematic (bank not drawn yet), `benches/vco.py` |
-| vco_high | 5.878 / 5.921 / 5.812 GHz | at least 5.1 GHz | schematic, `benches/vco.py` |
-| vco_overlap | 28.6 / 24.0 / 36.5 MHz | at least 10 MHz | schematic, `benches/vco.py` |
+| lock_typical, lock_corners | 4.86 / 1.33 / 9.63 ps | at most 100 ps | schematic, loop (two-run substitute chosen by the probe) |
+| cycles_typical, cycles_corners | 10 / 10 / 10 | 10 | schematic, loop, ten transistor cycles with the reference 300 ps late |
+| power | 9.07 mW (7.60 slow, 10.30 fast) | at most 36 mW at tt | schematic, loop, pll_core in lock |
+| agreement | 4.4 / 4.9 / 8.4 % | at most 20 % | model against the settling run, loop |
+| bw_low | 1.67 / 1.54 / 1.79 MHz | at least 1.4 MHz | model, bench model |
+| bw_high | 2.36 / 2.24 / 2.28 MHz | at most 2.6 MHz | model, bench model |
+| phase_margin | 55.2 / 54.2 / 55.1 deg | at least 50 deg | model, bench model |
+| search_window | 0.125 / 0.134 / 0.104 V | at most 0.15 V | model, bench model |
+| lock_time | 56.1 / 56.1 / 56.1 us | at most 80 us | model, bench model |
+| spur, spur_stretch | -81.0 / -70.5 / -83.8 dBc | at most -42 (-45) dBc | schematic, pfdcp, referred to the oscillator |
+| static_phase | 33.0 / 35.4 / 37.4 ps nominal, at most 47.8 ps over ten mismatch samples | at most 60 ps | schematic, pfdcp, every pump code across V_mid +/- 0.15 V |
+| vco_low | 4.291 / 4.216 / 4.360 GHz | at most 4.9 GHz | schematic (bank not drawn yet), vco |
+| vco_high | 5.449 / 5.523 / 5.370 GHz | at least 5.1 GHz | schematic, vco |
+| vco_overlap | 23.8 / 18.1 / 28.2 MHz | at least 10 MHz | schematic, vco |
+| logic_failures, logic_checks, logic_unknown | 0 failed of 375 checks, 0 unknown outputs | 0, at least 20, 0 | RTL in Icarus 13 under cocotb, logic |
+| divider_count (own) | 0.018 / 0.022 / 0.014 input periods | at most 0.5 | schematic, divider, 4.3 to 6 GHz at 0.4 V a side |
+| crossing_ss_cold_divider (own) | 0.082 input periods at ss, -40 C, 1.14 V | at most 0.5 | schematic, divider |
 | coil | 2 turns, 270 um, L_s 1.199 nH, Q 9.1 at 5 GHz | L_s 1.10 to 1.20 nH | model, `make coil` |
-| bw_low, bw_high, phase_margin, jitter, search_window, lock_time | not built | | the loop model is not built yet |
-| spur, static_phase | not built | | the PFD and pump bench is not built yet |
-| agreement | not built | | needs the loop model |
-| logic and flow rows | not built | | pll_ctrl is not built yet |
+| jitter, jitter_stretch | not built | at most 1.5 (1.2) ps | the jitter estimate is not built yet |
+| flow_setup, flow_hold, flow_route | not built | | the logic's OpenROAD flow is not built yet |
 
-The loop figures come from one run of `SIGNOFF_CORNER=C python3 benches/loop.py` at each corner, which is the command
-that `signoff` runs as the bench loop. It took 782, 977 and 1002 s of CPU at tt, slow and fast. The timed probe
-chose the whole transistor settling run at every corner. The vco bench took 226, 156 and 160 s.
+The figures of static_phase with mismatch come from ten samples a corner run with the kit's mismatch sections and
+seeds 1 to 10 outside signoff. Whole transistor settling runs (no substitute) gave lock errors of 1.6 and 4.8 ps and
+agreement of 12.8 and 11.4 % at tt and fast, in runs made while the detector was being changed, so they stand as a
+record only. The datasheet gives the details, the block figures and the CPU of every bench.
 
 Rows of the specification that are not met or not built yet are listed, each with its reason, in `signoff/pending`,
 which CI prints. Until every one of them is closed the sign-off ends SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Set-up
 
-The project needs the tools of the chip machine on its path: ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`,
+The project needs the tools of the chip machine on its path: ngspice 45, xschem, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3.11 with the packages of requirements.txt, and `signoff`, the project's sign-off command. Only a last line
 of `SIGNOFF PASS` from `signoff run` means signed off.
 
 | Command | What it does |
 |---|---|
-| `make lock` | builds every netlist and the coil model, then runs the closed loop at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`, about 13 minutes of CPU) |
+| `make lock` | builds every netlist and the coil model, then runs the closed loop at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`, about 17 minutes of CPU) |
 | `make test` | builds everything and passes the Python tests |
 | `signoff run signoff/pll.toml` | the whole sign-off: every bench at the typical, slow and fast corners against the locked limits |
-| `make plots` | the tuning curves and the lock transient (minutes of CPU each) |
+| `make plots` | the tuning curves, and the lock transient with the model's response from a whole transistor settling run at tt (about 27 minutes of CPU) |
+| `make osc-tables` | regenerates the logic bench's oscillator tables from the vco bench at tt, slow and fast |
+| `make logic` | the logic's self-checking bench |
+| `make crossings`, `make model-crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, and the model at the gain trim's two crossings (about an hour of CPU) |
 | `make bringup` | closes the loop with behavioural stand-ins and then puts the transistor cells in one at a time |
 
 .ci/run installs the packages, runs `make test`, prints `signoff/pending` and runs `signoff run` on each
@@ -64,9 +78,10 @@ configuration in signoff/.
 | Folder | Contents |
 |---|---|
 | cells/ | leaf schematics and symbols (xschem) |
+| rtl/ | pll_ctrl and its package of constants (SystemVerilog) |
 | spice/ | levels above the leaves (pll_osc, pll_div16, pll_core) and the behavioural stand-ins used for bring-up |
 | benches/ | ngspice decks and bench scripts |
-| model/ | Python: coil model, measurement code |
-| tests/ | pytest, with inputs in tests/cases |
+| model/ | Python: coil model, loop model, calibration model, measurement code |
+| tests/ | pytest, the logic's cocotb bench in tests/logic, inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | configuration, copy of the locked limits, pending list |
 | doc/ | datasheet, design review, notes on design failures, plots |

@@ -1,13 +1,16 @@
 # pll5g datasheet
 
 pll5g multiplies a 156.25 MHz reference by 32 in an LC oscillator at 5.0 GHz and delivers 2.5 GHz to the fabric
-clock of a switch chip. The loop is a type-2 charge-pump loop with a 2 MHz open-loop unity-gain frequency. This
-edition of the datasheet covers the analog core on schematics. The calibration logic (pll_ctrl), the loop model and
-the drawn bank are not built yet, so the rows that depend on them are open (signoff/pending).
+clock of a switch chip. The loop is a type-2 charge-pump loop with a 2 MHz open-loop unity-gain frequency. At every
+start the calibration logic pll_ctrl picks the oscillator's band by counting, measures the oscillator's gain at two
+forced control voltages and trims the pump current so that the loop gain, and so the bandwidth, does not depend on
+the band, the bias current or the resistor corner.
 
-All figures below come from ngspice on the schematics with the kit's models, unless a row says model. None comes
-from an extracted layout. Each names the deck or bench that produced it and the corner. Corners are tt (tt,
-1.2 V, 27 C), slow (ss, 1.14 V, 105 C, res and cap wcs) and fast (ff, 1.26 V, -40 C, res and cap bcs).
+Figures come from ngspice on the schematics with the kit's models, from the loop model fed by schematic block runs
+at the same corner, or from the RTL in Icarus. Each table says which and names its run. No block is drawn yet, so no
+figure comes from an extracted layout. Corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, res and cap wcs)
+and fast (ff, 1.26 V, -40 C, res and cap bcs). Unless a row says otherwise, a figure is from one run of the bench
+script at each corner with `SIGNOFF_CORNER=C`, the command that `signoff` runs for that bench.
 
 ## Ports of pll_core
 
@@ -24,117 +27,307 @@ from an extracted layout. Each names the deck or bench that produced it and the 
 | band4 ... band0 | in | oscillator band, 0 is the highest frequency |
 | icp4 ... icp0 | in | pump code, I_cp = (5 + icp) x 5 uA |
 
+In pll_core both detector inputs pass through matched sg13g2_buf_2 buffers, and the two divide-by-2 taps
+(logic_clk, cnt_clk) hang behind sg13g2_buf_1 buffers of their own, so the detector sees the same edge on both
+inputs and a load that does not change with the dividers' state.
+
 ## Closed loop
 
-The loop bench (benches/loop.py) presets each corner from its own band sweep (bands 8 to 24 at the edges of the
-lock window), starts the loop with the filter at the locked vctrl and a 1 ns phase error, runs 80 reference cycles,
-and then delays the reference by 300 ps for ten judged cycles. A timed probe of the whole transistor deck (20 ns,
-pump off) decides between the whole transistor settling run and the two-run substitute, which settles with the
-oscillator and dividers as a phase-domain block and then runs the ten cycles on transistors alone. Phase error is
-t_fb - t_ref at the detector's inputs. A judged cycle counts when the oscillator gave 32 cycles between its
-feedback edges and the net charge into the filter (C1 v(c1) + C2 v(vctrl)) has the sign of the error less the
-static error of the settling run.
+The loop bench (benches/loop.py) first runs the model's block runs and calibration at the corner (bench model) and
+presets band, pump code, vctrl and the C1 voltage from it. It refuses a model vctrl more than 0.15 V from V_mid. A
+20 ns probe of the whole transistor deck (pump off) times the deck and finds where the deck itself runs at 5.0 GHz,
+and the run starts there with a 1 ns phase error. The settling run lasts the model's settling length (the cycles
+after which the model's own error stays within 1 % of the step) plus 20 cycles. The whole transistor run is taken
+when the model's block runs, 125 % of the probe's prediction and 3 minutes still fit in 30 minutes of CPU. Otherwise
+two runs serve: the settling run with the oscillator and dividers as one phase-domain block fitted to the deck's
+own frequency and the model's K_vco, then 20 locked cycles and ten judged cycles on transistors alone with the
+reference 300 ps late. Phase error is t_fb - t_ref at the detector's inputs. A judged cycle counts when the
+oscillator gave 32 cycles and the net filter charge (a 1 ns mean around each reference edge) has the sign of the
+error less the settling run's static error.
 
-| Figure | tt | slow | fast | Limit |
+| Figure (schematic, benches/loop.py) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Preset band / vctrl | 16 / 0.554 V | 15 / 0.535 V | 18 / 0.692 V | within 0.15 V of V_mid |
-| K_vco of the preset band | 290 MHz/V | 307 MHz/V | 286 MHz/V | |
-| Probe, CPU per time point | 5.6 ms | 8.3 ms | 9.0 ms | |
-| Choice | whole transistor run | whole transistor run | whole transistor run | |
-| Phase error at the first judged edge | 944 ps | 915 ps | 963 ps | |
-| Largest error over the last ten cycles (lock_typical, lock_corners) | 38.8 ps | 51.9 ps | 67.4 ps | at most 100 ps |
-| Mean error over those cycles | -34.3 ps | -48.7 ps | -58.9 ps | |
+| Model's band / pump code / vctrl | 10 / 10 / 0.625 V | 10 / 8 / 0.591 V | 10 / 13 / 0.693 V | within 0.15 V of V_mid |
+| Deck's own lock vctrl, from V_mid | +0.096 V | +0.059 V | +0.152 V | pump compliance 0.35 to vdd - 0.35 V |
+| Model's settling length | 130 cycles | 152 cycles | 110 cycles | |
+| Probe: whole run / substitute, predicted | 33.9 / 8.4 min | 29.1 / 6.5 min | 22.9 / 6.5 min | |
+| Choice | substitute | substitute | substitute | |
+| Largest error over the last ten cycles (lock_typical, lock_corners) | 4.86 ps | 1.33 ps | 9.63 ps | at most 100 ps |
+| Drift of the mean error between the last two ten-cycle windows | 0.54 ps | 14.7 ps | 3.47 ps | |
+| Static error, mean of the last ten cycles | -4.41 ps | +0.65 ps | -7.95 ps | |
+| Alternation, odd against even cycles | 0.44 ps | 0.51 ps | 0.36 ps | |
+| Skew the detector's input buffers add between ref_in and fb | -7.28 ps | -10.56 ps | -4.67 ps | |
 | Judged cycles that counted (cycles_typical, cycles_corners) | 10 | 10 | 10 | 10 |
-| Power of pll_core in lock | 9.0 mW | 7.6 mW | 10.2 mW | at most 36 mW at tt |
-| CPU of the bench, one core | 782 s | 977 s | 1002 s | 1800 s (CPU budget) |
+| Power of pll_core in lock | 9.07 mW | 7.60 mW | 10.30 mW | at most 36 mW at tt |
+| Model against the settling run (agreement) | 4.38 % | 4.94 % | 8.41 % | at most 20 % |
+| CPU of the bench, one core | 987 s | 935 s | 985 s | 1800 s |
 
-All from the schematic, each from one run of `SIGNOFF_CORNER=C python3 benches/loop.py`. The mean error over the
-last ten cycles still holds some of the settling tail. The static phase error row is judged by the PFD and pump
-bench, which is not built yet.
+The runs are `SIGNOFF_CORNER=C python3 benches/loop.py` on the cells of this edition with the trim constant
+K_T = 500 (band 10, pump codes 10, 8 and 13). The constant was then lowered to 440 (see the loop model), which
+moves the nominal pump code by one or two and was not rerun in the loop bench here. The drift at slow shows that
+the substitute's settling run there still moves by about 15 ps per ten cycles at its end. The model's band table
+comes from the vco bench, whose loads differ from pll_core's, so the deck's own lock point lies 60 to 150 mV above
+the model's. At fast it lies 0.152 V from V_mid, just outside the lock window, though inside the pump's compliance.
+
+Whole transistor settling runs, taken with `--whole` while the detector was being changed, gave lock errors of 1.57
+and 4.79 ps, cycles 10 of 10 and agreement of 12.8 and 11.4 % at tt and fast, in 1605 and 1755 s of CPU. The plots
+below come from the tt run of these.
 
 ![lock transient](plots/lock_transient.png)
 
-The lock transient above is the settling run at tt (`python3 benches/plot_lock.py` on the run folder of
-`SIGNOFF_CORNER=tt python3 benches/loop.py`). The reference moves 300 ps late at 0.53 us, where vctrl drops.
+![model against transistors](plots/loop_agreement.png)
+
+## Loop model
+
+The loop model (model/loop.py, model/calibration.py) takes its parameters from block runs on the schematics at the
+corner, made by the bench itself: the band table of every band at V_lo, V_mid - 0.15 V, V_mid, V_mid + 0.15 V and V_hi
+in one transient, the pump's up and down currents at every code, the detector and pump's net charge against offset
+out to 1.2 ns at the nominal code and their slope at the lock point at codes 0 and 31, V_lo, V_mid and V_hi of
+pll_vforce, R1, C1 and C2 of pll_lf, the dividers' delay and pll_bias's start-up. It runs pll_ctrl's own sequence with
+the constants read from rtl/pll_ctrl_pkg.sv and the counts quantised as the logic counts them. Bandwidth is the
+open-loop unity-gain frequency, with the detector's half-period sampling delay and the dividers' delay in the loop.
+The bandwidth rows take every band after the trim, every gain count within two of the exact difference, and lock
+points at V_mid and V_mid +/- window_v, with the band's local K_vco there. The local gain comes from one varactor
+shape fitted over all 32 bands, which agrees with the tuning curves at typical (the note on the model's design). The
+search window sweeps the target through a band step, eight count phases a window and the bank's capacitance by
++/-10 %. The lock time adds the sequence as the logic bench logs it, the bias start-up and the acquisition of the
+worst residual.
+
+| Figure (model, bench model) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Detector and pump slope at the nominal code, over I_cp | 1.14 | 1.05 | 1.09 | |
+| Nominal band / pump code / gain count | 10 / 8 / 33 | 10 / 6 / 40 | 10 / 11 / 28 | |
+| Bandwidth, lowest (bw_low) | 1.67 MHz | 1.54 MHz | 1.79 MHz | at least 1.4 MHz |
+| Bandwidth, highest (bw_high) | 2.36 MHz | 2.24 MHz | 2.28 MHz | at most 2.6 MHz |
+| Phase margin, lowest (phase_margin) | 55.2 deg | 54.2 deg | 55.1 deg | at least 50 deg |
+| Distance of the locked vctrl from V_mid (search_window) | 0.125 V | 0.134 V | 0.104 V | at most 0.15 V |
+| Reset to lock (lock_time) | 56.1 us | 56.1 us | 56.1 us | at most 80 us |
+| CPU of the bench, one core | 495 s | 462 s | 518 s | |
+
+The runs are `SIGNOFF_CORNER=C python3 benches/loop.py --model-only`, the command of the bench model, with
+K_T = 440. K_T is 500 divided by the detector and pump's measured slope at the lock point at typical (1.14), as the
+trim rule of the architecture allows. With K_T = 500 the highest bandwidth at tt was 2.66 MHz (model). The slope
+moves from 0.85 to 1.07 with code, level and corner (pfdcp), and the model takes the measured value at each code.
+
+The calibration at the gain trim's crossings (`make model-crossings`, model, K_T = 500 and the detector before its
+last change) gave V_hi - V_lo of 0.410 V and a gain count of 43 at the nominal band and 58.8 at band 0 at ss, 105 C,
+res bcs, and 0.234 V with a gain count of 19.4 at band 31 at ff, -40 C, res wcs. Both lie inside the trim's range of
+13 to 97.
+
+On the nominal loop of the architecture's budget (K_vco 280 MHz/V, I_cp 71 uA, N 32, C1 13.2 pF, C2 1.10 pF, R1 21.8
+kohm) the model crosses at 1.99 MHz with 56.7 deg of margin (tests/test_model.py).
+
+## Detector and pump
+
+The pfdcp bench (benches/pfdcp.py) runs pll_bias, pll_pfd, pll_cp, pll_lf and pll_vforce from the operating point,
+with the reference through a kit buffer and the feedback from a pll_tspc_div2 stage, each behind the same tap
+buffer as in pll_core. It reads the up and down currents of all 32 codes at the ends and middle of the lock window
+(DC), the net charge per reference cycle against offset at codes 0 and 31 there (transient, each offset held until
+two successive windows agree), and K_vco from a short oscillator run. The static phase error of each code is the
+offset of zero net charge, from the transient at codes 0 and 31 and the DC mismatch of every code. The spur is the
+narrowband FM sideband of the vctrl ripple at the reference in lock, referred to the oscillator.
+
+| Figure (schematic, benches/pfdcp.py) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Static phase error, worst code and level (static_phase) | 33.0 ps | 35.4 ps | 37.4 ps | at most 60 ps |
+| Same, worst of ten mismatch samples | 41.1 ps | 47.8 ps | 44.7 ps | at most 60 ps |
+| Reference spur (spur, spur_stretch) | -81.0 dBc | -70.5 dBc | -83.8 dBc | at most -42 (-45) dBc |
+| Same, worst of ten mismatch samples | -77.2 dBc | -67.1 dBc | -82.0 dBc | |
+| Slope at the lock point over I_cp, code 0 (window low / mid / high) | 0.95 / 1.07 / 1.02 | 1.00 / 1.00 / 0.93 | 0.96 / 0.85 / 0.97 | |
+| Slope at the lock point over I_cp, code 31 | 1.00 / 1.00 / 0.97 | 0.90 / 0.97 / 0.92 | 1.01 / 1.04 / 0.97 | |
+| UP/DN overlap | 246 ps | 357 ps | 174 ps | |
+| CPU of a run, one core | 149 s | 132 s | 172 s | |
+
+The mismatch samples were run with the kit's mismatch sections and seeds 1 to 10, two at a time, outside signoff
+(the note on the pump's design). The reset delay is longer than the plan's 150 ps at slow, because with a late pulse
+of only three output stage delays the detector's gain near lock was 1.2 to 2.1 times I_cp. The note on the
+lock-point gain records the three attempts. The plan's 3 % on that gain is not met (0.85 to 1.07).
 
 ## Oscillator
 
 The oscillator (pll_vco, pll_bank and the coil in spice/pll_osc.spice) is read by `benches/vco.py`, one transient a
 corner that steps every band across the lock window V_mid +/- 0.15 V, with the tank loaded by pll_div2 and a
-pll_cml2cmos.
+pll_cml2cmos, and a supply step of +/-30 mV at the band nearest 5.0 GHz.
 
-| Figure | tt | slow | fast | Limit |
+| Figure (schematic, bank not drawn yet, benches/vco.py) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lowest band at V_mid + 0.15 V (vco_low) | 4.482 GHz | 4.376 GHz | 4.578 GHz | at most 4.9 GHz |
-| Highest band at V_mid - 0.15 V (vco_high) | 5.878 GHz | 5.921 GHz | 5.812 GHz | at least 5.1 GHz |
-| Least overlap of adjacent bands (vco_overlap) | 28.6 MHz | 24.0 MHz | 36.5 MHz | at least 10 MHz |
-| CPU of the bench, one core | 226 s | 156 s | 160 s | 240 s (CPU budget) |
+| Lowest band at V_mid + 0.15 V (vco_low) | 4.291 GHz | 4.216 GHz | 4.360 GHz | at most 4.9 GHz |
+| Highest band at V_mid - 0.15 V (vco_high) | 5.449 GHz | 5.523 GHz | 5.370 GHz | at least 5.1 GHz |
+| Least overlap of adjacent bands (vco_overlap) | 23.8 MHz | 18.1 MHz | 28.2 MHz | at least 10 MHz |
+| Supply pushing, band 10 | -635 MHz/V | -605 MHz/V | -582 MHz/V | |
+| CPU of the bench, one core | 158 s | 145 s | 157 s | 360 s |
 
-At tt 5.0 GHz falls in band 16 (4.969 to 5.057 GHz across the window), steps near 5 GHz are 38 to 56 MHz, and
-K_vco is 293 MHz/V at band 16, falling from 465 MHz/V at band 0 to 210 MHz/V at band 31 (benches/vco.py and
-benches/vco_curves.py at tt). The tail runs at about 1.5 mA rather than the budgeted 2 mA, because the tank is
-voltage-limited at about 1.0 V peak differential. The core draws 1.95 mW with its bias branches.
+At tt 5.0 GHz falls in band 10. K_vco across the lock window falls from 336 MHz/V at band 0 to 182 MHz/V at band 31
+(271 MHz/V at band 10). The cross-coupled NMOS pair is 64 um, twice the first cut, because at ss, -40 C, 1.14 V the
+bands with bit 4 set did not start. The varactor bias taps have 8.2 pF of cap_cmim each (corners near 90 kHz) and
+settle within 13 us of a supply step, so the supply must be stable for 13 us before rst_n is released. Static
+pushing stays, because the core alone pushes -260 to -290 MHz/V and the taps must follow V_mid.
 
 ![tuning curves](plots/vco_tuning.png)
 
-The tuning curves above come from `python3 benches/vco_curves.py` at tt (every band, vctrl from 0.2 to
-1.0 V, schematic).
+The tuning curves above come from `python3 benches/vco_curves.py` at tt (every band, vctrl from 0.2 to 1.0 V,
+schematic).
 
 ## Coil
 
 model/coil.py enumerates square spirals on TopMetal2 (underpass on TopMetal1) with the spiral model of "On the
 Selection of On-Chip Inductors for the Optimal VCO Design" (Sections II and III) and keeps the least
 L_tank^2 g_tank^2 at 5 GHz for each L_s. The chosen coil (model, `make coil`) is two spirals in series, each of
-2 turns, 270 um outer length, 14 um width and 42 um spacing: L_s 1.199 nH, R_s 4.16 ohm and Q 9.1 at 5 GHz. With
-the tank capacitances of model/tank.toml the bank spans 4.56 to 6.01 GHz at cap bcs and 4.30 to 5.81 GHz at cap wcs
-(model), so both contain 4.9 to 5.1 GHz.
+2 turns, 270 um outer length, 14 um width and 42 um spacing: L_s 1.199 nH, R_s 4.16 ohm and Q 9.1 at 5 GHz. The
+reference's skin term lets current in through one face and its eddy term is the low-frequency limit, so on the 3 um
+TopMetal2 (about 2.3 skin depths at 5 GHz) this Q is pessimistic, likely by up to about 2. With half the R_s the
+oscillator spans 4.24 to 5.39, 4.19 to 5.48 and 4.29 to 5.29 GHz at tt, slow and fast, the least overlap is
+10.6 MHz (slow), the swing at pll_div2's input is 0.52 to 0.60 V a side, and the divider chain counts in every band
+(`make crossings`, schematic).
 
 ![coil figure of merit](plots/coil_fom.png)
 
 The plot above is written by `make coil` (model/coil.py), on the kit's substrate.
 
+## Dividers
+
+The divider bench (benches/tb_div.sp, bench divider) drives pll_div2 with 0.4 V a side, below the least swing the
+oscillator gives at slow, at 4.3, 5.0, 5.5 and 6.0 GHz, and reads the slip of every counting stage through
+pll_cml2cmos and the TSPC chain.
+
+| Figure (schematic, bench divider) | tt | slow | fast | ss, -40 C, 1.14 V | Limit |
+|---|---|---|---|---|---|
+| Worst slip, 4.3 to 6 GHz (divider_count, crossing_ss_cold_divider) | 0.018 | 0.022 | 0.014 | 0.082 | at most 0.5 input periods |
+| clk_out duty cycle at 5 GHz | 50.6 % | 50.6 % | 50.6 % | 51.2 % | |
+
+pll_div2's loads are about 560 ohm, because at ss, -40 C, 1.14 V pll_bias gives only 63 uA on ib_div and the chain
+miscounted at 6 GHz with the first cut's loads.
+
+## Calibration logic
+
+pll_ctrl (rtl/pll_ctrl.sv, constants in rtl/pll_ctrl_pkg.sv) runs on logic_clk, 78.125 MHz from ref_in, and counts
+cnt_clk (f_vco/64) in a clock domain of its own. Each edge of cnt_clk has its own counter and two-flop synchroniser,
+so a window of W logic cycles reads 2 W at 5.0 GHz and a count resolves half a cnt_clk cycle. The frozen counts are
+read in the clk domain only after both acknowledgements have been seen. The loop model reads the same package, so
+the model's calibration uses the logic's own constants.
+
+### Ports of pll_ctrl
+
+| Port | Dir | Meaning |
+|---|---|---|
+| clk | in | logic_clk, 78.125 MHz |
+| rst_n | in | asynchronous reset, released through a two-flop synchroniser in each domain |
+| cnt_clk | in | f_vco/64, own clock domain, both edges counted |
+| pd | out | high in reset and while CTRL.run is 0 |
+| cp_en | out | pump on in ACQUIRE, LOCKED, FAILED and LOST |
+| frc_mid, frc_lo, frc_hi | out | one-hot forcing of vctrl, registered |
+| band[4:0], icp[4:0] | out | 16 and 9 after reset |
+| lock, lol, cal_fail | out | status; lock and lol are also gated by the cnt_clk watchdog |
+| reg_addr[2:0], reg_wdata[7:0], reg_we, reg_rdata[7:0] | in/out | register port, written on the rising clk edge with reg_we, read combinationally |
+
+### Registers
+
+| Addr | Name | Reset | Content |
+|---|---|---|---|
+| 0 | CTRL | 0x03 | [0] run (1 to 0 powers down, 0 to 1 starts), [1] relock enable, [2] band override, [3] pump override, [4] hold open loop at V_mid |
+| 1 | BAND_OVR | 16 | [4:0] band used from the next start when the band override is set |
+| 2 | ICP_OVR | 9 | [4:0] pump code used from the next start when the pump override is set |
+| 3 | STATUS | 0x00 | [0] lock, [1] lol (sticky, write 1 to clear), [2] cal_fail, [3] busy, [7:4] state |
+| 4 | BAND | 16 | band in use |
+| 5 | ICP | 9 | pump code in use |
+| 6 | GAIN | 0 | gain count dn, clamped to 0 to 255 |
+| 7 | COUNT | 0 | last lock-window count less 256, two's complement, saturating at -128 and +127 |
+
+State codes in STATUS: 0 IDLE, 1 POWERUP, 2 SEARCH, 3 NEAREST, 4 GAIN, 5 TRIM, 6 CLOSE, 7 ACQUIRE, 8 LOCKED,
+9 FAILED, 10 HOLD, 11 LOST.
+
+### Calibration sequence and timing
+
+Cycles are of logic_clk (12.8 ns), counted from the release of rst_n, as logged by the logic bench on the tt table.
+Each count window costs 8 cycles beyond its settle time and length, for the synchronisers and the handshake.
+
+| Step | Begins at cycle | What happens |
+|---|---|---|
+| POWERUP | 2 | pd low, bias and oscillator start, vctrl forced to V_mid, 128 cycles |
+| SEARCH | 130 | binary search of the band at V_mid, three windows of 128 cycles and two of 256 |
+| NEAREST | 1146 | the result and its neighbour across the target counted again over 256 cycles, the nearer kept |
+| GAIN | 1706 | n_lo at V_lo and n_hi at V_hi over 1024 cycles each, dn = n_hi - n_lo |
+| TRIM | 3834 | range check 13 <= dn <= 97, then icp = round(440 / dn) - 5 |
+| CLOSE | 3850 | vctrl forced to V_mid for 128 cycles so that C1 follows, then the pump takes over |
+| ACQUIRE | 3978 | lock after three windows of 128 cycles within 1 count of 256 |
+| LOCKED | 4386 | 56.1 us after reset in the logic bench |
+
+Calibration fails (cal_fail, loop closed on the kept band at icp 9) when the search ends at band 0 or 31 more than
+one band step from the target, when dn lies outside 13 to 97, when lock is not reached within 4096 cycles of
+closing, or when a count window gets no acknowledgement within twice its length (a stopped oscillator or divider).
+In lock, two windows 3 or more counts off, a window time-out, or logic_clk stopped for 8 cnt_clk cycles clears lock
+and sets lol, and the logic recalibrates if relock is enabled. Register overrides take effect at the next start.
+
+The varactor bias taps settle within 13 us of a supply step (benches/vco.py note on supply pushing), so the supply
+must be stable for at least 13 us before rst_n is released.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow
+(`make crossings`, schematic): ss at 1.14 V and -40 C, ff at 1.14 V and 105 C, ss with res and cap bcs at 1.14 V and
+105 C and -40 C, ff with res and cap wcs at 1.26 V and -40 C and 105 C, ss at 105 C with res bcs, and ff at -40 C with
+res wcs.
+
+| Block | Worst case over the crossings | Result |
+|---|---|---|
+| pll_bias | start-up at most 617 ns | works |
+| pll_vforce | V_hi - V_lo 0.212 to 0.410 V, output resistance at most 4.54 kohm, leakage at most 711 pA | works, after the V_hi switch was widened |
+| pll_vco | fmin 4.048 to 4.542 GHz, fmax 5.197 to 5.701 GHz, overlap at least 14.6 MHz, swing at least 0.37 V a side | works, after the NMOS pair was doubled; fmax at ff, wcs, 105 C has only 97 MHz of margin |
+| pll_div2, pll_cml2cmos, TSPC | slip at most 0.047 input periods, TSPC ratio 2.000 | works, after pll_div2's loads were raised |
+| pll_pfd | overlap 79 to 154 ps (first-cut reset delay) | works |
+| pll_cp | compliance at code 31 is 7.6 % at ss, 105 C, 1.14 V, res bcs, against 5 % | fails, pending (crossing_ss_hot_pump) |
+
+The detector crossing was run before the reset delay was lengthened and has not been rerun.
+
 ## Blocks
 
-| Block | Figure | tt | slow | fast | Run |
+| Block | Figure | tt | slow | fast | Run (schematic) |
 |---|---|---|---|---|---|
-| pll_bias | ib_cp / ib_div / ib_osc | 10.1 / 100.8 / 106.0 uA | 11.7 / 116.5 / 117.6 uA | 9.1 / 90.7 / 100.5 uA | benches/tb_bias.sp |
-| pll_bias | start-up after pd falls | 485 ns | 642 ns | 349 ns | benches/tb_bias.sp |
-| pll_vforce | V_hi - V_lo | 0.301 V | 0.375 V | 0.252 V | benches/tb_vforce.sp |
-| pll_vforce | output resistance, worst level | 3.36 kohm | 3.89 kohm | 2.83 kohm | benches/tb_vforce.sp |
-| pll_pfd | UP/DN overlap | 107.7 ps | 150.1 ps | 76.9 ps | benches/tb_pfd.sp |
-| pll_cp | UP current at codes 0 / 9 / 31 | 26.9 / 73.1 / 185.2 uA | | | benches/tb_cp.sp |
+| pll_bias | start-up after pd falls | 492 ns | 649 ns | 355 ns | bench model |
+| pll_vforce | V_lo / V_mid / V_hi | 0.452 / 0.600 / 0.752 V | 0.383 / 0.569 / 0.758 V | 0.507 / 0.630 / 0.759 V | bench model |
+| pll_vforce | output resistance at V_hi | 2.84 kohm | 3.21 kohm | 2.48 kohm | benches/tb_vforce.sp |
+| pll_pfd | UP/DN overlap | 249 ps | 362 ps | 175 ps | benches/tb_pfd.sp |
 | pll_cp | compliance, worst code, 0.35 V to vdd - 0.35 V | 2.75 % | 4.18 % | 3.15 % | benches/tb_cp.sp |
-| pll_cp | UP/DN mismatch over the lock window | 4.75 % | 3.89 % | 5.58 % | benches/tb_cp.sp |
-| pll_lf | R1 / C1 / C2 | 21.80 kohm / 13.22 pF / 1.120 pF | 24.33 kohm / 14.54 pF / 1.230 pF | 19.45 kohm / 11.91 pF / 1.010 pF | benches/tb_pfd_lf.sp |
-| pll_div2 | divides at 6 / 5 / 4.3 GHz input | yes | yes | yes | benches/tb_div.sp |
-| pll_div2 | clock input capacitance per side | 26.4 fF | 26.7 fF | 26.1 fF | benches/tb_div_cin.sp |
-| pll_cml2cmos | clk_out duty cycle at 5 GHz | 50.7 % | 51.1 % | 50.3 % | benches/tb_div_nominal.sp |
-| pll_tspc_div2 | toggles at 3 GHz | yes | yes | yes | benches/tb_div_tspc.sp |
+| pll_cp | UP/DN mismatch over the lock window, worst code | 4.76 % | 3.90 % | 5.59 % | benches/pfdcp.py |
+| pll_cp | cascode bias kick a cycle, code 31 | 2.2 mV | 3.5 mV | 1.8 mV | benches/pfdcp.py |
+| pll_lf | R1 / C1 / C2 | 21.80 kohm / 13.22 pF / 1.120 pF | 24.33 kohm / 14.54 pF / 1.230 pF | 19.45 kohm / 11.91 pF / 1.010 pF | bench model |
+| dividers | oscillator edge to fb edge | 562 ps | 777 ps | 423 ps | bench model |
 
-At the ss, 1.14 V, -40 C crossing pll_bias gives only 63 uA on ib_div, and pll_cml2cmos stops following above about
-5.5 GHz input, so the divider chain miscounts at 6 GHz there (benches/tb_div.sp on a copy with the temperature and
-supply changed). Design-review row DR-10 (6 GHz at the slow corner) holds, but this crossing
-does not, and the band search must stay below 5.5 GHz there until the bias or the converter is changed. The notes
-under doc/notes/ give the design of each block and each failure met.
+The notes under doc/notes/ give the design of each block and each failure met.
 
 ## Power at typical
 
-| Block | mW | Run |
+| Block | mW | Run (schematic, tt) |
 |---|---|---|
-| pll_vco with its bias branches | 1.95 | benches/vco.py, tt |
-| pll_div2 | 3.53 | benches/tb_div.sp, tt |
-| pll_cml2cmos, clk_out and divider chain | 1.37 + 1.01 | benches/tb_div.sp, tt |
-| pll_div16 | 0.16 | benches/tb_div.sp, tt |
-| pll_cp at code 9 | 0.57 | benches/tb_cp.sp, tt |
-| pll_pfd | 0.05 | benches/tb_pfd.sp, tt |
-| pll_bias and pll_vforce | 0.35 | benches/tb_vforce.sp, tt |
-
-The whole core in lock is in the closed-loop table above (row power).
+| pll_vco with its bias branches | 2.1 | oscillator deck near 5 GHz (doc/notes on the oscillator) |
+| pll_div2 | 3.40 | benches/tb_div.sp |
+| pll_cml2cmos, clk_out and divider chain | 1.37 + 1.01 | benches/tb_div.sp |
+| pll_div16 | 0.16 | benches/tb_div.sp |
+| pll_cp at code 9 | 0.57 | benches/tb_cp.sp |
+| pll_pfd | 0.07 | benches/tb_pfd.sp |
+| pll_bias and pll_vforce | 0.35 | benches/tb_vforce.sp |
+| whole pll_core in lock | 9.07 | benches/loop.py (row power) |
 
 ## CPU of the benches
 
 | Bench | CPU, one core | Run |
 |---|---|---|
-| vco | 226 s tt, 156 s slow, 160 s fast | `SIGNOFF_CORNER=C python3 benches/vco.py` |
-| loop | 782 s tt, 977 s slow, 1002 s fast | `SIGNOFF_CORNER=C python3 benches/loop.py` |
-| CI, whole | 748 s of wall time | `bash .ci/run` on 8 cores, in a clean clone with an empty HOME |
+| vco | 158 s tt, 145 s slow, 157 s fast | `SIGNOFF_CORNER=C python3 benches/vco.py` |
+| divider | 160 to 179 s a corner | `python3 benches/crossings.py --divider benches/tb_div.sp` |
+| pfdcp | 149 s tt, 132 s slow, 172 s fast; 125 to 216 s a mismatch sample on a loaded machine | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
+| model | 495 s tt, 462 s slow, 518 s fast | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
+| loop | 987 s tt, 935 s slow, 985 s fast (substitute); 1605 and 1755 s whole runs at tt and fast | `SIGNOFF_CORNER=C python3 benches/loop.py` |
+| logic | 39 s | `python3 benches/logic.py` |
+
+## What was run and what was not
+
+- Run: every sign-off bench above at tt, slow and fast by its own script, the pfdcp bench's ten mismatch samples a
+  corner outside signoff, the crossings of every block but the detector's new reset delay, and the logic bench with
+  its planted fault (19 failed checks).
+- Not run after the last change of the trim constant (K_T 500 to 440): the loop bench. The model bench was run with
+  it.
+- Not built: the jitter estimate (.noise and the impulse sensitivity function), the logic's OpenROAD flow, the drawn
+  and extracted bank, and the bank's layout fault. These stand in signoff/pending with the pump's compliance at the
+  ss, 105 C, res bcs crossing.
+- Not measured: the benefit of the varactor tap filters to phase noise, and the oscillator rows on the extracted
+  bank.

@@ -27,7 +27,7 @@ Every window waits for its acknowledgement for at most twice its length. A time-
 
 The outputs are registered decodes of the state, one cycle behind it, so the analog controls never glitch. A relock, a stall seen during calibration and a start from IDLE share one branch that loads POWERUP directly, so pd stays low through a relock. A stall during calibration restarts the calibration whatever CTRL says, because the window that was open has counted cnt_clk for as long as clk was stopped.
 
-The search keeps a trial bit when its count lies above the target, since band 0 is the highest frequency. The nearest-band step counts the result again and then its neighbour across the target. At band 0 or 31 with the target beyond the bank, it counts the inner neighbour instead, which gives the band step in counts. Calibration fails when the distance to the target exceeds that step. The trim checks 14 <= dn <= 111 before a six-cycle restoring division of 2 K_T + dn by 2 dn, so icp = round(K_T / dn) - 5 with halves rounded up.
+The search keeps a trial bit when its count lies above the target, since band 0 is the highest frequency. The nearest-band step counts the result again and then its neighbour across the target. At band 0 or 31 with the target beyond the bank, it counts the inner neighbour instead, which gives the band step in counts. Calibration fails when the distance to the target exceeds that step. The trim checks DN_MIN <= dn <= DN_MAX (13 to 97) before a six-cycle restoring division of 2 K_T + dn by 2 dn, so icp = round(K_T / dn) - 5 with halves rounded up.
 
 ## Timing constraints
 
@@ -58,6 +58,10 @@ An output monitor counts every output that is x or z at each falling clk edge, f
 | corner_tables | tt, slow and fast tables lock with vctrl within 0.15 V of V_mid |
 
 ## Results
+
+The figures below were taken with K_T = 500 and the gain-count range 14 to 111. K_T is now 440, 500 over the
+detector and pump's measured slope at the lock point, and the bench reads the constants from the package, so its
+expected codes follow. The latest run with K_T = 440 gave 375 checks, none failed, no unknown output, in 39 s of CPU.
 
 `signoff sim signoff/pll.toml logic` ran 15 cases with 373 checks, none failed, no unknown output, in 38.3 s of CPU (46.9 s in an earlier run of the same bench on a busier machine). Calibrations of the tt table lock 56.1 µs after reset in the bench.
 
