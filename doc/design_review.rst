@@ -161,22 +161,21 @@ failures that the crossing runs found.
      - Serious
      - The run lasts the model's settling length at the corner (its own error within 1 % of the step) plus 20 cycles,
        and the probe chooses the whole run or the substitute for that length. settle_drift_ps is printed.
-     - Loop bench at tt, slow and fast: 130, 152 and 110 cycles, drift 0.54, 14.7 and 3.47 ps. The drift at slow shows
-       the substitute still moving at its end, which the datasheet says.
+     - Loop bench at tt, slow and fast (CI run): 132, 157 and 111 cycles, drift 0.32, -0.96 and 2.91 ps.
    * - R3-4
      - At slow the loop sat near -49 ps while the detector and pump alone lock within -24 to +6 ps.
      - Serious
      - Both detector inputs pass through matched sg13g2_buf_2 buffers in pll_core, the error is read at the detector,
        and the skew that the buffers add between the core's pins is printed (pin_skew_ps) and left in. Most of the -49
        ps was the unsettled tail and the unmatched edges.
-     - Loop bench static_error_ps -4.4, +0.7 and -8.0 ps at tt, slow and fast, beside pfdcp's 33 to 37 ps worst over
-       every code.
+     - Loop bench static_error_ps -6.8, -4.7 and -7.9 ps at tt, slow and fast (CI run), beside pfdcp's 33 to 37 ps
+       worst over every code.
    * - R3-5
      - The error alternated by about 6 ps every other cycle, because the logic_clk and cnt_clk divide-by-2 taps load
        ref_in and fb by state.
      - Minor
      - sg13g2_buf_1 buffers in front of both taps in pll_core.
-     - Loop bench alternation_ps 0.44, 0.51 and 0.36 ps at tt, slow and fast.
+     - Loop bench alternation_ps 0.43, 0.50 and 0.32 ps at tt, slow and fast (CI run).
    * - R3-6
      - The varactor bias taps were bare fractions of vdd: -493 MHz/V of supply pushing at tt on band 16 (about -200 of
        it through the taps), and 15 to 21 kohm of resistor noise straight onto the varactors.

@@ -17,24 +17,24 @@ at every start.
 
 ## Results
 
-Every figure comes from ngspice on the schematics (no block is drawn yet) or from the loop model fed by schematic
-block runs at the same corner, as the source column says. The runs are the bench scripts that `signoff` runs, each
-run once at each corner with `SIGNOFF_CORNER=C` (loop and model: `python3 benches/loop.py`, which runs the model
-first; pfdcp: `python3 benches/pfdcp.py`). CPU times are of one core.
+Every figure comes from ngspice on the schematics (no block is drawn yet), from the loop model fed by schematic block
+runs at the same corner, or from the RTL, as the source column says. The source names the bench of
+`signoff/pll.toml` that printed it (loop and model both run `benches/loop.py`, the model bench stopping after the
+model's figures).
 
 | Row | Figure at tt / slow / fast | Limit | Source and run |
 |---|---|---|---|
-| lock_typical, lock_corners | 4.86 / 1.33 / 9.63 ps | at most 100 ps | schematic, loop (two-run substitute chosen by the probe) |
+| lock_typical, lock_corners | 6.79 / 6.62 / 9.40 ps | at most 100 ps | schematic, loop (two-run substitute chosen by the probe) |
 | cycles_typical, cycles_corners | 10 / 10 / 10 | 10 | schematic, loop, ten transistor cycles with the reference 300 ps late |
-| power | 9.07 mW (7.60 slow, 10.30 fast) | at most 36 mW at tt | schematic, loop, pll_core in lock |
-| agreement | 4.4 / 4.9 / 8.4 % | at most 20 % | model against the settling run, loop |
+| power | 9.02 mW (7.56 slow, 10.26 fast) | at most 36 mW at tt | schematic, loop, pll_core in lock |
+| agreement | 4.2 / 4.6 / 9.4 % | at most 20 % | model against the settling run, loop |
 | bw_low | 1.67 / 1.54 / 1.79 MHz | at least 1.4 MHz | model, bench model |
 | bw_high | 2.36 / 2.24 / 2.28 MHz | at most 2.6 MHz | model, bench model |
 | phase_margin | 55.2 / 54.2 / 55.1 deg | at least 50 deg | model, bench model |
 | search_window | 0.125 / 0.134 / 0.104 V | at most 0.15 V | model, bench model |
 | lock_time | 56.1 / 56.1 / 56.1 us | at most 80 us | model, bench model |
 | spur, spur_stretch | -81.0 / -70.5 / -83.8 dBc | at most -42 (-45) dBc | schematic, pfdcp, referred to the oscillator |
-| static_phase | 33.0 / 35.4 / 37.4 ps nominal, at most 47.8 ps over ten mismatch samples | at most 60 ps | schematic, pfdcp, every pump code across V_mid +/- 0.15 V |
+| static_phase | 33.0 / 35.4 / 37.4 ps nominal, at most 41.1 / 47.8 / 44.7 ps over ten mismatch samples | at most 60 ps | schematic, pfdcp, every pump code across V_mid +/- 0.15 V |
 | vco_low | 4.291 / 4.216 / 4.360 GHz | at most 4.9 GHz | schematic (bank not drawn yet), vco |
 | vco_high | 5.449 / 5.523 / 5.370 GHz | at least 5.1 GHz | schematic, vco |
 | vco_overlap | 23.8 / 18.1 / 28.2 MHz | at least 10 MHz | schematic, vco |
@@ -45,8 +45,8 @@ first; pfdcp: `python3 benches/pfdcp.py`). CPU times are of one core.
 | jitter, jitter_stretch | not built | at most 1.5 (1.2) ps | the jitter estimate is not built yet |
 | flow_setup, flow_hold, flow_route | not built | | the logic's OpenROAD flow is not built yet |
 
-The figures of static_phase with mismatch come from ten samples a corner run with the kit's mismatch sections and
-seeds 1 to 10 outside signoff. Whole transistor settling runs (no substitute) gave lock errors of 1.6 and 4.8 ps and
+All figures were read from one `signoff run signoff/pll.toml` in a clean clone of this edition (CI, 8 cores), whose
+static_phase row ran ten mismatch samples a corner. Whole transistor settling runs (no substitute) gave lock errors of 1.6 and 4.8 ps and
 agreement of 12.8 and 11.4 % at tt and fast, in runs made while the detector was being changed, so they stand as a
 record only. The datasheet gives the details, the block figures and the CPU of every bench.
 

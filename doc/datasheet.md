@@ -45,29 +45,27 @@ reference 300 ps late. Phase error is t_fb - t_ref at the detector's inputs. A j
 oscillator gave 32 cycles and the net filter charge (a 1 ns mean around each reference edge) has the sign of the
 error less the settling run's static error.
 
-| Figure (schematic, benches/loop.py) | tt | slow | fast | Limit |
+| Figure (schematic, bench loop) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Model's band / pump code / vctrl | 10 / 10 / 0.625 V | 10 / 8 / 0.591 V | 10 / 13 / 0.693 V | within 0.15 V of V_mid |
+| Model's band / pump code / vctrl | 10 / 8 / 0.625 V | 10 / 6 / 0.591 V | 10 / 11 / 0.694 V | within 0.15 V of V_mid |
 | Deck's own lock vctrl, from V_mid | +0.096 V | +0.059 V | +0.152 V | pump compliance 0.35 to vdd - 0.35 V |
-| Model's settling length | 130 cycles | 152 cycles | 110 cycles | |
-| Probe: whole run / substitute, predicted | 33.9 / 8.4 min | 29.1 / 6.5 min | 22.9 / 6.5 min | |
+| Model's settling length | 132 cycles | 157 cycles | 111 cycles | |
+| Probe: whole run / substitute, predicted | 25.6 / 6.5 min | 21.2 / 4.8 min | 23.3 / 6.5 min | |
 | Choice | substitute | substitute | substitute | |
-| Largest error over the last ten cycles (lock_typical, lock_corners) | 4.86 ps | 1.33 ps | 9.63 ps | at most 100 ps |
-| Drift of the mean error between the last two ten-cycle windows | 0.54 ps | 14.7 ps | 3.47 ps | |
-| Static error, mean of the last ten cycles | -4.41 ps | +0.65 ps | -7.95 ps | |
-| Alternation, odd against even cycles | 0.44 ps | 0.51 ps | 0.36 ps | |
-| Skew the detector's input buffers add between ref_in and fb | -7.28 ps | -10.56 ps | -4.67 ps | |
+| Largest error over the last ten cycles (lock_typical, lock_corners) | 6.79 ps | 6.62 ps | 9.40 ps | at most 100 ps |
+| Drift of the mean error between the last two ten-cycle windows | 0.32 ps | -0.96 ps | 2.91 ps | |
+| Static error, mean of the last ten cycles | -6.75 ps | -4.72 ps | -7.91 ps | |
+| Alternation, odd against even cycles | 0.43 ps | 0.50 ps | 0.32 ps | |
+| Skew the detector's input buffers add between ref_in and fb | -7.27 ps | -10.54 ps | -4.67 ps | |
 | Judged cycles that counted (cycles_typical, cycles_corners) | 10 | 10 | 10 | 10 |
-| Power of pll_core in lock | 9.07 mW | 7.60 mW | 10.30 mW | at most 36 mW at tt |
-| Model against the settling run (agreement) | 4.38 % | 4.94 % | 8.41 % | at most 20 % |
-| CPU of the bench, one core | 987 s | 935 s | 985 s | 1800 s |
+| Power of pll_core in lock | 9.02 mW | 7.56 mW | 10.26 mW | at most 36 mW at tt |
+| Model against the settling run (agreement) | 4.22 % | 4.59 % | 9.37 % | at most 20 % |
+| CPU of the bench, one core | 943 s | 892 s | 967 s | 1800 s |
 
-The runs are `SIGNOFF_CORNER=C python3 benches/loop.py` on the cells of this edition with the trim constant
-K_T = 500 (band 10, pump codes 10, 8 and 13). The constant was then lowered to 440 (see the loop model), which
-moves the nominal pump code by one or two and was not rerun in the loop bench here. The drift at slow shows that
-the substitute's settling run there still moves by about 15 ps per ten cycles at its end. The model's band table
-comes from the vco bench, whose loads differ from pll_core's, so the deck's own lock point lies 60 to 150 mV above
-the model's. At fast it lies 0.152 V from V_mid, just outside the lock window, though inside the pump's compliance.
+The runs are the bench loop of `signoff run signoff/pll.toml` in a clean clone of this edition (CI on 8 cores, with
+K_T = 440). The model's band table comes from the vco bench, whose loads differ from pll_core's, so the deck's own
+lock point lies 60 to 150 mV above the model's. At fast it lies 0.152 V from V_mid, just outside the lock window,
+though inside the pump's compliance.
 
 Whole transistor settling runs, taken with `--whole` while the detector was being changed, gave lock errors of 1.57
 and 4.79 ps, cycles 10 of 10 and agreement of 12.8 and 11.4 % at tt and fast, in 1605 and 1755 s of CPU. The plots
@@ -306,7 +304,7 @@ The notes under doc/notes/ give the design of each block and each failure met.
 | pll_cp at code 9 | 0.57 | benches/tb_cp.sp |
 | pll_pfd | 0.07 | benches/tb_pfd.sp |
 | pll_bias and pll_vforce | 0.35 | benches/tb_vforce.sp |
-| whole pll_core in lock | 9.07 | benches/loop.py (row power) |
+| whole pll_core in lock | 9.02 | bench loop (row power) |
 
 ## CPU of the benches
 
@@ -316,7 +314,7 @@ The notes under doc/notes/ give the design of each block and each failure met.
 | divider | 160 to 179 s a corner | `python3 benches/crossings.py --divider benches/tb_div.sp` |
 | pfdcp | 149 s tt, 132 s slow, 172 s fast; 125 to 216 s a mismatch sample on a loaded machine | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
 | model | 495 s tt, 462 s slow, 518 s fast | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
-| loop | 987 s tt, 935 s slow, 985 s fast (substitute); 1605 and 1755 s whole runs at tt and fast | `SIGNOFF_CORNER=C python3 benches/loop.py` |
+| loop | 943 s tt, 892 s slow, 967 s fast (substitute, CI run); 1605 and 1755 s whole runs at tt and fast | `SIGNOFF_CORNER=C python3 benches/loop.py` |
 | logic | 39 s | `python3 benches/logic.py` |
 
 ## What was run and what was not
@@ -324,8 +322,8 @@ The notes under doc/notes/ give the design of each block and each failure met.
 - Run: every sign-off bench above at tt, slow and fast by its own script, the pfdcp bench's ten mismatch samples a
   corner outside signoff, the crossings of every block but the detector's new reset delay, and the logic bench with
   its planted fault (19 failed checks).
-- Not run after the last change of the trim constant (K_T 500 to 440): the loop bench. The model bench was run with
-  it.
+- The pfdcp figures with mismatch and the loop and model figures at K_T = 440 were read again from the CI run of
+  this edition (`signoff run signoff/pll.toml` in a clean clone), and agree with the tables above.
 - Not built: the jitter estimate (.noise and the impulse sensitivity function), the logic's OpenROAD flow, the drawn
   and extracted bank, and the bank's layout fault. These stand in signoff/pending with the pump's compliance at the
   ss, 105 C, res bcs crossing.
