@@ -136,8 +136,8 @@ narrowband FM sideband of the vctrl ripple at the reference in lock, referred to
 | UP/DN overlap | 246 ps | 357 ps | 174 ps | |
 | CPU of a run, one core | 149 s | 132 s | 172 s | |
 
-The mismatch samples were run with the kit's mismatch sections and seeds 1 to 10, two at a time, outside signoff
-(the note on the pump's design). The reset delay is longer than the plan's 150 ps at slow, because with a late pulse
+The mismatch samples are those of the static_phase row in the CI run of this edition (the kit's mismatch sections,
+seeds 1 to 10). The reset delay is longer than the plan's 150 ps at slow, because with a late pulse
 of only three output stage delays the detector's gain near lock was 1.2 to 2.1 times I_cp. The note on the
 lock-point gain records the three attempts. The plan's 3 % on that gain is not met (0.85 to 1.07).
 
@@ -316,6 +316,13 @@ The notes under doc/notes/ give the design of each block and each failure met.
 | model | 495 s tt, 462 s slow, 518 s fast | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
 | loop | 943 s tt, 892 s slow, 967 s fast (substitute, CI run); 1605 and 1755 s whole runs at tt and fast | `SIGNOFF_CORNER=C python3 benches/loop.py` |
 | logic | 39 s | `python3 benches/logic.py` |
+
+In the CI run of this edition (`bash .ci/run` in a clean clone, 8 cores, empty HOME) the install and tests took
+about 5 minutes and the sign-off's benches 29 minutes (1734 s). The three planted faults then rerun their rows with
+2 cores each. The pump's fault reruns the sampled static_phase row, 33 runs of about 3.5 minutes, which takes
+about an hour, so the whole CI run comes to about an hour and a half, over the 45 minutes aimed at. Aiming that
+fault at a row without samples would remove most of it, but no slip in the pump that the bench can still measure
+lifts the spur above -67 dBc (the comment on the fault in signoff/pll.toml).
 
 ## What was run and what was not
 

@@ -74,7 +74,7 @@ benches/pfdcp.py with the pump driven by pll_pfd and loaded by pll_lf and pll_vf
 | largest kick on vcp or vcn, and what is left 1 ns after the edge, mV | 1.52, 0.09 | 2.30, 0.19 | 1.25, 0.10 |
 | CPU, s | 127 | 113 | 140 |
 
-With the ten mismatch samples of each corner (the kit's mismatch sections, seeds 1 to 10, as signoff runs the row), the static phase error is at most 30.5 ps at tt, 36.8 ps at slow and 37.5 ps at fast, and the spur at most −81.2, −74.9 and −82.7 dBc. A sample run takes 90 to 157 s of CPU.
+With the ten mismatch samples of each corner (the kit's mismatch sections, seeds 1 to 10, as signoff runs the row), the static phase error was at most 30.5 ps at tt, 36.8 ps at slow and 37.5 ps at fast, and the spur at most −81.2, −74.9 and −82.7 dBc, with the detector's first reset delay. With the longer reset delay of the lock-point fix (the note on the lock-point gain, attempt 3) the CI run of `signoff run signoff/pll.toml` gives at most 41.1, 47.8 and 44.7 ps and −77.2, −67.1 and −82.0 dBc. A sample run takes 90 to 216 s of CPU.
 
 benches/tb_cp_charge.sp drives the pump from kit inverters with equal pulses. Its figures in earlier versions of this note were taken with the first switch drivers and are superseded by pfdcp.
 
