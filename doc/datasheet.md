@@ -320,7 +320,7 @@ The notes under doc/notes/ give the design of each block and each failure met.
 In the CI run of this edition (`bash .ci/run` in a clean clone, 8 cores, empty HOME) the install and tests took
 about 5 minutes and the sign-off's benches 29 minutes (1734 s). The three planted faults then rerun their rows with
 2 cores each. The pump's fault reruns the sampled static_phase row, 33 runs of about 3.5 minutes, which takes
-about an hour, so the whole CI run comes to about an hour and a half, over the 45 minutes aimed at. Aiming that
+about an hour, so the whole CI run comes to about 100 minutes, over the 45 minutes aimed at. Aiming that
 fault at a row without samples would remove most of it, but no slip in the pump that the bench can still measure
 lifts the spur above -67 dBc (the comment on the fault in signoff/pll.toml).
 
