@@ -91,4 +91,6 @@ With the detector alone (benches/tb_pfd.sp on this attempt's cells) the overlap 
 
 The overlap moved because the detector's gain settles near 1 only once the late pulse is several output stage delays long, and the architecture had held it to 150 ps at slow only to protect the static phase error. The cost is about 10 ps of nominal static phase error at every corner. The worst point is now code 0 at one end of the lock window: the longer overlap lets the DN cascode node recover through the out switch (attempt 2), and aligning the complementary outputs moves part of that error to the bottom of the window. With the mismatch samples (the kit's mismatch sections, seeds 1 to 10) the worst is 47.8 ps at slow and 44.7 ps at fast, inside the 60 ps limit.
 
-Attempt 3 is not in the cells yet. In one of the ten samples at tt (seed 3) pfdcp stops at code 0 and V_mid − 0.15 V. Next to the lock point, at −26.1 ps, the net charge alternates between +0.010 and −0.011 fC from one cycle to the next through all sixteen cycles of the long hold, so no two successive windows agree within the 0.016 fC that the bench allows there and the run gives no figure. The UP and DN charges that cancel during the overlap are about 6 fC each at code 0 at tt, more than twice what they were with the 108 ps overlap, and the alternation is about 0.3 % of them from peak to peak. The bench's agreement rule has to cover such a steady alternation before the cells can take this attempt. The other samples at tt give at most 41.1 ps.
+Attempt 3 first stayed out of the cells, because in one of the ten samples at tt (seed 3) pfdcp stops at code 0 and V_mid − 0.15 V. Next to the lock point, at −26.1 ps, the net charge alternates between +0.010 and −0.011 fC from one cycle to the next through all sixteen cycles of the long hold, so no two successive windows agree within the 0.016 fC that the bench allows there and the run gives no figure. The UP and DN charges that cancel during the overlap are about 6 fC each at code 0 at tt, more than twice what they were with the 108 ps overlap, and the alternation is about 0.3 % of them from peak to peak. The other samples at tt gave at most 41.1 ps.
+
+The alternation follows the feedback's divide-by-2 stage, whose state changes every cycle. The bench now compares windows of two cycles where no two single cycles agree over the long hold, so a steady two-cycle pattern counts by its mean and a growing one still fails (tests/test_pfdcp.py). With that, seed 3 at tt gives 33.8 ps, and attempt 3 is in the cells. In the CI run of `signoff run signoff/pll.toml` the static phase error is at most 41.1, 47.8 and 44.7 ps over the ten samples at tt, slow and fast, and the loop model's bandwidth is 1.54 to 2.36 MHz with at least 54.2 degrees of margin once K_T is 440 (see the note on the model's design).

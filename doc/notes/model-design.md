@@ -100,4 +100,4 @@ With the blocks above, a K_T of 440 (DN_MIN 13, DN_MAX 97) instead of 500 puts e
 | 440 | 1.67 / 2.37 MHz, 55.1° | 1.53 / 2.24 MHz, 54.2° | 1.74 / 2.28 MHz, 55.0° |
 | 430 | 1.65 / 2.32 MHz, 55.3° | 1.49 / 2.21 MHz, 54.4° | 1.71 / 2.22 MHz, 54.8° |
 
-This agrees with 500 divided by K_d at the nominal code at tt (1.14). The K_d of each code is taken from the runs at K_T = 500, because the nominal code, and so the code of the measured charge curve, moves with K_T.
+This agrees with 500 divided by K_d at the nominal code at tt (1.14). The package now holds K_T = 440 with DN_MIN 13 and DN_MAX 97, and the CI run of `signoff run signoff/pll.toml` gives 1.67 to 2.36, 1.54 to 2.24 and 1.79 to 2.28 MHz with at least 54.2 degrees at tt, slow and fast (model). With K_T = 500 the highest bandwidth at tt was 2.66 MHz, over the limit. The K_d of each code is taken from the runs at K_T = 500, because the nominal code, and so the code of the measured charge curve, moves with K_T.
