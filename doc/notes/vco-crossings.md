@@ -78,7 +78,7 @@ tb_cp.sp and tb_pfd.sp were run last, as they stood in the tree, with `python3 b
 | ss_hot_res_bcs | 7.62 %, 5.09 % (fails) | 154 ps, 22 ps | 7, 118 |
 | ff_cold_res_wcs | 3.79 %, 6.95 % | 79 ps, 8 ps | 7, 110 |
 
-At ss, 105 °C, 1.14 V with res bcs the up current at code 31 falls by 7.6 % toward the top of the compliance range. That case was not mended here and stands in the pending list as crossing_ss_hot_pump. The detector drives the right way 96 to 98 % of the time at every crossing, but at ff, 105 °C, 1.26 V with res and cap wcs all four switches are fully on together for only 1 ps.
+At ss, 105 °C, 1.14 V with res bcs the up current at code 31 falls by 7.6 % toward the top of the compliance range. That case was not mended here and stands in the pending list as crossing_ss_hot_pump. The detector drives the right way 96 to 98 % of the time at every crossing, but at ff, 105 °C, 1.26 V with res and cap wcs all four switches are fully on together for only 1 ps. These detector figures are of the first reset delay; the detector was not run at the crossings again after its reset delay was lengthened.
 
 ## Coil with half its R_s
 
