@@ -317,12 +317,12 @@ The notes under doc/notes/ give the design of each block and each failure met.
 | loop | 943 s tt, 892 s slow, 967 s fast (substitute, CI run); 1605 and 1755 s whole runs at tt and fast | `SIGNOFF_CORNER=C python3 benches/loop.py` |
 | logic | 39 s | `python3 benches/logic.py` |
 
-In the CI run of this edition (`bash .ci/run` in a clean clone, 8 cores, empty HOME) the install and tests took
-about 5 minutes and the sign-off's benches 29 minutes (1734 s). The three planted faults then rerun their rows with
-2 cores each. The pump's fault reruns the sampled static_phase row, 33 runs of about 3.5 minutes, which takes
-about an hour, so the whole CI run comes to about 100 minutes, over the 45 minutes aimed at. Aiming that
-fault at a row without samples would remove most of it, but no slip in the pump that the bench can still measure
-lifts the spur above -67 dBc (the comment on the fault in signoff/pll.toml).
+In the last whole CI run (`bash .ci/run` in a clean clone, 8 cores, empty HOME) the install and tests took
+about 5 minutes and the sign-off's benches 32 minutes (1935 s). Each planted fault reruns its rows with 2 jobs.
+The pump's DN-source fault reruns the sampled static_phase row, 33 runs of about 3.5 minutes, and passed the fault
+stage's 60-minute time-out in that run, so it now runs only with the release sign-off. The pump's CI fault is the
+ib diode drawn at four fingers, which halves I_cp at every code and is judged by bw_low (bench model at slow with
+the fault applied gave bw_min_mhz 0.948 against 1.4, schematic). The whole CI run has not been repeated since.
 
 ## What was run and what was not
 
