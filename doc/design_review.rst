@@ -56,7 +56,8 @@ failures that the crossing runs found.
      - Reset delay sized for 150 ps at the slow corner, and up/down mismatch within 20 %.
      - pfdcp bench with ten mismatch samples at tt, slow and fast (row static_phase). The overlap has since grown
        (R3-1, attempt 3) and the row still holds, see R3-1. The planted fault of a DN source at five of eight
-       fingers fails the row.
+       fingers runs with the release sign-off; its reruns in the last CI run read 227 to 255 ps before the fault
+       stage's time-out stopped them.
    * - DR-6
      - Ten cycles started exactly in lock carry zero net charge, so drift sets the sign and a working loop can score
        below ten.
