@@ -4,9 +4,9 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists coil test lock plots bringup clean osc-tables logic model-crossings crossings
+.PHONY: all netlists coil layout test lock plots bringup clean osc-tables logic model-crossings crossings
 
-all: netlists coil
+all: netlists coil layout
 
 netlists: $(NETLISTS)
 
@@ -25,16 +25,39 @@ build/spice/pll_coil.spice: model/coil.py model/tank.toml
 	@mkdir -p build/spice doc/plots
 	$(PYTHON) -m model.coil --out $@ --plot doc/plots/coil_fom.png
 
+# BANK LAYOUT
+# Magic draws the bank with the kit's generators; KLayout then adds the EXTBlock layer that Magic leaves off rppd.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/pll_bank.gds build/layout/pll_bank.spice
+
+build/layout/pll_bank.gds: layout/pll_bank.tcl layout/finish_gds.py
+	@mkdir -p build/layout
+	rm -f build/layout/pll_bank_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pll_bank.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/finish_gds.py build/layout/pll_bank_magic.gds $@
+
+# signoff's own extraction, with each switch's fingers merged back into one multi-finger device, which is what
+# the benches simulate
+build/layout/pll_bank.spice: build/layout/pll_bank.gds build/cells/pll_bank.spice layout/merge_fingers.py
+	signoff extract signoff/bank.toml pll_bank -D merged=
+	$(PYTHON) layout/merge_fingers.py build/extracted/pll_bank.spice $@
+
 # PLOTS
 # Both runs take minutes of CPU; the lock transient comes from a settling run at typical.
-plots: doc/plots/vco_tuning.png doc/plots/lock_transient.png doc/plots/loop_agreement.png
+plots: doc/plots/vco_tuning.png doc/plots/lock_transient.png doc/plots/loop_agreement.png doc/plots/bank_layout.png
 
-doc/plots/vco_tuning.png: benches/vco_curves.py benches/vco.py spice/pll_osc.spice build/spice/pll_coil.spice $(NETLISTS)
+doc/plots/bank_layout.png: build/layout/pll_bank.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py build/layout/pll_bank.gds $@
+
+doc/plots/vco_tuning.png: benches/vco_curves.py benches/vco.py spice/pll_osc.spice build/spice/pll_coil.spice $(NETLISTS) \
+  build/layout/pll_bank.spice
 	$(PYTHON) benches/vco_curves.py
 
 # The whole transistor settling run at typical, whatever its probe says; its figures are kept in loop_whole.txt
 doc/plots/lock_transient.png doc/plots/loop_agreement.png &: benches/loop.py benches/plot_lock.py spice/pll_core.spice \
-  spice/pll_div16.spice spice/pll_osc.spice $(NETLISTS) build/spice/pll_coil.spice
+  spice/pll_div16.spice spice/pll_osc.spice $(NETLISTS) build/layout/pll_bank.spice build/spice/pll_coil.spice
 	@mkdir -p build/work/plots
 	SIGNOFF_CORNER=tt SIGNOFF_DIR=build/work/plots $(PYTHON) benches/loop.py --whole > build/work/plots/loop_whole.txt
 	$(PYTHON) benches/plot_lock.py build/work/plots/loop_settle doc/plots/lock_transient.png \

@@ -25,36 +25,28 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 lab=band0}
 C {lab_pin.sym} 20 170 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
 T {inverter pull-up, 2 x the NMOS} 80 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CP0 model=cap_cmim w=3.83u l=3.83u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CP0 model=cap_cmim w=4.04u l=4.04u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 0 430 0 0 {name=l10 lab=a0}
-T {unit 22.6 fF, 15 fF per band step with the switch off-capacitance} 80 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MS0 l=0.13u w=20u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit 25.1 fF, 8.0 fF of differential step on the extracted bank at tt} 80 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MS0 l=0.13u w=14u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l11 lab=a0}
 C {lab_pin.sym} -20 600 0 0 {name=l12 lab=band0}
 C {lab_pin.sym} 20 630 0 0 {name=l13 lab=b0}
 C {lab_pin.sym} 20 600 0 0 {name=l14 lab=vss}
-T {switch, 20 um a unit: bank Q near 85 when on, C_on/C_off of 3} 80 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CN0 model=cap_cmim w=3.83u l=3.83u m=1 spiceprefix=X}
+T {switch, 14 um in 5 fingers of 2.8 um: an odd count puts equal junction area on a0 and b0} 80 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CN0 model=cap_cmim w=4.04u l=4.04u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l15 lab=outn}
 C {lab_pin.sym} 0 830 0 0 {name=l16 lab=b0}
 T {matched to CP0} 80 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=RA0 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 370 0 0 {name=l17 lab=a0}
 C {lab_pin.sym} 300 430 0 0 {name=l18 lab=off0}
-T {bias, 21 kohm at bit 0 and 1/weight above, so every bit settles alike and the off bank keeps Q near 11} 380 370 0 0 0.2 0.2 {}
+T {bias, 21 kohm at bit 0 and 1/weight above, so every bit settles alike} 380 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=RB0 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 770 0 0 {name=l19 lab=b0}
 C {lab_pin.sym} 300 830 0 0 {name=l20 lab=off0}
 T {matched to RA0} 380 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=CWA0 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 370 0 0 {name=l21 lab=a0}
-C {lab_pin.sym} 600 430 0 0 {name=l22 lab=vss}
-T {estimated wire load, 1f} 680 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=CWB0 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 770 0 0 {name=l23 lab=b0}
-C {lab_pin.sym} 600 830 0 0 {name=l24 lab=vss}
-T {estimated wire load, 1f} 680 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l25 lab=off1}
 C {lab_pin.sym} 980 0 0 0 {name=l26 lab=band1}
@@ -67,17 +59,22 @@ C {lab_pin.sym} 980 200 0 0 {name=l30 lab=band1}
 C {lab_pin.sym} 1020 170 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 200 0 0 {name=l32 lab=vdd}
 T {inverter pull-up, 2 x the NMOS} 1080 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=CP1 model=cap_cmim w=5.438u l=5.438u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=CP1 model=cap_cmim w=5.61u l=5.61u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=l33 lab=outp}
 C {lab_pin.sym} 1000 430 0 0 {name=l34 lab=a1}
-T {2 x the unit area with the perimeter term included, for a binary step} 1080 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MS1 l=0.13u w=40u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sized for 2 x bit 0's step on the extracted bank, where the small bits lose most to switch and wiring} 1080 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MS1A l=0.13u w=14u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1000 0 0 {name=MS1B l=0.13u w=14u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 970 0 0 {name=l1000 lab=a1}
+C {lab_pin.sym} 680 1000 0 0 {name=l1001 lab=band1}
+C {lab_pin.sym} 720 1030 0 0 {name=l1002 lab=b1}
+C {lab_pin.sym} 720 1000 0 0 {name=l1003 lab=vss}
 C {lab_pin.sym} 1020 570 0 0 {name=l35 lab=a1}
 C {lab_pin.sym} 980 600 0 0 {name=l36 lab=band1}
 C {lab_pin.sym} 1020 630 0 0 {name=l37 lab=b1}
 C {lab_pin.sym} 1020 600 0 0 {name=l38 lab=vss}
-T {switch, 2 x bit 0} 1080 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=CN1 model=cap_cmim w=5.438u l=5.438u m=1 spiceprefix=X}
+T {switch, 2 x bit 0, two rows of 5 fingers} 1080 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=CN1 model=cap_cmim w=5.61u l=5.61u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 770 0 0 {name=l39 lab=outn}
 C {lab_pin.sym} 1000 830 0 0 {name=l40 lab=b1}
 T {matched to CP1} 1080 770 0 0 0.2 0.2 {}
@@ -89,14 +86,6 @@ C {sg13g2_pr/rppd.sym} 1300 800 0 0 {name=RB1 w=0.5u l=20u model=rppd body=vss s
 C {lab_pin.sym} 1300 770 0 0 {name=l43 lab=b1}
 C {lab_pin.sym} 1300 830 0 0 {name=l44 lab=off1}
 T {matched to RA1} 1380 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 400 0 0 {name=CWA1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 370 0 0 {name=l45 lab=a1}
-C {lab_pin.sym} 1600 430 0 0 {name=l46 lab=vss}
-T {estimated wire load, 2f} 1680 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=CWB1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 770 0 0 {name=l47 lab=b1}
-C {lab_pin.sym} 1600 830 0 0 {name=l48 lab=vss}
-T {estimated wire load, 2f} 1680 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l49 lab=off2}
 C {lab_pin.sym} 1980 0 0 0 {name=l50 lab=band2}
@@ -109,17 +98,22 @@ C {lab_pin.sym} 1980 200 0 0 {name=l54 lab=band2}
 C {lab_pin.sym} 2020 170 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 2020 200 0 0 {name=l56 lab=vdd}
 T {inverter pull-up, 2 x the NMOS} 2080 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=CP2 model=cap_cmim w=7.713u l=7.713u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=CP2 model=cap_cmim w=7.77u l=7.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 370 0 0 {name=l57 lab=outp}
 C {lab_pin.sym} 2000 430 0 0 {name=l58 lab=a2}
-T {4 x the unit area with the perimeter term included, for a binary step} 2080 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MS2 l=0.13u w=80u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sized for 4 x bit 0's step on the extracted bank} 2080 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MS2A l=0.13u w=28u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1000 2 1 {name=MS2B l=0.13u w=28u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 970 0 0 {name=l1004 lab=a2}
+C {lab_pin.sym} 1680 1000 0 0 {name=l1005 lab=band2}
+C {lab_pin.sym} 1720 1030 0 0 {name=l1006 lab=b2}
+C {lab_pin.sym} 1720 1000 0 0 {name=l1007 lab=vss}
 C {lab_pin.sym} 2020 570 0 0 {name=l59 lab=a2}
 C {lab_pin.sym} 1980 600 0 0 {name=l60 lab=band2}
 C {lab_pin.sym} 2020 630 0 0 {name=l61 lab=b2}
 C {lab_pin.sym} 2020 600 0 0 {name=l62 lab=vss}
-T {switch, 4 x bit 0} 2080 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=CN2 model=cap_cmim w=7.713u l=7.713u m=1 spiceprefix=X}
+T {switch, 4 x bit 0, two rows of 10 fingers, the second drawn with a and b swapped so both sides see equal junctions} 2080 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=CN2 model=cap_cmim w=7.77u l=7.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 770 0 0 {name=l63 lab=outn}
 C {lab_pin.sym} 2000 830 0 0 {name=l64 lab=b2}
 T {matched to CP2} 2080 770 0 0 0.2 0.2 {}
@@ -131,14 +125,6 @@ C {sg13g2_pr/rppd.sym} 2300 800 0 0 {name=RB2 w=0.5u l=10u model=rppd body=vss s
 C {lab_pin.sym} 2300 770 0 0 {name=l67 lab=b2}
 C {lab_pin.sym} 2300 830 0 0 {name=l68 lab=off2}
 T {matched to RA2} 2380 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 400 0 0 {name=CWA2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2600 370 0 0 {name=l69 lab=a2}
-C {lab_pin.sym} 2600 430 0 0 {name=l70 lab=vss}
-T {estimated wire load, 4f} 2680 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 800 0 0 {name=CWB2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2600 770 0 0 {name=l71 lab=b2}
-C {lab_pin.sym} 2600 830 0 0 {name=l72 lab=vss}
-T {estimated wire load, 4f} 2680 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MN3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l73 lab=off3}
 C {lab_pin.sym} 2980 0 0 0 {name=l74 lab=band3}
@@ -154,13 +140,18 @@ T {inverter pull-up, 2 x the NMOS} 3080 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 400 0 0 {name=CP3 model=cap_cmim w=10.929u l=10.929u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 370 0 0 {name=l81 lab=outp}
 C {lab_pin.sym} 3000 430 0 0 {name=l82 lab=a3}
-T {8 x the unit area with the perimeter term included, for a binary step} 3080 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 600 0 0 {name=MS3 l=0.13u w=160u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sized for 8 x bit 0's step on the extracted bank} 3080 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 600 0 0 {name=MS3A l=0.13u w=56u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1000 2 1 {name=MS3B l=0.13u w=56u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 970 0 0 {name=l1008 lab=a3}
+C {lab_pin.sym} 2680 1000 0 0 {name=l1009 lab=band3}
+C {lab_pin.sym} 2720 1030 0 0 {name=l1010 lab=b3}
+C {lab_pin.sym} 2720 1000 0 0 {name=l1011 lab=vss}
 C {lab_pin.sym} 3020 570 0 0 {name=l83 lab=a3}
 C {lab_pin.sym} 2980 600 0 0 {name=l84 lab=band3}
 C {lab_pin.sym} 3020 630 0 0 {name=l85 lab=b3}
 C {lab_pin.sym} 3020 600 0 0 {name=l86 lab=vss}
-T {switch, 8 x bit 0} 3080 570 0 0 0.2 0.2 {}
+T {switch, 8 x bit 0, two rows of 20 fingers, a and b swapped in the second} 3080 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 800 0 0 {name=CN3 model=cap_cmim w=10.929u l=10.929u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 770 0 0 {name=l87 lab=outn}
 C {lab_pin.sym} 3000 830 0 0 {name=l88 lab=b3}
@@ -173,14 +164,6 @@ C {sg13g2_pr/rppd.sym} 3300 800 0 0 {name=RB3 w=0.5u l=5u model=rppd body=vss sp
 C {lab_pin.sym} 3300 770 0 0 {name=l91 lab=b3}
 C {lab_pin.sym} 3300 830 0 0 {name=l92 lab=off3}
 T {matched to RA3} 3380 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3600 400 0 0 {name=CWA3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 3600 370 0 0 {name=l93 lab=a3}
-C {lab_pin.sym} 3600 430 0 0 {name=l94 lab=vss}
-T {estimated wire load, 8f} 3680 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3600 800 0 0 {name=CWB3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 3600 770 0 0 {name=l95 lab=b3}
-C {lab_pin.sym} 3600 830 0 0 {name=l96 lab=vss}
-T {estimated wire load, 8f} 3680 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MN4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 0 {name=l97 lab=off4}
 C {lab_pin.sym} 3980 0 0 0 {name=l98 lab=band4}
@@ -196,13 +179,28 @@ T {inverter pull-up, 2 x the NMOS} 4080 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4000 400 0 0 {name=CP4 model=cap_cmim w=15.479u l=15.479u m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 370 0 0 {name=l105 lab=outp}
 C {lab_pin.sym} 4000 430 0 0 {name=l106 lab=a4}
-T {16 x the unit area with the perimeter term included, for a binary step} 4080 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 600 0 0 {name=MS4 l=0.13u w=320u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sized for 16 x bit 0's step on the extracted bank} 4080 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 600 0 0 {name=MS4A l=0.13u w=56u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1000 2 1 {name=MS4B l=0.13u w=56u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 970 0 0 {name=l1012 lab=a4}
+C {lab_pin.sym} 3680 1000 0 0 {name=l1013 lab=band4}
+C {lab_pin.sym} 3720 1030 0 0 {name=l1014 lab=b4}
+C {lab_pin.sym} 3720 1000 0 0 {name=l1015 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1300 0 0 {name=MS4C l=0.13u w=56u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 1270 0 0 {name=l1016 lab=a4}
+C {lab_pin.sym} 3680 1300 0 0 {name=l1017 lab=band4}
+C {lab_pin.sym} 3720 1330 0 0 {name=l1018 lab=b4}
+C {lab_pin.sym} 3720 1300 0 0 {name=l1019 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1600 2 1 {name=MS4D l=0.13u w=56u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 1570 0 0 {name=l1020 lab=a4}
+C {lab_pin.sym} 3680 1600 0 0 {name=l1021 lab=band4}
+C {lab_pin.sym} 3720 1630 0 0 {name=l1022 lab=b4}
+C {lab_pin.sym} 3720 1600 0 0 {name=l1023 lab=vss}
 C {lab_pin.sym} 4020 570 0 0 {name=l107 lab=a4}
 C {lab_pin.sym} 3980 600 0 0 {name=l108 lab=band4}
 C {lab_pin.sym} 4020 630 0 0 {name=l109 lab=b4}
 C {lab_pin.sym} 4020 600 0 0 {name=l110 lab=vss}
-T {switch, 16 x bit 0} 4080 570 0 0 0.2 0.2 {}
+T {switch, 16 x bit 0, four rows of 20 fingers, a and b swapped in alternate rows} 4080 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4000 800 0 0 {name=CN4 model=cap_cmim w=15.479u l=15.479u m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 770 0 0 {name=l111 lab=outn}
 C {lab_pin.sym} 4000 830 0 0 {name=l112 lab=b4}
@@ -215,11 +213,3 @@ C {sg13g2_pr/rppd.sym} 4300 800 0 0 {name=RB4 w=0.5u l=2.5u model=rppd body=vss 
 C {lab_pin.sym} 4300 770 0 0 {name=l115 lab=b4}
 C {lab_pin.sym} 4300 830 0 0 {name=l116 lab=off4}
 T {matched to RA4} 4380 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4600 400 0 0 {name=CWA4 model=cparasitic C=16f spiceprefix=X}
-C {lab_pin.sym} 4600 370 0 0 {name=l117 lab=a4}
-C {lab_pin.sym} 4600 430 0 0 {name=l118 lab=vss}
-T {estimated wire load, 16f} 4680 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4600 800 0 0 {name=CWB4 model=cparasitic C=16f spiceprefix=X}
-C {lab_pin.sym} 4600 770 0 0 {name=l119 lab=b4}
-C {lab_pin.sym} 4600 830 0 0 {name=l120 lab=vss}
-T {estimated wire load, 16f} 4680 770 0 0 0.2 0.2 {}
