@@ -61,15 +61,19 @@ def header():
     return "\n".join(lines) + "\n"
 
 
+# Drawn cells are simulated from their extraction, as signoff does.
+DRAWN = {"pll_bank": "build/layout/pll_bank.spice"}
+
+
 def netlist(cells):
-    """The leaf cells: signoff's netlist where it runs us, else our own build of the schematics."""
+    """The leaf cells: signoff's netlist where it runs us, else our own build of schematics and layouts."""
     if "SIGNOFF_NETLIST" in os.environ:
         return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
     lines = []
     for cell in cells:
-        path = ROOT / "build/cells" / f"{cell}.spice"
+        path = ROOT / DRAWN.get(cell, f"build/cells/{cell}.spice")
         if not path.exists():
-            raise SimulationError(f"{path} is missing; run make netlists")
+            raise SimulationError(f"{path} is missing; run make netlists layout")
         lines.append(f'.include "{path}"')
     return "\n".join(lines) + "\n"
 

@@ -267,7 +267,14 @@ class Bench:
                    f"{label}: loop left closed")
         self.check(self.out("icp") == K["ICP_DEFAULT"], f"{label}: icp {self.out('icp')} is the default")
         if band is not None:
-            self.check(self.out("band") == band, f"{label}: band {self.out('band')}, expected {band}")
+            # Two bands equally far from the target are told apart only to the count's resolution, as in
+            # check_calibration.
+            actual = self.out("band")
+            count_hz = plant.frequency_for_counts(1, K["FINE_WINDOW"])
+            best = abs(self.table.frequency(band, self.table.v_mid) - plant.TARGET_HZ)
+            error = None if actual is None else abs(self.table.frequency(actual, self.table.v_mid) - plant.TARGET_HZ)
+            self.check(error is not None and error <= best + 2 * count_hz,
+                       f"{label}: band {actual}, expected {band} or one within two counts as near")
 
     async def calibrate(self, label, source=None, phase=None):
         released = await self.restart(source, phase)
