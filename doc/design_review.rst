@@ -221,3 +221,100 @@ failures that the crossing runs found.
      - Minor
      - Not fixed. It stands in signoff/pending as crossing_ss_hot_pump.
      - `make crossings`, tb_cp at that crossing.
+
+Bank floorplan
+--------------
+
+The floorplan of pll_bank (the bank layout document) was read before its drawing was final by a reviewer who had no
+part in the drawing, against the schematic, the oscillator and the specification's oscillator rows. The reviewer ran
+small AC and transient decks on the schematic and on signoff's extraction of the drawings of that time, and did not
+run DRC, LVS, signoff or the oscillator bench. Figures in the failing cases are the reviewer's, on the drawing and
+schematic named in each; figures in the last two columns come from the final drawing. Estimates are marked as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR-1
+     - Capacitance between a and b inside the switch rows dominates the off state, and the floorplan had no budget for
+       it. The first drawing extracted 108 fF between a4 and b4 (0.34 fF per um of switch), which counts twice with
+       the nodes in antiphase. With an intermediate drawing (3 um fingers) bank_ratio read 2.48 at fast on signoff's
+       extraction.
+     - Serious
+     - Metal2 only under each strip's own bar, contacts on the middle 34 % of each strip, switches 0.7 times the first
+       width. a4 to b4 is now 21.4 fF.
+     - Row bank_ratio in `signoff run signoff/bank.toml`: 3.18, 3.35 and 3.00 at tt, slow and fast (merged netlist),
+       2.72, 2.87 and 2.57 on signoff's single-finger netlist. Note on the bank's extracted ratio.
+   * - BR-2
+     - The schematic overstated the drawn bank before any wiring: signoff simulates each extracted finger as its own
+       transistor, and PSP then gives 12.6 % more capacitance at code 0 than the schematic's multi-finger devices.
+       The band table and its margins were sized on the schematic.
+     - Serious
+     - The plates of bits 0 to 2 are now sized from the extracted bank's steps, and every bench simulates the extracted
+       bank. The benches use signoff's extraction with the fingers merged back into multi-finger devices, which the
+       vco bench needs for its run time. Both netlists' ratios are given.
+     - Bank layout document, section on the two netlists. vco bench at tt, slow and fast on the extracted bank.
+   * - BR-3
+     - With a bit off, each switch node sees its rppd bias in parallel with its own capacitance, so the off bank Q is
+       low: 7.1 on the 3 um schematic and 15.3 on that intermediate drawing, extracted, at code 0, which would take the tank
+       Q at band 0 from 9.1 (the coil) to about 7 (estimate). Smaller switches make it worse.
+     - Serious
+     - Proposed: bias resistors about 5 times longer (rhigh), which also lengthens the settling after each band change
+       to about 30 ns and the vco bench's waits with it.
+     - Not fixed. The oscillator starts and meets vco_low, vco_high and vco_overlap at every corner on the extracted
+       bank (vco bench), but the Q given up here is not measured yet; it stands open for the oscillator's phase noise.
+   * - BR-4
+     - The 2 um TopMetal1 spine carried the whole bank's current up to 69 um to the pins, which cuts the on-state bank
+       Q at code 31 from 50 to 34 (estimate, 3 um schematic devices with a resistor ladder).
+     - Moderate
+     - The spine is 10 um wide (45.8 at code 31 in the reviewer's estimate).
+     - Drawn in layout/pll_bank.tcl. Resistance is not extracted, so no run measures it.
+   * - BR-5
+     - The LSB step was short and the steps across a carry long: on the intermediate drawing the step from 15 to 16 was
+       1.44 LSB, and each extra 0.1 LSB on a carry takes 4 to 5 MHz from the least overlap (estimate). The tie columns
+       sat 0.3 um from the a and b spines.
+     - Moderate
+     - Plates of bits 0, 1 and 2 re-sized (4.04, 5.61 and 7.77 um) so that each bit's step on the extracted bank is
+       0.99 to 1.00 of its weight against bit 4 at tt. Tie columns 2 um clear of the spines.
+     - vco bench row vco_overlap at every corner on the extracted bank. On the first extracted drawing without the
+       re-sizing the least overlap was 3.3 MHz at slow, on the carry from band 7 to 8.
+   * - BR-6
+     - With a bit off its switch nodes sit at vdd and carry about two thirds of the tank swing, so the thin-oxide
+       switch sees 1.55 to 1.65 V from drain to gate (schematic, 0.5 to 0.65 V a side).
+     - Moderate
+     - Proposed: check the kit's thin-oxide limit, and if it is exceeded bias the off nodes near 0.9 V.
+     - Not fixed and not checked. The kit's voltage limit was not found on this machine.
+   * - BR-7
+     - None found for the switch and gate resistance (Q 84 to 89 for a bit on, 4 um schematic). The partly contacted
+       strips add spreading resistance that neither PSP nor a capacitance-only extraction shows.
+     - Minor
+     - None for the gate. The spreading resistance is to be estimated before the contact coverage is frozen.
+     - Not estimated yet.
+   * - BR-8
+     - The schematic wired a to the drain of every even-finger switch, so the outn side was 3.9 fF heavier than outp
+       at band 0 in schematic runs, an imbalance the drawing does not have.
+     - Minor
+     - MS2B, MS3B, MS4B and MS4D have drain and source swapped, as the drawn rows are.
+     - The schematic netlist (make netlists). The drawing extracts 20.5 fF on each of outp and outn.
+   * - BR-9
+     - The bias time constant (bit 0 settles to 99 % in about 7 to 9 ns in the whole bank) was checked against the vco
+       bench's waits only on the schematic.
+     - Minor
+     - The vco bench reruns on the extracted bank.
+     - vco bench at tt, slow and fast on the extracted bank (steps monotonic, rows met).
+   * - BR-10
+     - None for plate orientation, the rppd body tie and the substrate ties.
+     - None
+     - None.
+     - LVS (top plate first) and DRC in `signoff run signoff/bank.toml`.
+   * - BR-11
+     - The floorplan document no longer matched the schematic or the drawing (device list, rows, spine and tie
+       positions, resistor segments, build outputs, the LSB step).
+     - Minor
+     - Rewritten from the final drawing with extracted figures.
+     - The bank layout document.

@@ -1,0 +1,45 @@
+# pll_bank layout
+
+pll_bank is the one drawn block of the IP. It is a 5-bit binary bank across the tank: each bit is a cap_cmim plate from outp to node a, an NMOS switch from a to b, and a matching plate from b to outn. With the bit off, rppd resistors hold a and b at vdd through the bit's inverter, so the switch junctions are reverse biased. layout/pll_bank.tcl draws it with the kit's device generators in Magic. `make layout` writes build/layout/pll_bank.gds (Magic's GDS with the EXTBlock layer added by layout/finish_gds.py) and build/layout/pll_bank.spice, the netlist that every bench simulates.
+
+![pll_bank](plots/bank_layout.png)
+
+## Floorplan
+
+The block is mirrored about a vertical axis, with outp and node a on the left and outn and node b on the right, so the two tank nodes see the same wiring. It is 69 um wide and 89 um tall.
+
+- Slices. Each bit is a horizontal slice, bit 4 at the bottom next to the inverters and bit 0 at the top. A slice holds its switch rows on the axis, its two rppd chains above them and its two plates at the outer edges.
+- Plates. The top electrode (TopMetal1) is on the tank side. Every top plate has a full-height TopMetal1 strap to a spine 10 um wide on the outer edge, which ends in the outp or outn pin at the top edge. The spine is that wide because it carries the whole bank's current. The bottom plates (Metal5) face inward and join the a or b spine (Metal3 and Metal4, 8.8 to 10.0 um from the axis) through a via4 row.
+- Switches. The switches have 2.8 um fingers: bit 0 one row of 5, bit 1 two rows of 5, bit 2 two rows of 10, bits 3 and 4 two and four rows of 20, at a 4.2 um row pitch. In rows with an even finger count a and b are swapped from one row to the next, so both sides carry the same junction area.
+- Strips. The generator's Metal2 strips are left off and the contacts cover the middle 34 % of each strip. Each a strip is lifted to Metal2 and Metal3 in the upper half of the row and each b strip in the lower half, under a Metal3 bar that runs to its own spine. a and b then meet only on the short contacted Metal1, because every fF between them loads each node like 2 fF to ground when the bit is off.
+- Gates. Each row's joined gate (Metal2) reaches the bit's band trunk (Metal4), which runs straight up from the bit's inverter. The off node runs up on Metal5 from the inverter's drains and joins the two rppd chains at the axis.
+- Bias. The rppd chains run horizontally above each slice's rows, inner end at the axis, outer end on a or b. Bit 0 is 7 segments of 5.72 um, bit 1 5 of 4 um, bit 2 3 of 3.34 um, bits 3 and 4 one of 5 and 2.5 um, all 0.5 um wide on the substrate (vss).
+- Control strip. The five inverters sit in a row at the bottom (bits 3, 1, 0, 2 and 4 from left to right, 3.4 um apart), NMOS on a vss tap rail, PMOS under an n-well with a vdd tap rail. vdd, vss and band0 to band4 are Metal2 pins on the bottom edge.
+- Substrate ties. Two tap columns 12.0 to 12.6 um from the axis, under the plates and 2 um clear of the spines, keep every N+ diffusion within 20 um of a tie.
+
+## Two extracted netlists
+
+Magic writes every finger of a switch as its own transistor. With those 160 single-finger switches the vco bench ran past its 6 minutes at tt, and the whole-loop runs would take several times their budget. layout/merge_fingers.py therefore reads signoff's own extraction (`signoff extract signoff/bank.toml pll_bank`) and merges the fingers of each switch back into one device with ng set to the finger count and the summed junction areas and perimeters of each side. The capacitors are copied unchanged. signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance, and both configurations simulate it.
+
+The two netlists do not give the same capacitance. With the same total junction areas, PSP gives a single-finger instance about 0.3 fF more on each of drain and source than one finger of a multi-finger instance (a test deck of two 3 um fingers against one ng=2 device, ff, -40 C). The schematic's multi-finger switches are modelled the second way. We sign off on the merged netlist and quote the single-finger reading beside it, because it is the lower one.
+
+## Figures
+
+All from the extracted layout, capacitance only.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| bank ratio, merged netlist (limit 2.5) | 3.18 | 3.35 | 3.00 | `signoff run signoff/bank.toml` |
+| bank ratio, signoff's single-finger netlist | 2.72 | 2.87 | 2.57 | `signoff sim signoff/bank.toml bank --corner C -D merged=` |
+| differential capacitance, every bit on (fF) | 360.7 | 395.3 | 325.9 | as above |
+| differential capacitance, every bit off, merged (fF) | 113.5 | 118.1 | 108.8 | as above |
+
+| Wiring capacitance (Magic, tt) | a0 | b0 | a4 | b4 | outp | outn |
+|---|---|---|---|---|---|---|
+| total on the node (fF) | 6.34 | 6.19 | 39.8 | 40.1 | 20.5 | 20.5 |
+
+Of the 6.3 fF on a0, 3.5 fF is to vss, 1.3 fF to b0 (which counts twice), 0.5 fF to outp (parallel to the plate) and 0.4 fF to band0. Between a4 and b4 there is 21.4 fF.
+
+## What was not run
+
+Resistance was not extracted, so the straps, vias, spine and the spreading resistance of the partly contacted strips are not in any simulation. The ratio was not run with mismatch. Antenna and density rules were not run (signoff runs density only on a finished tile).
