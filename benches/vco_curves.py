@@ -104,7 +104,7 @@ def plot(result, vdd):
     axes.axhspan(4.9, 5.1, color="tab:green", alpha=0.12)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("pll_osc tuning at typical (schematic)")
+    axes.set_title("pll_osc tuning at typical (schematic blocks, extracted bank)")
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=6, ncol=2, loc="upper left")
     figure.tight_layout()

@@ -1,7 +1,7 @@
 """Merge the extracted MOS fingers of a cell back into one multi-finger device per group.
 
-Magic writes every finger as its own transistor, which multiplies the oscillator's simulation time by the
-bank's 160 switch fingers. Fingers that share gate, bulk, length and their two channel nets become one
+Magic writes every finger as its own transistor, and the bank's 155 switch fingers then dominate the oscillator's
+run time. Fingers that share gate, bulk, length and their two channel nets become one
 device with the summed width, ng set to their count, and the summed junction areas and perimeters on each
 side. The kit's model wrapper takes explicit areas as totals, so the junctions stay as extracted. Every other
 line, the capacitors among them, is copied unchanged.
