@@ -248,8 +248,8 @@ schematic named in each; figures in the last two columns come from the final dra
      - Serious
      - Metal2 only under each strip's own bar, contacts on the middle 34 % of each strip, switches 0.7 times the first
        width. a4 to b4 is now 21.4 fF.
-     - Row bank_ratio in `signoff run signoff/bank.toml`: 3.18, 3.35 and 3.00 at tt, slow and fast (merged netlist),
-       2.72, 2.87 and 2.57 on signoff's single-finger netlist. Note on the bank's extracted ratio.
+     - Row bank_ratio in `signoff run signoff/bank.toml`: 3.20, 3.37 and 3.01 at tt, slow and fast (merged netlist),
+       2.74, 2.88 and 2.59 on signoff's single-finger netlist. Note on the bank's extracted ratio.
    * - BR-2
      - The schematic overstated the drawn bank before any wiring: signoff simulates each extracted finger as its own
        transistor, and PSP then gives 12.6 % more capacitance at code 0 than the schematic's multi-finger devices.
@@ -300,7 +300,7 @@ schematic named in each; figures in the last two columns come from the final dra
        at band 0 in schematic runs, an imbalance the drawing does not have.
      - Minor
      - MS2B, MS3B, MS4B and MS4D have drain and source swapped, as the drawn rows are.
-     - The schematic netlist (make netlists). The drawing extracts 20.5 fF on each of outp and outn.
+     - The schematic netlist (make netlists). The drawing extracts 20.6 fF on each of outp and outn.
    * - BR-9
      - The bias time constant (bit 0 settles to 99 % in about 7 to 9 ns in the whole bank) was checked against the vco
        bench's waits only on the schematic.

@@ -4,8 +4,8 @@ pll5g is a charge-pump PLL delivered as IP for the fabric clock of a network swi
 reference by 32 to 5.0 GHz in an LC oscillator, and a CML divide-by-2 hands 2.5 GHz to the fabric. The loop
 bandwidth is 2 MHz. It runs from 1.2 V (5 % either way) at -40 to 105 C and is designed at transistor level on IHP
 SG13G2. The tank coil is chosen by phase noise with a spiral model of its own, and the oscillator has a 5-bit band
-bank. The calibration logic pll_ctrl chooses the band and trims the pump current from the oscillator's measured gain
-at every start.
+bank, the one drawn block, laid out in Magic from a script. The calibration logic pll_ctrl chooses the band and
+trims the pump current from the oscillator's measured gain at every start.
 
 ```
  ref_in -> pll_pfd -> pll_cp -> pll_lf --+--> vctrl -> pll_osc (pll_vco + pll_bank + coil) -> pll_div2 --+--> pll_cml2cmos -> clk_out 2.5 GHz
@@ -17,27 +17,29 @@ at every start.
 
 ## Results
 
-Every figure comes from ngspice on the schematics (no block is drawn yet), from the loop model fed by schematic block
-runs at the same corner, or from the RTL, as the source column says. The source names the bench of
+Every figure comes from ngspice on the schematics with the extracted bank (pll_bank is the one drawn block), from the
+loop model fed by block runs at the same corner, from the bank's extracted layout alone, or from the RTL, as the
+source column says. The source names the bench of
 `signoff/pll.toml` that printed it (loop and model both run `benches/loop.py`, the model bench stopping after the
 model's figures).
 
 | Row | Figure at tt / slow / fast | Limit | Source and run |
 |---|---|---|---|
-| lock_typical, lock_corners | 6.79 / 6.62 / 9.40 ps | at most 100 ps | schematic, loop (two-run substitute chosen by the probe) |
-| cycles_typical, cycles_corners | 10 / 10 / 10 | 10 | schematic, loop, ten transistor cycles with the reference 300 ps late |
-| power | 9.02 mW (7.56 slow, 10.26 fast) | at most 36 mW at tt | schematic, loop, pll_core in lock |
-| agreement | 4.2 / 4.6 / 9.4 % | at most 20 % | model against the settling run, loop |
-| bw_low | 1.67 / 1.54 / 1.79 MHz | at least 1.4 MHz | model, bench model |
-| bw_high | 2.36 / 2.24 / 2.28 MHz | at most 2.6 MHz | model, bench model |
+| lock_typical, lock_corners | 6.30 / 0.49 / 9.73 ps | at most 100 ps | schematic blocks, extracted bank, loop (two-run substitute chosen by the probe) |
+| cycles_typical, cycles_corners | 10 / 10 / 10 | 10 | schematic blocks, extracted bank, loop, ten transistor cycles with the reference 300 ps late |
+| power | 9.04 mW (7.57 slow, 10.24 fast) | at most 36 mW at tt | schematic blocks, extracted bank, loop, pll_core in lock |
+| agreement | 5.4 / 6.8 / 7.8 % | at most 20 % | model against the settling run, loop |
+| bw_low | 1.73 / 1.56 / 1.77 MHz | at least 1.4 MHz | model, bench model |
+| bw_high | 2.36 / 2.24 / 2.32 MHz | at most 2.6 MHz | model, bench model |
 | phase_margin | 55.2 / 54.2 / 55.1 deg | at least 50 deg | model, bench model |
-| search_window | 0.125 / 0.134 / 0.104 V | at most 0.15 V | model, bench model |
+| search_window | 0.118 / 0.125 / 0.101 V | at most 0.15 V | model, bench model |
 | lock_time | 56.1 / 56.1 / 56.1 us | at most 80 us | model, bench model |
-| spur, spur_stretch | -81.0 / -70.5 / -83.8 dBc | at most -42 (-45) dBc | schematic, pfdcp, referred to the oscillator |
+| spur, spur_stretch | -81.0 / -70.4 / -83.6 dBc | at most -42 (-45) dBc | schematic, pfdcp, referred to the oscillator |
 | static_phase | 33.0 / 35.4 / 37.4 ps nominal, at most 41.1 / 47.8 / 44.7 ps over ten mismatch samples | at most 60 ps | schematic, pfdcp, every pump code across V_mid +/- 0.15 V |
-| vco_low | 4.291 / 4.216 / 4.360 GHz | at most 4.9 GHz | schematic (bank not drawn yet), vco |
-| vco_high | 5.449 / 5.523 / 5.370 GHz | at least 5.1 GHz | schematic, vco |
-| vco_overlap | 23.8 / 18.1 / 28.2 MHz | at least 10 MHz | schematic, vco |
+| vco_low | 4.246 / 4.171 / 4.315 GHz | at most 4.9 GHz | schematic blocks with the extracted bank, vco |
+| vco_high | 5.470 / 5.556 / 5.380 GHz | at least 5.1 GHz | schematic blocks with the extracted bank, vco |
+| vco_overlap | 24.0 / 19.9 / 30.3 MHz | at least 10 MHz | schematic blocks with the extracted bank, vco |
+| bank_ratio | 3.20 / 3.37 / 3.01 | at least 2.5 | extracted layout, bank (signoff/bank.toml) |
 | logic_failures, logic_checks, logic_unknown | 0 failed of 375 checks, 0 unknown outputs | 0, at least 20, 0 | RTL in Icarus 13 under cocotb, logic |
 | divider_count (own) | 0.018 / 0.022 / 0.014 input periods | at most 0.5 | schematic, divider, 4.3 to 6 GHz at 0.4 V a side |
 | crossing_ss_cold_divider (own) | 0.082 input periods at ss, -40 C, 1.14 V | at most 0.5 | schematic, divider |
@@ -45,26 +47,28 @@ model's figures).
 | jitter, jitter_stretch | not built | at most 1.5 (1.2) ps | the jitter estimate is not built yet |
 | flow_setup, flow_hold, flow_route | not built | | the logic's OpenROAD flow is not built yet |
 
-All figures were read from one `signoff run signoff/pll.toml` in a clean clone of this edition (CI, 8 cores), whose
-static_phase row ran ten mismatch samples a corner. Whole transistor settling runs (no substitute) gave lock errors of 1.6 and 4.8 ps and
-agreement of 12.8 and 11.4 % at tt and fast, in runs made while the detector was being changed, so they stand as a
-record only. The datasheet gives the details, the block figures and the CPU of every bench.
+All figures were read from one `signoff run signoff/pll.toml` and one `signoff run signoff/bank.toml` in a clean
+clone of this edition (CI, 8 cores), whose static_phase row ran ten mismatch samples a corner. Whole transistor
+settling runs (no substitute) on the schematic bank gave lock errors of 1.6 and 4.8 ps and agreement of 12.8 and
+11.4 % at tt and fast, in runs made while the detector was being changed, so they stand as a record only. The datasheet gives the details, the block figures and the CPU of every bench.
 
 Rows of the specification that are not met or not built yet are listed, each with its reason, in `signoff/pending`,
 which CI prints. Until every one of them is closed the sign-off ends SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Set-up
 
-The project needs the tools of the chip machine on its path: ngspice 45, xschem, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`,
+The project needs the tools of the chip machine on its path: ngspice 45, xschem, Magic, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3.11 with the packages of requirements.txt, and `signoff`, the project's sign-off command. Only a last line
 of `SIGNOFF PASS` from `signoff run` means signed off.
 
 | Command | What it does |
 |---|---|
 | `make lock` | builds every netlist and the coil model, then runs the closed loop at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`, about 17 minutes of CPU) |
-| `make test` | builds everything and passes the Python tests |
+| `make test` | builds everything, the bank's layout and its extraction among it, and passes the Python tests |
+| `make layout` | draws pll_bank in Magic (build/layout/pll_bank.gds) and writes the extracted netlist that the benches simulate |
+| `signoff run signoff/bank.toml` | the bank's own sign-off: DRC, LVS, extraction and bank_ratio at the three corners, and its layout fault |
 | `signoff run signoff/pll.toml` | the whole sign-off: every bench at the typical, slow and fast corners against the locked limits |
-| `make plots` | the tuning curves, and the lock transient with the model's response from a whole transistor settling run at tt (about 27 minutes of CPU) |
+| `make plots` | the tuning curves, the bank's layout picture, and the lock transient with the model's response from a whole transistor settling run at tt (about 27 minutes of CPU) |
 | `make osc-tables` | regenerates the logic bench's oscillator tables from the vco bench at tt, slow and fast |
 | `make logic` | the logic's self-checking bench |
 | `make crossings`, `make model-crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, and the model at the gain trim's two crossings (about an hour of CPU) |
@@ -78,6 +82,7 @@ configuration in signoff/.
 | Folder | Contents |
 |---|---|
 | cells/ | leaf schematics and symbols (xschem) |
+| layout/ | pll_bank's Magic script and the scripts that finish its GDS, merge its extracted fingers and draw its picture |
 | rtl/ | pll_ctrl and its package of constants (SystemVerilog) |
 | spice/ | levels above the leaves (pll_osc, pll_div16, pll_core) and the behavioural stand-ins used for bring-up |
 | benches/ | ngspice decks and bench scripts |

@@ -19,7 +19,7 @@ The block is mirrored about a vertical axis, with outp and node a on the left an
 
 ## Two extracted netlists
 
-Magic writes every finger of a switch as its own transistor. With those 160 single-finger switches the vco bench ran past its 6 minutes at tt, and the whole-loop runs would take several times their budget. layout/merge_fingers.py therefore reads signoff's own extraction (`signoff extract signoff/bank.toml pll_bank`) and merges the fingers of each switch back into one device with ng set to the finger count and the summed junction areas and perimeters of each side. The capacitors are copied unchanged. signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance, and both configurations simulate it.
+Magic writes every finger of a switch as its own transistor. With those 155 single-finger switches the vco bench ran past its 6 minutes at tt, and the whole-loop runs would take several times their budget. layout/merge_fingers.py therefore reads signoff's own extraction (`signoff extract signoff/bank.toml pll_bank`) and merges the fingers of each switch back into one device with ng set to the finger count and the summed junction areas and perimeters of each side. The capacitors are copied unchanged. signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance, and both configurations simulate it.
 
 The two netlists do not give the same capacitance. With the same total junction areas, PSP gives a single-finger instance about 0.3 fF more on each of drain and source than one finger of a multi-finger instance (a test deck of two 3 um fingers against one ng=2 device, ff, -40 C). The schematic's multi-finger switches are modelled the second way. We sign off on the merged netlist and quote the single-finger reading beside it, because it is the lower one.
 
@@ -29,16 +29,16 @@ All from the extracted layout, capacitance only.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| bank ratio, merged netlist (limit 2.5) | 3.18 | 3.35 | 3.00 | `signoff run signoff/bank.toml` |
-| bank ratio, signoff's single-finger netlist | 2.72 | 2.87 | 2.57 | `signoff sim signoff/bank.toml bank --corner C -D merged=` |
-| differential capacitance, every bit on (fF) | 360.7 | 395.3 | 325.9 | as above |
-| differential capacitance, every bit off, merged (fF) | 113.5 | 118.1 | 108.8 | as above |
+| bank ratio, merged netlist (limit 2.5) | 3.20 | 3.37 | 3.01 | `signoff run signoff/bank.toml` |
+| bank ratio, signoff's single-finger netlist | 2.74 | 2.88 | 2.59 | `signoff sim signoff/bank.toml bank --corner C -D merged=` |
+| differential capacitance, every bit on (fF) | 364.1 | 399.0 | 329.0 | as above |
+| differential capacitance, every bit off, merged (fF) | 113.9 | 118.5 | 109.2 | as above |
 
 | Wiring capacitance (Magic, tt) | a0 | b0 | a4 | b4 | outp | outn |
 |---|---|---|---|---|---|---|
-| total on the node (fF) | 6.34 | 6.19 | 39.8 | 40.1 | 20.5 | 20.5 |
+| total on the node (fF) | 6.41 | 6.26 | 39.8 | 40.1 | 20.6 | 20.6 |
 
-Of the 6.3 fF on a0, 3.5 fF is to vss, 1.3 fF to b0 (which counts twice), 0.5 fF to outp (parallel to the plate) and 0.4 fF to band0. Between a4 and b4 there is 21.4 fF.
+Of the 6.4 fF on a0, 3.6 fF is to vss, 1.3 fF to b0 (which counts twice), 0.5 fF to outp (parallel to the plate) and 0.4 fF to band0. Between a4 and b4 there is 21.4 fF.
 
 ## What was not run
 

@@ -6,9 +6,10 @@ start the calibration logic pll_ctrl picks the oscillator's band by counting, me
 forced control voltages and trims the pump current so that the loop gain, and so the bandwidth, does not depend on
 the band, the bias current or the resistor corner.
 
-Figures come from ngspice on the schematics with the kit's models, from the loop model fed by schematic block runs
-at the same corner, or from the RTL in Icarus. Each table says which and names its run. No block is drawn yet, so no
-figure comes from an extracted layout. Corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, res and cap wcs)
+Figures come from ngspice with the kit's models, from the loop model fed by block runs at the same corner, or from
+the RTL in Icarus. Each table says which and names its run. pll_bank is the one drawn block, and every bench since
+its drawing simulates its extracted netlist (capacitance only) with the other blocks as schematics. A table marked
+"schematic" predates the drawing or holds no bank. Corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, res and cap wcs)
 and fast (ff, 1.26 V, -40 C, res and cap bcs). Unless a row says otherwise, a figure is from one run of the bench
 script at each corner with `SIGNOFF_CORNER=C`, the command that `signoff` runs for that bench.
 
@@ -45,31 +46,31 @@ reference 300 ps late. Phase error is t_fb - t_ref at the detector's inputs. A j
 oscillator gave 32 cycles and the net filter charge (a 1 ns mean around each reference edge) has the sign of the
 error less the settling run's static error.
 
-| Figure (schematic, bench loop) | tt | slow | fast | Limit |
+| Figure (schematic blocks with the extracted bank, bench loop) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Model's band / pump code / vctrl | 10 / 8 / 0.625 V | 10 / 6 / 0.591 V | 10 / 11 / 0.694 V | within 0.15 V of V_mid |
-| Deck's own lock vctrl, from V_mid | +0.096 V | +0.059 V | +0.152 V | pump compliance 0.35 to vdd - 0.35 V |
-| Model's settling length | 132 cycles | 157 cycles | 111 cycles | |
-| Probe: whole run / substitute, predicted | 25.6 / 6.5 min | 21.2 / 4.8 min | 23.3 / 6.5 min | |
+| Model's band / pump code / vctrl | 10 / 8 / 0.682 V | 10 / 6 / 0.628 V | 9 / 10 / 0.609 V | within 0.15 V of V_mid |
+| Deck's own lock vctrl, from V_mid | +0.154 V | +0.099 V | +0.065 V | pump compliance 0.35 to vdd - 0.35 V |
+| Model's settling length | 133 cycles | 157 cycles | 111 cycles | |
+| Probe: whole run / substitute, predicted | 33.8 / 8.9 min | 30.2 / 6.9 min | 30.6 / 8.6 min | |
 | Choice | substitute | substitute | substitute | |
-| Largest error over the last ten cycles (lock_typical, lock_corners) | 6.79 ps | 6.62 ps | 9.40 ps | at most 100 ps |
-| Drift of the mean error between the last two ten-cycle windows | 0.32 ps | -0.96 ps | 2.91 ps | |
-| Static error, mean of the last ten cycles | -6.75 ps | -4.72 ps | -7.91 ps | |
-| Alternation, odd against even cycles | 0.43 ps | 0.50 ps | 0.32 ps | |
-| Skew the detector's input buffers add between ref_in and fb | -7.27 ps | -10.54 ps | -4.67 ps | |
+| Largest error over the last ten cycles (lock_typical, lock_corners) | 6.30 ps | 0.49 ps | 9.73 ps | at most 100 ps |
+| Drift of the mean error between the last two ten-cycle windows | 0.88 ps | -0.05 ps | 2.34 ps | |
+| Static error, mean of the last ten cycles | -5.69 ps | -0.46 ps | -8.50 ps | |
+| Alternation, odd against even cycles | 0.40 ps | 0.46 ps | 0.35 ps | |
+| Skew the detector's input buffers add between ref_in and fb | -7.27 ps | -10.57 ps | -4.69 ps | |
 | Judged cycles that counted (cycles_typical, cycles_corners) | 10 | 10 | 10 | 10 |
-| Power of pll_core in lock | 9.02 mW | 7.56 mW | 10.26 mW | at most 36 mW at tt |
-| Model against the settling run (agreement) | 4.22 % | 4.59 % | 9.37 % | at most 20 % |
-| CPU of the bench, one core | 943 s | 892 s | 967 s | 1800 s |
+| Power of pll_core in lock | 9.04 mW | 7.57 mW | 10.24 mW | at most 36 mW at tt |
+| Model against the settling run (agreement) | 5.38 % | 6.77 % | 7.77 % | at most 20 % |
+| CPU of the bench, one core | 1235 s | 1175 s | 1225 s | 1800 s |
 
 The runs are the bench loop of `signoff run signoff/pll.toml` in a clean clone of this edition (CI on 8 cores, with
-K_T = 440). The model's band table comes from the vco bench, whose loads differ from pll_core's, so the deck's own
-lock point lies 60 to 150 mV above the model's. At fast it lies 0.152 V from V_mid, just outside the lock window,
-though inside the pump's compliance.
+K_T = 440 and the extracted bank). The model's band table comes from the vco bench, whose loads differ from
+pll_core's, so the deck's own lock point lies 65 to 154 mV above the model's. At tt it lies 0.154 V from V_mid, just
+outside the lock window, though inside the pump's compliance.
 
-Whole transistor settling runs, taken with `--whole` while the detector was being changed, gave lock errors of 1.57
-and 4.79 ps, cycles 10 of 10 and agreement of 12.8 and 11.4 % at tt and fast, in 1605 and 1755 s of CPU. The plots
-below come from the tt run of these.
+Whole transistor settling runs, taken with `--whole` on the schematic bank while the detector was being changed,
+gave lock errors of 1.57 and 4.79 ps, cycles 10 of 10 and agreement of 12.8 and 11.4 % at tt and fast, in 1605 and
+1755 s of CPU. The plots below come from the tt run of these. No whole run has been made on the extracted bank.
 
 ![lock transient](plots/lock_transient.png)
 
@@ -91,19 +92,19 @@ search window sweeps the target through a band step, eight count phases a window
 +/-10 %. The lock time adds the sequence as the logic bench logs it, the bias start-up and the acquisition of the
 worst residual.
 
-| Figure (model, bench model) | tt | slow | fast | Limit |
+| Figure (model on block runs with the extracted bank, bench model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Detector and pump slope at the nominal code, over I_cp | 1.14 | 1.05 | 1.09 | |
-| Nominal band / pump code / gain count | 10 / 8 / 33 | 10 / 6 / 40 | 10 / 11 / 28 | |
-| Bandwidth, lowest (bw_low) | 1.67 MHz | 1.54 MHz | 1.79 MHz | at least 1.4 MHz |
-| Bandwidth, highest (bw_high) | 2.36 MHz | 2.24 MHz | 2.28 MHz | at most 2.6 MHz |
+| Detector and pump slope at the nominal code, over I_cp | 1.14 | 1.05 | 1.08 | |
+| Nominal band / pump code / gain count | 10 / 8 / 33 | 10 / 6 / 41 | 9 / 10 / 29 | |
+| Bandwidth, lowest (bw_low) | 1.73 MHz | 1.56 MHz | 1.77 MHz | at least 1.4 MHz |
+| Bandwidth, highest (bw_high) | 2.36 MHz | 2.24 MHz | 2.32 MHz | at most 2.6 MHz |
 | Phase margin, lowest (phase_margin) | 55.2 deg | 54.2 deg | 55.1 deg | at least 50 deg |
-| Distance of the locked vctrl from V_mid (search_window) | 0.125 V | 0.134 V | 0.104 V | at most 0.15 V |
+| Distance of the locked vctrl from V_mid (search_window) | 0.118 V | 0.125 V | 0.101 V | at most 0.15 V |
 | Reset to lock (lock_time) | 56.1 us | 56.1 us | 56.1 us | at most 80 us |
-| CPU of the bench, one core | 495 s | 462 s | 518 s | |
+| CPU of the bench, one core | 760 s | 712 s | 801 s | 1200 s |
 
-The runs are `SIGNOFF_CORNER=C python3 benches/loop.py --model-only`, the command of the bench model, with
-K_T = 440. K_T is 500 divided by the detector and pump's measured slope at the lock point at typical (1.14), as the
+The runs are the bench model of `signoff run signoff/pll.toml` in a clean clone of this edition (the command
+`SIGNOFF_CORNER=C python3 benches/loop.py --model-only`), with K_T = 440. K_T is 500 divided by the detector and pump's measured slope at the lock point at typical (1.14), as the
 trim rule of the architecture allows. With K_T = 500 the highest bandwidth at tt was 2.66 MHz (model). The slope
 moves from 0.85 to 1.07 with code, level and corner (pfdcp), and the model takes the measured value at each code.
 
@@ -125,19 +126,19 @@ two successive windows agree), and K_vco from a short oscillator run. The static
 offset of zero net charge, from the transient at codes 0 and 31 and the DC mismatch of every code. The spur is the
 narrowband FM sideband of the vctrl ripple at the reference in lock, referred to the oscillator.
 
-| Figure (schematic, benches/pfdcp.py) | tt | slow | fast | Limit |
+| Figure (schematic blocks, the oscillator run with the extracted bank, benches/pfdcp.py) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Static phase error, worst code and level (static_phase) | 33.0 ps | 35.4 ps | 37.4 ps | at most 60 ps |
 | Same, worst of ten mismatch samples | 41.1 ps | 47.8 ps | 44.7 ps | at most 60 ps |
-| Reference spur (spur, spur_stretch) | -81.0 dBc | -70.5 dBc | -83.8 dBc | at most -42 (-45) dBc |
-| Same, worst of ten mismatch samples | -77.2 dBc | -67.1 dBc | -82.0 dBc | |
+| Reference spur (spur, spur_stretch) | -81.0 dBc | -70.4 dBc | -83.6 dBc | at most -42 (-45) dBc |
+| Same, worst of ten mismatch samples | -77.0 dBc | -67.1 dBc | -81.9 dBc | |
 | Slope at the lock point over I_cp, code 0 (window low / mid / high) | 0.95 / 1.07 / 1.02 | 1.00 / 1.00 / 0.93 | 0.96 / 0.85 / 0.97 | |
 | Slope at the lock point over I_cp, code 31 | 1.00 / 1.00 / 0.97 | 0.90 / 0.97 / 0.92 | 1.01 / 1.04 / 0.97 | |
 | UP/DN overlap | 246 ps | 357 ps | 174 ps | |
-| CPU of a run, one core | 149 s | 132 s | 172 s | |
+| CPU of a run, one core | 159 s | 141 s | 188 s | |
 
-The mismatch samples are those of the static_phase row in the CI run of this edition (the kit's mismatch sections,
-seeds 1 to 10). The reset delay is longer than the plan's 150 ps at slow, because with a late pulse
+Every figure of this table is from the bench pfdcp in the CI run of this edition, the mismatch samples those of the
+static_phase row (the kit's mismatch sections, seeds 1 to 10). The reset delay is longer than the plan's 150 ps at slow, because with a late pulse
 of only three output stage delays the detector's gain near lock was 1.2 to 2.1 times I_cp. The note on the
 lock-point gain records the three attempts. The plan's 3 % on that gain is not met (0.85 to 1.07).
 
@@ -147,16 +148,17 @@ The oscillator (pll_vco, pll_bank and the coil in spice/pll_osc.spice) is read b
 corner that steps every band across the lock window V_mid +/- 0.15 V, with the tank loaded by pll_div2 and a
 pll_cml2cmos, and a supply step of +/-30 mV at the band nearest 5.0 GHz.
 
-| Figure (schematic, bank not drawn yet, benches/vco.py) | tt | slow | fast | Limit |
+| Figure (schematic blocks with the extracted bank, benches/vco.py) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lowest band at V_mid + 0.15 V (vco_low) | 4.291 GHz | 4.216 GHz | 4.360 GHz | at most 4.9 GHz |
-| Highest band at V_mid - 0.15 V (vco_high) | 5.449 GHz | 5.523 GHz | 5.370 GHz | at least 5.1 GHz |
-| Least overlap of adjacent bands (vco_overlap) | 23.8 MHz | 18.1 MHz | 28.2 MHz | at least 10 MHz |
-| Supply pushing, band 10 | -635 MHz/V | -605 MHz/V | -582 MHz/V | |
-| CPU of the bench, one core | 158 s | 145 s | 157 s | 360 s |
+| Lowest band at V_mid + 0.15 V (vco_low) | 4.246 GHz | 4.171 GHz | 4.315 GHz | at most 4.9 GHz |
+| Highest band at V_mid - 0.15 V (vco_high) | 5.470 GHz | 5.556 GHz | 5.380 GHz | at least 5.1 GHz |
+| Least overlap of adjacent bands (vco_overlap) | 24.0 MHz | 19.9 MHz | 30.3 MHz | at least 10 MHz |
+| Supply pushing at the band nearest 5.0 GHz | -659 MHz/V (band 9) | -617 MHz/V (band 10) | -603 MHz/V (band 9) | |
+| CPU of the bench, one core | 267 s | 252 s | 267 s | 420 s |
 
-At tt 5.0 GHz falls in band 10. K_vco across the lock window falls from 336 MHz/V at band 0 to 182 MHz/V at band 31
-(271 MHz/V at band 10). The cross-coupled NMOS pair is 64 um, twice the first cut, because at ss, -40 C, 1.14 V the
+These come from `signoff sim signoff/pll.toml vco --corner C` on the final drawing. At tt 5.0 GHz lies in the lock
+window of bands 9 and 10. K_vco across the lock window falls from 338 MHz/V at band 0 to 178 MHz/V at band 31
+(283 MHz/V at band 9). The cross-coupled NMOS pair is 64 um, twice the first cut, because at ss, -40 C, 1.14 V the
 bands with bit 4 set did not start. The varactor bias taps have 8.2 pF of cap_cmim each (corners near 90 kHz) and
 settle within 13 us of a supply step, so the supply must be stable for 13 us before rst_n is released. Static
 pushing stays, because the core alone pushes -260 to -290 MHz/V and the taps must follow V_mid.
@@ -164,7 +166,27 @@ pushing stays, because the core alone pushes -260 to -290 MHz/V and the taps mus
 ![tuning curves](plots/vco_tuning.png)
 
 The tuning curves above come from `python3 benches/vco_curves.py` at tt (every band, vctrl from 0.2 to 1.0 V,
-schematic).
+schematic blocks with the extracted bank).
+
+### Band bank
+
+pll_bank is drawn in Magic from layout/pll_bank.tcl with the kit's device generators and signed off on its own by
+`signoff run signoff/bank.toml` (DRC with zero errors, LVS match, extraction, bank_ratio at tt, slow and fast, and a
+planted layout fault that LVS catches). The bank layout document gives the floorplan and the reasons behind it.
+
+| Figure (extracted layout, capacitance only) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| bank_ratio, every bit on over every bit off at 5 GHz | 3.20 | 3.37 | 3.01 | at least 2.5 |
+| the same on signoff's single-finger netlist | 2.74 | 2.88 | 2.59 | |
+| differential capacitance, every bit on | 364.1 fF | 399.0 fF | 329.0 fF | |
+| differential capacitance, every bit off | 113.9 fF | 118.5 fF | 109.2 fF | |
+| bit 0 step, and each bit against bit 4 / 16 | 8.02 fF, 0.99 to 1.00 | | | |
+| area | 69 x 89 um | | | |
+
+The bank's figures come from `signoff run signoff/bank.toml` and `signoff sim signoff/bank.toml bank --corner C`
+(with `-D merged=` for the single-finger netlist), and the steps from an AC deck at tt on the same extraction.
+
+![pll_bank layout](plots/bank_layout.png)
 
 ## Coil
 
@@ -304,35 +326,41 @@ The notes under doc/notes/ give the design of each block and each failure met.
 | pll_cp at code 9 | 0.57 | benches/tb_cp.sp |
 | pll_pfd | 0.07 | benches/tb_pfd.sp |
 | pll_bias and pll_vforce | 0.35 | benches/tb_vforce.sp |
-| whole pll_core in lock | 9.02 | bench loop (row power) |
+| whole pll_core in lock | 9.04 | bench loop (row power), with the extracted bank |
 
 ## CPU of the benches
 
 | Bench | CPU, one core | Run |
 |---|---|---|
-| vco | 158 s tt, 145 s slow, 157 s fast | `SIGNOFF_CORNER=C python3 benches/vco.py` |
+| vco | 267 s tt, 252 s slow, 267 s fast (extracted bank) | `signoff sim signoff/pll.toml vco --corner C` |
 | divider | 160 to 179 s a corner | `python3 benches/crossings.py --divider benches/tb_div.sp` |
-| pfdcp | 149 s tt, 132 s slow, 172 s fast; 125 to 216 s a mismatch sample on a loaded machine | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
-| model | 495 s tt, 462 s slow, 518 s fast | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
-| loop | 943 s tt, 892 s slow, 967 s fast (substitute, CI run); 1605 and 1755 s whole runs at tt and fast | `SIGNOFF_CORNER=C python3 benches/loop.py` |
-| logic | 39 s | `python3 benches/logic.py` |
+| pfdcp | 159 s tt, 141 s slow, 188 s fast; 125 to 216 s a mismatch sample on a loaded machine | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
+| model | 760 s tt, 712 s slow, 801 s fast (CI run, extracted bank) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
+| loop | 1235 s tt, 1175 s slow, 1225 s fast (substitute, CI run, extracted bank); 1605 and 1755 s whole runs at tt and fast on the schematic bank | `SIGNOFF_CORNER=C python3 benches/loop.py` |
+| logic | 47 s | `python3 benches/logic.py` |
 
-In the last whole CI run (`bash .ci/run` in a clean clone, 8 cores, empty HOME) the install and tests took
-about 5 minutes and the sign-off's benches 32 minutes (1935 s). Each planted fault reruns its rows with 2 jobs.
-The pump's DN-source fault reruns the sampled static_phase row, 33 runs of about 3.5 minutes, and passed the fault
-stage's 60-minute time-out in that run, so it now runs only with the release sign-off. The pump's CI fault is the
+In the last whole CI run (`bash .ci/run` in a clean clone, 8 cores, empty HOME) the whole run took about 67
+minutes: the install, the build (the bank's drawing and extraction among it) and the tests about 5 minutes, the
+bank's sign-off seconds, the pll sign-off's benches 38 minutes (2302 s) and its faults 28 minutes (1662 s). That is
+beyond the 45 minutes aimed at, because the model bench, which two of the three faults rerun at every corner, grew
+from about 500 to about 800 s of CPU on the extracted bank. Each planted fault reruns its rows with 2 jobs. The
+pump's DN-source fault reruns the sampled static_phase row, 33 runs of about 3.5 minutes, and passed the fault
+stage's 60-minute time-out in an earlier run, so it runs only with the release sign-off. The pump's CI fault is the
 ib diode drawn at four fingers, which halves I_cp at every code and is judged by bw_low (bench model at slow with
-the fault applied gave bw_min_mhz 0.948 against 1.4, schematic). The whole CI run has not been repeated since.
+the fault applied gave bw_min_mhz 0.948 against 1.4, schematic bank).
 
 ## What was run and what was not
 
-- Run: every sign-off bench above at tt, slow and fast by its own script, the pfdcp bench's ten mismatch samples a
-  corner outside signoff, the crossings of every block but the detector's new reset delay, and the logic bench with
-  its planted fault (19 failed checks).
-- The pfdcp figures with mismatch and the loop and model figures at K_T = 440 were read again from the CI run of
-  this edition (`signoff run signoff/pll.toml` in a clean clone), and agree with the tables above.
-- Not built: the jitter estimate (.noise and the impulse sensitivity function), the logic's OpenROAD flow, the drawn
-  and extracted bank, and the bank's layout fault. These stand in signoff/pending with the pump's compliance at the
-  ss, 105 C, res bcs crossing.
-- Not measured: the benefit of the varactor tap filters to phase noise, and the oscillator rows on the extracted
-  bank.
+- Run: every sign-off bench above at tt, slow and fast, the vco, model, pfdcp and loop benches on the extracted bank,
+  the pfdcp bench's ten mismatch samples a corner, the bank's own sign-off (DRC, LVS, extraction, bank_ratio at the
+  three corners and its layout fault, caught by LVS), and the logic bench with its planted fault (19 failed checks).
+- The loop, model, pfdcp, vco, divider and logic figures above were read from the CI run of this edition
+  (`signoff run signoff/pll.toml` and `signoff run signoff/bank.toml` in a clean clone).
+- Run on the schematic bank only, before the drawing: the crossings of every block (`make crossings`,
+  `make model-crossings`), the whole transistor settling runs and the plots of the lock transient. The tables of
+  those runs say so.
+- Not built: the jitter estimate (.noise and the impulse sensitivity function) and the logic's OpenROAD flow. These
+  stand in signoff/pending with the pump's compliance at the ss, 105 C, res bcs crossing.
+- Not measured: the benefit of the varactor tap filters to phase noise, the bank's Q given up to its rppd bias and
+  the spreading resistance of its partly contacted strips (design review, BR-3 and BR-7), and the switches' oxide
+  stress against the kit's limit (BR-6). Resistance was not extracted from the bank.

@@ -18,6 +18,6 @@ Each step was measured with `signoff sim signoff/bank.toml bank` on signoff's ow
 - The contacts cover only the middle of each strip (generator option diffcov), which shortens the Metal1 that a and b share. With half the strip contacted the ratio was 2.23 at tt, with 30 % 2.33.
 - The switches are narrower. At 0.75 times the first width (3 um fingers, 32 % contacted) the ratio was 2.66, 2.80 and 2.52 at tt, slow and fast. Widening the TopMetal1 spine to 10 um for the on-state Q (design review, BR-4) then took the fast corner to 2.498, so the switches went to 0.7 times the first width (2.8 um fingers, 34 % contacted).
 
-The bank now reads 2.72, 2.87 and 2.57 at tt, slow and fast on signoff's own extraction, and 3.18, 3.35 and 3.00 on the netlist that the benches simulate, in which each switch's fingers are merged back into one multi-finger device (see the bank layout document on the two netlists).
+The bank now reads 2.74, 2.88 and 2.59 at tt, slow and fast on signoff's own extraction, and 3.20, 3.37 and 3.01 on the netlist that the benches simulate, in which each switch's fingers are merged back into one multi-finger device (see the bank layout document on the two netlists).
 
 The price is on-resistance, 1.4 times that of the first sizing, and the spreading resistance of the partly contacted strips, which neither the transistor model nor a capacitance-only extraction shows and which is not estimated here.
