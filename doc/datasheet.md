@@ -284,7 +284,7 @@ must be stable for at least 13 us before rst_n is released.
 ## Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow
-(`make crossings`, schematic): ss at 1.14 V and -40 C, ff at 1.14 V and 105 C, ss with res and cap bcs at 1.14 V and
+(`make crossings`, schematic, with the bank as a schematic before it was drawn): ss at 1.14 V and -40 C, ff at 1.14 V and 105 C, ss with res and cap bcs at 1.14 V and
 105 C and -40 C, ff with res and cap wcs at 1.26 V and -40 C and 105 C, ss at 105 C with res bcs, and ff at -40 C with
 res wcs.
 
@@ -297,7 +297,7 @@ res wcs.
 | pll_pfd | overlap 79 to 154 ps (first-cut reset delay) | works |
 | pll_cp | compliance at code 31 is 7.6 % at ss, 105 C, 1.14 V, res bcs, against 5 % | fails, pending (crossing_ss_hot_pump) |
 
-The detector crossing was run before the reset delay was lengthened and has not been rerun.
+The detector crossing was run before the reset delay was lengthened, and the oscillator crossings before the bank was drawn; neither has been rerun.
 
 ## Blocks
 
