@@ -34,7 +34,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l11 lab=a0}
 C {lab_pin.sym} -20 600 0 0 {name=l12 lab=band0}
 C {lab_pin.sym} 20 630 0 0 {name=l13 lab=b0}
 C {lab_pin.sym} 20 600 0 0 {name=l14 lab=vss}
-T {switch, 14 um in 5 fingers of 2.8 um: an odd count puts equal junction area on a0 and b0} 80 570 0 0 0.2 0.2 {}
+T {switch, 14 um in 5 fingers of 2.8 um, 0.7 of the first cut, so the extracted bank keeps C_on/C_off above 2.5 at fast; an odd count puts equal junction area on a0 and b0} 80 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CN0 model=cap_cmim w=4.04u l=4.04u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l15 lab=outn}
 C {lab_pin.sym} 0 830 0 0 {name=l16 lab=b0}

@@ -32,7 +32,7 @@ All from the extracted layout, capacitance only.
 | bank ratio, merged netlist (limit 2.5) | 3.20 | 3.37 | 3.01 | `signoff run signoff/bank.toml` |
 | bank ratio, signoff's single-finger netlist | 2.74 | 2.88 | 2.59 | `signoff sim signoff/bank.toml bank --corner C -D merged=` |
 | differential capacitance, every bit on (fF) | 364.1 | 399.0 | 329.0 | as above |
-| differential capacitance, every bit off, merged (fF) | 113.9 | 118.5 | 109.2 | as above |
+| differential capacitance, every bit off, merged (fF) | 113.9 | 118.4 | 109.2 | as above |
 
 | Wiring capacitance (Magic, tt) | a0 | b0 | a4 | b4 | outp | outn |
 |---|---|---|---|---|---|---|

@@ -179,7 +179,7 @@ planted layout fault that LVS catches). The bank layout document gives the floor
 | bank_ratio, every bit on over every bit off at 5 GHz | 3.20 | 3.37 | 3.01 | at least 2.5 |
 | the same on signoff's single-finger netlist | 2.74 | 2.88 | 2.59 | |
 | differential capacitance, every bit on | 364.1 fF | 399.0 fF | 329.0 fF | |
-| differential capacitance, every bit off | 113.9 fF | 118.5 fF | 109.2 fF | |
+| differential capacitance, every bit off | 113.9 fF | 118.4 fF | 109.2 fF | |
 | bit 0 step, and each bit against bit 4 / 16 | 8.02 fF, 0.99 to 1.00 | | | |
 | area | 69 x 89 um | | | |
 
