@@ -280,7 +280,7 @@ schematic named in each; figures in the last two columns come from the final dra
        sat 0.3 um from the a and b spines.
      - Moderate
      - Plates of bits 0, 1 and 2 re-sized (4.04, 5.61 and 7.77 um) so that each bit's step on the extracted bank is
-       0.99 to 1.00 of its weight against bit 4 at tt. Tie columns 2 um clear of the spines.
+       0.99 to 1.00 of its weight against bit 4 at tt (benches/bank_steps.py). Tie columns 2 um clear of the spines.
      - vco bench row vco_overlap at every corner on the extracted bank. On the first extracted drawing without the
        re-sizing the least overlap was 3.3 MHz at slow, on the carry from band 7 to 8.
    * - BR-6

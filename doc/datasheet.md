@@ -180,11 +180,11 @@ planted layout fault that LVS catches). The bank layout document gives the floor
 | the same on signoff's single-finger netlist | 2.74 | 2.88 | 2.59 | |
 | differential capacitance, every bit on | 364.1 fF | 399.0 fF | 329.0 fF | |
 | differential capacitance, every bit off | 113.9 fF | 118.4 fF | 109.2 fF | |
-| bit 0 step, and each bit against bit 4 / 16 | 8.02 fF, 0.99 to 1.00 | | | |
+| bit 0 step, and each bit against bit 4 / 16 | 8.03 fF, 0.99 to 1.00 | | | |
 | area | 69 x 89 um | | | |
 
 The bank's figures come from `signoff run signoff/bank.toml` and `signoff sim signoff/bank.toml bank --corner C`
-(with `-D merged=` for the single-finger netlist), and the steps from an AC deck at tt on the same extraction.
+(with `-D merged=` for the single-finger netlist), and the steps from `SIGNOFF_CORNER=tt python3 benches/bank_steps.py` on the same extraction.
 
 ![pll_bank layout](plots/bank_layout.png)
 

@@ -6,7 +6,7 @@ On the first extracted bank that met the bank ratio, the vco bench gave a least 
 
 ## Cause
 
-The small bits lose more of their step to their switch and wiring than the large ones. Fitting the 32 bands' tank capacitance (1/f²) to five bit weights gave 1, 2.17, 4.61, 9.47 and 18.87 at tt, so bits 0 to 2 together fell 1.7 units short of bit 3. An AC deck of each bit alone on the extracted bank gave the same shortfall: 0.86, 0.92 and 0.98 of their weight against bit 4 for bits 0, 1 and 2.
+The small bits lose more of their step to their switch and wiring than the large ones. Fitting the 32 bands' tank capacitance (1/f²) to five bit weights gave 1, 2.17, 4.61, 9.47 and 18.87 at tt, so bits 0 to 2 together fell 1.7 units short of bit 3. An AC deck of each bit alone on the extracted bank (now benches/bank_steps.py) gave the same shortfall: 0.86, 0.92 and 0.98 of their weight against bit 4 for bits 0, 1 and 2.
 
 ## Fix
 
