@@ -4,7 +4,7 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists coil layout test lock plots bringup clean osc-tables logic model-crossings crossings
+.PHONY: all netlists coil layout test lock plots bringup clean osc-tables logic flow model-crossings crossings
 
 all: netlists coil layout
 
@@ -46,7 +46,8 @@ build/layout/pll_bank.spice: build/layout/pll_bank.gds build/cells/pll_bank.spic
 
 # PLOTS
 # Both runs take minutes of CPU; the lock transient comes from a settling run at typical.
-plots: doc/plots/vco_tuning.png doc/plots/lock_transient.png doc/plots/loop_agreement.png doc/plots/bank_layout.png
+plots: doc/plots/vco_tuning.png doc/plots/lock_transient.png doc/plots/loop_agreement.png doc/plots/bank_layout.png \
+  doc/plots/phase_noise.png
 
 doc/plots/bank_layout.png: build/layout/pll_bank.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py build/layout/pll_bank.gds $@
@@ -64,6 +65,13 @@ doc/plots/lock_transient.png doc/plots/loop_agreement.png &: benches/loop.py ben
 	  --title "whole transistor settling run, tt, schematic"
 	$(PYTHON) benches/plot_lock.py build/work/plots/loop_settle doc/plots/loop_agreement.png --compare \
 	  --title "phase step at tt: model and whole transistor run (schematic)"
+
+# The model bench at typical with its noise runs; the figures are kept in phase_noise.txt
+doc/plots/phase_noise.png: benches/model_bench.py benches/osc_noise.py benches/block_noise.py model/noise.py model/loop.py \
+  spice/pll_osc.spice spice/pll_div16.spice $(NETLISTS) build/layout/pll_bank.spice build/spice/pll_coil.spice
+	@mkdir -p build/work/plots
+	SIGNOFF_CORNER=tt SIGNOFF_DIR=build/work/plots $(PYTHON) benches/model_bench.py --noise-plot $@ \
+	  > build/work/plots/phase_noise.txt
 
 # LOOP BRING-UP
 # Stand-ins first, then the transistor cells one at a time. With the stand-in oscillator the preset is fixed.
@@ -91,6 +99,11 @@ osc-table-%:
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# LOGIC FLOW
+# The stock ORFS flow on pll_ctrl on two cores; the run lands in build/work/flow.
+flow:
+	$(PYTHON) benches/flow.py
 
 # BLOCK CROSSINGS
 # Each block's shortest bench at the crossings of process, supply, temperature and passives, and the oscillator

@@ -412,6 +412,9 @@ def main():
         preset = calibrate(here)
         params = preset.get("params")
         if args.model_only:
+            # the jitter row is judged at typical alone, so its noise runs are spent there only
+            if spice.corner_name() == "tt":
+                importlib.import_module(MODEL_BENCH).jitter_figures(here, preset)
             print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
             return
     preset = check_preset(preset, vdd)

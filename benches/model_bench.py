@@ -1,8 +1,10 @@
 """Block runs at one corner and the phase-domain model of the loop that they feed: bandwidth, phase margin,
 the band search's window and the lock time."""
 
+import argparse
 import math
 import resource
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -13,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import spice  # noqa: E402
 import vco  # noqa: E402
-from model import calibration, constants, measure  # noqa: E402
+from model import calibration, constants, measure, noise  # noqa: E402
 from model import loop as phase_loop  # noqa: E402
 
 WINDOW = 0.15              # lock window, V either side of V_mid
@@ -24,7 +26,9 @@ EDGE_MARGIN = 0.05         # V
 TANK_SWING = 0.4           # V a side into the divider, the low end of the oscillator's swing
 DIVIDER_SETTLE = 8e-9
 DIVIDER_STOP = 30e-9
-STARTUP_STOP = 4e-6
+STARTUP_STOP = 40e-6       # the tail filter's time constant is about 1.5 us at tt
+# 0.1 % of the tail current moves the oscillator by about 0.2 MHz, a tenth of a gain count
+TAIL_SETTLE_LEVEL = 0.001
 PD_FALL = 50e-9
 SETTLE_LEVEL = 0.01
 ACQUIRE_PHASES = (-0.4, -0.15, 0.15, 0.4)   # of a reference period between the edges at closing
@@ -32,6 +36,8 @@ ACQUIRE_PHASES = (-0.4, -0.15, 0.15, 0.4)   # of a reference period between the 
 # counters' synchronisers and the handshake, as the logic bench logs them.
 WINDOW_OVERHEAD = 8
 RESET_CYCLES = 2           # reset synchroniser
+# The band sweep was the model's longest run (676 s of CPU at tt in one transient), so it is split in four
+SWEEP_RUNS = 4
 STDCELLS = spice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_vco", "pll_bank", "pll_div2",
@@ -92,9 +98,21 @@ def band_table(here, levels):
     edges = [level for level in (v_mid - WINDOW, v_mid + WINDOW)
              if level < v_lo - EDGE_MARGIN or level > v_hi + EDGE_MARGIN]
     points = sorted(points + edges)
-    text, segments = vco.deck(here, range(vco.BANDS), points)
-    found = spice.measures(spice.run(text, spice.workdir("model_vco"), "sweep"))
-    return calibration.BandTable.from_dict(vco.table(found, segments), points), {"edges": edges}
+
+    # runs side by side, each a stretch of the Gray order, so a band change still moves one bit
+    order = vco.gray(vco.BANDS)
+    size = -(-len(order) // SWEEP_RUNS)
+
+    def sweep(index):
+        text, segments = vco.deck(here, order[index * size:(index + 1) * size], points)
+        found = spice.measures(spice.run(text, spice.workdir(f"model_vco_{index}"), "sweep"))
+        return vco.table(found, segments)
+
+    frequencies = {}
+    with ThreadPoolExecutor(max_workers=SWEEP_RUNS) as pool:
+        for part in pool.map(sweep, range(SWEEP_RUNS)):
+            frequencies |= part
+    return calibration.BandTable.from_dict(frequencies, points), {"edges": edges}
 
 
 # LOOP FILTER
@@ -185,9 +203,10 @@ def chain_latency(time, wave, names, clocks, vdd, settle):
 
 # BIAS START-UP
 def bias_startup(here):
-    """Time from pd falling until every pll_bias output stays within SETTLE_LEVEL of its final current."""
+    """Time from pd falling until every pll_bias output stays within SETTLE_LEVEL of its final current and the
+    oscillator's tail, behind its gate filter, within TAIL_SETTLE_LEVEL."""
     vdd = here["vdd"]
-    lines = ["* pll_bias start-up", spice.header(), spice.netlist(["pll_bias"]),
+    lines = ["* pll_bias start-up", spice.header(), spice.netlist(["pll_bias", "pll_vco"]),
              # Gear at a tight reltol, because trap lets the core current drift by a few percent at ss, -40 C.
              ".option method=gear reltol=1e-4",
              f"vsupply vdd 0 {vdd}",
@@ -196,18 +215,22 @@ def bias_startup(here):
              "vmcp ib_cp cp_in 0", "xcp_load cp_in cp_in 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1",
              "vmvf ib_vf vf_in 0", "xvf_load vf_in vf_in 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1",
              "vmdiv ib_div div_in 0", "xdiv_load div_in div_in 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1",
-             "vmosc osc_in ib_osc 0", "xosc_load osc_in osc_in vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 m=1",
+             # pll_vco with its tank held at mid-rail, so its supply current is the tail's and the mirror's
+             "vmosc osc_in ib_osc 0", f"vvco vdd_vco 0 {vdd}",
+             f"vtankp tankp 0 {vdd / 2:.4f}", f"vtankn tankn 0 {vdd / 2:.4f}", f"vvctrl vctrl 0 {vdd / 2:.4f}",
+             "xvco vdd_vco 0 osc_in vctrl tankp tankn pll_vco",
              f".tran 5n {STARTUP_STOP:.3e} 0 5n",
              ".control", "set wr_vecnames", "run",
-             "wrdata bias.dat i(vmcp) i(vmvf) i(vmdiv) i(vmosc) v(pd)", ".endc", ".end", ""]
+             "wrdata bias.dat i(vmcp) i(vmvf) i(vmdiv) i(vmosc) i(vvco) v(pd)", ".endc", ".end", ""]
     folder = spice.workdir("model_bias")
     spice.run("\n".join(lines), folder, "bias")
-    names = ["i(vmcp)", "i(vmvf)", "i(vmdiv)", "i(vmosc)", "v(pd)"]
+    names = ["i(vmcp)", "i(vmvf)", "i(vmdiv)", "i(vmosc)", "i(vvco)", "v(pd)"]
     time, wave = measure.read_wrdata(folder / "bias.dat", names)
     falling = measure.crossings(time, wave["v(pd)"], vdd / 2, rising=False)
     if falling.size != 1:
         raise BenchError(f"pd fell {falling.size} times in the start-up run")
-    return max(settling_time(time, wave[name], falling[0], SETTLE_LEVEL) for name in names[:4])
+    bias = max(settling_time(time, wave[name], falling[0], SETTLE_LEVEL) for name in names[:4])
+    return max(bias, settling_time(time, wave["i(vvco)"], falling[0], TAIL_SETTLE_LEVEL))
 
 
 def settling_time(time, value, start, level, final_share=0.25):
@@ -401,6 +424,44 @@ def evaluate(blocks, k_t=None):
     return result
 
 
+# JITTER
+def jitter_sources(here, preset):
+    """Every noise source of the loop at the preset's lock point, in the form model.noise shapes."""
+    import block_noise
+    import osc_noise
+
+    params = preset["params"]
+    oscillator = osc_noise.oscillator_noise(here, preset["band"], preset["vctrl"])
+    blocks = block_noise.loop_sources(here, {"band": preset["band"], "icp": preset["icp"], "vctrl": preset["vctrl"],
+                                             "f_vco": params.f_lock})
+    grid = np.asarray(blocks["offset_hz"], dtype=float)
+    own = np.asarray(oscillator["offset_hz"], dtype=float)
+    reference = np.full(grid.size, noise.reference_phase())
+    sources = {
+        "reference": ("detector", grid, reference),
+        "detector": ("detector", grid, noise.timing_phase(blocks["detector_s2_hz"], 1 / params.t_ref)),
+        "pump": ("detector", grid, noise.pump_phase(blocks["pump_a2_hz"], params)),
+        "bias": ("detector", grid, noise.pump_phase(blocks["bias_pump_a2_hz"], params)),
+        "filter": ("control", grid, blocks["filter_v2_hz"]),
+        "oscillator": ("oscillator", own, oscillator["sources"]["oscillator"]),
+        "bias_oscillator": ("oscillator", own, oscillator["sources"]["bias"]),
+        "output": ("output", grid, noise.timing_phase(blocks["output_s2_hz"], params.f_lock / noise.OUTPUT_DIVIDE)),
+    }
+    return sources, blocks["figures"] | oscillator["figures"]
+
+
+def jitter_figures(here, preset):
+    """Integrated jitter at clk_out, an estimate from .noise and the oscillator's impulse sensitivity."""
+    sources, figures = jitter_sources(here, preset)
+    total, each, frequency, shaped = noise.jitter(preset["params"], sources)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in each.items():
+        print(f"jitter_{name}_fs = {value * 1e15:.2f}")
+    print(f"jitter_ps = {total * 1e12:.4f}")
+    return total, each, frequency, shaped
+
+
 def print_figures(result):
     for name, value in result.items():
         if name == "preset":
@@ -412,16 +473,22 @@ def print_figures(result):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--noise-plot", metavar="PNG", help="also estimate the jitter and plot phase noise by source")
+    args = parser.parse_args()
     try:
         here = spice.corner()
         blocks = measure_blocks(here)
         for name, seconds in blocks["cpu_s"].items():
             print(f"cpu_{name}_s = {seconds:.1f}")
         result = evaluate(blocks)
+        print_figures(result)
+        if args.noise_plot:
+            _, each, frequency, shaped = jitter_figures(here, result["preset"])
+            noise.plot(frequency, shaped, each, args.noise_plot, here["name"])
     except (spice.SimulationError, measure.MeasureError, calibration.CalibrationError, phase_loop.ModelError,
-            constants.ConstantError, BenchError) as error:
+            constants.ConstantError, noise.NoiseError, BenchError) as error:
         sys.exit(f"model: {error}")
-    print_figures(result)
     print(f"cpu_total_s = {_cpu() + resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
 
 

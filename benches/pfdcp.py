@@ -591,6 +591,9 @@ def _osc_run(here, runs, name):
     frequencies = {}
     for index, (band, level, _, start, stop) in enumerate(segments):
         first, last = found.get(f"first{index:02d}"), found.get(f"last{index:02d}")
+        swing = found.get(f"swing{index:02d}")
+        if swing is None or not swing >= vco.MIN_SWING:
+            raise spice.SimulationError(f"oscillator segment {index} (band {band}) swings {swing} V")
         if first is None or last is None or not stop >= last > first > start - vco.RESOLUTION:
             raise spice.SimulationError(f"oscillator segment {index} (band {band}) has no frequency")
         frequencies[band, round(level, 6)] = vco.CYCLES / (last - first)

@@ -17,6 +17,7 @@ FLOOR_SLOPE = 0.0285   # growth of 1/f**2 per band, as a share of band 0
 EDGE = 30e-12
 RESOLUTION = 2e-12     # of the times that .meas prints
 STEP = 4e-12
+MIN_SWING = 0.2       # V peak to peak on outp in a measure window
 PUSH_SUPPLY = 0.03     # V either side of the corner's vdd
 PUSH_START = 8e-9
 PUSH_CYCLES = 64
@@ -110,9 +111,10 @@ def bias():
 
 def measure_cards(segments):
     lines = []
-    for index, (_, _, _, start, _) in enumerate(segments):
+    for index, (_, _, _, start, stop) in enumerate(segments):
         for name, edge in (("first", 1), ("last", CYCLES + 1)):
             lines.append(f".meas tran {name}{index:02d} when v(outp)=v(outn) td={start:.6e} rise={edge}")
+        lines.append(f".meas tran swing{index:02d} pp v(outp) from={start:.6e} to={stop:.6e}")
     return "\n".join(lines)
 
 
@@ -148,6 +150,10 @@ def table(found, segments):
     levels = sorted({level for _, level, _, _, _ in segments})
     for index, (band, level, _, start, stop) in enumerate(segments):
         first, last = found.get(f"first{index:02d}"), found.get(f"last{index:02d}")
+        swing = found.get(f"swing{index:02d}")
+        # A stopped tank still crosses itself on numerical noise, at a rate that can pass for a band.
+        if swing is None or not swing >= MIN_SWING:
+            raise spice.SimulationError(f"segment {index} (band {band}) swings {swing} V, under {MIN_SWING} V")
         if first is None or last is None or not last > first > start - RESOLUTION:
             raise spice.SimulationError(f"segment {index} (band {band}) has no frequency")
         if last > stop:

@@ -120,7 +120,7 @@ C {lab_pin.sym} 420 2430 0 0 {name=l66 lab=t4}
 C {lab_pin.sym} 380 2400 0 0 {name=l67 lab=icp4}
 C {lab_pin.sym} 420 2400 0 0 {name=l68 lab=vdd}
 T {steers an unused bit to vdd} 460 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M18 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M18 l=0.5u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 820 30 0 0 {name=l70 lab=pr1}
 C {lab_pin.sym} 780 0 0 0 {name=l71 lab=vbp}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 820 190 0 0 {name=l74 lab=vbp}
 C {lab_pin.sym} 780 160 0 0 {name=l75 lab=vcp}
 C {lab_pin.sym} 820 160 0 0 {name=l76 lab=vdd}
 T {same as M25, so M18 and M24 see equal drains} 860 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=M20 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=M20 l=0.5u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 290 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 820 350 0 0 {name=l78 lab=pd1}
 C {lab_pin.sym} 780 320 0 0 {name=l79 lab=vbp}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 820 830 0 0 {name=l90 lab=nr1}
 C {lab_pin.sym} 780 800 0 0 {name=l91 lab=vcn}
 C {lab_pin.sym} 820 800 0 0 {name=l92 lab=vss}
 T {same as M29} 860 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M32 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M32 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 1220 30 0 0 {name=l94 lab=vcn}
 C {lab_pin.sym} 1180 0 0 0 {name=l95 lab=vbp}
@@ -186,12 +186,12 @@ C {lab_pin.sym} 1220 670 0 0 {name=l110 lab=vcp}
 C {lab_pin.sym} 1180 640 0 0 {name=l111 lab=vcp}
 C {lab_pin.sym} 1220 640 0 0 {name=l112 lab=vdd}
 T {weak diode puts M24 about 0.15 V from vdd} 1260 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M24 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M24 l=0.5u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 1620 30 0 0 {name=l114 lab=u1}
 C {lab_pin.sym} 1580 0 0 0 {name=l115 lab=vbp}
 C {lab_pin.sym} 1620 0 0 0 {name=l116 lab=vdd}
-T {UP source, 80u/0.5u for 0.15 V of headroom at 180 uA} 1660 -20 0 0 0.2 0.2 {}
+T {UP source, 240u/0.5u for a Vdsat near 0.18 V at 280 uA} 1660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 160 0 0 {name=M25 l=0.2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 130 0 0 {name=l117 lab=u1}
 C {lab_pin.sym} 1620 190 0 0 {name=l118 lab=xu}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 1620 290 0 0 {name=l121 lab=xu}
 C {lab_pin.sym} 1620 350 0 0 {name=l122 lab=out}
 C {lab_pin.sym} 1580 320 0 0 {name=l123 lab=upon}
 C {lab_pin.sym} 1620 320 0 0 {name=l124 lab=vdd}
-T {UP switch, 8u keeps the drop near 0.15 V at 180 uA} 1660 300 0 0 0.2 0.2 {}
+T {UP switch, 8u. A wider pair added up to 10 ps of static phase error in mismatch samples} 1660 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 480 0 0 {name=M27 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 450 0 0 {name=l125 lab=xu}
 C {lab_pin.sym} 1620 510 0 0 {name=l126 lab=dump}

@@ -18,14 +18,18 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {mirror diode for the 100 uA of the bias cell, 4 um fingers as the tail} 80 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPT l=0.2u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l5 lab=tail}
-C {lab_pin.sym} -20 200 0 0 {name=l6 lab=ib}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=tailgate}
 C {lab_pin.sym} 20 170 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
 T {tail, 20 x the diode for 2 mA, wide so it works with about 0.15 V across it} 80 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CF model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CF model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 0 430 0 0 {name=l10 lab=ib}
-T {0.6 pF keeps tank ripple off the mirror gate} 80 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 430 0 0 {name=l10 lab=tailgate}
+T {tail gate filter, 19.9 pF, large so that RF and its thermal noise stay small} 80 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RF w=0.5u l=145u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 570 0 0 {name=l93 lab=ib}
+C {lab_pin.sym} 0 630 0 0 {name=l94 lab=tailgate}
+T {74 kohm, 110 kHz with CF, keeps the flicker of pll_bias and MPD off the tail, which then settles 11.4 us after pd falls} 80 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=0.13u w=50u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=outp}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=outn}

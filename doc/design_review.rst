@@ -318,3 +318,110 @@ schematic named in each; figures in the last two columns come from the final dra
      - Minor
      - Rewritten from the final drawing with extracted figures.
      - The bank layout document.
+
+Whole IP, before release
+------------------------
+
+The whole IP was read once more, as at a design review, by a reviewer who had no part in its design: the netlists,
+benches, model, logic, flow and documents, and the bench logs of the last CI run on the previous edition. Part of the
+pump mend, the oscillator's tail filter, the jitter estimate and the flow were read as work in progress. The reviewer
+ran about 30 minutes of CPU of small ngspice decks on the schematic cells with the extracted bank, and no signoff
+run, loop bench, whole transistor run or mismatch sample. Figures in the failing cases are the reviewer's; those in
+the last two columns are ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR-1
+     - Band 10 at V_mid moves by -0.82 MHz/C (5.049, 4.981 and 4.929 GHz at -40, 27 and 105 C, tt, 1.2 V). Calibrated
+       at -40 C on band 11 and warmed to 105 C, the band falls 26 MHz short of 5.0 GHz even at vctrl 1.15 V. The loop
+       then slips a count or two in each 128-cycle lock window, under the loss check of 3 counts in two windows, so
+       lock stayed asserted.
+     - Serious
+     - pll_ctrl adds up, from the window that closed the lock, how far each lock window's count differs from that
+       window's. In lock the sum is the phase slipped since, in half cnt_clk periods, and 3 or more sets lol (and
+       recalibrates with relock enabled). The loop's own range over temperature is not widened.
+     - Logic bench case slow_slip_in_lock (1.5 counts a window: lol within six windows, LOST with relock off); it
+       fails on the logic without the sum. The range left for drift after calibration is stated in the datasheet.
+   * - FR-2
+     - Thin-oxide devices see more than the supply: the bank's off switches up to 1.66 V from drain to grounded gate
+       and pll_div2's clock gates up to 1.66 V at fast on band 0 (1.57 and 1.59 V at tt, band 10).
+     - Serious
+     - Find the kit's rating for the sg13_lv devices. If 1.66 V exceeds it, bias the off plates near vdd/2 + 0.3 V and
+       pll_div2's clock gates below vdd.
+     - Not fixed and not checked (as BR-6). The kit's rating was not found on this machine.
+   * - FR-3
+     - At ss, -40 C, 1.14 V with wcs passives, bands 31 (and 29 to 30) do not start on the extracted bank from a
+       +-10 mV kick: band 31 at V_mid - 0.15 V decays from 0.067 to 0.030 V a side. Calibration never visits them
+       at that crossing.
+     - Minor
+     - Add the crossing to the oscillator's list with a small-kick start check for each band, then restore margin.
+     - Not fixed. No bench starts every band from a small kick.
+   * - FR-4
+     - The vco bench drives vctrl through 5 kohm with nothing on the node, so every band reads about 20 MHz higher
+       than with pll_lf on vctrl (band 10, tt: 5.0007 against 4.9804 GHz). This feeds the model's band table, the
+       logic bench's tables and the noise benches, and it is why the loop deck at tt locks 0.154 V above V_mid.
+     - Minor
+     - Put pll_lf (or C2) on vctrl in the oscillator benches.
+     - Not fixed. No row fails, because the trim sets the bandwidth from the counted gain and the search window's
+       sweep covers a uniform shift.
+   * - FR-5
+     - The ten transistor cycles of the two-run substitute do not start in lock: the hold drifts by 34, 39 and 27 ps
+       (CI, tt, slow, fast), about 2 to 3 MHz at the oscillator. With the reference 300 ps late every judged cycle
+       still passes by at least 110 ps.
+     - Minor
+     - Fit the phase-domain stand-in to the transistor deck's own frequency and hold until the drift is a few ps.
+     - Not fixed. No whole transistor settling run exists on the extracted bank.
+   * - FR-6
+     - With the UP source widened, DN moves by 5.45 % at ff, 1.14 V, 105 C with bcs passives, a case outside the
+       crossing list. tb_cp stops its sweep 5 mV short of vdd - 0.35 V.
+     - Minor
+     - List or mend the DN case and sweep tb_cp past the end of the range.
+     - Not fixed. The DN case is recorded in the pump's note on its hot compliance.
+   * - FR-7
+     - At the ss crossings the detector drives the right way 88.5 to 89.7 % of the time at 1.2 times the reference
+       rate, against the 90 % of the crossing bench. The 314 ps or more that both outputs are high each cycle counts
+       as neither way.
+     - Minor
+     - Judge the crossing by net charge per cycle, or shorten the reset delay without losing the lock-point gain.
+     - Open, in signoff/pending as crossing_ss_detector.
+   * - FR-8
+     - The model takes the detector and pump slope at V_mid only, at codes 0, nominal and 31, while pfdcp shows up to
+       11 % change with the lock level. bw_min at slow could read about 1.45 MHz instead of 1.56 MHz (estimate).
+     - Minor
+     - Feed the model the slope at each level and at one mid code.
+     - Not fixed. bw_low keeps 0.16 MHz of margin at slow.
+   * - FR-9
+     - benches/vco.py never checks the swing, and a stopped tank once read about 8.6 GHz from crossings of numerical
+       noise, which would pass vco_high on a dead band.
+     - Minor
+     - Fail a window whose swing is under 0.2 V peak to peak.
+     - Fixed: the oscillator benches measure outp's swing in every window and refuse one under 0.2 V peak to peak
+       (benches/vco.py, and pfdcp's oscillator run). tests/test_benches.py refuses a stopped band and a missing
+       measure.
+   * - FR-10
+     - No bench has supply impedance or supply noise, and the datasheet gives no supply requirement. With -290 MHz/V of
+       core pushing, 8.6 mV of ripple at 156.25 MHz reaches the spur limit, and a 2.3 mV rms tone at 10 MHz the jitter
+       limit (the reviewer's arithmetic).
+     - Minor
+     - State the supply's ripple limits in the datasheet and run a supply-ripple case.
+     - The datasheet states them. No bench runs supply ripple.
+   * - FR-11
+     - The jitter estimate reduces to the standard impulse sensitivity formulas, but its assumptions were not printed
+       beside its figure, and its checks of the kicks' linearity run only with osc_noise.py --check.
+     - Minor
+     - Print the assumptions beside the figure.
+     - The datasheet's jitter section.
+   * - FR-12
+     - The datasheet labelled the lock errors "schematic blocks, extracted bank" though the substitute's settling run
+       has a phase-domain oscillator, and said eight count phases where the model uses sixteen. This table's rows R3-1
+       and R3-3 to R3-6 quote an earlier run's figures.
+     - Minor
+     - Correct the labels and the count. The R3 rows keep the figures of the run that found each fault.
+     - The datasheet.

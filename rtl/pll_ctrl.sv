@@ -24,6 +24,7 @@ module pll_ctrl
   localparam int SUM_BITS = COUNTER_BITS + 1;
   localparam logic signed [SUM_BITS:0] LOCK_ERROR = (SUM_BITS + 1)'(LOCK_TOLERANCE);
   localparam logic signed [SUM_BITS:0] LOL_ERROR = (SUM_BITS + 1)'(LOL_OFFSET);
+  localparam logic signed [SUM_BITS+1:0] LOL_DRIFT = (SUM_BITS + 2)'(LOL_SLIP);
   localparam logic signed [SUM_BITS:0] GAIN_MIN = (SUM_BITS + 1)'(DN_MIN);
   localparam logic signed [SUM_BITS:0] GAIN_MAX = (SUM_BITS + 1)'(DN_MAX);
 
@@ -277,8 +278,15 @@ module pll_ctrl
 
   assign start = state == S_IDLE && run;
   assign stop  = !run;
+  // In lock every window reads the count that closed the lock, so the sum of the differences is the phase
+  // slipped since, in half cnt_clk periods. A loop at the end of its range slips a count or two a window, which
+  // the window check alone never sees.
+  logic signed [SUM_BITS+1:0] lock_error, slip, slip_next;
+
+  assign slip_next = slip + error - lock_error;
   assign loss  = state == S_LOCKED && (stall_seen || window_timeout || (window_done && error_magnitude >= LOL_ERROR
-                 && bad_windows == 2'(LOL_WINDOWS - 1)));
+                 && bad_windows == 2'(LOL_WINDOWS - 1)) || (window_done && (slip_next >= LOL_DRIFT ||
+                 slip_next <= -LOL_DRIFT)));
   assign restart = start || (stall_seen && busy) || (loss && relock_enable);
   assign busy  = state >= S_POWERUP && state <= S_ACQUIRE;
 
@@ -298,6 +306,8 @@ module pll_ctrl
       dn             <= '0;
       good_windows   <= '0;
       bad_windows    <= '0;
+      lock_error     <= '0;
+      slip           <= '0;
       remainder      <= '0;
       divisor        <= '0;
       quotient       <= '0;
@@ -436,6 +446,8 @@ module pll_ctrl
             if (window_done && error_magnitude <= LOCK_ERROR && good_windows == 2'(LOCK_WINDOWS - 1)) begin
               lock_q      <= 1'b1;
               bad_windows <= '0;
+              lock_error  <= (SUM_BITS + 2)'(error);
+              slip        <= '0;
               state       <= S_LOCKED;
             end else if (window_done && error_magnitude <= LOCK_ERROR) begin
               good_windows <= good_windows + 1'b1;
@@ -447,9 +459,11 @@ module pll_ctrl
               good_windows <= '0;
             end
 
-          S_LOCKED:
+          S_LOCKED: begin
             if (window_done && error_magnitude >= LOL_ERROR) bad_windows <= bad_windows + 1'b1;
             else if (window_done) bad_windows <= '0;
+            if (window_done) slip <= slip_next;
+          end
 
           default: ;
         endcase

@@ -2,7 +2,7 @@
 package pll_ctrl_pkg;
 
   // SEQUENCE, IN LOGIC CYCLES
-  localparam int POWERUP_CYCLES = 128;
+  localparam int POWERUP_CYCLES = 1280;
   localparam int BAND_SETTLE = 16;
   localparam int COARSE_WINDOW = 128;
   localparam int COARSE_STEPS = 3;
@@ -24,6 +24,7 @@ package pll_ctrl_pkg;
   localparam int LOCK_WINDOWS = 3;
   localparam int LOL_OFFSET = 3;
   localparam int LOL_WINDOWS = 2;
+  localparam int LOL_SLIP = 3;         // counts gained or lost in all since lock
   localparam int WATCHDOG_CYCLES = 8;   // cnt_clk cycles without logic_clk
 
   // TRIM

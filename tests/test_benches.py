@@ -53,6 +53,7 @@ def test_table_reads_frequency_from_the_window():
         frequency = expected[band, int(level > 0.6)] * 1e9
         found[f"first{index:02d}"] = start + 10e-12
         found[f"last{index:02d}"] = start + 10e-12 + vco.CYCLES / frequency
+        found[f"swing{index:02d}"] = 1.9
     table = vco.table(found, segments)
     assert table[0, 0] == pytest.approx(5.9)
     assert table[31, 1] == pytest.approx(5.9 - 0.045 * 31 + 0.084)
@@ -72,6 +73,22 @@ def test_table_refuses_a_window_past_its_segment():
     for index, (_, _, _, start, stop) in enumerate(segments):
         found[f"first{index:02d}"] = start + 1e-11
         found[f"last{index:02d}"] = stop + 1e-9
+    with pytest.raises(spice.SimulationError):
+        vco.table(found, segments)
+
+
+@pytest.mark.parametrize("swing", [0.05, None])
+def test_table_refuses_a_stopped_tank(swing):
+    segments = segments_for(range(vco.BANDS))
+    found = {}
+    for index, (_, _, _, start, _) in enumerate(segments):
+        found[f"first{index:02d}"] = start + 1e-11
+        found[f"last{index:02d}"] = start + 1e-11 + vco.CYCLES / 8.6e9
+        found[f"swing{index:02d}"] = 1.9
+    if swing is None:
+        del found["swing05"]
+    else:
+        found["swing05"] = swing
     with pytest.raises(spice.SimulationError):
         vco.table(found, segments)
 

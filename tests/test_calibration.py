@@ -28,7 +28,7 @@ def frequency_for(exact, window):
 def test_constants_come_from_the_package():
     assert LOGIC["K_T"] == 440
     assert LOGIC["LOCK_TARGET"] == LOGIC["COUNTS_PER_CYCLE"] * LOGIC["LOCK_WINDOW"]
-    assert calibration.sequence_cycles(LOGIC) == 128 + 3 * 144 + 2 * 272 + 2 * 272 + 2 * 1056 + 16 + 128
+    assert calibration.sequence_cycles(LOGIC) == 1280 + 3 * 144 + 2 * 272 + 2 * 272 + 2 * 1056 + 16 + 128
 
 
 def test_a_package_without_a_constant_fails():

@@ -263,7 +263,7 @@ def test_evaluate_gives_every_figure_and_the_preset():
     assert abs(preset["vctrl"] - 0.6) <= result["window_v"] + 1e-9
     assert blocks["table"].frequency(preset["band"], preset["vctrl"]) == pytest.approx(5.0e9)
     # reset, the sequence with 8 cycles of handshake on each of its nine windows, and three lock windows
-    assert result["lock_time_us"] == pytest.approx((2 + 3904 + 72 + 3 * 136) * 12.8e-3)
+    assert result["lock_time_us"] == pytest.approx((2 + 5056 + 72 + 3 * 136) * 12.8e-3)
     assert phase_loop.settle_cycles(preset["params"], 1e-9) == result["settle_cycles"]
 
 

@@ -485,6 +485,25 @@ async def frequency_step_in_lock(bench):
 
 
 @case
+async def slow_slip_in_lock(bench):
+    # A loop at the end of its tuning range slips a count and a half a window, under the per-window loss check.
+    source = table("tt")
+    lock_counts = K["COUNTS_PER_CYCLE"] * K["LOCK_WINDOW"]
+    await bench.calibrate("before the slip", source, 0.6)
+    await bench.write(CTRL, RUN)
+    bench.lock_shift = 1.5 / lock_counts
+    lost = await bench.wait_for(lambda: bench.out("lol") == 1, 6 * K["LOCK_WINDOW"])
+    await bench.wait_for(lambda: False, 2)
+    bench.check(lost and bench.out("lock") == 0, "1.5 counts a window slipped in lock: lol set, lock cleared")
+    count = await bench.read(COUNT)
+    bench.check(count is not None and 1 <= signed8(count) <= 2,
+                f"COUNT {count} within the per-window loss check when the slip is caught")
+    bench.check(bench.state() == STATES["LOST"], "slip caught, relock disabled: LOST")
+    await bench.write(STATUS, 0b10)
+    bench.lock_shift = 0.0
+
+
+@case
 async def reset_in_every_step(bench):
     source = table("tt")
     expected = {"pd": 1, "cp_en": 0, "frc_mid": 0, "frc_lo": 0, "frc_hi": 0, "band": K["BAND_DEFAULT"],

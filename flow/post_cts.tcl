@@ -1,0 +1,9 @@
+# The port delays follow the built tree, so the constraints are read again before the timing repair.
+set ::clock_tree_built 1
+source $::env(PLL_CTRL_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose

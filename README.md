@@ -25,7 +25,7 @@ model's figures).
 
 | Row | Figure at tt / slow / fast | Limit | Source and run |
 |---|---|---|---|
-| lock_typical, lock_corners | 6.30 / 0.49 / 9.73 ps | at most 100 ps | schematic blocks, extracted bank, loop (two-run substitute chosen by the probe) |
+| lock_typical, lock_corners | 6.30 / 0.49 / 9.73 ps | at most 100 ps | loop, the two-run substitute's settling run (transistor detector, pump and filter, phase-domain oscillator and dividers) |
 | cycles_typical, cycles_corners | 10 / 10 / 10 | 10 | schematic blocks, extracted bank, loop, ten transistor cycles with the reference 300 ps late |
 | power | 9.04 mW (7.57 slow, 10.24 fast) | at most 36 mW at tt | schematic blocks, extracted bank, loop, pll_core in lock |
 | agreement | 5.4 / 6.8 / 7.8 % | at most 20 % | model against the settling run, loop |
@@ -44,8 +44,9 @@ model's figures).
 | divider_count (own) | 0.018 / 0.022 / 0.014 input periods | at most 0.5 | schematic, divider, 4.3 to 6 GHz at 0.4 V a side |
 | crossing_ss_cold_divider (own) | 0.082 input periods at ss, -40 C, 1.14 V | at most 0.5 | schematic, divider |
 | coil | 2 turns, 270 um, L_s 1.199 nH, Q 9.1 at 5 GHz | L_s 1.10 to 1.20 nH | model, `make coil` |
-| jitter, jitter_stretch | not built | at most 1.5 (1.2) ps | the jitter estimate is not built yet |
-| flow_setup, flow_hold, flow_route | not built | | the logic's OpenROAD flow is not built yet |
+| jitter, jitter_stretch | 0.52 ps at tt (estimate) | at most 1.5 (1.2) ps | model, bench model, from .noise of the blocks and the oscillator's impulse sensitivity (schematic blocks, extracted bank) |
+| flow_setup, flow_hold | 0.422 ns, 0.090 ns, worst of slow and fast | at least 0 | stock ORFS flow on pll_ctrl, bench flow |
+| flow_route | 0 violations | 0 | stock ORFS flow, bench flow |
 
 All figures were read from one `signoff run signoff/pll.toml` and one `signoff run signoff/bank.toml` in a clean
 clone of this edition (CI, 8 cores), whose static_phase row ran ten mismatch samples a corner. Whole transistor
@@ -57,7 +58,8 @@ which CI prints. Until every one of them is closed the sign-off ends SIGNOFF OPE
 
 ## Set-up
 
-The project needs the tools of the chip machine on its path: ngspice 45, xschem, Magic, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`,
+The project needs the tools of the chip machine on its path: ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys
+and OpenROAD with the ORFS flow under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3.11 with the packages of requirements.txt, and `signoff`, the project's sign-off command. Only a last line
 of `SIGNOFF PASS` from `signoff run` means signed off.
 
@@ -68,9 +70,10 @@ of `SIGNOFF PASS` from `signoff run` means signed off.
 | `make layout` | draws pll_bank in Magic (build/layout/pll_bank.gds) and writes the extracted netlist that the benches simulate |
 | `signoff run signoff/bank.toml` | the bank's own sign-off: DRC, LVS, extraction and bank_ratio at the three corners, and its layout fault |
 | `signoff run signoff/pll.toml` | the whole sign-off: every bench at the typical, slow and fast corners against the locked limits |
-| `make plots` | the tuning curves, the bank's layout picture, and the lock transient with the model's response from a whole transistor settling run at tt (about 27 minutes of CPU) |
+| `make plots` | the tuning curves, the bank's layout picture, phase noise by source at tt, and the lock transient with the model's response from a whole transistor settling run at tt (about 45 minutes of CPU) |
 | `make osc-tables` | regenerates the logic bench's oscillator tables from the vco bench at tt, slow and fast |
 | `make logic` | the logic's self-checking bench |
+| `make flow` | pll_ctrl through the stock ORFS flow at the slow and fast corners (about 7 minutes on two cores) |
 | `make crossings`, `make model-crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, and the model at the gain trim's two crossings (about an hour of CPU) |
 | `make bringup` | closes the loop with behavioural stand-ins and then puts the transistor cells in one at a time |
 

@@ -46,7 +46,7 @@ reference 300 ps late. Phase error is t_fb - t_ref at the detector's inputs. A j
 oscillator gave 32 cycles and the net filter charge (a 1 ns mean around each reference edge) has the sign of the
 error less the settling run's static error.
 
-| Figure (schematic blocks with the extracted bank, bench loop) | tt | slow | fast | Limit |
+| Figure (bench loop: the settling rows from the substitute's run, transistor detector, pump and filter with a phase-domain oscillator and dividers; judged cycles and power on schematic blocks with the extracted bank) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Model's band / pump code / vctrl | 10 / 8 / 0.682 V | 10 / 6 / 0.628 V | 9 / 10 / 0.609 V | within 0.15 V of V_mid |
 | Deck's own lock vctrl, from V_mid | +0.154 V | +0.099 V | +0.065 V | pump compliance 0.35 to vdd - 0.35 V |
@@ -88,7 +88,7 @@ open-loop unity-gain frequency, with the detector's half-period sampling delay a
 The bandwidth rows take every band after the trim, every gain count within two of the exact difference, and lock
 points at V_mid and V_mid +/- window_v, with the band's local K_vco there. The local gain comes from one varactor
 shape fitted over all 32 bands, which agrees with the tuning curves at typical (the note on the model's design). The
-search window sweeps the target through a band step, eight count phases a window and the bank's capacitance by
+search window sweeps the target through a band step, sixteen count phases a window and the bank's capacitance by
 +/-10 %. The lock time adds the sequence as the logic bench logs it, the bias start-up and the acquisition of the
 worst residual.
 
@@ -115,6 +115,59 @@ res bcs, and 0.234 V with a gain count of 19.4 at band 31 at ff, -40 C, res wcs.
 
 On the nominal loop of the architecture's budget (K_vco 280 MHz/V, I_cp 71 uA, N 32, C1 13.2 pF, C2 1.10 pF, R1 21.8
 kohm) the model crosses at 1.99 MHz with 56.7 deg of margin (tests/test_model.py).
+
+## Jitter (estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is an estimate from
+simulated sensitivities and device noise. The model bench makes it at tt alone, where the jitter row is judged, at
+the lock point of the model's own calibration (band 10, vctrl 0.687 V, 5.01 GHz).
+
+- Oscillator (benches/osc_noise.py): the impulse sensitivity function of outp and the tail from 16 small charge
+  kicks each in one transient, against an unkicked run, and .noise of every device at 16 frozen points of the cycle
+  with the tank held. White noise enters through the function's harmonics, flicker through its mean (Hajimiri and
+  Lee, "A General Theory of Phase Noise in Electrical Oscillators"). The varactor bias network enters as frequency
+  modulation through each tap's measured df/dV.
+- Pump (benches/block_noise.py): .noise of the output current with both switches on, scaled by the overlap's share
+  of the period (3.85 %) for the white part and by its square for flicker, which is slow against the period.
+- Filter: .noise at vctrl with the pump and forcing switches off and the varactors as load.
+- Detector and dividers, output path: .noise of each switching stage at the bias point of its output crossing,
+  turned into timing noise by the stage's slew, sampled once a reference period (at the detector) or once a clk_out
+  period.
+- Reference: a flat -150 dBc/Hz at 156.25 MHz, assumed as the PLL architecture budgets it.
+
+model/noise.py shapes each source by its closed-loop transfer at the same lock point (N G/(1+G) from the detector,
+1/(1+G) for the oscillator, 2 pi K_vco/s/(1+G) from vctrl), divides by 2 to clk_out, and integrates 10 kHz to 20 MHz.
+Not included: supply noise (see the supply section), correlation between devices, and any corner other than tt.
+The oscillator bench drives vctrl through 1 kohm and the band through 1 kohm, and its loads sit at their DC points.
+
+| Source at clk_out (estimate, schematic blocks with the extracted bank) | rms jitter, 10 kHz to 20 MHz | Budget of the architecture |
+|---|---|---|
+| pump, thermal and flicker | 320 fs | 200 fs |
+| oscillator's own devices | 295 fs | 300 fs (oscillator) |
+| pll_bias through the oscillator's tail | 219 fs | |
+| loop filter (R1 and the off pump and forcing switches) | 130 fs | 150 fs |
+| detector and feedback dividers | 100 fs | 150 fs |
+| reference, -150 dBc/Hz assumed | 97 fs | 100 fs |
+| output divider and buffer | 29 fs | 100 fs |
+| pll_bias through the pump | 7 fs | |
+| sum (jitter, jitter_stretch) | 0.52 ps | at most 1.5 ps (1.2 ps stretch) |
+
+| Oscillator figure (estimate, free running, tt) | Value |
+|---|---|
+| f0, differential amplitude | 5.010 GHz, 0.99 V |
+| Gamma_rms / Gamma_dc of outp | 0.475 / -0.171 |
+| frequency per DC current into the tail | -119 kHz/uA |
+| L at 100 kHz, 1 MHz, 10 MHz | -62.5, -101.1, -128.3 dBc/Hz |
+| L at 1 MHz, by group: tail, pll_bias, pairs, varactor network, coil, bank, loads | -104.3, -105.5, -111.0, -115.1, -118.9, -125.3, -134.7 dBc/Hz |
+
+All figures are from `signoff sim signoff/pll.toml model --corner tt` on this edition (the noise runs took 199 s of
+CPU for the oscillator and 15 s for the other blocks). The tail's filter (74 kohm and 19.9 pF, 110 kHz) took the
+estimate from 1.93 to 0.52 ps. Without it pll_bias's flicker reached the tail unfiltered and gave 1.77 ps alone (the
+note on the tail's noise). The pump's flicker is the largest source left and is over its budget.
+
+![phase noise by source](plots/phase_noise.png)
+
+The plot comes from `make doc/plots/phase_noise.png` (the same bench run with --noise-plot, tt).
 
 ## Detector and pump
 
@@ -258,28 +311,70 @@ State codes in STATUS: 0 IDLE, 1 POWERUP, 2 SEARCH, 3 NEAREST, 4 GAIN, 5 TRIM, 6
 
 ### Calibration sequence and timing
 
-Cycles are of logic_clk (12.8 ns), counted from the release of rst_n, as logged by the logic bench on the tt table.
-Each count window costs 8 cycles beyond its settle time and length, for the synchronisers and the handshake.
+Cycles are of logic_clk (12.8 ns), counted from the release of rst_n, summed from the constants of
+rtl/pll_ctrl_pkg.sv as the model's lock_time sums them. Each count window costs 8 cycles beyond its settle time and
+length, for the synchronisers and the handshake.
 
 | Step | Begins at cycle | What happens |
 |---|---|---|
-| POWERUP | 2 | pd low, bias and oscillator start, vctrl forced to V_mid, 128 cycles |
-| SEARCH | 130 | binary search of the band at V_mid, three windows of 128 cycles and two of 256 |
-| NEAREST | 1146 | the result and its neighbour across the target counted again over 256 cycles, the nearer kept |
-| GAIN | 1706 | n_lo at V_lo and n_hi at V_hi over 1024 cycles each, dn = n_hi - n_lo |
-| TRIM | 3834 | range check 13 <= dn <= 97, then icp = round(440 / dn) - 5 |
-| CLOSE | 3850 | vctrl forced to V_mid for 128 cycles so that C1 follows, then the pump takes over |
-| ACQUIRE | 3978 | lock after three windows of 128 cycles within 1 count of 256 |
-| LOCKED | 4386 | 56.1 us after reset in the logic bench |
+| POWERUP | 2 | pd low, bias and oscillator start, vctrl forced to V_mid, 1280 cycles (16.4 us) |
+| SEARCH | 1282 | binary search of the band at V_mid, three windows of 128 cycles and two of 256 |
+| NEAREST | 2298 | the result and its neighbour across the target counted again over 256 cycles, the nearer kept |
+| GAIN | 2858 | n_lo at V_lo and n_hi at V_hi over 1024 cycles each, dn = n_hi - n_lo |
+| TRIM | 4986 | range check 13 <= dn <= 97, then icp = round(440 / dn) - 5 |
+| CLOSE | 5002 | vctrl forced to V_mid for 128 cycles so that C1 follows, then the pump takes over |
+| ACQUIRE | 5130 | lock after three windows of 128 cycles within 1 count of 256 |
+| LOCKED | 5538 | 70.9 us after reset (model, lock_time at tt) |
+
+POWERUP is long because the oscillator's tail gate sits behind a 110 kHz filter (74 kohm, 19.9 pF) that keeps the
+bias cell's flicker noise off the tail. The tail current settles within 0.1 % 10.4, 11.6 and 9.1 us after pd falls
+at tt, slow and fast (pll_bias and pll_vco with the tank held at mid-rail, the model's start-up run, schematic), and
+the wait covers the slowest with 4.8 us to spare.
 
 Calibration fails (cal_fail, loop closed on the kept band at icp 9) when the search ends at band 0 or 31 more than
 one band step from the target, when dn lies outside 13 to 97, when lock is not reached within 4096 cycles of
 closing, or when a count window gets no acknowledgement within twice its length (a stopped oscillator or divider).
-In lock, two windows 3 or more counts off, a window time-out, or logic_clk stopped for 8 cnt_clk cycles clears lock
-and sets lol, and the logic recalibrates if relock is enabled. Register overrides take effect at the next start.
+In lock, two windows 3 or more counts off, a slip of 3 or more counts in all since lock (the sum of each lock window's
+count less that of the window that closed the lock), a window time-out, or logic_clk stopped for 8 cnt_clk cycles
+clears lock and sets lol, and the logic recalibrates if relock is enabled. The slip sum catches a loop at the end of
+its range, which loses a count or two a window (logic bench case slow_slip_in_lock). Register overrides take effect at the next start.
 
 The varactor bias taps settle within 13 us of a supply step (benches/vco.py note on supply pushing), so the supply
 must be stable for at least 13 us before rst_n is released.
+
+### Drift after calibration
+
+Calibration runs at every start and after a loss of lock, not while locked. A band at a fixed vctrl moves by about
+-0.82 MHz/C (band 10 at V_mid, tt, schematic blocks with the extracted bank, in the final review's runs), and the loop
+follows with vctrl. The pump's compliance range (0.35 V to vdd - 0.35 V) gives about +-60 MHz around V_mid at
+250 MHz/V, less the up to 0.125 V (about 30 MHz) that the band search may leave (search_window), so the loop holds
+lock over about 35 C of change after calibration in the worst case (estimate from these figures, not simulated).
+Beyond that lol is set and, with relock enabled, the loop recalibrates, which stops clk_out's frequency from being
+held for about 70 us.
+
+### Stock flow
+
+pll_ctrl goes through the stock ORFS flow for ihp-sg13g2 (flow/, `make flow` or the bench flow) at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, clk at 78.125 MHz and cnt_clk at
+100 MHz as asynchronous clocks whose crossings are bounded at 5 ns. The flow note gives the settings and constraints.
+
+| Figure (stock flow, its own extraction of the routed block) | Value | Limit |
+|---|---|---|
+| Worst setup slack, slow and fast (flow_setup) | 0.422 ns | at least 0 |
+| Worst hold slack, slow and fast (flow_hold) | 0.090 ns | at least 0 |
+| Violations after detailed routing (flow_route) | 0 | 0 |
+| Instances without fill, design area | 2818, 40,546 um2 (43 % of the core) | |
+
+These come from `signoff sim signoff/pll.toml flow` on this edition's logic. The worst setup path is the stall flag of
+the cnt_clk domain to the lol port, inside the 5 ns crossing bound less the 3.84 ns output delay.
+
+## Supply
+
+No bench has supply impedance or supply noise. The core pushes the oscillator by about -290 MHz/V above the tap
+filters' corner (the note on supply pushing). From that pushing alone (estimate, narrowband FM), ripple of 6 mV rms
+at 156.25 MHz puts a sideband at -42 dBc at the oscillator, the spur limit, and a tone of 0.3 mV rms near 10 MHz adds
+about 0.28 ps rms at clk_out, beyond the loop's reach. The supply must be stable for 13 us before rst_n is released,
+for the varactor taps.
 
 ## Crossings
 
@@ -294,10 +389,10 @@ res wcs.
 | pll_vforce | V_hi - V_lo 0.212 to 0.410 V, output resistance at most 4.54 kohm, leakage at most 711 pA | works, after the V_hi switch was widened |
 | pll_vco | fmin 4.048 to 4.542 GHz, fmax 5.197 to 5.701 GHz, overlap at least 14.6 MHz, swing at least 0.37 V a side | works, after the NMOS pair was doubled; fmax at ff, wcs, 105 C has only 97 MHz of margin |
 | pll_div2, pll_cml2cmos, TSPC | slip at most 0.047 input periods, TSPC ratio 2.000 | works, after pll_div2's loads were raised |
-| pll_pfd | overlap 79 to 154 ps (first-cut reset delay) | works |
-| pll_cp | compliance at code 31 is 7.6 % at ss, 105 C, 1.14 V, res bcs, against 5 % | fails, pending (crossing_ss_hot_pump) |
+| pll_pfd | overlap at least 313 ps at ss, all four switches fully on together for at least 118 ps; right way 88.5 to 89.7 % of the time at the four ss crossings with fb at 1.2 times the rate, against 90 % | fails, pending (crossing_ss_detector) |
+| pll_cp | compliance at most 4.82 % (DN, ff, 1.14 V, 105 C, res and cap bcs), UP at most 4.21 % at ss, 105 C, 1.14 V, res bcs, against 5 % | works, after the UP source was widened to 240 um |
 
-The detector crossing was run before the reset delay was lengthened, and the oscillator crossings before the bank was drawn; neither has been rerun.
+The pump and detector rows come from `python3 benches/crossings.py --blocks --no-half-rs --late` on the final pump and detector (schematic). The other blocks' crossings were run before the bank was drawn and have not been rerun. The pump's note on its UP compliance at the hot, low-resistance crossing records the two attempts.
 
 ## Blocks
 
@@ -307,7 +402,7 @@ The detector crossing was run before the reset delay was lengthened, and the osc
 | pll_vforce | V_lo / V_mid / V_hi | 0.452 / 0.600 / 0.752 V | 0.383 / 0.569 / 0.758 V | 0.507 / 0.630 / 0.759 V | bench model |
 | pll_vforce | output resistance at V_hi | 2.84 kohm | 3.21 kohm | 2.48 kohm | benches/tb_vforce.sp |
 | pll_pfd | UP/DN overlap | 249 ps | 362 ps | 175 ps | benches/tb_pfd.sp |
-| pll_cp | compliance, worst code, 0.35 V to vdd - 0.35 V | 2.75 % | 4.18 % | 3.15 % | benches/tb_cp.sp |
+| pll_cp | compliance, worst code, 0.35 V to vdd - 0.35 V | 2.84 % | 3.75 % | 3.33 % | benches/tb_cp.sp |
 | pll_cp | UP/DN mismatch over the lock window, worst code | 4.76 % | 3.90 % | 5.59 % | benches/pfdcp.py |
 | pll_cp | cascode bias kick a cycle, code 31 | 2.2 mV | 3.5 mV | 1.8 mV | benches/pfdcp.py |
 | pll_lf | R1 / C1 / C2 | 21.80 kohm / 13.22 pF / 1.120 pF | 24.33 kohm / 14.54 pF / 1.230 pF | 19.45 kohm / 11.91 pF / 1.010 pF | bench model |
@@ -351,16 +446,23 @@ the fault applied gave bw_min_mhz 0.948 against 1.4, schematic bank).
 
 ## What was run and what was not
 
-- Run: every sign-off bench above at tt, slow and fast, the vco, model, pfdcp and loop benches on the extracted bank,
-  the pfdcp bench's ten mismatch samples a corner, the bank's own sign-off (DRC, LVS, extraction, bank_ratio at the
-  three corners and its layout fault, caught by LVS), and the logic bench with its planted fault (19 failed checks).
-- The loop, model, pfdcp, vco, divider and logic figures above were read from the CI run of this edition
-  (`signoff run signoff/pll.toml` and `signoff run signoff/bank.toml` in a clean clone).
-- Run on the schematic bank only, before the drawing: the crossings of every block (`make crossings`,
-  `make model-crossings`), the whole transistor settling runs and the plots of the lock transient. The tables of
-  those runs say so.
-- Not built: the jitter estimate (.noise and the impulse sensitivity function) and the logic's OpenROAD flow. These
-  stand in signoff/pending with the pump's compliance at the ss, 105 C, res bcs crossing.
-- Not measured: the benefit of the varactor tap filters to phase noise, the bank's Q given up to its rppd bias and
-  the spreading resistance of its partly contacted strips (design review, BR-3 and BR-7), and the switches' oxide
-  stress against the kit's limit (BR-6). Resistance was not extracted from the bank.
+- Run: every sign-off bench above at tt, slow and fast (the flow once, at its own two corners), the vco, model,
+  pfdcp and loop benches on the extracted bank, the pfdcp bench's ten mismatch samples a corner, the bank's own
+  sign-off (DRC, LVS, extraction, bank_ratio at the three corners and its layout fault, caught by LVS), the logic
+  bench with its planted fault, and the jitter estimate at tt.
+- The loop, model, pfdcp, vco, divider, logic and flow figures above were read from the CI run of this edition
+  (`signoff run signoff/pll.toml` and `signoff run signoff/bank.toml` in a clean clone), unless a table names another
+  run.
+- The pump and detector crossings were rerun on the final pump and detector (schematic). The other blocks'
+  crossings, the model at the gain trim's crossings, the whole transistor settling runs and the plots of the lock
+  transient were run on the schematic bank, before the drawing, and the oscillator's crossings before its tail
+  filter. The tables of those runs say so.
+- Open: the detector's right-way share at the ss crossings (crossing_ss_detector in signoff/pending, 88.5 to
+  89.7 % against 90 %).
+- The jitter is an estimate at tt alone, with the reference's floor assumed. Supply noise, correlation between
+  devices and every other corner are left out of it.
+- Not measured or not checked: the switches' and pll_div2's oxide stress against the kit's rating (BR-6, FR-2), the
+  bank's Q given up to its rppd bias and the spreading resistance of its partly contacted strips (BR-3, BR-7), start-up
+  of every band from a small kick at ss, -40 C with wcs passives (FR-3), supply ripple in any bench (FR-10), and the
+  loop's hold over temperature after calibration, which is an estimate from the band's drift. Resistance was not
+  extracted from the bank. The findings of the last review that are still open are listed in the design review.

@@ -67,18 +67,20 @@ At ss_hot_res_bcs pll_vforce gives V_hi - V_lo = 0.410 V, the top of the range i
 
 tb_cp.sp and tb_pfd.sp were run last, as they stood in the tree, with `python3 benches/crossings.py --blocks --no-half-rs --late`. The pump passes when its current moves by at most 5 % from 0.35 V to vdd - 0.35 V (the compliance budget of the PLL architecture) and up and down differ by at most 20 % in the lock window, at codes 0, 9 and 31. The detector passes when it turns every pump switch fully on at zero offset and drives the right way at least 90 % of the time with fb at 0.8 and 1.2 times the reference rate.
 
-| Crossing | pll_cp: compliance, up/down mismatch | pll_pfd: overlap, all switches fully on | CPU s (pump, detector) |
+| Crossing | pll_cp: compliance, up/down mismatch | pll_pfd: overlap, all switches fully on, right way at 0.8 / 1.2 times the rate | CPU s (pump, detector) |
 |---|---|---|---|
-| ss_cold | 2.85 %, 2.90 % | 149 ps, 28 ps | 12, 118 |
-| ff_hot_low | 4.81 %, 6.30 % | 99 ps, 5 ps | 6, 132 |
-| ss_bcs_hot | 7.62 %, 5.09 % (fails) | 153 ps, 21 ps | 7, 119 |
-| ss_bcs_cold | 2.48 %, 2.47 % | 148 ps, 26 ps | 10, 129 |
-| ff_wcs_cold | 3.79 %, 6.95 % | 80 ps, 9 ps | 8, 131 |
-| ff_wcs_hot | 4.44 %, 7.32 % | 84 ps, 1 ps | 8, 129 |
-| ss_hot_res_bcs | 7.62 %, 5.09 % (fails) | 154 ps, 22 ps | 7, 118 |
-| ff_cold_res_wcs | 3.79 %, 6.95 % | 79 ps, 8 ps | 7, 110 |
+| ss_cold | 3.04 %, 2.92 % | 314 ps, 223 ps, 92.4 / 89.6 % (fails) | 7, 112 |
+| ff_hot_low | 4.82 %, 6.19 % | 244 ps, 170 ps, 93.9 / 93.4 % | 4, 108 |
+| ss_bcs_hot | 4.55 %, 4.29 % | 359 ps, 256 ps, 91.6 / 88.5 % (fails) | 6, 108 |
+| ss_bcs_cold | 2.64 %, 2.44 % | 313 ps, 221 ps, 92.5 / 89.7 % (fails) | 7, 107 |
+| ff_wcs_cold | 4.06 %, 7.27 % | 177 ps, 118 ps, 95.5 / 95.0 % | 7, 100 |
+| ff_wcs_hot | 4.45 %, 7.25 % | 213 ps, 147 ps, 94.6 / 94.1 % | 5, 101 |
+| ss_hot_res_bcs | 4.55 %, 4.29 % | 360 ps, 258 ps, 91.5 / 88.5 % (fails) | 6, 111 |
+| ff_cold_res_wcs | 4.06 %, 7.27 % | 176 ps, 118 ps, 95.5 / 95.1 % | 7, 110 |
 
-At ss, 105 °C, 1.14 V with res bcs the up current at code 31 falls by 7.6 % toward the top of the compliance range. That case was not mended here and stands in the pending list as crossing_ss_hot_pump. The detector drives the right way 96 to 98 % of the time at every crossing, but at ff, 105 °C, 1.26 V with res and cap wcs all four switches are fully on together for only 1 ps. These detector figures are of the first reset delay; the detector was not run at the crossings again after its reset delay was lengthened.
+The pump's figures are those of the widened UP source (see the note "pll_cp: UP compliance at ss, 105 °C, 1.14 V with the fast resistors"). Before it, the UP current at code 31 fell by 7.6 % toward the top of the range at ss, 105 °C, 1.14 V with res bcs. The compliance column is the worse of UP and DN, and at every crossing that is now DN, at most 4.82 % at ff_hot_low. The UP side is at most 4.21 %, at ss_bcs_hot and ss_hot_res_bcs.
+
+The detector's figures come from the same run, with the longer reset delay. All four switches are fully on together for at least 118 ps. At the four ss crossings, however, the detector drives the right way only 88.5 to 89.7 % of the time with fb at 1.2 times the reference rate, against 90 %. The pump does not cause this, because tb_pfd with the former pump gives the same 88.5 % at ss_bcs_hot. With the first reset delay the share was 96 to 98 % at every crossing.
 
 ## Coil with half its R_s
 

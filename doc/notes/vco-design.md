@@ -16,7 +16,7 @@ pll_vco has the ports `vdd vss ib vctrl outp outn` and pll_bank `vdd vss outp ou
 
 The core is a complementary cross-coupled pair with a PMOS tail.
 
-- MPD (8u/0.2u, 2 fingers) is the diode that pll_bias pulls 100 uA from. MPT (160u/0.2u, 40 fingers of the same width) is the tail, set for 2 mA. CF (0.6 pF cap_cmim) holds the mirror gate to vdd at the tank frequency.
+- MPD (8u/0.2u, 2 fingers) is the diode that pll_bias pulls 100 uA from. MPT (160u/0.2u, 40 fingers of the same width) is the tail, set for 2 mA. MPT's gate sits behind RF (74 kohm rppd) and CF (19.9 pF cap_cmim to vdd), a 110 kHz low-pass that keeps the flicker noise of pll_bias and MPD off the tail (see the note on the tail's noise). No DC current flows in RF, so the bias point is that of a plain mirror.
 - MP1/MP2 (50u/0.13u) and MN1/MN2 (64u/0.13u) are the cross-coupled pairs. The PMOS wells sit on the tail node, which removes the body effect that wells at vdd would add to their threshold. The NMOS width is set by start-up at ss, -40 °C and 1.14 V, where the tail is left with under 20 mV (see the note on start-up at ss, -40 °C).
 - CWP and CWN are estimated wire loads of 20 fF on each tank node.
 
@@ -98,7 +98,7 @@ benches/vco_curves.py ramps vctrl from 0.2 to 1.0 V and back on every band, in o
 
 | Cell | MOS | cap_cmim | rppd | cap_cpara (estimates) | Total |
 |---|---|---|---|---|---|
-| pll_vco | 12 | 10 | 10 | 2 | 34 |
+| pll_vco | 12 | 10 | 11 | 2 | 35 |
 | pll_bank | 15 | 10 | 10 | 10 | 45 |
 
 ## Open points
