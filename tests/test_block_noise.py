@@ -18,7 +18,7 @@ GRID = block_noise.OFFSET_HZ
 
 # RAW FILES AND GROUPS
 def test_raw_file_keeps_names_with_spaces():
-    names, table = block_noise.read_raw(CASES / "noise.raw")
+    names, table = block_noise.read_raw(CASES / "noise_raw.txt")
     assert names[6] == "onoise_n.xlf.xr1a.nr1_body 1/f noise"
     assert table.shape == (101, 8)
     assert table[0, 0] == pytest.approx(1e3)
@@ -26,13 +26,13 @@ def test_raw_file_keeps_names_with_spaces():
 
 
 def test_device_totals_leave_out_their_parts():
-    names, _ = block_noise.read_raw(CASES / "noise.raw")
+    names, _ = block_noise.read_raw(CASES / "noise_raw.txt")
     assert block_noise.device_totals(names) == ["onoise_n.xcp.xm24.nsg13_lv_pmos",
                                                 "onoise_n.xbias.xm5.nsg13_lv_pmos", "onoise_n.xlf.xr1a.nr1"]
 
 
 def test_groups_by_top_instance():
-    groups, total = block_noise.grouped(*block_noise.read_raw(CASES / "noise.raw"))
+    groups, total = block_noise.grouped(*block_noise.read_raw(CASES / "noise_raw.txt"))
     assert sorted(groups) == ["xbias", "xcp", "xlf"]
     assert groups["xbias"] == pytest.approx(np.full(101, 2e-24))
     assert groups["xcp"][-1] == pytest.approx(1e-22 + 1e-25)
@@ -41,21 +41,21 @@ def test_groups_by_top_instance():
 
 def test_short_raw_file_fails():
     with pytest.raises(spice.SimulationError):
-        block_noise.read_raw(CASES / "short.raw")
+        block_noise.read_raw(CASES / "short_raw.txt")
 
 
 def test_missing_raw_file_fails():
     with pytest.raises(spice.SimulationError):
-        block_noise.read_raw(CASES / "absent.raw")
+        block_noise.read_raw(CASES / "absent_raw.txt")
 
 
 def test_groups_that_miss_the_total_fail():
     with pytest.raises(spice.SimulationError):
-        block_noise.grouped(*block_noise.read_raw(CASES / "unbalanced.raw"))
+        block_noise.grouped(*block_noise.read_raw(CASES / "unbalanced_raw.txt"))
 
 
 def test_other_frequency_grid_fails():
-    names, table = block_noise.read_raw(CASES / "noise.raw")
+    names, table = block_noise.read_raw(CASES / "noise_raw.txt")
     with pytest.raises(spice.SimulationError):
         block_noise.grouped(names, table, GRID * 2)
 

@@ -163,7 +163,7 @@ def test_leeson_matches_the_sensitivity_route_for_a_bare_tank():
 
 # RAWFILES
 def test_rawfile_densities_by_device():
-    frequency, vectors = osc_noise.read_raw(CASES / "two_devices.raw")
+    frequency, vectors = osc_noise.read_raw(CASES / "two_devices_raw.txt")
     assert frequency == pytest.approx([1e3, 1e4, 1e5])
     devices = osc_noise.device_densities(vectors)
     assert set(devices) == {"xc.xm", "xc.xr", "xc.rs"}
@@ -173,7 +173,7 @@ def test_rawfile_densities_by_device():
     assert devices["xc.rs"] == pytest.approx(np.full(3, 4 * osc_noise.BOLTZMANN * 300.15 / 1e4), rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw", "not_raw.raw", "missing.raw"])
+@pytest.mark.parametrize("name", ["truncated_raw.txt", "garbled_raw.txt", "not_raw.txt", "missing_raw.txt"])
 def test_bad_rawfile_fails(name):
     with pytest.raises(osc_noise.NoiseBenchError):
         osc_noise.read_raw(CASES / name)
