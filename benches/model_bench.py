@@ -36,8 +36,9 @@ ACQUIRE_PHASES = (-0.4, -0.15, 0.15, 0.4)   # of a reference period between the 
 # counters' synchronisers and the handshake, as the logic bench logs them.
 WINDOW_OVERHEAD = 8
 RESET_CYCLES = 2           # reset synchroniser
-# The band sweep was the model's longest run (676 s of CPU at tt in one transient), so it is split in four
-SWEEP_RUNS = 4
+# The band sweep was the model's longest run (676 s of CPU at tt in one transient), so it is split in two. Four
+# runs starved the vco bench past its time-out in CI, where three corners of this bench run side by side.
+SWEEP_RUNS = 2
 STDCELLS = spice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_vco", "pll_bank", "pll_div2",
