@@ -48,25 +48,25 @@ error less the settling run's static error.
 
 | Figure (bench loop: the settling rows from the substitute's run, transistor detector, pump and filter with a phase-domain oscillator and dividers; judged cycles and power on schematic blocks with the extracted bank) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Model's band / pump code / vctrl | 10 / 8 / 0.682 V | 10 / 6 / 0.628 V | 9 / 10 / 0.609 V | within 0.15 V of V_mid |
-| Deck's own lock vctrl, from V_mid | +0.154 V | +0.099 V | +0.065 V | pump compliance 0.35 to vdd - 0.35 V |
-| Model's settling length | 133 cycles | 157 cycles | 111 cycles | |
-| Probe: whole run / substitute, predicted | 33.8 / 8.9 min | 30.2 / 6.9 min | 30.6 / 8.6 min | |
+| Model's band / pump code / vctrl | 10 / 8 / 0.686 V | 10 / 6 / 0.630 V | 9 / 10 / 0.622 V | within 0.15 V of V_mid |
+| Deck's own lock vctrl, from V_mid | +0.162 V | +0.099 V | +0.086 V | pump compliance 0.35 to vdd - 0.35 V |
+| Model's settling length | 134 cycles | 158 cycles | 111 cycles | |
+| Probe: whole run / substitute, predicted | 23.3 / 6.0 min | 25.2 / 5.6 min | 19.0 / 5.4 min | |
 | Choice | substitute | substitute | substitute | |
-| Largest error over the last ten cycles (lock_typical, lock_corners) | 6.30 ps | 0.49 ps | 9.73 ps | at most 100 ps |
-| Drift of the mean error between the last two ten-cycle windows | 0.88 ps | -0.05 ps | 2.34 ps | |
-| Static error, mean of the last ten cycles | -5.69 ps | -0.46 ps | -8.50 ps | |
-| Alternation, odd against even cycles | 0.40 ps | 0.46 ps | 0.35 ps | |
-| Skew the detector's input buffers add between ref_in and fb | -7.27 ps | -10.57 ps | -4.69 ps | |
+| Largest error over the last ten cycles (lock_typical, lock_corners) | 5.33 ps | 1.88 ps | 9.88 ps | at most 100 ps |
+| Drift of the mean error between the last two ten-cycle windows | 1.03 ps | -0.05 ps | 2.86 ps | |
+| Static error, mean of the last ten cycles | -4.64 ps | -1.79 ps | -8.16 ps | |
+| Alternation, odd against even cycles | 0.38 ps | 0.47 ps | 0.32 ps | |
+| Skew the detector's input buffers add between ref_in and fb | -7.26 ps | -10.55 ps | -4.69 ps | |
 | Judged cycles that counted (cycles_typical, cycles_corners) | 10 | 10 | 10 | 10 |
-| Power of pll_core in lock | 9.04 mW | 7.57 mW | 10.24 mW | at most 36 mW at tt |
-| Model against the settling run (agreement) | 5.38 % | 6.77 % | 7.77 % | at most 20 % |
-| CPU of the bench, one core | 1235 s | 1175 s | 1225 s | 1800 s |
+| Power of pll_core in lock | 9.04 mW | 7.57 mW | 10.25 mW | at most 36 mW at tt |
+| Model against the settling run (agreement) | 6.48 % | 5.54 % | 8.17 % | at most 20 % |
+| CPU of the bench, one core | 1159 s | 1108 s | 1197 s | 1800 s |
 
 The runs are the bench loop of `signoff run signoff/pll.toml` in a clean clone of this edition (CI on 8 cores, with
 K_T = 440 and the extracted bank). The model's band table comes from the vco bench, whose loads differ from
-pll_core's, so the deck's own lock point lies 65 to 154 mV above the model's. At tt it lies 0.154 V from V_mid, just
-outside the lock window, though inside the pump's compliance.
+pll_core's (nothing loads its vctrl, about 20 MHz high; design review FR-4), so the deck's own lock point lies 86 to
+162 mV from V_mid. At tt it lies 0.162 V from V_mid, just outside the lock window, though inside the pump's compliance.
 
 Whole transistor settling runs, taken with `--whole` on the schematic bank while the detector was being changed,
 gave lock errors of 1.57 and 4.79 ps, cycles 10 of 10 and agreement of 12.8 and 11.4 % at tt and fast, in 1605 and
@@ -80,9 +80,10 @@ gave lock errors of 1.57 and 4.79 ps, cycles 10 of 10 and agreement of 12.8 and 
 
 The loop model (model/loop.py, model/calibration.py) takes its parameters from block runs on the schematics at the
 corner, made by the bench itself: the band table of every band at V_lo, V_mid - 0.15 V, V_mid, V_mid + 0.15 V and V_hi
-in one transient, the pump's up and down currents at every code, the detector and pump's net charge against offset
+in two transients run side by side, the pump's up and down currents at every code, the detector and pump's net charge against offset
 out to 1.2 ns at the nominal code and their slope at the lock point at codes 0 and 31, V_lo, V_mid and V_hi of
-pll_vforce, R1, C1 and C2 of pll_lf, the dividers' delay and pll_bias's start-up. It runs pll_ctrl's own sequence with
+pll_vforce, R1, C1 and C2 of pll_lf, the dividers' delay, and the start-up of pll_bias and of the oscillator's filtered
+tail. It runs pll_ctrl's own sequence with
 the constants read from rtl/pll_ctrl_pkg.sv and the counts quantised as the logic counts them. Bandwidth is the
 open-loop unity-gain frequency, with the detector's half-period sampling delay and the dividers' delay in the loop.
 The bandwidth rows take every band after the trim, every gain count within two of the exact difference, and lock
@@ -94,19 +95,19 @@ worst residual.
 
 | Figure (model on block runs with the extracted bank, bench model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Detector and pump slope at the nominal code, over I_cp | 1.14 | 1.05 | 1.08 | |
+| Detector and pump slope at the nominal code, over I_cp | 1.14 | 1.05 | 1.17 | |
 | Nominal band / pump code / gain count | 10 / 8 / 33 | 10 / 6 / 41 | 9 / 10 / 29 | |
-| Bandwidth, lowest (bw_low) | 1.73 MHz | 1.56 MHz | 1.77 MHz | at least 1.4 MHz |
-| Bandwidth, highest (bw_high) | 2.36 MHz | 2.24 MHz | 2.32 MHz | at most 2.6 MHz |
-| Phase margin, lowest (phase_margin) | 55.2 deg | 54.2 deg | 55.1 deg | at least 50 deg |
-| Distance of the locked vctrl from V_mid (search_window) | 0.118 V | 0.125 V | 0.101 V | at most 0.15 V |
-| Reset to lock (lock_time) | 56.1 us | 56.1 us | 56.1 us | at most 80 us |
-| CPU of the bench, one core | 760 s | 712 s | 801 s | 1200 s |
+| Bandwidth, lowest (bw_low) | 1.73 MHz | 1.58 MHz | 1.90 MHz | at least 1.4 MHz |
+| Bandwidth, highest (bw_high) | 2.38 MHz | 2.27 MHz | 2.44 MHz | at most 2.6 MHz |
+| Phase margin, lowest (phase_margin) | 55.1 deg | 54.1 deg | 55.4 deg | at least 50 deg |
+| Distance of the locked vctrl from V_mid (search_window) | 0.114 V | 0.119 V | 0.098 V | at most 0.15 V |
+| Reset to lock (lock_time) | 70.9 us | 70.9 us | 70.9 us | at most 80 us |
+| CPU of the bench, all its runs | 951 s (of which 222 s noise) | 676 s | 774 s | 1200 s |
 
 The runs are the bench model of `signoff run signoff/pll.toml` in a clean clone of this edition (the command
 `SIGNOFF_CORNER=C python3 benches/loop.py --model-only`), with K_T = 440. K_T is 500 divided by the detector and pump's measured slope at the lock point at typical (1.14), as the
 trim rule of the architecture allows. With K_T = 500 the highest bandwidth at tt was 2.66 MHz (model). The slope
-moves from 0.85 to 1.07 with code, level and corner (pfdcp), and the model takes the measured value at each code.
+moves from 0.91 to 1.07 with code, level and corner (pfdcp), and the model takes the measured value at each code.
 
 The calibration at the gain trim's crossings (`make model-crossings`, model, K_T = 500 and the detector before its
 last change) gave V_hi - V_lo of 0.410 V and a gain count of 43 at the nominal band and 58.8 at band 0 at ss, 105 C,
@@ -142,15 +143,15 @@ The oscillator bench drives vctrl through 1 kohm and the band through 1 kohm, an
 
 | Source at clk_out (estimate, schematic blocks with the extracted bank) | rms jitter, 10 kHz to 20 MHz | Budget of the architecture |
 |---|---|---|
-| pump, thermal and flicker | 320 fs | 200 fs |
-| oscillator's own devices | 295 fs | 300 fs (oscillator) |
-| pll_bias through the oscillator's tail | 219 fs | |
+| pump, thermal and flicker | 319 fs | 200 fs |
+| oscillator's own devices | 297 fs | 300 fs (oscillator) |
+| pll_bias through the oscillator's tail | 222 fs | |
 | loop filter (R1 and the off pump and forcing switches) | 130 fs | 150 fs |
 | detector and feedback dividers | 100 fs | 150 fs |
 | reference, -150 dBc/Hz assumed | 97 fs | 100 fs |
 | output divider and buffer | 29 fs | 100 fs |
 | pll_bias through the pump | 7 fs | |
-| sum (jitter, jitter_stretch) | 0.52 ps | at most 1.5 ps (1.2 ps stretch) |
+| sum (jitter, jitter_stretch) | 0.53 ps | at most 1.5 ps (1.2 ps stretch) |
 
 | Oscillator figure (estimate, free running, tt) | Value |
 |---|---|
@@ -160,9 +161,10 @@ The oscillator bench drives vctrl through 1 kohm and the band through 1 kohm, an
 | L at 100 kHz, 1 MHz, 10 MHz | -62.5, -101.1, -128.3 dBc/Hz |
 | L at 1 MHz, by group: tail, pll_bias, pairs, varactor network, coil, bank, loads | -104.3, -105.5, -111.0, -115.1, -118.9, -125.3, -134.7 dBc/Hz |
 
-All figures are from `signoff sim signoff/pll.toml model --corner tt` on this edition (the noise runs took 199 s of
-CPU for the oscillator and 15 s for the other blocks). The tail's filter (74 kohm and 19.9 pF, 110 kHz) took the
-estimate from 1.93 to 0.52 ps. Without it pll_bias's flicker reached the tail unfiltered and gave 1.77 ps alone (the
+All figures are from the bench model at tt in the CI run of this edition (`signoff run signoff/pll.toml`; the noise
+runs took 203 s of CPU for the oscillator and 19 s for the other blocks). The plot's run gave 0.52 ps. The tail's
+filter (74 kohm and 19.9 pF, 110 kHz) took the estimate from 1.93 to 0.52 ps (`signoff sim signoff/pll.toml model
+--corner tt` before and after). Without it pll_bias's flicker reached the tail unfiltered and gave 1.77 ps alone (the
 note on the tail's noise). The pump's flicker is the largest source left and is over its budget.
 
 ![phase noise by source](plots/phase_noise.png)
@@ -181,14 +183,14 @@ narrowband FM sideband of the vctrl ripple at the reference in lock, referred to
 
 | Figure (schematic blocks, the oscillator run with the extracted bank, benches/pfdcp.py) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Static phase error, worst code and level (static_phase) | 33.0 ps | 35.4 ps | 37.4 ps | at most 60 ps |
-| Same, worst of ten mismatch samples | 41.1 ps | 47.8 ps | 44.7 ps | at most 60 ps |
-| Reference spur (spur, spur_stretch) | -81.0 dBc | -70.4 dBc | -83.6 dBc | at most -42 (-45) dBc |
-| Same, worst of ten mismatch samples | -77.0 dBc | -67.1 dBc | -81.9 dBc | |
-| Slope at the lock point over I_cp, code 0 (window low / mid / high) | 0.95 / 1.07 / 1.02 | 1.00 / 1.00 / 0.93 | 0.96 / 0.85 / 0.97 | |
-| Slope at the lock point over I_cp, code 31 | 1.00 / 1.00 / 0.97 | 0.90 / 0.97 / 0.92 | 1.01 / 1.04 / 0.97 | |
+| Static phase error, worst code and level (static_phase) | 32.6 ps | 35.1 ps | 37.6 ps | at most 60 ps |
+| Same, worst of ten mismatch samples | 39.2 ps | 47.0 ps | 44.7 ps | at most 60 ps |
+| Reference spur (spur, spur_stretch) | -81.0 dBc | -71.5 dBc | -83.8 dBc | at most -42 (-45) dBc |
+| Same, worst of ten mismatch samples | -77.0 dBc | -67.6 dBc | -82.1 dBc | |
+| Slope at the lock point over I_cp, code 0 (window low / mid / high) | 0.95 / 1.07 / 1.02 | 1.00 / 1.00 / 0.93 | 0.97 / 0.98 / 0.97 | |
+| Slope at the lock point over I_cp, code 31 | 1.00 / 1.00 / 0.97 | 0.91 / 0.97 / 0.93 | 1.01 / 1.04 / 0.96 | |
 | UP/DN overlap | 246 ps | 357 ps | 174 ps | |
-| CPU of a run, one core | 159 s | 141 s | 188 s | |
+| CPU of a run, one core | 135 s | 119 s | 184 s | |
 
 Every figure of this table is from the bench pfdcp in the CI run of this edition, the mismatch samples those of the
 static_phase row (the kit's mismatch sections, seeds 1 to 10). The reset delay is longer than the plan's 150 ps at slow, because with a late pulse
@@ -203,13 +205,13 @@ pll_cml2cmos, and a supply step of +/-30 mV at the band nearest 5.0 GHz.
 
 | Figure (schematic blocks with the extracted bank, benches/vco.py) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lowest band at V_mid + 0.15 V (vco_low) | 4.246 GHz | 4.171 GHz | 4.315 GHz | at most 4.9 GHz |
-| Highest band at V_mid - 0.15 V (vco_high) | 5.470 GHz | 5.556 GHz | 5.380 GHz | at least 5.1 GHz |
-| Least overlap of adjacent bands (vco_overlap) | 24.0 MHz | 19.9 MHz | 30.3 MHz | at least 10 MHz |
-| Supply pushing at the band nearest 5.0 GHz | -659 MHz/V (band 9) | -617 MHz/V (band 10) | -603 MHz/V (band 9) | |
-| CPU of the bench, one core | 267 s | 252 s | 267 s | 420 s |
+| Lowest band at V_mid + 0.15 V (vco_low) | 4.246 GHz | 4.171 GHz | 4.313 GHz | at most 4.9 GHz |
+| Highest band at V_mid - 0.15 V (vco_high) | 5.467 GHz | 5.556 GHz | 5.374 GHz | at least 5.1 GHz |
+| Least overlap of adjacent bands (vco_overlap) | 24.0 MHz | 19.9 MHz | 30.0 MHz | at least 10 MHz |
+| Supply pushing at the band nearest 5.0 GHz | -675 MHz/V (band 9) | -622 MHz/V (band 10) | -624 MHz/V (band 9) | |
+| CPU of the bench, one core | 225 s | 213 s | 235 s | 840 s |
 
-These come from `signoff sim signoff/pll.toml vco --corner C` on the final drawing. At tt 5.0 GHz lies in the lock
+These come from the bench vco in the CI run of this edition, on the final drawing. At tt 5.0 GHz lies in the lock
 window of bands 9 and 10. K_vco across the lock window falls from 338 MHz/V at band 0 to 178 MHz/V at band 31
 (283 MHz/V at band 9). The cross-coupled NMOS pair is 64 um, twice the first cut, because at ss, -40 C, 1.14 V the
 bands with bit 4 set did not start. The varactor bias taps have 8.2 pF of cap_cmim each (corners near 90 kHz) and
@@ -398,13 +400,13 @@ The pump and detector rows come from `python3 benches/crossings.py --blocks --no
 
 | Block | Figure | tt | slow | fast | Run (schematic) |
 |---|---|---|---|---|---|
-| pll_bias | start-up after pd falls | 492 ns | 649 ns | 355 ns | bench model |
+| pll_bias and pll_vco's tail | start-up after pd falls, tail within 0.1 % | 10.4 us | 11.6 us | 9.1 us | bench model (CI run) |
 | pll_vforce | V_lo / V_mid / V_hi | 0.452 / 0.600 / 0.752 V | 0.383 / 0.569 / 0.758 V | 0.507 / 0.630 / 0.759 V | bench model |
 | pll_vforce | output resistance at V_hi | 2.84 kohm | 3.21 kohm | 2.48 kohm | benches/tb_vforce.sp |
 | pll_pfd | UP/DN overlap | 249 ps | 362 ps | 175 ps | benches/tb_pfd.sp |
 | pll_cp | compliance, worst code, 0.35 V to vdd - 0.35 V | 2.84 % | 3.75 % | 3.33 % | benches/tb_cp.sp |
-| pll_cp | UP/DN mismatch over the lock window, worst code | 4.76 % | 3.90 % | 5.59 % | benches/pfdcp.py |
-| pll_cp | cascode bias kick a cycle, code 31 | 2.2 mV | 3.5 mV | 1.8 mV | benches/pfdcp.py |
+| pll_cp | UP/DN mismatch over the lock window, worst code | 4.78 % | 3.82 % | 5.75 % | benches/pfdcp.py (CI run) |
+| pll_cp | cascode bias kick a cycle, code 31 | 2.2 mV | 3.5 mV | 1.8 mV | benches/pfdcp.py, before the UP source was widened |
 | pll_lf | R1 / C1 / C2 | 21.80 kohm / 13.22 pF / 1.120 pF | 24.33 kohm / 14.54 pF / 1.230 pF | 19.45 kohm / 11.91 pF / 1.010 pF | bench model |
 | dividers | oscillator edge to fb edge | 562 ps | 777 ps | 423 ps | bench model |
 
@@ -427,22 +429,25 @@ The notes under doc/notes/ give the design of each block and each failure met.
 
 | Bench | CPU, one core | Run |
 |---|---|---|
-| vco | 267 s tt, 252 s slow, 267 s fast (extracted bank) | `signoff sim signoff/pll.toml vco --corner C` |
+| vco | 225 s tt, 213 s slow, 235 s fast (CI run, extracted bank) | `signoff sim signoff/pll.toml vco --corner C` |
 | divider | 160 to 179 s a corner | `python3 benches/crossings.py --divider benches/tb_div.sp` |
-| pfdcp | 159 s tt, 141 s slow, 188 s fast; 125 to 216 s a mismatch sample on a loaded machine | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
-| model | 760 s tt, 712 s slow, 801 s fast (CI run, extracted bank) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
-| loop | 1235 s tt, 1175 s slow, 1225 s fast (substitute, CI run, extracted bank); 1605 and 1755 s whole runs at tt and fast on the schematic bank | `SIGNOFF_CORNER=C python3 benches/loop.py` |
-| logic | 47 s | `python3 benches/logic.py` |
+| pfdcp | 135 s tt, 119 s slow, 184 s fast (CI run); 125 to 216 s a mismatch sample on a loaded machine | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
+| model | 951 s tt (222 s of it the noise runs), 676 s slow, 774 s fast (CI run, extracted bank; the band sweep in two runs side by side) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
+| loop | 1159 s tt, 1108 s slow, 1197 s fast (substitute, CI run, extracted bank); 1605 and 1755 s whole runs at tt and fast on the schematic bank | `SIGNOFF_CORNER=C python3 benches/loop.py` |
+| logic | 64 s (CI run) | `python3 benches/logic.py` |
+| flow | about 6.5 minutes of wall time on two cores | `python3 benches/flow.py` |
 
-In the last whole CI run (`bash .ci/run` in a clean clone, 8 cores, empty HOME) the whole run took about 67
-minutes: the install, the build (the bank's drawing and extraction among it) and the tests about 5 minutes, the
-bank's sign-off seconds, the pll sign-off's benches 38 minutes (2302 s) and its faults 28 minutes (1662 s). That is
-beyond the 45 minutes aimed at, because the model bench, which two of the three faults rerun at every corner, grew
-from about 500 to about 800 s of CPU on the extracted bank. Each planted fault reruns its rows with 2 jobs. The
-pump's DN-source fault reruns the sampled static_phase row, 33 runs of about 3.5 minutes, and passed the fault
-stage's 60-minute time-out in an earlier run, so it runs only with the release sign-off. The pump's CI fault is the
-ib diode drawn at four fingers, which halves I_cp at every code and is judged by bw_low (bench model at slow with
-the fault applied gave bw_min_mhz 0.948 against 1.4, schematic bank).
+In the last whole CI run (`bash .ci/run` in a clean clone, 8 cores, empty HOME) the whole run took about 49
+minutes: the install, the build (the bank's drawing and extraction among it) and the tests about 4 minutes, the
+bank's sign-off seconds, the pll sign-off's benches 34 minutes (2040 s) and its faults 15 minutes (895 s). That is
+beyond the 45 minutes aimed at. The loop bench, which reruns the model's block runs before its own, sets the length of
+the bench stage, and the model bench, which two of the three faults rerun at every corner, sets that of the faults.
+The model's band sweep runs as two transients side by side; with four, the vco bench ran past its 7-minute time-out
+in CI. Each planted fault reruns its rows with 2 jobs. The pump's DN-source fault reruns the sampled static_phase
+row, 33 runs of about 3.5 minutes, and passed the fault stage's 60-minute time-out in an earlier run, so it runs only
+with the release sign-off. The pump's CI fault is the ib diode drawn at four fingers, which halves I_cp at every code
+and is judged by bw_low (bench model at slow with the fault applied gave bw_min_mhz 0.948 against 1.4, schematic
+bank, before the UP source was widened).
 
 ## What was run and what was not
 
