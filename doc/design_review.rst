@@ -219,8 +219,10 @@ failures that the crossing runs found.
      - At ss, 105 C, 1.14 V with res bcs the pump's current at code 31 moves by 7.6 % between 0.35 V and vdd - 0.35 V,
        beyond the 5 % of the compliance budget.
      - Minor
-     - Not fixed. It stands in signoff/pending as crossing_ss_hot_pump.
-     - `make crossings`, tb_cp at that crossing.
+     - The UP source M24, its reference M18 and the DN copy M20 widened from 80 to 240 um (4.21 % at that crossing).
+       Wider UP switches also met it but added up to 10 ps of static phase error in mismatch samples.
+     - `python3 benches/crossings.py --blocks`, tb_cp at every crossing (at most 4.82 %, DN); pfdcp with mismatch
+       samples in CI.
 
 Bank floorplan
 --------------
