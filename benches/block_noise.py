@@ -448,6 +448,17 @@ def _probe_names(stages, instances):
     return probes
 
 
+def _edge_run(name, body, start, tran, probes):
+    """A transient of the listed instances that writes the probes, read back by name."""
+    lines = [f"* block_noise {name} edges", spice.header(), spice.netlist(SELECT), f'.include "{STDCELLS}"',
+             *body, start, ".option method=trap", tran,
+             ".control", "set wr_vecnames", "run", f"wrdata waves.dat {' '.join(sorted(probes))}", ".endc",
+             ".end", ""]
+    folder = spice.workdir(f"block_noise_{name}")
+    spice.run("\n".join(lines), folder, name)
+    return measure.read_wrdata(folder / "waves.dat", sorted(probes))
+
+
 def detector_run(here, lock):
     """The detector with its input buffers and the pump, two reference edges with the feedback edge aligned.
     Returns the waveforms, the instances and the UP/DN overlap of the second edge."""
@@ -476,16 +487,9 @@ def detector_run(here, lock):
         "xpfd vdd 0 ref_det fb_det up upb dn dnb pll_pfd"]
     instances = _instances(body)
     probes = _probe_names(detector_stages(), instances) | {"v(up)", "v(dn)", "v(ref_det)", "v(fb_det)"}
-    lines = ["* block_noise detector edges", spice.header(), spice.netlist(SELECT), f'.include "{STDCELLS}"',
-             *body,
-             # the flops' dynamic nodes start idle, and the feedback stage so that its first clock raises fb
-             f".ic v(xpfd.qu)={vdd} v(xpfd.qd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(xfbdiv.q)={vdd}",
-             ".option method=trap", f".tran 1p {DETECTOR_STOP:.4e} 0 2p",
-             ".control", "set wr_vecnames", "run", f"wrdata waves.dat {' '.join(sorted(probes))}", ".endc",
-             ".end", ""]
-    folder = spice.workdir("block_noise_detector")
-    spice.run("\n".join(lines), folder, "detector")
-    time, wave = measure.read_wrdata(folder / "waves.dat", sorted(probes))
+    # the flops' dynamic nodes start idle, and the feedback stage so that its first clock raises fb
+    start = f".ic v(xpfd.qu)={vdd} v(xpfd.qd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(xfbdiv.q)={vdd}"
+    time, wave = _edge_run("detector", body, start, f".tran 1p {DETECTOR_STOP:.4e} 0 2p", probes)
     start, stop = DETECTOR_EDGES[1] - 0.5e-9, DETECTOR_STOP
     half = vdd / 2
     edges = [measure.crossings(time, wave[f"v({name})"], half, rising) for name, rising in
@@ -526,14 +530,9 @@ def divider_run(here, lock):
     probes = _probe_names(stages, instances) | {"v(fb)", "v(clk_out)"}
     # an output that is high holds q low
     preset = " ".join(f"v(xt{index + 1}.q)={0 if high else vdd}" for index, high in enumerate(presets))
-    lines = ["* block_noise divider edges", spice.header(), spice.netlist(SELECT), f'.include "{STDCELLS}"',
-             *body, f".ic {preset}",
-             ".option method=trap", f".tran {0.005 / frequency:.3e} {DIVIDER_STOP:.4e} 0 {0.005 / frequency:.3e}",
-             ".control", "set wr_vecnames", "run", f"wrdata waves.dat {' '.join(sorted(probes))}", ".endc",
-             ".end", ""]
-    folder = spice.workdir("block_noise_divider")
-    spice.run("\n".join(lines), folder, "divider")
-    time, wave = measure.read_wrdata(folder / "waves.dat", sorted(probes))
+    step = 0.005 / frequency
+    time, wave = _edge_run("divider", body, f".ic {preset}", f".tran {step:.3e} {DIVIDER_STOP:.4e} 0 {step:.3e}",
+                           probes)
     return {"time": time, **wave, "ports": instances}
 
 
