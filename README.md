@@ -54,8 +54,9 @@ clone of this edition (CI, 8 cores), whose static_phase row ran ten mismatch sam
 and agreement of 12.8 and 11.4 % at tt and fast, in runs made while the detector was being changed, so they stand as
 a record only. The datasheet gives the details, the block figures and the CPU of every bench.
 
-Every locked row is met, and both configurations end SIGNOFF PASS in that run. `signoff/pending`, which CI prints, lists what is still open with its reason: the
-detector's share of right-way drive at the ss crossings, a crossing check of the project's own outside CI. The open
+Every locked row is met, and both configurations end SIGNOFF PASS in that run. `signoff/pending`, which CI prints, lists what is still open with its reason: three
+checks of the project's own outside CI (the detector's right-way share at the ss crossings, the start of the top
+bands from a small kick at ss, -40 C, and the pump's DN compliance at ff, 105 C, 1.14 V with bcs passives). The open
 findings of the last design review are listed in doc/design_review.rst.
 
 ## Set-up

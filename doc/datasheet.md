@@ -462,8 +462,10 @@ bank, before the UP source was widened).
   crossings, the model at the gain trim's crossings, the whole transistor settling runs and the plots of the lock
   transient were run on the schematic bank, before the drawing, and the oscillator's crossings before its tail
   filter. The tables of those runs say so.
-- Open: the detector's right-way share at the ss crossings (crossing_ss_detector in signoff/pending, 88.5 to
-  89.7 % against 90 %).
+- Open, in signoff/pending: the detector's right-way share at the ss crossings (crossing_ss_detector, 88.5 to
+  89.7 % against 90 %), the start of bands 29 to 31 from a small kick at ss, -40 C, 1.14 V with wcs passives
+  (crossing_ss_cold_start), and the pump's DN compliance at ff, 105 C, 1.14 V with bcs passives (pump_dn_ff_hot_low,
+  5.45 % against 5 %).
 - The jitter is an estimate at tt alone, with the reference's floor assumed. Supply noise, correlation between
   devices and every other corner are left out of it.
 - Not measured or not checked: the switches' and pll_div2's oxide stress against the kit's rating (BR-6, FR-2), the
