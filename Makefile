@@ -4,6 +4,10 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CORNER ?= tt
 
+# A recipe that fails after writing its target (the coil script plots after it writes the model) must not leave
+# the target behind as up to date.
+.DELETE_ON_ERROR:
+
 .PHONY: all netlists coil layout test lock plots bringup clean osc-tables logic flow model-crossings crossings
 
 all: netlists coil layout
