@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -104,7 +105,13 @@ def _environment():
         folder.mkdir(parents=True, exist_ok=True)
         lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
         lines += [f"osdi {path}" for path in sorted(OSDI.glob("*.osdi"))]
-        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        # Runs in parallel threads read this file while others write it, so it is replaced whole.
+        text = "\n".join(lines) + "\n"
+        path = folder / ".spiceinit"
+        if not path.exists() or path.read_text() != text:
+            spare = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+            spare.write_text(text)
+            os.replace(spare, path)
         environment["SPICE_USERINIT_DIR"] = str(folder)
     environment.setdefault("PDK", "ihp-sg13g2")
     environment["OMP_NUM_THREADS"] = "1"
