@@ -32,7 +32,7 @@ xhi frc_hi hiin vdd 0 table_inv
 xbias vdd 0 pd ib_cp ib_vf ib_div ib_osc pll_bias
 xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1
 xldiv ib_div ib_div 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
-xlosc ib_osc ib_osc vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 m=1
+xlosc ib_osc ib_osc vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5 m=1
 xvf vdd 0 ib_vf frc_mid frc_lo frc_hi vctrl pll_vforce
 xc2 vctrl 0 cap_cmim w=27.1e-6 l=27.1e-6 m=1
 

@@ -10,18 +10,18 @@ C {iopin.sym} -400 200 0 0 {name=p3 lab=ib}
 C {ipin.sym} -400 300 0 0 {name=p4 lab=vctrl}
 C {iopin.sym} -400 400 0 0 {name=p5 lab=outp}
 C {iopin.sym} -400 500 0 0 {name=p6 lab=outn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=0.5u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {mirror diode for the 100 uA of the bias cell, 4 um fingers as the tail} 80 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPT l=0.2u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror diode for the 100 uA of the bias cell, 4 um fingers and 0.5 um as the tail} 80 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPT l=0.5u w=400u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=tailgate}
 C {lab_pin.sym} 20 170 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
-T {tail, 20 x the diode for 2 mA, wide so it works with about 0.15 V across it} 80 170 0 0 0.2 0.2 {}
+T {tail, 20 x the diode for 2 mA, 0.5 um for less flicker and a lower threshold, which leaves the tank more headroom at ss, 105 C} 80 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CF model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 0 430 0 0 {name=l10 lab=tailgate}
@@ -42,13 +42,13 @@ C {lab_pin.sym} 580 200 0 0 {name=l16 lab=outp}
 C {lab_pin.sym} 620 170 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 620 200 0 0 {name=l18 lab=tail}
 T {matched to MP1} 680 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MN1 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MN1 l=0.2u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l19 lab=outp}
 C {lab_pin.sym} 580 400 0 0 {name=l20 lab=outn}
 C {lab_pin.sym} 620 430 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l22 lab=vss}
-T {cross-coupled NMOS, wide enough to start band 31 from a small kick at ss, -40 C, 1.14 V, where the tail has under 20 mV} 680 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MN2 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled NMOS, 0.2 um for a lower threshold and less output conductance, so band 31 starts from a small kick at ss, -40 C, 1.14 V} 680 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MN2 l=0.2u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l23 lab=outn}
 C {lab_pin.sym} 580 600 0 0 {name=l24 lab=outp}
 C {lab_pin.sym} 620 630 0 0 {name=l25 lab=vss}

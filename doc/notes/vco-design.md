@@ -16,11 +16,11 @@ pll_vco has the ports `vdd vss ib vctrl outp outn` and pll_bank `vdd vss outp ou
 
 The core is a complementary cross-coupled pair with a PMOS tail.
 
-- MPD (8u/0.2u, 2 fingers) is the diode that pll_bias pulls 100 uA from. MPT (160u/0.2u, 40 fingers of the same width) is the tail, set for 2 mA. MPT's gate sits behind RF (74 kohm rppd) and CF (19.9 pF cap_cmim to vdd), a 110 kHz low-pass that keeps the flicker noise of pll_bias and MPD off the tail (see the note on the tail's noise). No DC current flows in RF, so the bias point is that of a plain mirror.
-- MP1/MP2 (50u/0.13u) and MN1/MN2 (64u/0.13u) are the cross-coupled pairs. The PMOS wells sit on the tail node, which removes the body effect that wells at vdd would add to their threshold. The NMOS width is set by start-up at ss, -40 °C and 1.14 V, where the tail is left with under 20 mV (see the note on start-up at ss, -40 °C).
+- MPD (20u/0.5u, 5 fingers) is the diode that pll_bias pulls 100 uA from. MPT (400u/0.5u, 100 fingers of the same width) is the tail, set for 2 mA. The 0.5 µm length lowers the mirror's flicker noise and its threshold, which leaves the pairs more headroom at ss, 105 °C. MPT's gate sits behind RF (74 kohm rppd) and CF (19.9 pF cap_cmim to vdd), a 110 kHz low-pass that keeps the flicker noise of pll_bias and MPD off the tail (see the note on the tail's noise). No DC current flows in RF, so the bias point is that of a plain mirror.
+- MP1/MP2 (50u/0.13u) and MN1/MN2 (48u/0.2u) are the cross-coupled pairs. The PMOS wells sit on the tail node, which removes the body effect that wells at vdd would add to their threshold. The NMOS size is set by start-up at ss, -40 °C and 1.14 V, where the tail is left with under 30 mV and the thresholds set the current. The 0.2 µm length gives a lower threshold and less output conductance than 0.13 µm (see the notes on start-up at ss, -40 °C, and on the start from a small kick on the extracted bank).
 - CWP and CWN are estimated wire loads of 20 fF on each tank node.
 
-At 1.2 V the pairs take most of the supply, so the tank runs voltage-limited (about 1.0 V peak differential at typical, band 16) and the tail has only about 0.15 V across it. It carries about 1.5 mA rather than the 2 mA that the mirror sets, so the core draws 1.6 mA (1.95 mW) with its bias branches (see the note on the core that did not start).
+At 1.2 V the pairs take most of the supply, so the tank runs voltage-limited (about 1.0 V peak differential at typical, band 10) and the tail has only about 0.16 V across it. It carries about 1.74 mA on band 10 at typical rather than the 2 mA that the mirror sets (see the note on the core that did not start). The 0.5 µm mirror and the 0.2 µm NMOS raised it from 1.63 mA (see the note on the start from a small kick on the extracted bank).
 
 ## Varactors
 
@@ -103,7 +103,7 @@ benches/vco_curves.py ramps vctrl from 0.2 to 1.0 V and back on every band, in o
 
 ## Open points
 
-- The tail runs at about 1.5 mA at typical, not the 2 mA of the power budget (PLL architecture, Budgets), because the tank is voltage-limited (see the note on the core that did not start).
+- The tail runs at about 1.7 mA at typical, not the 2 mA of the power budget (PLL architecture, Budgets), because the tank is voltage-limited (see the note on the core that did not start).
 - With every bit off the bank Q is 11 at 5 GHz, which costs tank Q in the upper bands (see the note on bank losses).
 - The bench CPU time at typical reached 226 s in one run before the pushing runs were added, against the 4 minutes a corner of the PLL architecture, Verification. The last runs took 145 to 158 s with them.
 - Supply pushing is -580 to -635 MHz/V on band 10. The tap filters take the taps' share out above about 90 kHz, but the core's share stays (see the note on supply pushing).

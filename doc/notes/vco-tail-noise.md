@@ -34,7 +34,7 @@ All figures are estimates from the phase noise bench (`oscillator_noise(here, 10
 | tail node (V) | 1.020 | 1.019 | 1.044 |
 | frequency (GHz) | 5.002 | 5.001 | 4.976 |
 
-Attempt 2 also lengthened MPD and MPT from 0.2 to 0.5 µm, with 20 µm (5 fingers) and 400 µm (100 fingers), to keep W/L and the mirror ratio. MPT's flicker fell by 7 dB, near the 8 dB that the larger gate area predicts, but the threshold of the longer devices is lower, so the tail took 7 % more current, the swing grew by 3 % and the frequency fell by 25 MHz, half a band step. The pairs then became noisier, and the gain in the 2 to 20 MHz integral was only 15 fs. We kept attempt 1, which leaves the operating point where it was.
+Attempt 2 also lengthened MPD and MPT from 0.2 to 0.5 µm, with 20 µm (5 fingers) and 400 µm (100 fingers), to keep W/L and the mirror ratio. MPT's flicker fell by 7 dB, near the 8 dB that the larger gate area predicts, but the threshold of the longer devices is lower, so the tail took 7 % more current, the swing grew by 3 % and the frequency fell by 25 MHz, half a band step. The pairs then became noisier, and the gain in the 2 to 20 MHz integral was only 15 fs. We kept attempt 1, which leaves the operating point where it was. The mirror of attempt 2 was taken up later with the longer cross-coupled NMOS (see the note on the start from a small kick on the extracted bank).
 
 ## Results
 
