@@ -100,4 +100,4 @@ The tail draws more current, because the 0.5 µm mirror has a lower threshold an
 
 The longer mirror devices hold the mirror ratio of 20 and the 4 µm fingers. Their gate capacitance (about 1.5 pF on tailgate) is small beside CF, so the tail filter's corner stays near 110 kHz. The settling of the tail after pd falls was not rerun. The stand-in diodes for pll_vco's input in the benches of other blocks (8u/0.2u, 2 fingers) no longer match MPD. The oscillator table's forcing deck was changed to 20u/0.5u.
 
-The band table moved by under 1 % (band 0 at V_mid - 0.15 V by +0.2 % at tt and -0.4 % at fast), and the oscillator tables of the logic bench were regenerated with `make osc-table-tt osc-table-slow osc-table-fast`. The logic bench (`python3 benches/logic.py`) then gave one failure in 386 checks, `count_register: COUNT 3 at +4 counts`, where the former tables give none. In that case the plant moves the lock point by 4 counts, and the slip sum of the lock check sets lol once 3 counts have slipped. The step lands at a point of a lock window that depends on the calibration's timing, and therefore on the table, so the window that ends the lock can hold only part of the step. This probably is such a window. The oscillator is not at fault, but the case must be mended in the logic bench before these tables can stand.
+The band table moved by under 1 % (band 0 at V_mid - 0.15 V by +0.2 % at tt and -0.4 % at fast), and the oscillator tables of the logic bench were regenerated with `make osc-table-tt osc-table-slow osc-table-fast`. The logic bench (`python3 benches/logic.py`) then gave one failure in 386 checks, `count_register: COUNT 3 at +4 counts`, where the former tables give none. In that case the plant moves the lock point by 4 counts and settles with a 0.1 µs time constant, and the slip sum of the lock check sets lol once 3 counts have slipped. With the new table the first window after the step holds only 3 of the 4 counts, so it ends the lock and COUNT keeps 3. The same case on a private copy of the logic bench with a 0.01 µs plant passes on the new tables (49 checks, no failure). The oscillator is not at fault, but the case must be mended in the logic bench, for example by judging COUNT on a window that holds the whole step, before these tables can stand.
