@@ -24,7 +24,7 @@ SIDE_CAPACITANCE = 0.70e-12  # F, one tank side at band 0, for the kick's charge
 CYCLES = 32                 # counted after the kick
 AVERAGE = 4                 # cycles averaged at each end of the count, even against the divider's beat
 SMALL = 5                   # growth rate read until the swing passes this many kicks
-FLOOR = 3.9e9               # Hz, lowest band at the top of the window, 8 % below the lowest corner
+FLOOR = 3.9e9               # Hz, 5 % below the lowest band read (4.11 GHz, band 31 at ss, 105 C)
 STEP = 4e-12
 
 # Thin-oxide stress: the plate nodes of the bank's off switches and pll_div2's clock gates sit near vdd with the

@@ -14,7 +14,7 @@ benches/vco_kick.py starts pll_osc from its operating point with the band set an
 
 - A band starts when the mean swing of the last four counted cycles exceeds that of the first four. dead_bands is the number of bands that fail at either edge.
 - The growth per cycle is a straight-line fit of the log of the swing over the cycles before it passes 50 mV. It is a margin figure only.
-- The run length holds 34 cycles at 3.9 GHz, 8 % below the lowest band seen at any corner, and the bench fails when it counts fewer than 32.
+- The run length holds 34 cycles at 3.9 GHz, 5 % below the lowest band read (4.11 GHz, band 31 at V_mid - 0.15 V at slow), and the bench fails when it counts fewer than 32.
 - Four cycles are averaged at each end, because pll_div2 leaves a beat at half the tank frequency that alternates the swing of successive cycles by about 3 %.
 - The bench also prints the highest voltage on the bank's switch nodes (peak_switch_v), on pll_div2's clock gates (peak_divider_gate_v) and on the tank (peak_tank_v) over every run, because the fast bands reach their full swing within the count.
 
@@ -97,6 +97,17 @@ Every band starts from the kick at the cold crossing and at the three corners, a
 The kick bench's peaks at fast include the overshoot of the swing as each band starts, so they lie above those of a settled run (1.660 V on a4 and 1.662 V on pll_div2's clock gate before, 1.651 and 1.655 V after, band 0 at V_mid + 0.15 V). The peak differential swing across the pairs, which sets the gate-to-drain voltage of MN1/MN2 and MP1/MP2, rose from 1.045 to 1.056 V in that settled run, well below the 1.32 V that the repair of the oxide stress must reach. Supply pushing on the band nearest 5.0 GHz is -657 MHz/V at tt (band 10), -587 MHz/V at slow (band 10) and -613 MHz/V at fast (band 9). The vco bench took 233, 221 and 238 s of CPU at tt, slow and fast.
 
 The tail draws more current, because the 0.5 µm mirror has a lower threshold and the longer NMOS leaves the tank lower in the supply. In the same 20 ns runs it carries 1.74 mA at tt on band 10 (1.63 mA before, 7 % more), 1.53 mA at slow on band 31 (1.48 mA) and 1.86 mA at fast on band 0 (1.70 mA, 9 % more). That is still below the 2 mA that the mirror sets.
+
+The vco crossing deck of benches/crossings.py (the vco bench with the counting stage) was also run at two crossings, with the same command and signoff's corner variables set for each.
+
+| Crossing | Core | fmin (GHz) | fmax (GHz) | overlap (MHz) | least swing a side | count slip |
+|---|---|---|---|---|---|---|
+| ss, -40 °C, 1.14 V, res, cap and hbt wcs | before | fails | | | | |
+| same | attempt 2 | 4.229 | 5.674 | 24.1 | 0.36 V | 0.027 |
+| ff, 105 °C, 1.26 V, res and cap wcs | before | 4.007 | 5.216 | 16.2 | 0.49 V | 0.008 |
+| same | attempt 2 | 4.018 | 5.263 | 17.3 | 0.49 V | 0.005 |
+
+Before the change the cold crossing stopped at band 24, which swung only 0.13 V peak to peak on outp after the step from band 8, under the 0.2 V that the vco bench needs to read a frequency. fmax at ff, 105 °C, 1.26 V with wcs passives, the crossing nearest its limit, is now 163 MHz above 5.1 GHz.
 
 The longer mirror devices hold the mirror ratio of 20 and the 4 µm fingers. Their gate capacitance (about 1.5 pF on tailgate) is small beside CF, so the tail filter's corner stays near 110 kHz. The settling of the tail after pd falls was not rerun. The stand-in diodes for pll_vco's input in the benches of other blocks (8u/0.2u, 2 fingers) no longer match MPD. The oscillator table's forcing deck was changed to 20u/0.5u.
 
