@@ -511,7 +511,7 @@ def divider_run(here, lock):
         "xbias vdd 0 pd ib_cp ib_vf ib_div ib_osc pll_bias",
         "xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1",
         "xvf_load ib_vf ib_vf 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
-        "xosc_load ib_osc ib_osc vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 m=1",
+        "xosc_load ib_osc ib_osc vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5 m=1",
         f"vtankp tankp 0 sin({vdd / 2} {TANK_SWING} {frequency})",
         f"vtankn tankn 0 sin({vdd / 2} {-TANK_SWING} {frequency})",
         "rtankp tankp outp 50", "rtankn tankn outn 50",

@@ -57,7 +57,7 @@ def _bias_lines():
     """pll_bias with pd low and its divider and oscillator outputs into diodes sized as their input devices."""
     return ["xbias vdd 0 pd ib_cp ib_vf ib_div ib_osc pll_bias",
             "xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1",
-            "xosc_load ib_osc ib_osc vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 m=1"]
+            "xosc_load ib_osc ib_osc vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5 m=1"]
 
 
 # FORCED LEVELS

@@ -80,7 +80,7 @@ def _core():
 def _loads():
     """The oscillator and divider outputs of pll_bias into stand-in diodes near their own voltages."""
     return ["xdiv_load ib_div ib_div 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1",
-            "xosc_load ib_osc ib_osc vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 m=1",
+            "xosc_load ib_osc ib_osc vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5 m=1",
             "xvf_load ib_vf ib_vf 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1"]
 
 
@@ -121,7 +121,7 @@ def transient_deck(here, code, level, offsets, skew=0.0, hold=HOLD):
              "vfilter out filter 0",
              "xlf filter 0 pll_lf",
              "xdiv_load ib_div ib_div 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1",
-             "xosc_load ib_osc ib_osc vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 m=1",
+             "xosc_load ib_osc ib_osc vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5 m=1",
              "", "* REFERENCE",
              f"vref ref_src 0 {_pulses(rises, T_REF / 2, vdd)}",
              "xrefbuf ref ref_src vdd_bench 0 sg13g2_buf_2",

@@ -35,7 +35,7 @@ vctrl vctrl 0 {vdd/2}
 vmdiv ib_div div_ib 0
 xdiv div_ib div_ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 vmosc osc_ib ib_osc 0
-xosc osc_ib osc_ib vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 m=1
+xosc osc_ib osc_ib vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5 m=1
 
 .control
 tran 5n 130u 0 20n

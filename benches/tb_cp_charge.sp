@@ -13,7 +13,7 @@ vib ib_cp ib 0
 * The other outputs of the bias block feed stand-in diodes.
 xvf ib_vf ib_vf vss vss sg13_lv_nmos w=2u l=2u ng=2 m=1
 xdiv ib_div ib_div vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1
-xosc ib_osc ib_osc vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 m=1
+xosc ib_osc ib_osc vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5 m=1
 vicp4 icp4 0 {vdd*code_bit4}
 vicp3 icp3 0 {vdd*code_bit3}
 vicp2 icp2 0 {vdd*code_bit2}

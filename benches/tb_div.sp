@@ -24,7 +24,7 @@ xbias vbias 0 0 ib_cp ib_vf ib_div ib_osc pll_bias
 vmib ib_div ib 0
 xcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1
 xvf ib_vf ib_vf 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1
-xosc ib_osc ib_osc vbias vbias sg13_lv_pmos w=8u l=0.2u ng=2 m=1
+xosc ib_osc ib_osc vbias vbias sg13_lv_pmos w=20u l=0.5u ng=5 m=1
 
 * Kick one output so that the noiseless simulation leaves the balanced state
 ikick div2p 0 pulse(0 1m 0.3n 20p 20p 100p 1)
@@ -49,7 +49,7 @@ rbign bign0 bign 50
 xbias2 vbias 0 0 ib_cp2 ib_vf2 ib2 ib_osc2 pll_bias
 xcp2 ib_cp2 ib_cp2 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1
 xvf2 ib_vf2 ib_vf2 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1
-xosc2 ib_osc2 ib_osc2 vbias vbias sg13_lv_pmos w=8u l=0.2u ng=2 m=1
+xosc2 ib_osc2 ib_osc2 vbias vbias sg13_lv_pmos w=20u l=0.5u ng=5 m=1
 ikick2 big2p 0 pulse(0 1m 0.3n 20p 20p 100p 1)
 xbig vdd_load 0 ib2 bigp bign big2p big2n pll_div2
 xbigout vdd_load 0 big2p big2n big_out pll_cml2cmos

@@ -24,7 +24,7 @@ xbias vbias 0 0 ib_cp ib_vf ib_div ib_osc pll_bias
 vmib ib_div ib 0
 xcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1
 xvf ib_vf ib_vf 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1
-xosc ib_osc ib_osc vbias vbias sg13_lv_pmos w=8u l=0.2u ng=2 m=1
+xosc ib_osc ib_osc vbias vbias sg13_lv_pmos w=20u l=0.5u ng=5 m=1
 
 * Kick one output so that the noiseless simulation leaves the balanced state
 ikick div2p 0 pulse(0 1m 0.3n 20p 20p 100p 1)

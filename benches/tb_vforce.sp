@@ -28,7 +28,7 @@ xhi frc_hi hiin vdd vss bench_inv
 xbias vddb vss pd ib_cp ib_vf ib_div ib_osc pll_bias
 xlcp ib_cp ib_cp vss vss sg13_lv_nmos w=2u l=2u ng=2 m=1
 xldiv ib_div ib_div vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1
-xlosc ib_osc ib_osc vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 m=1
+xlosc ib_osc ib_osc vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5 m=1
 
 * FORCING BLOCK AND LOOP FILTER
 xvf vddf vss ib_vf frc_mid frc_lo frc_hi vctrl pll_vforce
