@@ -582,8 +582,9 @@ async def register_overrides(bench):
 async def count_register(bench):
     source = table("tt")
     lock_counts = K["COUNTS_PER_CYCLE"] * K["LOCK_WINDOW"]
-    # A quick loop, so that both windows after the shift read it in full.
-    bench.tau = 0.1e-6
+    # The slip sum can end the lock on the first window after the shift, so the loop settles within a small part of
+    # a window and that window holds the whole shift.
+    bench.tau = 0.01e-6
     for shift in (4, -4):
         await bench.calibrate(f"before {shift:+d} counts", source, 0.85)
         await bench.write(CTRL, RUN)
