@@ -138,13 +138,13 @@ C {lab_pin.sym} 820 350 0 0 {name=l78 lab=pd1}
 C {lab_pin.sym} 780 320 0 0 {name=l79 lab=vbp}
 C {lab_pin.sym} 820 320 0 0 {name=l80 lab=vdd}
 T {copy of the reference for DN} 860 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=M21 l=0.2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=M21 l=0.2u w=55u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 450 0 0 {name=l81 lab=pd1}
 C {lab_pin.sym} 820 510 0 0 {name=l82 lab=vbn}
 C {lab_pin.sym} 780 480 0 0 {name=l83 lab=vcp}
 C {lab_pin.sym} 820 480 0 0 {name=l84 lab=vdd}
-T {same as M25} 860 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 640 0 0 {name=M22 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {55u, narrower than M25, so M20 gets a lower Vsd that trims I_dn to centre the lock window at code 0} 860 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 640 0 0 {name=M22 l=1.25u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 610 0 0 {name=l85 lab=nr1}
 C {lab_pin.sym} 820 670 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 780 640 0 0 {name=l87 lab=vbn}
@@ -174,12 +174,12 @@ C {lab_pin.sym} 1220 350 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 1180 320 0 0 {name=l103 lab=vcn}
 C {lab_pin.sym} 1220 320 0 0 {name=l104 lab=vss}
 T {in triode, its drop is the DN source headroom} 1260 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=M34 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=M34 l=1.25u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 0 {name=l105 lab=vcp}
 C {lab_pin.sym} 1220 510 0 0 {name=l106 lab=vss}
 C {lab_pin.sym} 1180 480 0 0 {name=l107 lab=vbn}
 C {lab_pin.sym} 1220 480 0 0 {name=l108 lab=vss}
-T {1/8 of the pump current, so vcp tracks the code} 1260 460 0 0 0.2 0.2 {}
+T {1/8 of the pump current, so vcp tracks the code, same length as M22} 1260 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 640 0 0 {name=M35 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 610 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 1220 670 0 0 {name=l110 lab=vcp}
@@ -210,12 +210,12 @@ C {lab_pin.sym} 1620 510 0 0 {name=l126 lab=dump}
 C {lab_pin.sym} 1580 480 0 0 {name=l127 lab=upoff}
 C {lab_pin.sym} 1620 480 0 0 {name=l128 lab=vdd}
 T {matches M26 so xu stays put when steered} 1660 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 640 0 0 {name=M28 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 640 0 0 {name=M28 l=1.25u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 610 0 0 {name=l129 lab=d1}
 C {lab_pin.sym} 1620 670 0 0 {name=l130 lab=vss}
 C {lab_pin.sym} 1580 640 0 0 {name=l131 lab=vbn}
 C {lab_pin.sym} 1620 640 0 0 {name=l132 lab=vss}
-T {DN source, 40u/0.5u for headroom at 180 uA} 1660 620 0 0 0.2 0.2 {}
+T {DN source, 80u/1.25u, long so that its drain barely moves the current near 0.35 V} 1660 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=M29 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 0 {name=l133 lab=xd}
 C {lab_pin.sym} 1620 830 0 0 {name=l134 lab=d1}
@@ -366,12 +366,12 @@ C {lab_pin.sym} 2420 510 0 0 {name=l230 lab=dump}
 C {lab_pin.sym} 2380 480 0 0 {name=l231 lab=a1}
 C {lab_pin.sym} 2420 480 0 0 {name=l232 lab=vdd}
 T {load} 2460 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 640 0 0 {name=M58 l=0.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 640 0 0 {name=M58 l=1.25u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 610 0 0 {name=l233 lab=a0}
 C {lab_pin.sym} 2420 670 0 0 {name=l234 lab=vss}
 C {lab_pin.sym} 2380 640 0 0 {name=l235 lab=vbn}
 C {lab_pin.sym} 2420 640 0 0 {name=l236 lab=vss}
-T {tail, 1.25 I_cp so the buffer can carry a whole pump current} 2460 620 0 0 0.2 0.2 {}
+T {tail, 1.25 I_cp so the buffer can carry a whole pump current, same length as M22} 2460 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 840 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 810 0 0 {name=l237 lab=dump}
 C {lab_pin.sym} 2400 870 0 0 {name=l238 lab=vss}

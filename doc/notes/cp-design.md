@@ -7,7 +7,7 @@ pll_cp sources an UP current and sinks a DN current of I_cp = (5 + icp) · I_u, 
 The reference starts at ib, where pll_bias delivers 10 µA (2 I_u) into the NMOS diode M1. The trim array M2 to M7 mirrors it in unit fingers of 1u/2u, five fixed units plus binary bits of 1 to 16 units. Each bit is steered either into vbp (M8 to M12, gated by its icp bit) or to vdd (M13 to M17), so the mirror sources always see a drain voltage and the code can change without a glitch at the mirror gate. The sum flows through the cascoded PMOS diode M18/M19, which sets vbp for the UP source.
 
 - UP: M24 (240u/0.5u) with the cascode M25, then the switch pair M26 (to out) and M27 (to dump). M24, its reference M18 and the DN copy M20 are three times their first width (M32 follows at 1/8), so M24 stays near its knee with 0.15 V at the top of the range at ss, 105 °C and the fast resistors (see the note "pll_cp: UP compliance at ss, 105 °C, 1.14 V with the fast resistors").
-- DN: M20/M21 copy the reference into the cascoded NMOS diode M22/M23, which sets vbn for M28 (40u/0.5u) with the cascode M29 and the switch pair M30 (from out) and M31 (from dump).
+- DN: M20/M21 copy the reference into the cascoded NMOS diode M22/M23, which sets vbn for M28 (80u/1.25u) with the cascode M29 and the switch pair M30 (from out) and M31 (from dump). M28 and M22 are long so that the drain of M28, which follows out through the cascode in triode, barely moves its current, and M34 and M58 share their length. M21 is 55u against M25's 80u, which trims I_dn at code 0 to where the lock points sat before (see the DN part of the note "pll_cp: UP compliance at ss, 105 °C, 1.14 V with the fast resistors").
 - The PMOS and NMOS diodes are cascoded like the outputs, so each output source sees the drain voltage of its diode.
 - vcp comes from the weak PMOS diode M35, fed with 1/8 of the pump current by M34. vcn comes from M33 on top of M59: M33 runs at the current density of the DN cascodes and M59 sits in triode below it, so vcn is one cascode Vgs plus the drop across M59. That drop is the headroom of the DN sources and follows both the code and the temperature (see the note on DN headroom).
 - The buffer is a five-transistor OTA (M54 to M58) with an NMOS input pair, connected as a follower from out to dump. Its tail is 1.25 I_cp, so it can supply a whole pump current while one side is on. C1 (0.94 pF cap_cmim) holds dump through the switching edges.
@@ -56,25 +56,25 @@ benches/tb_cp.sp:
 |---|---|---|---|---|---|
 | ib, µA | 10.11 | 11.71 | 9.10 | 6.32 | 16.17 |
 | I_up at codes 0, 9, 31, µA | 27.1, 73.4, 186.4 | 30.4, 82.4, 207.8 | 25.4, 68.7, 174.5 | 16.8, 45.0, 113.9 | 42.7, 116.2, 294.2 |
-| I_dn at codes 0, 9, 31, µA | 28.2, 74.7, 187.8 | 31.4, 83.4, 207.5 | 26.6, 70.3, 176.6 | 17.3, 45.4, 114.1 | 44.8, 119.8, 299.8 |
-| compliance, worse of UP and DN, codes 0, 9, 31, % | 2.84, 1.50, 1.35 | 2.17, 1.24, 3.75 | 3.33, 1.72, 1.09 | 3.43, 1.30, 0.58 | 1.92, 1.56, 5.46 |
-| UP/DN mismatch over the lock window, codes 0, 9, 31, % | 4.77, 2.09, 1.13 | 3.81, 1.53, 2.14 | 5.73, 2.65, 1.51 | 3.41, 1.02, 0.38 | 5.60, 3.58, 3.98 |
-| pump supply current between pulses, code 9, µA | 473 | 518 | 454 | 293 | 734 |
+| I_dn at codes 0, 9, 31, µA | 28.3, 74.2, 186.6 | 31.5, 83.0, 207.6 | 26.7, 69.7, 175.1 | 17.5, 45.3, 113.5 | 45.1, 119.4, 299.0 |
+| compliance, worse of UP and DN, codes 0, 9, 31, % | 2.58, 1.11, 0.99 | 1.88, 0.89, 2.74 | 3.06, 1.29, 0.82 | 3.46, 1.12, 0.43 | 1.49, 1.11, 4.10 |
+| UP/DN mismatch over the lock window, codes 0, 9, 31, % | 4.88, 1.32, 0.42 | 3.82, 0.96, 1.61 | 5.80, 1.71, 0.60 | 4.64, 0.81, 0.61 | 6.24, 3.16, 3.44 |
+| pump supply current between pulses, code 9, µA | 467 | 515 | 446 | 290 | 729 |
 
-benches/pfdcp.py with the pump driven by pll_pfd and loaded by pll_lf and pll_vforce, no mismatch, from `signoff sim signoff/pll.toml pfdcp --corner C` on the schematic after the UP source was widened. The static phase error is the worst over every code and the three levels; lock points and slopes are at V_mid.
+benches/pfdcp.py with the pump driven by pll_pfd and loaded by pll_lf and pll_vforce, no mismatch, from `signoff sim signoff/pll.toml pfdcp --corner C` on the schematic after the DN mirror was lengthened. The static phase error is the worst over every code and the three levels; lock points and slopes are at V_mid.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| static phase error, ps | 32.6 | 35.1 | 37.6 |
-| lock point, codes 0 and 31, ps | −8.4, 7.7 | 2.2, 11.2 | −21.1, 5.1 |
-| slope at the lock point over I_cp, codes 0 and 31 | 1.07, 1.01 | 1.00, 0.97 | 0.98, 1.04 |
-| reference spur at the oscillator, worst, dBc | −81.0 | −71.4 | −83.8 |
-| K_vco at the band nearest 5.0 GHz, MHz/V (band) | 256 (10) | 266 (10) | 251 (9) |
-| UP/DN overlap, ps | 245.9 | 357.2 | 173.9 |
-| largest kick on vcp or vcn, and what is left 1 ns after the edge, mV | 1.51, 0.08 | 2.29, 0.23 | 1.24, 0.10 |
-| CPU, s | 160 | 114 | 220 |
+| static phase error, ps | 32.5 | 34.9 | 37.2 |
+| lock point, codes 0 and 31, ps | −8.2, 6.1 | 2.1, 12.4 | −20.9, 3.6 |
+| slope at the lock point over I_cp, codes 0 and 31 | 1.07, 1.01 | 1.00, 0.98 | 0.99, 1.05 |
+| reference spur at the oscillator, worst, dBc | −81.6 | −71.0 | −83.8 |
+| K_vco at the band nearest 5.0 GHz, MHz/V (band) | 254 (10) | 264 (10) | 251 (9) |
+| UP/DN overlap, ps | 245.9 | 357.1 | 173.9 |
+| largest kick on vcp or vcn, and what is left 1 ns after the edge, mV | 1.45, 0.07 | 2.05, 0.22 | 1.21, 0.09 |
+| CPU, s | 146 | 133 | 160 |
 
-With the ten mismatch samples of each corner (the kit's mismatch sections, seeds 1 to 10, as signoff runs the row), the static phase error was at most 30.5 ps at tt, 36.8 ps at slow and 37.5 ps at fast, and the spur at most −81.2, −74.9 and −82.7 dBc, with the detector's first reset delay. With the longer reset delay of the lock-point fix (the note on the lock-point gain, attempt 3) the CI run of `signoff run signoff/pll.toml` gives at most 41.1, 47.8 and 44.7 ps and −77.2, −67.1 and −82.0 dBc. With the widened UP source `signoff sim` gives at most 39.2 ps and −76.9 dBc at tt and 47.0 ps and −67.6 dBc at slow; the fast samples were not rerun. A sample run takes 90 to 216 s of CPU.
+With the ten mismatch samples of each corner (the kit's mismatch sections, seeds 1 to 10, as signoff runs the row), the static phase error was at most 30.5 ps at tt, 36.8 ps at slow and 37.5 ps at fast, and the spur at most −81.2, −74.9 and −82.7 dBc, with the detector's first reset delay. With the longer reset delay of the lock-point fix (the note on the lock-point gain, attempt 3) the CI run of `signoff run signoff/pll.toml` gives at most 41.1, 47.8 and 44.7 ps and −77.2, −67.1 and −82.0 dBc. With the widened UP source `signoff sim` gives at most 39.2 ps and −76.9 dBc at tt and 47.0 ps and −67.6 dBc at slow; the fast samples were not rerun. With the longer DN mirror it gives at most 45.3 ps and −66.7 dBc at slow over nine samples, and sample 9 gives no figure (see the DN part of the note "pll_cp: UP compliance at ss, 105 °C, 1.14 V with the fast resistors"); tt and fast were not rerun. A sample run takes 90 to 216 s of CPU.
 
 benches/tb_cp_charge.sp drives the pump from kit inverters with equal pulses. Its figures in earlier versions of this note were taken with the first switch drivers and are superseded by pfdcp.
 
@@ -90,8 +90,8 @@ A supply ramp of 1 µs from zero brings every bias node to its DC value at tt, s
 
 ## Limits and open points
 
-- Compliance stays within 5 % at the slow corner for every code run (worst 3.75 % at code 31, DN). At the fast 105 °C case the DN current moves by 5.46 % at code 31, where pll_bias gives 16.2 µA and the pump runs at 300 µA, 1.6 times its design current. The UP current there moves by 2.65 %.
-- The largest static phase error lies at code 0 at one end of the lock window at every corner, 32.6 ps at tt, 35.1 ps at slow and 37.6 ps at fast. Before the overlap was lengthened the worst point was code 0 at the top of the window at fast, 28.4 ps. In the first landing's charge deck that point read 27.8 ps, and with the buffer replaced by an ideal follower in a scratch run it fell to 2.6 ps, so most of it came from the buffer offset acting on the capacitance of xu and xd. The longer overlap adds the recovery of xd after the DN switch's gate edge (see the note "Detector and pump gain at the lock point"). In a DC sweep at code 0 and the fast corner, dump sits 17 mV above out at the bottom of the lock window and 10 mV above it at V_mid. The offset comes from the unequal drain voltages of the two OTA halves, and longer devices in the OTA reduced it by only a fifth. A buffer with more gain would remove it but needs more devices.
-- I_dn runs about 1 µA above I_up at every code, which gives most of the mismatch at code 0.
+- Compliance stays within 5 % at every corner and case run (worst 4.20 % at code 31, UP, at ss_bcs_hot). At the fast 105 °C case, where pll_bias gives 16.2 µA and the pump runs at 300 µA, 1.6 times its design current, DN moves by at most 4.10 % and UP by 2.64 % over all 32 codes.
+- The largest static phase error lies at code 0 at one end of the lock window at every corner, 32.5 ps at tt, 34.9 ps at slow and 37.2 ps at fast. Before the overlap was lengthened the worst point was code 0 at the top of the window at fast, 28.4 ps. In the first landing's charge deck that point read 27.8 ps, and with the buffer replaced by an ideal follower in a scratch run it fell to 2.6 ps, so most of it came from the buffer offset acting on the capacitance of xu and xd. The longer overlap adds the recovery of xd after the DN switch's gate edge (see the note "Detector and pump gain at the lock point"). In a DC sweep at code 0 and the fast corner, dump sits 17 mV above out at the bottom of the lock window and 10 mV above it at V_mid. The offset comes from the unequal drain voltages of the two OTA halves, and longer devices in the OTA reduced it by only a fifth. A buffer with more gain would remove it but needs more devices.
+- I_dn runs about 1 µA above I_up at every code, which gives most of the mismatch at code 0. That surplus centres the lock window at code 0, so M21 is sized to hold it where it was before the DN mirror was lengthened.
 - Unused trim bits are steered to vdd, so the trim draws 36 I_u whatever the code. That is 110 µA at code 9 and most of the difference between the codes' supply currents.
 - The detector and pump gain at the lock point is 0.91 to 1.07 times I_cp. That is not within the architecture's ±3 %, but its spread is about ±8 % around a fixed ratio (see the note "Detector and pump gain at the lock point").
