@@ -198,7 +198,7 @@ After a code step from 0 to 31, with out held at V_mid, the DN current is within
 
 The pump's current noise with both switches on, at tt, code 8 and out at 0.6 V (block_noise's pump run on copies of the netlist, schematic) falls from 4.73e-21 to 2.54e-21 A²/Hz at 10 kHz and from 5.51e-22 to 3.32e-22 A²/Hz at 100 kHz. The white floor at 10 MHz stays at 8.9e-23 A²/Hz.
 
-The fault patch tests/faults/cp_ib_diode_four_fingers.patch applies unchanged. In tests/faults/cp_dn_source_five_fingers.patch only M28's line and the widths in its description follow the new source, which is still drawn with five of its reference's eight fingers.
+The fault patch tests/faults/cp_ib_diode_four_fingers.patch applies unchanged. In tests/faults/cp_dn_source_five_fingers.patch only M28's line and the widths in its description follow the new source, which is still drawn with five of its reference's eight fingers. In tb_cp at tt (scratch copies of the netlist) the first fault gives 97.3 µA of I_up at code 31 against 186.4 µA, and the second leaves I_dn at 0.63 of I_up (118.2 against 186.4 µA).
 
 ## Open points
 
