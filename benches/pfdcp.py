@@ -33,6 +33,7 @@ LOCK_OFFSETS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12)
 END_OFFSETS = (-30e-12, -10e-12, 10e-12, 30e-12)   # at the ends of the lock window
 BRACKET = (-15e-12, 0.0, 15e-12)                     # around a lock point found outside them
 RECENTRE = 4
+BRACKET_SPACING = 2e-12     # least distance of a bracket offset from one already run, beyond SCATTER
 CURVE_OFFSETS = tuple(sign * step * 1e-12 for step in (1200, 1000, 700, 400, 200, 100, 50, 20, 10, 5)
                       for sign in (-1, 1)) + (0.0,)
 FIRST_EDGE = 3e-9           # first reference edge after the operating point
@@ -453,8 +454,10 @@ def lock_point(here, code, level=None, offsets=LOCK_OFFSETS):
         centre = round((lock - residual) / 0.5e-12) * 0.5e-12
         scale = max(1.0, np.min(np.abs(found - lock)) / (2 * BRACKET[-1]))
         done = np.concatenate(runs)
+        # an offset next to one already run gives the curve no slope there, only scatter, and the windows'
+        # allowance follows that slope
         run = tuple(centre + scale * step for step in BRACKET
-                    if np.min(np.abs(done - centre - scale * step)) > 0.1e-12)
+                    if np.min(np.abs(done - centre - scale * step)) > BRACKET_SPACING)
         if len(run) < 2:
             run = tuple(centre + scale * step / 2 for step in BRACKET)
         runs.append(run)

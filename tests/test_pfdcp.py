@@ -334,3 +334,35 @@ def test_latest_agreeing_takes_two_cycle_windows_of_a_steady_alternation():
 def test_latest_agreeing_refuses_a_growing_alternation():
     series = [0.1e-15 * 1.5 ** index * (-1) ** index for index in range(16)]
     assert pfdcp.latest_agreeing(series, 25e-6) == series[-2:]
+
+
+# LOCK-POINT BRACKET
+
+def fake_runs(monkeypatch, lock):
+    """pfdcp's runs replaced by a straight charge line through lock; returns the offsets each run asked for."""
+    asked = []
+
+    def settled_steps(here, code, offsets, level=None):
+        asked.append(tuple(offsets))
+        return steps_for(np.asarray(offsets, dtype=float), lock=lock)
+
+    monkeypatch.setattr(pfdcp, "_settled_steps", settled_steps)
+    return asked
+
+
+def test_bracket_keeps_clear_of_offsets_already_run(monkeypatch):
+    # a lock point 0.8 ps beyond the window's last offset: the bracket's centre would land 1 ps from it
+    asked = fake_runs(monkeypatch, 30.8e-12)
+    lock, slope, _ = pfdcp.lock_point({"vdd": 1.14}, 31, 0.72, pfdcp.END_OFFSETS)
+    assert lock == pytest.approx(30.8e-12, abs=1e-15)
+    assert slope == pytest.approx(I_CP, rel=1e-6)
+    offsets = np.sort(np.concatenate(asked))
+    assert len(asked) == 2
+    assert np.min(np.diff(offsets)) > pfdcp.BRACKET_SPACING
+
+
+def test_bracket_finds_a_far_lock_point_on_the_other_side(monkeypatch):
+    asked = fake_runs(monkeypatch, -80e-12)
+    lock, _, _ = pfdcp.lock_point({"vdd": 1.14}, 0, 0.42, pfdcp.END_OFFSETS)
+    assert lock == pytest.approx(-80e-12, abs=1e-15)
+    assert np.min(np.diff(np.sort(np.concatenate(asked)))) > pfdcp.BRACKET_SPACING
