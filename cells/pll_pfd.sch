@@ -267,13 +267,14 @@ C {lab_pin.sym} 1380 1020 0 0 {name=l329 lab=dnb}
 C {lab_pin.sym} 1420 1050 0 1 {name=l330 lab=vss}
 C {lab_pin.sym} 1420 1020 0 1 {name=l331 lab=vss}
 T {RESET DELAY} 2600 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MPS1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MPS1 l=0.43u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 30 0 1 {name=l340 lab=rstb}
 C {lab_pin.sym} 2580 0 0 0 {name=l341 lab=rst_nor}
 C {lab_pin.sym} 2620 -30 0 1 {name=l342 lab=vdd}
 C {lab_pin.sym} 2620 0 0 1 {name=l343 lab=vdd}
-T {long channel, the reset delay: 175 ps of overlap at fast, 360 ps at slow} 2660 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 120 0 0 {name=MNS1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long channel, the reset delay at lock: 249 ps of overlap at tt, 361 ps at slow} 2660 -20 0 0 0.15 0.15 {}
+T {same as MPS1} 2660 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 120 0 0 {name=MNS1 l=0.43u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 90 0 1 {name=l344 lab=rstb}
 C {lab_pin.sym} 2580 120 0 0 {name=l345 lab=rst_nor}
 C {lab_pin.sym} 2620 150 0 1 {name=l346 lab=vss}
@@ -283,9 +284,96 @@ C {lab_pin.sym} 2620 330 0 1 {name=l348 lab=rst}
 C {lab_pin.sym} 2580 300 0 0 {name=l349 lab=rstb}
 C {lab_pin.sym} 2620 270 0 1 {name=l350 lab=vdd}
 C {lab_pin.sym} 2620 300 0 1 {name=l351 lab=vdd}
-T {sharp edge into the four reset devices} 2660 280 0 0 0.15 0.15 {}
+T {sharp edge into the four reset devices, the path at lock} 2660 280 0 0 0.15 0.15 {}
+T {in series with MNF, which is on except after an old edge} 2660 400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 420 0 0 {name=MNS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 390 0 1 {name=l352 lab=rst}
 C {lab_pin.sym} 2580 420 0 0 {name=l353 lab=rstb}
-C {lab_pin.sym} 2620 450 0 1 {name=l354 lab=vss}
+C {lab_pin.sym} 2620 450 0 1 {name=l354 lab=mf}
 C {lab_pin.sym} 2620 420 0 1 {name=l355 lab=vss}
+T {AGE OF THE FIRST EDGE} 3000 -100 0 0 0.3 0.3 {}
+T {SHORT RESET AFTER AN OLD EDGE} 3600 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPG1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l400 lab=vdd}
+C {lab_pin.sym} 2980 0 0 0 {name=l401 lab=qu}
+C {lab_pin.sym} 3020 30 0 1 {name=l402 lab=either}
+C {lab_pin.sym} 3020 0 0 1 {name=l403 lab=vdd}
+T {NAND of the q nodes, minimum, so q keeps its load} 3060 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 120 0 0 {name=MPG2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 90 0 1 {name=l404 lab=vdd}
+C {lab_pin.sym} 2980 120 0 0 {name=l405 lab=qd}
+C {lab_pin.sym} 3020 150 0 1 {name=l406 lab=either}
+C {lab_pin.sym} 3020 120 0 1 {name=l407 lab=vdd}
+T {same as MPG1} 3060 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 300 0 0 {name=MNG1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 270 0 1 {name=l408 lab=either}
+C {lab_pin.sym} 2980 300 0 0 {name=l409 lab=qu}
+C {lab_pin.sym} 3020 330 0 1 {name=l410 lab=gn}
+C {lab_pin.sym} 3020 300 0 1 {name=l411 lab=vss}
+T {same as MPG1} 3060 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 420 0 0 {name=MNG2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 390 0 1 {name=l412 lab=gn}
+C {lab_pin.sym} 2980 420 0 0 {name=l413 lab=qd}
+C {lab_pin.sym} 3020 450 0 1 {name=l414 lab=vss}
+C {lab_pin.sym} 3020 420 0 1 {name=l415 lab=vss}
+T {same as MPG1} 3060 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 0 0 0 {name=MPT1 l=0.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 -30 0 1 {name=l416 lab=vdd}
+C {lab_pin.sym} 3280 0 0 0 {name=l417 lab=either}
+C {lab_pin.sym} 3320 30 0 1 {name=l418 lab=either1}
+C {lab_pin.sym} 3320 0 0 1 {name=l419 lab=vdd}
+T {long channel, half of the age delay} 3360 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 120 0 0 {name=MNT1 l=0.7u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 90 0 1 {name=l420 lab=either1}
+C {lab_pin.sym} 3280 120 0 0 {name=l421 lab=either}
+C {lab_pin.sym} 3320 150 0 1 {name=l422 lab=vss}
+C {lab_pin.sym} 3320 120 0 1 {name=l423 lab=vss}
+T {same as MPT1} 3360 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 300 0 0 {name=MPT2 l=0.7u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 270 0 1 {name=l424 lab=vdd}
+C {lab_pin.sym} 3280 300 0 0 {name=l425 lab=either1}
+C {lab_pin.sym} 3320 330 0 1 {name=l426 lab=arm}
+C {lab_pin.sym} 3320 300 0 1 {name=l427 lab=vdd}
+T {long channel, arm rises 376 ps after the first edge at tt, far behind rst at lock} 3360 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 420 0 0 {name=MNT2 l=0.7u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 390 0 1 {name=l428 lab=arm}
+C {lab_pin.sym} 3280 420 0 0 {name=l429 lab=either1}
+C {lab_pin.sym} 3320 450 0 1 {name=l430 lab=vss}
+C {lab_pin.sym} 3320 420 0 1 {name=l431 lab=vss}
+T {same as MPT2} 3360 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MPH1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 1 {name=l432 lab=vdd}
+C {lab_pin.sym} 3580 0 0 0 {name=l433 lab=rst_nor}
+C {lab_pin.sym} 3620 30 0 1 {name=l434 lab=fastb}
+C {lab_pin.sym} 3620 0 0 1 {name=l435 lab=vdd}
+T {pull-up of the NAND2, its rise is off the timed path} 3660 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 120 0 0 {name=MPH2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 90 0 1 {name=l436 lab=vdd}
+C {lab_pin.sym} 3580 120 0 0 {name=l437 lab=arm}
+C {lab_pin.sym} 3620 150 0 1 {name=l438 lab=fastb}
+C {lab_pin.sym} 3620 120 0 1 {name=l439 lab=vdd}
+T {same as MPH1} 3660 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=MNH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 270 0 1 {name=l440 lab=fastb}
+C {lab_pin.sym} 3580 300 0 0 {name=l441 lab=rst_nor}
+C {lab_pin.sym} 3620 330 0 1 {name=l442 lab=nf}
+C {lab_pin.sym} 3620 300 0 1 {name=l443 lab=vss}
+T {1u, so fastb falls soon after rst_nor rises} 3660 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 420 0 0 {name=MNH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 390 0 1 {name=l444 lab=nf}
+C {lab_pin.sym} 3580 420 0 0 {name=l445 lab=arm}
+C {lab_pin.sym} 3620 450 0 1 {name=l446 lab=vss}
+C {lab_pin.sym} 3620 420 0 1 {name=l447 lab=vss}
+T {arm at the bottom, so nf is discharged before the late edge} 3660 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 0 0 0 {name=MPF l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 -30 0 1 {name=l448 lab=vdd}
+C {lab_pin.sym} 3880 0 0 0 {name=l449 lab=fastb}
+C {lab_pin.sym} 3920 30 0 1 {name=l450 lab=rst}
+C {lab_pin.sym} 3920 0 0 1 {name=l451 lab=vdd}
+T {twice MPS2, rst rises quickly once an edge is old} 3960 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 120 0 0 {name=MNF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 90 0 1 {name=l452 lab=mf}
+C {lab_pin.sym} 3880 120 0 0 {name=l453 lab=fastb}
+C {lab_pin.sym} 3920 150 0 1 {name=l454 lab=vss}
+C {lab_pin.sym} 3920 120 0 1 {name=l455 lab=vss}
+T {same as MNS2, the release path} 3960 100 0 0 0.15 0.15 {}
