@@ -27,6 +27,7 @@ CROSSINGS = {
     "ff_wcs_hot": {"process": "ff", "vdd": 1.26, "temp": 105, "res": "wcs", "cap": "wcs"},
     "ss_hot_res_bcs": {"process": "ss", "vdd": 1.14, "temp": 105, "res": "bcs"},
     "ff_cold_res_wcs": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs"},
+    "ff_bcs_hot_low": {"process": "ff", "vdd": 1.14, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
 }
 HALF_RS_CORNERS = ["tt", "slow", "fast"]
 

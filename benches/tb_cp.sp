@@ -47,6 +47,13 @@ let low = 0.35
 let high = supply - 0.35
 let window_low = mid - 0.15
 let window_high = mid + 0.15
+
+* The sweep's points at the ends of each range fall a rounding error inside or outside them, so each range is
+* widened by 1 mV, a fifth of a step, to hold both end points.
+let low_edge = low - 0.001
+let high_edge = high + 0.001
+let window_low_edge = window_low - 0.001
+let window_high_edge = window_high + 0.001
 let codes = vector(3)
 let codes[0] = 0
 let codes[1] = 9
@@ -73,7 +80,7 @@ repeat 3
   let up_current = i(vout)
   meas dc up_mid find up_current at=$&mid
   let up_error = abs(up_current / up_mid - 1)
-  meas dc up_compliance max up_error from=$&low to=$&high
+  meas dc up_compliance max up_error from=$&low_edge to=$&high_edge
   set up_plot = $curplot
   set up_mid_value = $&up_mid
   set up_compliance_value = $&up_compliance
@@ -86,11 +93,11 @@ repeat 3
   let dn_current = -i(vout)
   meas dc dn_mid find dn_current at=$&mid
   let dn_error = abs(dn_current / dn_mid - 1)
-  meas dc dn_compliance max dn_error from=$&low to=$&high
+  meas dc dn_compliance max dn_error from=$&low_edge to=$&high_edge
   let up_again = {$up_plot}.i(vout)
   let smaller = (up_again lt dn_current) * up_again + (up_again ge dn_current) * dn_current
   let mismatch = abs(up_again - dn_current) / smaller
-  meas dc mismatch_max max mismatch from=$&window_low to=$&window_high
+  meas dc mismatch_max max mismatch from=$&window_low_edge to=$&window_high_edge
   set dn_mid_value = $&dn_mid
   set dn_compliance_value = $&dn_compliance
   set mismatch_value = $&mismatch_max
