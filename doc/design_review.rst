@@ -364,7 +364,12 @@ the last two columns are ours.
        at that crossing.
      - Minor
      - Add the crossing to the oscillator's list with a small-kick start check for each band, then restore margin.
-     - Not fixed. No bench starts every band from a small kick.
+       Fixed in the core: MN1 and MN2 48u/0.2u (64u/0.13u before), for a lower threshold and less output
+       conductance, and the tail mirror at 0.5 um (MPD 20u, MPT 400u), which leaves the tank more headroom.
+     - benches/vco_kick.py starts every band at both edges of the lock window from a 10 mV kick and prints
+       dead_bands: 0 at tt, slow, fast and at ss, -40 C, 1.14 V with wcs passives, where band 31 at V_mid - 0.15 V
+       grows 14.5 % a cycle (0.1 % before). Schematic core, extracted bank, outside sign-off; the note on the cold
+       start on the extracted bank has the three attempts.
    * - FR-4
      - The vco bench drives vctrl through 5 kohm with nothing on the node, so every band reads about 20 MHz higher
        than with pll_lf on vctrl (band 10, tt: 5.0007 against 4.9804 GHz). This feeds the model's band table, the
@@ -384,15 +389,24 @@ the last two columns are ours.
      - With the UP source widened, DN moves by 5.45 % at ff, 1.14 V, 105 C with bcs passives, a case outside the
        crossing list. tb_cp stops its sweep 5 mV short of vdd - 0.35 V.
      - Minor
-     - List or mend the DN case and sweep tb_cp past the end of the range.
-     - Not fixed. The DN case is recorded in the pump's note on its hot compliance.
+     - List or mend the DN case and sweep tb_cp past the end of the range. Fixed: the DN mirror M22 and M28 is
+       80u/1.25u (40u/0.5u before) with M34 and M58 at the same length, and M21 is 55u so that the lock points at
+       code 0 stay where they were. tb_cp's ranges now hold their end points.
+     - Crossing ff_bcs_hot_low of benches/crossings.py: compliance at most 4.10 % there and at most 4.45 % over the
+       nine crossings (`python3 benches/crossings.py --blocks --no-half-rs --late`, schematic). The pump's note on
+       its hot compliance has the attempts.
    * - FR-7
      - At the ss crossings the detector drives the right way 88.5 to 89.7 % of the time at 1.2 times the reference
        rate, against the 90 % of the crossing bench. The 314 ps or more that both outputs are high each cycle counts
        as neither way.
      - Minor
      - Judge the crossing by net charge per cycle, or shorten the reset delay without losing the lock-point gain.
-     - Open, in signoff/pending as crossing_ss_detector.
+       Fixed in pll_pfd: a second pull-up on rst (a NAND2 of the reset NOR and a delayed NAND of the q nodes, MPF
+       2 um) shortens the UP or DN pulse once the first edge has led by more than 150 ps, and near lock the reset is
+       as before (overlap 249, 361 and 176 ps at tt, slow and fast).
+     - tb_pfd at the nine crossings: right way at least 91 % of the time with fb at 1.2 times the rate and 94 % at
+       0.8 times (`python3 benches/crossings.py --blocks --no-half-rs --late`, schematic). The note on the
+       detector's share at the slow crossings has the three attempts.
    * - FR-8
      - The model takes the detector and pump slope at V_mid only, at codes 0, nominal and 31, while pfdcp shows up to
        11 % change with the lock level. bw_min at slow could read about 1.45 MHz instead of 1.56 MHz (estimate).
