@@ -417,23 +417,31 @@ def _settled_steps(here, code, offsets, level=None):
         raise ValueError("offsets repeat")
     order = _order(requested)
     ordered = [requested[index] for index in order]
-    steps = list(_steps(here, code, level, ordered))
-    # an offset whose windows still differ is run again and held longer
+    steps = _held_longer(here, code, level, list(_steps(here, code, level, ordered)), ordered)
+    settled(steps)
+    return [steps[index] for index in np.argsort(order)]
+
+
+def _held_longer(here, code, level, steps, requested):
+    """The steps with each offset whose windows still differ run again and held longer, requested[i] being the
+    offset asked for step i. The curve's slope before the longer holds sets the allowance, and the latest pair of
+    a longer hold that agrees counts."""
+    steps = list(steps)
     spread = window_spread(steps)
     late = [index for index, (difference, allowed) in enumerate(spread) if difference > allowed]
     if late:
-        # the slope of the first run sets the allowance, and the latest pair of the longer hold that agrees counts
         slopes = local_slopes([step["offset"] for step in steps], [np.mean(step["charges"]) for step in steps])
         for hold in HOLD_LONGER:
-            again = _steps(here, code, level, [ordered[index] for index in late], hold)
-            for index, step in zip(late, again):
+            again = _steps(here, code, level, sorted(requested[index] for index in late), hold)
+            by_offset = dict(zip(sorted(requested[index] for index in late), again))
+            for index in late:
+                step = by_offset[requested[index]]
                 steps[index] = dict(step, charges=latest_agreeing(step["series"], slopes[index]))
             spread = window_spread(steps)
             late = [index for index in late if spread[index][0] > spread[index][1]]
             if not late:
                 break
-    settled(steps)
-    return [steps[index] for index in np.argsort(order)]
+    return steps
 
 
 def lock_point(here, code, level=None, offsets=LOCK_OFFSETS):
@@ -442,6 +450,7 @@ def lock_point(here, code, level=None, offsets=LOCK_OFFSETS):
     level = here["vdd"] / 2 if level is None else level
     runs = [tuple(offsets)]
     steps = _settled_steps(here, code, offsets, level)
+    asked = [float(offset) for offset in offsets]
     found, charges = settled(steps)
     residual = float(np.mean(found) - np.mean(offsets))       # path skew left after its compensation
     for attempt in range(RECENTRE + 1):
@@ -461,7 +470,9 @@ def lock_point(here, code, level=None, offsets=LOCK_OFFSETS):
         if len(run) < 2:
             run = tuple(centre + scale * step / 2 for step in BRACKET)
         runs.append(run)
-        steps = steps + _settled_steps(here, code, run, level)
+        # the bracket's points change the curve's local slope, and with it the allowance of the offsets run before
+        asked += [float(offset) for offset in run]
+        steps = _held_longer(here, code, level, steps + _settled_steps(here, code, run, level), asked)
         found, charges = settled(steps)
     raise measure.MeasureError(f"code {code} at {level:.3f} V: no lock point bracketed after {RECENTRE} more runs")
 

@@ -366,3 +366,27 @@ def test_bracket_finds_a_far_lock_point_on_the_other_side(monkeypatch):
     lock, _, _ = pfdcp.lock_point({"vdd": 1.14}, 0, 0.42, pfdcp.END_OFFSETS)
     assert lock == pytest.approx(-80e-12, abs=1e-15)
     assert np.min(np.diff(np.sort(np.concatenate(asked)))) > pfdcp.BRACKET_SPACING
+
+
+def test_bracket_rejudges_and_holds_an_earlier_offset_longer(monkeypatch):
+    # A convex curve through zero at -37 ps: the first run's slope at -30 ps is the chord to -10 ps, and the
+    # bracket's points next to it lower that slope, so windows 0.017 fC apart agree at first and not afterwards.
+    def charge(offset):
+        return 0.2e-15 * (np.exp((offset + 37e-12) / 20e-12) - 1)
+
+    holds = []
+
+    def steps(here, code, level, offsets, hold=pfdcp.HOLD):
+        holds.append((tuple(round(offset * 1e12, 3) for offset in offsets), hold))
+        made = []
+        for offset in offsets:
+            spread = 0.017e-15 if abs(offset + 30e-12) < 1e-15 and hold == pfdcp.HOLD else 0.0
+            series = [charge(offset) - spread / 2, charge(offset) + spread / 2] * hold
+            made.append({"offset": offset, "charges": series[-2:], "series": series[: hold - 1]})
+        return made
+
+    monkeypatch.setattr(pfdcp, "_steps", steps)
+    lock, _, found = pfdcp.lock_point({"vdd": 1.2}, 0, 0.45, pfdcp.END_OFFSETS)
+    assert lock == pytest.approx(-37e-12, abs=1.5e-12)     # straight lines between points of a convex curve
+    assert ((-30.0,), pfdcp.HOLD_LONGER[0]) in holds
+    pfdcp.settled(found)
