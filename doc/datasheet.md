@@ -213,10 +213,25 @@ pll_cml2cmos, and a supply step of +/-30 mV at the band nearest 5.0 GHz.
 
 These come from the bench vco in the CI run of this edition, on the final drawing. At tt 5.0 GHz lies in the lock
 window of bands 9 and 10. K_vco across the lock window falls from 338 MHz/V at band 0 to 178 MHz/V at band 31
-(283 MHz/V at band 9). The cross-coupled NMOS pair is 64 um, twice the first cut, because at ss, -40 C, 1.14 V the
-bands with bit 4 set did not start. The varactor bias taps have 8.2 pF of cap_cmim each (corners near 90 kHz) and
+(283 MHz/V at band 9). The cross-coupled NMOS pair is 48 um at 0.2 um and the tail mirror is at 0.5 um, because at
+ss, -40 C, 1.14 V with wcs passives the top bands on the extracted bank did not start from a small kick with the
+former 64 um at 0.13 um. The varactor bias taps have 8.2 pF of cap_cmim each (corners near 90 kHz) and
 settle within 13 us of a supply step, so the supply must be stable for 13 us before rst_n is released. Static
 pushing stays, because the core alone pushes -260 to -290 MHz/V and the taps must follow V_mid.
+
+Every band must start from noise, so `benches/vco_kick.py` starts each band from its operating point at both edges
+of the lock window, kicks the tank by about 10 mV a side, and counts 32 cycles. A band starts when the mean swing of
+the last four cycles exceeds that of the first four.
+
+| Figure (schematic core with the extracted bank, benches/vco_kick.py, all 32 bands at both edges) | tt | slow | fast | ss, -40 C, 1.14 V, wcs |
+|---|---|---|---|---|
+| Bands that do not start (dead_bands) | 0 | 0 | 0 | 0 |
+| Least growth of the swing a cycle | 116 % | 38 % | 160 % | 14.5 % (band 31, V_mid - 0.15 V) |
+| CPU of the 64 runs, one core | 290 to 345 s a corner | | | |
+
+These were run once on the final core, outside CI (`SIGNOFF_CORNER=C python3 benches/vco_kick.py`, and signoff's
+corner variables set by hand for the crossing). The locked rows dead_bands and dead_bands_cold are not yet in the
+configuration, so the vco bench does not print this figure. The former core grew by 0.1 % a cycle at the crossing.
 
 ![tuning curves](plots/vco_tuning.png)
 
@@ -381,20 +396,26 @@ for the varactor taps.
 ## Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow
-(`make crossings`, schematic, with the bank as a schematic before it was drawn): ss at 1.14 V and -40 C, ff at 1.14 V and 105 C, ss with res and cap bcs at 1.14 V and
-105 C and -40 C, ff with res and cap wcs at 1.26 V and -40 C and 105 C, ss at 105 C with res bcs, and ff at -40 C with
-res wcs.
+(`make crossings`, schematic): ss at 1.14 V and -40 C, ff at 1.14 V and 105 C, ss with res and cap bcs at 1.14 V and
+105 C and -40 C, ff with res and cap wcs at 1.26 V and -40 C and 105 C, ss at 105 C with res bcs, ff at -40 C with res
+wcs, and ff at 1.14 V and 105 C with res, cap and hbt bcs (ff_bcs_hot_low, added with the pump's DN repair).
 
 | Block | Worst case over the crossings | Result |
 |---|---|---|
-| pll_bias | start-up at most 617 ns | works |
-| pll_vforce | V_hi - V_lo 0.212 to 0.410 V, output resistance at most 4.54 kohm, leakage at most 711 pA | works, after the V_hi switch was widened |
-| pll_vco | fmin 4.048 to 4.542 GHz, fmax 5.197 to 5.701 GHz, overlap at least 14.6 MHz, swing at least 0.37 V a side | works, after the NMOS pair was doubled; fmax at ff, wcs, 105 C has only 97 MHz of margin |
-| pll_div2, pll_cml2cmos, TSPC | slip at most 0.047 input periods, TSPC ratio 2.000 | works, after pll_div2's loads were raised |
-| pll_pfd | overlap at least 313 ps at ss, all four switches fully on together for at least 118 ps; right way 88.5 to 89.7 % of the time at the four ss crossings with fb at 1.2 times the rate, against 90 % | fails, pending (crossing_ss_detector) |
-| pll_cp | compliance at most 4.82 % (DN, ff, 1.14 V, 105 C, res and cap bcs), UP at most 4.21 % at ss, 105 C, 1.14 V, res bcs, against 5 % | works, after the UP source was widened to 240 um |
+| pll_bias | start-up at most 617 ns (600 ns at ff_bcs_hot_low) | works |
+| pll_vforce | V_hi - V_lo 0.212 to 0.426 V, output resistance at most 4.54 kohm, leakage at most 711 pA | works, after the V_hi switch was widened |
+| pll_vco | at ss, -40 C, 1.14 V 4.350 to 5.690 GHz, overlap 26.2 MHz, least swing 0.41 V a side (0.36 V with wcs passives); at ff_bcs_hot_low 4.292 to 5.377 GHz, overlap 31.2 MHz, least swing 0.48 V a side | works, after the cross-coupled NMOS went to 0.2 um and the tail mirror to 0.5 um |
+| pll_div2, pll_cml2cmos, TSPC | slip at most 0.047 input periods at ss, -40 C, 1.14 V; 12.9 input periods at 4.3 GHz at ff_bcs_hot_low (ratio 27.7 for 32), correct at 5.0 to 6.0 GHz there | fails at ff_bcs_hot_low, pending (crossing_ff_hot_divider) |
+| pll_pfd | overlap 176 to 360 ps, all four switches fully on together for at least 118 ps, right way at least 91 % of the time with fb at 1.2 times the rate and 94 % at 0.8 times | works, after the short reset path was added |
+| pll_cp | compliance at most 4.45 % (UP, ss, 105 C, 1.14 V, res bcs) and 4.10 % at ff_bcs_hot_low, UP/DN mismatch over every code at most 8.48 %, against 5 % and 20 % | works, after the UP source was widened and the DN mirror lengthened |
 
-The pump and detector rows come from `python3 benches/crossings.py --blocks --no-half-rs --late` on the final pump and detector (schematic). The other blocks' crossings were run before the bank was drawn and have not been rerun. The pump's note on its UP compliance at the hot, low-resistance crossing records the two attempts.
+The pump and detector rows come from `python3 benches/crossings.py --blocks --no-half-rs --late` at all nine
+crossings on the final pump and detector, and the bias, forcing, oscillator and divider figures at ss, -40 C,
+1.14 V and at ff_bcs_hot_low from `python3 benches/crossings.py --blocks pll_bias pll_vforce pll_vco dividers
+pll_tspc_div2 --crossings ff_bcs_hot_low ss_cold --no-half-rs` on the final core (schematic blocks, extracted bank).
+The other crossings of those blocks were run on earlier editions and not rerun. The notes on the pump's hot
+compliance, the detector's share at the slow crossings, the cold start on the extracted bank and the dividers at ff,
+105 C, 1.14 V record the attempts.
 
 ## Blocks
 
@@ -458,18 +479,18 @@ bank, before the UP source was widened).
 - The loop, model, pfdcp, vco, divider, logic and flow figures above were read from the CI run of this edition
   (`signoff run signoff/pll.toml` and `signoff run signoff/bank.toml` in a clean clone), unless a table names another
   run.
-- The pump and detector crossings were rerun on the final pump and detector (schematic). The other blocks'
-  crossings, the model at the gain trim's crossings, the whole transistor settling runs and the plots of the lock
-  transient were run on the schematic bank, before the drawing, and the oscillator's crossings before its tail
-  filter. The tables of those runs say so.
-- Open, in signoff/pending: the detector's right-way share at the ss crossings (crossing_ss_detector, 88.5 to
-  89.7 % against 90 %), the start of bands 29 to 31 from a small kick at ss, -40 C, 1.14 V with wcs passives
-  (crossing_ss_cold_start), and the pump's DN compliance at ff, 105 C, 1.14 V with bcs passives (pump_dn_ff_hot_low,
-  5.45 % against 5 %).
+- The pump and detector crossings were rerun at all nine crossings on the final pump and detector, and the bias,
+  forcing, oscillator and divider crossings at ss, -40 C, 1.14 V and ff, 105 C, 1.14 V with bcs passives on the
+  final core (schematic blocks, extracted bank). Every band's start from a small kick was run once at tt, slow, fast
+  and ss, -40 C, 1.14 V with wcs passives (benches/vco_kick.py). The other crossings, the model at the gain trim's
+  crossings, the whole transistor settling runs and the plots of the lock transient were run on earlier editions
+  (the whole runs and the lock transient on the schematic bank), and the tables of those runs say so.
+- Open, in signoff/pending: the dividers' slip at 4.3 GHz at ff, 105 C, 1.14 V with bcs passives
+  (crossing_ff_hot_divider), and the locked rows of the review, the second reference rate, the fractional mode and
+  the drawn oscillator core, whose limits files are copied in but not yet part of a configuration.
 - The jitter is an estimate at tt alone, with the reference's floor assumed. Supply noise, correlation between
   devices and every other corner are left out of it.
 - Not measured or not checked: the switches' and pll_div2's oxide stress against the kit's rating (BR-6, FR-2), the
-  bank's Q given up to its rppd bias and the spreading resistance of its partly contacted strips (BR-3, BR-7), start-up
-  of every band from a small kick at ss, -40 C with wcs passives (FR-3), supply ripple in any bench (FR-10), and the
+  bank's Q given up to its rppd bias and the spreading resistance of its partly contacted strips (BR-3, BR-7), supply ripple in any bench (FR-10), and the
   loop's hold over temperature after calibration, which is an estimate from the band's drift. Resistance was not
   extracted from the bank. The findings of the last review that are still open are listed in the design review.
