@@ -197,6 +197,13 @@ static_phase row (the kit's mismatch sections, seeds 1 to 10). The reset delay i
 of only three output stage delays the detector's gain near lock was 1.2 to 2.1 times I_cp. The note on the
 lock-point gain records the three attempts. The plan's 3 % on that gain is not met (0.85 to 1.07).
 
+That long reset also weakens frequency detection, because every reference edge that arrives while DN is high gives
+an UP pulse as long as the overlap. pll_pfd therefore has a second pull-up on its reset node, a NAND2 of the reset NOR
+and a delayed NAND of the two flops' outputs. It shortens the pulse once the first edge has led by more than 150 ps
+(205 ps at tt), far outside the lock window, so near lock the reset is the same as before. The DN sources of pll_cp
+are 80 um at 1.25 um, because at ff, 105 C, 1.14 V the DN cascode works in triode and a 0.5 um source lost 5.5 % of
+its current to its drain voltage across the compliance range.
+
 ## Oscillator
 
 The oscillator (pll_vco, pll_bank and the coil in spice/pll_osc.spice) is read by `benches/vco.py`, one transient a
