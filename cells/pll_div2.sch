@@ -34,24 +34,24 @@ C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=mhold}
 C {lab_pin.sym} 960 0 0 0 {name=l14 lab=ckn}
 C {lab_pin.sym} 1000 30 0 0 {name=l15 lab=mtail}
 C {lab_pin.sym} 1000 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=M5 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=M5 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l17 lab=mn}
 C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=outn}
 C {lab_pin.sym} 1260 30 0 0 {name=l19 lab=mtrack}
 C {lab_pin.sym} 1260 0 0 0 {name=l20 lab=vss}
-T {wide for a low gate drive at ss and 105 C} 1280 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M6 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {track pair, 20 um, wide for a low gate drive at ss and 105 C, below the hold pair} 1280 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M6 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=mp}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=outp}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=mtrack}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 220 0 0 {name=M7 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 220 0 0 {name=M7 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 190 0 0 {name=l25 lab=mn}
 C {lab_pin.sym} 180 220 0 0 {name=l26 lab=mp}
 C {lab_pin.sym} 220 250 0 0 {name=l27 lab=mhold}
 C {lab_pin.sym} 220 220 0 0 {name=l28 lab=vss}
-T {loop gain above 1 at the slow corner} 240 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 220 0 0 {name=M8 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold pair, 24 um, above the track pair so that a half-steered clock at 4.3 GHz, ff and 105 C cannot flip it} 240 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 220 0 0 {name=M8 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 190 0 0 {name=l29 lab=mp}
 C {lab_pin.sym} 440 220 0 0 {name=l30 lab=mn}
 C {lab_pin.sym} 480 250 0 0 {name=l31 lab=mhold}
@@ -79,22 +79,24 @@ C {lab_pin.sym} 220 410 0 0 {name=l45 lab=shold}
 C {lab_pin.sym} 180 440 0 0 {name=l46 lab=ckp}
 C {lab_pin.sym} 220 470 0 0 {name=l47 lab=stail}
 C {lab_pin.sym} 220 440 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 440 0 0 {name=M12 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 440 0 0 {name=M12 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {track pair, 20 um, wide for a low gate drive at ss and 105 C, below the hold pair} 500 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 410 0 0 {name=l49 lab=outn}
 C {lab_pin.sym} 440 440 0 0 {name=l50 lab=mp}
 C {lab_pin.sym} 480 470 0 0 {name=l51 lab=strack}
 C {lab_pin.sym} 480 440 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 440 0 0 {name=M13 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 440 0 0 {name=M13 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 410 0 0 {name=l53 lab=outp}
 C {lab_pin.sym} 700 440 0 0 {name=l54 lab=mn}
 C {lab_pin.sym} 740 470 0 0 {name=l55 lab=strack}
 C {lab_pin.sym} 740 440 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 440 0 0 {name=M14 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 440 0 0 {name=M14 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold pair, 24 um, above the track pair so that a half-steered clock at 4.3 GHz, ff and 105 C cannot flip it} 1020 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 410 0 0 {name=l57 lab=outn}
 C {lab_pin.sym} 960 440 0 0 {name=l58 lab=outp}
 C {lab_pin.sym} 1000 470 0 0 {name=l59 lab=shold}
 C {lab_pin.sym} 1000 440 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 440 0 0 {name=M15 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 440 0 0 {name=M15 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 410 0 0 {name=l61 lab=outp}
 C {lab_pin.sym} 1220 440 0 0 {name=l62 lab=outn}
 C {lab_pin.sym} 1260 470 0 0 {name=l63 lab=shold}

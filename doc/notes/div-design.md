@@ -2,7 +2,7 @@
 
 ## Design
 
-pll_div2 is a CML master-slave divide-by-2 clocked by the tank. Each latch has a clock switch pair, a track pair, a hold pair and rppd loads of about 560 Ω, over a tail that mirrors the 100 µA on ib by 17, which gives 1.4 mA a latch at typical. The loads were raised from 420 Ω for the swing that pll_cml2cmos needs at ss and -40 °C (see the note on the count at ss, -40 °C). The clock reaches the switches through 80 fF of cap_cmim, and the switch gates are biased at vdd through 10 kΩ. The switch on the high side therefore runs in triode with little drop, which leaves the tail the headroom that the stack would otherwise take (see the note on latch headroom). The tank common mode does not matter to the divider.
+pll_div2 is a CML master-slave divide-by-2 clocked by the tank. Each latch has a clock switch pair, a track pair, a hold pair and rppd loads of about 560 Ω, over a tail that mirrors the 100 µA on ib by 17, which gives 1.4 mA a latch at typical. The loads were raised from 420 Ω for the swing that pll_cml2cmos needs at ss and -40 °C (see the note on the count at ss, -40 °C). The clock reaches the switches through 80 fF of cap_cmim, and the switch gates are biased at vdd through 10 kΩ. The switch on the high side therefore runs in triode with little drop, which leaves the tail the headroom that the stack would otherwise take (see the note on latch headroom). The tank common mode does not matter to the divider. The hold pairs are 24 µm and the track pairs 20 µm. At ff, 105 °C and 1.14 V the tails sit in deep triode and the clock never steers the whole tail, so the hold pair must be the stronger one or the latch follows its neighbour through the track pair at 4.3 GHz (see the note on the count at ff, 105 °C, 1.14 V).
 
 pll_cml2cmos takes the CML pair through 75 fF coupling capacitors into two inverters, each biased at its own trip point by 15 kΩ from output to input. A second inverter on each side, a weak cross-coupled pair and an 8 µm / 16 µm driver follow. The b side drives a dummy copy of the driver so that both sides see the same load. Two instances are used, one for clk_out and one for pll_div16.
 
