@@ -77,9 +77,12 @@ From the schematic, benches/tb_div.sp at 0.4 V a side. max_slip_cycles is the wo
 | ff, 105 C, 1.14 V, bcs, before | `python3 benches/crossings.py --blocks dividers --crossings ff_bcs_hot_low --no-half-rs` | 12.9 | 3.26 mA | 5.72 mA |
 | ff, 105 C, 1.14 V, bcs | the same | 0.018 | 3.33 mA | 5.76 mA |
 | tt | `signoff sim signoff/pll.toml divider --corner tt` | 0.018 | 2.84 mA | 4.96 mA |
-| ss, -40 C, 1.14 V, wcs | `signoff sim signoff/pll.toml divider --corner slow --at temp=-40 --at vdd=1.14 --samples 0` | 0.085 | | |
+| fast | `SIGNOFF_CORNER=fast python3 benches/crossings.py --divider benches/tb_div.sp`, the same bench | 0.014 | 2.85 mA | 5.45 mA |
+| slow | `SIGNOFF_CORNER=slow python3 benches/crossings.py --divider benches/tb_div.sp`, the same bench | 0.022 | 2.44 mA | 4.21 mA |
+| ss, -40 C, 1.14 V, wcs | `signoff sim signoff/pll.toml divider --corner slow --at temp=-40 --at vdd=1.14 --samples 0` | 0.085 | not kept | not kept |
 
-The least pll_div2 swing at the crossing is 0.43 V, at 6 GHz. At typical the chain draws 0.3 % more than before.
+The least pll_div2 swing at the crossing is 0.43 V, at 6 GHz. At typical the chain draws 0.3 % more than before. The other crossings of the dividers were not run again after the change.
 
 Note that `signoff sim ... --corner tt` also runs the crossing row at tt, -40 C, 1.14 V, which is no corner of that
-row. That run failed its operating point with the previous widths as well.
+row. With the previous widths that run failed its operating point, and with the new widths it was stopped before it
+finished, so it gave no figure.
