@@ -19,7 +19,8 @@ At this crossing pll_bias gives 161 µA on ib_div, against about 100 µA at typi
 than the stack can pass. The tails sit at 0.13 to 0.15 V in deep triode and each latch draws about 1.55 mA. With the
 clock gates biased at vdd and 0.27 V of clock a side at the gates, the switch on the low side still has about 0.7 V
 of Vgs, so the clock never steers the whole tail into the hold pair. During hold the track pair keeps part of the
-current and follows the other latch, which is itself tracking. The master's differential output changed sign inside
+current and follows the other latch, which is itself tracking. In a waveform dump of a copy of that deck, the
+master's differential output changed sign inside
 42 of 60 hold phases at 4.3 GHz. At 5 GHz and above the hold phase is too short for the leak to flip the latch, which
 is why only the bottom of the range fails.
 
