@@ -412,15 +412,16 @@ wcs, and ff at 1.14 V and 105 C with res, cap and hbt bcs (ff_bcs_hot_low, added
 | pll_bias | start-up at most 617 ns (600 ns at ff_bcs_hot_low) | works |
 | pll_vforce | V_hi - V_lo 0.212 to 0.426 V, output resistance at most 4.54 kohm, leakage at most 711 pA | works, after the V_hi switch was widened |
 | pll_vco | at ss, -40 C, 1.14 V 4.350 to 5.690 GHz, overlap 26.2 MHz, least swing 0.41 V a side (0.36 V with wcs passives); at ff_bcs_hot_low 4.292 to 5.377 GHz, overlap 31.2 MHz, least swing 0.48 V a side | works, after the cross-coupled NMOS went to 0.2 um and the tail mirror to 0.5 um |
-| pll_div2, pll_cml2cmos, TSPC | slip at most 0.047 input periods at ss, -40 C, 1.14 V; 12.9 input periods at 4.3 GHz at ff_bcs_hot_low (ratio 27.7 for 32), correct at 5.0 to 6.0 GHz there | fails at ff_bcs_hot_low, pending (crossing_ff_hot_divider) |
+| pll_div2, pll_cml2cmos, TSPC | slip at most 0.034 input periods over 4.3 to 6 GHz at the nine crossings (ss_bcs_cold), least pll_div2 swing 0.30 V a side (ff with wcs passives) | works, after pll_div2's hold pairs were made wider than its track pairs |
 | pll_pfd | overlap 176 to 360 ps, all four switches fully on together for at least 118 ps, right way at least 91 % of the time with fb at 1.2 times the rate and 94 % at 0.8 times | works, after the short reset path was added |
 | pll_cp | compliance at most 4.45 % (UP, ss, 105 C, 1.14 V, res bcs) and 4.10 % at ff_bcs_hot_low, UP/DN mismatch over every code at most 8.48 %, against 5 % and 20 % | works, after the UP source was widened and the DN mirror lengthened |
 
 The pump and detector rows come from `python3 benches/crossings.py --blocks --no-half-rs --late` at all nine
-crossings on the final pump and detector, and the bias, forcing, oscillator and divider figures at ss, -40 C,
+crossings on the final pump and detector, the divider row from `python3 benches/crossings.py --blocks dividers
+--no-half-rs` at all nine crossings on the final dividers, and the bias, forcing and oscillator figures at ss, -40 C,
 1.14 V and at ff_bcs_hot_low from `python3 benches/crossings.py --blocks pll_bias pll_vforce pll_vco dividers
 pll_tspc_div2 --crossings ff_bcs_hot_low ss_cold --no-half-rs` on the final core (schematic blocks, extracted bank).
-The other crossings of those blocks were run on earlier editions and not rerun. The notes on the pump's hot
+The other crossings of the bias, forcing and oscillator were run on earlier editions and not rerun. The notes on the pump's hot
 compliance, the detector's share at the slow crossings, the cold start on the extracted bank and the dividers at ff,
 105 C, 1.14 V record the attempts.
 
@@ -486,14 +487,13 @@ bank, before the UP source was widened).
 - The loop, model, pfdcp, vco, divider, logic and flow figures above were read from the CI run of this edition
   (`signoff run signoff/pll.toml` and `signoff run signoff/bank.toml` in a clean clone), unless a table names another
   run.
-- The pump and detector crossings were rerun at all nine crossings on the final pump and detector, and the bias,
-  forcing, oscillator and divider crossings at ss, -40 C, 1.14 V and ff, 105 C, 1.14 V with bcs passives on the
-  final core (schematic blocks, extracted bank). Every band's start from a small kick was run once at tt, slow, fast
+- The pump, detector and divider crossings were rerun at all nine crossings on the final pump, detector and
+  dividers, and the bias, forcing and oscillator crossings at ss, -40 C, 1.14 V and ff, 105 C, 1.14 V with bcs
+  passives on the final core (schematic blocks, extracted bank). Every band's start from a small kick was run once at tt, slow, fast
   and ss, -40 C, 1.14 V with wcs passives (benches/vco_kick.py). The other crossings, the model at the gain trim's
   crossings, the whole transistor settling runs and the plots of the lock transient were run on earlier editions
   (the whole runs and the lock transient on the schematic bank), and the tables of those runs say so.
-- Open, in signoff/pending: the dividers' slip at 4.3 GHz at ff, 105 C, 1.14 V with bcs passives
-  (crossing_ff_hot_divider), and the locked rows of the review, the second reference rate, the fractional mode and
+- Open, in signoff/pending: the locked rows of the review, the second reference rate, the fractional mode and
   the drawn oscillator core, whose limits files are copied in but not yet part of a configuration.
 - The jitter is an estimate at tt alone, with the reference's floor assumed. Supply noise, correlation between
   devices and every other corner are left out of it.

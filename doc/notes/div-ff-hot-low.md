@@ -82,7 +82,9 @@ From the schematic, benches/tb_div.sp at 0.4 V a side. max_slip_cycles is the wo
 | slow | `SIGNOFF_CORNER=slow python3 benches/crossings.py --divider benches/tb_div.sp`, the same bench | 0.022 | 2.44 mA | 4.21 mA |
 | ss, -40 C, 1.14 V, wcs | `signoff sim signoff/pll.toml divider --corner slow --at temp=-40 --at vdd=1.14 --samples 0` | 0.085 | not kept | not kept |
 
-The least pll_div2 swing at the crossing is 0.43 V, at 6 GHz. At typical the chain draws 0.3 % more than before. The other crossings of the dividers were not run again after the change.
+The least pll_div2 swing at the crossing is 0.43 V, at 6 GHz. At typical the chain draws 0.3 % more than before. After the change the dividers were run at all nine crossings (`python3 benches/crossings.py --blocks dividers
+--no-half-rs`): the worst slip is 0.034 input periods (ss with bcs passives, -40 C) and the least pll_div2 swing
+0.30 V a side (ff with wcs passives, 1.26 V).
 
 Note that `signoff sim ... --corner tt` also runs the crossing row at tt, -40 C, 1.14 V, which is no corner of that
 row. With the previous widths that run failed its operating point, and with the new widths it was stopped before it
