@@ -25,26 +25,26 @@ model's figures).
 
 | Row | Figure at tt / slow / fast | Limit | Source and run |
 |---|---|---|---|
-| lock_typical, lock_corners | 5.33 / 1.88 / 9.88 ps | at most 100 ps | loop, the two-run substitute's settling run (transistor detector, pump and filter, phase-domain oscillator and dividers) |
+| lock_typical, lock_corners | 7.53 / 24.08 / 10.62 ps | at most 100 ps | loop, the two-run substitute's settling run (transistor detector, pump and filter, phase-domain oscillator and dividers) |
 | cycles_typical, cycles_corners | 10 / 10 / 10 | 10 | schematic blocks, extracted bank, loop, ten transistor cycles with the reference 300 ps late |
-| power | 9.04 mW (7.57 slow, 10.25 fast) | at most 36 mW at tt | schematic blocks, extracted bank, loop, pll_core in lock |
-| agreement | 6.5 / 5.5 / 8.2 % | at most 20 % | model against the settling run, loop |
-| bw_low | 1.73 / 1.58 / 1.90 MHz | at least 1.4 MHz | model, bench model |
-| bw_high | 2.38 / 2.27 / 2.44 MHz | at most 2.6 MHz | model, bench model |
-| phase_margin | 55.1 / 54.1 / 55.4 deg | at least 50 deg | model, bench model |
-| search_window | 0.114 / 0.119 / 0.098 V | at most 0.15 V | model, bench model |
+| power | 9.19 mW (7.58 slow, 10.49 fast) | at most 36 mW at tt | schematic blocks, extracted bank, loop, pll_core in lock |
+| agreement | 4.7 / 4.3 / 5.2 % | at most 20 % | model against the settling run, loop |
+| bw_low | 1.82 / 1.61 / 1.85 MHz | at least 1.4 MHz | model, bench model |
+| bw_high | 2.51 / 2.38 / 2.45 MHz | at most 2.6 MHz | model, bench model |
+| phase_margin | 54.7 / 53.5 / 55.3 deg | at least 50 deg | model, bench model |
+| search_window | 0.114 / 0.122 / 0.100 V | at most 0.15 V | model, bench model |
 | lock_time | 70.9 / 70.9 / 70.9 us | at most 80 us | model, bench model |
-| spur, spur_stretch | -81.0 / -71.5 / -83.8 dBc | at most -42 (-45) dBc | schematic, pfdcp, referred to the oscillator |
-| static_phase | 32.6 / 35.1 / 37.6 ps nominal, at most 39.2 / 47.0 / 44.7 ps over ten mismatch samples | at most 60 ps | schematic, pfdcp, every pump code across V_mid +/- 0.15 V |
-| vco_low | 4.246 / 4.171 / 4.313 GHz | at most 4.9 GHz | schematic blocks with the extracted bank, vco |
-| vco_high | 5.467 / 5.556 / 5.374 GHz | at least 5.1 GHz | schematic blocks with the extracted bank, vco |
-| vco_overlap | 24.0 / 19.9 / 30.0 MHz | at least 10 MHz | schematic blocks with the extracted bank, vco |
+| spur, spur_stretch | -80.9 / -70.2 / -83.8 dBc nominal, at most -76.6 / -66.4 / -82.1 dBc over ten mismatch samples | at most -42 (-45) dBc | schematic, pfdcp, referred to the oscillator |
+| static_phase | 32.5 / 35.3 / 37.0 ps nominal, at most 38.4 / 44.0 / 44.9 ps over ten mismatch samples | at most 60 ps | schematic, pfdcp, every pump code across V_mid +/- 0.15 V |
+| vco_low | 4.241 / 4.173 / 4.299 GHz | at most 4.9 GHz | schematic blocks with the extracted bank, vco |
+| vco_high | 5.482 / 5.583 / 5.358 GHz | at least 5.1 GHz | schematic blocks with the extracted bank, vco |
+| vco_overlap | 24.5 / 21.1 / 29.8 MHz | at least 10 MHz | schematic blocks with the extracted bank, vco |
 | bank_ratio | 3.20 / 3.37 / 3.01 | at least 2.5 | extracted layout, bank (signoff/bank.toml) |
 | logic_failures, logic_checks, logic_unknown | 0 failed of 386 checks, 0 unknown outputs | 0, at least 20, 0 | RTL in Icarus 13 under cocotb, logic |
 | divider_count (own) | 0.018 / 0.022 / 0.014 input periods | at most 0.5 | schematic, divider, 4.3 to 6 GHz at 0.4 V a side |
-| crossing_ss_cold_divider (own) | 0.082 input periods at ss, -40 C, 1.14 V | at most 0.5 | schematic, divider |
+| crossing_ss_cold_divider (own) | 0.085 input periods at ss, -40 C, 1.14 V | at most 0.5 | schematic, divider |
 | coil | 2 turns, 270 um, L_s 1.199 nH, Q 9.1 at 5 GHz | L_s 1.10 to 1.20 nH | model, `make coil` |
-| jitter, jitter_stretch | 0.53 ps at tt (estimate) | at most 1.5 (1.2) ps | model, bench model, from .noise of the blocks and the oscillator's impulse sensitivity (schematic blocks, extracted bank) |
+| jitter, jitter_stretch | 0.42 ps at tt (estimate) | at most 1.5 (1.2) ps | model, bench model, from .noise of the blocks and the oscillator's impulse sensitivity (schematic blocks, extracted bank) |
 | flow_setup, flow_hold | 0.422 ns, 0.090 ns, worst of slow and fast | at least 0 | stock ORFS flow on pll_ctrl, bench flow |
 | flow_route | 0 violations | 0 | stock ORFS flow, bench flow |
 
@@ -54,10 +54,10 @@ clone of this edition (CI, 8 cores), whose static_phase row ran ten mismatch sam
 and agreement of 12.8 and 11.4 % at tt and fast, in runs made while the detector was being changed, so they stand as
 a record only. The datasheet gives the details, the block figures and the CPU of every bench.
 
-Every locked row is met, and both configurations end SIGNOFF PASS in that run. `signoff/pending`, which CI prints, lists what is still open with its reason: three
-checks of the project's own outside CI (the detector's right-way share at the ss crossings, the start of the top
-bands from a small kick at ss, -40 C, and the pump's DN compliance at ff, 105 C, 1.14 V with bcs passives). The open
-findings of the last design review are listed in doc/design_review.rst.
+Every locked row of the configurations is met, and both end SIGNOFF PASS in that run. `signoff/pending`, which CI
+prints, lists what is still open with its reason: the locked limits files of the review's rows, the second reference
+rate and fractional mode, and the drawn oscillator core, which no configuration includes yet. The open findings of
+the last design review are listed in doc/design_review.rst.
 
 ## Set-up
 

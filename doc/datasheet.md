@@ -48,25 +48,25 @@ error less the settling run's static error.
 
 | Figure (bench loop: the settling rows from the substitute's run, transistor detector, pump and filter with a phase-domain oscillator and dividers; judged cycles and power on schematic blocks with the extracted bank) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Model's band / pump code / vctrl | 10 / 8 / 0.686 V | 10 / 6 / 0.630 V | 9 / 10 / 0.622 V | within 0.15 V of V_mid |
-| Deck's own lock vctrl, from V_mid | +0.162 V | +0.099 V | +0.086 V | pump compliance 0.35 to vdd - 0.35 V |
-| Model's settling length | 134 cycles | 158 cycles | 111 cycles | |
-| Probe: whole run / substitute, predicted | 23.3 / 6.0 min | 25.2 / 5.6 min | 19.0 / 5.4 min | |
+| Model's band / pump code / vctrl | 10 / 8 / 0.663 V | 10 / 5 / 0.570 V | 9 / 11 / 0.680 V | within 0.15 V of V_mid |
+| Deck's own lock vctrl, from V_mid | +0.126 V | +0.030 V | +0.147 V | pump compliance 0.35 to vdd - 0.35 V |
+| Model's settling length | 128 cycles | 156 cycles | 109 cycles | |
+| Probe: whole run / substitute, predicted | 22.3 / 5.8 min | 24.3 / 5.5 min | 20.0 / 5.8 min | |
 | Choice | substitute | substitute | substitute | |
-| Largest error over the last ten cycles (lock_typical, lock_corners) | 5.33 ps | 1.88 ps | 9.88 ps | at most 100 ps |
-| Drift of the mean error between the last two ten-cycle windows | 1.03 ps | -0.05 ps | 2.86 ps | |
-| Static error, mean of the last ten cycles | -4.64 ps | -1.79 ps | -8.16 ps | |
-| Alternation, odd against even cycles | 0.38 ps | 0.47 ps | 0.32 ps | |
-| Skew the detector's input buffers add between ref_in and fb | -7.26 ps | -10.55 ps | -4.69 ps | |
+| Largest error over the last ten cycles (lock_typical, lock_corners) | 7.53 ps | 24.08 ps | 10.62 ps | at most 100 ps |
+| Drift of the mean error between the last two ten-cycle windows | 0.69 ps | 7.41 ps | 1.45 ps | |
+| Static error, mean of the last ten cycles | -6.78 ps | -15.21 ps | -9.72 ps | |
+| Alternation, odd against even cycles | 0.40 ps | 0.49 ps | 0.29 ps | |
+| Skew the detector's input buffers add between ref_in and fb | -7.25 ps | -10.50 ps | -4.71 ps | |
 | Judged cycles that counted (cycles_typical, cycles_corners) | 10 | 10 | 10 | 10 |
-| Power of pll_core in lock | 9.04 mW | 7.57 mW | 10.25 mW | at most 36 mW at tt |
-| Model against the settling run (agreement) | 6.48 % | 5.54 % | 8.17 % | at most 20 % |
-| CPU of the bench, one core | 1159 s | 1108 s | 1197 s | 1800 s |
+| Power of pll_core in lock | 9.19 mW | 7.58 mW | 10.49 mW | at most 36 mW at tt |
+| Model against the settling run (agreement) | 4.69 % | 4.27 % | 5.16 % | at most 20 % |
+| CPU of the bench, one core | 1097 s | 1034 s | 1115 s | 1800 s |
 
 The runs are the bench loop of `signoff run signoff/pll.toml` in a clean clone of this edition (CI on 8 cores, with
 K_T = 440 and the extracted bank). The model's band table comes from the vco bench, whose loads differ from
-pll_core's (nothing loads its vctrl, about 20 MHz high; design review FR-4), so the deck's own lock point lies 86 to
-162 mV from V_mid. At tt it lies 0.162 V from V_mid, just outside the lock window, though inside the pump's compliance.
+pll_core's (nothing loads its vctrl, about 20 MHz high; design review FR-4), so the deck's own lock point lies 30 to
+147 mV from V_mid, inside the lock window at every corner and inside the pump's compliance.
 
 Whole transistor settling runs, taken with `--whole` on the schematic bank while the detector was being changed,
 gave lock errors of 1.57 and 4.79 ps, cycles 10 of 10 and agreement of 12.8 and 11.4 % at tt and fast, in 1605 and
@@ -95,17 +95,17 @@ worst residual.
 
 | Figure (model on block runs with the extracted bank, bench model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Detector and pump slope at the nominal code, over I_cp | 1.14 | 1.05 | 1.17 | |
-| Nominal band / pump code / gain count | 10 / 8 / 33 | 10 / 6 / 41 | 9 / 10 / 29 | |
-| Bandwidth, lowest (bw_low) | 1.73 MHz | 1.58 MHz | 1.90 MHz | at least 1.4 MHz |
-| Bandwidth, highest (bw_high) | 2.38 MHz | 2.27 MHz | 2.44 MHz | at most 2.6 MHz |
-| Phase margin, lowest (phase_margin) | 55.1 deg | 54.1 deg | 55.4 deg | at least 50 deg |
-| Distance of the locked vctrl from V_mid (search_window) | 0.114 V | 0.119 V | 0.098 V | at most 0.15 V |
+| Detector and pump slope at the nominal code, over I_cp | 1.22 | 1.13 | 1.16 | |
+| Nominal band / pump code / gain count | 10 / 8 / 34 | 10 / 5 / 42 | 9 / 11 / 28 | |
+| Bandwidth, lowest (bw_low) | 1.82 MHz | 1.61 MHz | 1.85 MHz | at least 1.4 MHz |
+| Bandwidth, highest (bw_high) | 2.51 MHz | 2.38 MHz | 2.45 MHz | at most 2.6 MHz |
+| Phase margin, lowest (phase_margin) | 54.7 deg | 53.5 deg | 55.3 deg | at least 50 deg |
+| Distance of the locked vctrl from V_mid (search_window) | 0.114 V | 0.122 V | 0.100 V | at most 0.15 V |
 | Reset to lock (lock_time) | 70.9 us | 70.9 us | 70.9 us | at most 80 us |
-| CPU of the bench, all its runs | 951 s (of which 222 s noise) | 676 s | 774 s | 1200 s |
+| CPU of the bench, all its runs | 845 s (of which 190 s noise) | 604 s | 684 s | 1200 s |
 
 The runs are the bench model of `signoff run signoff/pll.toml` in a clean clone of this edition (the command
-`SIGNOFF_CORNER=C python3 benches/loop.py --model-only`), with K_T = 440. K_T is 500 divided by the detector and pump's measured slope at the lock point at typical (1.14), as the
+`SIGNOFF_CORNER=C python3 benches/loop.py --model-only`), with K_T = 440. K_T is 500 divided by the detector and pump's measured slope at the lock point at typical (1.14 when it was set), as the
 trim rule of the architecture allows. With K_T = 500 the highest bandwidth at tt was 2.66 MHz (model). The slope
 moves from 0.91 to 1.07 with code, level and corner (pfdcp), and the model takes the measured value at each code.
 
@@ -121,7 +121,7 @@ kohm) the model crosses at 1.99 MHz with 56.7 deg of margin (tests/test_model.py
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is an estimate from
 simulated sensitivities and device noise. The model bench makes it at tt alone, where the jitter row is judged, at
-the lock point of the model's own calibration (band 10, vctrl 0.687 V, 5.01 GHz).
+the lock point of the model's own calibration (band 10, vctrl 0.663 V, 5.01 GHz).
 
 - Oscillator (benches/osc_noise.py): the impulse sensitivity function of outp and the tail from 16 small charge
   kicks each in one transient, against an unkicked run, and .noise of every device at 16 frozen points of the cycle
@@ -143,26 +143,27 @@ The oscillator bench drives vctrl through 1 kohm and the band through 1 kohm, an
 
 | Source at clk_out (estimate, schematic blocks with the extracted bank) | rms jitter, 10 kHz to 20 MHz | Budget of the architecture |
 |---|---|---|
-| pump, thermal and flicker | 319 fs | 200 fs |
-| oscillator's own devices | 297 fs | 300 fs (oscillator) |
-| pll_bias through the oscillator's tail | 222 fs | |
+| pump, thermal and flicker | 291 fs | 200 fs |
+| oscillator's own devices | 194 fs | 300 fs (oscillator) |
+| pll_bias through the oscillator's tail | 133 fs | |
 | loop filter (R1 and the off pump and forcing switches) | 130 fs | 150 fs |
-| detector and feedback dividers | 100 fs | 150 fs |
-| reference, -150 dBc/Hz assumed | 97 fs | 100 fs |
+| detector and feedback dividers | 104 fs | 150 fs |
+| reference, -150 dBc/Hz assumed | 102 fs | 100 fs |
+| pll_bias through the pump | 31 fs | |
 | output divider and buffer | 29 fs | 100 fs |
-| pll_bias through the pump | 7 fs | |
-| sum (jitter, jitter_stretch) | 0.53 ps | at most 1.5 ps (1.2 ps stretch) |
+| sum (jitter, jitter_stretch) | 0.42 ps | at most 1.5 ps (1.2 ps stretch) |
 
 | Oscillator figure (estimate, free running, tt) | Value |
 |---|---|
-| f0, differential amplitude | 5.010 GHz, 0.99 V |
-| Gamma_rms / Gamma_dc of outp | 0.475 / -0.171 |
-| frequency per DC current into the tail | -119 kHz/uA |
-| L at 100 kHz, 1 MHz, 10 MHz | -62.5, -101.1, -128.3 dBc/Hz |
-| L at 1 MHz, by group: tail, pll_bias, pairs, varactor network, coil, bank, loads | -104.3, -105.5, -111.0, -115.1, -118.9, -125.3, -134.7 dBc/Hz |
+| f0, differential amplitude | 5.008 GHz, 1.01 V |
+| Gamma_rms / Gamma_dc of outp | 0.429 / -0.134 |
+| frequency per DC current into the tail | -86 kHz/uA |
+| L at 100 kHz, 1 MHz, 10 MHz | -66.8, -104.4, -129.2 dBc/Hz |
+| L at 1 MHz, by group: pll_bias, pairs, tail, varactor network, coil, bank, loads | -108.8, -110.3, -110.4, -114.3, -119.6, -126.2, -135.9 dBc/Hz |
 
 All figures are from the bench model at tt in the CI run of this edition (`signoff run signoff/pll.toml`; the noise
-runs took 203 s of CPU for the oscillator and 19 s for the other blocks). The plot's run gave 0.52 ps. The tail's
+runs took 175 s of CPU for the oscillator and 15 s for the other blocks). The plot's run, made on the same pump,
+detector and core before pll_div2's latch pairs were changed, gave 0.43 ps. The tail's
 filter (74 kohm and 19.9 pF, 110 kHz) took the estimate from 1.93 to 0.52 ps (`signoff sim signoff/pll.toml model
 --corner tt` before and after). Without it pll_bias's flicker reached the tail unfiltered and gave 1.77 ps alone (the
 note on the tail's noise). The pump's flicker is the largest source left and is over its budget.
@@ -183,19 +184,19 @@ narrowband FM sideband of the vctrl ripple at the reference in lock, referred to
 
 | Figure (schematic blocks, the oscillator run with the extracted bank, benches/pfdcp.py) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Static phase error, worst code and level (static_phase) | 32.6 ps | 35.1 ps | 37.6 ps | at most 60 ps |
-| Same, worst of ten mismatch samples | 39.2 ps | 47.0 ps | 44.7 ps | at most 60 ps |
-| Reference spur (spur, spur_stretch) | -81.0 dBc | -71.5 dBc | -83.8 dBc | at most -42 (-45) dBc |
-| Same, worst of ten mismatch samples | -77.0 dBc | -67.6 dBc | -82.1 dBc | |
-| Slope at the lock point over I_cp, code 0 (window low / mid / high) | 0.95 / 1.07 / 1.02 | 1.00 / 1.00 / 0.93 | 0.97 / 0.98 / 0.97 | |
-| Slope at the lock point over I_cp, code 31 | 1.00 / 1.00 / 0.97 | 0.91 / 0.97 / 0.93 | 1.01 / 1.04 / 0.96 | |
-| UP/DN overlap | 246 ps | 357 ps | 174 ps | |
-| CPU of a run, one core | 135 s | 119 s | 184 s | |
+| Static phase error, worst code and level (static_phase) | 32.5 ps | 35.3 ps | 37.0 ps | at most 60 ps |
+| Same, worst of ten mismatch samples | 38.4 ps | 44.0 ps | 44.9 ps | at most 60 ps |
+| Reference spur (spur, spur_stretch) | -80.9 dBc | -70.2 dBc | -83.8 dBc | at most -42 (-45) dBc |
+| Same, worst of ten mismatch samples | -76.6 dBc | -66.4 dBc | -82.1 dBc | |
+| Slope at the lock point over I_cp, code 0 (window low / mid / high) | 0.97 / 1.06 / 0.92 | 0.97 / 0.99 / 0.95 | 0.98 / 1.00 / 0.91 | |
+| Slope at the lock point over I_cp, code 31 | 1.01 / 1.02 / 0.98 | 0.91 / 0.98 / 0.94 | 1.01 / 1.04 / 0.97 | |
+| UP/DN overlap | 246 ps | 356 ps | 174 ps | |
+| CPU of a run, one core | 141 s | 127 s | 155 s | |
 
 Every figure of this table is from the bench pfdcp in the CI run of this edition, the mismatch samples those of the
 static_phase row (the kit's mismatch sections, seeds 1 to 10). The reset delay is longer than the plan's 150 ps at slow, because with a late pulse
 of only three output stage delays the detector's gain near lock was 1.2 to 2.1 times I_cp. The note on the
-lock-point gain records the three attempts. The plan's 3 % on that gain is not met (0.85 to 1.07).
+lock-point gain records the three attempts. The plan's 3 % on that gain is not met (0.91 to 1.06).
 
 That long reset also weakens frequency detection, because every reference edge that arrives while DN is high gives
 an UP pulse as long as the overlap. pll_pfd therefore has a second pull-up on its reset node, a NAND2 of the reset NOR
@@ -212,11 +213,11 @@ pll_cml2cmos, and a supply step of +/-30 mV at the band nearest 5.0 GHz.
 
 | Figure (schematic blocks with the extracted bank, benches/vco.py) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lowest band at V_mid + 0.15 V (vco_low) | 4.246 GHz | 4.171 GHz | 4.313 GHz | at most 4.9 GHz |
-| Highest band at V_mid - 0.15 V (vco_high) | 5.467 GHz | 5.556 GHz | 5.374 GHz | at least 5.1 GHz |
-| Least overlap of adjacent bands (vco_overlap) | 24.0 MHz | 19.9 MHz | 30.0 MHz | at least 10 MHz |
-| Supply pushing at the band nearest 5.0 GHz | -675 MHz/V (band 9) | -622 MHz/V (band 10) | -624 MHz/V (band 9) | |
-| CPU of the bench, one core | 225 s | 213 s | 235 s | 840 s |
+| Lowest band at V_mid + 0.15 V (vco_low) | 4.241 GHz | 4.173 GHz | 4.299 GHz | at most 4.9 GHz |
+| Highest band at V_mid - 0.15 V (vco_high) | 5.482 GHz | 5.583 GHz | 5.358 GHz | at least 5.1 GHz |
+| Least overlap of adjacent bands (vco_overlap) | 24.5 MHz | 21.1 MHz | 29.8 MHz | at least 10 MHz |
+| Supply pushing at the band nearest 5.0 GHz | -656 MHz/V (band 10) | -585 MHz/V (band 10) | -613 MHz/V (band 9) | |
+| CPU of the bench, one core | 215 s | 205 s | 221 s | 840 s |
 
 These come from the bench vco in the CI run of this edition, on the final drawing. At tt 5.0 GHz lies in the lock
 window of bands 9 and 10. K_vco across the lock window falls from 338 MHz/V at band 0 to 178 MHz/V at band 31
@@ -289,8 +290,8 @@ pll_cml2cmos and the TSPC chain.
 
 | Figure (schematic, bench divider) | tt | slow | fast | ss, -40 C, 1.14 V | Limit |
 |---|---|---|---|---|---|
-| Worst slip, 4.3 to 6 GHz (divider_count, crossing_ss_cold_divider) | 0.018 | 0.022 | 0.014 | 0.082 | at most 0.5 input periods |
-| clk_out duty cycle at 5 GHz | 50.6 % | 50.6 % | 50.6 % | 51.2 % | |
+| Worst slip, 4.3 to 6 GHz (divider_count, crossing_ss_cold_divider) | 0.018 | 0.022 | 0.014 | 0.085 | at most 0.5 input periods |
+| clk_out duty cycle at 5 GHz | 50.7 % | 50.5 % | 50.7 % | 52.4 % | |
 
 pll_div2's loads are about 560 ohm, because at ss, -40 C, 1.14 V pll_bias gives only 63 uA on ib_div and the chain
 miscounted at 6 GHz with the first cut's loads.
@@ -351,9 +352,9 @@ length, for the synchronisers and the handshake.
 | LOCKED | 5538 | 70.9 us after reset (model, lock_time at tt) |
 
 POWERUP is long because the oscillator's tail gate sits behind a 110 kHz filter (74 kohm, 19.9 pF) that keeps the
-bias cell's flicker noise off the tail. The tail current settles within 0.1 % 10.4, 11.6 and 9.1 us after pd falls
-at tt, slow and fast (pll_bias and pll_vco with the tank held at mid-rail, the model's start-up run, schematic), and
-the wait covers the slowest with 4.8 us to spare.
+bias cell's flicker noise off the tail. The tail current settles within 0.1 % 11.1, 12.3 and 9.8 us after pd falls
+at tt, slow and fast (pll_bias and pll_vco with the tank held at mid-rail, the model's start-up run in the CI run,
+schematic), and the wait covers the slowest with 4.1 us to spare.
 
 Calibration fails (cal_fail, loop closed on the kept band at icp 9) when the search ends at band 0 or 31 more than
 one band step from the target, when dn lies outside 13 to 97, when lock is not reached within 4096 cycles of
@@ -429,15 +430,15 @@ compliance, the detector's share at the slow crossings, the cold start on the ex
 
 | Block | Figure | tt | slow | fast | Run (schematic) |
 |---|---|---|---|---|---|
-| pll_bias and pll_vco's tail | start-up after pd falls, tail within 0.1 % | 10.4 us | 11.6 us | 9.1 us | bench model (CI run) |
+| pll_bias and pll_vco's tail | start-up after pd falls, tail within 0.1 % | 11.1 us | 12.3 us | 9.8 us | bench model (CI run) |
 | pll_vforce | V_lo / V_mid / V_hi | 0.452 / 0.600 / 0.752 V | 0.383 / 0.569 / 0.758 V | 0.507 / 0.630 / 0.759 V | bench model |
 | pll_vforce | output resistance at V_hi | 2.84 kohm | 3.21 kohm | 2.48 kohm | benches/tb_vforce.sp |
 | pll_pfd | UP/DN overlap | 249 ps | 362 ps | 175 ps | benches/tb_pfd.sp |
 | pll_cp | compliance, worst code, 0.35 V to vdd - 0.35 V | 2.84 % | 3.75 % | 3.33 % | benches/tb_cp.sp |
-| pll_cp | UP/DN mismatch over the lock window, worst code | 4.78 % | 3.82 % | 5.75 % | benches/pfdcp.py (CI run) |
+| pll_cp | UP/DN mismatch over the lock window, worst code | 4.89 % | 3.83 % | 5.81 % | benches/pfdcp.py (CI run) |
 | pll_cp | cascode bias kick a cycle, code 31 | 2.2 mV | 3.5 mV | 1.8 mV | benches/pfdcp.py, before the UP source was widened |
 | pll_lf | R1 / C1 / C2 | 21.80 kohm / 13.22 pF / 1.120 pF | 24.33 kohm / 14.54 pF / 1.230 pF | 19.45 kohm / 11.91 pF / 1.010 pF | bench model |
-| dividers | oscillator edge to fb edge | 562 ps | 777 ps | 423 ps | bench model |
+| dividers | oscillator edge to fb edge | 574 ps | 789 ps | 434 ps | bench model (CI run) |
 
 The notes under doc/notes/ give the design of each block and each failure met.
 
@@ -452,24 +453,25 @@ The notes under doc/notes/ give the design of each block and each failure met.
 | pll_cp at code 9 | 0.57 | benches/tb_cp.sp |
 | pll_pfd | 0.07 | benches/tb_pfd.sp |
 | pll_bias and pll_vforce | 0.35 | benches/tb_vforce.sp |
-| whole pll_core in lock | 9.04 | bench loop (row power), with the extracted bank |
+| whole pll_core in lock | 9.19 | bench loop (row power, CI run), with the extracted bank |
 
 ## CPU of the benches
 
 | Bench | CPU, one core | Run |
 |---|---|---|
-| vco | 225 s tt, 213 s slow, 235 s fast (CI run, extracted bank) | `signoff sim signoff/pll.toml vco --corner C` |
+| vco | 215 s tt, 205 s slow, 221 s fast (CI run, extracted bank) | `signoff sim signoff/pll.toml vco --corner C` |
 | divider | 160 to 179 s a corner | `python3 benches/crossings.py --divider benches/tb_div.sp` |
-| pfdcp | 135 s tt, 119 s slow, 184 s fast (CI run); 125 to 216 s a mismatch sample on a loaded machine | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
-| model | 951 s tt (222 s of it the noise runs), 676 s slow, 774 s fast (CI run, extracted bank; the band sweep in two runs side by side) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
-| loop | 1159 s tt, 1108 s slow, 1197 s fast (substitute, CI run, extracted bank); 1605 and 1755 s whole runs at tt and fast on the schematic bank | `SIGNOFF_CORNER=C python3 benches/loop.py` |
-| logic | 64 s (CI run) | `python3 benches/logic.py` |
+| pfdcp | 141 s tt, 127 s slow, 155 s fast (CI run); 108 to 167 s a mismatch sample (CI run) | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
+| model | 845 s tt (190 s of it the noise runs), 604 s slow, 684 s fast (CI run, extracted bank; the band sweep in two runs side by side) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
+| loop | 1097 s tt, 1034 s slow, 1115 s fast (substitute, CI run, extracted bank); 1605 and 1755 s whole runs at tt and fast on the schematic bank | `SIGNOFF_CORNER=C python3 benches/loop.py` |
+| logic | 53 s (CI run) | `python3 benches/logic.py` |
 | flow | about 6.5 minutes of wall time on two cores | `python3 benches/flow.py` |
 
-In the last whole CI run (`bash .ci/run` in a clean clone, 8 cores, empty HOME) the whole run took about 49
-minutes: the install, the build (the bank's drawing and extraction among it) and the tests about 4 minutes, the
-bank's sign-off seconds, the pll sign-off's benches 34 minutes (2040 s) and its faults 15 minutes (895 s). That is
-beyond the 45 minutes aimed at. The loop bench, which reruns the model's block runs before its own, sets the length of
+In the last whole CI run (`bash .ci/run` in a clean clone, 8 cores, empty HOME, with up to three single-threaded
+simulations of other work on the machine for its last half hour) the whole run took 47 minutes (2840 s): the
+install, the build (the bank's drawing and extraction among it), the tests and the bank's sign-off under a minute,
+the pll sign-off's benches 32 minutes (1907 s) and its faults 15 minutes (904 s). That is beyond the 45 minutes
+aimed at. The loop bench, which reruns the model's block runs before its own, sets the length of
 the bench stage, and the model bench, which two of the three faults rerun at every corner, sets that of the faults.
 The model's band sweep runs as two transients side by side; with four, the vco bench ran past its 7-minute time-out
 in CI. Each planted fault reruns its rows with 2 jobs. The pump's DN-source fault reruns the sampled static_phase
