@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import oxide
 import spice
 import vco
 
@@ -100,11 +101,13 @@ def judge_vco(found):
 
 
 def judge_div(found):
-    (slip,) = need(found, "max_slip_cycles")
+    slip, stress = need(found, "max_slip_cycles", "oxide_v")
     swings = [value for name, value in found.items() if name.startswith("div2_swing_")]
     if not swings:
         raise CrossingError("missing div2_swing_*")
-    return 0 <= slip < 0.5, f"slip {slip:.3f} input periods over 4.3 to 6 GHz, least div2 swing {min(swings):.2f} V"
+    ok = 0 <= slip < 0.5 and 0 < stress <= oxide.RATING
+    return ok, (f"slip {slip:.3f} input periods over 4.3 to 6 GHz, least div2 swing {min(swings):.2f} V, "
+                f"thin oxide {stress:.3f} V")
 
 
 def judge_tspc(found):
@@ -211,17 +214,35 @@ def oscillator_run(coil):
 
 DIVIDER_CELLS = ["pll_bias", "pll_div2", "pll_cml2cmos", "pll_tspc_div2"]
 DIVIDER_INCLUDES = ["spice/pll_div16.spice", STDCELLS]
+# The bias cell, the stand-in diodes and the kit's buffer are the bench's surroundings, not the divider.
+DIVIDER_BLOCKS = ["pll_div2", "pll_cml2cmos", "pll_div16", "pll_tspc_div2"]
 
 
 def divider_run(deck):
-    """A divider deck with the corner's models, the leaf cells, pll_div16 and the kit's standard cells."""
+    """A divider deck with the corner's models, the leaf cells, pll_div16 and the kit's standard cells. The deck
+    includes oxide.inc after each transient, which appends the largest voltage across each pair of terminals of
+    every sg13_lv device of the divider's blocks to oxide.txt. The scan starts at the deck's own settle time,
+    after the kick that starts pll_div2."""
     body = (ROOT / deck).read_text()
     title = body.split("\n", 1)[0]
-    text = "\n".join([title, spice.header(), spice.netlist(DIVIDER_CELLS), spice.include(*DIVIDER_INCLUDES), body,
-                      ".end", ""])
-    found = spice.measures(spice.run(text, spice.workdir(Path(deck).stem), Path(deck).stem))
+    folder = spice.workdir(Path(deck).stem)
+    cells = "\n".join([spice.netlist(DIVIDER_CELLS), spice.include(*DIVIDER_INCLUDES), body])
+    spans = oxide.pairs(oxide.devices(cells, folder, DIVIDER_BLOCKS))
+    (folder / "oxide.inc").write_text(oxide.commands(spans, "oxide.txt", "settle") + "\n")
+    (folder / "oxide.txt").unlink(missing_ok=True)
+    found = spice.measures(spice.run("\n".join([title, spice.header(), cells, ".end", ""]), folder, Path(deck).stem))
+
+    # one slip figure a rate, so the oxide scan must have run that many times
+    runs = len([name for name in found if re.fullmatch(r"slip_\d+", name)])
+    if not runs:
+        raise CrossingError("the divider deck printed no slip_* figure")
+    if not (folder / "oxide.txt").exists():
+        raise CrossingError("the divider deck wrote no oxide.txt")
+    stress, where = oxide.worst(oxide.peaks((folder / "oxide.txt").read_text(), runs), spans)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    print(f"oxide_v = {stress:.4f}")
+    print(f"oxide: {stress:.4f} V across {where}, {len(spans)} node pairs over {runs} rates", file=sys.stderr)
 
 
 # RUNS
@@ -313,7 +334,7 @@ def main():
     if args.divider:
         try:
             divider_run(args.divider)
-        except spice.SimulationError as error:
+        except (spice.SimulationError, oxide.OxideError, CrossingError) as error:
             sys.exit(str(error))
         return
 

@@ -55,7 +55,14 @@ def read(text, base, subcircuits=None, top=None, seen=None):
     top = [] if top is None else top
     seen = set() if seen is None else seen
     current = None
+    commands = False
     for line in logical_lines(text):
+        # a control block holds commands, and what it includes is read when it runs
+        if line.startswith(".control"):
+            commands = True
+        if commands:
+            commands = not line.startswith(".endc")
+            continue
         path = included(line, base)
         if path is not None:
             if path in seen:
@@ -121,9 +128,15 @@ def flatten(subcircuits, lines, prefix="", mapping=None, found=None):
     return found
 
 
-def devices(deck, base):
-    """The thin-oxide devices of a deck's text, whose .include paths are read from `base`."""
+def devices(deck, base, cells=None):
+    """The thin-oxide devices of a deck's text, whose .include paths are read from `base`. With `cells`, only
+    those under top-level instances of these subcircuits."""
     subcircuits, top = read(deck, Path(base))
+    if cells is not None:
+        missing = sorted(set(cells) - set(subcircuits))
+        if missing:
+            raise OxideError(f"no subcircuit {', '.join(missing)} in the deck")
+        top = [line for line in top if line.startswith("x") and instance(line)[2] in cells]
     found = flatten(subcircuits, top)
     if not found:
         raise OxideError("no sg13_lv device in the deck")
@@ -148,6 +161,20 @@ def cards(spans):
                      for index, (a, b) in enumerate(spans))
 
 
+def commands(spans, out, start=None):
+    """Control-block lines that append each node pair's largest voltage from `start` to the end of a transient
+    to the file `out`. `start` is a time in seconds or the name of a vector of the deck that holds one. They suit decks that run several transients or hold more than the 99 par()
+    calls that ngspice allows. The figures go to a file because ngspice's buffered output and its unbuffered
+    notes share the log and can break a line apart."""
+    window = f" * (time ge {start})" if start else ""
+    lines = []
+    for index, pair in enumerate(spans):
+        name = f"{PREFIX}{index:04d}"
+        difference = " - ".join(f"v({node})" for node in pair if node not in GLOBAL)
+        lines += [f"let {name} = vecmax(abs({difference}){window})", f'echo "{name} = $&{name}" >> {out}']
+    return "\n".join(lines)
+
+
 def worst(values, spans):
     """Largest stress and the device behind it, from measures by lower-case name. A missing measure raises."""
     best = None
@@ -161,3 +188,21 @@ def worst(values, spans):
     if best is None:
         raise OxideError("no node pair to judge")
     return best
+
+
+def peaks(log, runs):
+    """Largest value of every oxide measure over the runs of one deck, from the text that commands() wrote.
+    Each must appear once a run."""
+    printed = {}
+    for name, value in re.findall(rf"(?im)^[ \t]*({PREFIX}\d{{4}})[ \t]*=[ \t]*(\S*)", log):
+        try:
+            number = float(value)
+        except ValueError:
+            raise OxideError(f"measure {name} printed {value!r}") from None
+        printed.setdefault(name.lower(), []).append(number)
+    if not printed:
+        raise OxideError("the log holds no oxide measure")
+    uneven = sorted(name for name, values in printed.items() if len(values) != runs)
+    if uneven:
+        raise OxideError(f"{len(uneven)} measures, first {uneven[0]}, were not printed once in each of {runs} runs")
+    return {name: max(values) for name, values in printed.items()}

@@ -1,10 +1,11 @@
-* divider chain at 0.4 V a side over the bands that the search can visit
+* divider chain at the oscillator's least and largest swing over the bands that the search can visit
 
 * STIMULUS
-* The tank is modelled by a sine of 0.4 V a side through 50 ohm, below the least oscillator swing
-* (0.41 V a side at ss, -40 C, 1.14 V). A second chain sees 1.0 V a side, the top of the swing.
+* The tank is modelled by a sine through 50 ohm. swing_min is below the oscillator's least swing (band 31 at
+* slow, about 0.33 V a side once the coil's R_s follows temperature). swing_max is the oscillator's largest,
+* 0.537 V a side on band 0 at V_mid + 0.15 V at fast, and drives a second chain for the oxide stress.
 .param fin=6e9
-.param amp=0.4 big=1.0 vcm={vdd/2}
+.param swing_min=0.30 swing_max=0.54 vcm={vdd/2}
 
 vbias vbias 0 {vdd}
 vdiv2 vdd_div2 0 {vdd}
@@ -13,8 +14,8 @@ vfb vdd_fb 0 {vdd}
 vdiv16 vdd_div16 0 {vdd}
 vload vdd_load 0 {vdd}
 
-vclkp tankp 0 sin({vcm} {amp} {fin})
-vclkn tankn 0 sin({vcm} {-amp} {fin})
+vclkp tankp 0 sin({vcm} {swing_min} {fin})
+vclkn tankn 0 sin({vcm} {-swing_min} {fin})
 rclkp tankp clkp 50
 rclkn tankn clkn 50
 
@@ -42,8 +43,8 @@ ccnt fb 0 5f
 xcnt vdd_load 0 fb cnt_clk pll_tspc_div2
 
 * SAME CHAIN AT THE TOP OF THE SWING
-vbigp bigp0 0 sin({vcm} {big} {fin})
-vbign bign0 0 sin({vcm} {-big} {fin})
+vbigp bigp0 0 sin({vcm} {swing_max} {fin})
+vbign bign0 0 sin({vcm} {-swing_max} {fin})
 rbigp bigp0 bigp 50
 rbign bign0 bign 50
 xbias2 vbias 0 0 ib_cp2 ib_vf2 ib2 ib_osc2 pll_bias
@@ -147,6 +148,11 @@ foreach mhz 4300 5000 5500 6000
   echo "ma_div16_$mhz = $&current"
   let current = 1e6 * i_ib_$mhz
   echo "ua_ib_div_$mhz = $&current"
+
+  * THIN-OXIDE STRESS
+  * benches/crossings.py writes oxide.inc beside the deck. It appends the largest voltage after settle across
+  * each node pair of every sg13_lv device of the divider to oxide.txt.
+  .include oxide.inc
 end
 echo "max_slip_cycles = $&worst"
 .endc

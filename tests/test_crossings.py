@@ -88,12 +88,21 @@ def test_vco_refuses_a_missing_figure():
 
 @pytest.mark.parametrize("slip, expected", [(0.02, True), (1.0, False), (-1.0, False)])
 def test_divider_slip(slip, expected):
-    assert crossings.judge_div({"max_slip_cycles": slip, "div2_swing_5000": 0.4})[0] is expected
+    found = {"max_slip_cycles": slip, "div2_swing_5000": 0.4, "oxide_v": 1.2}
+    assert crossings.judge_div(found)[0] is expected
 
 
-def test_divider_refuses_missing_swings():
+@pytest.mark.parametrize("stress, expected", [(1.31, True), (1.33, False), (0.0, False)])
+def test_divider_thin_oxide(stress, expected):
+    found = {"max_slip_cycles": 0.02, "div2_swing_5000": 0.4, "oxide_v": stress}
+    assert crossings.judge_div(found)[0] is expected
+
+
+@pytest.mark.parametrize("found", [{"max_slip_cycles": 0.0, "oxide_v": 1.2},
+                                   {"max_slip_cycles": 0.0, "div2_swing_5000": 0.4}])
+def test_divider_refuses_missing_figures(found):
     with pytest.raises(crossings.CrossingError):
-        crossings.judge_div({"max_slip_cycles": 0.0})
+        crossings.judge_div(found)
 
 
 GOOD_VFORCE = {"v_span": 0.30, "mid_error_mv": 2.0, "leak_window_pa": 100.0, "r_out_mid": 3000.0,
