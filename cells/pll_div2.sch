@@ -23,13 +23,13 @@ C {lab_pin.sym} 440 0 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 480 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=vss}
 T {17 times the diode, 1.5 mA at typical; more makes the divider run free at ff and 105 C} 500 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M3 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=mtrack}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=ckp}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=mtail}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
-T {clock switch, runs in triode} 760 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 0 0 0 {name=M4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock switch, runs in triode; 20 um carries the tail with its gate at 0.75 vdd} 760 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 0 0 0 {name=M4 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=mhold}
 C {lab_pin.sym} 960 0 0 0 {name=l14 lab=ckn}
 C {lab_pin.sym} 1000 30 0 0 {name=l15 lab=mtail}
@@ -69,12 +69,12 @@ C {lab_pin.sym} 1220 220 0 0 {name=l38 lab=ib}
 C {lab_pin.sym} 1260 250 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1260 220 0 0 {name=l40 lab=vss}
 T {17 times the diode, 1.5 mA at typical; more makes the divider run free at ff and 105 C} 1280 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 220 0 0 {name=M10 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 220 0 0 {name=M10 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 190 0 0 {name=l41 lab=strack}
 C {lab_pin.sym} 1480 220 0 0 {name=l42 lab=ckn}
 C {lab_pin.sym} 1520 250 0 0 {name=l43 lab=stail}
 C {lab_pin.sym} 1520 220 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 440 0 0 {name=M11 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 440 0 0 {name=M11 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 410 0 0 {name=l45 lab=shold}
 C {lab_pin.sym} 180 440 0 0 {name=l46 lab=ckp}
 C {lab_pin.sym} 220 470 0 0 {name=l47 lab=stail}
@@ -115,11 +115,11 @@ C {sg13g2_pr/cap_cmim.sym} 720 660 0 0 {name=C2 model=cap_cmim w=7.3e-6 l=7.3e-6
 C {lab_pin.sym} 720 630 0 0 {name=l71 lab=clkn}
 C {lab_pin.sym} 720 690 0 0 {name=l72 lab=ckn}
 C {sg13g2_pr/rppd.sym} 980 660 0 0 {name=R5 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 980 630 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 980 630 0 0 {name=l73 lab=ckb}
 C {lab_pin.sym} 980 690 0 0 {name=l74 lab=ckp}
-T {10 kohm, clock gates biased at vdd} 1020 700 0 0 0.2 0.2 {}
+T {10 kohm, clock gates biased from ckb} 1020 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1240 660 0 0 {name=R6 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 630 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 1240 630 0 0 {name=l75 lab=ckb}
 C {lab_pin.sym} 1240 690 0 0 {name=l76 lab=ckn}
 C {sg13g2_pr/cap_cpara.sym} 1500 660 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1500 630 0 0 {name=l77 lab=clkp}
@@ -137,3 +137,10 @@ C {sg13g2_pr/cap_cpara.sym} 720 880 0 0 {name=C6 model=cparasitic C=5f spicepref
 C {lab_pin.sym} 720 850 0 0 {name=l83 lab=outn}
 C {lab_pin.sym} 720 910 0 0 {name=l84 lab=vss}
 T {wire estimate} 760 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 980 880 0 0 {name=R7 w=0.5e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 980 850 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 980 910 0 0 {name=l86 lab=ckb}
+T {ckb at 0.75 vdd, so that the gate bias plus 0.25 V of coupled clock stays under 1.32 V at fast} 1020 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1240 880 0 0 {name=R8 w=0.5e-6 l=75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1240 850 0 0 {name=l87 lab=ckb}
+C {lab_pin.sym} 1240 910 0 0 {name=l88 lab=vss}
