@@ -216,6 +216,8 @@ DIVIDER_CELLS = ["pll_bias", "pll_div2", "pll_cml2cmos", "pll_tspc_div2"]
 DIVIDER_INCLUDES = ["spice/pll_div16.spice", STDCELLS]
 # The bias cell, the stand-in diodes and the kit's buffer are the bench's surroundings, not the divider.
 DIVIDER_BLOCKS = ["pll_div2", "pll_cml2cmos", "pll_div16", "pll_tspc_div2"]
+OXIDE_FIGURES = {"oxide_div2_v": ["pll_div2"], "oxide_cml2cmos_v": ["pll_cml2cmos"],
+                 "oxide_tspc_v": ["pll_div16", "pll_tspc_div2"]}
 
 
 def divider_run(deck):
@@ -238,11 +240,19 @@ def divider_run(deck):
         raise CrossingError("the divider deck printed no slip_* figure")
     if not (folder / "oxide.txt").exists():
         raise CrossingError("the divider deck wrote no oxide.txt")
-    stress, where = oxide.worst(oxide.peaks((folder / "oxide.txt").read_text(), runs), spans)
+    values = oxide.peaks((folder / "oxide.txt").read_text(), runs)
+    stress, where = oxide.worst(values, spans)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     print(f"oxide_v = {stress:.4f}")
     print(f"oxide: {stress:.4f} V across {where}, {len(spans)} node pairs over {runs} rates", file=sys.stderr)
+
+    # the same by block, each over the node pairs that its own devices span
+    for figure, blocks in OXIDE_FIGURES.items():
+        within = set(oxide.pairs(oxide.devices(cells, folder, blocks)))
+        stress, where = oxide.worst(values, spans, within)
+        print(f"{figure} = {stress:.4f}")
+        print(f"{figure}: {stress:.4f} V across {where}", file=sys.stderr)
 
 
 # RUNS

@@ -175,10 +175,13 @@ def commands(spans, out, start=None):
     return "\n".join(lines)
 
 
-def worst(values, spans):
-    """Largest stress and the device behind it, from measures by lower-case name. A missing measure raises."""
+def worst(values, spans, within=None):
+    """Largest stress and the device behind it, from measures by lower-case name. A missing measure raises.
+    With `within`, a set of node pairs, only those pairs are judged, each under its name in `spans`."""
     best = None
     for index, key in enumerate(spans):
+        if within is not None and key not in within:
+            continue
         name = f"{PREFIX}{index:04d}"
         value = values.get(name)
         if value is None or not value == value:

@@ -58,6 +58,17 @@ def test_worst_in_either_order(order):
     assert oxide.worst(values, spans) == (1.4, "x2 gs")
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_within_a_block(order):
+    spans = dict(list({("a", "b"): "x1.m1 dg", ("c", "d"): "x2.m1 gs", ("e", "f"): "x1.m2 ds"}.items())[::order])
+    stress = {("a", "b"): 1.0, ("c", "d"): 1.4, ("e", "f"): 1.2}
+    values = {f"oxide{index:04d}": stress[key] for index, key in enumerate(spans)}
+    assert oxide.worst(values, spans, within={("a", "b"), ("e", "f")}) == (1.2, "x1.m2 ds")
+    assert oxide.worst(values, spans, within={("c", "d")}) == (1.4, "x2.m1 gs")
+    with pytest.raises(oxide.OxideError, match="no node pair"):
+        oxide.worst(values, spans, within={("g", "h")})
+
+
 def test_missing_or_garbled_measure_fails():
     spans = {("a", "b"): "x1 dg", ("c", "d"): "x2 gs"}
     with pytest.raises(oxide.OxideError, match="oxide0001"):
