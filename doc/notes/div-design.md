@@ -2,7 +2,7 @@
 
 ## Design
 
-pll_div2 is a CML master-slave divide-by-2 clocked by the tank. Each latch has a clock switch pair, a track pair, a hold pair and rppd loads of about 560 Ω, over a tail that mirrors the 100 µA on ib by 17, which gives 1.4 mA a latch at typical. The loads were raised from 420 Ω for the swing that pll_cml2cmos needs at ss and -40 °C (see the note on the count at ss, -40 °C). The clock reaches the switches through 80 fF of cap_cmim, and the switch gates are biased at vdd through 10 kΩ. The switch on the high side therefore runs in triode with little drop, which leaves the tail the headroom that the stack would otherwise take (see the note on latch headroom). The tank common mode does not matter to the divider. The hold pairs are 24 µm and the track pairs 20 µm. At ff, 105 °C and 1.14 V the tails sit in deep triode and the clock never steers the whole tail, so the hold pair must be the stronger one or the latch follows its neighbour through the track pair at 4.3 GHz (see the note on the count at ff, 105 °C, 1.14 V).
+pll_div2 is a CML master-slave divide-by-2 clocked by the tank. Each latch has a clock switch pair, a track pair, a hold pair and rppd loads of about 560 Ω, over a tail that mirrors the 100 µA on ib by 17, which gives 1.4 mA a latch at typical. The loads were raised from 420 Ω for the swing that pll_cml2cmos needs at ss and -40 °C (see the note on the count at ss, -40 °C). The clock reaches the switches through 80 fF of cap_cmim, and the switch gates are biased through 10 kΩ from ckb, a tap at 0.75 vdd on an rppd divider. The 20 µm switch on the high side runs in triode with little drop, which leaves the tail the headroom that the stack would otherwise take (see the note on latch headroom), and the gate stays below 1.32 V at the oscillator's largest swing (see the note on the thin-oxide stress). The tank common mode does not matter to the divider. The hold pairs are 24 µm and the track pairs 20 µm. At ff, 105 °C and 1.14 V the tails sit in deep triode and the clock never steers the whole tail, so the hold pair must be the stronger one or the latch follows its neighbour through the track pair at 4.3 GHz (see the note on the count at ff, 105 °C, 1.14 V).
 
 pll_cml2cmos takes the CML pair through 75 fF coupling capacitors into two inverters, each biased at its own trip point by 15 kΩ from output to input. A second inverter on each side, a weak cross-coupled pair and an 8 µm / 16 µm driver follow. The b side drives a dummy copy of the driver so that both sides see the same load. Two instances are used, one for clk_out and one for pll_div16.
 
@@ -10,7 +10,7 @@ pll_tspc_div2 is a positive-edge TSPC flop whose inverted output feeds its input
 
 | Cell | Ports, in order | Devices |
 |---|---|---|
-| pll_div2 | vdd vss ib clkp clkn outp outn | 15 MOS, 6 rppd, 2 cap_cmim, 4 estimated wire loads |
+| pll_div2 | vdd vss ib clkp clkn outp outn | 15 MOS, 8 rppd, 2 cap_cmim, 4 estimated wire loads |
 | pll_cml2cmos | vdd vss inp inn out | 16 MOS, 2 rppd, 2 cap_cmim, 1 estimated wire load |
 | pll_tspc_div2 | vdd vss clk out | 11 MOS, 1 estimated wire load |
 | pll_div16 | vdd vss in out | 4 pll_tspc_div2 |
@@ -26,11 +26,11 @@ python3 benches/run_deck.py benches/DECK --corner C --cells pll_bias pll_div2 pl
     --include spice/pll_div16.spice $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 ```
 
-In tb_div.sp the tank is a differential sine of 0.4 V a side around vdd/2 through 50 Ω, about the least swing of pll_osc, and a second chain sees 1.0 V a side. pll_bias feeds ib, clk_out drives 100 fF and a sg13g2_buf_4, and fb drives the cnt_clk flop. One transient runs at each of 4.3, 5.0, 5.5 and 6.0 GHz (see the note on the divider bench's drive).
+In tb_div.sp the tank is a differential sine of 0.30 V a side (swing_min) around vdd/2 through 50 Ω, below the least swing of pll_osc, and a second chain sees 0.54 V a side (swing_max), the largest. pll_bias feeds ib, clk_out drives 100 fF and a sg13g2_buf_4, and fb drives the cnt_clk flop. One transient runs at each of 4.3, 5.0, 5.5 and 6.0 GHz (see the note on the divider bench's drive).
 
 | Deck | What it shows | CPU per corner |
 |---|---|---|
-| tb_div.sp | slip of every counting stage at 4.3 to 6 GHz, clk_out at 5 GHz, swings and supply currents | about 3 to 4 min |
+| tb_div.sp | slip of every counting stage at 4.3 to 6 GHz, clk_out at 5 GHz, swings, supply currents and the thin-oxide stress | about 2.5 to 3 min |
 | tb_div_nominal.sp | the same chain at 5 GHz and 0.6 V a side, for the duty cycle of clk_out | 23 to 27 s |
 | tb_div_cin.sp | clock input capacitance of one side of pll_div2 at 5 GHz | 15 to 22 s |
 | tb_div_tspc.sp | pll_tspc_div2 alone at 3 GHz and at 156.25 MHz | 8 s |

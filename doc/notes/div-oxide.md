@@ -1,0 +1,93 @@
+# Dividers: thin-oxide stress at the oscillator's largest swing
+
+## Failure
+
+pll_div2 biased its clock switch gates at vdd through 10 kΩ, and the tank reached them through 80 fF. Each gate
+therefore sat at vdd plus the coupled clock. The divider bench (benches/tb_div.sp) now drives a second chain with
+the oscillator's largest swing, 0.54 V a side, and scans every sg13_lv device of the divider for the largest voltage
+across any two of its terminals after the 8 ns settling time. The kit's rating is in a PDF that no tool here can
+read, so every such device is held to 1.32 V, the nominal 1.2 V plus 10 %. At fast the clock switches of pll_div2
+reached 1.644 V from gate to bulk, in the chain at the largest swing.
+
+The largest swing comes from the oscillator bench at fast (`signoff sim signoff/pll.toml vco --corner fast`,
+schematic of the oscillator, extracted bank). Half the peak-to-peak swing of outp in its log is 0.537 V a side on
+band 0 at V_mid + 0.15 V (vctrl 0.78 V) and 0.529 V at V_mid - 0.15 V. The least at fast is 0.491 V (band 31).
+
+## Cause
+
+The gate bias did its job at the least swing. With the gate at vdd the switch on the high side ran in triode with
+little drop, which left the tail its headroom (see the note on latch headroom). Nothing bounded the gate from above,
+and at the top of the swing the gate rose by the whole coupled amplitude, about 0.38 V at 4.3 GHz at fast.
+
+## Fix
+
+The gates are now biased from ckb, a tap at 0.75 vdd on an rppd divider (R7 of 25 µm and R8 of 75 µm, both
+0.5 µm wide, about 23 µA at typical). Both resistors are rppd, so the ratio holds over the res corners.
+
+A lower gate leaves the switch less overdrive, and with 8 µm switches the tails fell into deep triode at slow and at
+ss, -40 °C, so the divider lost current and swing. The four clock switches (M3, M4, M10, M11) went from 8 µm to
+20 µm, which passes the tail current with the gate at 0.75 vdd plus the clock. The wider gates also divide the
+coupled clock further, so the gate swing at the largest drive falls to about 0.27 V at fast.
+
+The lower bias turns the switch on the low side fully off, so the clock now steers the whole tail. At ff, 105 °C,
+1.14 V with bcs passives this mends the count at the least swing as well (see the note on the divider bench's
+drive).
+
+## Attempts
+
+Every figure is from the schematic, with benches/tb_div.sp through `python3 benches/crossings.py --divider
+benches/tb_div.sp`. Attempts 1 and 2 were run with SIGNOFF_NETLIST set to a netlist of pll_bias, pll_cml2cmos,
+pll_tspc_div2 and the attempt's pll_div2 (the committed cell with R5 and R6 moved to the tap and the divider added),
+with SIGNOFF_CORNER=fast, or with SIGNOFF_PROCESS=ss SIGNOFF_VDD=1.14 SIGNOFF_TEMP=-40 SIGNOFF_RES=wcs
+SIGNOFF_CAP=wcs SIGNOFF_HBT=wcs for the cold crossing. oxide_div2_v is the largest stress over the devices of
+pll_div2 alone. The current is that of pll_div2 at 5 GHz.
+
+| Attempt | Tap, switch width | fast: oxide_div2_v | fast: pll_div2 current | ss, -40 °C, 1.14 V, wcs: max_slip_cycles, least swing |
+|---|---|---|---|---|
+| before | vdd, 8 µm | 1.644 V (M4, gate to bulk) | 2.84 mA | pll_div16 stops at 6 GHz, 0.29 V at 6 GHz |
+| 1 | 0.60 vdd, 8 µm | 1.339 V (M6, drain to bulk) | 1.92 mA | 5.9 at 4.3 GHz, 0.11 V at 6 GHz, pll_div16 stops above 4.3 GHz |
+| 2 | 0.70 vdd, 8 µm | 1.299 V (M6, drain to bulk) | 2.47 mA | 4.7 at 5.5 GHz, 0.25 V at 6 GHz, clk_out stops at 5 GHz |
+| 3, kept | 0.75 vdd, 20 µm | 1.255 V (M5, drain to bulk) | 2.81 mA | 0.079, 0.32 V |
+
+With the tap at 0.60 vdd the gates stay low, but the master outputs (mp, mn) overshoot vdd by about 80 mV as the
+clock fully steers the tails, and the current falls by a third. At the cold crossing pll_div2 then swings too little
+for pll_cml2cmos. At 0.70 vdd the overshoot fits, but the tails still starve at the cold crossing (1.26 mA at
+5 GHz). The wider switches of attempt 3 restore the current at every corner.
+
+## Result
+
+From the schematic, benches/tb_div.sp with 0.30 and 0.54 V a side. The sign-off figures come from `signoff sim
+signoff/pll.toml divider --corner C` (and `--corner slow --at temp=-40 --at vdd=1.14 --samples 0` for the cold
+crossing), the ff, 105 °C, 1.14 V figures from `python3 benches/crossings.py --blocks dividers --crossings
+ff_bcs_hot_low --no-half-rs`.
+
+RESULTS
+
+## Not met: the TSPC stages
+
+pll_cml2cmos stays within 1.32 V, but only just at fast (1.311 V from drain to source of the dummy driver, whose
+output carries no load). pll_tspc_div2, and so pll_div16 and the cnt_clk flop, does not. Its dynamic nodes float for
+one clock phase, and the clock and output edges kick them past the rails through the gate overlap and the channel
+charge of the devices around them. In the run at fast above, n1 (the drains of the clocked PMOS M2 and of M3) falls
+to -0.36 V as the clock falls, while M2's bulk sits at vdd, so M2 sees 1.62 V from drain to bulk and 1.47 V from
+gate to drain. n1 also rises to 1.48 V and q to 1.42 V, and the stack nodes x1 and x2 move the same way. The
+stress does not depend on the drive of pll_div2, because every stage is clocked rail to rail.
+
+Three changes of pll_tspc_div2 were tried with the chain as above at fast (`SIGNOFF_CORNER=fast
+SIGNOFF_NETLIST=NETLIST python3 benches/crossings.py --divider benches/tb_div.sp`, with NETLIST holding the committed
+pll_bias, pll_div2 and pll_cml2cmos and the attempt's pll_tspc_div2). None reaches 1.32 V, so none was kept.
+
+| Attempt | oxide_tspc_v at fast | Worst device | pll_div16 current at 5 GHz | max_slip_cycles |
+|---|---|---|---|---|
+| as drawn | 1.622 V | M2, drain to bulk | 0.13 mA | 0.014 |
+| 1: a 2 µm / 0.5 µm PMOS capacitor on n1 | 1.522 V | M5, drain to source | 0.13 mA | 0.014 |
+| 2: NMOS and PMOS capacitors of 2 µm / 0.5 µm on n1, n2 and q | 1.521 V | M5, drain to source | 0.33 mA | 0.019 |
+| 3: clocked devices at half width (M2 1 µm, M4 0.75 µm, M6 0.5 µm, M8 0.75 µm) | 1.569 V | M2, drain to bulk | 0.11 mA | 0.007 |
+
+Loading one node moves the worst stress to the next floating node, and even with every storage node loaded the
+stack nodes remain. A flop whose every node is driven in both phases would be needed. Note that a driven static
+node also passes the rail briefly at fast. In an early scan that still held the bench's sg13g2_buf_4, whose output
+carries no load, that output reached 1.334 V (`SIGNOFF_CORNER=fast python3 benches/crossings.py --divider
+benches/tb_div.sp` before the scan was limited to the divider's cells, scanned over the whole run). The limit of
+1.32 V across any two terminals leaves 60 mV above the 1.26 V supply of the fast corner for every overshoot, so a
+replacement for the TSPC stages should be judged against the kit's own rating once it can be read.
