@@ -19,7 +19,7 @@ Note that a noiseless simulation can leave pll_div2 in its balanced state for ev
 
 ## Benches
 
-Every figure below comes from the schematic. tb_div.sp runs through `python3 benches/crossings.py --divider benches/tb_div.sp` with SIGNOFF_CORNER set, which is also the sign-off bench divider. The other decks are run as
+Every figure below comes from the schematic. The tb_div.sp figures at slow, tt and fast come from `signoff sim signoff/pll.toml divider --corner C`. tb_div.sp runs through `python3 benches/crossings.py --divider benches/tb_div.sp` with SIGNOFF_CORNER set, which is also the sign-off bench divider. The other decks are run as
 
 ```
 python3 benches/run_deck.py benches/DECK --corner C --cells pll_bias pll_div2 pll_cml2cmos pll_tspc_div2 \
@@ -41,18 +41,19 @@ In tb_div.sp the tank is a differential sine of 0.30 V a side (swing_min) around
 |---|---|---|---|
 | max_slip_cycles, 4.3 to 6 GHz (tb_div.sp) | 0.022 | 0.018 | 0.014 |
 | pll_div16, ratio to the input at 6 GHz (tb_div.sp) | 32.007 | 32.006 | 32.005 |
-| pll_div2 output swing at 4.3 / 6 GHz, single ended (tb_div.sp) | 0.43 / 0.36 V | 0.47 / 0.40 V | 0.43 / 0.37 V |
-| clk_out duty cycle at 5 GHz (tb_div.sp) | 50.6 % | 50.6 % | 50.6 % |
-| clock input capacitance, one side, small signal and large signal (tb_div_cin.sp) | 26.7, 26.2 fF | 26.4, 26.1 fF | 26.1, 25.9 fF |
+| pll_div2 output swing at 4.3 / 6 GHz, single ended (tb_div.sp) | 0.44 / 0.37 V | 0.48 / 0.41 V | 0.44 / 0.39 V |
+| clk_out duty cycle at 5 GHz (tb_div.sp) | 50.8 % | 50.8 % | 50.8 % |
+| largest voltage across two terminals of a device of pll_div2 / pll_cml2cmos / the TSPC stages (tb_div.sp) | 1.175 / 1.200 / 1.463 V | 1.205 / 1.261 / 1.552 V | 1.255 / 1.311 / 1.622 V |
+| clock input capacitance, one side, small signal and large signal (tb_div_cin.sp) | 43.3, 41.3 fF | 42.5, 40.7 fF | 41.3, 39.6 fF |
 | pll_tspc_div2 at 3 GHz, ratio (tb_div_tspc.sp) | 2.000 | 2.000 | 2.000 |
 
-A stage's slip is the time between the first and last edges of its window, in input periods, less the whole number that the window should hold, taken over 20 output periods for pll_div2 and the converters, 10 to 3 for the flops and 1 for cnt_clk. A lost or extra input edge gives at least 1. The input capacitance was read with the 420 Ω loads and does not depend on them. The large-signal capacitance is the quadrature part of the fundamental of the pin current at 0.6 V a side.
+The thin-oxide figures (oxide_div2_v, oxide_cml2cmos_v, oxide_tspc_v, and oxide_v over all three) are the largest voltage across any two terminals of any sg13_lv device of those cells after 8 ns, over both chains and all four rates. The TSPC stages exceed 1.32 V at every corner (see the note on the thin-oxide stress). A stage's slip is the time between the first and last edges of its window, in input periods, less the whole number that the window should hold, taken over 20 output periods for pll_div2 and the converters, 10 to 3 for the flops and 1 for cnt_clk. A lost or extra input edge gives at least 1. The input capacitance rose from 26.4 to 42.5 fF at typical when the clock switches went from 8 to 20 µm. The large-signal capacitance is the quadrature part of the fundamental of the pin current at 0.6 V a side.
 
 Supply at typical, from tb_div.sp at 5 GHz:
 
 | Block | Current | Power |
 |---|---|---|
-| pll_div2 | 2.83 mA | 3.40 mW |
+| pll_div2 | 2.78 mA | 3.34 mW |
 | pll_cml2cmos driving clk_out | 1.14 mA | 1.37 mW |
 | pll_cml2cmos driving pll_div16 | 0.84 mA | 1.01 mW |
 | pll_div16 | 0.13 mA | 0.16 mW |
@@ -62,4 +63,4 @@ Supply at typical, from tb_div.sp at 5 GHz:
 
 benches/crossings.py runs tb_div.sp and tb_div_tspc.sp at each crossing of process, supply, temperature and passives (see the note on the oscillator crossings for the list and the table). At ss, -40 °C and 1.14 V the converter used to fail above 5.5 GHz. Larger loads in pll_div2 mended it, and the sign-off row crossing_ss_cold_divider keeps that case (see the note on the count at ss, -40 °C). The benches set `.option rshunt=1e12` so that the operating point converges at -40 °C (see the note on the operating point at -40 °C).
 
-The clock switch gates of pll_div2 swing above vdd by the coupled tank amplitude, up to about vdd + 0.85 V with a 1.0 V swing a side. Gate-oxide reliability has not been checked.
+The clock switch gates of pll_div2 are biased at 0.75 vdd, so that with the oscillator's largest swing (0.54 V a side) they stay below 1.32 V. The crossings' thin-oxide figures are in the note on the thin-oxide stress.

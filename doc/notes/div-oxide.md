@@ -29,6 +29,11 @@ ss, -40 °C, so the divider lost current and swing. The four clock switches (M3,
 20 µm, which passes the tail current with the gate at 0.75 vdd plus the clock. The wider gates also divide the
 coupled clock further, so the gate swing at the largest drive falls to about 0.27 V at fast.
 
+The wider switches load the tank more. The clock input capacitance of one side rose from 26.4 to 42.5 fF small
+signal and from 26.1 to 40.7 fF large signal at typical (`python3 benches/run_deck.py benches/tb_div_cin.sp --corner
+tt --cells pll_bias pll_div2 pll_cml2cmos`, before and after), so the oscillator's bands move down a little (see
+Result).
+
 The lower bias turns the switch on the low side fully off, so the clock now steers the whole tail. At ff, 105 °C,
 1.14 V with bcs passives this mends the count at the least swing as well (see the note on the divider bench's
 drive).
@@ -61,7 +66,38 @@ signoff/pll.toml divider --corner C` (and `--corner slow --at temp=-40 --at vdd=
 crossing), the ff, 105 °C, 1.14 V figures from `python3 benches/crossings.py --blocks dividers --crossings
 ff_bcs_hot_low --no-half-rs`.
 
-RESULTS
+| Case | max_slip_cycles | oxide_div2_v | oxide_cml2cmos_v | oxide_tspc_v | pll_div2 current at 5 GHz | pll_div2 swing at 6 GHz |
+|---|---|---|---|---|---|---|
+| tt | 0.018 | 1.205 V | 1.261 V | 1.552 V | 2.78 mA | 0.41 V |
+| slow | 0.022 | 1.175 V | 1.200 V | 1.463 V | 2.36 mA | 0.37 V |
+| fast | 0.014 | 1.255 V | 1.311 V | 1.622 V | 2.81 mA | 0.39 V |
+| ss, -40 °C, 1.14 V, wcs | 0.079 | 1.180 V | 1.213 V | 1.499 V | 1.71 mA | 0.32 V |
+| ff, 105 °C, 1.14 V, bcs | 0.018 | 1.137 V | 1.186 V | 1.432 V | 3.42 mA | 0.45 V |
+
+The other crossings were run with `python3 benches/crossings.py --blocks dividers --no-half-rs --jobs 2`, whose
+table now also judges oxide_v. Every one counts, and every one fails on the TSPC stages alone.
+
+| Crossing | max_slip_cycles | oxide_div2_v | oxide_cml2cmos_v | oxide_tspc_v | pll_div2 current at 5 GHz | pll_div2 swing at 6 GHz |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.042 | 1.172 V | 1.213 V | 1.502 V | 1.90 mA | 0.34 V |
+| ff_hot_low | 0.017 | 1.152 V | 1.184 V | 1.430 V | 3.16 mA | 0.43 V |
+| ss_bcs_hot | 0.022 | 1.145 V | 1.200 V | 1.465 V | 2.71 mA | 0.39 V |
+| ss_bcs_cold | 0.031 | 1.165 V | 1.213 V | 1.504 V | 2.12 mA | 0.36 V |
+| ff_wcs_cold | 0.014 | 1.280 V | 1.305 V | 1.614 V | 2.15 mA | 0.32 V |
+| ff_wcs_hot | 0.015 | 1.257 V | 1.304 V | 1.562 V | 3.38 mA | 0.47 V |
+| ss_hot_res_bcs | 0.022 | 1.159 V | 1.201 V | 1.464 V | 2.71 mA | 0.39 V |
+| ff_cold_res_wcs | 0.014 | 1.278 V | 1.305 V | 1.614 V | 2.15 mA | 0.33 V |
+| ff_bcs_hot_low | 0.018 | 1.137 V | 1.186 V | 1.432 V | 3.42 mA | 0.45 V |
+
+pll_div2 now stays within 1.32 V everywhere it was run, with at least 40 mV to spare (1.280 V at ff, -40 °C,
+1.26 V, wcs, from drain to bulk of a track device as the master output overshoots vdd). At typical the chain
+(pll_div2, both converters and pll_div16) draws 4.89 mA at 5 GHz against 4.96 mA before. The divider tap adds about
+23 µA. At ff, 105 °C, 1.14 V with bcs passives pll_div2 draws 3.42 mA against 3.32 mA before at the same drive.
+
+Note that `signoff sim signoff/pll.toml divider --corner tt` also runs the cold crossing's row at tt, -40 °C,
+1.14 V, which is no corner of that row. Its operating point failed there, as it did with the former cell (see the
+note on the count at ff, 105 °C, 1.14 V), so it gave no figure. At fast the same extra run (ff, -40 °C, 1.14 V)
+gave 0.015, with oxide_div2_v 1.141 V and oxide_tspc_v 1.488 V.
 
 ## Not met: the TSPC stages
 
