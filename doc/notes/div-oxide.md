@@ -17,7 +17,7 @@ band 0 at V_mid + 0.15 V (vctrl 0.78 V) and 0.529 V at V_mid - 0.15 V. The least
 
 The gate bias did its job at the least swing. With the gate at vdd the switch on the high side ran in triode with
 little drop, which left the tail its headroom (see the note on latch headroom). Nothing bounded the gate from above,
-and at the top of the swing the gate rose by the whole coupled amplitude, about 0.38 V at 4.3 GHz at fast.
+and at the top of the swing the gate rose by the whole coupled amplitude, 0.38 V above vdd at fast.
 
 ## Fix
 
@@ -27,7 +27,8 @@ The gates are now biased from ckb, a tap at 0.75 vdd on an rppd divider (R7 of 2
 A lower gate leaves the switch less overdrive, and with 8 µm switches the tails fell into deep triode at slow and at
 ss, -40 °C, so the divider lost current and swing. The four clock switches (M3, M4, M10, M11) went from 8 µm to
 20 µm, which passes the tail current with the gate at 0.75 vdd plus the clock. The wider gates also divide the
-coupled clock further, so the gate swing at the largest drive falls to about 0.27 V at fast.
+coupled clock further. At fast with the largest drive the gates peak at 1.233 V, 0.29 V above the tap (the run at
+fast in Result).
 
 The wider switches load the tank more. The clock input capacitance of one side rose from 26.4 to 42.5 fF small
 signal and from 26.1 to 40.7 fF large signal at typical (`python3 benches/run_deck.py benches/tb_div_cin.sp --corner
@@ -115,8 +116,8 @@ pll_bias, pll_div2 and pll_cml2cmos and the attempt's pll_tspc_div2). None reach
 
 | Attempt | oxide_tspc_v at fast | Worst device | pll_div16 current at 5 GHz | max_slip_cycles |
 |---|---|---|---|---|
-| as drawn | 1.622 V | M2, drain to bulk | 0.13 mA | 0.014 |
-| 1: a 2 µm / 0.5 µm PMOS capacitor on n1 | 1.522 V | M5, drain to source | 0.13 mA | 0.014 |
+| as drawn | 1.622 V | M2, drain to bulk | 0.14 mA | 0.014 |
+| 1: a 2 µm / 0.5 µm PMOS capacitor on n1 | 1.522 V | M5, drain to source | 0.18 mA | 0.014 |
 | 2: NMOS and PMOS capacitors of 2 µm / 0.5 µm on n1, n2 and q | 1.521 V | M5, drain to source | 0.33 mA | 0.019 |
 | 3: clocked devices at half width (M2 1 µm, M4 0.75 µm, M6 0.5 µm, M8 0.75 µm) | 1.569 V | M2, drain to bulk | 0.11 mA | 0.007 |
 

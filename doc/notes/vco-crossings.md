@@ -20,7 +20,7 @@ The benches and what makes a pass:
 | pll_bias | tb_bias.sp | ib_cp and ib_osc settle within the 128-cycle power-up step (1.6 µs) |
 | pll_vforce | tb_vforce.sp | V_hi - V_lo within 0.18 to 0.66 V, which keeps the trim's pump code in 0 to 31 from band 31 (182 MHz/V) to band 0 (336 MHz/V); V_mid within 15 mV of vdd/2; output resistance at most 5 kΩ at each level; at most 1 nA into vctrl with the gates off |
 | pll_vco | the vco bench's deck, with a pll_tspc_div2 after the converter | the specification's range and overlap rows, a swing of at least 0.1 V a side in every band, and both divided clocks slipping less than half an oscillator period in every band's window |
-| dividers | tb_div.sp | max_slip_cycles below 0.5 |
+| dividers | tb_div.sp | max_slip_cycles below 0.5 and oxide_v at most 1.32 V |
 | pll_tspc_div2 | tb_div_tspc.sp | ratio 2 within 0.01 at 3 GHz and at 156.25 MHz |
 
 ## Results
@@ -55,7 +55,7 @@ After the mends every row of these five benches passes. CPU is that of one run o
 | ss_hot_res_bcs | 4.332 | 5.556 | 23.2 | 0.45 V | 0.01 | -650 | 172 |
 | ff_cold_res_wcs | 4.283 | 5.407 | 29.9 | 0.41 V | 0.01 | -496 | 186 |
 
-pll_tspc_div2 divides by exactly 2.000 at 3 GHz and at 156.25 MHz at every crossing (7 s each). The dividers took 160 to 179 s a crossing and pll_bias and pll_vforce 2 to 4 s.
+The dividers' column was taken at 0.4 V a side, before the clock gates of pll_div2 were biased below vdd. The present figures, at 0.30 and 0.54 V a side with the thin-oxide stress, are in the note on the thin-oxide stress of the dividers. pll_tspc_div2 divides by exactly 2.000 at 3 GHz and at 156.25 MHz at every crossing (7 s each). The dividers took 160 to 179 s a crossing and pll_bias and pll_vforce 2 to 4 s.
 
 The count slip of 0.17 at ss_cold is band 24 right after bit 4 switched on, while the tank swing was still growing back. The least swing is that of band 31 at V_mid - 0.15 V.
 
