@@ -163,9 +163,11 @@ def cards(spans):
 
 def commands(spans, out, start=None):
     """Control-block lines that append each node pair's largest voltage from `start` to the end of a transient
-    to the file `out`. `start` is a time in seconds or the name of a vector of the deck that holds one. They suit decks that run several transients or hold more than the 99 par()
-    calls that ngspice allows. The figures go to a file because ngspice's buffered output and its unbuffered
-    notes share the log and can break a line apart."""
+    to the file `out`. `start` is a time in seconds or the name of a vector of the deck that holds one.
+
+    They suit decks that run several transients or hold more than the 99 par() calls that ngspice allows. The
+    figures go to a file because ngspice's buffered output and its unbuffered notes share the log and can break a
+    line apart."""
     window = f" * (time ge {start})" if start else ""
     lines = []
     for index, pair in enumerate(spans):
