@@ -95,6 +95,22 @@ pll_div2 now stays within 1.32 V everywhere it was run, with at least 40 mV to s
 (pll_div2, both converters and pll_div16) draws 4.89 mA at 5 GHz against 4.96 mA before. The divider tap adds about
 23 µA. At ff, 105 °C, 1.14 V with bcs passives pll_div2 draws 3.42 mA against 3.32 mA before at the same drive.
 
+The oscillator bench loads the tank with pll_div2, so its bands moved down by about 1 % with the larger input
+capacitance (`signoff sim signoff/pll.toml vco --corner C`, extracted bank, and `python3 benches/crossings.py
+--blocks pll_vco --crossings ff_wcs_hot --no-half-rs`). The rows still hold, and the largest swing at fast is
+unchanged at 0.537 V a side. The oscillator's tables that are fitted to the band table were not regenerated.
+
+| Case | fmin before / after | fmax before / after | overlap before / after |
+|---|---|---|---|
+| tt | 4.240 / 4.214 GHz | 5.482 / 5.423 GHz | 24.6 / 24.6 MHz |
+| slow | 4.173 / 4.147 GHz | 5.584 / 5.519 GHz | 21.1 / 21.4 MHz |
+| fast | 4.299 / 4.272 GHz | 5.358 / 5.306 GHz | 29.8 / 29.4 MHz |
+| ff, 105 °C, 1.26 V, wcs | 4.018 / 3.994 GHz | 5.263 / 5.207 GHz | 17.3 / 18.1 MHz |
+
+The figures before are those of the note on the cold start on the extracted bank, and at fast the run of the
+failure above. fmax at ff, 105 °C, 1.26 V with wcs passives, the case nearest its limit, now has 107 MHz above
+5.1 GHz instead of 163 MHz.
+
 Note that `signoff sim signoff/pll.toml divider --corner tt` also runs the cold crossing's row at tt, -40 °C,
 1.14 V, which is no corner of that row. Its operating point failed there, as it did with the former cell (see the
 note on the count at ff, 105 °C, 1.14 V), so it gave no figure. At fast the same extra run (ff, -40 °C, 1.14 V)
