@@ -38,7 +38,9 @@ CURVE_OFFSETS = tuple(sign * step * 1e-12 for step in (1200, 1000, 700, 400, 200
                       for sign in (-1, 1)) + (0.0,)
 FIRST_EDGE = 3e-9           # first reference edge after the operating point
 HOLD = 3                    # reference cycles at each offset: one to settle, two measured
-HOLD_LONGER = (8, 16)       # holds for an offset whose two windows did not agree, tried in turn
+# Holds for an offset whose two windows did not agree, tried in turn. Far from the window's middle a lock point
+# can sit where each cycle's one-sided charge moves dump, and the windows then close in over tens of cycles.
+HOLD_LONGER = (8, 16, 32, 64)
 LEAD = 4                    # more cycles before the first offset, while the divider and buffers settle
 OSC_DELTA = 0.05            # V either side of V_mid for K_vco
 

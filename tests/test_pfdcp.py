@@ -390,3 +390,52 @@ def test_bracket_rejudges_and_holds_an_earlier_offset_longer(monkeypatch):
     assert lock == pytest.approx(-37e-12, abs=1.5e-12)     # straight lines between points of a convex curve
     assert ((-30.0,), pfdcp.HOLD_LONGER[0]) in holds
     pfdcp.settled(found)
+
+
+# FAR LOCK POINTS
+def drifting_runs(monkeypatch, lock, cycles=6.0, drift=2e-15, slope=17e-6):
+    """pfdcp's transients replaced by a straight charge line through lock, each offset's cycles closing in on it
+    over `cycles` with a start that grows with the offset's distance from zero. Returns the holds asked for."""
+    holds = []
+
+    def steps(here, code, level, offsets, hold=pfdcp.HOLD):
+        holds.append(hold)
+        made = []
+        for offset in offsets:
+            start = drift * abs(offset) / 80e-12
+            series = [slope * (offset - lock) + start * np.exp(-index / cycles) for index in range(1, hold)]
+            made.append({"offset": offset, "charges": series[-2:], "series": series})
+        return made
+
+    monkeypatch.setattr(pfdcp, "_steps", steps)
+    return holds
+
+
+@pytest.mark.parametrize("lock", [79e-12, -79e-12])
+def test_far_lock_point_settles_on_longer_holds(monkeypatch, lock):
+    holds = drifting_runs(monkeypatch, lock)
+    found, slope, steps = pfdcp.lock_point({"vdd": 1.14}, 0, 0.72, pfdcp.END_OFFSETS)
+    assert found == pytest.approx(lock, abs=1.5e-12)
+    assert slope == pytest.approx(17e-6, rel=0.05)
+    assert max(holds) > 16
+    pfdcp.settled(steps)
+
+
+def test_far_lock_point_failed_on_the_first_holds(monkeypatch):
+    drifting_runs(monkeypatch, 79e-12)
+    monkeypatch.setattr(pfdcp, "HOLD_LONGER", (8, 16))
+    with pytest.raises(MeasureError, match="apart"):
+        pfdcp.lock_point({"vdd": 1.14}, 0, 0.72, pfdcp.END_OFFSETS)
+
+
+def test_far_lock_point_that_never_settles_fails(monkeypatch):
+    def steps(here, code, level, offsets, hold=pfdcp.HOLD):
+        made = []
+        for offset in offsets:
+            series = [17e-6 * (offset - 79e-12) + 0.1e-15 * 1.5 ** index * (-1) ** index for index in range(1, hold)]
+            made.append({"offset": offset, "charges": series[-2:], "series": series})
+        return made
+
+    monkeypatch.setattr(pfdcp, "_steps", steps)
+    with pytest.raises(MeasureError):
+        pfdcp.lock_point({"vdd": 1.14}, 0, 0.72, pfdcp.END_OFFSETS)
