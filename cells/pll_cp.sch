@@ -300,18 +300,18 @@ C {lab_pin.sym} 2020 1630 0 0 {name=l186 lab=g3}
 C {lab_pin.sym} 1980 1600 0 0 {name=l187 lab=enb}
 C {lab_pin.sym} 2020 1600 0 0 {name=l188 lab=vdd}
 T {NOR dnb enb, static series pull-up, wide so M47 sets the edge} 2060 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1760 0 0 {name=M47 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1760 0 0 {name=M47 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1730 0 0 {name=l189 lab=g3}
 C {lab_pin.sym} 2020 1790 0 0 {name=l190 lab=dnon}
 C {lab_pin.sym} 1980 1760 0 0 {name=l191 lab=dnb}
 C {lab_pin.sym} 2020 1760 0 0 {name=l192 lab=vdd}
-T {NOR, 8u series pull-up turns the DN switch on} 2060 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1920 0 0 {name=M48 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NOR, 4u series pull-up turns the DN switch on slowly enough that xd stays flat across the window at ss, -40 C} 2060 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1920 0 0 {name=M48 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1890 0 0 {name=l193 lab=dnon}
 C {lab_pin.sym} 2020 1950 0 0 {name=l194 lab=vss}
 C {lab_pin.sym} 1980 1920 0 0 {name=l195 lab=dnb}
 C {lab_pin.sym} 2020 1920 0 0 {name=l196 lab=vss}
-T {1u keeps the DN switch on until dn has turned the dump back on, because dnb leads dn} 2060 1900 0 0 0.2 0.2 {}
+T {1.5u turns the DN switch off about as the dump turns on, because dnb leads dn} 2060 1900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2080 0 0 {name=M49 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2050 0 0 {name=l197 lab=dnon}
 C {lab_pin.sym} 2020 2110 0 0 {name=l198 lab=vss}
@@ -342,40 +342,10 @@ C {lab_pin.sym} 2020 2750 0 0 {name=l214 lab=vss}
 C {lab_pin.sym} 1980 2720 0 0 {name=l215 lab=cp_en}
 C {lab_pin.sym} 2020 2720 0 0 {name=l216 lab=vss}
 T {static enable, wide so the stack acts as M52 alone} 2060 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M54 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 0 {name=l217 lab=a1}
-C {lab_pin.sym} 2420 30 0 0 {name=l218 lab=a0}
-C {lab_pin.sym} 2380 0 0 0 {name=l219 lab=out}
-C {lab_pin.sym} 2420 0 0 0 {name=l220 lab=vss}
-T {input pair, wide for a low Vgs at 0.35 V} 2460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 160 0 0 {name=M55 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 130 0 0 {name=l221 lab=dump}
-C {lab_pin.sym} 2420 190 0 0 {name=l222 lab=a0}
-C {lab_pin.sym} 2380 160 0 0 {name=l223 lab=dump}
-C {lab_pin.sym} 2420 160 0 0 {name=l224 lab=vss}
-T {inverting input, tied to the output} 2460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 320 0 0 {name=M56 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 290 0 0 {name=l225 lab=vdd}
-C {lab_pin.sym} 2420 350 0 0 {name=l226 lab=a1}
-C {lab_pin.sym} 2380 320 0 0 {name=l227 lab=a1}
-C {lab_pin.sym} 2420 320 0 0 {name=l228 lab=vdd}
-T {load, wide so the input reaches the top of the range} 2460 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 480 0 0 {name=M57 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 450 0 0 {name=l229 lab=vdd}
-C {lab_pin.sym} 2420 510 0 0 {name=l230 lab=dump}
-C {lab_pin.sym} 2380 480 0 0 {name=l231 lab=a1}
-C {lab_pin.sym} 2420 480 0 0 {name=l232 lab=vdd}
-T {load} 2460 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 640 0 0 {name=M58 l=1.25u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 610 0 0 {name=l233 lab=a0}
-C {lab_pin.sym} 2420 670 0 0 {name=l234 lab=vss}
-C {lab_pin.sym} 2380 640 0 0 {name=l235 lab=vbn}
-C {lab_pin.sym} 2420 640 0 0 {name=l236 lab=vss}
-T {tail, 1.25 I_cp so the buffer can carry a whole pump current, same length as M22} 2460 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 840 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 810 0 0 {name=l237 lab=dump}
-C {lab_pin.sym} 2400 870 0 0 {name=l238 lab=vss}
-T {holds dump through the switching edges} 2440 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4400 0 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4400 -30 0 0 {name=l237 lab=dump}
+C {lab_pin.sym} 4400 30 0 0 {name=l238 lab=vss}
+T {holds dump through the switching edges} 4440 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2800 0 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2800 -30 0 0 {name=l239 lab=out}
 C {lab_pin.sym} 2800 30 0 0 {name=l240 lab=vss}
@@ -424,3 +394,132 @@ C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C11 model=cap_cmim w=26e-6 l=26e-
 C {lab_pin.sym} 1200 970 0 0 {name=l257 lab=vcn}
 C {lab_pin.sym} 1200 1030 0 0 {name=l258 lab=vss}
 T {1 pF to vss holds vcn the same way. Both are back within 0.2 mV 1 ns after an edge, without ringing} 1240 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M54 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l1001 lab=topl}
+C {lab_pin.sym} 2420 30 0 0 {name=l1002 lab=ntail}
+C {lab_pin.sym} 2380 0 0 0 {name=l1003 lab=dump}
+C {lab_pin.sym} 2420 0 0 0 {name=l1004 lab=vss}
+T {NMOS input on dump, 40 um2 for offset and flicker, works at the top of the range} 2460 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 160 0 0 {name=M55 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 130 0 0 {name=l1005 lab=topr}
+C {lab_pin.sym} 2420 190 0 0 {name=l1006 lab=ntail}
+C {lab_pin.sym} 2380 160 0 0 {name=l1007 lab=out}
+C {lab_pin.sym} 2420 160 0 0 {name=l1008 lab=vss}
+T {NMOS input on out, as M54} 2460 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 320 0 0 {name=M58 l=1.25u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 290 0 0 {name=l1009 lab=ntail}
+C {lab_pin.sym} 2420 350 0 0 {name=l1010 lab=vss}
+C {lab_pin.sym} 2380 320 0 0 {name=l1011 lab=vbn}
+C {lab_pin.sym} 2420 320 0 0 {name=l1012 lab=vss}
+T {NMOS tail, I_cp/4 from vbn, same length as M28} 2460 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 480 0 0 {name=M60 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 450 0 0 {name=l1013 lab=ptail}
+C {lab_pin.sym} 2420 510 0 0 {name=l1014 lab=botl}
+C {lab_pin.sym} 2380 480 0 0 {name=l1015 lab=dump}
+C {lab_pin.sym} 2420 480 0 0 {name=l1016 lab=vdd}
+T {PMOS input on dump, as M54, works at the bottom of the range} 2460 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 640 0 0 {name=M61 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 610 0 0 {name=l1017 lab=ptail}
+C {lab_pin.sym} 2420 670 0 0 {name=l1018 lab=botr}
+C {lab_pin.sym} 2380 640 0 0 {name=l1019 lab=out}
+C {lab_pin.sym} 2420 640 0 0 {name=l1020 lab=vdd}
+T {PMOS input on out, as M60} 2460 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=M62 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 0 {name=l1021 lab=vdd}
+C {lab_pin.sym} 2420 830 0 0 {name=l1022 lab=ptail}
+C {lab_pin.sym} 2380 800 0 0 {name=l1023 lab=vbp}
+C {lab_pin.sym} 2420 800 0 0 {name=l1024 lab=vdd}
+T {PMOS tail, I_cp/4 at the density of M24} 2460 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 960 0 0 {name=M56 l=0.5u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 930 0 0 {name=l1025 lab=vdd}
+C {lab_pin.sym} 2420 990 0 0 {name=l1026 lab=topl}
+C {lab_pin.sym} 2380 960 0 0 {name=l1027 lab=vbp}
+C {lab_pin.sym} 2420 960 0 0 {name=l1028 lab=vdd}
+T {folding source, 3/8 I_cp, more than the NMOS tail} 2460 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1120 0 0 {name=M57 l=0.5u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1090 0 0 {name=l1029 lab=vdd}
+C {lab_pin.sym} 2420 1150 0 0 {name=l1030 lab=topr}
+C {lab_pin.sym} 2380 1120 0 0 {name=l1031 lab=vbp}
+C {lab_pin.sym} 2420 1120 0 0 {name=l1032 lab=vdd}
+T {folding source, as M56} 2460 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=M63 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 0 {name=l1033 lab=topl}
+C {lab_pin.sym} 3220 30 0 0 {name=l1034 lab=mgate}
+C {lab_pin.sym} 3180 0 0 0 {name=l1035 lab=vcpb}
+C {lab_pin.sym} 3220 0 0 0 {name=l1036 lab=vdd}
+T {folding cascode, 0.5 um so that o1 barely moves the folding currents} 3260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 160 0 0 {name=M64 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 130 0 0 {name=l1037 lab=topr}
+C {lab_pin.sym} 3220 190 0 0 {name=l1038 lab=o1}
+C {lab_pin.sym} 3180 160 0 0 {name=l1039 lab=vcpb}
+C {lab_pin.sym} 3220 160 0 0 {name=l1040 lab=vdd}
+T {folding cascode, as M63} 3260 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 320 0 0 {name=M65 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 290 0 0 {name=l1041 lab=mgate}
+C {lab_pin.sym} 3220 350 0 0 {name=l1042 lab=botl}
+C {lab_pin.sym} 3180 320 0 0 {name=l1043 lab=vcnb}
+C {lab_pin.sym} 3220 320 0 0 {name=l1044 lab=vss}
+T {mirror cascode, low-voltage, as M63} 3260 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 480 0 0 {name=M66 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 450 0 0 {name=l1045 lab=o1}
+C {lab_pin.sym} 3220 510 0 0 {name=l1046 lab=botr}
+C {lab_pin.sym} 3180 480 0 0 {name=l1047 lab=vcnb}
+C {lab_pin.sym} 3220 480 0 0 {name=l1048 lab=vss}
+T {mirror cascode, as M65} 3260 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 640 0 0 {name=M67 l=1.25u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 610 0 0 {name=l1049 lab=botl}
+C {lab_pin.sym} 3220 670 0 0 {name=l1050 lab=vss}
+C {lab_pin.sym} 3180 640 0 0 {name=l1051 lab=mgate}
+C {lab_pin.sym} 3220 640 0 0 {name=l1052 lab=vss}
+T {mirror, W/L 8 keeps its Vgs above both saturation voltages at ff, 105 C} 3260 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 800 0 0 {name=M68 l=1.25u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 770 0 0 {name=l1053 lab=botr}
+C {lab_pin.sym} 3220 830 0 0 {name=l1054 lab=vss}
+C {lab_pin.sym} 3180 800 0 0 {name=l1055 lab=mgate}
+C {lab_pin.sym} 3220 800 0 0 {name=l1056 lab=vss}
+T {mirror, as M67} 3260 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 960 0 0 {name=M73 l=1.25u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 930 0 0 {name=l1057 lab=dump}
+C {lab_pin.sym} 3220 990 0 0 {name=l1058 lab=vss}
+C {lab_pin.sym} 3180 960 0 0 {name=l1059 lab=o1}
+C {lab_pin.sym} 3220 960 0 0 {name=l1060 lab=vss}
+T {output sink at about the density of M67, so o1 sits near mgate} 3260 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1120 0 0 {name=M74 l=0.5u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1090 0 0 {name=l1061 lab=vdd}
+C {lab_pin.sym} 3220 1150 0 0 {name=l1062 lab=dump}
+C {lab_pin.sym} 3180 1120 0 0 {name=l1063 lab=vbp}
+C {lab_pin.sym} 3220 1120 0 0 {name=l1064 lab=vdd}
+T {output source, I_cp as M24, so the buffer can hold a whole pump current} 3260 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=M69 l=0.5u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -30 0 0 {name=l1065 lab=vcnb}
+C {lab_pin.sym} 4020 30 0 0 {name=l1066 lab=vss}
+C {lab_pin.sym} 3980 0 0 0 {name=l1067 lab=vcnb}
+C {lab_pin.sym} 4020 0 0 0 {name=l1068 lab=vss}
+T {cascode bias, about ten times the density of M65} 4060 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 160 0 0 {name=M70 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 130 0 0 {name=l1069 lab=vdd}
+C {lab_pin.sym} 4020 190 0 0 {name=l1070 lab=vcnb}
+C {lab_pin.sym} 3980 160 0 0 {name=l1071 lab=vbp}
+C {lab_pin.sym} 4020 160 0 0 {name=l1072 lab=vdd}
+T {I_cp/8 into M69, as M32} 4060 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 320 0 0 {name=M71 l=0.5u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 290 0 0 {name=l1073 lab=vdd}
+C {lab_pin.sym} 4020 350 0 0 {name=l1074 lab=vcpb}
+C {lab_pin.sym} 3980 320 0 0 {name=l1075 lab=vcpb}
+C {lab_pin.sym} 4020 320 0 0 {name=l1076 lab=vdd}
+T {cascode bias, about ten times the density of M63} 4060 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 480 0 0 {name=M72 l=1.25u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 450 0 0 {name=l1077 lab=vcpb}
+C {lab_pin.sym} 4020 510 0 0 {name=l1078 lab=vss}
+C {lab_pin.sym} 3980 480 0 0 {name=l1079 lab=vbn}
+C {lab_pin.sym} 4020 480 0 0 {name=l1080 lab=vss}
+T {I_cp/8 out of M71, as M34} 4060 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 720 0 0 {name=C12 model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 690 0 0 {name=l1081 lab=o1}
+C {lab_pin.sym} 4000 750 0 0 {name=l1082 lab=cz}
+T {Miller capacitor, 1.5 pF, for a single overshoot at code 31} 4040 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4000 880 0 0 {name=R1 w=0.5u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4000 850 0 0 {name=l1083 lab=cz}
+C {lab_pin.sym} 4000 910 0 0 {name=l1084 lab=dump}
+T {about 1 kohm, near 1/gm of M73 at code 31, moves the zero into the left half-plane} 4040 860 0 0 0.2 0.2 {}
+T {BUFFER BIAS} 3960 -120 0 0 0.4 0.4 {}
