@@ -8,7 +8,8 @@ CORNER ?= tt
 # the target behind as up to date.
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists coil layout test lock plots bringup clean osc-tables logic flow model-crossings crossings
+.PHONY: all netlists coil layout test lock plots bringup clean osc-tables logic flow model-crossings crossings \
+  cp-terms
 
 all: netlists coil layout
 
@@ -131,6 +132,19 @@ model-crossing-%:
 	SIGNOFF_CORNER=$* $(model_$*) SIGNOFF_CAP=typ SIGNOFF_HBT=typ SIGNOFF_DIR=build/work/model_$* \
 	  $(PYTHON) benches/model_bench.py > build/crossings/model_$*.txt 2>&1; \
 	  status=$$?; cat build/crossings/model_$*.txt; exit $$status
+
+# PUMP STATIC ERROR BY TERM
+# The dump buffer's offset over 0.35 V to vdd - 0.35 V, and the static error at code 0 split into buffer, switch
+# charge and mismatch, at tt and at the slow corner's process and passives at -40 C and 1.14 V. A few minutes of CPU.
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+SLOW_COLD := SIGNOFF_PROCESS=ss SIGNOFF_VDD=1.14 SIGNOFF_TEMP=-40 SIGNOFF_RES=wcs SIGNOFF_CAP=wcs SIGNOFF_HBT=typ
+
+cp-terms: netlists
+	$(PYTHON) benches/run_deck.py benches/tb_cp_buffer.sp --corner tt --cells pll_cp pll_bias --include $(STDCELLS)
+	$(SLOW_COLD) $(PYTHON) benches/run_deck.py benches/tb_cp_buffer.sp --corner slow_cold --cells pll_cp pll_bias \
+	  --include $(STDCELLS)
+	$(PYTHON) benches/cp_terms.py tt
+	$(PYTHON) benches/cp_terms.py slow_cold
 
 clean:
 	rm -rf build
