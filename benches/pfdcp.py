@@ -439,8 +439,9 @@ def _held_longer(here, code, level, steps, requested):
             for index in late:
                 step = by_offset[requested[index]]
                 steps[index] = dict(step, charges=latest_agreeing(step["series"], slopes[index]))
+            # the longer holds change the curve's local slope, and with it the allowance of every other offset
             spread = window_spread(steps)
-            late = [index for index in late if spread[index][0] > spread[index][1]]
+            late = [index for index, (difference, allowed) in enumerate(spread) if difference > allowed]
             if not late:
                 break
     return steps

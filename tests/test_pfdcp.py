@@ -439,3 +439,32 @@ def test_far_lock_point_that_never_settles_fails(monkeypatch):
     monkeypatch.setattr(pfdcp, "_steps", steps)
     with pytest.raises(MeasureError):
         pfdcp.lock_point({"vdd": 1.14}, 0, 0.72, pfdcp.END_OFFSETS)
+
+
+def test_longer_hold_rejudges_the_other_offsets(monkeypatch):
+    # The first run's window pair at +10 ps is off by 0.4 fC, which steepens the curve at +30 ps and widens that
+    # offset's allowance. Once +10 ps is held longer, the windows at +30 ps, 0.0375 fC apart, no longer agree.
+    slope = 25e-6
+    holds = []
+
+    def steps(here, code, level, offsets, hold=pfdcp.HOLD):
+        holds.append((tuple(round(offset * 1e12, 3) for offset in offsets), hold))
+        made = []
+        for offset in offsets:
+            charge = slope * offset
+            if hold == pfdcp.HOLD and abs(offset - 10e-12) < 1e-15:
+                pair = [charge - 0.6e-15, charge - 0.2e-15]
+            elif hold == pfdcp.HOLD and abs(offset - 30e-12) < 1e-15:
+                pair = [charge, charge + 0.0375e-15]
+            else:
+                pair = [charge, charge]
+            series = ([charge] * hold)[: hold - 3] + pair
+            made.append({"offset": offset, "charges": pair, "series": series})
+        return made
+
+    monkeypatch.setattr(pfdcp, "_steps", steps)
+    lock, found_slope, found = pfdcp.lock_point({"vdd": 1.2}, 0, 0.45, pfdcp.END_OFFSETS)
+    assert lock == pytest.approx(0.0, abs=1e-15)
+    assert found_slope == pytest.approx(slope, rel=1e-6)
+    assert ((30.0,), pfdcp.HOLD_LONGER[1]) in holds or ((30.0,), pfdcp.HOLD_LONGER[0]) in holds
+    pfdcp.settled(found)
