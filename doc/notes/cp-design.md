@@ -76,7 +76,7 @@ benches/pfdcp.py with the pump driven by pll_pfd and loaded by pll_lf and pll_vf
 | largest kick on vcp or vcn, and what is left 1 ns after the edge, mV | 1.91, 0.10 | 2.68, 0.20 | 1.53, 0.08 | 1.25, 0.03 |
 | CPU, s | 284 (146) | 233 (133) | 366 (160) | 271 |
 
-With the ten mismatch samples of each corner (the kit's mismatch sections, seeds 1 to 10, as signoff runs the row), the static phase error was at most 30.5 ps at tt, 36.8 ps at slow and 37.5 ps at fast, and the spur at most −81.2, −74.9 and −82.7 dBc, with the detector's first reset delay. With the longer reset delay of the lock-point fix (the note on the lock-point gain, attempt 3) the CI run of `signoff run signoff/pll.toml` gives at most 41.1, 47.8 and 44.7 ps and −77.2, −67.1 and −82.0 dBc. With the widened UP source `signoff sim` gives at most 39.2 ps and −76.9 dBc at tt and 47.0 ps and −67.6 dBc at slow; the fast samples were not rerun. With the longer DN mirror it gives at most 45.3 ps and −66.7 dBc at slow over nine samples, and sample 9 gives no figure (see the DN part of the note "pll_cp: UP compliance at ss, 105 °C, 1.14 V with the fast resistors"); tt and fast were not rerun. A sample run takes 90 to 216 s of CPU.
+With the ten mismatch samples of each corner (the kit's mismatch sections, seeds 1 to 10, as signoff runs the row), the static phase error was at most 30.5 ps at tt, 36.8 ps at slow and 37.5 ps at fast, and the spur at most −81.2, −74.9 and −82.7 dBc, with the detector's first reset delay. With the longer reset delay of the lock-point fix (the note on the lock-point gain, attempt 3) the CI run of `signoff run signoff/pll.toml` gives at most 41.1, 47.8 and 44.7 ps and −77.2, −67.1 and −82.0 dBc. With the widened UP source `signoff sim` gives at most 39.2 ps and −76.9 dBc at tt and 47.0 ps and −67.6 dBc at slow; the fast samples were not rerun. With the longer DN mirror it gives at most 45.3 ps and −66.7 dBc at slow over nine samples, and sample 9 gives no figure (see the DN part of the note "pll_cp: UP compliance at ss, 105 °C, 1.14 V with the fast resistors"); tt and fast were not rerun. A sample run took 90 to 216 s of CPU. With the two-stage buffer and the slower DN switch drive `signoff sim signoff/pll.toml pfdcp --corner C --samples 10` gives at most 17.94 ps and −77.0 dBc at tt over nine samples (sample 7 stopped on a bench rule that is mended since, and the mended bench alone on its header and netlist gives 9.44 ps), 27.82 ps and −73.1 dBc at slow, and 31.80 ps and −76.7 dBc at ss, −40 °C, 1.14 V. The fast samples were not rerun. A sample run now takes 215 to 330 s of CPU.
 
 benches/tb_cp_charge.sp drives the pump from kit inverters with equal pulses. Its figures in earlier versions of this note were taken with the first switch drivers and are superseded by pfdcp.
 
