@@ -390,3 +390,81 @@ def test_bracket_rejudges_and_holds_an_earlier_offset_longer(monkeypatch):
     assert lock == pytest.approx(-37e-12, abs=1.5e-12)     # straight lines between points of a convex curve
     assert ((-30.0,), pfdcp.HOLD_LONGER[0]) in holds
     pfdcp.settled(found)
+
+
+# FAR LOCK POINTS
+def drifting_runs(monkeypatch, lock, cycles=6.0, drift=2e-15, slope=17e-6):
+    """pfdcp's transients replaced by a straight charge line through lock, each offset's cycles closing in on it
+    over `cycles` with a start that grows with the offset's distance from zero. Returns the holds asked for."""
+    holds = []
+
+    def steps(here, code, level, offsets, hold=pfdcp.HOLD):
+        holds.append(hold)
+        made = []
+        for offset in offsets:
+            start = drift * abs(offset) / 80e-12
+            series = [slope * (offset - lock) + start * np.exp(-index / cycles) for index in range(1, hold)]
+            made.append({"offset": offset, "charges": series[-2:], "series": series})
+        return made
+
+    monkeypatch.setattr(pfdcp, "_steps", steps)
+    return holds
+
+
+@pytest.mark.parametrize("lock", [79e-12, -79e-12])
+def test_far_lock_point_settles_on_longer_holds(monkeypatch, lock):
+    holds = drifting_runs(monkeypatch, lock)
+    found, slope, steps = pfdcp.lock_point({"vdd": 1.14}, 0, 0.72, pfdcp.END_OFFSETS)
+    assert found == pytest.approx(lock, abs=1.5e-12)
+    assert slope == pytest.approx(17e-6, rel=0.05)
+    assert max(holds) > 16
+    pfdcp.settled(steps)
+
+
+def test_far_lock_point_failed_on_the_first_holds(monkeypatch):
+    drifting_runs(monkeypatch, 79e-12)
+    monkeypatch.setattr(pfdcp, "HOLD_LONGER", (8, 16))
+    with pytest.raises(MeasureError, match="apart"):
+        pfdcp.lock_point({"vdd": 1.14}, 0, 0.72, pfdcp.END_OFFSETS)
+
+
+def test_far_lock_point_that_never_settles_fails(monkeypatch):
+    def steps(here, code, level, offsets, hold=pfdcp.HOLD):
+        made = []
+        for offset in offsets:
+            series = [17e-6 * (offset - 79e-12) + 0.1e-15 * 1.5 ** index * (-1) ** index for index in range(1, hold)]
+            made.append({"offset": offset, "charges": series[-2:], "series": series})
+        return made
+
+    monkeypatch.setattr(pfdcp, "_steps", steps)
+    with pytest.raises(MeasureError):
+        pfdcp.lock_point({"vdd": 1.14}, 0, 0.72, pfdcp.END_OFFSETS)
+
+
+def test_longer_hold_rejudges_the_other_offsets(monkeypatch):
+    # The first run's window pair at +10 ps is off by 0.4 fC, which steepens the curve at +30 ps and widens that
+    # offset's allowance. Once +10 ps is held longer, the windows at +30 ps, 0.0375 fC apart, no longer agree.
+    slope = 25e-6
+    holds = []
+
+    def steps(here, code, level, offsets, hold=pfdcp.HOLD):
+        holds.append((tuple(round(offset * 1e12, 3) for offset in offsets), hold))
+        made = []
+        for offset in offsets:
+            charge = slope * offset
+            if hold == pfdcp.HOLD and abs(offset - 10e-12) < 1e-15:
+                pair = [charge - 0.6e-15, charge - 0.2e-15]
+            elif hold == pfdcp.HOLD and abs(offset - 30e-12) < 1e-15:
+                pair = [charge, charge + 0.0375e-15]
+            else:
+                pair = [charge, charge]
+            series = ([charge] * hold)[: hold - 3] + pair
+            made.append({"offset": offset, "charges": pair, "series": series})
+        return made
+
+    monkeypatch.setattr(pfdcp, "_steps", steps)
+    lock, found_slope, found = pfdcp.lock_point({"vdd": 1.2}, 0, 0.45, pfdcp.END_OFFSETS)
+    assert lock == pytest.approx(0.0, abs=1e-15)
+    assert found_slope == pytest.approx(slope, rel=1e-6)
+    assert ((30.0,), pfdcp.HOLD_LONGER[1]) in holds or ((30.0,), pfdcp.HOLD_LONGER[0]) in holds
+    pfdcp.settled(found)
