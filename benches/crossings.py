@@ -135,10 +135,10 @@ def half_series_resistance(text):
     """The coil's pi model with the series resistors r1 and r2 halved; anything else in it stays."""
     lines, halved = [], 0
     for line in text.splitlines():
-        match = re.match(rf"^(r[12])\s+(\S+)\s+(\S+)\s+({spice.NUMBER})\s*$", line, re.I)
+        match = re.match(rf"^(r[12]\s+\S+\s+\S+\s+(?:\S+\s+r=)?)({spice.NUMBER})\s*$", line, re.I)
         if match:
-            name, plus, minus, value = match.groups()
-            line = f"{name} {plus} {minus} {float(value) / 2:.6g}"
+            start, value = match.groups()
+            line = f"{start}{float(value) / 2:.6g}"
             halved += 1
         lines.append(line)
     if halved != 2 or not re.search(r"(?m)^\.subckt pll_coil\b", text):

@@ -369,7 +369,7 @@ def coil_values(path=spice.ROOT / "build/spice/pll_coil.spice"):
     text = path.read_text()
     values = []
     for name, low, high in (("l1", 0.1e-9, 10e-9), ("r1", 0.01, 100.0)):
-        found = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+({spice.NUMBER})\s*$", text)
+        found = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+(?:\S+\s+r=)?({spice.NUMBER})\s*$", text)
         if not found or not low < float(found[1]) < high:
             raise NoiseBenchError(f"{path} gives no {name}")
         values.append(float(found[1]))

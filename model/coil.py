@@ -26,6 +26,11 @@ LS_WINDOW = (1.10e-9, 1.20e-9)      # tank budget of the PLL architecture, Budge
 BAND_LIMITS = (4.9e9, 5.1e9)        # oscillator range row of the specification
 CORNERS = ("bcs", "typ", "wcs")
 
+# The kit gives no temperature coefficient for TopMetal2, so the series resistors take aluminium's, referred to
+# the temperature at which the sheet resistance is quoted.
+METAL_TC1 = 3.9e-3          # per kelvin
+METAL_TNOM = 27.0           # C
+
 # TopMetal2 layout rules (TM2.a, TM2.b, TM2.bR, Slt.c)
 MIN_WIDTH = 2e-6
 MIN_SPACING = 2e-6
@@ -383,13 +388,16 @@ def spice_model(coil):
         f"spacing {coil.spacing * 1e6:.1f} um on TopMetal2, underpass on TopMetal1",
         f"* L_s {coil.inductance * 1e9:.4f} nH, R_s {coil.resistance:.4f} ohm and Q {coil.quality:.2f} at "
         f"{FREQUENCY / 1e9:g} GHz",
+        f"* R_s follows the temperature with aluminium's {METAL_TC1:g} per kelvin from {METAL_TNOM:g} C, since the "
+        "kit gives none for TopMetal2",
         ".subckt pll_coil p n sub",
+        f".model pll_coil_metal r tc1={METAL_TC1:g} tnom={METAL_TNOM:g}",
     ]
     for section, (start, end) in enumerate((("p", "mid"), ("mid", "n")), start=1):
         lines += [
             f"* {start} to {end}",
             f"l{section} {start} s{section} {value(coil.inductance)}",
-            f"r{section} s{section} {end} {value(coil.resistance)}",
+            f"r{section} s{section} {end} pll_coil_metal r={value(coil.resistance)}",
             f"cs{section} {start} {end} {value(coil.c_s)}",
         ]
         for end_name, node in (("a", start), ("b", end)):

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -256,4 +257,51 @@ def test_spice_model_layout():
     elements = [line.split() for line in lines if line and line[0] in "lrc"]
     assert len(elements) == 18
     assert [e[1:3] for e in elements if e[0].startswith("l")] == [["p", "s1"], ["mid", "s2"]]
-    assert all(float(e[3]) > 0 for e in elements)
+    assert all(float(e[-1].removeprefix("r=")) > 0 for e in elements)
+
+
+# SERIES RESISTANCE AT TEMPERATURE
+def coil_resistance_at(model, temperature, folder):
+    """Resistance from p to n of the written pi model at DC, from ngspice at one temperature."""
+    deck = "\n".join([
+        "* coil series resistance",
+        f'.include "{model}"',
+        "xcoil p 0 0 pll_coil",
+        "vtest p 0 dc 1",
+        f".temp {temperature}",
+        ".control",
+        "op",
+        'echo "rcoil = $&@vtest[i]"',
+        ".endc",
+        ".end",
+        "",
+    ])
+    path = folder / f"coil_{temperature}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=60)
+    found = [line.split("=")[1] for line in result.stdout.splitlines() if line.startswith("rcoil =")]
+    assert result.returncode == 0 and len(found) == 1, result.stdout + result.stderr
+    return -1 / float(found[0])
+
+
+@pytest.fixture(scope="module")
+def written_model(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("coil")
+    out = folder / "pll_coil.spice"
+    subprocess.run([sys.executable, "-m", "model.coil", "--out", str(out), "--pdk-root", str(PDK_ROOT)],
+                   cwd=ROOT, check=True, capture_output=True, timeout=120)
+    return out
+
+
+def test_written_model_refers_its_resistors_to_27_c(written_model):
+    text = written_model.read_text()
+    assert ".model pll_coil_metal r tc1=0.0039 tnom=27" in text
+    series = [line.split() for line in text.splitlines() if line[:2] in ("r1", "r2")]
+    assert [words[3] for words in series] == ["pll_coil_metal"] * 2
+
+
+@pytest.mark.parametrize("temperature, ratio", [(27, 1.0), (105, 1.3042), (-40, 0.7387)])
+def test_written_model_resistance_follows_temperature(written_model, tmp_path, temperature, ratio):
+    nominal = float(re.search(r"R_s ([0-9.]+) ohm", written_model.read_text())[1])
+    measured = coil_resistance_at(written_model, temperature, tmp_path)
+    assert measured == close(2 * nominal * ratio, rel=1e-3)

@@ -116,8 +116,8 @@ def test_bias_start_up_must_fit_the_power_up_step():
 def test_half_series_resistance_halves_both_and_nothing_else():
     text = (CASES / "coil_pi_model.spice").read_text()
     halved = crossings.half_series_resistance(text)
-    assert "r1 s1 mid 2.08139" in halved
-    assert "r2 s2 n 2.08139" in halved
+    assert "r1 s1 mid pll_coil_metal r=2.08139" in halved
+    assert "r2 s2 n pll_coil_metal r=2.08139" in halved
     assert "l1 p s1 1.19869e-09" in halved
     assert "rsi1a x1a sub 2901.79" in halved
     assert len(halved.splitlines()) == len(text.splitlines())
