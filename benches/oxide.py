@@ -142,10 +142,42 @@ def pairs(found):
     return spans
 
 
-def cards(spans):
-    """One .meas a node pair. par() lets ngspice take the difference of nodes that are not saved."""
-    return "\n".join(f".meas tran {PREFIX}{index:04d} max par('abs(v({a})-v({b}))')"
-                     for index, (a, b) in enumerate(spans))
+def cards(spans, start=None):
+    """One .meas a node pair, on a behavioural source that holds the difference, from `start` (s) if given.
+
+    ngspice takes at most 99 par() calls in a deck, fewer than the pairs of one oscillator, so each difference gets
+    its own source and saved node instead.
+    """
+    window = "" if start is None else f" from={start:.6e}"
+    lines = []
+    for index, (a, b) in enumerate(spans):
+        name = f"{PREFIX}{index:04d}"
+        lines += [f"b{name} n{name} 0 v=abs(v({a})-v({b}))", f".save v(n{name})",
+                  f".meas tran {name} max v(n{name}){window}"]
+    return "\n".join(lines)
+
+
+def control(spans, start=None):
+    """The .save cards and the control lines, after `run`, that print each pair's largest difference from `start`.
+
+    Vector arithmetic after the run costs next to nothing, where a behavioural source a pair adds to every time
+    point. The lines print 'oxideNNNN = value', which measures() and worst() read as they read .meas results.
+    """
+    nodes = sorted({node for pair in spans for node in pair if node not in GLOBAL})
+    saves = [".save " + " ".join(f"v({node})" for node in nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+    lines = []
+    mask = ""
+    if start is not None:
+        lines.append(f"let {PREFIX}_late = time ge {start:.6e}")
+        mask = f"*{PREFIX}_late"
+
+    def vector(node):
+        return "0" if node in GLOBAL else f"v({node})"
+
+    for index, (a, b) in enumerate(spans):
+        name = f"{PREFIX}{index:04d}"
+        lines += [f"let {name} = vecmax(abs({vector(a)}-{vector(b)}){mask})", f'echo "{name} = $&{name}"']
+    return "\n".join(saves), "\n".join(lines)
 
 
 def worst(values, spans):

@@ -3,6 +3,7 @@
 import resource
 import sys
 
+import oxide
 import spice
 
 BANDS = 32
@@ -168,6 +169,98 @@ def figures(frequencies):
     return {"fmin_ghz": frequencies[BANDS - 1, 1], "fmax_ghz": frequencies[0, 0], "overlap_mhz": overlap * 1e3}
 
 
+def swings(found, segments):
+    """Least and largest swing a side (V) over the segments, from the peak-to-peak of v(outp)."""
+    values = []
+    for index, (band, _, _, _, _) in enumerate(segments):
+        swing = found.get(f"swing{index:02d}")
+        if swing is None or not swing > 0:
+            raise spice.SimulationError(f"segment {index} (band {band}) has no swing")
+        values.append(swing / 2)
+    return min(values), max(values)
+
+
+# THIN-OXIDE STRESS
+# Every deck of the bench carries one measure a node pair of its sg13_lv devices, so the figure covers the whole
+# run, kicks and pushing included. The band table and pushing runs are read from the end of their start-up, because
+# the off-balance initial condition that starts them throws every node far past anything the circuit can reach.
+OSCILLATOR = "xosc."
+DIVIDER = "xdiv."
+
+
+class Stress:
+    """The node pairs of a deck's thin-oxide devices, and the worst of them over the runs read so far."""
+
+    def __init__(self, text):
+        self.found = oxide.devices(text, spice.ROOT)
+        self.spans = oxide.pairs(self.found)
+        self.worst = {}
+
+    def cards(self, text, start=None):
+        """The deck with its node pairs saved and printed after the run.
+
+        A deck's own .meas cards move into the control section as well, because a deck that holds both .meas cards
+        and a control section runs its transient twice.
+        """
+        if text.count("\n.end\n") != 1:
+            raise spice.SimulationError("deck has no single .end")
+        saves, lines = oxide.control(self.spans, start)
+        body = text.replace("\n.end\n", "\n")
+        measures = [line[1:] for line in body.splitlines() if line.lower().startswith(".meas")]
+        body = "\n".join(line for line in body.splitlines() if not line.lower().startswith(".meas"))
+        if "\n.control\n" in body:
+            if body.count("\n.endc") != 1:
+                raise spice.SimulationError("deck has no single .endc")
+            head, tail = body.split("\n.control\n")
+            tail = tail.replace("\n.endc", "\n" + "\n".join(measures + [lines]) + "\n.endc")
+            return f"{head}\n{saves}\n.control\n{tail}\n.end\n"
+        return "\n".join([body, saves, ".control", "run", *measures, lines, ".endc", ".end", ""])
+
+    def read(self, values):
+        """Fold one run's measures into the worst of the whole deck, the oscillator and the divider."""
+        try:
+            for name, prefix in (("all", ""), ("oscillator", OSCILLATOR), ("divider", DIVIDER)):
+                value, where = block_worst(values, self.spans, self.found, prefix)
+                if name not in self.worst or value > self.worst[name][0]:
+                    self.worst[name] = (value, where)
+        except oxide.OxideError as error:
+            raise spice.SimulationError(f"oxide scan: {error}") from None
+
+
+def block_worst(values, spans, found, prefix):
+    """Largest stress and its device over the devices whose path starts with prefix, from measures of spans."""
+    inside = oxide.pairs([device for device in found if device.path.startswith(prefix)])
+    if not inside:
+        raise oxide.OxideError(f"no sg13_lv device under {prefix!r}")
+    index = {key: number for number, key in enumerate(spans)}
+    renamed = {}
+    for number, key in enumerate(inside):
+        if key not in index:
+            raise oxide.OxideError(f"node pair {' '.join(key)} has no measure")
+        renamed[f"{oxide.PREFIX}{number:04d}"] = values.get(f"{oxide.PREFIX}{index[key]:04d}")
+    return oxide.worst({name: value for name, value in renamed.items() if value is not None}, inside)
+
+
+# KICK START
+
+def kick_starts(here, stress, bands=range(BANDS)):
+    """Every band released and kicked at both edges of the lock window, one transient an edge."""
+    import vco_kick
+
+    middle = here["vdd"] / 2
+    starts = []
+    for edge, sign in enumerate((-1, 1)):
+        text, plan = vco_kick.train_deck(here, middle + sign * WINDOW, bands)
+        name = f"train_{('lo', 'hi')[edge]}"
+        folder = spice.workdir(f"vco/{name}")
+        stress.read(spice.measures(spice.run(stress.cards(text), folder, name)))
+        try:
+            starts += vco_kick.read_train(folder / "train.dat", plan, edge)
+        except vco_kick.KickError as error:
+            raise spice.SimulationError(f"kick train at edge {edge}: {error}") from None
+    return starts
+
+
 def pushing_band(frequencies, target=5.0):
     """The band whose mean over the vctrl levels read lies nearest the target (GHz)."""
     bands = {}
@@ -223,14 +316,15 @@ def pushing_figure(low, high, step=PUSH_SUPPLY):
     return (high - low) * 1e3 / (2 * step)
 
 
-def pushing(here, frequencies):
+def pushing(here, frequencies, stress):
     """Supply pushing on the band nearest 5.0 GHz, vctrl held at the corner's V_mid."""
     band = pushing_band(frequencies)
     folder = spice.workdir("vco")
     readings = []
     for name, supply in (("push_low", here["vdd"] - PUSH_SUPPLY), ("push_high", here["vdd"] + PUSH_SUPPLY)):
-        log = spice.run(pushing_deck(here, band, supply), folder, name)
-        readings.append(pushing_frequency(spice.measures(log)))
+        found = spice.measures(spice.run(stress.cards(pushing_deck(here, band, supply), PUSH_START), folder, name))
+        stress.read(found)
+        readings.append(pushing_frequency(found))
     return band, sum(readings) / 2, pushing_figure(*readings)
 
 
@@ -238,19 +332,39 @@ def main():
     try:
         here = spice.corner()
         text, segments = deck(here)
+        stress = Stress(text)
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        log = spice.run(text, spice.workdir("vco"), "vco")
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        frequencies = table(spice.measures(log), segments)
-        push_band, push_ghz, push = pushing(here, frequencies)
+        found = spice.measures(spice.run(stress.cards(text, START), spice.workdir("vco"), "vco"))
+        stress.read(found)
+        frequencies = table(found, segments)
+        swing_min, swing_max = swings(found, segments)
+        starts = kick_starts(here, stress)
+        push_band, push_ghz, push = pushing(here, frequencies, stress)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     except spice.SimulationError as error:
         sys.exit(str(error))
+
+    import vco_kick
+    dead = vco_kick.dead_bands(starts)
+    slowest = min(starts, key=lambda start: start.growth)
+    for name, (value, where) in stress.worst.items():
+        print(f"oxide {name}: {value:.4f} V across {where}", file=sys.stderr)
+    if dead:
+        print(f"dead bands: {', '.join(map(str, dead))}", file=sys.stderr)
 
     for name, value in figures(frequencies).items():
         print(f"{name} = {value:.4f}")
     for (band, level), value in sorted(frequencies.items()):
         print(f"f_b{band:02d}_{('lo', 'hi')[level]}_ghz = {value:.4f}")
+    print(f"swing_min_v = {swing_min:.4f}")
+    print(f"swing_max_v = {swing_max:.4f}")
+    print(f"dead_bands = {len(dead)}")
+    print(f"kick_least_growth_pct = {100 * slowest.growth:.2f}")
+    print(f"kick_least_growth_band = {slowest.band}")
+    print(f"kick_least_growth_edge = {slowest.edge}")
+    print(f"oxide_v = {stress.worst['all'][0]:.4f}")
+    print(f"oxide_oscillator_v = {stress.worst['oscillator'][0]:.4f}")
+    print(f"oxide_divider_v = {stress.worst['divider'][0]:.4f}")
     print(f"pushing_band = {push_band}")
     print(f"pushing_f_ghz = {push_ghz:.4f}")
     print(f"pushing_mhz_per_v = {push:.1f}")

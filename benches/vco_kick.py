@@ -65,13 +65,13 @@ def envelope(time, wave, start, cycles=CYCLES):
     return np.array(swings), edges[:cycles + 1]
 
 
-def judge(swings):
+def judge(swings, average=AVERAGE):
     """Ratio of the swing at the end of the count to that at its start, and the growth per cycle while small."""
     swings = np.asarray(swings, dtype=float)
-    if swings.ndim != 1 or len(swings) < 2 * AVERAGE or not np.all(swings > 0):
+    if swings.ndim != 1 or len(swings) < 2 * average or not np.all(swings > 0):
         raise KickError(f"envelope unusable: {swings!r}")
-    first = swings[:AVERAGE].mean()
-    last = swings[-AVERAGE:].mean()
+    first = swings[:average].mean()
+    last = swings[-average:].mean()
 
     # Fit the log of the swing only while it is small, since a started tank levels off.
     above = np.flatnonzero(swings > SMALL * KICK)
@@ -166,6 +166,150 @@ def run_one(here, band, edge, level):
     folder = spice.workdir(f"vco_kick/b{band:02d}_{('lo', 'hi')[edge]}")
     spice.run(deck(here, band, level), folder, "kick")
     return read_kick(folder / "kick.dat", band, edge)
+
+
+# QUENCHED TRAIN
+# The vco bench starts every band in one transient a window edge. A conductance across the tank holds it still
+# while the band settles, then lets go, and the kick follows. Six cycles at 6 ps steps keep the two trains near a
+# third of the bench's CPU. Two cycles are averaged at each end, which cancels the divider's beat. At 8 ps the
+# time step collapses on band 0 at fast.
+TRAIN_COUNT = 5
+TRAIN_AVERAGE = 2
+TRAIN_STEP = 6e-12
+FIRST_RELEASE = 0.2e-9
+KICK_DELAY = 60e-12         # after the release, so the conductance has let go
+HOLD = 0.1e-9               # from the end of a count to the band change, so the bank switches on a still tank
+# The bank's bias nodes settle with about 0.7 ns, so two time constants leave every switch set for a small-signal
+# start. The band table waits longer because it reads the frequency to a few MHz.
+TRAIN_SETTLE = 1.5e-9
+QUENCH_EDGE = 50e-12
+# 25 ohm outweighs the core's negative resistance (about -60 ohm at fast) and empties the tank within about 0.1 ns.
+# Its time constant with the tank stays above two time steps, since a stiffer hold rings under trap and stops the
+# run as the hold closes on a full swing.
+QUENCH_RESISTANCE = 25
+
+
+class Release(typing.NamedTuple):
+    band: int
+    switch: float      # band change, with the tank held
+    release: float
+    kick: float
+    stop: float        # end of the count, where the tank is held again
+
+
+class Start(typing.NamedTuple):
+    band: int
+    edge: int
+    first: float
+    last: float
+    ratio: float
+    growth: float
+    frequency: float
+
+
+def train_floor(band):
+    """Floor frequency of a band, that of the band table's segments."""
+    return vco.FLOOR / (1 + vco.FLOOR_SLOPE * band) ** 0.5
+
+
+def train_plan(bands=range(vco.BANDS)):
+    """Releases in Gray order, so one bit moves at a time, each TRAIN_SETTLE after its band change."""
+    order = [band for band in vco.gray(vco.BANDS) if band in bands]
+    plan = []
+    time = 0.0
+    for band in order:
+        if plan:
+            switch = time + HOLD
+            release = switch + TRAIN_SETTLE
+        else:
+            switch, release = time, FIRST_RELEASE
+        kick = release + KICK_DELAY
+        stop = kick + KICK_WIDTH + (TRAIN_COUNT + 1.5) / train_floor(band)
+        plan.append(Release(band, *(round(value, 13) for value in (switch, release, kick, stop))))
+        time = plan[-1].stop
+    return plan
+
+
+def quench_wave(plan):
+    """Control of the quench switch: 1 (held) from each stop to the next release."""
+    points = ["0 1"]
+    for entry in plan:
+        points += [f"{entry.release:.6e} 1", f"{entry.release + QUENCH_EDGE:.6e} 0",
+                   f"{entry.stop:.6e} 0", f"{entry.stop + QUENCH_EDGE:.6e} 1"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def kick_wave(plan):
+    """One KICK_WIDTH current pulse after each release, sized for its band."""
+    points = ["0 0"]
+    for entry in plan:
+        current = kick_charge(entry.band) / KICK_WIDTH
+        points += [f"{entry.kick:.6e} 0", f"{entry.kick + 1e-12:.6e} {current:.6e}",
+                   f"{entry.kick + KICK_WIDTH:.6e} {current:.6e}", f"{entry.kick + KICK_WIDTH + 1e-12:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def train_deck(here, level, bands=range(vco.BANDS)):
+    """Every band at one vctrl level, held, released and kicked in turn; the tank wave goes to train.dat."""
+    vdd = here["vdd"]
+    plan = train_plan(bands)
+    band_points = [(entry.switch, entry.band) for entry in plan]
+    lines = [
+        "* pll_osc kick train",
+        spice.header(),
+        spice.netlist(vco.CELLS),
+        spice.include(*vco.INCLUDES),
+        "vsupply vdd 0 {vdd}",
+        vco.bias(),
+    ]
+    for bit in range(5):
+        points = [(time, vdd * ((band >> bit) & 1)) for time, band in band_points]
+        lines.append(f"vband{bit} drive{bit} 0 {vco.pwl(points)}")
+        lines.append(f"rband{bit} drive{bit} band{bit} 1k")
+    lines += [
+        f"vforce force 0 {level:.4f}",
+        "rforce force vctrl 5k",
+        "xosc vdd 0 ib_osc vctrl outp outn band4 band3 band2 band1 band0 pll_osc",
+        vco.loads(),
+        # A conductance ramped by the control, since an ideal switch's step stops the time step at some corners
+        f"vquench quench 0 {quench_wave(plan)}",
+        f"bquench outp outn i=v(outp,outn)*v(quench)/{QUENCH_RESISTANCE}",
+        f"ikick outn outp {kick_wave(plan)}",
+        ".option method=trap",
+        ".save v(outp) v(outn)",
+        f".tran {TRAIN_STEP:.3e} {plan[-1].stop:.4e} 0 {TRAIN_STEP:.3e}",
+        ".control",
+        "set wr_vecnames",
+        "run",
+        "let tank = v(outp) - v(outn)",
+        "wrdata train.dat tank",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), plan
+
+
+def read_train(path, plan, edge):
+    """One Start for each release of the plan, from the train's differential tank wave."""
+    try:
+        time, waves = measure.read_wrdata(path, ["tank"])
+    except measure.MeasureError as error:
+        raise KickError(str(error)) from None
+    wave = waves["tank"]
+    if len(time) < 2 or time[-1] < plan[-1].stop - 2 * TRAIN_STEP:
+        raise KickError(f"{path} ends at {time[-1] if len(time) else 0:.4e} s, before the last count")
+    starts = []
+    for entry in plan:
+        inside = (time >= entry.kick) & (time <= entry.stop)
+        try:
+            swings, edges = envelope(time[inside], wave[inside], entry.kick + KICK_WIDTH, TRAIN_COUNT)
+        except KickError as error:
+            raise KickError(f"band {entry.band}: {error}") from None
+        ratio, growth = judge(swings, TRAIN_AVERAGE)
+        frequency = TRAIN_COUNT / (edges[-1] - edges[0]) / 1e9
+        starts.append(Start(entry.band, edge, swings[0], swings[-1], ratio, growth, frequency))
+    return starts
 
 
 def band_list(text):
