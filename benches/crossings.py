@@ -195,13 +195,20 @@ def oscillator_run(coil):
     if text.count("\n.end\n") != 1:
         raise CrossingError("vco deck has no single .end")
     text = text.replace("\n.end\n", "\n" + extra + "\n.end\n")
-    found = spice.measures(spice.run(text, spice.workdir("vco"), "vco"))
+    stress = vco.Stress(text)
+    found = spice.measures(spice.run(stress.cards(text, vco.START), spice.workdir("vco"), "vco"))
+    stress.read(found)
     frequencies = vco.table(found, segments)
     swing, slip = swing_and_slip(found, segments)
     band, frequency, push = vco.pushing(here, frequencies)
+    for name, (value, where) in stress.worst.items():
+        print(f"oxide {name}: {value:.4f} V across {where}", file=sys.stderr)
     for name, value in vco.figures(frequencies).items():
         print(f"{name} = {value:.4f}")
     print(f"swing_min_v = {swing:.4f}")
+    print(f"oxide_v = {stress.worst['all'][0]:.4f}")
+    print(f"oxide_oscillator_v = {stress.worst['oscillator'][0]:.4f}")
+    print(f"oxide_divider_v = {stress.worst['divider'][0]:.4f}")
     print(f"count_slip = {slip:.4f}")
     print(f"pushing_band = {band}")
     print(f"pushing_mhz_per_v = {push:.1f}")

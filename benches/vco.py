@@ -181,9 +181,10 @@ def swings(found, segments):
 
 
 # THIN-OXIDE STRESS
-# Every deck of the bench carries one measure a node pair of its sg13_lv devices, so the figure covers the whole
-# run, kicks and pushing included. The band table and pushing runs are read from the end of their start-up, because
-# the off-balance initial condition that starts them throws every node far past anything the circuit can reach.
+# The band table and both kick trains carry one measure a node pair of their sg13_lv devices. The band table is
+# read from the end of its start-up, because the off-balance initial condition that starts it throws every node far
+# past anything the circuit can reach. The pushing runs are left out, since they hold the supply 30 mV outside the
+# corner's.
 OSCILLATOR = "xosc."
 DIVIDER = "xdiv."
 
@@ -316,15 +317,14 @@ def pushing_figure(low, high, step=PUSH_SUPPLY):
     return (high - low) * 1e3 / (2 * step)
 
 
-def pushing(here, frequencies, stress):
+def pushing(here, frequencies):
     """Supply pushing on the band nearest 5.0 GHz, vctrl held at the corner's V_mid."""
     band = pushing_band(frequencies)
     folder = spice.workdir("vco")
     readings = []
     for name, supply in (("push_low", here["vdd"] - PUSH_SUPPLY), ("push_high", here["vdd"] + PUSH_SUPPLY)):
-        found = spice.measures(spice.run(stress.cards(pushing_deck(here, band, supply), PUSH_START), folder, name))
-        stress.read(found)
-        readings.append(pushing_frequency(found))
+        log = spice.run(pushing_deck(here, band, supply), folder, name)
+        readings.append(pushing_frequency(spice.measures(log)))
     return band, sum(readings) / 2, pushing_figure(*readings)
 
 
@@ -339,7 +339,7 @@ def main():
         frequencies = table(found, segments)
         swing_min, swing_max = swings(found, segments)
         starts = kick_starts(here, stress)
-        push_band, push_ghz, push = pushing(here, frequencies, stress)
+        push_band, push_ghz, push = pushing(here, frequencies)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     except spice.SimulationError as error:
         sys.exit(str(error))

@@ -93,6 +93,83 @@ def test_table_refuses_a_stopped_tank(swing):
         vco.table(found, segments)
 
 
+# SWING AND THIN-OXIDE STRESS
+SEGMENTS = [(0, 0.45, 0.0, 5e-9, 9e-9), (31, 0.45, 9e-9, 11e-9, 15e-9), (31, 0.75, 15e-9, 35e-9, 39e-9)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_swings_take_half_the_least_and_largest_peak_to_peak(order):
+    values = [0.9, 1.1, 0.7][::order]
+    found = {f"swing{index:02d}": value for index, value in enumerate(values)}
+    assert vco.swings(found, SEGMENTS) == (pytest.approx(0.35), pytest.approx(0.55))
+
+
+@pytest.mark.parametrize("found", [{"swing00": 0.9, "swing01": 1.1}, {"swing00": 0.9, "swing01": 1.1, "swing02": 0.0}])
+def test_swings_refuse_a_missing_or_empty_segment(found):
+    with pytest.raises(spice.SimulationError):
+        vco.swings(found, SEGMENTS)
+
+
+BLOCKS_DECK = """* two blocks
+.subckt cell a b
+xm1 a b 0 0 sg13_lv_nmos w=1u l=0.13u
+.ends cell
+xosc.xbank p q cell
+xosc n1 n2 cell
+xdiv n3 n4 cell
+.end
+"""
+
+
+def stress_values(spans, osc, div):
+    """Measures of every pair: osc on the pairs of the oscillator's devices, div on the divider's, 0.1 elsewhere."""
+    values = {}
+    for index, (pair, where) in enumerate(spans.items()):
+        values[f"oxide{index:04d}"] = osc if where.startswith("xosc.") else div if where.startswith("xdiv.") else 0.1
+    return values
+
+
+@pytest.mark.parametrize("osc, div", [(1.4, 1.1), (1.1, 1.4)])
+def test_block_worst_keeps_each_block_apart(osc, div):
+    found = vco.oxide.devices(BLOCKS_DECK, ".")
+    spans = vco.oxide.pairs(found)
+    values = stress_values(spans, osc, div)
+    assert vco.block_worst(values, spans, found, "xosc.")[0] == pytest.approx(osc)
+    assert vco.block_worst(values, spans, found, "xdiv.") == (pytest.approx(div), "xdiv.xm1 dg")
+    assert vco.block_worst(values, spans, found, "")[0] == pytest.approx(max(osc, div))
+
+
+def test_block_worst_refuses_a_missing_measure_or_block():
+    found = vco.oxide.devices(BLOCKS_DECK, ".")
+    spans = vco.oxide.pairs(found)
+    values = stress_values(spans, 1.0, 1.0)
+    values.pop(next(iter(values)))
+    with pytest.raises(vco.oxide.OxideError):
+        vco.block_worst(values, spans, found, "")
+    with pytest.raises(vco.oxide.OxideError):
+        vco.block_worst(stress_values(spans, 1.0, 1.0), spans, found, "xbias.")
+
+
+def test_stress_cards_move_measures_after_the_run():
+    stress = vco.Stress(BLOCKS_DECK)
+    text = stress.cards(BLOCKS_DECK.replace("\n.end\n", "\n.tran 1p 1n\n.meas tran top max v(p)\n.end\n"), 1e-10)
+    lines = text.splitlines()
+    assert not any(line.startswith(".meas") for line in lines)
+    assert lines.index(".control") < lines.index("run") < lines.index("meas tran top max v(p)") < lines.index(".endc")
+    assert "let oxide_late = time ge 1.000000e-10" in lines
+    assert sum(line.startswith("echo \"oxide") for line in lines) == len(stress.spans)
+    assert lines[-1] == ".end"
+
+
+def test_stress_cards_join_an_existing_control_section():
+    stress = vco.Stress(BLOCKS_DECK)
+    deck = BLOCKS_DECK.replace("\n.end\n", "\n.tran 1p 1n\n.control\nrun\nwrdata x.dat v(p)\n.endc\n.end\n")
+    lines = stress.cards(deck).splitlines()
+    assert lines.count("run") == 1 and lines.count(".control") == 1
+    first = next(index for index, line in enumerate(lines) if line.startswith("let oxide0000 ="))
+    assert lines.index("run") < lines.index("wrdata x.dat v(p)") < first < lines.index(".endc")
+
+
 # PRESET FROM THE MODEL
 PRESET = {"band": 15, "icp": 9, "vctrl": 0.62, "c1": 0.621, "kvco": 290e6, "params": {}}
 

@@ -72,3 +72,14 @@ def test_broken_netlists_fail(name, message):
 def test_missing_include_fails():
     with pytest.raises(oxide.OxideError, match="missing"):
         oxide.devices('.include "nowhere.spice"\nx1 a b c d sg13_lv_nmos\n', CASES)
+
+
+def test_known_stress_from_the_control_section(tmp_path):
+    spans = oxide.pairs(scan("deck.spice"))
+    text = (CASES / "deck.spice").read_text().replace('"stub.spice"', f'"{CASES / "stub.spice"}"')
+    text = text.replace('"cells.spice"', f'"{CASES / "cells.spice"}"')
+    saves, lines = oxide.control(spans)
+    deck = "\n".join([text, saves, ".control", "run", lines, ".endc", ".end", ""])
+    value, where = oxide.worst(spice.measures(spice.run(deck, tmp_path)), spans)
+    assert value == pytest.approx(1.1, abs=0.005)
+    assert where == "x1.xp1 dg"

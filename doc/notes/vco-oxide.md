@@ -1,0 +1,53 @@
+# pll_osc: thin-oxide stress
+
+The kit's rating for the sg13_lv devices is in the process specification, a PDF that no tool here can read. Every sg13_lv device is therefore held to 1.32 V (1.2 V plus 10 %) across any two of its terminals.
+
+## Failure
+
+The vco bench now scans every sg13_lv device of its decks (benches/oxide.py) over the band table and both kick trains, and prints the largest voltage across any two terminals as `oxide_v`, with `oxide_oscillator_v` for pll_osc alone and `oxide_divider_v` for pll_div2. The device and terminals behind each go to stderr. At fast (ff, -40 °C, 1.26 V, bcs), before any change, three groups lay above 1.32 V:
+
+| Device | Terminals | Largest voltage | What sits there |
+|---|---|---|---|
+| pll_vco varactor slice 3 (MV3N) | gate to bulk | 1.875 V | gate at tap3 = vdd with the tank swing coupled on top, bulk at vss |
+| pll_vco varactor slice 2 (MV2N) | gate to bulk | 1.73 V | gate at tap2 = 0.86 vdd with the swing |
+| pll_bank bit 4 switch | drain to bulk and to gate | 1.76 V | off plate node at vdd with the plate's share of the swing, gate and bulk at 0 |
+| pll_div2 clock gates (xm3, xm4) | gate to bulk | 1.72 V | tank node at the clock input |
+
+The first row is the whole bench at fast with the former core (`SIGNOFF_CORNER=fast python3 benches/vco.py`, schematic core, extracted bank). The second and third come from a three-band run of the same deck at fast (bands 0, 10 and 31), and the last from the whole bench. The varactors had not been listed before, because the earlier peak readings looked at the bank's switch nodes and the divider's gates alone.
+
+## Cause
+
+Each varactor slice was an sg13_lv_nmos with source and drain on vctrl and its bulk on vss. Its gate is coupled to the tank through 0.34 pF and biased from its tap, so it carries the tap voltage plus nearly the whole swing a side (about 0.6 V at fast). Against the grounded bulk that is up to vdd + 0.6 V. With the bulk on vss, the gate bias would have to stay below about 0.75 V, which puts the slice's transition near vctrl = 0.25 V, far below the lock window.
+
+The bank's off switches see their plate node, lifted to vdd through the bias resistors, with the plate's share of the swing on top (about 0.4 V at fast), against a grounded gate and bulk.
+
+## Fix in pll_vco
+
+Each slice is now an sg13_lv_pmos whose well, source and drain sit together on the coupled node and whose gate is on vctrl. The device then has two electrical terminals only, and the voltage across them is the tap plus the swing less vctrl. A PMOS inverts when its gate is below its channel by a threshold, so the capacitance still falls as vctrl rises and the gain keeps its sign. The taps stay where they were, except tap3, which moved from vdd to 0.95 vdd (RTA split into 70 and 130 um, RTD now fed from the split), because slice 3 reached 1.327 V at fast with tap3 at vdd. The n-well of each slice swings with its node and is reverse-biased against the substrate (at least 0.3 V). Its capacitance to the substrate is not in the device model, and pll_vco is not drawn, so it is not in these figures.
+
+Attempts, from three-band runs of the vco bench's deck (bands 0, 10 and 31 at both edges of the lock window, schematic core, extracted bank, a private script around `vco.deck`), gain across the window in MHz/V:
+
+| Slice | tt: gain, band 0 / 10 / 31 | tt: band 10 at V_mid - 0.15 V (GHz) | Largest stress in pll_vco |
+|---|---|---|---|
+| sg13_lv_nmos 4.3u/0.5u, as before | 361 / 273 / 177 | 4.940 | 1.78 V at tt (gate to bulk) |
+| sg13_hv_nmos 14.2u/0.5u (same gate capacitance) | 148 / 106 / 64 | 4.974 | not held to 1.32 V |
+| sg13_lv_pmos 4.3u/0.5u, well on the node | 268 / 205 / 135 | 4.959 | |
+| sg13_lv_pmos 5.7u/0.5u | 318 / 244 / 161 | 4.920 | 1.17 V at tt (drain to gate) |
+| sg13_lv_pmos 6.4u/0.5u, tap3 at vdd, with the bank of attempt 1 below | | | 1.327 V at fast (drain to gate of MV3P), whole bench |
+| sg13_lv_pmos 6.4u/0.5u, tap3 at 0.95 vdd, kept | 335 / 263 / 174, whole bench | 4.905, whole bench | 1.115 / 1.058 / 1.215 V at tt / slow / fast, 1.050 V at ss, -40 °C, 1.14 V |
+
+The thick-oxide NMOS has a threshold near 0.7 V, so its transitions fall below the window and its gain there is 40 % of the former slice's. The PMOS at 6.4 um gives band 10's tuning curve at tt within 1 % of the former one, about 40 MHz lower (vctrl from 0.35 to 0.85 V, seven levels, one transient each):
+
+| vctrl (V) | 0.35 | 0.45 | 0.525 | 0.60 | 0.675 | 0.75 | 0.85 |
+|---|---|---|---|---|---|---|---|
+| former NMOS slice, f (GHz) | 4.9145 | 4.9392 | 4.9611 | 4.9830 | 5.0038 | 5.0220 | 5.0425 |
+| PMOS slice 6.4 um, f (GHz) | 4.8742 | 4.8994 | 4.9213 | 4.9425 | 4.9622 | 4.9798 | 5.0000 |
+| former, gain from the level below (MHz/V) | | 246 | 292 | 293 | 276 | 243 | 206 |
+| PMOS 6.4 um, gain (MHz/V) | | 252 | 291 | 284 | 262 | 235 | 202 |
+
+## The bank: not fixed
+
+Three attempts lowered the off bias of the bank's switch nodes. Each fed the source and well of the bit inverters' PMOS from a bias below vdd (the bank's supply pin renamed voff in the schematic and the layout script, so `make layout` and `signoff run signoff/bank.toml` ran on the drawn bank). DRC and LVS passed, and bank_ratio fell from 3.20 / 3.37 / 3.01 to 3.07 / 3.24 / 2.89 at tt / slow / fast with voff at 0.55 vdd, because the junctions see less reverse bias.
+
+| Attempt | voff | Bank stress at fast | What went wrong |
+|---|---|---|---|
