@@ -24,9 +24,9 @@ At 1.2 V the pairs take most of the supply, so the tank runs voltage-limited (ab
 
 ## Varactors
 
-Each side has three MOS varactor slices of sg13_lv_nmos with rfmode=1 (4.3u/0.5u, 4 fingers). Source and drain of every slice sit on vctrl and the bulk on vss. The gate is coupled to its tank node through CV (15 x 15 um cap_cmim, 0.34 pF) and biased through RV (21 kohm rppd) from its own tap: tap1 (0.71 vdd) for slice 1, tap2 (0.86 vdd) for slice 2 and tap3 (vdd) for slice 3. tap1 and tap2 come from the rppd divider RTA, RTB, RTC (1.6 uA), and tap3 from vdd through RTD (150 kohm, no DC current). Each tap has an 8.2 pF cap_cmim to vss (CT1 to CT3), which filters the divider's noise and supply ripple above about 90 kHz. The taps settle to 1 mV within 13 us of the supply (see the note on supply pushing).
+Each side has three MOS varactor slices of sg13_lv_pmos with rfmode=1 (6.4u/0.5u, 4 fingers). The gate of every slice sits on vctrl. Its source, drain and n-well are tied together, coupled to the tank node through CV (15 x 15 um cap_cmim, 0.34 pF) and biased through RV (21 kohm rppd) from the slice's own tap: tap1 (0.71 vdd) for slice 1, tap2 (0.86 vdd) for slice 2 and tap3 (0.95 vdd) for slice 3. tap1 and tap2 come from the rppd divider RTA, RTF, RTB, RTC (1.6 uA). tap3 comes through RTD (150 kohm, no DC current) from the node between RTA and RTF. Each tap has an 8.2 pF cap_cmim to vss (CT1 to CT3), which filters the divider's noise and supply ripple above about 90 kHz. The taps settle to 1 mV within 13 us of the supply (see the note on supply pushing).
 
-A slice changes from inversion to depletion when vctrl rises past its gate bias less a threshold, so its capacitance falls with vctrl and the frequency rises. The three taps place the three transitions about 0.18 V apart, the middle one near V_mid, and the tank swing on the gates spreads each transition further, so the sum tunes smoothly over the whole control range. The taps are fractions of vdd, so the tuning curve follows V_mid = vdd/2 with the supply. vctrl drives only the channels of the six slices, and no DC current flows into it.
+A slice inverts when vctrl lies below its node by more than a threshold. As vctrl rises the slice moves from inversion to depletion, so its capacitance falls and the frequency rises. Only two terminals of a slice are apart, and the voltage between them is the tap plus the swing less vctrl, at most 1.22 V at fast, inside the 1.32 V that the thin oxide is held to (see the note on thin-oxide stress). The slices were sg13_lv_nmos with the gate on the tap and the bulk on vss until that note, and the PMOS slices at 6.4 um give the same gain. The three taps place the three transitions about 0.18 V apart, the middle one near V_mid, and the tank swing on the gates spreads each transition further, so the sum tunes smoothly over the whole control range. The taps are fractions of vdd, so the tuning curve follows V_mid = vdd/2 with the supply. vctrl drives only the channels of the six slices, and no DC current flows into it.
 
 ## Bank
 
@@ -49,7 +49,7 @@ The table gives the capacitance of one side at typical. The total comes from the
 | bank on (band 31) | 0.70 |
 | total at V_mid, band 0 / 16 / 31 | 0.70 / 0.94 / 1.17 |
 
-The fixed part and the totals were 0.10 pF lower before the cross-coupled NMOS was doubled, and the present figures are scaled from the band table by 1/f² (tb_vco_caps.sp was not rerun). The bank off is 0.08 pF below the 0.31 pF of the tank budget (PLL architecture, Budgets) and the fixed part 0.14 pF above its 0.25 pF, so 5.0 GHz now sits at band 10 rather than near band 16. C_on/C_off of the bank is 3.0. The varactor slope over the lock window is 94 to 101 fF/V a side, read from the band table at bands 0, 16 and 31.
+The fixed part and the totals were 0.10 pF lower before the cross-coupled NMOS was doubled, and the present figures are scaled from the band table by 1/f² (tb_vco_caps.sp was not rerun). They also predate the PMOS varactor slices, which lowered band 10 at typical by about 1 %. The bank off is 0.08 pF below the 0.31 pF of the tank budget (PLL architecture, Budgets) and the fixed part 0.14 pF above its 0.25 pF, so 5.0 GHz now sits at band 10 rather than near band 16. C_on/C_off of the bank is 3.0. The varactor slope over the lock window is 94 to 101 fF/V a side, read from the band table at bands 0, 16 and 31.
 
 ## Testbench
 
@@ -60,7 +60,9 @@ benches/vco.py reads the whole band table in one transient per corner. pll_osc i
 - The bands go in Gray order. The wait after a change is 1.1 ns plus 1.0 ns for each bit position above bit 0, and 18 ns after the vctrl step (see the note on band settling).
 - Each reading is 16 periods of v(outp) - v(outn) between two `.meas ... when v(outp)=v(outn)` crossings. The bench fails when a measure finds no crossing, or when a window runs past its segment. The segment length allows 17 periods at a floor frequency 7 % below the slow corner.
 
-The bench prints fmin_ghz (band 31 at V_mid + 0.15 V), fmax_ghz (band 0 at V_mid - 0.15 V), overlap_mhz (the least f(band k + 1, V_mid + 0.15 V) - f(band k, V_mid - 0.15 V)), f_bNN_lo_ghz and f_bNN_hi_ghz for every band, and cpu_s, the CPU time of the ngspice runs. The ngspice logs stay in the run folder.
+The bench prints fmin_ghz (band 31 at V_mid + 0.15 V), fmax_ghz (band 0 at V_mid - 0.15 V), overlap_mhz (the least f(band k + 1, V_mid + 0.15 V) - f(band k, V_mid - 0.15 V)), f_bNN_lo_ghz and f_bNN_hi_ghz for every band, swing_min_v and swing_max_v (the least and largest swing a side over every reading, half the peak-to-peak of v(outp)), and cpu_s, the CPU time of the ngspice runs. The ngspice logs stay in the run folder.
+
+After the band table, one transient at each edge of the lock window starts every band from a 10 mV kick a side with the tank held between bands, and the bench prints dead_bands and the slowest band's growth (see the note on the kick inside the vco bench). The band table and both kick trains also carry the thin-oxide scan of benches/oxide.py, and the bench prints oxide_v (every sg13_lv device of the deck), oxide_oscillator_v (pll_osc) and oxide_divider_v (pll_div2), with the worst device and terminals on stderr (see the note on thin-oxide stress).
 
 After the band table, two short runs on the band nearest 5.0 GHz at V_mid (pushing_band) hold vctrl at the corner's V_mid and set the supply 30 mV below and above the corner's vdd. Each starts from its own operating point, so the filtered taps start settled, and each reads 64 periods after 8 ns. pushing_mhz_per_v is the frequency change over the 60 mV step, and pushing_f_ghz the mean of the two readings.
 
@@ -70,23 +72,24 @@ SIGNOFF_CORNER=slow python3 benches/vco.py
 
 ## Results
 
-All figures come from the schematic (pll_vco and pll_bank netlists, the coil model of model/coil.py), from one run of benches/vco.py at each corner. CPU is that of the ngspice run on one core. Repeated runs of one short deck on this shared machine differed by up to a factor of 1.6 in CPU time, so the 4 minutes a corner has little margin at the high end.
+All figures come from the schematic core (pll_vco netlist, the coil model of model/coil.py with R_s at the corner's temperature) with the extracted bank, from `signoff sim signoff/pll.toml vco --corner CORNER` and, for the cold crossing, `--corner slow --at temp=-40 --at vdd=1.14`. CPU is that of the ngspice runs on one core and includes the kick trains and the pushing runs.
 
-| Corner | fmin_ghz (max 4.9) | fmax_ghz (min 5.1) | overlap_mhz (min 10) | least overlap at | CPU s |
-|---|---|---|---|---|---|
-| tt | 4.291 | 5.449 | 23.8 | bands 23/24 | 158 |
-| slow | 4.216 | 5.523 | 18.1 | bands 15/16 | 145 |
-| fast | 4.360 | 5.370 | 28.2 | bands 23/24 | 157 |
+| Corner | fmin_ghz (max 4.9) | fmax_ghz (min 5.1) | overlap_mhz (min 10) | least overlap at | swing_min_v / swing_max_v | dead_bands | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 4.216 | 5.442 | 24.2 | bands 29/30 | 0.460 / 0.513 | 0 | 258 |
+| slow | 4.141 | 5.543 | 28.0 | bands 25/26 | 0.312 / 0.444 | 0 | 249 |
+| fast | 4.236 | 5.281 | 25.4 | bands 23/24 | 0.529 / 0.552 | 0 | 284 |
+| ss, -40 °C, 1.14 V, wcs | 4.193 | 5.605 | 15.1 | bands 7/8 | 0.414 / 0.481 | 0 | 254 |
 
-The CPU column includes the two pushing runs. At typical, 5.0 GHz lies in band 10 (4.950 to 5.031 GHz across the lock window) at every corner, the band step near 5 GHz is 38 to 57 MHz and the gain across the window of band 10 is 271 MHz/V. The gain falls from 336 MHz/V at band 0 to 182 MHz/V at band 31, as the tank capacitance grows.
+At typical, 5.0 GHz lies in band 9 (4.952 to 5.035 GHz across the lock window), the band step near 5 GHz is 47 MHz and the gain across the window of band 9 is 277 MHz/V. The gain falls from 335 MHz/V at band 0 to 174 MHz/V at band 31, as the tank capacitance grows. 5.0 GHz lies in band 9 at slow and band 7 at fast.
 
 | Corner | pushing_band | pushing_f_ghz | pushing_mhz_per_v |
 |---|---|---|---|
-| tt | 10 | 4.995 | -635 |
-| slow | 10 | 4.996 | -605 |
-| fast | 10 | 4.986 | -582 |
+| tt | 9 | 4.999 | -663 |
+| slow | 9 | 5.022 | -612 |
+| fast | 7 | 5.004 | -699 |
 
-The step into an odd band is smaller than the step into an even band (for example 45 and 56 MHz around band 12 at typical). The bias resistor of bit 0 is 16 times longer than that of bit 4, so its own capacitance adds more to the bit 0 switch nodes than their weight, and bit 0 moves less capacitance than its share. The least overlap falls on a step into an even band, and it stays 8 MHz or more above its limit at every corner.
+The step into an odd band is smaller than the step into an even band (for example 45 and 56 MHz around band 12 at typical). The bias resistor of bit 0 is 16 times longer than that of bit 4, so its own capacitance adds more to the bit 0 switch nodes than their weight, and bit 0 moves less capacitance than its share. The least overlap stays 14 MHz or more above its limit at every corner and 5 MHz above it at the cold crossing (15.1 MHz at bands 7/8). The crossing run of the former core (NMOS slices, R_s at its 27 °C value) read 24.1 MHz there, and the cause of the drop has not been traced.
 
 ## Tuning curves
 
@@ -98,13 +101,14 @@ benches/vco_curves.py ramps vctrl from 0.2 to 1.0 V and back on every band, in o
 
 | Cell | MOS | cap_cmim | rppd | cap_cpara (estimates) | Total |
 |---|---|---|---|---|---|
-| pll_vco | 12 | 10 | 11 | 2 | 35 |
+| pll_vco | 12 | 10 | 12 | 2 | 36 |
 | pll_bank | 15 | 10 | 10 | 10 | 45 |
 
 ## Open points
 
 - The tail runs at about 1.7 mA at typical, not the 2 mA of the power budget (PLL architecture, Budgets), because the tank is voltage-limited (see the note on the core that did not start).
 - With every bit off the bank Q is 11 at 5 GHz, which costs tank Q in the upper bands (see the note on bank losses).
-- The bench CPU time at typical reached 226 s in one run before the pushing runs were added, against the 4 minutes a corner of the PLL architecture, Verification. The last runs took 145 to 158 s with them.
+- The bench CPU time with the kick trains is 249 to 284 s a corner.
+- The off plates of the bank still see up to 1.76 V at fast (see the note on thin-oxide stress).
 - Supply pushing is -580 to -635 MHz/V on band 10. The tap filters take the taps' share out above about 90 kHz, but the core's share stays (see the note on supply pushing).
 - The bank is still the schematic with estimated wire loads. The extracted bank will move the band table, and the floor frequency of the bench (5.1 GHz for band 0) leaves 7 % for that.

@@ -13,7 +13,7 @@ The vco bench now scans every sg13_lv device of its decks (benches/oxide.py) ove
 | pll_bank bit 4 switch | drain to bulk and to gate | 1.76 V | off plate node at vdd with the plate's share of the swing, gate and bulk at 0 |
 | pll_div2 clock gates (xm3, xm4) | gate to bulk | 1.72 V | tank node at the clock input |
 
-The first row is the whole bench at fast with the former core (`SIGNOFF_CORNER=fast python3 benches/vco.py`, schematic core, extracted bank). The second and third come from a three-band run of the same deck at fast (bands 0, 10 and 31), and the last from the whole bench. The varactors had not been listed before, because the earlier peak readings looked at the bank's switch nodes and the divider's gates alone.
+The first row is the whole bench at fast with the former core (`SIGNOFF_CORNER=fast python3 benches/vco.py`, schematic core, extracted bank). The second and third come from a run of the same deck at fast on bands 0 and 31 alone, and the last from the whole bench. The varactors had not been listed before, because the earlier peak readings looked at the bank's switch nodes and the divider's gates alone.
 
 ## Cause
 
@@ -47,7 +47,28 @@ The thick-oxide NMOS has a threshold near 0.7 V, so its transitions fall below t
 
 ## The bank: not fixed
 
-Three attempts lowered the off bias of the bank's switch nodes. Each fed the source and well of the bit inverters' PMOS from a bias below vdd (the bank's supply pin renamed voff in the schematic and the layout script, so `make layout` and `signoff run signoff/bank.toml` ran on the drawn bank). DRC and LVS passed, and bank_ratio fell from 3.20 / 3.37 / 3.01 to 3.07 / 3.24 / 2.89 at tt / slow / fast with voff at 0.55 vdd, because the junctions see less reverse bias.
+Four attempts lowered the off bias of the bank's switch nodes. Each fed the source and well of the bit inverters' PMOS from a bias voff below vdd, made in pll_vco (the bank's supply pin renamed voff in the schematic and the layout script). `make layout` and `signoff run signoff/bank.toml` passed on the drawn bank (DRC, LVS), and bank_ratio fell from 3.20 / 3.37 / 3.01 to 3.07 / 3.24 / 2.89 at tt / slow / fast with voff at 0.55 vdd, because the junctions see less reverse bias.
 
-| Attempt | voff | Bank stress at fast | What went wrong |
+| Attempt | voff | Largest bank stress at fast | What went wrong |
 |---|---|---|---|
+| 1 | 0.55 vdd from the tap divider (RTC split into 230 and 770 um), 8.2 pF | 1.305 V (gate to bulk of bit 1's on switch, vdd plus the ripple through its 1 kohm drive) | fmax 5.239 GHz, overlap 13.5 MHz (25.3 before), gain across the window 182 to 312 MHz/V from band to band. voff sagged from 0.691 to 0.612 V over twelve band changes, since the divider (about 180 kohm) refills 8.2 pF in 1.5 µs, and the PMOS pull-up at 0.69 V left the nodes short of voff (bit 0 at 0.48 V on average in band 2's reading). |
+| 2 | 0.65 vdd from the divider (RTC split into 90 and 910 um) | not run | voff sagged from 0.817 to 0.729 V over twelve bands, bit 0 at 0.68 of 0.81 V in band 2's reading |
+| 3 | 0.55 vdd from an ideal source in a private pll_osc | 1.304 V | none at fast: fmax 5.247 GHz, overlap 26.4 MHz, dead_bands 0. A stiff voff is enough there. |
+| 4 | an NMOS follower from tap3 (10u/0.5u, 68 kohm load, 8.2 pF): 0.65 / 0.73 / 0.82 V at ss, -40 °C / slow / fast | not run | voff sagged by only 30 to 45 mV over twelve bands, but at ss the PMOS pull-up barely conducts with 0.65 to 0.73 V on its source: bit 0 reached 0.37 of 0.73 V at slow and 0.02 of 0.65 V at ss, -40 °C in band 2's reading |
+
+Attempt 1 and 3 are whole vco bench runs at fast (`SIGNOFF_CORNER=fast python3 benches/vco.py` on the edited cells, and the same bench with pll_osc replaced for attempt 3). Attempts 2 and 4 are a private probe of the band table's first twelve bands at V_mid - 0.15 V with voff and the switch nodes saved. The bank and pll_vco went back to the committed state after each.
+
+The bank's off nodes need a pull-up that reaches a level near 0.55 vdd within the band table's wait at every corner, from a source that does not sag. A PMOS with its source at that level is too weak at ss. Per-bit devices in the drawn bank (for example an NMOS with its gate at vdd between the inverter and the bias resistors, so the node stops a threshold below vdd, with a small bleed to hold the level) are the next step, and they were not tried for lack of time. The bank's off switches therefore still see more than 1.32 V.
+
+## Figures
+
+From `signoff sim signoff/pll.toml vco --corner CORNER` and the cold crossing (`--corner slow --at temp=-40 --at vdd=1.14`), schematic core with the extracted bank, over the band table and both kick trains:
+
+| Corner | oxide_v | pll_vco, worst | pll_bank, worst | pll_div2, worst |
+|---|---|---|---|---|
+| tt | 1.662 | 1.115 V, MV3P drain to gate | 1.662 V, bit 2 switch drain to bulk | 1.613 V, xm4 gate to bulk |
+| slow | 1.542 | 1.058 V, MV3P drain to gate | 1.542 V, bit 1 switch drain to bulk | 1.492 V, xm4 gate to bulk |
+| fast | 1.756 | 1.215 V, MV3P drain to gate | 1.756 V, bit 4 switch drain to bulk | 1.701 V, xm4 gate to bulk |
+| ss, -40 °C, 1.14 V, wcs | 1.574 | 1.050 V, MV3N drain to gate | 1.574 V, bit 3 switch drain to bulk | 1.541 V, xm4 gate to bulk |
+
+pll_div2's clock gates (xm3, xm4) carry the tank node against a grounded bulk. They belong to the divider, whose gates are to be biased below vdd there. The vco crossing deck at ff, 105 °C, 1.14 V with bcs passives (`python3 benches/crossings.py --blocks pll_vco --crossings ff_bcs_hot_low --no-half-rs`) read 1.562 V on the bank and 1.505 V on pll_div2, with its pushing runs included.
