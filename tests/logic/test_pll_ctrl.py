@@ -590,6 +590,10 @@ async def count_register(bench):
         await bench.write(CTRL, RUN)
         count = await bench.read(COUNT)
         bench.check(count is not None and abs(signed8(count)) <= 1, f"COUNT {count} in lock")
+        # The shift lands as a lock window opens. Landing inside a window leaves that window a part of the shift,
+        # and the slip sum can end the lock on it.
+        await bench.wait_for(lambda: bench.level(bench.dut.window_run) == 0, 4 * K["LOCK_WINDOW"])
+        await bench.wait_for(lambda: bench.level(bench.dut.window_run) == 1, 4 * K["LOCK_WINDOW"])
         bench.lock_shift = shift / lock_counts
         lost = await bench.wait_for(lambda: bench.out("lol") == 1, 6 * K["LOCK_WINDOW"])
         await bench.wait_for(lambda: False, 2)

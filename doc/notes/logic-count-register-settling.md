@@ -19,3 +19,7 @@ of the window that set lol.
 The case's plant settles with a 0.01 us time constant, so the first window after the shift holds the whole shift, as
 the case intends. The logic bench then passed with 0 failures in 386 checks on the new tables (`python3
 benches/logic.py`). The logic is unchanged.
+
+## Again on the tables of the PMOS varactor slices
+
+The tables regenerated after the varactor slices became PMOS gave `count_register: COUNT 253 at -4 counts`, one failure in 386 checks. The plant settled fast enough, but the case set the shift at an arbitrary time, so the window running at that moment held only part of it, and with -3 counts the slip sum already ended the lock. The case now waits for a lock window to open (pll_ctrl's window_run rising) before it moves the lock point, so the window that ends the lock holds the whole shift. The logic bench then passed with 0 failures in 386 checks (`python3 benches/logic.py`). The logic is unchanged.

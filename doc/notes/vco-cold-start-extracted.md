@@ -26,6 +26,8 @@ SIGNOFF_CORNER=tt python3 benches/vco_kick.py --jobs 3
 
 The cold crossing sets signoff's corner variables by hand (SIGNOFF_CORNER=ss_cold_wcs SIGNOFF_PROCESS=ss SIGNOFF_VDD=1.14 SIGNOFF_TEMP=-40 SIGNOFF_RES=wcs SIGNOFF_CAP=wcs SIGNOFF_HBT=wcs). Every corner and the cold crossing ran all 32 bands at both edges.
 
+The vco bench now starts every band itself, in two transients a corner with the tank held between bands, and prints dead_bands (see the note on the kick inside the vco bench). This bench stays for single bands and its longer count.
+
 ## Ranking the changes
 
 Before any full sweep, each idea was tried on band 31 at both edges at the cold crossing (`--bands 31`, in the first version of the bench), from private netlists of the edited core with the extracted bank. The frequency is band 0 at V_mid - 0.15 V at tt, from the same bench (the mean over the 32 counted cycles, most of them at full swing). The swing and stress columns come from 20 ns runs started off balance as in the vco bench: the peak differential swing of band 31 at V_mid - 0.15 V at slow, and the peak of the bank's a4 node with bank code 0 at V_mid + 0.15 V at fast.
