@@ -21,7 +21,7 @@ The inductance, the substrate network and the choice of the coil do not change. 
 | Run | Coil | swing_min_v | swing_max_v |
 |---|---|---|---|
 | slow (ss, 105 °C, 1.14 V, wcs), `signoff sim signoff/pll.toml vco --corner slow` | at 105 °C, 1.30 times | 0.312 (band 31, V_mid - 0.15 V) | 0.444 (band 0, V_mid + 0.15 V) |
-| slow, vco crossing deck, `SIGNOFF_CORNER=slow python3 benches/crossings.py --oscillator build/spice/pll_coil.spice` | at 105 °C | SLOWTC | |
+| slow, vco crossing deck, `SIGNOFF_CORNER=slow python3 benches/crossings.py --oscillator build/spice/pll_coil.spice` | at 105 °C | 0.312 | |
 | the same with tc1 = 0 in a copy of the model (build/spice/pll_coil_no_tc.spice) | at 27 °C | 0.393 | |
 | ff, 105 °C, 1.14 V, bcs, `python3 benches/crossings.py --blocks pll_vco --crossings ff_bcs_hot_low --no-half-rs` | at 105 °C | 0.438 | |
 | tt, `signoff sim signoff/pll.toml vco --corner tt` | at 27 °C | 0.460 (band 31, V_mid - 0.15 V) | 0.513 (band 0, V_mid + 0.15 V) |

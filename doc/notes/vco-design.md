@@ -77,9 +77,9 @@ All figures come from the schematic core (pll_vco netlist, the coil model of mod
 | Corner | fmin_ghz (max 4.9) | fmax_ghz (min 5.1) | overlap_mhz (min 10) | least overlap at | swing_min_v / swing_max_v | dead_bands | CPU s |
 |---|---|---|---|---|---|---|---|
 | tt | 4.216 | 5.442 | 24.2 | bands 29/30 | 0.460 / 0.513 | 0 | 258 |
-| slow | 4.141 | 5.543 | 28.0 | bands 25/26 | 0.312 / 0.444 | 0 | 249 |
-| fast | 4.236 | 5.281 | 25.4 | bands 23/24 | 0.529 / 0.552 | 0 | 284 |
-| ss, -40 °C, 1.14 V, wcs | 4.193 | 5.605 | 15.1 | bands 7/8 | 0.414 / 0.481 | 0 | 254 |
+| slow | 4.141 | 5.543 | 28.0 | bands 25/26 | 0.312 / 0.444 | 0 | 251 |
+| fast | 4.236 | 5.281 | 25.4 | bands 23/24 | 0.529 / 0.552 | 0 | 276 |
+| ss, -40 °C, 1.14 V, wcs | 4.193 | 5.605 | 15.1 | bands 7/8 | 0.414 / 0.481 | 0 | 258 |
 
 At typical, 5.0 GHz lies in band 9 (4.952 to 5.035 GHz across the lock window), the band step near 5 GHz is 47 MHz and the gain across the window of band 9 is 277 MHz/V. The gain falls from 335 MHz/V at band 0 to 174 MHz/V at band 31, as the tank capacitance grows. 5.0 GHz lies in band 9 at slow and band 7 at fast.
 
@@ -108,7 +108,7 @@ benches/vco_curves.py ramps vctrl from 0.2 to 1.0 V and back on every band, in o
 
 - The tail runs at about 1.7 mA at typical, not the 2 mA of the power budget (PLL architecture, Budgets), because the tank is voltage-limited (see the note on the core that did not start).
 - With every bit off the bank Q is 11 at 5 GHz, which costs tank Q in the upper bands (see the note on bank losses).
-- The bench CPU time with the kick trains is 249 to 284 s a corner.
+- The bench CPU time with the kick trains is 251 to 276 s a corner.
 - The off plates of the bank still see up to 1.76 V at fast (see the note on thin-oxide stress).
 - Supply pushing is -580 to -635 MHz/V on band 10. The tap filters take the taps' share out above about 90 kHz, but the core's share stays (see the note on supply pushing).
 - The bank is still the schematic with estimated wire loads. The extracted bank will move the band table, and the floor frequency of the bench (5.1 GHz for band 0) leaves 7 % for that.

@@ -45,8 +45,8 @@ From `signoff sim signoff/pll.toml vco --corner CORNER` and the cold crossing (`
 | Corner | dead_bands | least growth a cycle | band, edge | bench CPU s |
 |---|---|---|---|---|
 | tt | 0 | 103.3 % | 24, V_mid - 0.15 V | 258 |
-| slow | 0 | 16.3 % | 24, V_mid - 0.15 V | 249 |
-| fast | 0 | 162.6 % | 0, V_mid + 0.15 V | 284 |
-| ss, -40 °C, 1.14 V, wcs | 0 | 18.6 % | 24, V_mid - 0.15 V | 254 |
+| slow | 0 | 16.3 % | 24, V_mid - 0.15 V | 251 |
+| fast | 0 | 162.6 % | 0, V_mid + 0.15 V | 276 |
+| ss, -40 °C, 1.14 V, wcs | 0 | 18.6 % | 24, V_mid - 0.15 V | 258 |
 
-The least growth at slow is lower than that of the former kick bench (38.2 % on band 31), because the coil's R_s now follows the temperature and is 1.30 times larger at 105 °C (see the note on the coil at temperature). The former bench started each band from its operating point and counted 32 cycles, this one starts from a held tank after 1.5 ns and counts 5, so the growth figures of the two are close but not equal. Band 24 follows the step that turns bit 4, the widest switch, on, and it reads slightly below band 31 at every corner (16.3 against 16.9 % at slow, 18.6 against 22.2 % at the cold crossing, both at V_mid - 0.15 V). Its switch is probably not fully settled after 1.5 ns, which adds loss and errs on the side of a dead band. The kick trains took about 30 % of the time points of a corner's runs, and the whole bench 249 to 284 s of CPU.
+The least growth at slow is lower than that of the former kick bench (38.2 % on band 31), because the coil's R_s now follows the temperature and is 1.30 times larger at 105 °C (see the note on the coil at temperature). The former bench started each band from its operating point and counted 32 cycles, this one starts from a held tank after 1.5 ns and counts 5, so the growth figures of the two are close but not equal. Band 24 follows the step that turns bit 4, the widest switch, on, and it reads slightly below band 31 at every corner (16.3 against 16.9 % at slow, 18.6 against 22.2 % at the cold crossing, both at V_mid - 0.15 V). Its switch is probably not fully settled after 1.5 ns, which adds loss and errs on the side of a dead band. The kick trains took about 30 % of the time points of a corner's runs, and the whole bench 251 to 276 s of CPU.
