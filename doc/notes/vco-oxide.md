@@ -58,7 +58,17 @@ Four attempts lowered the off bias of the bank's switch nodes. Each fed the sour
 
 Attempt 1 and 3 are whole vco bench runs at fast (`SIGNOFF_CORNER=fast python3 benches/vco.py` on the edited cells, and the same bench with pll_osc replaced for attempt 3). Attempts 2 and 4 are a private probe of the band table's first twelve bands at V_mid - 0.15 V with voff and the switch nodes saved. The bank and pll_vco went back to the committed state after each.
 
-The bank's off nodes need a pull-up that reaches a level near 0.55 vdd within the band table's wait at every corner, from a source that does not sag. A PMOS with its source at that level is too weak at ss. Per-bit devices in the drawn bank (for example an NMOS with its gate at vdd between the inverter and the bias resistors, so the node stops a threshold below vdd, with a small bleed to hold the level) are the next step, and they were not tried for lack of time. The bank's off switches therefore still see more than 1.32 V.
+The bank's off nodes need a pull-up that reaches a level near 0.55 vdd within the band table's wait at every corner, from a source that does not sag. A PMOS with its source at that level is too weak at ss.
+
+A fifth attempt kept the inverters at vdd and put an NMOS with its gate at vdd between each inverter's PMOS and its bias resistors (2, 2, 2, 4 and 8 um at 0.13 um for bits 0 to 4), so the node stops about a threshold below vdd, and a bleed NMOS (0.15u/2u, gate at vdd, a few µA while the bit is off) from the node to vss, so the level holds instead of creeping up. It was simulated on a private copy of the extracted bank with the ten devices added by hand, not drawn:
+
+| Run | Off level (bit 0 / 3 / 4) | Largest stress in pll_osc | fmin / fmax (GHz) | overlap (MHz) | dead_bands | least growth |
+|---|---|---|---|---|---|---|
+| ss, -40 °C, 1.14 V, wcs, twelve-band probe | 0.52 / 0.56 / 0.60 V, the same after every band change | | | | | |
+| fast, whole bench | | 1.309 V (gate to source of bit 1's clamp while the bit is on) | 4.236 / 5.250 | 26.4 | 0 | 162 % |
+| slow, whole bench | | 1.238 V | 4.141 / 5.508 | 27.7 | 0 | 17.0 % (band 31) |
+
+The bench meets its rows there with every pll_osc device within 1.32 V, and bit 0's node reaches 0.40 of 0.52 V on average in band 2's reading at ss, -40 °C, a share close to that of the committed bank. The ten devices must go into the drawn bank (schematic and layout script together, with DRC, LVS and bank_ratio rerun), which was not done for lack of time, so the committed bank's off switches still see more than 1.32 V. The 1.309 V at fast is vdd plus the ripple through the 1 kohm band drive of the bench, the same as on the switch gates, and leaves little margin.
 
 ## Figures
 
