@@ -68,7 +68,7 @@ A fifth attempt kept the inverters at vdd and put an NMOS with its gate at vdd b
 | fast, whole bench | | 1.309 V (gate to source of bit 1's clamp while the bit is on) | 4.236 / 5.250 | 26.4 | 0 | 162 % |
 | slow, whole bench | | 1.238 V | 4.141 / 5.508 | 27.7 | 0 | 17.0 % (band 31) |
 
-The bench meets its rows there with every pll_osc device within 1.32 V, and bit 0's node reaches 0.40 of 0.52 V on average in band 2's reading at ss, -40 °C, a share close to that of the committed bank. The ten devices must go into the drawn bank (schematic and layout script together, with DRC, LVS and bank_ratio rerun), which was not done for lack of time, so the committed bank's off switches still see more than 1.32 V. The 1.309 V at fast is vdd plus the ripple through the 1 kohm band drive of the bench, the same as on the switch gates, and leaves little margin.
+The bench meets its rows there with every pll_osc device within 1.32 V, and bit 0's node reaches 0.40 of 0.52 V (77 %) on average in band 2's reading at ss, -40 °C, against 0.95 of 1.14 V (83 %) with the committed bank in the same probe. The ten devices must go into the drawn bank (schematic and layout script together, with DRC, LVS and bank_ratio rerun), which was not done for lack of time, so the committed bank's off switches still see more than 1.32 V. The 1.309 V at fast is vdd plus the ripple through the 1 kohm band drive of the bench, the same as on the switch gates, and leaves little margin.
 
 ## Figures
 
