@@ -10,7 +10,7 @@ The vco bench now scans every sg13_lv device of its decks (benches/oxide.py) ove
 |---|---|---|---|
 | pll_vco varactor slice 3 (MV3N) | gate to bulk | 1.875 V | gate at tap3 = vdd with the tank swing coupled on top, bulk at vss |
 | pll_vco varactor slice 2 (MV2N) | gate to bulk | 1.73 V | gate at tap2 = 0.86 vdd with the swing |
-| pll_bank bit 4 switch | drain to bulk and to gate | 1.76 V | off plate node at vdd with the plate's share of the swing, gate and bulk at 0 |
+| pll_bank bit 4 switch | source and drain to bulk (1.66 V to gate) | 1.76 V | off plate node at vdd with the plate's share of the swing, gate and bulk at 0 |
 | pll_div2 clock gates (xm3, xm4) | gate to bulk | 1.72 V | tank node at the clock input |
 
 The first row is the whole bench at fast with the former core (`SIGNOFF_CORNER=fast python3 benches/vco.py`, schematic core, extracted bank). The second and third come from a run of the same deck at fast on bands 0 and 31 alone, and the last from the whole bench. The varactors had not been listed before, because the earlier peak readings looked at the bank's switch nodes and the divider's gates alone.
@@ -30,7 +30,7 @@ Attempts, from three-band runs of the vco bench's deck (bands 0, 10 and 31 at bo
 | Slice | tt: gain, band 0 / 10 / 31 | tt: band 10 at V_mid - 0.15 V (GHz) | Largest stress in pll_vco |
 |---|---|---|---|
 | sg13_lv_nmos 4.3u/0.5u, as before | 361 / 273 / 177 | 4.940 | 1.78 V at tt (gate to bulk) |
-| sg13_hv_nmos 14.2u/0.5u (same gate capacitance) | 148 / 106 / 64 | 4.974 | not held to 1.32 V |
+| sg13_hv_nmos 14.2u/0.5u (same gate capacitance) | 148 / 106 / 64 | 4.974 | thick oxide, not scanned |
 | sg13_lv_pmos 4.3u/0.5u, well on the node | 268 / 205 / 135 | 4.959 | |
 | sg13_lv_pmos 5.7u/0.5u | 318 / 244 / 161 | 4.920 | 1.17 V at tt (drain to gate) |
 | sg13_lv_pmos 6.4u/0.5u, tap3 at vdd, with the bank of attempt 1 below | | | 1.327 V at fast (drain to gate of MV3P), whole bench |
@@ -56,7 +56,7 @@ Four attempts lowered the off bias of the bank's switch nodes. Each fed the sour
 | 3 | 0.55 vdd from an ideal source in a private pll_osc | 1.304 V | none at fast: fmax 5.247 GHz, overlap 26.4 MHz, dead_bands 0. A stiff voff is enough there. |
 | 4 | an NMOS follower from tap3 (10u/0.5u, 68 kohm load, 8.2 pF): 0.65 / 0.73 / 0.82 V at ss, -40 °C / slow / fast | not run | voff sagged by only 30 to 45 mV over twelve bands, but at ss the PMOS pull-up barely conducts with 0.65 to 0.73 V on its source: bit 0 reached 0.37 of 0.73 V at slow and 0.02 of 0.65 V at ss, -40 °C in band 2's reading |
 
-Attempt 1 and 3 are whole vco bench runs at fast (`SIGNOFF_CORNER=fast python3 benches/vco.py` on the edited cells, and the same bench with pll_osc replaced for attempt 3). Attempts 2 and 4 are a private probe of the band table's first twelve bands at V_mid - 0.15 V with voff and the switch nodes saved. The bank and pll_vco went back to the committed state after each.
+Attempts 1 and 3 are whole vco bench runs at fast (`SIGNOFF_CORNER=fast python3 benches/vco.py` on the edited cells, and the same bench with pll_osc replaced for attempt 3). Attempts 2 and 4 are a private probe of the band table's first twelve bands at V_mid - 0.15 V with voff and the switch nodes saved. The bank and pll_vco went back to the committed state after each.
 
 The bank's off nodes need a pull-up that reaches a level near 0.55 vdd within the band table's wait at every corner, from a source that does not sag. A PMOS with its source at that level is too weak at ss.
 
