@@ -93,7 +93,7 @@ The step into an odd band is smaller than the step into an even band (for exampl
 
 ## Tuning curves
 
-benches/vco_curves.py ramps vctrl from 0.2 to 1.0 V and back on every band, in one transient at typical with the same loads as the bench (`python3 benches/vco_curves.py`, about 16 min of CPU). Each point averages 8 periods against the mean vctrl at the varactors over those periods. The gain printed for each band is a straight-line fit inside the lock window: 467 MHz/V at band 0, 290 MHz/V at band 16 and 210 MHz/V at band 31. These curves and gains were taken before the cross-coupled NMOS was widened, so they sit about 4 to 8 % above the present band table; `make plots` renews them.
+benches/vco_curves.py ramps vctrl from 0.2 to 1.0 V and back on every band, in one transient at typical with the same loads as the bench (`python3 benches/vco_curves.py`, about 16 min of CPU). Each point averages 8 periods against the mean vctrl at the varactors over those periods. The gain printed for each band is a straight-line fit inside the lock window: 354 MHz/V at band 0, 270 MHz/V at band 10, 236 MHz/V at band 16 and 173 MHz/V at band 31 (`make doc/plots/vco_tuning.png`, schematic core with the PMOS varactor slices, extracted bank).
 
 ![tuning curves at typical](../plots/vco_tuning.png)
 
