@@ -45,6 +45,22 @@ The thick-oxide NMOS has a threshold near 0.7 V, so its transitions fall below t
 | former, gain from the level below (MHz/V) | | 246 | 292 | 293 | 276 | 243 | 206 |
 | PMOS 6.4 um, gain (MHz/V) | | 252 | 291 | 284 | 262 | 235 | 202 |
 
+## Loop bandwidth with the PMOS slices
+
+The model bench at tt (`signoff sim signoff/pll.toml model --corner tt`, schematic blocks, extracted bank) reads the loop on the new slices against the same branch with the former NMOS slices put back:
+
+| Figure at tt | NMOS slices | PMOS slices, kept |
+|---|---|---|
+| bw_min_mhz (min 1.4) | 1.824 | 1.715 |
+| bw_max_mhz (max 2.6) | 2.505 | 2.614, missed |
+| pm_min_deg (min 50) | 54.66 | 54.23 |
+| jitter_ps (max 1.5) | 0.424 | 0.442 |
+| window_v (max 0.15) | 0.114 | 0.120 |
+| lock_time_us (max 80) | 70.89 | 70.89 |
+| osc_pn_1mhz_dbc_hz | | -103.3 |
+
+The PMOS slices lose more gain toward the top of the window than the NMOS slices did (band 10 at tt: 235 against 243 MHz/V between 0.675 and 0.75 V), so the gain at the bottom of the window stands further above the mean that the trim measures, and the widest band case rises above 2.6 MHz. A wider slice 3 (8.5 and 10 um, band 10 and band 0 at tt, seven levels) raised the gain everywhere without flattening the curve (278 / 316 / 303 / 279 / 244 MHz/V from 0.45 to 0.75 V at 8.5 um), so it was not kept. Recentring the taps against the model bench was not done for lack of time, and bw_high at tt stays 0.5 % above its limit.
+
 ## The bank: not fixed
 
 Four attempts lowered the off bias of the bank's switch nodes. Each fed the source and well of the bit inverters' PMOS from a bias voff below vdd, made in pll_vco (the bank's supply pin renamed voff in the schematic and the layout script). `make layout` and `signoff run signoff/bank.toml` passed on the drawn bank (DRC, LVS), and bank_ratio fell from 3.20 / 3.37 / 3.01 to 3.07 / 3.24 / 2.89 at tt / slow / fast with voff at 0.55 vdd, because the junctions see less reverse bias.
