@@ -110,5 +110,6 @@ benches/vco_curves.py ramps vctrl from 0.2 to 1.0 V and back on every band, in o
 - With every bit off the bank Q is 11 at 5 GHz, which costs tank Q in the upper bands (see the note on bank losses).
 - The bench CPU time with the kick trains is 251 to 276 s a corner.
 - The off plates of the bank still see up to 1.76 V at fast (see the note on thin-oxide stress).
+- With the PMOS slices the model bench reads bw_max 2.614 MHz at tt, 0.5 % above its 2.6 MHz limit (2.505 MHz with the former slices), because the gain falls further toward the top of the lock window (see the note on thin-oxide stress).
 - Supply pushing is -580 to -635 MHz/V on band 10. The tap filters take the taps' share out above about 90 kHz, but the core's share stays (see the note on supply pushing).
 - The bank is still the schematic with estimated wire loads. The extracted bank will move the band table, and the floor frequency of the bench (5.1 GHz for band 0) leaves 7 % for that.
