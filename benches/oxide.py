@@ -155,10 +155,27 @@ def pairs(found):
     return spans
 
 
-def cards(spans):
-    """One .meas a node pair. par() lets ngspice take the difference of nodes that are not saved."""
-    return "\n".join(f".meas tran {PREFIX}{index:04d} max par('abs(v({a})-v({b}))')"
-                     for index, (a, b) in enumerate(spans))
+def control(spans, start=None):
+    """The .save cards and the control lines, after `run`, that print each pair's largest difference from `start`.
+
+    Vector arithmetic after the run costs next to nothing, where a behavioural source a pair adds to every time
+    point. The lines print 'oxideNNNN = value', which measures() and worst() read as they read .meas results.
+    """
+    nodes = sorted({node for pair in spans for node in pair if node not in GLOBAL})
+    saves = [".save " + " ".join(f"v({node})" for node in nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+    lines = []
+    mask = ""
+    if start is not None:
+        lines.append(f"let {PREFIX}_late = time ge {start:.6e}")
+        mask = f"*{PREFIX}_late"
+
+    def vector(node):
+        return "0" if node in GLOBAL else f"v({node})"
+
+    for index, (a, b) in enumerate(spans):
+        name = f"{PREFIX}{index:04d}"
+        lines += [f"let {name} = vecmax(abs({vector(a)}-{vector(b)}){mask})", f'echo "{name} = $&{name}"']
+    return "\n".join(saves), "\n".join(lines)
 
 
 def commands(spans, out, start=None):

@@ -40,17 +40,6 @@ def test_pairs_skip_shorted_terminals_and_repeats():
     assert spans[("na", "nb")] == "x1.xp1 dg"
 
 
-def test_known_stress_from_ngspice(tmp_path):
-    # a - b = -0.2 + 0.9 sin, so the worst is the negative peak, 1.1 V, across xp1's drain and gate
-    spans = oxide.pairs(scan("deck.spice"))
-    text = (CASES / "deck.spice").read_text().replace('"stub.spice"', f'"{CASES / "stub.spice"}"')
-    text = text.replace('"cells.spice"', f'"{CASES / "cells.spice"}"')
-    deck = text + oxide.cards(spans) + "\n.end\n"
-    value, where = oxide.worst(spice.measures(spice.run(deck, tmp_path)), spans)
-    assert value == pytest.approx(1.1, abs=0.005)
-    assert where == "x1.xp1 dg"
-
-
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_in_either_order(order):
     spans = dict(list({("a", "b"): "x1 dg", ("c", "d"): "x2 gs"}.items())[::order])
@@ -157,3 +146,14 @@ def test_peaks_take_the_largest_run_in_either_order(order):
 def test_peaks_refuse_missing_or_garbled_runs(log, runs, message):
     with pytest.raises(oxide.OxideError, match=message):
         oxide.peaks(log, runs)
+
+
+def test_known_stress_from_the_control_section(tmp_path):
+    spans = oxide.pairs(scan("deck.spice"))
+    text = (CASES / "deck.spice").read_text().replace('"stub.spice"', f'"{CASES / "stub.spice"}"')
+    text = text.replace('"cells.spice"', f'"{CASES / "cells.spice"}"')
+    saves, lines = oxide.control(spans)
+    deck = "\n".join([text, saves, ".control", "run", lines, ".endc", ".end", ""])
+    value, where = oxide.worst(spice.measures(spice.run(deck, tmp_path)), spans)
+    assert value == pytest.approx(1.1, abs=0.005)
+    assert where == "x1.xp1 dg"

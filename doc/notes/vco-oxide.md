@@ -1,0 +1,100 @@
+# pll_osc: thin-oxide stress
+
+The kit's rating for the sg13_lv devices is in the process specification, a PDF that no tool here can read. Every sg13_lv device is therefore held to 1.32 V (1.2 V plus 10 %) across any two of its terminals.
+
+## Failure
+
+The vco bench now scans every sg13_lv device of its decks (benches/oxide.py) over the band table and both kick trains, and prints the largest voltage across any two terminals as `oxide_v`, with `oxide_oscillator_v` for pll_osc alone and `oxide_divider_v` for pll_div2. The device and terminals behind each go to stderr. At fast (ff, -40 °C, 1.26 V, bcs), before any change, three groups lay above 1.32 V:
+
+| Device | Terminals | Largest voltage | What sits there |
+|---|---|---|---|
+| pll_vco varactor slice 3 (MV3N) | gate to bulk | 1.875 V | gate at tap3 = vdd with the tank swing coupled on top, bulk at vss |
+| pll_vco varactor slice 2 (MV2N) | gate to bulk | 1.73 V | gate at tap2 = 0.86 vdd with the swing |
+| pll_bank bit 4 switch | source and drain to bulk (1.66 V to gate) | 1.76 V | off plate node at vdd with the plate's share of the swing, gate and bulk at 0 |
+| pll_div2 clock gates (xm3, xm4) | gate to bulk | 1.72 V | tank node at the clock input |
+
+The first row is the whole bench at fast with the former core (`SIGNOFF_CORNER=fast python3 benches/vco.py`, schematic core, extracted bank). The second and third come from a run of the same deck at fast on bands 0 and 31 alone, and the last from the whole bench. The varactors had not been listed before, because the earlier peak readings looked at the bank's switch nodes and the divider's gates alone.
+
+## Cause
+
+Each varactor slice was an sg13_lv_nmos with source and drain on vctrl and its bulk on vss. Its gate is coupled to the tank through 0.34 pF and biased from its tap, so it carries the tap voltage plus nearly the whole swing a side (about 0.6 V at fast). Against the grounded bulk that is up to vdd + 0.6 V. With the bulk on vss, the gate bias would have to stay below about 0.75 V, which puts the slice's transition near vctrl = 0.25 V, far below the lock window.
+
+The bank's off switches see their plate node, lifted to vdd through the bias resistors, with the plate's share of the swing on top (about 0.4 V at fast), against a grounded gate and bulk.
+
+## Fix in pll_vco
+
+Each slice is now an sg13_lv_pmos whose well, source and drain sit together on the coupled node and whose gate is on vctrl. The device then has two electrical terminals only, and the voltage across them is the tap plus the swing less vctrl. A PMOS inverts when its gate is below its channel by a threshold, so the capacitance still falls as vctrl rises and the gain keeps its sign. The taps stay where they were, except tap3, which moved from vdd to 0.95 vdd (RTA split into 70 and 130 um, RTD now fed from the split), because slice 3 reached 1.327 V at fast with tap3 at vdd. The n-well of each slice swings with its node and is reverse-biased against the substrate (at least 0.3 V). Its capacitance to the substrate is not in the device model, and pll_vco is not drawn, so it is not in these figures.
+
+Attempts, from three-band runs of the vco bench's deck (bands 0, 10 and 31 at both edges of the lock window, schematic core, extracted bank, a private script around `vco.deck`), gain across the window in MHz/V:
+
+| Slice | tt: gain, band 0 / 10 / 31 | tt: band 10 at V_mid - 0.15 V (GHz) | Largest stress in pll_vco |
+|---|---|---|---|
+| sg13_lv_nmos 4.3u/0.5u, as before | 361 / 273 / 177 | 4.940 | 1.78 V at tt (gate to bulk) |
+| sg13_hv_nmos 14.2u/0.5u (same gate capacitance) | 148 / 106 / 64 | 4.974 | thick oxide, not scanned |
+| sg13_lv_pmos 4.3u/0.5u, well on the node | 268 / 205 / 135 | 4.959 | |
+| sg13_lv_pmos 5.7u/0.5u | 318 / 244 / 161 | 4.920 | 1.17 V at tt (drain to gate) |
+| sg13_lv_pmos 6.4u/0.5u, tap3 at vdd, with the bank of attempt 1 below | | | 1.327 V at fast (drain to gate of MV3P), whole bench |
+| sg13_lv_pmos 6.4u/0.5u, tap3 at 0.95 vdd, kept | 335 / 263 / 174, whole bench | 4.905, whole bench | 1.115 / 1.058 / 1.215 V at tt / slow / fast, 1.050 V at ss, -40 °C, 1.14 V |
+
+The thick-oxide NMOS has a threshold near 0.7 V, so its transitions fall below the window and its gain there is 40 % of the former slice's. The PMOS at 6.4 um gives band 10's tuning curve at tt within 1 % of the former one, about 40 MHz lower (vctrl from 0.35 to 0.85 V, seven levels, one transient each):
+
+| vctrl (V) | 0.35 | 0.45 | 0.525 | 0.60 | 0.675 | 0.75 | 0.85 |
+|---|---|---|---|---|---|---|---|
+| former NMOS slice, f (GHz) | 4.9145 | 4.9392 | 4.9611 | 4.9830 | 5.0038 | 5.0220 | 5.0425 |
+| PMOS slice 6.4 um, f (GHz) | 4.8742 | 4.8994 | 4.9213 | 4.9425 | 4.9622 | 4.9798 | 5.0000 |
+| former, gain from the level below (MHz/V) | | 246 | 292 | 293 | 276 | 243 | 206 |
+| PMOS 6.4 um, gain (MHz/V) | | 252 | 291 | 284 | 262 | 235 | 202 |
+
+## Loop bandwidth with the PMOS slices
+
+The model bench at tt (`signoff sim signoff/pll.toml model --corner tt`, schematic blocks, extracted bank) reads the loop on the new slices against the same branch with the former NMOS slices put back:
+
+| Figure at tt | NMOS slices | PMOS slices, kept |
+|---|---|---|
+| bw_min_mhz (min 1.4) | 1.824 | 1.715 |
+| bw_max_mhz (max 2.6) | 2.505 | 2.614, missed |
+| pm_min_deg (min 50) | 54.66 | 54.23 |
+| jitter_ps (max 1.5) | 0.424 | 0.442 |
+| window_v (max 0.15) | 0.114 | 0.120 |
+| lock_time_us (max 80) | 70.89 | 70.89 |
+| osc_pn_1mhz_dbc_hz | | -103.3 |
+
+The PMOS slices lose more gain toward the top of the window than the NMOS slices did (band 10 at tt: 235 against 243 MHz/V between 0.675 and 0.75 V), so the gain at the bottom of the window stands further above the mean that the trim measures, and the widest band case rises above 2.6 MHz. A wider slice 3 (8.5 and 10 um, band 10 and band 0 at tt, seven levels) raised the gain everywhere without flattening the curve (278 / 316 / 303 / 279 / 244 MHz/V from 0.45 to 0.75 V at 8.5 um), so it was not kept. Recentring the taps against the model bench was not done for lack of time, and bw_high at tt stays 0.5 % above its limit.
+
+## The bank: not fixed
+
+Four attempts lowered the off bias of the bank's switch nodes. Each fed the source and well of the bit inverters' PMOS from a bias voff below vdd, made in pll_vco (the bank's supply pin renamed voff in the schematic and the layout script). `make layout` and `signoff run signoff/bank.toml` passed on the drawn bank (DRC, LVS), and bank_ratio fell from 3.20 / 3.37 / 3.01 to 3.07 / 3.24 / 2.89 at tt / slow / fast with voff at 0.55 vdd, because the junctions see less reverse bias.
+
+| Attempt | voff | Largest bank stress at fast | What went wrong |
+|---|---|---|---|
+| 1 | 0.55 vdd from the tap divider (RTC split into 230 and 770 um), 8.2 pF | 1.305 V (gate to bulk of bit 1's on switch, vdd plus the ripple through its 1 kohm drive) | fmax 5.239 GHz, overlap 13.5 MHz (25.3 before), gain across the window 182 to 312 MHz/V from band to band. voff sagged from 0.691 to 0.612 V over twelve band changes, since the divider (about 180 kohm) refills 8.2 pF in 1.5 µs, and the PMOS pull-up at 0.69 V left the nodes short of voff (bit 0 at 0.48 V on average in band 2's reading). |
+| 2 | 0.65 vdd from the divider (RTC split into 90 and 910 um) | not run | voff sagged from 0.817 to 0.729 V over twelve bands, bit 0 at 0.68 of 0.81 V in band 2's reading |
+| 3 | 0.55 vdd from an ideal source in a private pll_osc | 1.304 V | none at fast: fmax 5.247 GHz, overlap 26.4 MHz, dead_bands 0. A stiff voff is enough there. |
+| 4 | an NMOS follower from tap3 (10u/0.5u, 68 kohm load, 8.2 pF): 0.65 / 0.73 / 0.82 V at ss, -40 °C / slow / fast | not run | voff sagged by only 30 to 45 mV over twelve bands, but at ss the PMOS pull-up barely conducts with 0.65 to 0.73 V on its source: bit 0 reached 0.37 of 0.73 V at slow and 0.02 of 0.65 V at ss, -40 °C in band 2's reading |
+
+Attempts 1 and 3 are whole vco bench runs at fast (`SIGNOFF_CORNER=fast python3 benches/vco.py` on the edited cells, and the same bench with pll_osc replaced for attempt 3). Attempts 2 and 4 are a private probe of the band table's first twelve bands at V_mid - 0.15 V with voff and the switch nodes saved. The bank and pll_vco went back to the committed state after each.
+
+The bank's off nodes need a pull-up that reaches a level near 0.55 vdd within the band table's wait at every corner, from a source that does not sag. A PMOS with its source at that level is too weak at ss.
+
+A fifth attempt kept the inverters at vdd and put an NMOS with its gate at vdd between each inverter's PMOS and its bias resistors (2, 2, 2, 4 and 8 um at 0.13 um for bits 0 to 4), so the node stops about a threshold below vdd, and a bleed NMOS (0.15u/2u, gate at vdd, a few µA while the bit is off) from the node to vss, so the level holds instead of creeping up. It was simulated on a private copy of the extracted bank with the ten devices added by hand, not drawn:
+
+| Run | Off level (bit 0 / 3 / 4) | Largest stress in pll_osc | fmin / fmax (GHz) | overlap (MHz) | dead_bands | least growth |
+|---|---|---|---|---|---|---|
+| ss, -40 °C, 1.14 V, wcs, twelve-band probe | 0.52 / 0.56 / 0.60 V, the same after every band change | | | | | |
+| fast, whole bench | | 1.309 V (gate to source of bit 1's clamp while the bit is on) | 4.236 / 5.250 | 26.4 | 0 | 162 % |
+| slow, whole bench | | 1.238 V | 4.141 / 5.508 | 27.7 | 0 | 17.0 % (band 31) |
+
+The bench meets its rows there with every pll_osc device within 1.32 V, and bit 0's node reaches 0.40 of 0.52 V (77 %) on average in band 2's reading at ss, -40 °C, against 0.95 of 1.14 V (83 %) with the committed bank in the same probe. The ten devices must go into the drawn bank (schematic and layout script together, with DRC, LVS and bank_ratio rerun), which was not done for lack of time, so the committed bank's off switches still see more than 1.32 V. The 1.309 V at fast is vdd plus the ripple through the 1 kohm band drive of the bench, the same as on the switch gates, and leaves little margin.
+
+## Figures
+
+From `signoff sim signoff/pll.toml vco --corner CORNER` and the cold crossing (`--corner slow --at temp=-40 --at vdd=1.14`), schematic core with the extracted bank, over the band table and both kick trains:
+
+| Corner | oxide_v | pll_vco, worst | pll_bank, worst | pll_div2, worst |
+|---|---|---|---|---|
+| tt | 1.662 | 1.115 V, MV3P drain to gate | 1.662 V, bit 2 switch drain to bulk | 1.613 V, xm4 gate to bulk |
+| slow | 1.542 | 1.058 V, MV3P drain to gate | 1.542 V, bit 1 switch drain to bulk | 1.492 V, xm4 gate to bulk |
+| fast | 1.756 | 1.215 V, MV3P drain to gate | 1.756 V, bit 4 switch drain to bulk | 1.701 V, xm4 gate to bulk |
+| ss, -40 °C, 1.14 V, wcs | 1.574 | 1.050 V, MV3N drain to gate | 1.574 V, bit 3 switch drain to bulk | 1.541 V, xm4 gate to bulk |
+
+pll_div2's clock gates (xm3, xm4) carry the tank node against a grounded bulk. They belong to the divider, whose gates are to be biased below vdd there. The vco crossing deck at ff, 105 °C, 1.14 V with bcs passives (`python3 benches/crossings.py --blocks pll_vco --crossings ff_bcs_hot_low --no-half-rs`) read 1.562 V on the bank and 1.505 V on pll_div2, with its pushing runs included.
