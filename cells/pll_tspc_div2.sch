@@ -17,7 +17,7 @@ C {lab_pin.sym} 480 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 440 0 0 0 {name=l4 lab=ci}
 C {lab_pin.sym} 480 30 0 0 {name=l5 lab=clkb}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=vdd}
-T {clock inverter, drives four TG gates, C2 and the second inverter} 500 40 0 0 0.2 0.2 {}
+T {clock inverter, drives four TG gates and the second inverter} 500 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l7 lab=clkb}
 C {lab_pin.sym} 700 0 0 0 {name=l8 lab=ci}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 480 190 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 440 220 0 0 {name=l28 lab=m}
 C {lab_pin.sym} 480 250 0 0 {name=l29 lab=mb}
 C {lab_pin.sym} 480 220 0 0 {name=l30 lab=vdd}
-T {master inverter, drives the slave TG and C5} 500 260 0 0 0.2 0.2 {}
+T {master inverter, drives the slave TG} 500 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 220 0 0 {name=M6 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 190 0 0 {name=l31 lab=mb}
 C {lab_pin.sym} 700 220 0 0 {name=l32 lab=m}
@@ -138,19 +138,3 @@ C {sg13g2_pr/cap_cpara.sym} 1500 660 0 0 {name=C1 model=cparasitic C=2f spicepre
 C {lab_pin.sym} 1500 630 0 0 {name=l91 lab=out}
 C {lab_pin.sym} 1500 690 0 0 {name=l92 lab=vss}
 T {wire estimate} 1540 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 880 0 0 {name=C2 model=cap_cmim w=1.4e-6 l=1.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 850 0 0 {name=l93 lab=clkb}
-C {lab_pin.sym} 200 910 0 0 {name=l94 lab=vss}
-T {2.9 fF, bounds the clock inverter's overshoot} 240 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 460 880 0 0 {name=C3 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 460 850 0 0 {name=l95 lab=ck}
-C {lab_pin.sym} 460 910 0 0 {name=l96 lab=vss}
-T {2.2 fF, bounds the second inverter's overshoot} 500 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 880 0 0 {name=C4 model=cap_cmim w=1e-6 l=1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 850 0 0 {name=l97 lab=mk}
-C {lab_pin.sym} 720 910 0 0 {name=l98 lab=vss}
-T {1.5 fF, mk sees the fast edge of mb} 760 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 980 880 0 0 {name=C5 model=cap_cmim w=1e-6 l=1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 850 0 0 {name=l99 lab=mb}
-C {lab_pin.sym} 980 910 0 0 {name=l100 lab=vss}
-T {1.5 fF, slows mb into the keeper} 1020 920 0 0 0.2 0.2 {}
