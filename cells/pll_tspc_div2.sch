@@ -17,7 +17,7 @@ C {lab_pin.sym} 480 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 440 0 0 0 {name=l4 lab=ci}
 C {lab_pin.sym} 480 30 0 0 {name=l5 lab=clkb}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=vdd}
-T {clock inverter, drives four TG gates and the second inverter} 500 40 0 0 0.2 0.2 {}
+T {clock inverter, 2 um to switch four TG gates within 3 GHz at ss, -40 C} 500 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l7 lab=clkb}
 C {lab_pin.sym} 700 0 0 0 {name=l8 lab=ci}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 1000 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 960 0 0 0 {name=l12 lab=clkb}
 C {lab_pin.sym} 1000 30 0 0 {name=l13 lab=ck}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 lab=vdd}
-T {delayed clock for the TG sides that must open or close last} 1020 40 0 0 0.2 0.2 {}
+T {delayed clock for the two TG sides that must switch last} 1020 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l15 lab=ck}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=clkb}
@@ -39,19 +39,19 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l19 lab=m}
 C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=clkb}
 C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=d}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vss}
-T {master TG, open while clk is low, 1 um to write m at 3 GHz at slow} 1540 40 0 0 0.2 0.2 {}
+T {master TG, conducts while clk is low, 1 um to write m at 3 GHz at slow} 1540 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 220 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 190 0 0 {name=l23 lab=d}
 C {lab_pin.sym} 180 220 0 0 {name=l24 lab=ck}
 C {lab_pin.sym} 220 250 0 0 {name=l25 lab=m}
 C {lab_pin.sym} 220 220 0 0 {name=l26 lab=vdd}
-T {closes after the keeper opens, so a high m never floats at the rising edge} 240 260 0 0 0.2 0.2 {}
+T {turns off after the keeper conducts, so a high m never floats} 240 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 220 0 0 {name=M5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 190 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 440 220 0 0 {name=l28 lab=m}
 C {lab_pin.sym} 480 250 0 0 {name=l29 lab=mb}
 C {lab_pin.sym} 480 220 0 0 {name=l30 lab=vdd}
-T {master inverter, drives the slave TG} 500 260 0 0 0.2 0.2 {}
+T {master inverter, 1.5 um to write s through the slave TG} 500 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 220 0 0 {name=M6 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 190 0 0 {name=l31 lab=mb}
 C {lab_pin.sym} 700 220 0 0 {name=l32 lab=m}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1000 190 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 960 220 0 0 {name=l36 lab=mb}
 C {lab_pin.sym} 1000 250 0 0 {name=l37 lab=mk}
 C {lab_pin.sym} 1000 220 0 0 {name=l38 lab=vdd}
-T {master keeper inverter} 1020 260 0 0 0.2 0.2 {}
+T {master keeper inverter, only holds m} 1020 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 220 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 190 0 0 {name=l39 lab=mk}
 C {lab_pin.sym} 1220 220 0 0 {name=l40 lab=mb}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 1520 190 0 0 {name=l43 lab=m}
 C {lab_pin.sym} 1480 220 0 0 {name=l44 lab=ci}
 C {lab_pin.sym} 1520 250 0 0 {name=l45 lab=mk}
 C {lab_pin.sym} 1520 220 0 0 {name=l46 lab=vss}
-T {master keeper TG, closes while clk is high, N side on early} 1540 260 0 0 0.2 0.2 {}
+T {master keeper TG, conducts while clk is high, N side on early} 1540 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 410 0 0 {name=l47 lab=mk}
 C {lab_pin.sym} 180 440 0 0 {name=l48 lab=clkb}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 480 410 0 0 {name=l51 lab=s}
 C {lab_pin.sym} 440 440 0 0 {name=l52 lab=ck}
 C {lab_pin.sym} 480 470 0 0 {name=l53 lab=mb}
 C {lab_pin.sym} 480 440 0 0 {name=l54 lab=vss}
-T {slave TG, open while clk is high, N side off late at the falling edge} 500 480 0 0 0.2 0.2 {}
+T {slave TG, conducts while clk is high, N side off late} 500 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 440 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 410 0 0 {name=l55 lab=mb}
 C {lab_pin.sym} 700 440 0 0 {name=l56 lab=clkb}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 1000 410 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 960 440 0 0 {name=l60 lab=s}
 C {lab_pin.sym} 1000 470 0 0 {name=l61 lab=sb}
 C {lab_pin.sym} 1000 440 0 0 {name=l62 lab=vdd}
-T {slave inverter} 1020 480 0 0 0.2 0.2 {}
+T {slave inverter, drives the 2.25 um of M15 and M16} 1020 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 440 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 410 0 0 {name=l63 lab=sb}
 C {lab_pin.sym} 1220 440 0 0 {name=l64 lab=s}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1520 410 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1480 440 0 0 {name=l68 lab=sb}
 C {lab_pin.sym} 1520 470 0 0 {name=l69 lab=d}
 C {lab_pin.sym} 1520 440 0 0 {name=l70 lab=vdd}
-T {slave keeper and toggle feedback, holds d against clock feedthrough} 1540 480 0 0 0.2 0.2 {}
+T {slave keeper and toggle feedback, 1.5 um holds d against clock feedthrough} 1540 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 660 0 0 {name=M16 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 630 0 0 {name=l71 lab=d}
 C {lab_pin.sym} 180 660 0 0 {name=l72 lab=sb}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 480 630 0 0 {name=l75 lab=s}
 C {lab_pin.sym} 440 660 0 0 {name=l76 lab=clkb}
 C {lab_pin.sym} 480 690 0 0 {name=l77 lab=d}
 C {lab_pin.sym} 480 660 0 0 {name=l78 lab=vss}
-T {slave keeper TG, closes while clk is low} 500 700 0 0 0.2 0.2 {}
+T {slave keeper TG, conducts while clk is low, only holds s} 500 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 660 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 630 0 0 {name=l79 lab=d}
 C {lab_pin.sym} 700 660 0 0 {name=l80 lab=ci}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 1000 630 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 960 660 0 0 {name=l84 lab=s}
 C {lab_pin.sym} 1000 690 0 0 {name=l85 lab=out}
 C {lab_pin.sym} 1000 660 0 0 {name=l86 lab=vdd}
-T {output, drives the next stage's clock input} 1020 700 0 0 0.2 0.2 {}
+T {output, drives the next stage's R1 and the wire} 1020 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 660 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 630 0 0 {name=l87 lab=out}
 C {lab_pin.sym} 1220 660 0 0 {name=l88 lab=s}
