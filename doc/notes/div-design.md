@@ -45,11 +45,11 @@ In tb_div.sp the tank is a differential sine of 0.30 V a side (swing_min) around
 | pll_div16, ratio to the input at 6 GHz (tb_div.sp) | 32.007 | 32.006 | 32.005 |
 | pll_div2 output swing at 4.3 / 6 GHz, single ended (tb_div.sp) | 0.44 / 0.37 V | 0.48 / 0.41 V | 0.44 / 0.39 V |
 | clk_out duty cycle at 5 GHz (tb_div.sp) | 50.8 % | 50.8 % | 50.8 % |
-| largest voltage across two terminals of a device of pll_div2 / pll_cml2cmos / the pll_tspc_div2 stages (tb_div.sp) | 1.175 / 1.200 / 1.301 V | not run | 1.255 / 1.311 / 1.384 V |
+| largest voltage across two terminals of a device of pll_div2 / pll_cml2cmos / the pll_tspc_div2 stages (tb_div.sp) | 1.175 / 1.200 / 1.301 V | 1.205 / 1.261 / 1.326 V | 1.255 / 1.311 / 1.384 V |
 | clock input capacitance, one side, small signal and large signal (tb_div_cin.sp) | 43.3, 41.3 fF | 42.5, 40.7 fF | 41.3, 39.6 fF |
 | pll_tspc_div2 at 3 GHz, ratio (tb_div_tspc.sp) | 2.000 | 2.000 | 2.000 |
 
-The thin-oxide figures (oxide_div2_v, oxide_cml2cmos_v, oxide_tspc_v, and oxide_v over all three) are the largest voltage across any two terminals of any sg13_lv device of those cells after 8 ns, over both chains and all four rates. The pll_tspc_div2 stages still exceed 1.32 V at fast and at ss, -40 °C, 1.14 V (see the note on the thin-oxide stress). The slow and fast figures are those of the static flop, the other rows of the table those of the TSPC flop, which were not rerun. A stage's slip is the time between the first and last edges of its window, in input periods, less the whole number that the window should hold, taken over 20 output periods for pll_div2 and the converters, 10 to 3 for the flops and 1 for cnt_clk. A lost or extra input edge gives at least 1. The input capacitance rose from 26.4 to 42.5 fF at typical when the clock switches went from 8 to 20 µm. The large-signal capacitance is the quadrature part of the fundamental of the pin current at 0.6 V a side.
+The thin-oxide figures (oxide_div2_v, oxide_cml2cmos_v, oxide_tspc_v, and oxide_v over all three) are the largest voltage across any two terminals of any sg13_lv device of those cells after 8 ns, over both chains and all four rates. The pll_tspc_div2 stages still exceed 1.32 V at tt, at fast and at ss, -40 °C, 1.14 V (see the note on the thin-oxide stress). The thin-oxide figures are those of the static flop, the other rows of the table those of the TSPC flop, which were not rerun. A stage's slip is the time between the first and last edges of its window, in input periods, less the whole number that the window should hold, taken over 20 output periods for pll_div2 and the converters, 10 to 3 for the flops and 1 for cnt_clk. A lost or extra input edge gives at least 1. The input capacitance rose from 26.4 to 42.5 fF at typical when the clock switches went from 8 to 20 µm. The large-signal capacitance is the quadrature part of the fundamental of the pin current at 0.6 V a side.
 
 Supply at typical, from tb_div.sp at 5 GHz:
 
@@ -61,7 +61,7 @@ Supply at typical, from tb_div.sp at 5 GHz:
 | pll_div16 | 0.13 mA | 0.16 mW |
 | two pll_tspc_div2 at 3 GHz (tb_div_tspc.sp) | 0.12 mA | 0.14 mW |
 
-The supply figures are those of the TSPC flop. The static flop draws more: pll_div16 takes 0.221 mA at 5 GHz at fast against 0.14 mA before (tb_div.sp through `signoff sim signoff/pll.toml divider --corner fast`), and two stages at 3 GHz take 175 µA at slow (tb_div_tspc.sp).
+The supply figures are those of the TSPC flop. The static flop draws more: pll_div16 takes 0.206 mA at 5 GHz at tt against 0.13 mA before (tb_div.sp through `SIGNOFF_CORNER=tt python3 benches/crossings.py --divider benches/tb_div.sp`), and two stages at 3 GHz take 175 µA at slow (tb_div_tspc.sp).
 
 ## Crossings
 

@@ -116,7 +116,7 @@ Note that `signoff sim signoff/pll.toml divider --corner tt` also runs the cold 
 note on the count at ff, 105 °C, 1.14 V), so it gave no figure. At fast the same extra run (ff, -40 °C, 1.14 V)
 gave 0.015, with oxide_div2_v 1.141 V and oxide_tspc_v 1.488 V.
 
-## Not met: the TSPC stages
+## The TSPC stages as first drawn
 
 pll_cml2cmos stays within 1.32 V, but only just at fast (1.311 V from drain to source of the dummy driver, whose
 output carries no load). pll_tspc_div2, and so pll_div16 and the cnt_clk flop, does not. Its dynamic nodes float for
@@ -144,3 +144,92 @@ carries no load, that output reached 1.334 V (`SIGNOFF_CORNER=fast python3 bench
 benches/tb_div.sp` before the scan was limited to the divider's cells, scanned over the whole run). The limit of
 1.32 V across any two terminals leaves 60 mV above the 1.26 V supply of the fast corner for every overshoot, so a
 replacement for the TSPC stages should be judged against the kit's own rating once it can be read.
+
+## The TSPC stages replaced by a static flop
+
+### Fix
+
+pll_tspc_div2 is now a static master-slave toggle flop of transmission gates (cells/pll_tspc_div2.sch). It keeps
+its name and its ports (vdd vss clk out), so pll_div16, the cnt_clk and logic_clk flops of pll_core and the benches
+that use it are unchanged. Every node has a driver in both clock phases:
+
+- The clock enters through R1 (rppd, 0.5 µm by 4 µm, about 2 kΩ), which slows the sharp edge of pll_cml2cmos
+  before it reaches any gate.
+- A clock inverter (2 µm / 1 µm) makes clkb, and a second inverter makes ck from clkb.
+- The master and the slave each have an input transmission gate (1 µm on each side), an inverter and a keeper
+  inverter that closes its loop through a 0.3 µm transmission gate while the input gate is off.
+- The slave's keeper inverter (1.5 µm / 0.75 µm) also drives d, the toggle input of the master.
+
+The gates are wired so that, on the edges where a node could float, its keeper gate conducts before its input gate
+stops. A high m is held by the P side of the input gate until ck rises, one inverter after clkb has turned on the
+P side of the keeper gate. A low s is held by the N side of the slave's input gate until ck falls, after clkb has
+turned on the N side of the keeper gate.
+
+### Attempts
+
+Every figure is from the schematic. The node figures are the largest and least voltage of the first pll_div16
+stage of the chain at 0.54 V a side, 4.3 GHz, after 8 ns at fast (ff, -40 °C, 1.26 V, bcs passives), the chain of
+benches/tb_div.sp at its largest swing. For the kept cell that deck is benches/tb_div_nodes.sp (`python3
+benches/run_deck.py benches/tb_div_nodes.sp --corner fast --cells pll_bias pll_div2 pll_cml2cmos pll_tspc_div2
+--include spice/pll_div16.spice`); the attempts used the same chain with the nodes written out by wrdata, because
+their node names differ. The 3 GHz check and the current are those of benches/tb_div_tspc.sp (`python3
+benches/run_deck.py benches/tb_div_tspc.sp --corner C --cells pll_tspc_div2 --include
+$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`), two stages at 3 GHz.
+
+| Attempt | Highest node at fast | Lowest node at fast | Divides at 3 GHz at slow | Two stages at 3 GHz |
+|---|---|---|---|---|
+| 1: transmission gates, clocked keepers, clk straight to the gates, no capacitors | 1.419 V (m) | -0.112 V (clkb) | yes | 96 µA at tt |
+| 2: as 1 with 5.2 kΩ of rppd at the clock input | 1.349 V (mk) | -0.093 V (s) | not run | not run |
+| 3: weak keepers always on (0.15 µm / 0.5 µm), 5.2 kΩ, 2.2 to 2.9 fF on ci, clkb, m and s | 1.311 V (clkb) | -0.052 V (m) | no, nor at tt | not measured |
+| 4, kept: as 1 with ck for the late gate sides, 2.1 kΩ, wider devices | 1.383 V (mk) | -0.084 V (m) | yes | 175 µA at slow |
+| 5: as 4 with 2.9, 2.2, 1.5 and 1.5 fF on clkb, ck, mb and mk | 1.343 V (d) | -0.075 V (m) | yes | 214 µA at slow, 230 µA at tt |
+
+Attempt 1 was also run through the divider bench (`signoff sim signoff/pll.toml divider --corner tt`): oxide_tspc_v
+was 1.290 V at tt and 1.347 V at tt, -40 °C, 1.14 V. In attempt 1 every node tied to a clocked gate rose with the
+clock, because the clock inverter's output first rose by 0.14 V through its gate-drain capacitance before it fell,
+and a high m floated between the two clock phases. The input resistor of attempt 2 halved the inverter's kick. The
+always-on keepers of attempt 3 gave the lowest stress, but to be overwritten they had to be so weak that m could
+not be written within half a period at 3 GHz, and the capacitors slowed it further. Attempts 4 and 5 order the gate
+sides instead (see Fix). Capacitors of 1.5 to 2.2 fF on m and s as well stopped the division at 3 GHz at slow (same
+runs).
+
+Attempt 5 was run through the divider bench at tt and fast and through `python3 benches/crossings.py --blocks
+dividers pll_tspc_div2 --no-half-rs --jobs 2`. oxide_tspc_v was 1.298 V at tt, 1.347 V at fast and 1.219 to
+1.346 V at the crossings, and pll_div16 drew 0.248 mA at 5 GHz at tt against 0.13 mA before. But in the chain the
+first stage lost count at 6 GHz at ss, -40 °C, 1.14 V (max_slip_cycles 46.5 with typical passives, 13.2 with bcs),
+where pll_cml2cmos no longer swings to the rails and the capacitors on clkb and ck slowed the clock phases further.
+The first stage alone at that crossing (benches/tb_div_first.sp, the least-swing chain of tb_div.sp at 6 GHz, five periods of xdiv16.div2 in input periods, 4 being right, `SIGNOFF_PROCESS=ss SIGNOFF_VDD=1.14 SIGNOFF_TEMP=-40 SIGNOFF_RES=R SIGNOFF_CAP=R SIGNOFF_HBT=R python3 benches/run_deck.py benches/tb_div_first.sp --cells pll_bias pll_div2 pll_cml2cmos pll_tspc_div2 --include spice/pll_div16.spice`) did not give five periods within the run with the capacitors, and read 5.54 with them and R1 cut to about 0.8 kΩ. Without the capacitors it read 3.99 with typical passives and 4.03 with wcs. Attempt 4 is therefore kept, and divider_count and crossing_ss_cold_divider stay met.
+
+### Result
+From the schematic, kept cell (attempt 4), benches/tb_div.sp through `signoff sim signoff/pll.toml divider --corner
+fast` (which also runs ff, -40 °C, 1.14 V), `signoff sim signoff/pll.toml divider --corner slow`, `SIGNOFF_CORNER=tt
+python3 benches/crossings.py --divider benches/tb_div.sp` (tt) and `signoff sim signoff/pll.toml divider --corner slow --at temp=-40
+--at vdd=1.14 --samples 0` (ss, -40 °C, 1.14 V, wcs passives). The TSPC figures are those of Result above.
+
+| Case | max_slip_cycles | oxide_tspc_v (TSPC before) | Worst device | pll_div16 at 5 GHz (TSPC before) | clk_out duty |
+|---|---|---|---|---|---|
+| tt | 0.0014 (0.018) | 1.326 V (1.552 V) | M8 of the first stage, drain to source | 0.206 mA (0.13 mA) | 50.8 % |
+| fast | 0.0010 | 1.384 V (1.622 V) | M8 of the first stage, drain to source | 0.221 mA (0.14 mA) | 50.8 % |
+| ff, -40 °C, 1.14 V | 0.0013 | 1.264 V | M8 of the third stage, drain to source | 0.199 mA | 50.9 % |
+| ss, -40 °C, 1.14 V, wcs | 0.125 (0.079) | 1.332 V (1.499 V) | M22 of the first stage, drain to source | 0.192 mA | 52.9 % |
+| slow | 0.0025 (0.022) | 1.301 V (1.463 V) | M22 of the first stage, drain to source | 0.192 mA | 50.8 % |
+
+The rows divider_count and crossing_ss_cold_divider are met in every run above. oxide_div2_v and oxide_cml2cmos_v
+do not change with the cell (1.255 and 1.311 V at fast).
+
+pll_tspc_div2 alone divides by 2.000 at 3 GHz and at 156.25 MHz at every crossing (`python3 benches/crossings.py
+--blocks pll_tspc_div2 --no-half-rs --jobs 1`) and at slow (benches/tb_div_tspc.sp as above).
+CROSSROWS
+### Not met
+
+oxide_tspc_v stays above 1.32 V at tt (1.326 V), at fast (1.384 V) and at the cold crossing (1.332 V), where it was
+1.552, 1.622 and 1.499 V with the TSPC flop. It is within the limit at slow (1.301 V). The worst device is now a keeper or clock inverter whose output overshoots the rail
+when its input switches faster than the output can follow, and not a floating node. Damping those nodes with
+capacitors (attempt 5) brought fast to 1.347 V but stopped the count at ss, -40 °C, so the limit is missed after
+five recorded attempts and the best figure that keeps the count is 1.384 V at fast.
+
+The static flop also draws more than the TSPC flop, about 1.6 times (0.206 against 0.13 mA for pll_div16 at 5 GHz
+at tt, 0.221 against 0.14 mA at fast), about 0.1 mW more. It is also slower: the loop model's divider latency at typical is 875 ps against
+545 to 560 ps with the TSPC flop (`divider_delay` of benches/model_bench.py run alone at tt, `cd benches && python3
+-c "import spice, model_bench; print(model_bench.divider_delay(spice.corner()))"`). At the loop's bandwidth the
+extra 0.3 ns is a fraction of a degree, and the model bench, which reads the latency on every run, was not rerun.
