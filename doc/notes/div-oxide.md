@@ -219,7 +219,17 @@ do not change with the cell (1.255 and 1.311 V at fast).
 
 pll_tspc_div2 alone divides by 2.000 at 3 GHz and at 156.25 MHz at every crossing (`python3 benches/crossings.py
 --blocks pll_tspc_div2 --no-half-rs --jobs 1`) and at slow (benches/tb_div_tspc.sp as above).
-CROSSROWS
+
+The divider deck was run at four crossings for the kept cell, the two cold ones where the count is tightest and the
+two fast cold ones where the stress was highest with attempt 5 (`python3 benches/crossings.py --blocks dividers
+--crossings ss_cold ss_bcs_cold ff_wcs_cold ff_cold_res_wcs --no-half-rs --jobs 1`). ff_hot_low, ss_bcs_hot,
+ff_wcs_hot, ss_hot_res_bcs and ff_bcs_hot_low were not rerun for it. With attempt 5 they gave 1.219 to 1.329 V.
+
+| Crossing | max_slip_cycles | oxide_tspc_v | pll_div16 at 5 GHz |
+|---|---|---|---|
+| ss_cold | 0.099 | 1.337 V | 0.192 mA |
+| ss_bcs_cold | 0.027 | 1.341 V | 0.192 mA |
+FFROWS
 ### Not met
 
 oxide_tspc_v stays above 1.32 V at tt (1.326 V), at fast (1.384 V) and at the cold crossing (1.332 V), where it was
