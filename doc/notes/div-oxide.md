@@ -201,6 +201,7 @@ where pll_cml2cmos no longer swings to the rails and the capacitors on clkb and 
 The first stage alone at that crossing (benches/tb_div_first.sp, the least-swing chain of tb_div.sp at 6 GHz, five periods of xdiv16.div2 in input periods, 4 being right, `SIGNOFF_PROCESS=ss SIGNOFF_VDD=1.14 SIGNOFF_TEMP=-40 SIGNOFF_RES=R SIGNOFF_CAP=R SIGNOFF_HBT=R python3 benches/run_deck.py benches/tb_div_first.sp --cells pll_bias pll_div2 pll_cml2cmos pll_tspc_div2 --include spice/pll_div16.spice`) did not give five periods within the run with the capacitors, and read 5.54 with them and R1 cut to about 0.8 kΩ. Without the capacitors it read 3.99 with typical passives and 4.03 with wcs. Attempt 4 is therefore kept, and divider_count and crossing_ss_cold_divider stay met.
 
 ### Result
+
 From the schematic, kept cell (attempt 4), benches/tb_div.sp through `signoff sim signoff/pll.toml divider --corner
 fast` (which also runs ff, -40 °C, 1.14 V), `signoff sim signoff/pll.toml divider --corner slow`, `SIGNOFF_CORNER=tt
 python3 benches/crossings.py --divider benches/tb_div.sp` (tt) and `signoff sim signoff/pll.toml divider --corner slow --at temp=-40
@@ -229,11 +230,16 @@ ff_wcs_hot, ss_hot_res_bcs and ff_bcs_hot_low were not rerun for it. With attemp
 |---|---|---|---|
 | ss_cold | 0.099 | 1.337 V | 0.192 mA |
 | ss_bcs_cold | 0.027 | 1.341 V | 0.192 mA |
-FFROWS
+| ff_wcs_cold | 0.0008 | 1.383 V | 0.222 mA |
+| ff_cold_res_wcs | 0.0008 | 1.383 V | 0.221 mA |
+
+Every one counts, and every one fails on the thin-oxide limit alone.
+
 ### Not met
 
-oxide_tspc_v stays above 1.32 V at tt (1.326 V), at fast (1.384 V) and at the cold crossing (1.332 V), where it was
-1.552, 1.622 and 1.499 V with the TSPC flop. It is within the limit at slow (1.301 V). The worst device is now a keeper or clock inverter whose output overshoots the rail
+oxide_tspc_v stays above 1.32 V at tt (1.326 V), at fast (1.384 V), at the cold crossing (1.332 V) and at the four
+crossings that were run (1.337 to 1.383 V), where it was 1.552, 1.622 and 1.499 V at the first three with the TSPC
+flop. It is within the limit at slow (1.301 V). The worst device is now a keeper or clock inverter whose output overshoots the rail
 when its input switches faster than the output can follow, and not a floating node. Damping those nodes with
 capacitors (attempt 5) brought fast to 1.347 V but stopped the count at ss, -40 °C, so the limit is missed after
 five recorded attempts and the best figure that keeps the count is 1.384 V at fast.
@@ -241,5 +247,5 @@ five recorded attempts and the best figure that keeps the count is 1.384 V at fa
 The static flop also draws more than the TSPC flop, about 1.6 times (0.206 against 0.13 mA for pll_div16 at 5 GHz
 at tt, 0.221 against 0.14 mA at fast), about 0.1 mW more. It is also slower: the loop model's divider latency at typical is 875 ps against
 545 to 560 ps with the TSPC flop (`divider_delay` of benches/model_bench.py run alone at tt, `cd benches && python3
--c "import spice, model_bench; print(model_bench.divider_delay(spice.corner()))"`). At the loop's bandwidth the
-extra 0.3 ns is a fraction of a degree, and the model bench, which reads the latency on every run, was not rerun.
+-c "import spice, model_bench; print(model_bench.divider_delay(spice.corner()))"`). The model
+bench, which reads the latency on every run, was not rerun.
