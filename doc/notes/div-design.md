@@ -6,7 +6,7 @@ pll_div2 is a CML master-slave divide-by-2 clocked by the tank. Each latch has a
 
 pll_cml2cmos takes the CML pair through 75 fF coupling capacitors into two inverters, each biased at its own trip point by 15 kΩ from output to input. A second inverter on each side, a weak cross-coupled pair and an 8 µm / 16 µm driver follow. The b side drives a dummy copy of the driver so that both sides see the same load. Two instances are used, one for clk_out and one for pll_div16.
 
-pll_tspc_div2 keeps its name from the TSPC flop it replaced, but it is now a static master-slave toggle flop, so that every node is driven in both clock phases (see the note on the thin-oxide stress). The clock enters through R1, about 2 kΩ of rppd, which slows the sharp edge of the driver before it reaches any gate. An inverter makes clkb from it and a second inverter makes ck from clkb. The master and the slave each have an input transmission gate, an inverter and a keeper loop that closes through a small transmission gate while the input gate is open. The slave's keeper inverter also drives d, the toggle input of the master. The gates are wired so that, on the edges where a node could float, its keeper gate starts to conduct before its input gate stops. For this the P side of the master's input gate and the N side of the slave's input gate take ck, one inverter later than clkb, and the keeper gates take the input clock directly. The output is an inverter on s. It has no reset, because a toggle flop toggles from any state. pll_div16 is four of them in a chain.
+pll_tspc_div2 keeps its name from the TSPC flop it replaced, but it is now a static master-slave toggle flop, so that every node is driven in both clock phases (see the note on the thin-oxide stress). The clock enters through R1, about 2 kΩ of rppd, which slows the sharp edge of the driver before it reaches any gate. An inverter makes clkb from it and a second inverter makes ck from clkb. The master and the slave each have an input transmission gate, an inverter and a keeper loop that closes through a small transmission gate while the input gate is off. The slave's keeper inverter also drives d, the toggle input of the master. The gates are wired so that, on the edges where a node could float, its keeper gate starts to conduct before its input gate stops. For this the P side of the master's input gate and the N side of the slave's input gate take ck, one inverter later than clkb, and the keeper gates take the input clock directly. The output is an inverter on s. It has no reset, because a toggle flop toggles from any state. pll_div16 is four of them in a chain.
 
 | Cell | Ports, in order | Devices |
 |---|---|---|
