@@ -150,7 +150,7 @@ Every case passes the bench's judges (compliance within 5 %, mismatch within 20 
 
 benches/tb_cp_buffer.sp at the nine crossings gives at most 0.26 mV between pulses and 0.33 mV in the overlap (ss_bcs_hot and ss_hot_res_bcs, code 31), and at most 0.23 mV at code 0 (ff_wcs_hot). At tt, slow, fast and the cold crossing it is at most 0.18 mV (`python3 benches/run_deck.py benches/tb_cp_buffer.sp --corner C --cells pll_cp pll_bias --include` the kit's standard cells, with the crossing's SIGNOFF_ variables where needed).
 
-The pump's current noise with both switches on (block_noise's pump run at tt, code 8, out at 0.6 V, schematic) is unchanged: 2.54e-21, 3.32e-22, 1.11e-22 and 8.94e-23 A²/Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, against 2.54e-21, 3.32e-22, 1.11e-22 and 8.93e-23 A²/Hz before. With both switches off it grows from 1.5e-30 to 1.1e-29 A²/Hz at 10 kHz, still far below. A scratch copy with the trim mirror M1 to M7 at twice its width and length changed the on-state figure at 10 kHz by 0.2 %, so the pump's flicker does not come from the trim mirror. MODEL
+The pump's current noise with both switches on (block_noise's pump run at tt, code 8, out at 0.6 V, schematic) is unchanged: 2.54e-21, 3.32e-22, 1.11e-22 and 8.94e-23 A²/Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, against 2.54e-21, 3.32e-22, 1.11e-22 and 8.93e-23 A²/Hz before. With both switches off it grows from 1.5e-30 to 1.1e-29 A²/Hz at 10 kHz, still far below. A scratch copy with the trim mirror M1 to M7 at twice its width and length changed the on-state figure at 10 kHz by 0.2 %, so the pump's flicker does not come from the trim mirror. `signoff sim signoff/pll.toml model --corner tt` (schematic blocks, extracted bank) gives 318.9 fs of pump jitter at clk_out (319 fs before), 0.456 ps in all, bandwidth 1.69 to 2.26 MHz, phase margin 55.5° and a lock time of 70.9 µs, every row met. It took 801 s of CPU.
 
 
 The fault patch tests/faults/cp_dn_source_five_fingers.patch still applies to the schematic unchanged, as does tests/faults/cp_ib_diode_four_fingers.patch. With the first applied to a scratch copy, pfdcp at tt (nominal, the bench run alone on that netlist) gives a static phase error of 149.9 ps, at code 31 at V_mid − 0.15 V, with lock points near −120 ps at code 0 and −147 ps at code 31, so the sampled static_phase row still fails on it. The second was not rerun, since the buffer does not change the pump current it halves.
@@ -159,7 +159,7 @@ The fault patch tests/faults/cp_dn_source_five_fingers.patch still applies to th
 
 - UP/DN mismatch at code 0 at the cold crossing reaches 8.67 % in one sample and exceeds 8 % in three, against the 8 % of the architecture's static phase budget. Most of it is the DN surplus of about 4 % that M21 sets on purpose, which now cancels part of the remaining switch charge. A DN mirror a few percent weaker (M22 wider, for example) would keep every sample within 8 % but moves the cold lock points by about −5 to −7 ps. It was not run.
 - The switch charge at code 0 at the cold crossing is −10 to −20 ps, over its own 10 ps. It is flat across the window now, so the total stays within 14 ps there.
-- The detector and pump gain at the lock point is 0.87 to 1.14 times I_cp nominal (0.71 to 1.30 at code 0 over the cold samples) and not within ±3 %. The slower DN switch turn-on raised it at tt and fast by about 5 %. The model's K_T takes the measured slope at typical, so its bandwidth rows follow; MODELOPEN
+- The detector and pump gain at the lock point is 0.87 to 1.14 times I_cp nominal (0.71 to 1.30 at code 0 over the cold samples) and not within ±3 %. The slower DN switch turn-on raised it at tt and fast by about 5 %. The model's K_T takes the measured slope at typical, so its bandwidth rows follow. At tt they stay met (1.69 to 2.26 MHz, 55.5°). Slow and fast were not run.
 - A pfdcp run takes 215 to 366 s of CPU, about twice as long as before, and the model and loop benches run the same pump. The bench's time limit in the sign-off configuration (8 minutes) leaves little margin on a loaded machine.
 - A 20 ns one-sided pulse at code 0 pulled dump about 110 mV from out and it took about 30 ns to return, in a scratch transient of an earlier version of the buffer (C12 0.6 pF). The kept version was checked with 1 ns pulses only. Long one-sided pulses occur only far from lock.
 - Code steps and the start-up from a supply ramp were not rerun with the added gate area on vbp (about 255 µm²).
