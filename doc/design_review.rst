@@ -357,7 +357,8 @@ the last two columns are ours.
      - Serious
      - Find the kit's rating for the sg13_lv devices. If 1.66 V exceeds it, bias the off plates near vdd/2 + 0.3 V and
        pll_div2's clock gates below vdd.
-     - Not fixed and not checked (as BR-6). The kit's rating was not found on this machine.
+     - Checked against 1.32 V and partly fixed, as R4-7 below: pll_div2 and pll_vco meet it, pll_bank and
+       pll_tspc_div2 do not.
    * - FR-3
      - At ss, -40 C, 1.14 V with wcs passives, bands 31 (and 29 to 30) do not start on the extracted bank from a
        +-10 mV kick: band 31 at V_mid - 0.15 V decays from 0.067 to 0.030 V a side. Calibration never visits them
@@ -441,3 +442,70 @@ the last two columns are ours.
      - Minor
      - Correct the labels and the count. The R3 rows keep the figures of the run that found each fault.
      - The datasheet.
+
+Calibrated loop, away from the corners
+--------------------------------------
+
+The edition that met every row of the specification's table was read again as at a design review, with a clean
+clone's CI run, single-block decks and pfdcp's own functions run at the crossing ss, -40 C, 1.14 V with wcs passives.
+The rows below are the ones mended here. R4-2 to R4-5 and R4-8 of the same review concern the benches, the model and
+the logic, and stand open in signoff/pending or the rows of the review's limits file until they are built. Figures in
+the failing cases are the review's; those in the last two columns are ours, from the schematic blocks with the
+extracted bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - Static phase error at ss, -40 C, 1.14 V with wcs passives, code 0: -51.6, +11.3 and +59.4 ps across the lock
+       window without mismatch, and seven of nine mismatch samples above 60 ps, with a tenth whose run did not
+       settle at +79 ps. The dump buffer (dump up to 18 mV from vctrl), the switch charge and the UP/DN mismatch are
+       each a fixed charge over I_cp.
+     - Serious
+     - pll_cp's dump buffer is a two-stage follower with NMOS and PMOS input pairs, within 0.33 mV of vctrl from
+       0.35 V to vdd - 0.35 V at every corner and crossing. The DN switch's NOR turns it on more slowly, which flattens
+       the switch charge across the window. pfdcp holds an offset whose windows disagree for up to 64 cycles and
+       judges every offset again after each longer hold. The switch charge at the crossing (-10 to -20 ps) is still
+       above its own 10 ps share, and three samples there exceed 8 % UP/DN mismatch at code 0 (at most 8.67 %).
+     - Locked row static_phase_cold: 15.4 ps nominal and 16.0 to 31.8 ps over ten samples
+       (`signoff sim signoff/pll.toml pfdcp --corner slow --at temp=-40 --at vdd=1.14 --samples 10`); 8.0, 14.6 and
+       7.9 ps nominal at tt, slow and fast. The error by term comes from `make cp-terms`. tests/test_pfdcp.py holds
+       the far lock points. The pump's note on its static error at the cold crossing has the attempts.
+   * - R4-6
+     - The coil's R_s was 4.16 ohm at every temperature. With 1.30 times R_s at 105 C band 31 swings 0.33 V a side at
+       slow, below the 0.4 V a side at which the divider bench proved pll_div2.
+     - Minor
+     - The coil model's resistors follow temperature with aluminium's 3.9e-3 per kelvin from 27 C (the kit gives no
+       figure for TopMetal2). The vco bench prints its least and largest swing a side over every band, and the divider
+       bench drives pll_div2 at 0.30 V a side and a second chain at 0.54 V. pll_div2's clock switches are 20 um, so it
+       counts at the lower drive.
+     - tests/test_coil.py reads the written model back from ngspice at three temperatures. Own row divider_drive
+       (swing_min_v 0.312 V at slow, `signoff sim signoff/pll.toml vco --corner slow`), rows divider_count and
+       crossing_ss_cold_divider, and the dividers at the nine crossings (`python3 benches/crossings.py --blocks
+       dividers --no-half-rs`).
+   * - R4-7
+     - FR-2 still open: thin-oxide devices see up to 1.66 V.
+     - Serious
+     - No tool here reads the kit's process specification, so every sg13_lv device is held to 1.32 V across any two
+       terminals. benches/oxide.py scans every such device of a deck. pll_vco's varactor slices are PMOS with the well
+       on the coupled node and tap3 at 0.95 vdd (at most 1.215 V, from 1.875 V). pll_div2's clock gates are biased at
+       0.75 vdd (at most 1.280 V). pll_tspc_div2 is a static toggle flop (1.384 V at fast, from 1.622 V). Not fixed:
+       pll_bank's off switches (up to 1.76 V at fast), after five attempts, and pll_tspc_div2 at tt and fast.
+     - Own rows oxide_oscillator (vco.oxide_v) and oxide_divider (divider.oxide_v) at tt, slow and fast, both open in
+       signoff/pending with their attempts in the notes on the oscillator's and the dividers' thin-oxide stress.
+       tests/test_oxide.py gives the scan known answers.
+   * - R4-9
+     - FR-3 still open: at ss, -40 C, 1.14 V with wcs passives bands 29 to 31 did not start from a small kick.
+     - Serious
+     - The core was mended before (cross-coupled NMOS at 0.2 um, tail mirror at 0.5 um). The vco bench now starts
+       every band from a 10 mV kick a side at both edges of the lock window, in one transient an edge with the tank
+       held between bands.
+     - Locked rows dead_bands and dead_bands_cold: 0 at tt, slow, fast and at the cold crossing, least growth 16.3 %
+       a cycle (slow) and 18.6 % at the crossing (`signoff sim signoff/pll.toml vco --corner C`, and `--corner slow
+       --at temp=-40 --at vdd=1.14`). tests/test_vco_kick.py holds the judge.
