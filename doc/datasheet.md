@@ -13,6 +13,25 @@ its drawing simulates its extracted netlist (capacitance only) with the other bl
 and fast (ff, 1.26 V, -40 C, res and cap bcs). Unless a row says otherwise, a figure is from one run of the bench
 script at each corner with `SIGNOFF_CORNER=C`, the command that `signoff` runs for that bench.
 
+## This edition
+
+The pump, the oscillator core, the coil model and the dividers changed after the CI run whose figures fill the
+tables below (marked "CI run"), and those tables keep that run's figures until the next one. The changes and their
+figures, each from the single-bench run named (schematic blocks with the extracted bank):
+
+| Change | Figure | Run |
+|---|---|---|
+| pll_cp: two-stage dump buffer with complementary inputs, slower DN switch turn-on | static phase error 8.0 / 14.6 / 7.9 ps nominal at tt / slow / fast, at most 17.9 (tt) and 27.8 ps (slow) over ten samples; at ss, -40 C, 1.14 V, wcs 15.4 ps nominal and 16.0 to 31.8 ps over ten samples (static_phase_cold); dump within 0.33 mV of vctrl from 0.35 V to vdd - 0.35 V | `signoff sim signoff/pll.toml pfdcp --corner C --samples 10`, with `--at temp=-40 --at vdd=1.14` for the crossing; benches/tb_cp_buffer.sp |
+| pll_cp, static error at code 0 by term, low / mid / high end of the window | buffer -0.5 / +0.3 / +0.7 ps, switch charge -5.7 / -6.4 / -5.2 ps, mismatch +7.3 / +10.5 / +11.8 ps at tt; buffer -1.4 / +0.7 / +0.7 ps, switch charge -19.7 / -19.9 / -10.5 ps, mismatch +7.4 / +13.3 / +14.4 ps at ss, -40 C, 1.14 V, wcs | `make cp-terms` |
+| pll_vco: varactor slices as PMOS with the well on the coupled node, tap3 at 0.95 vdd; coil R_s follows temperature (aluminium's 3.9e-3 per kelvin, 1.30 times at 105 C) | vco_low 4.216 / 4.141 / 4.236 GHz, vco_high 5.442 / 5.543 / 5.281 GHz, vco_overlap 24.2 / 28.0 / 25.4 MHz, least swing 0.460 / 0.312 / 0.529 V a side, dead_bands 0 at every corner and at ss, -40 C, 1.14 V, wcs | `signoff sim signoff/pll.toml vco --corner C`, before pll_div2's change below |
+| pll_div2: clock gates at 0.75 vdd, clock switches 20 um; pll_tspc_div2 a static toggle flop | divider_count 0.0014 / 0.0025 / 0.0010, 0.125 at ss, -40 C, 1.14 V at 0.30 V a side; pll_div2 at most 1.280 V and pll_tspc_div2 1.326 / 1.301 / 1.384 V across any two terminals | `signoff sim signoff/pll.toml divider --corner C` |
+| the merged design, loop model | bw_low 1.63 / 1.49 / 1.61 MHz, bw_high 2.38 / 2.31 / 2.32 MHz, phase_margin 55.1 / 53.8 / 54.4 deg, search_window 0.110 / 0.116 / 0.113 V, lock_time 70.9 us, jitter 0.47 ps at tt (estimate) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
+
+With the PMOS slices and the former pll_div2, bw_high at tt read 2.614 MHz (`signoff sim signoff/pll.toml model
+--corner tt`), over its limit; with the new pump and dividers the model reads 2.38 MHz there. Thin oxide is held to
+1.32 V because no tool here reads the kit's rating. pll_bank's off switches (up to 1.76 V at fast) and
+pll_tspc_div2 at tt and fast still exceed it, and stand open in signoff/pending with their attempts in the notes.
+
 ## Ports of pll_core
 
 | Port | Dir | Meaning |
@@ -237,9 +256,10 @@ the last four cycles exceeds that of the first four.
 | Least growth of the swing a cycle | 116 % | 38 % | 160 % | 14.5 % (band 31, V_mid - 0.15 V) |
 | CPU of the 64 runs, one core | 290 to 345 s a corner | | | |
 
-These were run once on the final core, outside CI (`SIGNOFF_CORNER=C python3 benches/vco_kick.py`, and signoff's
-corner variables set by hand for the crossing). The locked rows dead_bands and dead_bands_cold are not yet in the
-configuration, so the vco bench does not print this figure. The former core grew by 0.1 % a cycle at the crossing.
+These were run once on the NMOS-slice core, outside CI (`SIGNOFF_CORNER=C python3 benches/vco_kick.py`, and
+signoff's corner variables set by hand for the crossing). The former core grew by 0.1 % a cycle at the crossing. The
+vco bench now makes the same start in one transient an edge, with the tank held between bands and five cycles
+counted, and prints dead_bands for the locked rows dead_bands and dead_bands_cold (the table above).
 
 ![tuning curves](plots/vco_tuning.png)
 
@@ -284,9 +304,11 @@ The plot above is written by `make coil` (model/coil.py), on the kit's substrate
 
 ## Dividers
 
-The divider bench (benches/tb_div.sp, bench divider) drives pll_div2 with 0.4 V a side, below the least swing the
-oscillator gives at slow, at 4.3, 5.0, 5.5 and 6.0 GHz, and reads the slip of every counting stage through
-pll_cml2cmos and the TSPC chain.
+The divider bench (benches/tb_div.sp, bench divider) drives pll_div2 with 0.30 V a side, below the least swing the
+oscillator gives at slow (row divider_drive), and a second chain with 0.54 V a side, the largest, at 4.3, 5.0, 5.5
+and 6.0 GHz. It reads the slip of every counting stage through pll_cml2cmos and the chain of pll_tspc_div2 stages, and
+the largest voltage across any two terminals of their thin-oxide devices (oxide_v). The table below predates the
+lower drive and the static flop; the changes' figures are under "This edition".
 
 | Figure (schematic, bench divider) | tt | slow | fast | ss, -40 C, 1.14 V | Limit |
 |---|---|---|---|---|---|
@@ -495,11 +517,13 @@ bank, before the UP source was widened).
   and ss, -40 C, 1.14 V with wcs passives (benches/vco_kick.py). The other crossings, the model at the gain trim's
   crossings, the whole transistor settling runs and the plots of the lock transient were run on earlier editions
   (the whole runs and the lock transient on the schematic bank), and the tables of those runs say so.
-- Open, in signoff/pending: the locked rows of the review, the second reference rate, the fractional mode and
-  the drawn oscillator core, whose limits files are copied in but not yet part of a configuration.
+- Open, in signoff/pending: whole_lock_corners (every corner still takes the two-run substitute), the thin-oxide
+  rows of the oscillator (pll_bank) and the dividers (pll_tspc_div2), the second reference rate, the fractional mode
+  and the drawn oscillator core, whose limits files are copied in but not yet part of a configuration.
 - The jitter is an estimate at tt alone, with the reference's floor assumed. Supply noise, correlation between
   devices and every other corner are left out of it.
-- Not measured or not checked: the switches' and pll_div2's oxide stress against the kit's rating (BR-6, FR-2), the
+- Not measured or not checked: the kit's own rating of its thin-oxide devices (1.32 V is assumed), the n-well
+  capacitance of the PMOS varactor slices, which the device model leaves out, the
   bank's Q given up to its rppd bias and the spreading resistance of its partly contacted strips (BR-3, BR-7), supply ripple in any bench (FR-10), and the
   loop's hold over temperature after calibration, which is an estimate from the band's drift. Resistance was not
   extracted from the bank. The findings of the last review that are still open are listed in the design review.
