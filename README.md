@@ -48,15 +48,16 @@ model's figures).
 | flow_setup, flow_hold | 0.422 ns, 0.090 ns, worst of slow and fast | at least 0 | stock ORFS flow on pll_ctrl, bench flow |
 | flow_route | 0 violations | 0 | stock ORFS flow, bench flow |
 
-All figures were read from one `signoff run signoff/pll.toml` and one `signoff run signoff/bank.toml` in a clean
+The pump, the oscillator core, the coil model and the dividers changed after the run below, whose figures the table keeps; the datasheet's section "This edition" gives the changed blocks' figures from single-bench runs. All figures were read from one `signoff run signoff/pll.toml` and one `signoff run signoff/bank.toml` in a clean
 clone of this edition (CI, 8 cores), whose static_phase row ran ten mismatch samples a corner, except the coil's
 (`make coil`). Whole transistor settling runs (no substitute) on the schematic bank gave lock errors of 1.6 and 4.8 ps
 and agreement of 12.8 and 11.4 % at tt and fast, in runs made while the detector was being changed, so they stand as
 a record only. The datasheet gives the details, the block figures and the CPU of every bench.
 
-Every locked row of the configurations is met, and both end SIGNOFF PASS in that run. `signoff/pending`, which CI
-prints, lists what is still open with its reason: the locked limits files of the review's rows, the second reference
-rate and fractional mode, and the drawn oscillator core, which no configuration includes yet. The open findings of
+Every locked row of the configurations was met, and both ended SIGNOFF PASS in that run. `signoff/pending`, which CI
+prints, lists what is still open with its reason: whole_lock_corners of the review's rows, the thin-oxide rows of the
+oscillator and the dividers, the second reference rate and fractional mode, and the drawn oscillator core, which no
+configuration includes yet. The open findings of
 the last design review are listed in doc/design_review.rst.
 
 ## Set-up
