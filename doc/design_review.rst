@@ -495,8 +495,9 @@ extracted bank.
      - No tool here reads the kit's process specification, so every sg13_lv device is held to 1.32 V across any two
        terminals. benches/oxide.py scans every such device of a deck. pll_vco's varactor slices are PMOS with the well
        on the coupled node and tap3 at 0.95 vdd (at most 1.215 V, from 1.875 V). pll_div2's clock gates are biased at
-       0.75 vdd (at most 1.280 V). pll_tspc_div2 is a static toggle flop (1.384 V at fast, from 1.622 V). Not fixed:
-       pll_bank's off switches (up to 1.76 V at fast), after five attempts, and pll_tspc_div2 at tt and fast.
+       0.75 vdd (at most 1.280 V). Not fixed: pll_bank's off switches (up to 1.76 V at fast), after five attempts, and
+       the TSPC stages of pll_tspc_div2 (up to 1.62 V); a static flop (1.384 V at fast) broke the first-edge pairing
+       of pfdcp, the model and the loop bench in CI and was taken back out.
      - Own rows oxide_oscillator (vco.oxide_v) and oxide_divider (divider.oxide_v) at tt, slow and fast, both open in
        signoff/pending with their attempts in the notes on the oscillator's and the dividers' thin-oxide stress.
        tests/test_oxide.py gives the scan known answers.

@@ -6,13 +6,13 @@ pll_div2 is a CML master-slave divide-by-2 clocked by the tank. Each latch has a
 
 pll_cml2cmos takes the CML pair through 75 fF coupling capacitors into two inverters, each biased at its own trip point by 15 kΩ from output to input. A second inverter on each side, a weak cross-coupled pair and an 8 µm / 16 µm driver follow. The b side drives a dummy copy of the driver so that both sides see the same load. Two instances are used, one for clk_out and one for pll_div16.
 
-pll_tspc_div2 keeps its name from the TSPC flop it replaced, but it is now a static master-slave toggle flop, so that every node is driven in both clock phases (see the note on the thin-oxide stress). The clock enters through R1, about 2 kΩ of rppd, which slows the sharp edge of the driver before it reaches any gate. An inverter makes clkb from it and a second inverter makes ck from clkb. The master and the slave each have an input transmission gate, an inverter and a keeper loop that closes through a small transmission gate while the input gate is off. The slave's keeper inverter also drives d, the toggle input of the master. The gates are wired so that, on the edges where a node could float, its keeper gate starts to conduct before its input gate stops. For this the P side of the master's input gate and the N side of the slave's input gate take ck, one inverter later than clkb, and the keeper gates take the input clock directly. The output is an inverter on s. It has no reset, because a toggle flop toggles from any state. pll_div16 is four of them in a chain.
+pll_tspc_div2 is a positive-edge TSPC flop whose inverted output feeds its input, followed by an inverter that buffers the dynamic node. It has no reset, because a toggle flop toggles from any state. pll_div16 is four of them in a chain.
 
 | Cell | Ports, in order | Devices |
 |---|---|---|
 | pll_div2 | vdd vss ib clkp clkn outp outn | 15 MOS, 8 rppd, 2 cap_cmim, 4 estimated wire loads |
 | pll_cml2cmos | vdd vss inp inn out | 16 MOS, 2 rppd, 2 cap_cmim, 1 estimated wire load |
-| pll_tspc_div2 | vdd vss clk out | 22 MOS, 1 rppd, 1 estimated wire load |
+| pll_tspc_div2 | vdd vss clk out | 11 MOS, 1 estimated wire load |
 | pll_div16 | vdd vss in out | 4 pll_tspc_div2 |
 
 Note that a noiseless simulation can leave pll_div2 in its balanced state for ever. The divider benches kick one output with a 1 mA, 100 ps current pulse at 0.3 ns, and any deck that contains pll_div2 needs the same or an asymmetric start.
@@ -34,8 +34,6 @@ In tb_div.sp the tank is a differential sine of 0.30 V a side (swing_min) around
 | tb_div_nominal.sp | the same chain at 5 GHz and 0.6 V a side, for the duty cycle of clk_out | 23 to 27 s |
 | tb_div_cin.sp | clock input capacitance of one side of pll_div2 at 5 GHz | 15 to 22 s |
 | tb_div_tspc.sp | pll_tspc_div2 alone at 3 GHz and at 156.25 MHz | 8 s |
-| tb_div_nodes.sp | extremes of the nodes of the first two pll_div16 stages at the largest swing, 4.3 GHz | about 40 s |
-| tb_div_first.sp | periods of the first pll_div16 stage at 6 GHz and the least swing | about 20 s |
 
 ## Results
 
@@ -45,11 +43,11 @@ In tb_div.sp the tank is a differential sine of 0.30 V a side (swing_min) around
 | pll_div16, ratio to the input at 6 GHz (tb_div.sp) | 32.007 | 32.006 | 32.005 |
 | pll_div2 output swing at 4.3 / 6 GHz, single ended (tb_div.sp) | 0.44 / 0.37 V | 0.48 / 0.41 V | 0.44 / 0.39 V |
 | clk_out duty cycle at 5 GHz (tb_div.sp) | 50.8 % | 50.8 % | 50.8 % |
-| largest voltage across two terminals of a device of pll_div2 / pll_cml2cmos / the pll_tspc_div2 stages (tb_div.sp) | 1.175 / 1.200 / 1.301 V | 1.205 / 1.261 / 1.326 V | 1.255 / 1.311 / 1.384 V |
+| largest voltage across two terminals of a device of pll_div2 / pll_cml2cmos / the TSPC stages (tb_div.sp) | 1.175 / 1.200 / 1.463 V | 1.205 / 1.261 / 1.552 V | 1.255 / 1.311 / 1.622 V |
 | clock input capacitance, one side, small signal and large signal (tb_div_cin.sp) | 43.3, 41.3 fF | 42.5, 40.7 fF | 41.3, 39.6 fF |
 | pll_tspc_div2 at 3 GHz, ratio (tb_div_tspc.sp) | 2.000 | 2.000 | 2.000 |
 
-The thin-oxide figures (oxide_div2_v, oxide_cml2cmos_v, oxide_tspc_v, and oxide_v over all three) are the largest voltage across any two terminals of any sg13_lv device of those cells after 8 ns, over both chains and all four rates. The pll_tspc_div2 stages still exceed 1.32 V at tt, at fast and at ss, -40 °C, 1.14 V (see the note on the thin-oxide stress). The thin-oxide figures are those of the static flop, the other rows of the table those of the TSPC flop, which were not rerun. A stage's slip is the time between the first and last edges of its window, in input periods, less the whole number that the window should hold, taken over 20 output periods for pll_div2 and the converters, 10 to 3 for the flops and 1 for cnt_clk. A lost or extra input edge gives at least 1. The input capacitance rose from 26.4 to 42.5 fF at typical when the clock switches went from 8 to 20 µm. The large-signal capacitance is the quadrature part of the fundamental of the pin current at 0.6 V a side.
+The thin-oxide figures (oxide_div2_v, oxide_cml2cmos_v, oxide_tspc_v, and oxide_v over all three) are the largest voltage across any two terminals of any sg13_lv device of those cells after 8 ns, over both chains and all four rates. The TSPC stages exceed 1.32 V at every corner (see the note on the thin-oxide stress). A stage's slip is the time between the first and last edges of its window, in input periods, less the whole number that the window should hold, taken over 20 output periods for pll_div2 and the converters, 10 to 3 for the flops and 1 for cnt_clk. A lost or extra input edge gives at least 1. The input capacitance rose from 26.4 to 42.5 fF at typical when the clock switches went from 8 to 20 µm. The large-signal capacitance is the quadrature part of the fundamental of the pin current at 0.6 V a side.
 
 Supply at typical, from tb_div.sp at 5 GHz:
 
@@ -60,8 +58,6 @@ Supply at typical, from tb_div.sp at 5 GHz:
 | pll_cml2cmos driving pll_div16 | 0.84 mA | 1.01 mW |
 | pll_div16 | 0.13 mA | 0.16 mW |
 | two pll_tspc_div2 at 3 GHz (tb_div_tspc.sp) | 0.12 mA | 0.14 mW |
-
-The supply figures are those of the TSPC flop. The static flop draws more: pll_div16 takes 0.206 mA at 5 GHz at tt against 0.13 mA before (tb_div.sp through `SIGNOFF_CORNER=tt python3 benches/crossings.py --divider benches/tb_div.sp`), and two stages at 3 GHz take 175 µA at slow (tb_div_tspc.sp).
 
 ## Crossings
 

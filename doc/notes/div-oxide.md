@@ -249,3 +249,15 @@ at tt, 0.221 against 0.14 mA at fast), about 0.1 mW more. It is also slower: the
 545 to 560 ps with the TSPC flop (`divider_delay` of benches/model_bench.py run alone at tt, `cd benches && python3
 -c "import spice, model_bench; print(model_bench.divider_delay(spice.corner()))"`). The model
 bench, which reads the latency on every run, was not rerun.
+
+## The static flop taken back out
+
+The static flop above divided correctly in every divider run, but in the clean clone's CI run of the edition that
+held it, pfdcp, the model and the loop bench all stopped at their first reference edge at every corner: "reference
+edge 0 at 3.058 ns has no feedback edge within half a period (3.200 ns); nearest is +3.363 ns away" (tt; the same at
+slow, fast and the cold crossing). Those benches take fb from a pll_tspc_div2 stage and pair each reference edge with
+the nearest feedback edge, and the static flop's longer latency and its start-up state put the first feedback edge
+more than half a reference period late. pll_tspc_div2 went back to the TSPC flop, whose stages reach 1.43 to 1.62 V,
+and the row oxide_divider stays open. The static flop's schematic and its node deck (benches/tb_div_nodes.sp) remain
+in the project's history at commit 3cb60e9. Taking it up again needs those benches to align their first edges with
+the flop's latency, or the flop's start-up state preset, and the whole CI run after that.
