@@ -23,7 +23,7 @@ figures, each from the single-bench run named (schematic blocks with the extract
 |---|---|---|
 | pll_cp: two-stage dump buffer with complementary inputs, slower DN switch turn-on | static phase error 8.0 / 14.6 / 7.9 ps nominal at tt / slow / fast, at most 17.9 (tt) and 27.8 ps (slow) over ten samples; at ss, -40 C, 1.14 V, wcs 15.4 ps nominal and 16.0 to 31.8 ps over ten samples (static_phase_cold); dump within 0.33 mV of vctrl from 0.35 V to vdd - 0.35 V | `signoff sim signoff/pll.toml pfdcp --corner C --samples 10`, with `--at temp=-40 --at vdd=1.14` for the crossing; benches/tb_cp_buffer.sp |
 | pll_cp, static error at code 0 by term, low / mid / high end of the window | buffer -0.5 / +0.3 / +0.7 ps, switch charge -5.7 / -6.4 / -5.2 ps, mismatch +7.3 / +10.5 / +11.8 ps at tt; buffer -1.4 / +0.7 / +0.7 ps, switch charge -19.7 / -19.9 / -10.5 ps, mismatch +7.4 / +13.3 / +14.4 ps at ss, -40 C, 1.14 V, wcs | `make cp-terms` |
-| pll_vco: varactor slices as PMOS with the well on the coupled node, tap3 at 0.95 vdd; coil R_s follows temperature (aluminium's 3.9e-3 per kelvin, 1.30 times at 105 C) | vco_low 4.216 / 4.141 / 4.236 GHz, vco_high 5.442 / 5.543 / 5.281 GHz, vco_overlap 24.2 / 28.0 / 25.4 MHz, least swing 0.460 / 0.312 / 0.529 V a side, dead_bands 0 at every corner and at ss, -40 C, 1.14 V, wcs | `signoff sim signoff/pll.toml vco --corner C`, before pll_div2's change below |
+| pll_vco: varactor slices as PMOS with the well on the coupled node, tap3 at 0.95 vdd; coil R_s follows temperature (aluminium's 3.9e-3 per kelvin, 1.30 times at 105 C) | vco_low 4.190 / 4.114 / 4.211 GHz, vco_high 5.384 / 5.479 / 5.230 GHz, vco_overlap 23.8 / 27.7 / 25.1 MHz, least swing 0.459 / 0.309 / 0.529 V a side (divider_drive), dead_bands 0 at every corner and at ss, -40 C, 1.14 V, wcs (band table there 4.167 to 5.545 GHz, overlap 15.9 MHz), thin oxide 1.659 / 1.539 / 1.763 V (pll_bank) | bench vco of the CI run of commit 0f2248f, whose oscillator and pll_div2 are this edition's; that run's pfdcp, model and loop benches failed on a divider flop since taken back out |
 | pll_div2: clock gates at 0.75 vdd, clock switches 20 um | divider_count 0.0176 / 0.0221 / 0.0137, 0.079 at ss, -40 C, 1.14 V at 0.30 V a side; pll_div2 at most 1.280 V, the TSPC stages 1.552 / 1.463 / 1.622 V across any two terminals | `signoff sim signoff/pll.toml divider --corner C` |
 | the merged design, loop model | bw_low 1.63 / 1.49 / 1.61 MHz, bw_high 2.38 / 2.31 / 2.32 MHz, phase_margin 55.1 / 53.8 / 54.4 deg, search_window 0.110 / 0.116 / 0.113 V, lock_time 70.9 us, jitter 0.47 ps at tt (estimate) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
 
