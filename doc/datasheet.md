@@ -27,7 +27,7 @@ figures, each from the single-bench run named (schematic blocks with the extract
 | pll_div2: clock gates at 0.75 vdd, clock switches 20 um | divider_count 0.0176 / 0.0221 / 0.0137, 0.079 at ss, -40 C, 1.14 V at 0.30 V a side; pll_div2 at most 1.280 V, the TSPC stages 1.552 / 1.463 / 1.622 V across any two terminals | `signoff sim signoff/pll.toml divider --corner C` |
 | the merged design, loop model | bw_low 1.63 / 1.49 / 1.61 MHz, bw_high 2.38 / 2.31 / 2.32 MHz, phase_margin 55.1 / 53.8 / 54.4 deg, search_window 0.110 / 0.116 / 0.113 V, lock_time 70.9 us, jitter 0.47 ps at tt (estimate) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
 
-With the PMOS slices and the former pll_div2, bw_high at tt read 2.614 MHz (`signoff sim signoff/pll.toml model
+The clean clone's CI run of commit 0c92213 (61 minutes, 8 cores) ended SIGNOFF PASS for the bank and SIGNOFF OPEN for pll on exactly the three rows of signoff/pending (whole_lock_corners, oxide_oscillator, oxide_divider). In it static_phase_cold read 16.0 to 31.8 ps over ten samples, lock_typical and lock_corners 10.3 / 23.6 / 13.5 ps, agreement 4.7 / 5.1 / 6.4 %, power 9.26 / 7.70 / 10.50 mW and the deck's own lock point +0.051 / -0.075 / +0.096 V from V_mid (lock_point) at tt / slow / fast, with the substitute's settling run at every corner. With the PMOS slices and the former pll_div2, bw_high at tt read 2.614 MHz (`signoff sim signoff/pll.toml model
 --corner tt`), over its limit; with the new pump and dividers the model reads 2.38 MHz there. Thin oxide is held to
 1.32 V because no tool here reads the kit's rating. pll_bank's off switches (up to 1.76 V at fast) and
 the TSPC stages of pll_tspc_div2 (up to 1.62 V) still exceed it, and stand open in signoff/pending with their attempts in the notes.
