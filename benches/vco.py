@@ -119,17 +119,17 @@ def measure_cards(segments):
     return "\n".join(lines)
 
 
+def head(title):
+    """Title, corner, cells, supply and bias: the opening of every pll_osc deck."""
+    return [f"* {title}", spice.header(), spice.netlist(CELLS), spice.include(*INCLUDES), "vsupply vdd 0 {vdd}", bias()]
+
+
 def deck(here, bands=range(BANDS), levels=None):
     vdd = here["vdd"]
     segments = schedule(vdd, bands, levels)
     stop = segments[-1][4]
     body = [
-        "* pll_osc band table",
-        spice.header(),
-        spice.netlist(CELLS),
-        spice.include(*INCLUDES),
-        "vsupply vdd 0 {vdd}",
-        bias(),
+        *head("pll_osc band table"),
         stimulus(segments, vdd),
         "xosc vdd 0 ib_osc vctrl outp outn band4 band3 band2 band1 band0 pll_osc",
         loads(),

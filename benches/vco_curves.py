@@ -50,12 +50,7 @@ def deck(here):
     lines += [f"vforce force 0 pwl({ramp})", "rforce force vctrl 5k"]
     stop = plan[-1][3]
     text = "\n".join([
-        "* pll_osc tuning curves",
-        spice.header(),
-        spice.netlist(vco.CELLS),
-        spice.include(*vco.INCLUDES),
-        "vsupply vdd 0 {vdd}",
-        vco.bias(),
+        *vco.head("pll_osc tuning curves"),
         "\n".join(lines),
         "xosc vdd 0 ib_osc vctrl outp outn band4 band3 band2 band1 band0 pll_osc",
         vco.loads(),

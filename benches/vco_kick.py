@@ -95,14 +95,7 @@ def deck(here, band, level):
     """One band at one vctrl level: operating point, then a differential current pulse into the tank."""
     vdd = here["vdd"]
     current = kick_charge(band) / KICK_WIDTH
-    lines = [
-        "* pll_osc kick start",
-        spice.header(),
-        spice.netlist(vco.CELLS),
-        spice.include(*vco.INCLUDES),
-        "vsupply vdd 0 {vdd}",
-        vco.bias(),
-    ]
+    lines = vco.head("pll_osc kick start")
     for bit in range(5):
         lines.append(f"vband{bit} drive{bit} 0 {vdd * ((band >> bit) & 1):.4f}")
         lines.append(f"rband{bit} drive{bit} band{bit} 1k")
@@ -254,14 +247,7 @@ def train_deck(here, level, bands=range(vco.BANDS)):
     vdd = here["vdd"]
     plan = train_plan(bands)
     band_points = [(entry.switch, entry.band) for entry in plan]
-    lines = [
-        "* pll_osc kick train",
-        spice.header(),
-        spice.netlist(vco.CELLS),
-        spice.include(*vco.INCLUDES),
-        "vsupply vdd 0 {vdd}",
-        vco.bias(),
-    ]
+    lines = vco.head("pll_osc kick train")
     for bit in range(5):
         points = [(time, vdd * ((band >> bit) & 1)) for time, band in band_points]
         lines.append(f"vband{bit} drive{bit} 0 {vco.pwl(points)}")
