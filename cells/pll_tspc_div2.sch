@@ -13,7 +13,7 @@ C {lab_pin.sym} 220 30 0 0 {name=l1 lab=x1}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=q}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vdd}
-T {input latch, open while clk is low} 240 40 0 0 0.2 0.2 {}
+T {input latch, open while clk is low; M1, M2 2 um so the PMOS stack matches the 1 um NMOS M3, all 0.13 um for 3 GHz at ss, -40 C} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 30 0 0 {name=l5 lab=n1}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=clk}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 1000 30 0 0 {name=l13 lab=n2}
 C {lab_pin.sym} 960 0 0 0 {name=l14 lab=clk}
 C {lab_pin.sym} 1000 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1000 0 0 0 {name=l16 lab=vdd}
-T {precharge stage} 1020 40 0 0 0.2 0.2 {}
+T {precharge stage; M4 1.5 um precharges n2 while clk is low, M5 and M6 1 um in series discharge it} 1020 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l17 lab=n2}
 C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=n1}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 220 250 0 0 {name=l25 lab=q}
 C {lab_pin.sym} 180 220 0 0 {name=l26 lab=n2}
 C {lab_pin.sym} 220 190 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 220 220 0 0 {name=l28 lab=vdd}
-T {output latch, q is the inverted input} 240 260 0 0 0.2 0.2 {}
+T {output latch, q is the inverted input; M7 2 um pulls q up alone, M8 and M9 1.5 um in series for the heavier output load} 240 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 220 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 190 0 0 {name=l29 lab=q}
 C {lab_pin.sym} 440 220 0 0 {name=l30 lab=clk}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 1000 250 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 960 220 0 0 {name=l38 lab=q}
 C {lab_pin.sym} 1000 190 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1000 220 0 0 {name=l40 lab=vdd}
-T {buffers the dynamic node q} 1020 260 0 0 0.2 0.2 {}
+T {buffers the dynamic node q; M10 1.5 um and M11 0.75 um, small so that q carries little load, 2:1 for equal edges} 1020 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 220 0 0 {name=M11 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 190 0 0 {name=l41 lab=out}
 C {lab_pin.sym} 1220 220 0 0 {name=l42 lab=q}
