@@ -5,8 +5,9 @@ import re
 import typing
 from pathlib import Path
 
-# The kit's process specification is a PDF that no tool here can read, so the sg13_lv devices are held to the
-# nominal 1.2 V plus 10 %.
+# The kit's process specification (its Process Control Parameters for NMOS and PMOS) rates the thin-oxide gate at
+# 1.65 V from gate to source at 125 C and the other terminals only by breakdown, so every pair of terminals of an
+# sg13_lv device is held to the nominal 1.2 V plus 10 %, which is stricter.
 RATING = 1.32
 THIN = ("sg13_lv_nmos", "sg13_lv_pmos")
 GLOBAL = {"0", "gnd"}
