@@ -20,11 +20,23 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {inverter, lifts the switch nodes to vdd when the bit is low, scaled with the bit} 80 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l5 lab=off0}
+C {lab_pin.sym} 20 230 0 0 {name=l5 lab=up0}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=band0}
 C {lab_pin.sym} 20 170 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
 T {inverter pull-up, 2 x the NMOS} 80 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MC0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=l1201 lab=up0}
+C {lab_pin.sym} -20 -300 0 0 {name=l1202 lab=vdd}
+C {lab_pin.sym} 20 -270 0 0 {name=l1203 lab=off0}
+C {lab_pin.sym} 20 -300 0 0 {name=l1204 lab=vss}
+T {clamp, gate at vdd, so the off node stops about a threshold below vdd and no off switch sees more than 1.32 V; 2 um passes the pull-up's current with little drop} 80 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MB0 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -530 0 0 {name=l1205 lab=off0}
+C {lab_pin.sym} -20 -500 0 0 {name=l1206 lab=vdd}
+C {lab_pin.sym} 20 -470 0 0 {name=l1207 lab=vss}
+C {lab_pin.sym} 20 -500 0 0 {name=l1208 lab=vss}
+T {bleed, a few uA while the bit is off, so the off node holds at the clamp's level instead of creeping up on the clamp's leakage; long and narrow to stay weak} 80 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CP0 model=cap_cmim w=4.04u l=4.04u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 0 430 0 0 {name=l10 lab=a0}
@@ -54,11 +66,23 @@ C {lab_pin.sym} 1020 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=l28 lab=vss}
 T {inverter, 2 x bit 0 up to 4 um} 1080 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 230 0 0 {name=l29 lab=off1}
+C {lab_pin.sym} 1020 230 0 0 {name=l29 lab=up1}
 C {lab_pin.sym} 980 200 0 0 {name=l30 lab=band1}
 C {lab_pin.sym} 1020 170 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 200 0 0 {name=l32 lab=vdd}
 T {inverter pull-up, 2 x the NMOS} 1080 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MC1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 0 {name=l1209 lab=up1}
+C {lab_pin.sym} 980 -300 0 0 {name=l1210 lab=vdd}
+C {lab_pin.sym} 1020 -270 0 0 {name=l1211 lab=off1}
+C {lab_pin.sym} 1020 -300 0 0 {name=l1212 lab=vss}
+T {clamp, as bit 0} 1080 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -500 0 0 {name=MB1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -530 0 0 {name=l1213 lab=off1}
+C {lab_pin.sym} 980 -500 0 0 {name=l1214 lab=vdd}
+C {lab_pin.sym} 1020 -470 0 0 {name=l1215 lab=vss}
+C {lab_pin.sym} 1020 -500 0 0 {name=l1216 lab=vss}
+T {bleed, as bit 0} 1080 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=CP1 model=cap_cmim w=5.61u l=5.61u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=l33 lab=outp}
 C {lab_pin.sym} 1000 430 0 0 {name=l34 lab=a1}
@@ -93,11 +117,23 @@ C {lab_pin.sym} 2020 30 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l52 lab=vss}
 T {inverter, 4 x bit 0 up to 4 um} 2080 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MP2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 230 0 0 {name=l53 lab=off2}
+C {lab_pin.sym} 2020 230 0 0 {name=l53 lab=up2}
 C {lab_pin.sym} 1980 200 0 0 {name=l54 lab=band2}
 C {lab_pin.sym} 2020 170 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 2020 200 0 0 {name=l56 lab=vdd}
 T {inverter pull-up, 2 x the NMOS} 2080 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -300 0 0 {name=MC2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -330 0 0 {name=l1217 lab=up2}
+C {lab_pin.sym} 1980 -300 0 0 {name=l1218 lab=vdd}
+C {lab_pin.sym} 2020 -270 0 0 {name=l1219 lab=off2}
+C {lab_pin.sym} 2020 -300 0 0 {name=l1220 lab=vss}
+T {clamp, as bit 0} 2080 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -500 0 0 {name=MB2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -530 0 0 {name=l1221 lab=off2}
+C {lab_pin.sym} 1980 -500 0 0 {name=l1222 lab=vdd}
+C {lab_pin.sym} 2020 -470 0 0 {name=l1223 lab=vss}
+C {lab_pin.sym} 2020 -500 0 0 {name=l1224 lab=vss}
+T {bleed, as bit 0} 2080 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=CP2 model=cap_cmim w=7.77u l=7.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 370 0 0 {name=l57 lab=outp}
 C {lab_pin.sym} 2000 430 0 0 {name=l58 lab=a2}
@@ -132,11 +168,23 @@ C {lab_pin.sym} 3020 30 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 3020 0 0 0 {name=l76 lab=vss}
 T {inverter, 8 x bit 0 up to 4 um} 3080 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 200 0 0 {name=MP3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 230 0 0 {name=l77 lab=off3}
+C {lab_pin.sym} 3020 230 0 0 {name=l77 lab=up3}
 C {lab_pin.sym} 2980 200 0 0 {name=l78 lab=band3}
 C {lab_pin.sym} 3020 170 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 3020 200 0 0 {name=l80 lab=vdd}
 T {inverter pull-up, 2 x the NMOS} 3080 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -300 0 0 {name=MC3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -330 0 0 {name=l1225 lab=up3}
+C {lab_pin.sym} 2980 -300 0 0 {name=l1226 lab=vdd}
+C {lab_pin.sym} 3020 -270 0 0 {name=l1227 lab=off3}
+C {lab_pin.sym} 3020 -300 0 0 {name=l1228 lab=vss}
+T {clamp, 4 um for the bit's lower bias resistance} 3080 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -500 0 0 {name=MB3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -530 0 0 {name=l1229 lab=off3}
+C {lab_pin.sym} 2980 -500 0 0 {name=l1230 lab=vdd}
+C {lab_pin.sym} 3020 -470 0 0 {name=l1231 lab=vss}
+C {lab_pin.sym} 3020 -500 0 0 {name=l1232 lab=vss}
+T {bleed, as bit 0} 3080 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 400 0 0 {name=CP3 model=cap_cmim w=10.929u l=10.929u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 370 0 0 {name=l81 lab=outp}
 C {lab_pin.sym} 3000 430 0 0 {name=l82 lab=a3}
@@ -171,11 +219,23 @@ C {lab_pin.sym} 4020 30 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 4020 0 0 0 {name=l100 lab=vss}
 T {inverter, 16 x bit 0 up to 4 um} 4080 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 200 0 0 {name=MP4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 230 0 0 {name=l101 lab=off4}
+C {lab_pin.sym} 4020 230 0 0 {name=l101 lab=up4}
 C {lab_pin.sym} 3980 200 0 0 {name=l102 lab=band4}
 C {lab_pin.sym} 4020 170 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 4020 200 0 0 {name=l104 lab=vdd}
 T {inverter pull-up, 2 x the NMOS} 4080 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -300 0 0 {name=MC4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -330 0 0 {name=l1233 lab=up4}
+C {lab_pin.sym} 3980 -300 0 0 {name=l1234 lab=vdd}
+C {lab_pin.sym} 4020 -270 0 0 {name=l1235 lab=off4}
+C {lab_pin.sym} 4020 -300 0 0 {name=l1236 lab=vss}
+T {clamp, 8 um, as wide as the pull-up} 4080 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -500 0 0 {name=MB4 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -530 0 0 {name=l1237 lab=off4}
+C {lab_pin.sym} 3980 -500 0 0 {name=l1238 lab=vdd}
+C {lab_pin.sym} 4020 -470 0 0 {name=l1239 lab=vss}
+C {lab_pin.sym} 4020 -500 0 0 {name=l1240 lab=vss}
+T {bleed, as bit 0} 4080 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4000 400 0 0 {name=CP4 model=cap_cmim w=15.479u l=15.479u m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 370 0 0 {name=l105 lab=outp}
 C {lab_pin.sym} 4000 430 0 0 {name=l106 lab=a4}

@@ -30,14 +30,17 @@ set bits {
     0 4.04  {{5 0}}                       7 5.715
 }
 
-# bit: inverter column, NMOS and PMOS finger width and count
+# bit: inverter column, NMOS and PMOS finger width and count, clamp fingers
 set inverters {
-    3 -6.8 2   2 2 4
-    1 -3.4 1   1 2 1
-    0  0.0 0.5 1 1 1
-    2  3.4 2   1 2 2
-    4  6.8 2   2 2 4
+    3 -6.8 2   2 2 4 2
+    1 -3.4 1   1 2 1 1
+    0  0.0 0.5 1 1 1 1
+    2  3.4 2   1 2 2 1
+    4  6.8 2   2 2 4 4
 }
+set clamp_finger 2.0
+set bleed_width 0.15
+set bleed_length 2.0
 
 # HELPERS
 proc g {value} { return [expr {round($value * 200.0) / 200.0}] }
@@ -93,13 +96,21 @@ proc strips {fingers} {
 
 # CONTROL STRIP
 # NMOS on the vss tap rail with its gate contact on top, PMOS under the vdd tap rail with its gate contact
-# below. The band input comes up beside the NMOS and joins the two gates between the rows.
+# below. The band input comes up beside the NMOS and joins the two gates between the rows. Above the n-well
+# the clamps hang from the vdd tap rail by their gates, then come a second vss tap rail, the bleeds and a
+# vdd line for the bleeds' gates.
 set n_bottom 1.6
 set p_bottom 5.2
 set mid 4.45
 set ntap_y 8.2
+set c_bottom 9.35
+set c_up [expr {$c_bottom + 0.5}]
+set c_off [expr {$c_bottom + 1.5}]
+set ptap_low [expr {$c_bottom + $clamp_finger + 0.5}]
+set bleed_y [expr {$ptap_low + 1.55}]
+set gate_line [expr {$bleed_y + 0.535}]
 
-foreach {bit x wn nfn wp nfp} $inverters {
+foreach {bit x wn nfn wp nfp nfc} $inverters {
     # Below 1 um the generator's gate via lands too close to the drain and source strips, so the gate pad
     # is carried up on Metal1 first.
     set gate_via [expr {$wn < 1 ? 0 : 100}]
@@ -136,9 +147,40 @@ foreach {bit x wn nfn wp nfp} $inverters {
     set off($bit) $off_x
     if {$wn < 1} { rect m2 [expr {$off_x - 0.1}] 1.2 [expr {$off_x + 0.1}] [expr {$n_bottom + 0.2}] }
     rect via2 [expr {$off_x - 0.1}] [expr {$n_bottom + $wn / 2.0 - 0.1}] [expr {$off_x + 0.1}] [expr {$n_bottom + $wn / 2.0 + 0.1}]
-    rect m3 [expr {$off_x - 0.15}] [expr {$n_bottom + $wn / 2.0 - 0.15}] [expr {$off_x + 0.15}] [expr {$p_mid + 0.15}]
-    set left $off_x
-    set right $off_x
+    rect m3 [expr {$off_x - 0.15}] [expr {$n_bottom + $wn / 2.0 - 0.15}] [expr {$off_x + 0.15}] [expr {$mid + 0.15}]
+    stack 3 5 $off_x $mid
+
+    # clamp: the strip over off_x and every second one from it are sources on off, the others drains on the
+    # pull-up's node
+    set clamp [device sg13_lv_nmos w $clamp_finger l 0.13 nf $nfc conn_gates 1 topc 0 botc 1 viagate 0]
+    place $clamp $x [expr {$c_bottom + $clamp_finger / 2.0 - 0.095}]
+    rect m1 [expr {$x - 0.2}] [expr {$ntap_y + 0.1}] [expr {$x + 0.2}] [expr {$c_bottom - 0.2}]
+    set c_strips {}
+    foreach strip [strips $nfc] { lappend c_strips [expr {$x + $strip}] }
+    set first [lsearch -exact [lmap xs $c_strips {expr {abs($xs - $off_x) < 0.001}}] 1]
+    if {$first < 0} { error "bit $bit: no clamp strip over the off line" }
+    set sources {}
+    set drains {}
+    set k 0
+    foreach xs $c_strips {
+        if {($k - $first) % 2 == 0} { lappend sources $xs } else { lappend drains $xs }
+        incr k
+    }
+    foreach xs $sources {
+        rect via2 [expr {$xs - 0.1}] [expr {$c_off - 0.1}] [expr {$xs + 0.1}] [expr {$c_off + 0.1}]
+    }
+    rect m3 [expr {[tcl::mathfunc::min {*}$sources] - 0.15}] [expr {$c_off - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$sources] + 0.15}] [expr {$c_off + 0.15}]
+    stack 2 5 $off_x $c_off
+    foreach xs $drains {
+        rect via2 [expr {$xs - 0.1}] [expr {$c_up - 0.1}] [expr {$xs + 0.1}] [expr {$c_up + 0.1}]
+    }
+    set riser [lindex $drains end]
+    rect m3 [expr {[lindex $drains 0] - 0.15}] [expr {$c_up - 0.15}] [expr {$riser + 0.15}] [expr {$c_up + 0.15}]
+
+    # pull-up drains, and the riser to the clamp's drains
+    set left $riser
+    set right $riser
     foreach strip $p_drains {
         set xd [expr {$x + $strip}]
         rect via2 [expr {$xd - 0.1}] [expr {$p_mid - 0.1}] [expr {$xd + 0.1}] [expr {$p_mid + 0.1}]
@@ -146,7 +188,23 @@ foreach {bit x wn nfn wp nfp} $inverters {
         set right [expr {max($right, $xd)}]
     }
     rect m3 [expr {$left - 0.15}] [expr {$p_mid - 0.15}] [expr {$right + 0.15}] [expr {$p_mid + 0.15}]
-    stack 3 5 $off_x $mid
+    rect m3 [expr {$riser - 0.15}] [expr {$p_mid - 0.15}] [expr {$riser + 0.15}] [expr {$c_up + 0.15}]
+
+    # bleed: drain under off_x, source down to the vss rail, gate up to the vdd line
+    # At 0.15 um the generator's full-length gate bar on Metal1 comes within 0.12 um of the drain and source
+    # pads, so the gate contact is drawn at half the length and unjoined.
+    set bleed [device sg13_lv_nmos w $bleed_width l $bleed_length nf 1 conn_gates 0 topc 1 botc 0 viagate 0 polycov 50]
+    set reach [expr {$bleed_length / 2.0 + 0.22}]
+    set bleed_x [expr {$off_x - $reach}]
+    place $bleed $bleed_x $bleed_y
+    foreach xs [list $off_x [expr {$bleed_x - $reach}]] {
+        rect m1 [expr {$xs - 0.15}] [expr {$bleed_y - 0.4}] [expr {$xs + 0.15}] [expr {$bleed_y}]
+        rect m2 [expr {$xs - 0.15}] [expr {$bleed_y - 0.4}] [expr {$xs + 0.15}] [expr {$bleed_y + 0.15}]
+    }
+    stack 2 5 $off_x [expr {$bleed_y - 0.1}]
+    set xs [expr {$bleed_x - $reach}]
+    rect m1 [expr {$xs - 0.15}] [expr {$ptap_low + 0.6}] [expr {$xs + 0.15}] [expr {$bleed_y - 0.1}]
+    rect m1 [expr {$bleed_x - 0.4}] [expr {$bleed_y + 0.125}] [expr {$bleed_x + 0.4}] [expr {$gate_line + 0.1}]
 
     # sources to the tap rails: the even strips, or the right one of a single finger
     set n_sources [expr {$nfn == 1 ? [list [lindex $n_strips 1]] : {}}]
@@ -173,17 +231,25 @@ rect nsd -9.5 7.8 9.5 8.6
 rect nsc -9.4 7.9 9.4 8.5
 rect m1 -9.46 7.9 9.46 8.5
 
+# vss rail above the clamps, joined to the tie columns, and the bleeds' gate line, fed from the vdd pin on Metal2
+rect psd -$tap_out $ptap_low $tap_out [expr {$ptap_low + 0.8}]
+rect psc [expr {-$tap_out + 0.1}] [expr {$ptap_low + 0.1}] [expr {$tap_out - 0.1}] [expr {$ptap_low + 0.7}]
+rect m1 [expr {-$tap_out + 0.04}] [expr {$ptap_low + 0.1}] [expr {$tap_out - 0.04}] [expr {$ptap_low + 0.7}]
+rect m1 -9.46 $gate_line 9.46 [expr {$gate_line + 0.4}]
+
 pin vss m2 -9.15 0 -8.85 1.0
 rect via1 -9.1 0.5 -8.9 0.9
 pin vdd m2 8.85 0 9.15 [expr {$ntap_y + 0.2}]
 rect via1 8.9 [expr {$ntap_y - 0.2}] 9.1 [expr {$ntap_y + 0.2}]
+rect m2 8.85 $ntap_y 9.15 [expr {$gate_line + 0.4}]
+rect via1 8.9 [expr {$gate_line + 0.1}] 9.1 [expr {$gate_line + 0.3}]
 foreach bit {0 1 2 3 4} {
     pin band$bit m2 [expr {$band($bit) - 0.15}] 0 [expr {$band($bit) + 0.15}] 0.6
 }
 
 # SLICES
 # Mirrored about x = 0 with outp and node a on the left, bit 4 next to the inverters and bit 0 at the top.
-set y 10.0
+set y [expr {$gate_line + 1.8}]
 set plate_edge [expr {$spine_out + $plate_gap}]
 # The TopMetal1 spine carries the whole bank's current to the pins, so it is 10 um wide.
 set tm1_spine_in [expr {$plate_edge + 0.6 + [lindex $bits 1] - 0.2 - 2.0}]

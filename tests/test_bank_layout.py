@@ -40,6 +40,29 @@ def test_other_lines_pass_unchanged():
     assert not any(line.startswith(("X1 ", "X2 ")) for line in out)
 
 
+def test_clamp_and_bleed_stay_apart_from_the_inverter():
+    # the bleed shares both channel nets and the bulk with the inverter's NMOS, the clamp's fingers face both ways
+    lines = [
+        "X3 off g vss vss sg13_lv_nmos ad=0.2p pd=1u as=0.2p ps=1u w=1u l=0.13u",
+        "X5 off vdd vss vss sg13_lv_nmos ad=0.1p pd=1.3u as=0.12p ps=1.5u w=0.15u l=2u",
+        "X6 up vdd off vss sg13_lv_nmos ad=0.4p pd=4u as=0.6p ps=5u w=2u l=0.13u",
+        "X7 off vdd up vss sg13_lv_nmos ad=0.4p pd=4u as=0.3p ps=3u w=2u l=0.13u",
+    ]
+    out, count = merge_fingers.merge(lines)
+    assert count == 3
+    bleed = next(line for line in out if line.startswith("X5 "))
+    assert bleed.split()[1:6] == ["off", "vdd", "vss", "vss", "sg13_lv_nmos"]
+    assert "l=2u" in bleed.split() and "ng=1" in bleed.split()
+    clamp = next(line for line in out if line.startswith("X6 "))
+    fields = dict(field.split("=") for field in clamp.split()[6:])
+    assert float(fields["w"]) == pytest.approx(4e-6)
+    assert fields["ng"] == "2"
+    assert float(fields["ad"]) == pytest.approx(0.7e-12)
+    assert float(fields["as"]) == pytest.approx(1.0e-12)
+    assert float(fields["pd"]) == pytest.approx(7e-6)
+    assert float(fields["ps"]) == pytest.approx(9e-6)
+
+
 @pytest.mark.parametrize("line", [
     "X0 a g b vss sg13_lv_nmos ad=1p pd=6u as=1p ps=6u w=6u l=0.13u ng=2",
     "X0 a g b vss sg13_lv_nmos ad=1p pd=6u as=1p ps=6u w=six l=0.13u",
