@@ -575,7 +575,13 @@ async def register_overrides(bench):
     closed = await bench.wait_for(lambda: bench.out("cp_en") == 1 or bench.out("frc_mid") != 1 or
                                   bench.out("lock") != 0, 1000)
     bench.check(not closed, "hold open: vctrl forced to V_mid, pump off, no lock")
-    bench.check(bench.out("band") == nearest, f"hold open: band {bench.out('band')} calibrated")
+    # a near tie is told apart only to the count's resolution, as in check_calibration
+    held_band = bench.out("band")
+    count_hz = plant.frequency_for_counts(1, K["FINE_WINDOW"])
+    best = abs(source.frequency(nearest, source.v_mid) - plant.TARGET_HZ)
+    error = None if held_band is None else abs(source.frequency(held_band, source.v_mid) - plant.TARGET_HZ)
+    bench.check(error is not None and error <= best + 2 * count_hz,
+                f"hold open: band {held_band} calibrated, nearest {nearest} or one within two counts as near")
 
 
 @case

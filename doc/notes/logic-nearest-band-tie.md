@@ -11,3 +11,7 @@ At tt on the new table, band 9 sits 24.0 MHz above 5.0 GHz at V_mid and band 10 
 ## Fix
 
 The failed-calibration check now uses the same rule as the successful one: the band left behind must be within two counts of the nearest band's distance from the target. A band farther from the target than the nearest one by more than two counts still fails it. The logic is unchanged.
+
+## Second tie, in the hold-open check
+
+With the bank's clamps drawn, the oscillator tables were regenerated (`make osc-tables`), and the logic bench (`signoff sim signoff/pll.toml logic`) failed one check of 386: in register_overrides, calibration under HOLD_OPEN ended on band 7 where the check expected band 8. On the new tt table band 7 sits 27.2 MHz above 5.0 GHz at V_mid and band 8 24.2 MHz below it, again closer than one count (9.8 MHz). The hold-open check compared the band for equality, so it now uses the same two-count rule as the other two checks. The same run then passed all 386 checks. The logic is unchanged.
