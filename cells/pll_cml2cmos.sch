@@ -111,3 +111,7 @@ C {sg13g2_pr/cap_cpara.sym} 720 660 0 0 {name=C3 model=cparasitic C=10f spicepre
 C {lab_pin.sym} 720 630 0 0 {name=l73 lab=out}
 C {lab_pin.sym} 720 690 0 0 {name=l74 lab=vss}
 T {wire estimate} 760 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 980 660 0 0 {name=C4 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 630 0 0 {name=l75 lab=dummy}
+C {lab_pin.sym} 980 690 0 0 {name=l76 lab=vss}
+T {37 fF, loads the dummy like out so that its edges stay within the rails} 1020 700 0 0 0.2 0.2 {}
