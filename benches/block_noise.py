@@ -37,10 +37,10 @@ EDGE = 30e-12
 TANK_SWING = 0.4                        # V a side, the low end of the oscillator's swing
 DIVIDER_SETTLE = 2.5e-9
 DIVIDER_STOP = 4.6e-9
-DIVIDER_PRESET = 8                      # count of the ripple divider at the start, so fb rises after it
+DIVIDER_PRESET = 6                      # count of the ripple divider at the start, so fb rises after it
 
 SELECT = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_vco", "pll_div2", "pll_cml2cmos",
-          "pll_tspc_div2"]
+          "pll_cmldiv2", "pll_cmldiv2_low", "pll_cml2cmos_slow", "pll_tspc_div2"]
 
 
 def _cpu():
@@ -402,6 +402,8 @@ def detector_stages():
 
 
 LATCH = ["XM9", "XM10", "XM11", "XM12", "XM13", "XM14", "XM15", "XR3", "XR4"]
+STAGE_LATCH = ["XM8", "XM9", "XM10", "XM11", "XM12", "XM13", "XM14", "XR3", "XR4"]
+STAGE_CELLS = ["pll_cmldiv2", "pll_cmldiv2_low", "pll_cmldiv2_low", "pll_cmldiv2_low"]
 
 
 def _converter(label, instance):
@@ -412,13 +414,15 @@ def _converter(label, instance):
 
 
 def feedback_stages():
-    """The divider chain from the tank to fb, in order: d2n falls into the feedback converter."""
-    stages = [Stage("div2.fb", "xdiv2", "pll_div2", LATCH, ["outp", "outn"], True)]
-    stages += _converter("buf_fb", "xbuf_fb")
-    for index in range(1, 5):
-        stages += [Stage(f"tspc{index}.q", f"xt{index}", "pll_tspc_div2", ["XM7", "XM8", "XM9"], ["q"], False),
-                   Stage(f"tspc{index}.out", f"xt{index}", "pll_tspc_div2", ["XM10", "XM11"], ["out"], True)]
-    return stages
+    """The divider chain from the tank to fb, in order. Every stage of pll_div16 moves its slave as its clock
+    input falls, and the converter raises fb as its input falls, so each stage passes a falling edge."""
+    stages = [Stage("div2.fb", "xdiv2", "pll_div2", LATCH, ["outp", "outn"], False)]
+    for index, cell in enumerate(STAGE_CELLS, 1):
+        stages.append(Stage(f"cml{index}.out", f"xs{index}", cell, STAGE_LATCH, ["outp", "outn"], False))
+    return stages + [
+        Stage("cmos.a", "xcmos", "pll_cml2cmos_slow", ["XM1", "XM2", "XM3", "XM4", "XM5"], ["a"], True),
+        Stage("cmos.b", "xcmos", "pll_cml2cmos_slow", ["XM6", "XM7"], ["b"], False),
+        Stage("cmos.out", "xcmos", "pll_cml2cmos_slow", ["XM8", "XM9"], ["out"], True)]
 
 
 def output_stages():
@@ -515,21 +519,23 @@ def divider_run(here, lock):
         f"vtankp tankp 0 sin({vdd / 2} {TANK_SWING} {frequency})",
         f"vtankn tankn 0 sin({vdd / 2} {-TANK_SWING} {frequency})",
         "rtankp tankp outp 50", "rtankn tankn outn 50",
-        # a noiseless latch can sit balanced, so one output gets a kick
-        "ikick d2p 0 pulse(0 1m 0.3n 20p 20p 100p 1)",
         "xdiv2 vdd 0 ib_div outp outn d2p d2n pll_div2",
         "xbuf_out vdd 0 d2p d2n clk_out pll_cml2cmos", "cwire clk_out 0 100f",
         "xclk_load clk_load clk_out vdd 0 sg13g2_buf_4",
-        "xbuf_fb vdd 0 d2n d2p d2cmos pll_cml2cmos",
-        "xt1 vdd 0 d2cmos div2 pll_tspc_div2", "xt2 vdd 0 div2 div4 pll_tspc_div2",
-        "xt3 vdd 0 div4 div8 pll_tspc_div2", "xt4 vdd 0 div8 fb pll_tspc_div2",
+        # pll_div16 at the top level, so that each stage is an instance of its own
+        *(f"xs{index} vdd 0 ib_div {clock}p {clock}n {out}p {out}n {cell}" for index, (clock, out, cell) in
+          enumerate(zip(["d2", "div2", "div4", "div8"], ["div2", "div4", "div8", "div16"], STAGE_CELLS), 1)),
+        "xcmos vdd 0 ib_div div16p div16n fb pll_cml2cmos_slow",
         "xfb_det fb_det fb vdd 0 sg13g2_buf_2", "xfb_wire fb_det 0 cparasitic C=3f",
         "xfb_tap fb_tap fb vdd 0 sg13g2_buf_1"]
     instances = _instances(body)
     stages = feedback_stages() + output_stages()
     probes = _probe_names(stages, instances) | {"v(fb)", "v(clk_out)"}
-    # an output that is high holds q low
-    preset = " ".join(f"v(xt{index + 1}.q)={0 if high else vdd}" for index, high in enumerate(presets))
+    # A noiseless current-mode latch can sit balanced, so pll_div2 and every stage start with their outputs
+    # apart, in the count that puts the first rise of fb after DIVIDER_SETTLE.
+    preset = f"v(d2p)={vdd - 0.1:.4f} v(d2n)={vdd - 0.5:.4f} " + " ".join(
+        f"v({out}p)={vdd - (0.1 if high else 0.5):.4f} v({out}n)={vdd - (0.5 if high else 0.1):.4f}"
+        for out, high in zip(["div2", "div4", "div8", "div16"], presets))
     step = 0.005 / frequency
     time, wave = _edge_run("divider", body, f".ic {preset}", f".tran {step:.3e} {DIVIDER_STOP:.4e} 0 {step:.3e}",
                            probes)
@@ -653,7 +659,9 @@ def loop_sources(here, lock):
     fb_time = fb_time[fb_time > DIVIDER_SETTLE]
     if fb_time.size == 0:
         raise measure.MeasureError(f"fb does not rise after {DIVIDER_SETTLE:.2e} s")
-    feedback = chain_edges(divider, feedback_stages(), DIVIDER_SETTLE, fb_time[0] + 1e-12)
+    # fb takes about 0.14 ns from 10 to 90 %, so its crossing at the middle of its own swing can come a little
+    # after the one at vdd / 2
+    feedback = chain_edges(divider, feedback_stages(), DIVIDER_SETTLE, fb_time[0] + 0.1e-9)
     feedback_s2, feedback_var, feedback_details = stage_timing(here, feedback_stages(), feedback, divider, F_REF,
                                                                "block_noise_feedback_stages")
     output = chain_edges(divider, output_stages(), DIVIDER_SETTLE)

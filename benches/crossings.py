@@ -219,12 +219,12 @@ def oscillator_run(coil):
 
 # DIVIDER DECK FOR SIGN-OFF
 
-DIVIDER_CELLS = ["pll_bias", "pll_div2", "pll_cml2cmos", "pll_tspc_div2"]
+DIVIDER_CELLS = ["pll_bias", "pll_div2", "pll_cml2cmos", "pll_cmldiv2", "pll_cmldiv2_low", "pll_cml2cmos_slow",
+                 "pll_tspc_div2"]
 DIVIDER_INCLUDES = ["spice/pll_div16.spice", STDCELLS]
 # The bias cell, the stand-in diodes and the kit's buffer are the bench's surroundings, not the divider.
-DIVIDER_BLOCKS = ["pll_div2", "pll_cml2cmos", "pll_div16", "pll_tspc_div2"]
-OXIDE_FIGURES = {"oxide_div2_v": ["pll_div2"], "oxide_cml2cmos_v": ["pll_cml2cmos"],
-                 "oxide_tspc_v": ["pll_div16", "pll_tspc_div2"]}
+DIVIDER_BLOCKS = ["pll_div2", "pll_cml2cmos", "pll_div16"]
+OXIDE_FIGURES = {"oxide_div2_v": ["pll_div2"], "oxide_cml2cmos_v": ["pll_cml2cmos"], "oxide_div16_v": ["pll_div16"]}
 
 
 def divider_run(deck):

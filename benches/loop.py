@@ -16,7 +16,7 @@ import spice  # noqa: E402
 from model import measure  # noqa: E402
 
 CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_vco", "pll_bank", "pll_div2",
-         "pll_cml2cmos", "pll_tspc_div2"]
+         "pll_cml2cmos", "pll_cmldiv2", "pll_cmldiv2_low", "pll_cml2cmos_slow", "pll_tspc_div2"]
 LEVELS = ["spice/pll_osc.spice", "spice/pll_div16.spice", "spice/pll_core.spice", "build/spice/pll_coil.spice"]
 STDCELLS = spice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MODEL_BENCH = "model_bench"
@@ -78,7 +78,7 @@ def behavioural_core(blocks, folder, vdd, vctrl, gain, frequency=F_TARGET):
     if "cp" in blocks:
         text = re.sub(r"(?m) pll_cp$", " pll_cp_b", text)
     if "osc" in blocks:
-        text = re.sub(r"(?m)^x(osc|div2|buf_out|buf_fb|div16|cnt) .*\n", "", text)
+        text = re.sub(r"(?m)^x(osc|div2|buf_out|div16|cnt) .*\n", "", text)
         text = text.replace(".ends", f"xphase vdd vss vctrl fb cnt_clk pll_osc_phase f0={frequency:.6e} v0={vctrl:.5f} "
                                      f"kvco={gain:.4e}\nrclk clk_out vss 1meg\n.ends")
     path = folder / "pll_core_b.spice"
@@ -118,9 +118,12 @@ def deck(vdd, band, icp, vctrl, pulses, enable_time, stop, core="pll_core", extr
     # preset: the filter at its locked voltages and a kick to start the tank
     lines += ["", "* PRESET", f".ic v(xcore.vctrl)={vctrl:.4f} v(xcore.xlf.c1)={vctrl if c1 is None else c1:.4f}"]
     if tank:
-        # A noiseless divider latch can sit balanced for ever, so its outputs start apart too
+        # A noiseless divider latch can sit balanced for ever, so the outputs of pll_div2 and of every stage of
+        # pll_div16 start apart too
         lines += [f".ic v(xcore.outp)={vdd / 2 + 0.05:.4f} v(xcore.outn)={vdd / 2 - 0.05:.4f}",
-                  f".ic v(xcore.d2p)={vdd - 0.1:.4f} v(xcore.d2n)={vdd - 0.5:.4f}"]
+                  f".ic v(xcore.d2p)={vdd - 0.1:.4f} v(xcore.d2n)={vdd - 0.5:.4f}",
+                  ".ic " + " ".join(f"v(xcore.xdiv16.{stage}p)={vdd - 0.1:.4f} v(xcore.xdiv16.{stage}n)={vdd - 0.5:.4f}"
+                                    for stage in ("div2", "div4", "div8", "div16"))]
     else:
         lines += [".ic v(xcore.xphase.x)=1 v(xcore.xphase.y)=0"]
 

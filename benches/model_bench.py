@@ -41,8 +41,9 @@ RESET_CYCLES = 2           # reset synchroniser
 SWEEP_RUNS = 2
 STDCELLS = spice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+DIVIDER_CELLS = ["pll_cmldiv2", "pll_cmldiv2_low", "pll_cml2cmos_slow"]
 CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_vco", "pll_bank", "pll_div2",
-         "pll_cml2cmos", "pll_tspc_div2"]
+         "pll_cml2cmos", *DIVIDER_CELLS, "pll_tspc_div2"]
 
 
 class BenchError(RuntimeError):
@@ -140,45 +141,52 @@ def filter_values(here):
 # DIVIDER DELAY
 def divider_delay(here):
     """Latency from a tank crossing to the feedback edge at the detector's buffer, traced back edge by edge
-    through pll_div2, pll_cml2cmos, the four stages of pll_div16 and the detector's input buffer."""
+    through pll_div2, the four current-mode stages of pll_div16, its converter and the detector's input buffer."""
     vdd = here["vdd"]
     frequency = calibration.F_TARGET
+    stages = ["div2", "div4", "div8", "div16"]
     lines = ["* divider chain latency", spice.header(), spice.netlist(["pll_bias", "pll_div2", "pll_cml2cmos",
-                                                                        "pll_tspc_div2"]),
+                                                                        *DIVIDER_CELLS, "pll_tspc_div2"]),
              spice.include("spice/pll_div16.spice"), f'.include "{STDCELLS}"',
              f"vsupply vdd 0 {vdd}", "vpd pd 0 0", *_bias_lines(),
              f"vtankp tankp_src 0 sin({vdd / 2} {TANK_SWING} {frequency})",
              f"vtankn tankn_src 0 sin({vdd / 2} {-TANK_SWING} {frequency})",
              "rtankp tankp_src outp 50", "rtankn tankn_src outn 50",
-             # a noiseless latch can sit balanced, so one output gets a kick
-             "ikick d2p 0 pulse(0 1m 0.3n 20p 20p 100p 1)",
              "xdiv2 vdd 0 ib_div outp outn d2p d2n pll_div2",
              "xbuf_out vdd 0 d2p d2n clk_out pll_cml2cmos", "cwire clk_out 0 100f",
              "xclk_load clk_load clk_out vdd 0 sg13g2_buf_4",
-             "xbuf_fb vdd 0 d2n d2p d2cmos pll_cml2cmos",
-             "xdiv16 vdd 0 d2cmos fb pll_div16",
+             "xdiv16 vdd 0 ib_div d2p d2n fb pll_div16",
              "xfb_det fb_det fb vdd 0 sg13g2_buf_2", "cfb_wire fb_det 0 3f",
              "xfb_tap fb_tap fb vdd 0 sg13g2_buf_1", "xcnt vdd 0 fb_tap cnt_clk pll_tspc_div2",
+             # a noiseless current-mode latch can sit balanced, so every stage starts with its outputs apart
+             divider_presets(vdd),
              ".option method=trap rshunt=1e12",
              f".tran {0.02 / frequency:.3e} {DIVIDER_STOP:.3e}",
              ".control", "set wr_vecnames", "run",
-             "let tank = v(outp) - v(outn)", "let half = v(d2n) - v(d2p)",
-             "wrdata chain.dat tank half v(d2cmos) v(xdiv16.div2) v(xdiv16.div4) v(xdiv16.div8) v(fb) v(fb_det)",
+             "let tank = v(outp) - v(outn)", "let half = v(d2p) - v(d2n)",
+             *(f"let {stage} = v(xdiv16.{stage}p) - v(xdiv16.{stage}n)" for stage in stages),
+             f"wrdata chain.dat tank half {' '.join(stages)} v(fb) v(fb_det)",
              ".endc", ".end", ""]
     folder = spice.workdir("model_divider")
     spice.run("\n".join(lines), folder, "divider")
-    names = ["tank", "half", "v(d2cmos)", "v(xdiv16.div2)", "v(xdiv16.div4)", "v(xdiv16.div8)", "v(fb)", "v(fb_det)"]
+    names = ["tank", "half", *stages, "v(fb)", "v(fb_det)"]
     time, wave = measure.read_wrdata(folder / "chain.dat", names)
-    return chain_latency(time, wave, names, names[2:6], vdd, DIVIDER_SETTLE)
+    return chain_latency(time, wave, names, [], vdd, DIVIDER_SETTLE, differential=6)
 
 
-def chain_latency(time, wave, names, clocks, vdd, settle):
+def divider_presets(vdd):
+    """An .ic card that starts pll_div2 and every stage of pll_div16 with its outputs apart."""
+    pairs = [("d2p", "d2n")] + [(f"xdiv16.{stage}p", f"xdiv16.{stage}n") for stage in ("div2", "div4", "div8", "div16")]
+    return ".ic " + " ".join(f"v({high})={vdd - 0.1:.4f} v({low})={vdd - 0.5:.4f}" for high, low in pairs)
+
+
+def chain_latency(time, wave, names, clocks, vdd, settle, differential=2):
     """Mean latency from the first named signal to the last over the last signal's rising edges after settle.
-    The first two signals are differential (crossing zero), the rest logic levels. Each edge is traced back to
-    the latest edge of the signal before it in the list: a rising edge of a signal in clocks, which clock a
-    TSPC stage, and a crossing either way of any other, whose stage must follow it within half its period."""
+    The first `differential` signals cross zero, the rest are logic levels. Each edge is traced back to the
+    latest edge of the signal before it in the list: a rising edge of a signal in clocks, which clock a TSPC
+    stage, and a crossing either way of any other, whose stage must follow it within half its period."""
     def edges(name, rising):
-        return measure.crossings(time, wave[name], 0.0 if name in names[:2] else vdd / 2, rising)
+        return measure.crossings(time, wave[name], 0.0 if name in names[:differential] else vdd / 2, rising)
 
     sources = [edges(name, True) if name in clocks else np.sort(np.concatenate([edges(name, True),
                                                                                  edges(name, False)]))

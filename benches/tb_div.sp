@@ -10,7 +10,6 @@
 vbias vbias 0 {vdd}
 vdiv2 vdd_div2 0 {vdd}
 vout vdd_out 0 {vdd}
-vfb vdd_fb 0 {vdd}
 vdiv16 vdd_div16 0 {vdd}
 vload vdd_load 0 {vdd}
 
@@ -27,14 +26,17 @@ xcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1
 xvf ib_vf ib_vf 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1
 xosc ib_osc ib_osc vbias vbias sg13_lv_pmos w=20u l=0.5u ng=5 m=1
 
-* Kick one output so that the noiseless simulation leaves the balanced state
-ikick div2p 0 pulse(0 1m 0.3n 20p 20p 100p 1)
+* A noiseless simulation can leave a current-mode divider balanced for ever, so every stage starts with its
+* outputs apart. pll_div2 must start so too, or the stages after it see no clock while they settle back to the
+* balanced state.
+.ic v(div2p)={vdd - 0.1} v(div2n)={vdd - 0.5}
+.ic v(xdiv16.div2p)={vdd} v(xdiv16.div2n)={vdd - 0.4} v(xdiv16.div4p)={vdd} v(xdiv16.div4n)={vdd - 0.4}
+.ic v(xdiv16.div8p)={vdd} v(xdiv16.div8n)={vdd - 0.4} v(xdiv16.div16p)={vdd} v(xdiv16.div16n)={vdd - 0.4}
 
 * DIVIDER CHAIN
 xdiv2 vdd_div2 0 ib clkp clkn div2p div2n pll_div2
 xout vdd_out 0 div2p div2n clk_out pll_cml2cmos
-xfb vdd_fb 0 div2n div2p fb_in pll_cml2cmos
-xdiv16 vdd_div16 0 fb_in fb pll_div16
+xdiv16 vdd_div16 0 ib div2p div2n fb pll_div16
 
 * LOADS
 cwire clk_out 0 100f
@@ -51,12 +53,13 @@ xbias2 vbias 0 0 ib_cp2 ib_vf2 ib2 ib_osc2 pll_bias
 xcp2 ib_cp2 ib_cp2 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1
 xvf2 ib_vf2 ib_vf2 0 0 sg13_lv_nmos w=2u l=2u ng=2 m=1
 xosc2 ib_osc2 ib_osc2 vbias vbias sg13_lv_pmos w=20u l=0.5u ng=5 m=1
-ikick2 big2p 0 pulse(0 1m 0.3n 20p 20p 100p 1)
+.ic v(big2p)={vdd - 0.1} v(big2n)={vdd - 0.5}
+.ic v(xbig16.div2p)={vdd} v(xbig16.div2n)={vdd - 0.4} v(xbig16.div4p)={vdd} v(xbig16.div4n)={vdd - 0.4}
+.ic v(xbig16.div8p)={vdd} v(xbig16.div8n)={vdd - 0.4} v(xbig16.div16p)={vdd} v(xbig16.div16n)={vdd - 0.4}
 xbig vdd_load 0 ib2 bigp bign big2p big2n pll_div2
 xbigout vdd_load 0 big2p big2n big_out pll_cml2cmos
-xbigfb vdd_load 0 big2n big2p big_fb pll_cml2cmos
 cbig big_out 0 100f
-xbig16 vdd_load 0 big_fb big16 pll_div16
+xbig16 vdd_load 0 ib2 big2p big2n big16 pll_div16
 cbig16 big16 0 5f
 
 * The TSPC flops leave nodes without a DC path, and at -40 C the operating point does not
@@ -81,12 +84,12 @@ foreach mhz 4300 5000 5500 6000
   * COUNTING CHAIN
   meas tran a1_$mhz when v(div2p)=v(div2n) rise=1 td=8n
   meas tran a2_$mhz when v(div2p)=v(div2n) rise=21 td=8n
-  meas tran c1_$mhz when v(fb_in)=$&half rise=1 td=8n
-  meas tran c2_$mhz when v(fb_in)=$&half rise=21 td=8n
-  meas tran d1_$mhz when v(xdiv16.div2)=$&half rise=1 td=8n
-  meas tran d2_$mhz when v(xdiv16.div2)=$&half rise=11 td=8n
-  meas tran e1_$mhz when v(xdiv16.div4)=$&half rise=1 td=8n
-  meas tran e2_$mhz when v(xdiv16.div4)=$&half rise=9 td=8n
+  meas tran d1_$mhz when v(xdiv16.div2p)=v(xdiv16.div2n) rise=1 td=8n
+  meas tran d2_$mhz when v(xdiv16.div2p)=v(xdiv16.div2n) rise=11 td=8n
+  meas tran e1_$mhz when v(xdiv16.div4p)=v(xdiv16.div4n) rise=1 td=8n
+  meas tran e2_$mhz when v(xdiv16.div4p)=v(xdiv16.div4n) rise=9 td=8n
+  meas tran f1_$mhz when v(xdiv16.div8p)=v(xdiv16.div8n) rise=1 td=8n
+  meas tran f2_$mhz when v(xdiv16.div8p)=v(xdiv16.div8n) rise=5 td=8n
   meas tran g1_$mhz when v(fb)=$&half rise=1 td=8n
   meas tran g2_$mhz when v(fb)=$&half rise=4 td=8n
   meas tran h1_$mhz when v(cnt_clk)=$&half rise=1 td=8n
@@ -96,9 +99,9 @@ foreach mhz 4300 5000 5500 6000
   meas tran n1_$mhz when v(big16)=$&half rise=1 td=8n
   meas tran n2_$mhz when v(big16)=$&half rise=4 td=8n
   let slip = abs((a2_$mhz - a1_$mhz) * f - 40)
-  let slip = max(slip, abs((c2_$mhz - c1_$mhz) * f - 40))
   let slip = max(slip, abs((d2_$mhz - d1_$mhz) * f - 40))
   let slip = max(slip, abs((e2_$mhz - e1_$mhz) * f - 64))
+  let slip = max(slip, abs((f2_$mhz - f1_$mhz) * f - 64))
   let slip = max(slip, abs((g2_$mhz - g1_$mhz) * f - 96))
   let slip = max(slip, abs((h2_$mhz - h1_$mhz) * f - 64))
   let slip = max(slip, abs((k2_$mhz - k1_$mhz) * f - 40))
@@ -127,23 +130,24 @@ foreach mhz 4300 5000 5500 6000
   * SWINGS
   meas tran div2_high_$mhz max v(div2p) from=$&settle to=$&stop
   meas tran div2_low_$mhz min v(div2p) from=$&settle to=$&stop
-  meas tran fb_high_$mhz max v(fb_in) from=$&settle to=$&stop
-  meas tran fb_low_$mhz min v(fb_in) from=$&settle to=$&stop
+  meas tran fb_high_$mhz max v(fb) from=$&settle to=$&stop
+  meas tran fb_low_$mhz min v(fb) from=$&settle to=$&stop
+  meas tran div16_high_$mhz max v(xdiv16.div16p) from=$&settle to=$&stop
+  meas tran div16_low_$mhz min v(xdiv16.div16p) from=$&settle to=$&stop
   let swing = div2_high_$mhz - div2_low_$mhz
   echo "div2_swing_$mhz = $&swing"
+  let swing = div16_high_$mhz - div16_low_$mhz
+  echo "div16_swing_$mhz = $&swing"
 
   * SUPPLY CURRENTS (mA)
   meas tran i_div2_$mhz avg i(vdiv2) from=$&settle to=$&stop
   meas tran i_out_$mhz avg i(vout) from=$&settle to=$&stop
-  meas tran i_fb_$mhz avg i(vfb) from=$&settle to=$&stop
   meas tran i_div16_$mhz avg i(vdiv16) from=$&settle to=$&stop
   meas tran i_ib_$mhz avg i(vmib) from=$&settle to=$&stop
   let current = -1000 * i_div2_$mhz
   echo "ma_div2_$mhz = $&current"
   let current = -1000 * i_out_$mhz
   echo "ma_cml2cmos_out_$mhz = $&current"
-  let current = -1000 * i_fb_$mhz
-  echo "ma_cml2cmos_fb_$mhz = $&current"
   let current = -1000 * i_div16_$mhz
   echo "ma_div16_$mhz = $&current"
   let current = 1e6 * i_ib_$mhz

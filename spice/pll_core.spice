@@ -25,8 +25,7 @@ xosc vdd vss ib_osc vctrl outp outn band4 band3 band2 band1 band0 pll_osc
 * DIVIDERS
 xdiv2 vdd vss ib_div outp outn d2p d2n pll_div2
 xbuf_out vdd vss d2p d2n clk_out pll_cml2cmos
-xbuf_fb vdd vss d2n d2p d2cmos pll_cml2cmos
-xdiv16 vdd vss d2cmos fb pll_div16
+xdiv16 vdd vss ib_div d2p d2n fb pll_div16
 
 * DIVIDE-BY-2 TAPS
 * A TSPC clock input loads its driver differently in each state, so the taps hang behind buffers of their own

@@ -1,6 +1,7 @@
-.subckt pll_div16 vdd vss in out
-x1 vdd vss in div2 pll_tspc_div2
-x2 vdd vss div2 div4 pll_tspc_div2
-x3 vdd vss div4 div8 pll_tspc_div2
-x4 vdd vss div8 out pll_tspc_div2
+.subckt pll_div16 vdd vss ib inp inn out
+x1 vdd vss ib inp inn div2p div2n pll_cmldiv2
+x2 vdd vss ib div2p div2n div4p div4n pll_cmldiv2_low
+x3 vdd vss ib div4p div4n div8p div8n pll_cmldiv2_low
+x4 vdd vss ib div8p div8n div16p div16n pll_cmldiv2_low
+xcmos vdd vss ib div16p div16n out pll_cml2cmos_slow
 .ends pll_div16

@@ -179,6 +179,22 @@ def test_chain_latency_takes_only_rising_clock_edges():
     assert model_bench.chain_latency(time, wave, names, ["clock"], 1.2, 5e-9) == pytest.approx(280e-12, abs=2e-12)
 
 
+def test_chain_latency_through_differential_stages():
+    """A tank at 5 GHz, a divide-by-2 30 ps behind either tank crossing, a current-mode divide-by-2 toggling
+    50 ps after every other crossing of it, and a converter rising 100 ps after that stage's crossing: 180 ps.
+    Read as a logic level, the middle stage would never cross vdd / 2."""
+    time = np.arange(0.0, 20e-9, 1e-12)
+    wave = {"tank": np.sin(2 * np.pi * 5e9 * time),
+            "half": np.sign(np.sin(2 * np.pi * 2.5e9 * (time - 30e-12))),
+            "stage": 0.2 * np.sign(np.sin(2 * np.pi * 1.25e9 * (time - 80e-12))),
+            "out": 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * 1.25e9 * (time - 180e-12)))}
+    names = ["tank", "half", "stage", "out"]
+    found = model_bench.chain_latency(time, wave, names, [], 1.2, 5e-9, differential=3)
+    assert found == pytest.approx(180e-12, abs=2e-12)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.chain_latency(time, wave, names, [], 1.2, 5e-9)
+
+
 def test_chain_latency_without_edges_fails():
     time = np.arange(0.0, 20e-9, 1e-12)
     names = ["tank", "half", "last"]
