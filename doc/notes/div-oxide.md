@@ -261,3 +261,123 @@ more than half a reference period late. pll_tspc_div2 went back to the TSPC flop
 and the row oxide_divider stays open. The static flop's schematic and its node deck (benches/tb_div_nodes.sp) remain
 in the project's history at commit 3cb60e9. Taking it up again needs those benches to align their first edges with
 the flop's latency, or the flop's start-up state preset, and the whole CI run after that.
+
+## pll_div16 as a current-mode chain
+
+### Design
+
+The four TSPC stages of pll_div16 are replaced by four current-mode divide-by-2 stages and a converter to CMOS
+at the end. No node of the chain moves rail to rail except the converter's last two, which switch at 156.25 MHz
+with slow edges. pll_div16 now takes pll_div2's outputs directly, so the second pll_cml2cmos (xbuf_fb, d2cmos) of
+pll_core is gone.
+
+| Instance | Cell | Clock | Tail a latch at typical |
+|---|---|---|---|
+| x1 | pll_cmldiv2 | d2p, d2n (2.15 to 3 GHz) | 200 µA |
+| x2, x3, x4 | pll_cmldiv2_low | the stage before (1.5 GHz at most) | 100 µA |
+| xcmos | pll_cml2cmos_slow | div16p, div16n (156.25 MHz) | 50 µA tail, 25 µA pull-down |
+
+Each stage is the latch pair of pll_div2 without its coupling capacitors and gate bias. The clock switch gates sit
+on the outputs of the stage before, so the clock and the data share the common mode of vdd less half the swing. The
+clock switches are twice as wide as the track pairs, so that the 0.34 V swing at ss, -40 °C, 1.14 V still steers
+the whole tail. The tails mirror ib, the node of the mirror diode in pll_div2 (ib_div in pll_core). The loads
+(rppd, about 2.3 kΩ in pll_cmldiv2 and 4.6 kΩ in pll_cmldiv2_low) give about 0.47 V single ended at typical.
+
+pll_cml2cmos_slow is a differential pair with a PMOS mirror load, then a PMOS gain stage with a 25 µA pull-down,
+then an inverter that drives fb. The mirror output falls only to the tail node, so the PMOS stage makes the full
+swing. The pull-down keeps the inverter's input edge slow, and fb passes vdd by at most 24 mV (fb_high at 5 GHz
+in the divider bench, 1.224 V at tt and 1.279 V at fast).
+
+A noiseless simulation can leave a current-mode latch balanced for ever, and a stage whose clock stands still
+while it settles returns to that state. Every deck therefore starts pll_div2 and each stage of pll_div16 with their
+outputs apart (.ic), and tb_div.sp no longer kicks pll_div2 with a current pulse.
+
+### Attempts
+
+From the schematic, benches/tb_div.sp at tt. Attempt 1 was run with SIGNOFF_NETLIST set to a netlist of the
+committed cells with the attempt's sizes in pll_cmldiv2 and pll_cmldiv2_low (`SIGNOFF_CORNER=tt
+SIGNOFF_NETLIST=NETLIST python3 benches/crossings.py --divider benches/tb_div.sp`).
+
+| Attempt | pll_cmldiv2: switch, track, hold, load | pll_cmldiv2_low: switch, track, hold, load | max_slip_cycles | Last stage swing at 5 GHz |
+|---|---|---|---|---|
+| 1 | 4, 3, 4 µm, 1 µm by 7 µm (1.65 kΩ) | 2, 1.5, 2 µm, 0.5 µm by 7 µm | 62.0 | 1.3 mV |
+| 2, kept | 6, 4, 5 µm, 1 µm by 10 µm (2.3 kΩ) | 4, 2, 3 µm, 0.5 µm by 10 µm | 0.027 | 0.52 V |
+
+In attempt 1 the first stage divided, but it swung only 0.33 V, and with the clock switches as wide as the hold
+pair a 0.33 V clock left both switches of the second stage partly on. The second stage's swing decayed within a few
+nanoseconds after the preset and the later stages sat balanced. Longer loads for 0.47 V and switches twice the
+track pair mended it.
+
+### Result
+
+From the schematic. The corners come from `signoff sim signoff/pll.toml divider --corner C`, which at tt and fast
+also runs the corner at -40 °C, 1.14 V, and the cold crossing from `signoff sim signoff/pll.toml divider --corner
+slow --at temp=-40 --at vdd=1.14 --samples 0` (wcs passives). oxide_div16_v covers every device of pll_div16. The
+currents are at 5 GHz from the chain at 0.30 V a side, and the swings are single ended.
+
+| Case | max_slip_cycles | oxide_v | oxide_div2_v | oxide_cml2cmos_v | oxide_div16_v | pll_div16 current | pll_div2 / last stage swing at 6 GHz |
+|---|---|---|---|---|---|---|---|
+| tt | 0.027 | 1.264 V | 1.202 V | 1.264 V | 1.239 V | 0.99 mA | 0.46 / 0.52 V |
+| slow | 0.025 | 1.204 V | 1.173 V | 1.204 V | 1.176 V | 1.01 mA | 0.41 / 0.62 V |
+| fast | 0.029 | 1.315 V | 1.258 V | 1.315 V | 1.294 V | 0.95 mA | 0.43 / 0.44 V |
+| ss, -40 °C, 1.14 V, wcs | 0.031 | 1.221 V | 1.180 V | 1.221 V | 1.182 V | 0.60 mA | 0.35 / 0.34 V |
+| tt, -40 °C, 1.14 V | 0.030 | 1.205 V | 1.164 V | 1.205 V | 1.172 V | 0.72 mA | 0.37 / 0.37 V |
+| ff, -40 °C, 1.14 V | 0.029 | 1.199 V | 1.141 V | 1.199 V | 1.170 V | 0.88 mA | 0.40 / 0.41 V |
+
+divider_count, crossing_ss_cold_divider and oxide_divider are met in every run. The worst device of pll_div16 is
+the track device M5 of the first stage (drain to bulk, its master output passing vdd) except at the cold cases,
+where it is the converter's driver M8 (drain to source). oxide_v at fast, 1.315 V, is that of the clk_out
+converter's dummy driver (M15 of pll_cml2cmos, drain to source) in the chain at 0.54 V a side, 1.311 V with the
+former load. pll_div2 swings more than before (0.43 against 0.39 V at 6 GHz at fast) now that the second
+pll_cml2cmos and its 75 fF coupling capacitors are off its outputs.
+
+The other crossings from `python3 benches/crossings.py --blocks dividers --no-half-rs --jobs 2`. Every one passes.
+
+| Crossing | max_slip_cycles | oxide_div2_v | oxide_cml2cmos_v | oxide_div16_v | pll_div16 current | pll_div2 / last stage swing at 6 GHz |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.028 | 1.175 V | 1.222 V | 1.185 V | 0.69 mA | 0.37 / 0.35 V |
+| ff_hot_low | 0.023 | 1.150 V | 1.186 V | 1.178 V | 1.24 mA | 0.48 / 0.67 V |
+| ss_bcs_hot | 0.023 | 1.145 V | 1.204 V | 1.171 V | 1.25 mA | 0.42 / 0.64 V |
+| ss_bcs_cold | 0.026 | 1.170 V | 1.220 V | 1.188 V | 0.79 mA | 0.38 / 0.37 V |
+| ff_wcs_cold | 0.035 | 1.283 V | 1.310 V | 1.287 V | 0.73 mA | 0.37 / 0.41 V |
+| ff_wcs_hot | 0.026 | 1.254 V | 1.306 V | 1.297 V | 1.21 mA | 0.52 / 0.70 V |
+| ss_hot_res_bcs | 0.023 | 1.159 V | 1.205 V | 1.172 V | 1.25 mA | 0.42 / 0.64 V |
+| ff_cold_res_wcs | 0.035 | 1.280 V | 1.309 V | 1.287 V | 0.73 mA | 0.38 / 0.41 V |
+| ff_bcs_hot_low | 0.021 | 1.135 V | 1.187 V | 1.179 V | 1.40 mA | 0.49 / 0.68 V |
+
+The least margin to 1.32 V is now that of pll_cml2cmos at fast (5 mV), a cell this change leaves as it was. The
+chain itself keeps at least 23 mV (1.297 V at ff_wcs_hot).
+
+At typical the chain (pll_div2, the clk_out converter and pll_div16) draws 4.92 mA at 5 GHz (2.79, 1.13 and
+0.99 mA), against 4.89 mA with the second converter and the TSPC stages (0.84 and 0.13 mA of that). The tails of
+the stages follow ib_div, so pll_div16 draws from 0.60 mA at the cold crossing to 1.40 mA at ff_bcs_hot_low.
+
+The cnt_clk flop, a pll_tspc_div2 that fb clocks in tb_div.sp, is a load of the bench and is no longer part of the
+scan (DIVIDER_BLOCKS in benches/crossings.py names pll_div2, pll_cml2cmos and pll_div16). Its own stress is that of
+the TSPC flop above.
+
+### Loop
+
+`signoff sim signoff/pll.toml model --corner tt` (schematic blocks, extracted bank) meets every model row. The
+divider latency that the model reads is 902 ps (545 to 560 ps with the TSPC stages), bw 1.63 to 2.38 MHz, phase
+margin 54.8°, search window 0.110 V, lock time 70.9 µs. The jitter estimate rose from 0.47 to 0.548 ps. Its
+detector and feedback part is 291 fs, and the worst single stage is 589 fs rms an edge, because the stages of the
+chain run on 100 µA and the converter on 50 µA where the TSPC stages switched rail to rail.
+
+`signoff sim signoff/pll.toml loop --corner tt` (schematic blocks, extracted bank) meets every row it met before:
+lock_typical and lock_corners 10.17 ps, 10 cycles, agreement 4.34 %, lock_point +0.051 V from V_mid and power
+9.295 mW (9.26 mW in the last CI run). whole_lock_corners stays open as before, since the run took the two-run
+substitute (probe_choice 2).
+
+### Not run
+
+- The model and loop benches at slow and fast, and the pfdcp bench, whose feedback comes from a pll_tspc_div2 stage
+  of its own and does not hold pll_div16.
+- The extracted layout of the new cells, which have none.
+- The oscillator bench, whose tank load (pll_div2 and one pll_cml2cmos) this change does not touch. pll_div2's
+  outputs are lighter now, which moves the tank by far less than its clock input does.
+- tb_div_nominal.sp, tb_div_first.sp, tb_div_cin.sp and tb_div2_rate.sp at any corner but tt for tb_div_nominal.sp
+  (ratio 32.008, clk_out duty 51.1 %, fb duty 49.8 %, pll_div16 0.99 mA with `python3 benches/run_deck.py
+  benches/tb_div_nominal.sp --corner tt --cells pll_bias pll_div2 pll_cml2cmos pll_cmldiv2 pll_cmldiv2_low
+  pll_cml2cmos_slow pll_tspc_div2 --include spice/pll_div16.spice STDCELLS`). The last two still load pll_div2 with
+  the second pll_cml2cmos.
