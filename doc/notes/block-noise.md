@@ -41,10 +41,10 @@ which is the charge noise integrated over the window plus kT/C on each of the n 
 The stages are listed in the bench:
 
 - detector path: both sg13g2_buf_2 inverters of ref_det and fb_det, then q, y, z and up of the UP flop with the pump's upon NAND, and q, w and dnb of the DN flop with the pump's dnon NOR
-- feedback path: the pll_div2 slave latch with its loads, the feedback pll_cml2cmos (a1 with its bias resistor, a2, out), and q and out of each of the four pll_tspc_div2 stages
+- feedback path: the pll_div2 slave latch with its loads, the slave latch of each of the four current-mode stages of pll_div16 with its loads, and a (the input pair with its mirror and tail), b and out of pll_cml2cmos_slow
 - output path: the pll_div2 slave latch at the opposite crossing, and a1, a2 and out of the pll_cml2cmos that drives clk_out
 
-The detector transient drives ref_det from a kit buffer and fb_det from a pll_tspc_div2 stage, as pll_core does, with the pump loaded and out held at vctrl. The feedback clock is advanced by 100 ps so the two edges reach the detector 3 ps apart. The divider transient drives pll_div2 from a tank of 0.4 V a side at f_vco through 50 Ω, with the loads of pll_core on clk_out and fb. It steps at 1 ps (200 points a cycle), and the TSPC stages are preset so that fb rises after the divider has settled. Each stage's edge is traced back from one fb edge.
+The detector transient drives ref_det from a kit buffer and fb_det from a pll_tspc_div2 stage, as pll_core does, with the pump loaded and out held at vctrl. The feedback clock is advanced by 100 ps so the two edges reach the detector 3 ps apart. The divider transient drives pll_div2 from a tank of 0.4 V a side at f_vco through 50 Ω, with the loads of pll_core on clk_out and fb. It steps at 1 ps (200 points a cycle), and the stages of pll_div16 start with their outputs apart in the count that makes fb rise after the divider has settled (3.72 ns at tt, schematic, `divider_run` of benches/block_noise.py at the default lock point). The converter's fb edge takes about 0.14 ns from 10 to 90 %, so the trace starts 0.1 ns after fb crosses vdd / 2. Each stage's edge is traced back from one fb edge.
 
 The approximations are these:
 

@@ -50,7 +50,7 @@ The cap_cmim spread moves the bank's share of the tank capacitance by ±10 %. Th
 | pll_osc with its divider and buffer loads, one transient (vco bench sweep) | every band at five control voltages evenly spaced from V_lo to V_hi, and at the lock window's edges where those lie more than 50 mV beyond them |
 | detector and pump bench | up and down currents of every code at V_mid and V_mid ± 0.15 V, the charge against offset out to ±1.2 ns at the nominal code, and the slope at the lock point over I_cp at codes 0, 31 and the nominal code |
 | pll_lf, AC at 100 kHz | R1, C1 and C2 at the corner |
-| pll_div2, pll_cml2cmos, pll_div16 and the detector's input buffer, driven at 5.0 GHz and 0.4 V a side through 50 Ω | latency from a tank crossing to the feedback edge, traced stage by stage |
+| pll_div2, pll_div16 and the detector's input buffer, with the clk_out pll_cml2cmos as load, driven at 5.0 GHz and 0.4 V a side through 50 Ω | latency from a tank crossing to the feedback edge, traced stage by stage |
 | pll_bias with its input diodes, pd falling | time until every output stays within 1 % of its final current |
 
 ## Results
