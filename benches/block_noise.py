@@ -40,7 +40,7 @@ DIVIDER_STOP = 4.6e-9
 DIVIDER_PRESET = 8                      # count of the ripple divider at the start, so fb rises after it
 
 SELECT = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_vco", "pll_div2", "pll_cml2cmos",
-          "pll_tspc_div2"]
+          "pll_tspc_div2", "pll_toggle"]
 
 
 def _cpu():
@@ -480,14 +480,14 @@ def detector_run(here, lock):
         "xref_tap ref_tap ref_in vdd 0 sg13g2_buf_1",
         f"vfbclk fbclk_src 0 {pfdcp._pulses(clock, period / 4, vdd)}",
         "xfb_clk fbclk fbclk_src vdd 0 sg13g2_buf_1",
-        "xfbdiv vdd 0 fbclk fb pll_tspc_div2",
+        "xfbdiv vdd 0 fbclk fb pll_toggle",
         "xfb_det fb_det fb vdd 0 sg13g2_buf_2",
         "xfb_tap fb_tap fb vdd 0 sg13g2_buf_1",
         "xref_wire ref_det 0 cparasitic C=3f", "xfb_wire fb_det 0 cparasitic C=3f",
         "xpfd vdd 0 ref_det fb_det up upb dn dnb pll_pfd"]
     instances = _instances(body)
     probes = _probe_names(detector_stages(), instances) | {"v(up)", "v(dn)", "v(ref_det)", "v(fb_det)"}
-    # the flops' dynamic nodes start idle, and the feedback stage so that its first clock raises fb
+    # the detector's dynamic nodes start idle, and the feedback stage so that its first clock raises fb
     start = f".ic v(xpfd.qu)={vdd} v(xpfd.qd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(xfbdiv.q)={vdd}"
     time, wave = _edge_run("detector", body, start, f".tran 1p {DETECTOR_STOP:.4e} 0 2p", probes)
     start, stop = DETECTOR_EDGES[1] - 0.5e-9, DETECTOR_STOP

@@ -110,10 +110,10 @@ def judge_div(found):
                 f"thin oxide {stress:.3f} V")
 
 
-def judge_tspc(found):
-    fast, slow = need(found, "ratio_3ghz", "ratio_ref")
-    ok = abs(fast - 2) < 0.01 and abs(slow - 2) < 0.01
-    return ok, f"ratio {fast:.3f} at 3 GHz, {slow:.3f} at 156.25 MHz"
+def judge_toggle(found):
+    fast, slow, stress = need(found, "ratio_312", "ratio_156", "oxide_v")
+    ok = abs(fast - 2) < 0.01 and abs(slow - 2) < 0.01 and 0 < stress <= oxide.RATING
+    return ok, f"ratio {fast:.3f} at 312.5 MHz, {slow:.3f} at 156.25 MHz, thin oxide {stress:.3f} V"
 
 
 def judge_cp(found):
@@ -262,6 +262,40 @@ def divider_run(deck):
         print(f"{figure}: {stress:.4f} V across {where}", file=sys.stderr)
 
 
+# TOGGLE DECK
+
+TOGGLE_CELLS = ["pll_toggle"]
+
+
+def toggle_run(deck):
+    """A deck of pll_toggle stages with the corner's models and the kit's standard cells. As in divider_run, the
+    deck includes oxide.inc after its one transient, and the scan covers the devices of pll_toggle alone."""
+    body = (ROOT / deck).read_text()
+    title = body.split("\n", 1)[0]
+    folder = spice.workdir(Path(deck).stem)
+    cells = "\n".join([spice.netlist(TOGGLE_CELLS), spice.include(STDCELLS), body])
+    devices = oxide.devices(cells, folder, TOGGLE_CELLS)
+    spans = oxide.pairs(devices)
+    (folder / "oxide.inc").write_text(oxide.commands(spans, "oxide.txt", "settle") + "\n")
+    (folder / "oxide.txt").unlink(missing_ok=True)
+    found = spice.measures(spice.run("\n".join([title, spice.header(), cells, ".end", ""]), folder, Path(deck).stem))
+    if not (folder / "oxide.txt").exists():
+        raise CrossingError("the toggle deck wrote no oxide.txt")
+    values = oxide.peaks((folder / "oxide.txt").read_text(), 1)
+    stress, where = oxide.worst(values, spans)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    print(f"oxide_v = {stress:.4f}")
+    print(f"oxide: {stress:.4f} V across {where}, {len(spans)} node pairs", file=sys.stderr)
+
+    # the same for each flop of the deck
+    for instance in sorted({device.path.split(".")[0] for device in devices}):
+        within = set(oxide.pairs([device for device in devices if device.path.split(".")[0] == instance]))
+        stress, where = oxide.worst(values, spans, within)
+        print(f"oxide_{instance}_v = {stress:.4f}")
+        print(f"oxide_{instance}_v: {stress:.4f} V across {where}", file=sys.stderr)
+
+
 # RUNS
 
 def deck_command(deck, cells, includes=()):
@@ -274,7 +308,7 @@ BLOCKS = {
     "pll_vforce": (deck_command("benches/tb_vforce.sp", ["pll_bias", "pll_vforce"]), judge_vforce),
     "pll_vco": ([sys.executable, "benches/crossings.py", "--oscillator", COIL], judge_vco),
     "dividers": ([sys.executable, "benches/crossings.py", "--divider", "benches/tb_div.sp"], judge_div),
-    "pll_tspc_div2": (deck_command("benches/tb_div_tspc.sp", ["pll_tspc_div2"], [STDCELLS]), judge_tspc),
+    "pll_toggle": ([sys.executable, "benches/crossings.py", "--toggle", "benches/tb_div_toggle.sp"], judge_toggle),
 }
 LATE_BLOCKS = {
     "pll_cp": (deck_command("benches/tb_cp.sp", ["pll_cp", "pll_bias"], [STDCELLS]), judge_cp),
@@ -346,11 +380,19 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--oscillator", metavar="COIL", help="run the oscillator alone with this coil model")
     parser.add_argument("--divider", metavar="DECK", help="run this divider deck alone")
+    parser.add_argument("--toggle", metavar="DECK", help="run this pll_toggle deck alone")
     args = parser.parse_args()
 
     if args.divider:
         try:
             divider_run(args.divider)
+        except (spice.SimulationError, oxide.OxideError, CrossingError) as error:
+            sys.exit(str(error))
+        return
+
+    if args.toggle:
+        try:
+            toggle_run(args.toggle)
         except (spice.SimulationError, oxide.OxideError, CrossingError) as error:
             sys.exit(str(error))
         return

@@ -13,7 +13,7 @@ import spice  # noqa: E402
 import vco  # noqa: E402
 from model import measure  # noqa: E402
 
-CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_tspc_div2"]
+CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_toggle"]
 OSC_CELLS = ["pll_bias", "pll_vco", "pll_bank", "pll_div2", "pll_cml2cmos"]
 STDCELLS = spice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -108,7 +108,7 @@ def _schedule(offsets, hold=HOLD):
 
 
 def transient_deck(here, code, level, offsets, skew=0.0, hold=HOLD):
-    """The reference through a kit buffer and the feedback from a pll_tspc_div2 stage, both with a tap buffer
+    """The reference through a kit buffer and the feedback from a pll_toggle stage, both with a tap buffer
     as pll_core has. The feedback stage's clock edges are moved by the offset less the path skew."""
     vdd = here["vdd"]
     rises, steps = _schedule(offsets, hold)
@@ -132,11 +132,11 @@ def transient_deck(here, code, level, offsets, skew=0.0, hold=HOLD):
              "", "* FEEDBACK",
              f"vfbclk fbclk_src 0 {_pulses(clock, T_REF / 4, vdd)}",
              "xfbclk fbclk fbclk_src vdd_bench 0 sg13g2_buf_1",
-             "xfbdiv vdd 0 fbclk fb pll_tspc_div2",
+             "xfbdiv vdd 0 fbclk fb pll_toggle",
              "xfbtap fb_tap fb vdd_bench 0 sg13g2_buf_1",
              "", "* OPERATING POINT",
-             # The flops' dynamic nodes have no DC state; they start idle, and the divider starts so that the
-             # first clock edge raises fb.
+             # The detector's dynamic nodes have no DC state and start idle. The divider starts so that the first
+             # clock edge raises fb.
              f".ic v(out)={level:.4f} v(filter)={level:.4f} v(xlf.c1)={level:.4f}",
              f".ic v(xpfd.qu)={vdd} v(xpfd.qd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(xfbdiv.q)={vdd}",
              "", ".option method=trap reltol=1e-4",
@@ -362,7 +362,7 @@ def _skew(here):
                  f"vref ref_src 0 {_pulses(rises, T_REF / 2, vdd)}",
                  "xrefbuf ref ref_src vdd_bench 0 sg13g2_buf_2", "xreftap ref_tap ref vdd_bench 0 sg13g2_buf_1",
                  f"vfbclk fbclk_src 0 {_pulses(clock, T_REF / 4, vdd)}",
-                 "xfbclk fbclk fbclk_src vdd_bench 0 sg13g2_buf_1", "xfbdiv vdd 0 fbclk fb pll_tspc_div2",
+                 "xfbclk fbclk fbclk_src vdd_bench 0 sg13g2_buf_1", "xfbdiv vdd 0 fbclk fb pll_toggle",
                  "xfbtap fb_tap fb vdd_bench 0 sg13g2_buf_1",
                  f".ic v(xpfd.qu)={vdd} v(xpfd.qd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(xfbdiv.q)={vdd}",
                  ".option method=trap", f".tran 1p {rises[-1] + 2e-9:.6e} 0 20p",

@@ -29,10 +29,10 @@ xbuf_fb vdd vss d2n d2p d2cmos pll_cml2cmos
 xdiv16 vdd vss d2cmos fb pll_div16
 
 * DIVIDE-BY-2 TAPS
-* A TSPC clock input loads its driver differently in each state, so the taps hang behind buffers of their own
+* A flop's clock input loads its driver differently in each state, so the taps hang behind buffers of their own
 * and ref_in and fb each see two fixed buffer inputs.
 xref_tap ref_tap ref_in vdd vss sg13g2_buf_1
 xfb_tap fb_tap fb vdd vss sg13g2_buf_1
-xlogic vdd vss ref_tap logic_clk pll_tspc_div2
-xcnt vdd vss fb_tap cnt_clk pll_tspc_div2
+xlogic vdd vss ref_tap logic_clk pll_toggle
+xcnt vdd vss fb_tap cnt_clk pll_toggle
 .ends pll_core

@@ -105,6 +105,35 @@ def test_divider_refuses_missing_figures(found):
         crossings.judge_div(found)
 
 
+GOOD_TOGGLE = {"ratio_312": 2.0, "ratio_156": 2.0, "oxide_v": 1.29}
+
+
+def test_toggle_passes_a_good_run():
+    ok, summary = crossings.judge_toggle(GOOD_TOGGLE)
+    assert ok
+    assert "thin oxide 1.290 V" in summary
+
+
+@pytest.mark.parametrize("name, value", [("ratio_312", 1.0), ("ratio_156", 2.5), ("oxide_v", 1.33),
+                                         ("oxide_v", 0.0)])
+def test_toggle_fails_each_miss(name, value):
+    assert not crossings.judge_toggle(GOOD_TOGGLE | {name: value})[0]
+
+
+@pytest.mark.parametrize("name", list(GOOD_TOGGLE))
+def test_toggle_refuses_a_missing_figure(name):
+    found = {key: value for key, value in GOOD_TOGGLE.items() if key != name}
+    with pytest.raises(crossings.CrossingError):
+        crossings.judge_toggle(found)
+
+
+def test_toggle_block_runs_its_own_deck():
+    command, judge = crossings.BLOCKS["pll_toggle"]
+    assert judge is crossings.judge_toggle
+    assert command[-2:] == ["--toggle", "benches/tb_div_toggle.sp"]
+    assert (crossings.ROOT / command[-1]).exists()
+
+
 GOOD_VFORCE = {"v_span": 0.30, "mid_error_mv": 2.0, "leak_window_pa": 100.0, "r_out_mid": 3000.0,
                "r_out_lo": 3500.0, "r_out_hi": 3900.0}
 
@@ -213,3 +242,55 @@ def test_detector(change, expected):
 
 def test_detector_summary_in_picoseconds():
     assert "overlap 149 ps" in crossings.judge_pfd(GOOD_PFD)[1]
+
+
+# TOGGLE DECK WITH ITS SCAN
+TOGGLE_NETLIST = """.subckt pll_toggle vdd vss clk out
+XM1 out clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
+"""
+TOGGLE_DECK = "* two flops\nxfirst vdd 0 c1 o1 pll_toggle\nxsecond vdd 0 c2 o2 pll_toggle\n"
+
+
+def _toggle_run(tmp_path, monkeypatch, stress, write=True, value=None):
+    """toggle_run on a stand-in netlist, with ngspice replaced by a writer of the scan's file. stress gives each
+    flop's largest figure by the node names of its devices."""
+    (tmp_path / "cells.spice").write_text(TOGGLE_NETLIST)
+    (tmp_path / "deck.sp").write_text(TOGGLE_DECK)
+    (tmp_path / "header.lib").write_text("")
+    for name, path in (("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_HEADER", "header.lib"), ("SIGNOFF_DIR", "")):
+        monkeypatch.setenv(name, str(tmp_path / path))
+
+    def run(deck, folder, name):
+        lines = []
+        for line in (folder / "oxide.inc").read_text().splitlines():
+            if line.startswith("let "):
+                figure = line.split()[1]
+                owner = "first" if "o1" in line or "c1" in line else "second"
+                lines.append(f"{figure} = {stress[owner] if value is None else value}")
+        if write:
+            (folder / "oxide.txt").write_text("\n".join(lines) + "\n")
+        return "ratio_312 = 2.0\nratio_156 = 2.0\n"
+
+    monkeypatch.setattr(crossings.spice, "run", run)
+    crossings.toggle_run(str(tmp_path / "deck.sp"))
+
+
+@pytest.mark.parametrize("first, second", [(1.25, 1.30), (1.30, 1.25)])
+def test_toggle_scan_by_flop(tmp_path, monkeypatch, capsys, first, second):
+    _toggle_run(tmp_path, monkeypatch, {"first": first, "second": second})
+    found = crossings.parse(capsys.readouterr().out)
+    assert found["oxide_xfirst_v"] == first
+    assert found["oxide_xsecond_v"] == second
+    assert found["oxide_v"] == max(first, second)
+    assert found["ratio_312"] == 2.0
+
+
+def test_toggle_scan_must_be_written(tmp_path, monkeypatch):
+    with pytest.raises(crossings.CrossingError):
+        _toggle_run(tmp_path, monkeypatch, {"first": 1.2, "second": 1.2}, write=False)
+
+
+def test_toggle_scan_refuses_a_garbled_figure(tmp_path, monkeypatch):
+    with pytest.raises(crossings.oxide.OxideError):
+        _toggle_run(tmp_path, monkeypatch, {}, value="nan(x)")

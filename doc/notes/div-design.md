@@ -8,12 +8,15 @@ pll_cml2cmos takes the CML pair through 75 fF coupling capacitors into two inver
 
 pll_tspc_div2 is a positive-edge TSPC flop whose inverted output feeds its input, followed by an inverter that buffers the dynamic node. It has no reset, because a toggle flop toggles from any state. pll_div16 is four of them in a chain.
 
+The logic_clk and cnt_clk flops of pll_core run at 156.25 MHz and are pll_toggle, a static master-slave toggle flop of transmission gates with clocked keepers. Its clock enters through about 15 kΩ of rppd, and 3 to 8 fF of cap_cmim on every internal node slow its edges, so that no node passes a rail by more than about 40 mV at fast and every device stays within 1.32 V (see the note on the thin-oxide stress). It is static, so it has no floating node, and a bench that needs a known start presets its node q high, which makes the first rising clock edge raise out. Its latency from clock to out is 400 to 720 ps over the corners, against about 90 ps for pll_tspc_div2 at tt. The pfdcp bench measures its feedback path's delay and moves the clock by it.
+
 | Cell | Ports, in order | Devices |
 |---|---|---|
 | pll_div2 | vdd vss ib clkp clkn outp outn | 15 MOS, 8 rppd, 2 cap_cmim, 4 estimated wire loads |
 | pll_cml2cmos | vdd vss inp inn out | 16 MOS, 2 rppd, 2 cap_cmim, 1 estimated wire load |
 | pll_tspc_div2 | vdd vss clk out | 11 MOS, 1 estimated wire load |
 | pll_div16 | vdd vss in out | 4 pll_tspc_div2 |
+| pll_toggle | vdd vss clk out | 24 MOS, 1 rppd, 8 cap_cmim, 1 estimated wire load |
 
 Note that a noiseless simulation can leave pll_div2 in its balanced state for ever. The divider benches kick one output with a 1 mA, 100 ps current pulse at 0.3 ns, and any deck that contains pll_div2 needs the same or an asymmetric start.
 
@@ -26,14 +29,16 @@ python3 benches/run_deck.py benches/DECK --corner C --cells pll_bias pll_div2 pl
     --include spice/pll_div16.spice $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 ```
 
-In tb_div.sp the tank is a differential sine of 0.30 V a side (swing_min) around vdd/2 through 50 Ω, below the least swing of pll_osc, and a second chain sees 0.54 V a side (swing_max), the largest. pll_bias feeds ib, clk_out drives 100 fF and a sg13g2_buf_4, and fb drives the cnt_clk flop. One transient runs at each of 4.3, 5.0, 5.5 and 6.0 GHz (see the note on the divider bench's drive).
+tb_div_toggle.sp runs through `SIGNOFF_CORNER=C python3 benches/crossings.py --toggle benches/tb_div_toggle.sp`, which adds the thin-oxide scan of every pll_toggle device.
+
+In tb_div.sp the tank is a differential sine of 0.30 V a side (swing_min) around vdd/2 through 50 Ω, below the least swing of pll_osc, and a second chain sees 0.54 V a side (swing_max), the largest. pll_bias feeds ib, clk_out drives 100 fF and a sg13g2_buf_4, and fb drives a pll_tspc_div2 in place of the cnt_clk flop. One transient runs at each of 4.3, 5.0, 5.5 and 6.0 GHz (see the note on the divider bench's drive).
 
 | Deck | What it shows | CPU per corner |
 |---|---|---|
 | tb_div.sp | slip of every counting stage at 4.3 to 6 GHz, clk_out at 5 GHz, swings, supply currents and the thin-oxide stress | about 2.5 to 3 min |
 | tb_div_nominal.sp | the same chain at 5 GHz and 0.6 V a side, for the duty cycle of clk_out | 23 to 27 s |
 | tb_div_cin.sp | clock input capacitance of one side of pll_div2 at 5 GHz | 15 to 22 s |
-| tb_div_tspc.sp | pll_tspc_div2 alone at 3 GHz and at 156.25 MHz | 8 s |
+| tb_div_toggle.sp | pll_toggle at 312.5 and 156.25 MHz from kit buffers, with the thin-oxide stress of its devices | about 20 s |
 
 ## Results
 
@@ -45,7 +50,8 @@ In tb_div.sp the tank is a differential sine of 0.30 V a side (swing_min) around
 | clk_out duty cycle at 5 GHz (tb_div.sp) | 50.8 % | 50.8 % | 50.8 % |
 | largest voltage across two terminals of a device of pll_div2 / pll_cml2cmos / the TSPC stages (tb_div.sp) | 1.175 / 1.200 / 1.463 V | 1.205 / 1.261 / 1.552 V | 1.255 / 1.311 / 1.622 V |
 | clock input capacitance, one side, small signal and large signal (tb_div_cin.sp) | 43.3, 41.3 fF | 42.5, 40.7 fF | 41.3, 39.6 fF |
-| pll_tspc_div2 at 3 GHz, ratio (tb_div_tspc.sp) | 2.000 | 2.000 | 2.000 |
+| pll_toggle at 312.5 and 156.25 MHz, ratio (tb_div_toggle.sp) | 2.000 | 2.000 | 2.000 |
+| largest voltage across two terminals of a device of pll_toggle (tb_div_toggle.sp) | 1.177 V | 1.239 V | 1.300 V |
 
 The thin-oxide figures (oxide_div2_v, oxide_cml2cmos_v, oxide_tspc_v, and oxide_v over all three) are the largest voltage across any two terminals of any sg13_lv device of those cells after 8 ns, over both chains and all four rates. The TSPC stages exceed 1.32 V at every corner (see the note on the thin-oxide stress). A stage's slip is the time between the first and last edges of its window, in input periods, less the whole number that the window should hold, taken over 20 output periods for pll_div2 and the converters, 10 to 3 for the flops and 1 for cnt_clk. A lost or extra input edge gives at least 1. The input capacitance rose from 26.4 to 42.5 fF at typical when the clock switches went from 8 to 20 µm. The large-signal capacitance is the quadrature part of the fundamental of the pin current at 0.6 V a side.
 
@@ -57,10 +63,10 @@ Supply at typical, from tb_div.sp at 5 GHz:
 | pll_cml2cmos driving clk_out | 1.14 mA | 1.37 mW |
 | pll_cml2cmos driving pll_div16 | 0.84 mA | 1.01 mW |
 | pll_div16 | 0.13 mA | 0.16 mW |
-| two pll_tspc_div2 at 3 GHz (tb_div_tspc.sp) | 0.12 mA | 0.14 mW |
+| pll_toggle at 312.5 MHz (tb_div_toggle.sp) | 23.4 µA | 28 µW |
 
 ## Crossings
 
-benches/crossings.py runs tb_div.sp and tb_div_tspc.sp at each crossing of process, supply, temperature and passives (see the note on the oscillator crossings for the list and the table). At ss, -40 °C and 1.14 V the converter used to fail above 5.5 GHz. Larger loads in pll_div2 mended it, and the sign-off row crossing_ss_cold_divider keeps that case (see the note on the count at ss, -40 °C). The benches set `.option rshunt=1e12` so that the operating point converges at -40 °C (see the note on the operating point at -40 °C).
+benches/crossings.py runs tb_div.sp and tb_div_toggle.sp at each crossing of process, supply, temperature and passives (see the note on the oscillator crossings for the list and the table). At ss, -40 °C and 1.14 V the converter used to fail above 5.5 GHz. Larger loads in pll_div2 mended it, and the sign-off row crossing_ss_cold_divider keeps that case (see the note on the count at ss, -40 °C). The benches set `.option rshunt=1e12` so that the operating point converges at -40 °C (see the note on the operating point at -40 °C).
 
 The clock switch gates of pll_div2 are biased at 0.75 vdd, so that with the oscillator's largest swing (0.54 V a side) they stay below 1.32 V. The crossings' thin-oxide figures are in the note on the thin-oxide stress.

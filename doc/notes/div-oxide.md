@@ -261,3 +261,124 @@ more than half a reference period late. pll_tspc_div2 went back to the TSPC flop
 and the row oxide_divider stays open. The static flop's schematic and its node deck (benches/tb_div_nodes.sp) remain
 in the project's history at commit 3cb60e9. Taking it up again needs those benches to align their first edges with
 the flop's latency, or the flop's start-up state preset, and the whole CI run after that.
+
+## The low-rate flops: pll_toggle
+
+### Design
+
+The flops that run at the reference rate no longer use pll_tspc_div2. The logic_clk and cnt_clk flops of pll_core
+(156.25 MHz from ref_tap and fb_tap) and the feedback stage of the pfdcp bench and of block_noise (312.5 MHz) are
+now pll_toggle (cells/pll_toggle.sch), a static master-slave toggle flop with the same ports (vdd vss clk out).
+pll_div16 keeps pll_tspc_div2 for its four stages, so the row oxide_divider stays open on those.
+
+At these rates the flop can afford slow internal edges, and every edge is slowed until the kick it gives its
+neighbours stays within a few tens of mV of the rails at fast:
+
+- The clock enters through R1, 30 µm of 0.5 µm rppd (about 15 kΩ), which with the gates on ci slows the buffer's
+  edge and filters its 0.11 V overshoot (the kit buffer's own output, which is not part of the cell).
+- Two clock inverters (1 µm / 0.5 µm) make clkb and ck, each loaded with 5 fF of cap_cmim.
+- The master and the slave each have an input transmission gate (0.5 µm a side), an inverter (1 µm / 0.5 µm) and a
+  keeper inverter whose loop closes through a 0.3 µm transmission gate while the input gate is off. Every
+  storage node carries 3 to 8 fF of cap_cmim.
+- The slave's keeper inverter drives d, the toggle input of the master.
+- out is buffered from qb by a 0.6 µm / 0.3 µm and a 1.75 µm / 0.875 µm inverter.
+
+Every node is driven in both clock phases, by a gate output, an open input gate or an open keeper gate. On the
+edges where a node holds its value, the keeper gate turns on before the input gate turns off: the N side of the
+master's keeper gate and the P side of the slave's are driven from ci, ahead of clkb and ck.
+
+The flop has no DC state of its own. q is the slave's storage node, and out is its inverse. A deck that needs a
+known start presets `.ic v(xNAME.q)={vdd}`, so that the first rising clock edge raises out, as the TSPC flop's q
+did. The pfdcp bench and block_noise keep that preset for xfbdiv. Without it the operating point converges to one
+of the two states (q low at tt, slow and the cold crossing, q high at fast), checked with the deck's rshunt=1e12
+and no .ic.
+
+The output stage is sized for the detector. In the pfdcp bench fb drives pll_pfd directly, and a slower rising
+edge there moves the lock point. With a 0.3 µm / 0.15 µm first stage, 3 fF on ob and a 1.5 µm / 0.75 µm driver
+(attempt 5 below) fb rose in 58 ps (20 to 80 %) against 43 ps from the TSPC flop, the detector's delay from fb to
+dn grew by 3.7 ps and spe_ps at tt went from 7.95 to 11.85 ps. The kept output stage rises in 44.0 ps and gives
+148.2 ps from fb to dn against 148.4 ps with the TSPC flop (tt, the edge deck described under Attempts).
+
+### Attempts
+
+Attempts 1 to 6 were run in a scratch deck that is not kept: each flop clocked from an sg13g2_buf_1 fed by a
+30 ps pulse, at 312.5 and 156.25 MHz, out loaded by an sg13g2_buf_1, an sg13g2_buf_2 and 5 fF, and the scan of
+benches/oxide.py over the devices of pll_toggle after 2 ns (ff, -40 °C, 1.26 V, bcs passives). The edge deck is the
+same flop driving pll_pfd and an sg13g2_buf_1, as in the pfdcp bench, with the first rising edge of fb timed at
+tt. Every netlist was written as SPICE with the cell's devices, and the kept one is the netlist of the schematic.
+
+| Attempt | Change | Largest voltage at fast | Worst device | Node furthest past a rail |
+|---|---|---|---|---|
+| 1 | transmission gates, clocked keepers of 0.15 µm, about 10 kΩ at the clock input, no capacitors | 1.355 V | M10, keeper NMOS, drain to source | mk, 95 mV above vdd |
+| 2 | as 1 with 10 kΩ of rppd after every inverter | 1.339 V | M6, drain to bulk | m, 78 mV below ground |
+| 3 | as 1 with 20 kΩ at the clock input and 3 to 5 fF on every internal node | 1.294 V | M6, drain to bulk | m, 34 mV below ground |
+| 4 | as 3 with 30 kΩ and 5 to 8 fF | 1.284 V | M6, drain to bulk | m, 24 mV below ground |
+| 5 | keeper sides from ci, 0.3 µm keeper gates, 15 kΩ, 5 and 8 fF, two-stage output with 3 fF on ob | 1.291 V | M5, gate to source | d, 28 mV above vdd |
+| 6, kept | as 5 with the faster output stage and no capacitor on ob | 1.300 V | M24, drain to source | out, 40 mV above vdd |
+
+The series resistors of attempt 2 slowed the edges but left the gate nodes behind them at high impedance, where
+the transmission gates' channel charge and overlap kicked them further. Capacitance on the nodes both slows the
+edges and divides the kicks, and it took the largest stress from 1.355 to 1.284 V (attempt 4). It also costs
+latency: from the clock to out, attempt 4 took about 640 ps at tt and attempts 5 and 6 took 540 and 500 ps, against
+90 ps for the TSPC flop. Attempt 5 missed the static phase error of the pfdcp bench (see Design), so the kept cell
+trades 9 mV of stress for the TSPC flop's edge at the detector. Its worst node is out itself, which the loads'
+buffers kick back through their input capacitance.
+
+### Result
+
+From the schematic, benches/tb_div_toggle.sp through `SIGNOFF_CORNER=C python3 benches/crossings.py --toggle
+benches/tb_div_toggle.sp` (C = tt, slow, fast), and with SIGNOFF_PROCESS=ss SIGNOFF_VDD=1.14 SIGNOFF_TEMP=-40
+SIGNOFF_RES=wcs SIGNOFF_CAP=wcs SIGNOFF_HBT=wcs for the cold crossing. The deck clocks one flop at 312.5 MHz and one
+at 156.25 MHz, each from an sg13g2_buf_1 behind an sg13g2_buf_2 as in pll_core, with no .ic, and scans every
+device of both flops after 2 ns. The latency is from the clock pin to out, both at vdd/2.
+
+| Case | Ratio at 312.5 / 156.25 MHz | Largest voltage at 312.5 MHz | Largest voltage at 156.25 MHz | Worst device | Latency | Supply at 312.5 / 156.25 MHz |
+|---|---|---|---|---|---|---|
+| tt | 2.000 / 2.000 | 1.239 V | 1.239 V | M24, drain to source | 506 ps | 23.4 / 11.7 µA |
+| fast | 2.000 / 2.000 | 1.300 V | 1.300 V | M24, drain to source | 397 ps | 23.8 / 11.9 µA |
+| slow | 2.000 / 2.000 | 1.177 V | 1.177 V | M24, drain to source | 715 ps | 23.1 / 11.5 µA |
+| ss, -40 °C, 1.14 V, wcs | 2.000 / 2.000 | 1.193 V | 1.193 V | M24, drain to source | 716 ps | 23.1 / 11.6 µA |
+
+Every case stays within 1.32 V, with 20 mV to spare at fast. The scratch deck of the attempts also divided
+correctly at 350 and 800 MHz at slow, tt, fast and the cold crossing (the detector run of block_noise clocks the
+feedback stage at 800 MHz for three edges).
+
+At every crossing the deck was run with `python3 benches/crossings.py --blocks pll_toggle --no-half-rs --jobs 1`
+(schematic). Both flops divide by exactly 2 and stay within 1.32 V at all nine.
+
+| Crossing | Largest voltage | Crossing | Largest voltage |
+|---|---|---|---|
+| ss_cold | 1.194 V | ff_wcs_hot | 1.287 V |
+| ff_hot_low | 1.167 V | ss_hot_res_bcs | 1.177 V |
+| ss_bcs_hot | 1.178 V | ff_cold_res_wcs | 1.299 V |
+| ss_bcs_cold | 1.195 V | ff_bcs_hot_low | 1.168 V |
+| ff_wcs_cold | 1.298 V | | |
+
+The pfdcp bench with pll_toggle as its feedback stage (`signoff sim signoff/pll.toml pfdcp --corner tt --samples
+0` and `--corner slow --at temp=-40 --at vdd=1.14 --samples 0`, schematic blocks, extracted bank) found every
+feedback edge. Its figures stay close to those with the TSPC flop.
+
+| Figure | tt | ss, -40 °C, 1.14 V |
+|---|---|---|
+| spe_ps, nominal, TSPC flop | 7.95 ps | 15.4 ps |
+| spe_ps, nominal, pll_toggle | 7.13 ps | 14.20 ps |
+| spur_dbc, pll_toggle | -82.69 dBc | -83.01 dBc |
+| UP/DN overlap, pll_toggle | 247.4 ps | 316.8 ps |
+
+The TSPC figures are the nominal spe_ps of the runs before this change. The overlap at tt was 246 ps in the CI run
+of the datasheet. The spur rows are met in both runs.
+
+### Not run
+
+- The mismatch samples of static_phase and static_phase_cold, and pfdcp at slow and fast.
+- The model and loop benches, which now take the pll_toggle flops of pll_core and, through the pfdcp functions,
+  its feedback stage. block_noise's detector run was not rerun either. Its feedback edge is now about 400 ps later
+  against the reference than with the TSPC flop, because FB_LEAD (100 ps) was set for the TSPC latency, so
+  noise_detector_offset_ps will move by that much.
+- The divider bench, whose cnt_clk load (xcnt of benches/tb_div.sp) and the latency of model_bench's divider_delay
+  still use pll_tspc_div2.
+- benches/loop.py outside sign-off. Its own cell list, which it uses when signoff supplies no netlist, does not
+  name pll_toggle yet, so a local run of the loop bench stops at pll_core until it does. Under signoff the bench's
+  cell list in signoff/pll.toml names it.
+- Any extracted layout of pll_toggle, which is not drawn. Its capacitors are counted at their drawn value with no
+  plate parasitics.
