@@ -30,7 +30,7 @@ CAPACITOR = 1.0                         # F
 # DETECTOR RUN
 DETECTOR_EDGES = (1.0e-9, 3.5e-9)       # reference rising edges; the second one is measured
 DETECTOR_STOP = 4.8e-9
-FB_LEAD = 100e-12                       # feedback clock ahead of the reference, for its longer path
+FB_LEAD = 100e-12                       # first guess of the feedback clock's lead, for its longer path
 EDGE = 30e-12
 
 # DIVIDER RUN
@@ -40,7 +40,7 @@ DIVIDER_STOP = 4.6e-9
 DIVIDER_PRESET = 6                      # count of the ripple divider at the start, so fb rises after it
 
 SELECT = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_vco", "pll_div2", "pll_cml2cmos",
-          "pll_cmldiv2", "pll_cmldiv2_low", "pll_cml2cmos_slow", "pll_tspc_div2"]
+          "pll_cmldiv2", "pll_cmldiv2_low", "pll_cml2cmos_slow", "pll_toggle"]
 
 
 def _cpu():
@@ -465,10 +465,17 @@ def _edge_run(name, body, start, tran, probes):
 
 def detector_run(here, lock):
     """The detector with its input buffers and the pump, two reference edges with the feedback edge aligned.
-    Returns the waveforms, the instances and the UP/DN overlap of the second edge."""
+    Returns the waveforms, the instances, the UP/DN overlap of the second edge and the edges' offset."""
+    # The feedback flop's delay changes with the corner, so a first run measures the offset and a second run
+    # moves the feedback clock by it.
+    _, _, first = _detector_edges(here, lock, FB_LEAD)
+    return _detector_edges(here, lock, FB_LEAD + first)
+
+
+def _detector_edges(here, lock, lead):
     vdd = here["vdd"]
     period = DETECTOR_EDGES[1] - DETECTOR_EDGES[0]
-    clock = [edge - FB_LEAD + half for edge in DETECTOR_EDGES for half in (0.0, period / 2)]
+    clock = [edge - lead + half for edge in DETECTOR_EDGES for half in (0.0, period / 2)]
     bits = pfdcp.code_bits(lock["icp"])
     body = [
         f"vsupply vdd 0 {vdd}",
@@ -484,14 +491,14 @@ def detector_run(here, lock):
         "xref_tap ref_tap ref_in vdd 0 sg13g2_buf_1",
         f"vfbclk fbclk_src 0 {pfdcp._pulses(clock, period / 4, vdd)}",
         "xfb_clk fbclk fbclk_src vdd 0 sg13g2_buf_1",
-        "xfbdiv vdd 0 fbclk fb pll_tspc_div2",
+        "xfbdiv vdd 0 fbclk fb pll_toggle",
         "xfb_det fb_det fb vdd 0 sg13g2_buf_2",
         "xfb_tap fb_tap fb vdd 0 sg13g2_buf_1",
         "xref_wire ref_det 0 cparasitic C=3f", "xfb_wire fb_det 0 cparasitic C=3f",
         "xpfd vdd 0 ref_det fb_det up upb dn dnb pll_pfd"]
     instances = _instances(body)
     probes = _probe_names(detector_stages(), instances) | {"v(up)", "v(dn)", "v(ref_det)", "v(fb_det)"}
-    # the flops' dynamic nodes start idle, and the feedback stage so that its first clock raises fb
+    # the detector's dynamic nodes start idle, and the feedback stage so that its first clock raises fb
     start = f".ic v(xpfd.qu)={vdd} v(xpfd.qd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(xfbdiv.q)={vdd}"
     time, wave = _edge_run("detector", body, start, f".tran 1p {DETECTOR_STOP:.4e} 0 2p", probes)
     start, stop = DETECTOR_EDGES[1] - 0.5e-9, DETECTOR_STOP

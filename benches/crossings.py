@@ -51,7 +51,7 @@ FREQUENCY_SHARE = 0.9            # share of the time the detector drives the rig
 
 # Windows of the real oscillator's divided clock inside each band's segment, in oscillator periods
 CLOCK_PERIODS = 6                # of pll_cml2cmos, 12 oscillator periods
-TSPC_PERIODS = 2                 # of the first pll_tspc_div2, 8 oscillator periods
+QUARTER_PERIODS = 2              # of the first pll_div16 stage, 8 oscillator periods
 
 
 # FIGURES AND JUDGEMENT
@@ -110,10 +110,10 @@ def judge_div(found):
                 f"thin oxide {stress:.3f} V")
 
 
-def judge_tspc(found):
-    fast, slow = need(found, "ratio_3ghz", "ratio_ref")
-    ok = abs(fast - 2) < 0.01 and abs(slow - 2) < 0.01
-    return ok, f"ratio {fast:.3f} at 3 GHz, {slow:.3f} at 156.25 MHz"
+def judge_toggle(found):
+    fast, slow, stress = need(found, "ratio_312", "ratio_156", "oxide_v")
+    ok = abs(fast - 2) < 0.01 and abs(slow - 2) < 0.01 and 0 < stress <= oxide.RATING
+    return ok, f"ratio {fast:.3f} at 312.5 MHz, {slow:.3f} at 156.25 MHz, thin oxide {stress:.3f} V"
 
 
 def judge_cp(found):
@@ -160,12 +160,15 @@ def write_half_coil():
 
 def oscillator_cards(segments, vdd):
     """Swing at pll_div2's input and the divided clocks' edges in each band's segment."""
-    lines = ["xcount vdd 0 clock quarter pll_tspc_div2", "xwireq quarter 0 cparasitic C=5f",
+    # the first stage of pll_div16 on pll_div2's outputs, started apart as a noiseless latch needs
+    lines = ["xcount vdd 0 ib_div divp divn quarterp quartern pll_cmldiv2",
+             f".ic v(quarterp)={vdd:.4f} v(quartern)={vdd - 0.4:.4f}",
+             "bquarter quarter 0 v=v(quarterp)-v(quartern)+" + f"{vdd / 2:.4f}",
              ".save v(clock) v(quarter)"]
     for index, (_, _, _, start, stop) in enumerate(segments):
         lines += [f".meas tran top{index:02d} max v(outp) from={start:.6e} to={stop:.6e}",
                   f".meas tran bottom{index:02d} min v(outp) from={start:.6e} to={stop:.6e}"]
-        for name, node, count in (("clock", "clock", CLOCK_PERIODS), ("quarter", "quarter", TSPC_PERIODS)):
+        for name, node, count in (("clock", "clock", CLOCK_PERIODS), ("quarter", "quarter", QUARTER_PERIODS)):
             lines += [f".meas tran {name}a{index:02d} when v({node})={vdd / 2:.4f} td={start:.6e} rise=1",
                       f".meas tran {name}b{index:02d} when v({node})={vdd / 2:.4f} td={start:.6e} rise={count + 1}"]
     return "\n".join(lines)
@@ -181,7 +184,7 @@ def swing_and_slip(found, segments):
         if not period > 0:
             raise CrossingError(f"segment {index} has no period")
         swings.append((top - bottom) / 2)
-        for name, periods in (("clock", 2 * CLOCK_PERIODS), ("quarter", 4 * TSPC_PERIODS)):
+        for name, periods in (("clock", 2 * CLOCK_PERIODS), ("quarter", 4 * QUARTER_PERIODS)):
             start, end = need(found, f"{name}a{tag}", f"{name}b{tag}")
             if end > stop:
                 raise CrossingError(f"segment {index} (band {band}): {name} window ran past its end")
@@ -194,7 +197,7 @@ def oscillator_run(coil):
     vco.INCLUDES = ["spice/pll_osc.spice", coil]
     here = spice.corner()
     text, segments = vco.deck(here)
-    extra = spice.netlist(["pll_tspc_div2"]) + oscillator_cards(segments, here["vdd"])
+    extra = spice.netlist(["pll_cmldiv2"]) + oscillator_cards(segments, here["vdd"])
     if text.count("\n.end\n") != 1:
         raise CrossingError("vco deck has no single .end")
     text = text.replace("\n.end\n", "\n" + extra + "\n.end\n")
@@ -220,11 +223,12 @@ def oscillator_run(coil):
 # DIVIDER DECK FOR SIGN-OFF
 
 DIVIDER_CELLS = ["pll_bias", "pll_div2", "pll_cml2cmos", "pll_cmldiv2", "pll_cmldiv2_low", "pll_cml2cmos_slow",
-                 "pll_tspc_div2"]
+                 "pll_toggle"]
 DIVIDER_INCLUDES = ["spice/pll_div16.spice", STDCELLS]
 # The bias cell, the stand-in diodes and the kit's buffer are the bench's surroundings, not the divider.
-DIVIDER_BLOCKS = ["pll_div2", "pll_cml2cmos", "pll_div16"]
-OXIDE_FIGURES = {"oxide_div2_v": ["pll_div2"], "oxide_cml2cmos_v": ["pll_cml2cmos"], "oxide_div16_v": ["pll_div16"]}
+DIVIDER_BLOCKS = ["pll_div2", "pll_cml2cmos", "pll_div16", "pll_toggle"]
+OXIDE_FIGURES = {"oxide_div2_v": ["pll_div2"], "oxide_cml2cmos_v": ["pll_cml2cmos"], "oxide_div16_v": ["pll_div16"],
+                 "oxide_toggle_v": ["pll_toggle"]}
 
 
 def divider_run(deck):
@@ -262,6 +266,40 @@ def divider_run(deck):
         print(f"{figure}: {stress:.4f} V across {where}", file=sys.stderr)
 
 
+# TOGGLE DECK
+
+TOGGLE_CELLS = ["pll_toggle"]
+
+
+def toggle_run(deck):
+    """A deck of pll_toggle stages with the corner's models and the kit's standard cells. As in divider_run, the
+    deck includes oxide.inc after its one transient, and the scan covers the devices of pll_toggle alone."""
+    body = (ROOT / deck).read_text()
+    title = body.split("\n", 1)[0]
+    folder = spice.workdir(Path(deck).stem)
+    cells = "\n".join([spice.netlist(TOGGLE_CELLS), spice.include(STDCELLS), body])
+    devices = oxide.devices(cells, folder, TOGGLE_CELLS)
+    spans = oxide.pairs(devices)
+    (folder / "oxide.inc").write_text(oxide.commands(spans, "oxide.txt", "settle") + "\n")
+    (folder / "oxide.txt").unlink(missing_ok=True)
+    found = spice.measures(spice.run("\n".join([title, spice.header(), cells, ".end", ""]), folder, Path(deck).stem))
+    if not (folder / "oxide.txt").exists():
+        raise CrossingError("the toggle deck wrote no oxide.txt")
+    values = oxide.peaks((folder / "oxide.txt").read_text(), 1)
+    stress, where = oxide.worst(values, spans)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    print(f"oxide_v = {stress:.4f}")
+    print(f"oxide: {stress:.4f} V across {where}, {len(spans)} node pairs", file=sys.stderr)
+
+    # the same for each flop of the deck
+    for instance in sorted({device.path.split(".")[0] for device in devices}):
+        within = set(oxide.pairs([device for device in devices if device.path.split(".")[0] == instance]))
+        stress, where = oxide.worst(values, spans, within)
+        print(f"oxide_{instance}_v = {stress:.4f}")
+        print(f"oxide_{instance}_v: {stress:.4f} V across {where}", file=sys.stderr)
+
+
 # RUNS
 
 def deck_command(deck, cells, includes=()):
@@ -274,7 +312,7 @@ BLOCKS = {
     "pll_vforce": (deck_command("benches/tb_vforce.sp", ["pll_bias", "pll_vforce"]), judge_vforce),
     "pll_vco": ([sys.executable, "benches/crossings.py", "--oscillator", COIL], judge_vco),
     "dividers": ([sys.executable, "benches/crossings.py", "--divider", "benches/tb_div.sp"], judge_div),
-    "pll_tspc_div2": (deck_command("benches/tb_div_tspc.sp", ["pll_tspc_div2"], [STDCELLS]), judge_tspc),
+    "pll_toggle": ([sys.executable, "benches/crossings.py", "--toggle", "benches/tb_div_toggle.sp"], judge_toggle),
 }
 LATE_BLOCKS = {
     "pll_cp": (deck_command("benches/tb_cp.sp", ["pll_cp", "pll_bias"], [STDCELLS]), judge_cp),
@@ -346,11 +384,19 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--oscillator", metavar="COIL", help="run the oscillator alone with this coil model")
     parser.add_argument("--divider", metavar="DECK", help="run this divider deck alone")
+    parser.add_argument("--toggle", metavar="DECK", help="run this pll_toggle deck alone")
     args = parser.parse_args()
 
     if args.divider:
         try:
             divider_run(args.divider)
+        except (spice.SimulationError, oxide.OxideError, CrossingError) as error:
+            sys.exit(str(error))
+        return
+
+    if args.toggle:
+        try:
+            toggle_run(args.toggle)
         except (spice.SimulationError, oxide.OxideError, CrossingError) as error:
             sys.exit(str(error))
         return

@@ -16,7 +16,7 @@ import spice  # noqa: E402
 from model import measure  # noqa: E402
 
 CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_vco", "pll_bank", "pll_div2",
-         "pll_cml2cmos", "pll_cmldiv2", "pll_cmldiv2_low", "pll_cml2cmos_slow", "pll_tspc_div2"]
+         "pll_cml2cmos", "pll_cmldiv2", "pll_cmldiv2_low", "pll_cml2cmos_slow", "pll_toggle"]
 LEVELS = ["spice/pll_osc.spice", "spice/pll_div16.spice", "spice/pll_core.spice", "build/spice/pll_coil.spice"]
 STDCELLS = spice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MODEL_BENCH = "model_bench"

@@ -43,7 +43,7 @@ STDCELLS = spice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 DIVIDER_CELLS = ["pll_cmldiv2", "pll_cmldiv2_low", "pll_cml2cmos_slow"]
 CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_vco", "pll_bank", "pll_div2",
-         "pll_cml2cmos", *DIVIDER_CELLS, "pll_tspc_div2"]
+         "pll_cml2cmos", *DIVIDER_CELLS, "pll_toggle"]
 
 
 class BenchError(RuntimeError):
@@ -146,7 +146,7 @@ def divider_delay(here):
     frequency = calibration.F_TARGET
     stages = ["div2", "div4", "div8", "div16"]
     lines = ["* divider chain latency", spice.header(), spice.netlist(["pll_bias", "pll_div2", "pll_cml2cmos",
-                                                                        *DIVIDER_CELLS, "pll_tspc_div2"]),
+                                                                        *DIVIDER_CELLS, "pll_toggle"]),
              spice.include("spice/pll_div16.spice"), f'.include "{STDCELLS}"',
              f"vsupply vdd 0 {vdd}", "vpd pd 0 0", *_bias_lines(),
              f"vtankp tankp_src 0 sin({vdd / 2} {TANK_SWING} {frequency})",
@@ -157,7 +157,7 @@ def divider_delay(here):
              "xclk_load clk_load clk_out vdd 0 sg13g2_buf_4",
              "xdiv16 vdd 0 ib_div d2p d2n fb pll_div16",
              "xfb_det fb_det fb vdd 0 sg13g2_buf_2", "cfb_wire fb_det 0 3f",
-             "xfb_tap fb_tap fb vdd 0 sg13g2_buf_1", "xcnt vdd 0 fb_tap cnt_clk pll_tspc_div2",
+             "xfb_tap fb_tap fb vdd 0 sg13g2_buf_1", "xcnt vdd 0 fb_tap cnt_clk pll_toggle",
              # a noiseless current-mode latch can sit balanced, so every stage starts with its outputs apart
              divider_presets(vdd),
              ".option method=trap rshunt=1e12",

@@ -27,7 +27,9 @@ ikick div2p 0 pulse(0 1m 0.3n 20p 20p 100p 1)
 * DIVIDER AND ITS LOADS
 xdiv2 vdd_div2 0 ib clkp clkn div2p div2n pll_div2
 xout vdd_load 0 div2p div2n clk_out pll_cml2cmos
-xfb vdd_load 0 div2n div2p fb_in pll_cml2cmos
+* the first stage of pll_div16, as pll_core loads pll_div2, started apart
+xfb vdd_load 0 ib div2p div2n fb_p fb_n pll_cmldiv2
+.ic v(fb_p)={vdd} v(fb_n)={vdd - 0.4}
 cwire clk_out 0 100f
 cfb fb_in 0 10f
 

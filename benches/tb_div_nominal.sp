@@ -40,7 +40,7 @@ xdiv16 vdd_div16 0 ib div2p div2n fb pll_div16
 cwire clk_out 0 100f
 xbuf clk_buf clk_out vdd_load 0 sg13g2_buf_4
 ccnt fb 0 5f
-xcnt vdd_load 0 fb cnt_clk pll_tspc_div2
+xcnt vdd_load 0 fb cnt_clk pll_toggle
 
 * The TSPC flops leave nodes without a DC path, and at -40 C the operating point does not
 * converge without a weak path to ground, so every node gets 1 Tohm.
