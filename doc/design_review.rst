@@ -357,8 +357,7 @@ the last two columns are ours.
      - Serious
      - Find the kit's rating for the sg13_lv devices. If 1.66 V exceeds it, bias the off plates near vdd/2 + 0.3 V and
        pll_div2's clock gates below vdd.
-     - Checked against 1.32 V and partly fixed, as R4-7 below: pll_div2 and pll_vco meet it, pll_bank and
-       pll_tspc_div2 do not.
+     - Checked against 1.32 V and fixed, as R4-7 below.
    * - FR-3
      - At ss, -40 C, 1.14 V with wcs passives, bands 31 (and 29 to 30) do not start on the extracted bank from a
        +-10 mV kick: band 31 at V_mid - 0.15 V decays from 0.067 to 0.030 V a side. Calibration never visits them
@@ -492,15 +491,19 @@ extracted bank.
    * - R4-7
      - FR-2 still open: thin-oxide devices see up to 1.66 V.
      - Serious
-     - No tool here reads the kit's process specification, so every sg13_lv device is held to 1.32 V across any two
-       terminals. benches/oxide.py scans every such device of a deck. pll_vco's varactor slices are PMOS with the well
-       on the coupled node and tap3 at 0.95 vdd (at most 1.215 V, from 1.875 V). pll_div2's clock gates are biased at
-       0.75 vdd (at most 1.280 V). Not fixed: pll_bank's off switches (up to 1.76 V at fast), after five attempts, and
-       the TSPC stages of pll_tspc_div2 (up to 1.62 V); a static flop (1.384 V at fast) broke the first-edge pairing
-       of pfdcp, the model and the loop bench in CI and was taken back out.
-     - Own rows oxide_oscillator (vco.oxide_v) and oxide_divider (divider.oxide_v) at tt, slow and fast, both open in
-       signoff/pending with their attempts in the notes on the oscillator's and the dividers' thin-oxide stress.
-       tests/test_oxide.py gives the scan known answers.
+     - The kit's process specification (its Process Control Parameters for NMOS and PMOS) rates the thin-oxide gate
+       at 1.65 V from gate to source at 125 C and the other terminals only by breakdown, so every sg13_lv device stays
+       held to 1.32 V across any two terminals, the stricter figure. benches/oxide.py scans every such device of a
+       deck. pll_vco's varactor slices are PMOS with the well on the coupled node and tap3 at 0.95 vdd. pll_div2's
+       clock gates are biased at 0.75 vdd. pll_bank has an NMOS clamp (gate at vdd) between each bit's pull-up and
+       its bias resistors and a bleed to vss, drawn. pll_div16 is four current-mode stages and a slow converter to
+       CMOS in place of the TSPC stages, and the reference-rate flops are pll_toggle, a static flop with slowed
+       edges. pll_cml2cmos's dummy driver carries a 37 fF load.
+     - Own rows oxide_oscillator (vco.oxide_v) and oxide_divider (divider.oxide_v) at tt, slow and fast (`signoff sim
+       signoff/pll.toml vco --corner C` and `signoff sim signoff/pll.toml divider --corner C`, schematic blocks,
+       extracted bank), and the crossings of the dividers and of pll_toggle (`python3 benches/crossings.py --blocks
+       dividers pll_toggle --no-half-rs`). Figures in the notes on the oscillator's and the dividers' thin-oxide
+       stress. tests/test_oxide.py gives the scan known answers.
    * - R4-9
      - FR-3 still open: at ss, -40 C, 1.14 V with wcs passives bands 29 to 31 did not start from a small kick.
      - Serious

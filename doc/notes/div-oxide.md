@@ -5,8 +5,9 @@
 pll_div2 biased its clock switch gates at vdd through 10 kΩ, and the tank reached them through 80 fF. Each gate
 therefore sat at vdd plus the coupled clock. The divider bench (benches/tb_div.sp) now drives a second chain with
 the oscillator's largest swing, 0.54 V a side, and scans every sg13_lv device of the divider for the largest voltage
-across any two of its terminals after the 8 ns settling time. The kit's rating is in a PDF that no tool here can
-read, so every such device is held to 1.32 V, the nominal 1.2 V plus 10 %. At fast the clock switches of pll_div2
+across any two of its terminals after the 8 ns settling time. The kit's process specification rates the thin-oxide
+gate at 1.65 V from gate to source at 125 °C and the other terminals only by breakdown, so every such device is held
+to 1.32 V across any two terminals, the nominal 1.2 V plus 10 % and the stricter figure. At fast the clock switches of pll_div2
 reached 1.644 V from gate to bulk, in the chain at the largest swing.
 
 The largest swing comes from the oscillator bench at fast (`signoff sim signoff/pll.toml vco --corner fast`,
@@ -504,3 +505,12 @@ of the datasheet. The spur rows are met in both runs.
   cell list in signoff/pll.toml names it.
 - Any extracted layout of pll_toggle, which is not drawn. Its capacitors are counted at their drawn value with no
   plate parasitics.
+
+## The chain and the flop together
+
+With pll_div16 as the current-mode chain, the cnt_clk flop of tb_div.sp as pll_toggle (clocked straight from fb)
+and the dummy driver of pll_cml2cmos loaded, the divider bench at fast (`signoff sim signoff/pll.toml divider
+--corner fast`, schematic) read max_slip_cycles 0.00066 and oxide_v 1.3143 V, set by pll_toggle's M24 from drain to
+source (oxide_toggle_v). The other figures were oxide_div2_v 1.2575 V, oxide_cml2cmos_v 1.3063 V and oxide_div16_v
+1.2941 V, and its extra run at ff, -40 °C, 1.14 V met every row. In tb_div_toggle.sp, where an sg13g2_buf_1 drives
+the flop as in pll_core, M24 read 1.300 V at fast. The other corners of the merged chain come from the CI run.

@@ -1,6 +1,6 @@
 # pll_osc: thin-oxide stress
 
-The kit's rating for the sg13_lv devices is in the process specification, a PDF that no tool here can read. Every sg13_lv device is therefore held to 1.32 V (1.2 V plus 10 %) across any two of its terminals.
+The kit's process specification (its Process Control Parameters for NMOS and PMOS) rates the thin-oxide gate at 1.65 V from gate to source at 125 °C and the other terminals only by breakdown. It was read by inflating the PDF's compressed text streams with Python's zlib, since no PDF text tool is installed. Every sg13_lv device is held to 1.32 V (1.2 V plus 10 %) across any two of its terminals, the stricter figure.
 
 ## Failure
 
@@ -151,3 +151,13 @@ The same runs before the bank's clamps were drawn (off nodes at vdd):
 | ss, -40 °C, 1.14 V, wcs | 1.574 | 1.050 V, MV3N drain to gate | 1.574 V, bit 3 switch drain to bulk | 1.541 V, xm4 gate to bulk |
 
 pll_div2's clock gates (xm3, xm4) carry the tank node against a grounded bulk. They belong to the divider, whose gates are to be biased below vdd there. The vco crossing deck at ff, 105 °C, 1.14 V with bcs passives (`python3 benches/crossings.py --blocks pll_vco --crossings ff_bcs_hot_low --no-half-rs`) read 1.562 V on the bank and 1.505 V on pll_div2, with its pushing runs included.
+
+## The dummy driver of pll_cml2cmos
+
+The dummy driver of pll_cml2cmos (M15 and M16, output dummy) matched the load of b2 but drove nothing, so its edges
+were the fastest in the bench and M15 overshot to 1.3199 V from drain to source at fast, 0.1 mV inside the limit.
+A 37 fF cap_cmim (5 um by 5 um) now loads the dummy output. The whole vco bench at fast (`signoff sim
+signoff/pll.toml vco --corner fast`, schematic blocks, extracted bank) then read oxide_v 1.3142 V, bit 1's clamp
+from gate to source in the bank, with pll_div2 at most 1.2664 V, and every vco row met. The other corners were not
+rerun for this change before the CI run. In the divider bench at fast the same driver in the chain at 0.54 V a side
+fell from 1.315 to 1.306 V (`signoff sim signoff/pll.toml divider --corner fast`).
