@@ -475,7 +475,7 @@ def detector_run(here, lock):
 def _detector_edges(here, lock, lead):
     vdd = here["vdd"]
     period = DETECTOR_EDGES[1] - DETECTOR_EDGES[0]
-    clock = [edge - lead + half for edge in DETECTOR_EDGES for half in (0.0, period / 2)]
+    clock = [edge - lead for edge in DETECTOR_EDGES]
     bits = pfdcp.code_bits(lock["icp"])
     body = [
         f"vsupply vdd 0 {vdd}",
@@ -489,17 +489,17 @@ def _detector_edges(here, lock, lead):
         "xref_drv ref_in ref_src vdd 0 sg13g2_buf_2",
         "xref_det ref_det ref_in vdd 0 sg13g2_buf_2",
         "xref_tap ref_tap ref_in vdd 0 sg13g2_buf_1",
-        f"vfbclk fbclk_src 0 {pfdcp._pulses(clock, period / 4, vdd)}",
+        f"vfbclk fbclk_src 0 {pfdcp._pulses(clock, period / 2, vdd)}",
         "xfb_clk fbclk fbclk_src vdd 0 sg13g2_buf_1",
-        "xfbdiv vdd 0 fbclk fb pll_toggle",
+        "xfb_drv fb fbclk vdd 0 sg13g2_buf_2",
         "xfb_det fb_det fb vdd 0 sg13g2_buf_2",
         "xfb_tap fb_tap fb vdd 0 sg13g2_buf_1",
         "xref_wire ref_det 0 cparasitic C=3f", "xfb_wire fb_det 0 cparasitic C=3f",
         "xpfd vdd 0 ref_det fb_det up upb dn dnb pll_pfd"]
     instances = _instances(body)
     probes = _probe_names(detector_stages(), instances) | {"v(up)", "v(dn)", "v(ref_det)", "v(fb_det)"}
-    # the detector's dynamic nodes start idle, and the feedback stage so that its first clock raises fb
-    start = f".ic v(xpfd.qu)={vdd} v(xpfd.qd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(xfbdiv.q)={vdd}"
+    # the detector's dynamic nodes start idle
+    start = f".ic v(xpfd.qu)={vdd} v(xpfd.qd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd}"
     time, wave = _edge_run("detector", body, start, f".tran 1p {DETECTOR_STOP:.4e} 0 2p", probes)
     start, stop = DETECTOR_EDGES[1] - 0.5e-9, DETECTOR_STOP
     half = vdd / 2

@@ -13,7 +13,7 @@ import spice  # noqa: E402
 import vco  # noqa: E402
 from model import measure  # noqa: E402
 
-CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce", "pll_toggle"]
+CELLS = ["pll_bias", "pll_pfd", "pll_cp", "pll_lf", "pll_vforce"]
 OSC_CELLS = ["pll_bias", "pll_vco", "pll_bank", "pll_div2", "pll_cml2cmos"]
 STDCELLS = spice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -108,12 +108,12 @@ def _schedule(offsets, hold=HOLD):
 
 
 def transient_deck(here, code, level, offsets, skew=0.0, hold=HOLD):
-    """The reference through a kit buffer and the feedback from a pll_toggle stage, both with a tap buffer
-    as pll_core has. The feedback stage's clock edges are moved by the offset less the path skew."""
+    """The reference and the feedback each through kit buffers, with a tap buffer on each as pll_core has. The
+    feedback's edges are moved by the offset less the path skew."""
     vdd = here["vdd"]
     rises, steps = _schedule(offsets, hold)
     stop = rises[-1] + T_REF - 2.3e-9
-    clock = [rise + step - skew + half for rise, step in zip(rises, steps) for half in (0.0, T_REF / 2)]
+    clock = [rise + step - skew for rise, step in zip(rises, steps)]
     lines = ["* pfdcp charge against offset", spice.header(), spice.netlist(CELLS), f'.include "{STDCELLS}"',
              "", "* BIAS AND PUMP", *_core(),
              "", "* SUPPLIES", f"vsupply vdd 0 {vdd}", f"vbench vdd_bench 0 {vdd}",
@@ -130,15 +130,14 @@ def transient_deck(here, code, level, offsets, skew=0.0, hold=HOLD):
              "xrefbuf ref ref_src vdd_bench 0 sg13g2_buf_2",
              "xreftap ref_tap ref vdd_bench 0 sg13g2_buf_1",
              "", "* FEEDBACK",
-             f"vfbclk fbclk_src 0 {_pulses(clock, T_REF / 4, vdd)}",
+             f"vfbclk fbclk_src 0 {_pulses(clock, T_REF / 2, vdd)}",
              "xfbclk fbclk fbclk_src vdd_bench 0 sg13g2_buf_1",
-             "xfbdiv vdd 0 fbclk fb pll_toggle",
+             "xfbdrv fb fbclk vdd 0 sg13g2_buf_2",
              "xfbtap fb_tap fb vdd_bench 0 sg13g2_buf_1",
              "", "* OPERATING POINT",
-             # The detector's dynamic nodes have no DC state and start idle. The divider starts so that the first
-             # clock edge raises fb.
+             # the detector's dynamic nodes have no DC state, so they start idle
              f".ic v(out)={level:.4f} v(filter)={level:.4f} v(xlf.c1)={level:.4f}",
-             f".ic v(xpfd.qu)={vdd} v(xpfd.qd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(xfbdiv.q)={vdd}",
+             f".ic v(xpfd.qu)={vdd} v(xpfd.qd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd}",
              "", ".option method=trap reltol=1e-4",
              f".tran 1p {stop:.6e} 0 50p",
              ".control", "set wr_vecnames", "run", "rusage all",
@@ -348,23 +347,22 @@ _SKEWS = {}
 
 
 def _skew(here):
-    """Delay of the feedback path (clock buffer and divider stage) less that of the reference buffer,
+    """Delay of the feedback path (its two buffers) less that of the reference buffer,
     from a short run of the input paths with the detector as their load. Kept for the life of the process."""
     key = _key(here)
     if key not in _SKEWS:
         vdd = here["vdd"]
         rises = FIRST_EDGE + T_REF * np.arange(2)
-        clock = [rise + half for rise in rises for half in (0.0, T_REF / 2)]
         lines = ["* pfdcp input paths", spice.header(), spice.netlist(CELLS), f'.include "{STDCELLS}"',
                  f"vsupply vdd 0 {vdd}", f"vbench vdd_bench 0 {vdd}",
                  "xpfd vdd 0 ref fb up upb dn dnb pll_pfd",
                  *(f"c{name} {name} 0 10f" for name in ("up", "upb", "dn", "dnb")),
                  f"vref ref_src 0 {_pulses(rises, T_REF / 2, vdd)}",
                  "xrefbuf ref ref_src vdd_bench 0 sg13g2_buf_2", "xreftap ref_tap ref vdd_bench 0 sg13g2_buf_1",
-                 f"vfbclk fbclk_src 0 {_pulses(clock, T_REF / 4, vdd)}",
-                 "xfbclk fbclk fbclk_src vdd_bench 0 sg13g2_buf_1", "xfbdiv vdd 0 fbclk fb pll_toggle",
+                 f"vfbclk fbclk_src 0 {_pulses(rises, T_REF / 2, vdd)}",
+                 "xfbclk fbclk fbclk_src vdd_bench 0 sg13g2_buf_1", "xfbdrv fb fbclk vdd 0 sg13g2_buf_2",
                  "xfbtap fb_tap fb vdd_bench 0 sg13g2_buf_1",
-                 f".ic v(xpfd.qu)={vdd} v(xpfd.qd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd} v(xfbdiv.q)={vdd}",
+                 f".ic v(xpfd.qu)={vdd} v(xpfd.qd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd}",
                  ".option method=trap", f".tran 1p {rises[-1] + 2e-9:.6e} 0 20p",
                  ".control", "set wr_vecnames", "run", "wrdata paths.dat v(ref) v(fb)", ".endc", ".end", ""]
         folder = spice.workdir("pfdcp_paths")

@@ -9,8 +9,8 @@ trims the pump current from the oscillator's measured gain at every start.
 
 ```
  ref_in -> pll_pfd -> pll_cp -> pll_lf --+--> vctrl -> pll_osc (pll_vco + pll_bank + coil) -> pll_div2 --+--> pll_cml2cmos -> clk_out 2.5 GHz
-    |         ^          ^ icp[4:0]      |                   ^ band[4:0]                              +--> pll_cml2cmos -> pll_div16 --+
-    |         +----------+---------------+-- fb 156.25 MHz <-+------------------------------------------------------------------------+
+    |         ^          ^ icp[4:0]      |                   ^ band[4:0]                              +--> pll_div16 (CML) --+
+    |         +----------+---------------+-- fb 156.25 MHz <-+--------------------------------------------------------------+
     |                    |       pll_vforce (V_lo, V_mid, V_hi) <-- frc_*                fb -> pll_toggle -> cnt_clk (f_vco/64)
     +-> pll_toggle -> logic_clk 78.125 MHz -> pll_ctrl (pd, cp_en, frc_*, band, icp)      pll_bias feeds every analog block
 ```

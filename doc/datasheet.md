@@ -194,8 +194,8 @@ The plot comes from `make doc/plots/phase_noise.png` (the same bench run with --
 ## Detector and pump
 
 The pfdcp bench (benches/pfdcp.py) runs pll_bias, pll_pfd, pll_cp, pll_lf and pll_vforce from the operating point,
-with the reference through a kit buffer and the feedback from a pll_toggle stage, each behind the same tap
-buffer as in pll_core. It reads the up and down currents of all 32 codes at the ends and middle of the lock window
+with the reference and the feedback each through kit buffers into the detector, each with the same tap buffer
+as in pll_core. It reads the up and down currents of all 32 codes at the ends and middle of the lock window
 (DC), the net charge per reference cycle against offset at codes 0 and 31 there (transient, each offset held until
 two successive windows agree), and K_vco from a short oscillator run. The static phase error of each code is the
 offset of zero net charge, from the transient at codes 0 and 31 and the DC mismatch of every code. The spur is the

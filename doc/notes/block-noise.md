@@ -44,7 +44,7 @@ The stages are listed in the bench:
 - feedback path: the pll_div2 slave latch with its loads, the slave latch of each of the four current-mode stages of pll_div16 with its loads, and a (the input pair with its mirror and tail), b and out of pll_cml2cmos_slow
 - output path: the pll_div2 slave latch at the opposite crossing, and a1, a2 and out of the pll_cml2cmos that drives clk_out
 
-The detector transient drives ref_det from a kit buffer and fb_det from a pll_tspc_div2 stage, as pll_core does, with the pump loaded and out held at vctrl. The feedback clock is advanced by 100 ps so the two edges reach the detector 3 ps apart. The divider transient drives pll_div2 from a tank of 0.4 V a side at f_vco through 50 Ω, with the loads of pll_core on clk_out and fb. It steps at 1 ps (200 points a cycle), and the stages of pll_div16 start with their outputs apart in the count that makes fb rise after the divider has settled (3.72 ns at tt, schematic, `divider_run` of benches/block_noise.py at the default lock point). The converter's fb edge takes about 0.14 ns from 10 to 90 %, so the trace starts 0.1 ns after fb crosses vdd / 2. Each stage's edge is traced back from one fb edge.
+The detector transient drives ref_det and fb_det each through the sg13g2_buf_2 input buffers of pll_core from kit buffers, with the pump loaded and out held at vctrl. A first run with the feedback clock advanced by 100 ps measures the edges' offset at the detector, and a second run moves the feedback clock by it, so that the two edges arrive together at every corner. The divider transient drives pll_div2 from a tank of 0.4 V a side at f_vco through 50 Ω, with the loads of pll_core on clk_out and fb. It steps at 1 ps (200 points a cycle), and the stages of pll_div16 start with their outputs apart in the count that makes fb rise after the divider has settled (3.72 ns at tt, schematic, `divider_run` of benches/block_noise.py at the default lock point). The converter's fb edge takes about 0.14 ns from 10 to 90 %, so the trace starts 0.1 ns after fb crosses vdd / 2. Each stage's edge is traced back from one fb edge.
 
 The approximations are these:
 

@@ -39,7 +39,7 @@ Each bench feeds ib from pll_bias, whose other outputs drive stand-in diodes, an
 - benches/tb_cp_leak.sp holds out across the compliance range with cp_en low, and across the lock window with cp_en high and both pulses low (the state between pulses in lock).
 - benches/tb_cp_buffer.sp holds out from 0.35 V to vdd − 0.35 V at codes 0, 9 and 31 and prints dump − out with both currents in dump (between pulses) and with both in out (the overlap).
 - benches/cp_terms.py runs pfdcp's charge deck at code 0 with the reference and feedback aligned, once with the pump and once with the buffer replaced by an ideal follower, and splits the static error into buffer, switch charge and UP/DN mismatch (the DC currents over the overlap) at the three levels. `make cp-terms` runs both at tt and at ss, −40 °C, 1.14 V with the slow passives. Neither is a sign-off bench.
-- benches/pfdcp.py, the sign-off bench, loads the pump with pll_lf and pll_vforce (forcing off) and drives it from pll_pfd, whose reference comes through a kit buffer and whose feedback comes from a pll_tspc_div2 stage. It starts from the operating point. A DC sweep gives I_up, I_dn and the idle out current at all 32 codes at V_mid and at V_mid ± 0.15 V. Transients at codes 0 and 31 at the same three levels hold each offset for three reference cycles and measure the net charge into the filter in the last two. From them come the lock point (zero net charge), the slope within ±20 ps of it over I_cp, and the vctrl ripple at the reference rate. The static phase error of every code combines the two (mismatch over the overlap, charge injection taken linear in the code, leakage). The spur uses K_vco from a short pll_osc run at the band nearest 5.0 GHz and is referred to the oscillator.
+- benches/pfdcp.py, the sign-off bench, loads the pump with pll_lf and pll_vforce (forcing off) and drives it from pll_pfd, whose reference and feedback each come through kit buffers, the feedback's last a sg13g2_buf_2 on the core supply as the detector's input buffers in pll_core are. It starts from the operating point. A DC sweep gives I_up, I_dn and the idle out current at all 32 codes at V_mid and at V_mid ± 0.15 V. Transients at codes 0 and 31 at the same three levels hold each offset for three reference cycles and measure the net charge into the filter in the last two. From them come the lock point (zero net charge), the slope within ±20 ps of it over I_cp, and the vctrl ripple at the reference rate. The static phase error of every code combines the two (mismatch over the overlap, charge injection taken linear in the code, leakage). The spur uses K_vco from a short pll_osc run at the band nearest 5.0 GHz and is referred to the oscillator.
 
 ```
 python3 benches/run_deck.py benches/tb_cp.sp --corner slow --cells pll_cp pll_bias \
@@ -98,3 +98,17 @@ A supply ramp of 1 µs from zero brings every bias node to its DC value at tt, s
 - Unused trim bits are steered to vdd, so the trim draws 36 I_u whatever the code. That is 110 µA at code 9 and most of the difference between the codes' supply currents.
 - The detector and pump gain at the lock point is 0.87 to 1.14 times I_cp over the corners, codes 0 and 31 and the three levels (0.91 to 1.07 before the slower DN switch drive). That is not within the architecture's ±3 % (see the note "Detector and pump gain at the lock point").
 - The buffer adds 76 µA at code 9 at tt and about 255 µm² of PMOS gate on vbp (now about 630 µm²). Code steps and the start-up from a supply ramp were not rerun. A pfdcp run now takes 215 to 366 s of CPU (130 to 170 s before).
+
+## Feedback path of the pfdcp bench
+
+The pfdcp bench took fb from a TSPC divide-by-2 stage, the last stage of pll_div16 at the time. With pll_div16 now a
+current-mode chain whose fb comes from pll_cml2cmos_slow, and the reference-rate flops now the static pll_toggle,
+that stage was first replaced by pll_toggle. The model bench's charge curve (`signoff sim signoff/pll.toml model
+--corner tt`) then stopped at its offset check: "cycle 53: offset +197.77 ps, +199.63 ps expected", 1.9 ps from the
+offset set against a guard of 1.5 ps, because pll_toggle's clock-to-out delay of about 500 ps moves with the timing
+of the clock edges before. Moving the detector behind buffers of its own did not change it (+196.04 against
++198.07 ps). The feedback now comes straight from a kit buffer pair at the reference rate (sg13g2_buf_1 on the bench
+supply, then sg13g2_buf_2 on the core supply, as the detector's input buffers of pll_core), so that no divider sits
+in the measured path. At tt the static error at code 0 rose from 7.13 to 14.66 ps (`signoff sim signoff/pll.toml
+pfdcp --corner tt --samples 0`, schematic), because the feedback edge that the detector sees is now a buf_2's, as
+in pll_core, where it was the flop's output inverter's.
