@@ -306,7 +306,7 @@ The plot above is written by `make coil` (model/coil.py), on the kit's substrate
 
 The divider bench (benches/tb_div.sp, bench divider) drives pll_div2 with 0.30 V a side, below the least swing the
 oscillator gives at slow (row divider_drive), and a second chain with 0.54 V a side, the largest, at 4.3, 5.0, 5.5
-and 6.0 GHz. It reads the slip of every counting stage through pll_cml2cmos and the chain of pll_tspc_div2 stages, and
+and 6.0 GHz. It reads the slip of every counting stage through pll_cml2cmos and the current-mode stages of pll_div16, and
 the largest voltage across any two terminals of their thin-oxide devices (oxide_v). The table below predates the
 lower drive; the changes' figures are under "This edition".
 
@@ -435,15 +435,20 @@ wcs, and ff at 1.14 V and 105 C with res, cap and hbt bcs (ff_bcs_hot_low, added
 | pll_bias | start-up at most 617 ns (600 ns at ff_bcs_hot_low) | works |
 | pll_vforce | V_hi - V_lo 0.212 to 0.426 V, output resistance at most 4.54 kohm, leakage at most 711 pA | works, after the V_hi switch was widened |
 | pll_vco | at ss, -40 C, 1.14 V 4.350 to 5.690 GHz, overlap 26.2 MHz, least swing 0.41 V a side (0.36 V with wcs passives); at ff_bcs_hot_low 4.292 to 5.377 GHz, overlap 31.2 MHz, least swing 0.48 V a side | works, after the cross-coupled NMOS went to 0.2 um and the tail mirror to 0.5 um |
-| pll_div2, pll_cml2cmos, TSPC | slip at most 0.034 input periods over 4.3 to 6 GHz at the nine crossings (ss_bcs_cold), least pll_div2 swing 0.30 V a side (ff with wcs passives) | works, after pll_div2's hold pairs were made wider than its track pairs |
+| pll_div2, pll_cml2cmos, pll_div16 | slip at most 0.035 input periods over 4.3 to 6 GHz at the nine crossings (ff_wcs_cold), thin oxide at most 1.310 V (pll_cml2cmos, ff_wcs_cold) and 1.297 V in pll_div16 (ff_wcs_hot) | works, after pll_div2's hold pairs were made wider than its track pairs and pll_div16 became a current-mode chain |
+| pll_toggle | divides by 2 at 156.25 and 312.5 MHz at the nine crossings, thin oxide 1.167 to 1.299 V | works |
 | pll_pfd | overlap 176 to 360 ps, all four switches fully on together for at least 118 ps, right way at least 91 % of the time with fb at 1.2 times the rate and 94 % at 0.8 times | works, after the short reset path was added |
 | pll_cp | compliance at most 4.45 % (UP, ss, 105 C, 1.14 V, res bcs) and 4.10 % at ff_bcs_hot_low, UP/DN mismatch over every code at most 8.48 %, against 5 % and 20 % | works, after the UP source was widened and the DN mirror lengthened |
 
 The pump and detector rows come from `python3 benches/crossings.py --blocks --no-half-rs --late` at all nine
-crossings on the final pump and detector, the divider row from `python3 benches/crossings.py --blocks dividers
---no-half-rs` at all nine crossings on the final dividers, and the bias, forcing and oscillator figures at ss, -40 C,
-1.14 V and at ff_bcs_hot_low from `python3 benches/crossings.py --blocks pll_bias pll_vforce pll_vco dividers
-pll_tspc_div2 --crossings ff_bcs_hot_low ss_cold --no-half-rs` on the final core (schematic blocks, extracted bank).
+crossings on the final pump and detector, run while the pfdcp bench still took its feedback from a TSPC stage. The
+divider row comes from `python3 benches/crossings.py --blocks dividers --no-half-rs --jobs 2` at all nine crossings
+on the current-mode pll_div16, run before pll_cml2cmos's dummy driver was loaded and while the bench's cnt_clk flop
+was still a TSPC flop left out of the scan, and the pll_toggle row from `python3 benches/crossings.py --blocks
+pll_toggle --no-half-rs --jobs 1`. The bias, forcing and oscillator figures at ss, -40 C, 1.14 V and at
+ff_bcs_hot_low come from `python3 benches/crossings.py --blocks pll_bias pll_vforce pll_vco dividers pll_tspc_div2
+--crossings ff_bcs_hot_low ss_cold --no-half-rs` on an earlier core (schematic blocks, extracted bank, before the
+bank's clamps).
 The other crossings of the bias, forcing and oscillator were run on earlier editions and not rerun. The notes on the pump's hot
 compliance, the detector's share at the slow crossings, the cold start on the extracted bank and the dividers at ff,
 105 C, 1.14 V record the attempts.
@@ -469,9 +474,9 @@ The notes under doc/notes/ give the design of each block and each failure met.
 | Block | mW | Run (schematic, tt) |
 |---|---|---|
 | pll_vco with its bias branches | 2.1 | oscillator deck near 5 GHz (doc/notes on the oscillator) |
-| pll_div2 | 3.40 | benches/tb_div.sp |
-| pll_cml2cmos, clk_out and divider chain | 1.37 + 1.01 | benches/tb_div.sp |
-| pll_div16 | 0.16 | benches/tb_div.sp |
+| pll_div2 | 3.35 | benches/tb_div.sp |
+| pll_cml2cmos, clk_out | 1.36 | benches/tb_div.sp |
+| pll_div16, current-mode stages and converter | 1.19 | benches/tb_div.sp |
 | pll_cp at code 9 | 0.57 | benches/tb_cp.sp |
 | pll_pfd | 0.07 | benches/tb_pfd.sp |
 | pll_bias and pll_vforce | 0.35 | benches/tb_vforce.sp |
