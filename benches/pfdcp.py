@@ -27,7 +27,8 @@ SLOPE_SPAN = 20e-12         # slope fitted within this of the lock point
 AGREE = 0.01e-15            # C, two windows at one offset
 AGREE_OFFSET = 0.25e-12
 AGREE_SHARE = 0.025
-SCATTER = 1.5e-12           # largest distance of a cycle's offset reading from the one set
+SCATTER = 1.5e-12           # largest distance of a cycle's offset reading from its step's
+STEP_DRIFT = 5e-12          # largest distance of a step's offset from the one set, less the mean skew
 BIAS_LINES = ("v(xcp.vcp)", "v(xcp.vcn)")
 LOCK_OFFSETS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12)
 END_OFFSETS = (-30e-12, -10e-12, 10e-12, 30e-12)   # at the ends of the lock window
@@ -157,29 +158,45 @@ def cycle_windows(ref_edges, start=2.4e-9):
     return [(edge - start, edge - start + T_REF) for edge in ref_edges]
 
 
+def step_offsets(readings, requested, hold=HOLD):
+    """The offset of each step (s), the mean of its cycles' readings after the LEAD cycles.
+
+    The detector's input edges move with its state, by 1.5 ps at +400 ps against the run's mean path skew (model
+    bench at slow with the pump's bias diode at four fingers), so each step takes its own reading. Its cycles must agree within SCATTER, and the step must lie within
+    STEP_DRIFT of the requested offset plus the run's mean skew, which catches an edge paired with the wrong one."""
+    readings = np.asarray(readings, dtype=float)
+    count = len(requested)
+    if readings.size != LEAD + count * hold or not np.all(np.isfinite(readings)):
+        raise measure.MeasureError(f"{readings.size} offset readings, {LEAD + count * hold} finite ones expected")
+    steps = readings[LEAD:].reshape(count, hold)
+    offsets = steps.mean(axis=1)
+    scatter = np.abs(steps - offsets[:, None])
+    if scatter.max() > SCATTER:
+        step, cycle = np.unravel_index(int(np.argmax(scatter)), scatter.shape)
+        raise measure.MeasureError(f"cycle {LEAD + step * hold + cycle}: offset {steps[step, cycle] * 1e12:+.2f} ps, "
+                                   f"its step reads {offsets[step] * 1e12:+.2f} ps")
+    drift = offsets - np.asarray(requested, dtype=float)
+    drift = np.abs(drift - drift.mean())
+    if drift.max() > STEP_DRIFT:
+        step = int(np.argmax(drift))
+        raise measure.MeasureError(f"step {step}: offset {offsets[step] * 1e12:+.2f} ps, "
+                                   f"{requested[step] * 1e12:+.2f} ps requested, {drift[step] * 1e12:.2f} ps off")
+    return offsets
+
+
 def analyse(time, wave, vdd, requested, hold=HOLD):
     """Per offset step, in the order run: its offset, the net charges of its two measured windows, the overlap,
     the vctrl ripple's fundamental (complex, V) in the last window with the filter's drift taken out, and the
     kick on the cascode bias lines.
 
-    An offset is the one requested plus the path skew measured over the whole run. Crossing times interpolated
-    between time points scatter by a few tenths of a picosecond, which would swamp the charge of a single
-    window at code 0, so each cycle's own reading serves only as a check."""
+    An offset is the mean of its step's readings at the detector's inputs (see step_offsets)."""
     half = vdd / 2
     count = len(requested)
     ref = measure.crossings(time, wave["v(ref)"], half)
     fb = measure.crossings(time, wave["v(fb)"], half)
     if ref.size != LEAD + count * hold:
         raise measure.MeasureError(f"{ref.size} reference edges, {LEAD + count * hold} expected")
-    readings = measure.phase_errors(ref, fb)
-    wanted = np.array([requested[0]] * LEAD + [offset for offset in requested for _ in range(hold)])
-    measured = [LEAD + step * hold + cycle for step in range(count) for cycle in range(hold)]
-    skew = float(np.mean(readings[measured] - wanted[measured]))
-    scatter = np.abs(readings[measured] - wanted[measured] - skew)
-    if scatter.max() > SCATTER:
-        index = measured[int(np.argmax(scatter))]
-        raise measure.MeasureError(f"cycle {index}: offset {readings[index] * 1e12:+.2f} ps, "
-                                   f"{(wanted[index] + skew) * 1e12:+.2f} ps expected")
+    offsets = step_offsets(measure.phase_errors(ref, fb), requested, hold)
     up_rise, up_fall = (measure.crossings(time, wave["v(up)"], half, rising) for rising in (True, False))
     dn_rise, dn_fall = (measure.crossings(time, wave["v(dn)"], half, rising) for rising in (True, False))
     steps = []
@@ -191,7 +208,7 @@ def analyse(time, wave, vdd, requested, hold=HOLD):
         start, stop = windows[-1]
         series = [_integral(time, wave["i(vfilter)"], *cycle_windows([ref[cycle]])[0])
                   for cycle in range(LEAD + step * hold + 1, LEAD + step * hold + hold)]
-        steps.append({"offset": float(requested[step] + skew),
+        steps.append({"offset": float(offsets[step]),
                       "charges": series[-2:],
                       "series": series,
                       "overlap": pulse_overlap(up_rise, up_fall, dn_rise, dn_fall, start, stop),

@@ -468,3 +468,44 @@ def test_longer_hold_rejudges_the_other_offsets(monkeypatch):
     assert found_slope == pytest.approx(slope, rel=1e-6)
     assert ((30.0,), pfdcp.HOLD_LONGER[1]) in holds or ((30.0,), pfdcp.HOLD_LONGER[0]) in holds
     pfdcp.settled(found)
+
+
+# STEP OFFSETS
+
+def readings_for(requested, skew=3e-12, moves=None, hold=pfdcp.HOLD):
+    moves = np.zeros(len(requested)) if moves is None else np.asarray(moves)
+    steps = [offset + skew + move for offset, move in zip(requested, moves) for _ in range(hold)]
+    return np.array([requested[0] + skew] * pfdcp.LEAD + steps)
+
+
+def test_step_offsets_known_answer():
+    requested = np.array([-400, -20, 0, 20, 400]) * 1e-12
+    moves = np.array([0, 0, 0, 0, 2e-12])
+    offsets = pfdcp.step_offsets(readings_for(requested, moves=moves), requested)
+    assert offsets == pytest.approx(requested + 3e-12 + moves, abs=1e-16)
+
+
+def test_step_offsets_cycle_scatter_fails():
+    requested = np.array([-20, 0, 20]) * 1e-12
+    readings = readings_for(requested)
+    readings[pfdcp.LEAD + 1] += 2.5e-12
+    with pytest.raises(MeasureError, match="its step reads"):
+        pfdcp.step_offsets(readings, requested)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_offsets_wrong_pairing_fails_either_way(order):
+    requested = np.array([-20, 0, 20]) * 1e-12
+    moves = np.array([0, 0, 12e-12])[::order]
+    with pytest.raises(MeasureError, match="requested"):
+        pfdcp.step_offsets(readings_for(requested, moves=moves), requested)
+
+
+def test_step_offsets_missing_or_garbled_readings_fail():
+    requested = np.array([-20, 0, 20]) * 1e-12
+    readings = readings_for(requested)
+    with pytest.raises(MeasureError, match="readings"):
+        pfdcp.step_offsets(readings[:-1], requested)
+    readings[5] = np.nan
+    with pytest.raises(MeasureError, match="readings"):
+        pfdcp.step_offsets(readings, requested)

@@ -25,33 +25,33 @@ model's figures).
 
 | Row | Figure at tt / slow / fast | Limit | Source and run |
 |---|---|---|---|
-| lock_typical, lock_corners | 10.34 / 23.57 / 13.51 ps | at most 100 ps | loop, the two-run substitute's settling run (transistor detector, pump and filter, phase-domain oscillator and dividers) |
+| lock_typical, lock_corners | 8.36 / 13.1 / 12.4 ps | at most 100 ps | loop, the two-run substitute's settling run (transistor detector, pump and filter, phase-domain oscillator and dividers) |
 | cycles_typical, cycles_corners | 10 / 10 / 10 | 10 | schematic blocks, extracted bank, loop, ten transistor cycles with the reference 300 ps late |
-| power | 9.26 mW (7.70 slow, 10.50 fast) | at most 36 mW at tt | schematic blocks, extracted bank, loop, pll_core in lock |
-| agreement | 4.7 / 5.1 / 6.4 % | at most 20 % | model against the settling run, loop |
+| power | 9.49 mW | at most 36 mW at tt | schematic blocks, extracted bank, loop, pll_core in lock |
+| agreement | 4.5 / 6.1 / 8.2 % | at most 20 % | model against the settling run, loop |
 | whole_lock_corners | substitute (2) at every corner | 1 | loop; open in signoff/pending |
-| lock_point | +0.051 / -0.075 / +0.096 V | within 0.15 V of V_mid | schematic blocks, extracted bank, loop's probe of the whole deck |
-| bw_low | 1.63 / 1.49 / 1.61 MHz | at least 1.4 MHz | model, bench model |
-| bw_high | 2.38 / 2.31 / 2.32 MHz | at most 2.6 MHz | model, bench model |
-| phase_margin | 55.1 / 53.8 / 54.4 deg | at least 50 deg | model, bench model |
-| search_window | 0.110 / 0.116 / 0.113 V | at most 0.15 V | model, bench model |
+| lock_point | +0.126 / -0.012 / +0.020 V | within 0.15 V of V_mid | schematic blocks, extracted bank, loop's probe of the whole deck |
+| bw_low | 1.60 / 1.45 / 1.67 MHz | at least 1.4 MHz | model, bench model |
+| bw_high | 2.30 / 2.33 / 2.36 MHz | at most 2.6 MHz | model, bench model |
+| phase_margin | 55.1 / 53.6 / 54.4 deg | at least 50 deg | model, bench model |
+| search_window | 0.109 / 0.115 / 0.106 V | at most 0.15 V | model, bench model |
 | lock_time | 70.9 / 70.9 / 70.9 us | at most 80 us | model, bench model |
-| spur, spur_stretch | -82.7 / -81.1 / -83.5 dBc nominal, at most -77.6 / -73.3 / -81.4 dBc over ten mismatch samples | at most -42 (-45) dBc | schematic, pfdcp, referred to the oscillator |
-| static_phase | 7.95 / 14.6 / 7.86 ps nominal, at most 17.9 / 27.8 / 18.4 ps over ten mismatch samples | at most 60 ps | schematic, pfdcp, every pump code across V_mid +/- 0.15 V |
-| static_phase_cold | 15.98 to 31.80 ps over ten mismatch samples at ss, -40 C, 1.14 V, wcs | at most 60 ps | schematic, pfdcp |
-| vco_low | 4.190 / 4.114 / 4.211 GHz | at most 4.9 GHz | schematic blocks with the extracted bank, vco |
-| vco_high | 5.384 / 5.479 / 5.230 GHz | at least 5.1 GHz | schematic blocks with the extracted bank, vco |
-| vco_overlap | 23.8 / 27.7 / 25.1 MHz | at least 10 MHz | schematic blocks with the extracted bank, vco |
+| spur, spur_stretch | -82.3 / -81.0 / -83.5 dBc nominal | at most -42 (-45) dBc | schematic, pfdcp, referred to the oscillator |
+| static_phase | 14.7 / 14.7 / 11.8 ps nominal, at most 23.6 / 27.6 / 22.5 ps over ten mismatch samples | at most 60 ps | schematic, pfdcp, every pump code across V_mid +/- 0.15 V |
+| static_phase_cold | 8.3 to 32.5 ps over ten mismatch samples at ss, -40 C, 1.14 V, wcs | at most 60 ps | schematic, pfdcp |
+| vco_low | 4.189 / 4.114 / 4.211 GHz | at most 4.9 GHz | schematic blocks with the extracted bank, vco |
+| vco_high | 5.351 / 5.444 / 5.200 GHz | at least 5.1 GHz | schematic blocks with the extracted bank, vco |
+| vco_overlap | 24.5 / 27.5 / 26.0 MHz | at least 10 MHz | schematic blocks with the extracted bank, vco |
 | dead_bands, dead_bands_cold | 0 / 0 / 0, and 0 at ss, -40 C, 1.14 V, wcs | 0 | schematic blocks with the extracted bank, vco, every band from a 10 mV kick at both window edges |
-| bank_ratio | 3.20 / 3.37 / 3.01 | at least 2.5 | extracted layout, bank (signoff/bank.toml) |
+| bank_ratio | 3.08 / 3.25 / 2.90 | at least 2.5 | extracted layout, bank (signoff/bank.toml) |
 | logic_failures, logic_checks, logic_unknown | 0 failed of 386 checks, 0 unknown outputs | 0, at least 20, 0 | RTL in Icarus 13 under cocotb, logic |
-| divider_count (own) | 0.018 / 0.022 / 0.014 input periods | at most 0.5 | schematic, divider, 4.3 to 6 GHz at 0.30 V a side |
-| crossing_ss_cold_divider (own) | 0.079 input periods at ss, -40 C, 1.14 V | at most 0.5 | schematic, divider |
+| divider_count (own) | 0.0008 / 0.0007 / 0.0007 input periods | at most 0.5 | schematic, divider, 4.3 to 6 GHz at 0.30 V a side |
+| crossing_ss_cold_divider (own) | 0.0014 input periods at ss, -40 C, 1.14 V | at most 0.5 | schematic, divider |
 | divider_drive (own) | 0.459 / 0.309 / 0.529 V a side | at least 0.30 V | schematic blocks with the extracted bank, vco, least swing over every band |
-| oxide_oscillator (own) | 1.659 / 1.539 / 1.763 V (pll_bank's off switches) | at most 1.32 V | schematic blocks with the extracted bank, vco; open in signoff/pending |
-| oxide_divider (own) | 1.552 / 1.463 / 1.622 V (the TSPC stages; pll_div2 at most 1.255 V) | at most 1.32 V | schematic, divider; open in signoff/pending |
+| oxide_oscillator (own) | 1.270 / 1.228 / 1.314 V | at most 1.32 V | schematic blocks with the extracted bank, vco |
+| oxide_divider (own) | 1.257 / 1.193 / 1.314 V | at most 1.32 V | schematic, divider |
 | coil | 2 turns, 270 um, L_s 1.199 nH, Q 9.1 at 5 GHz, R_s following temperature | L_s 1.10 to 1.20 nH | model, `make coil` |
-| jitter, jitter_stretch | 0.47 ps at tt (estimate) | at most 1.5 (1.2) ps | model, bench model, from .noise of the blocks and the oscillator's impulse sensitivity (schematic blocks, extracted bank) |
+| jitter, jitter_stretch | 0.55 ps at tt (estimate) | at most 1.5 (1.2) ps | model, bench model, from .noise of the blocks and the oscillator's impulse sensitivity (schematic blocks, extracted bank) |
 | flow_setup, flow_hold | 0.422 ns, 0.090 ns, worst of slow and fast | at least 0 | stock ORFS flow on pll_ctrl, bench flow |
 | flow_route | 0 violations | 0 | stock ORFS flow, bench flow |
 
