@@ -474,7 +474,9 @@ extracted bank.
        above its own 10 ps share, and three samples there exceed 8 % UP/DN mismatch at code 0 (at most 8.67 %).
      - Locked row static_phase_cold: 15.4 ps nominal and 16.0 to 31.8 ps over ten samples
        (`signoff sim signoff/pll.toml pfdcp --corner slow --at temp=-40 --at vdd=1.14 --samples 10`); 8.0, 14.6 and
-       7.9 ps nominal at tt, slow and fast. The error by term comes from `make cp-terms`. tests/test_pfdcp.py holds
+       7.9 ps nominal at tt, slow and fast. With the bench's feedback through kit buffers, as the detector's input
+       buffers of pll_core, the CI run of commit 41a49b4 read 8.3 to 32.5 ps over the ten samples there and 14.7,
+       14.7 and 11.8 ps nominal at tt, slow and fast. The error by term comes from `make cp-terms`. tests/test_pfdcp.py holds
        the far lock points. The pump's note on its static error at the cold crossing has the attempts.
    * - R4-6
      - The coil's R_s was 4.16 ohm at every temperature. With 1.30 times R_s at 105 C band 31 swings 0.33 V a side at

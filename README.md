@@ -56,19 +56,22 @@ model's figures).
 | flow_route | 0 violations | 0 | stock ORFS flow, bench flow |
 
 All figures were read from one `signoff run signoff/pll.toml` and one `signoff run signoff/bank.toml` in a clean
-clone of this edition (CI, 8 cores, commit 0c92213; later commits change documents, comments and the oscillator benches' code, not
-the text of their decks), whose
-static_phase rows ran ten mismatch samples a corner, except the coil's
-(`make coil`). Whole transistor settling runs (no substitute) on the schematic bank gave lock errors of 1.6 and 4.8 ps
-and agreement of 12.8 and 11.4 % at tt and fast, in runs made while the detector was being changed, so they stand as
-a record only. The datasheet gives the details, the block figures and the CPU of every bench.
+clone of commit 41a49b4 (CI, 8 cores, empty HOME, 66 minutes), whose static_phase rows ran ten mismatch samples a
+corner, except the coil's (`make coil`). Whole transistor settling runs (no substitute) on the schematic bank gave
+lock errors of 1.6 and 4.8 ps and agreement of 12.8 and 11.4 % at tt and fast, in runs made on an earlier edition
+while the detector was being changed, so they stand as a record only. The datasheet gives the details, the block
+figures and the CPU of every bench.
 
-In that run the bank ended SIGNOFF PASS and pll ended SIGNOFF OPEN, on exactly the three rows that
-signoff/pending holds open (whole_lock_corners, oxide_oscillator, oxide_divider); every other row was met. `signoff/pending`, which CI
-prints, lists what is still open with its reason: whole_lock_corners of the review's rows, the thin-oxide rows of the
-oscillator and the dividers, the second reference rate and fractional mode, and the drawn oscillator core, which no
-configuration includes yet. The open findings of
-the last design review are listed in doc/design_review.rst.
+In that run the bank ended SIGNOFF PASS. pll met every row but whole_lock_corners, the one row that signoff/pending
+holds open, and ended SIGNOFF FAIL on two of its three faults: under the pump-bias and filter-resistor faults the
+model bench at slow stopped at the pfdcp code's check on its offset readings (1.53 and 1.66 ps from the set offset
+at +400 ps, against 1.5 ps), so neither fault's row could move. The check now takes each offset step's own reading
+at the detector's inputs (benches/pfdcp.py, step_offsets), and the faults were rerun alone with `signoff run
+signoff/pll.toml --only faults` (see the datasheet). The whole CI was not rerun after that change. `signoff/pending`,
+which CI prints, lists what is still open with its reason: whole_lock_corners of the review's rows, the second
+reference rate and fractional mode, the drawn oscillator core, which no configuration includes yet, and the review's
+findings on the benches, the model and the logic. The open findings of the last design review are listed in
+doc/design_review.rst.
 
 ## Set-up
 

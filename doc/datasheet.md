@@ -15,22 +15,29 @@ script at each corner with `SIGNOFF_CORNER=C`, the command that `signoff` runs f
 
 ## This edition
 
-The pump, the oscillator core, the coil model and the dividers changed after the CI run whose figures fill the
-tables below (marked "CI run"), and those tables keep that run's figures until the next one. The changes and their
-figures, each from the single-bench run named (schematic blocks with the extracted bank):
+The tables below keep the figures of earlier CI runs where their blocks did not change, and each says which run.
+This edition changed the bank, the dividers and the pfdcp bench's feedback path. Its figures come from the clean
+clone's CI run of commit 41a49b4 (schematic blocks, extracted bank, 8 cores, 66 minutes) unless a row names another
+run.
 
-| Change | Figure | Run |
+| Change | Figure (tt / slow / fast) | Run |
 |---|---|---|
-| pll_cp: two-stage dump buffer with complementary inputs, slower DN switch turn-on | static phase error 8.0 / 14.6 / 7.9 ps nominal at tt / slow / fast, at most 17.9 (tt) and 27.8 ps (slow) over ten samples; at ss, -40 C, 1.14 V, wcs 15.4 ps nominal and 16.0 to 31.8 ps over ten samples (static_phase_cold); dump within 0.33 mV of vctrl from 0.35 V to vdd - 0.35 V | `signoff sim signoff/pll.toml pfdcp --corner C --samples 10`, with `--at temp=-40 --at vdd=1.14` for the crossing; benches/tb_cp_buffer.sp |
-| pll_cp, static error at code 0 by term, low / mid / high end of the window | buffer -0.5 / +0.3 / +0.7 ps, switch charge -5.7 / -6.4 / -5.2 ps, mismatch +7.3 / +10.5 / +11.8 ps at tt; buffer -1.4 / +0.7 / +0.7 ps, switch charge -19.7 / -19.9 / -10.5 ps, mismatch +7.4 / +13.3 / +14.4 ps at ss, -40 C, 1.14 V, wcs | `make cp-terms` |
-| pll_vco: varactor slices as PMOS with the well on the coupled node, tap3 at 0.95 vdd; coil R_s follows temperature (aluminium's 3.9e-3 per kelvin, 1.30 times at 105 C) | vco_low 4.190 / 4.114 / 4.211 GHz, vco_high 5.384 / 5.479 / 5.230 GHz, vco_overlap 23.8 / 27.7 / 25.1 MHz, least swing 0.459 / 0.309 / 0.529 V a side (divider_drive), dead_bands 0 at every corner and at ss, -40 C, 1.14 V, wcs (band table there 4.167 to 5.545 GHz, overlap 15.9 MHz), thin oxide 1.659 / 1.539 / 1.763 V (pll_bank) | bench vco of the CI run of commit 0f2248f, whose oscillator and pll_div2 are this edition's; that run's pfdcp, model and loop benches failed on a divider flop since taken back out |
-| pll_div2: clock gates at 0.75 vdd, clock switches 20 um | divider_count 0.0176 / 0.0221 / 0.0137, 0.079 at ss, -40 C, 1.14 V at 0.30 V a side; pll_div2 at most 1.280 V, the TSPC stages 1.552 / 1.463 / 1.622 V across any two terminals | `signoff sim signoff/pll.toml divider --corner C` |
-| the merged design, loop model | bw_low 1.63 / 1.49 / 1.61 MHz, bw_high 2.38 / 2.31 / 2.32 MHz, phase_margin 55.1 / 53.8 / 54.4 deg, search_window 0.110 / 0.116 / 0.113 V, lock_time 70.9 us, jitter 0.47 ps at tt (estimate) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
+| pll_bank: an NMOS clamp (gate at vdd) between each bit's pull-up and its bias resistors, and a 0.15/2 um bleed to vss | thin oxide of the oscillator bench 1.270 / 1.228 / 1.314 V (1.243 V at ss, -40 C, 1.14 V, wcs); bank_ratio 3.08 / 3.25 / 2.90; vco_low 4.189 / 4.114 / 4.211 GHz, vco_high 5.351 / 5.444 / 5.200 GHz, overlap 24.5 / 27.5 / 26.0 MHz, least swing 0.459 / 0.309 / 0.529 V a side, dead_bands 0 at every corner and at the cold crossing | CI run; the cold crossing's oxide from `signoff sim signoff/pll.toml vco --corner slow --at temp=-40 --at vdd=1.14 --samples 0` before the dummy load below |
+| pll_div16: four current-mode divide-by-2 stages (pll_cmldiv2, three pll_cmldiv2_low) and pll_cml2cmos_slow in place of the TSPC stages; the second pll_cml2cmos of pll_core removed | divider_count 0.0008 / 0.0007 / 0.0007 input periods, 0.0014 at ss, -40 C, 1.14 V; thin oxide of the divider bench 1.257 / 1.193 / 1.314 V; divider latency 902 / 951 / 879 ps; pll_div16 0.99 mA at tt | CI run; the current from `signoff sim signoff/pll.toml divider --corner tt` |
+| pll_toggle, a static divide-by-2 with slowed edges, for logic_clk and cnt_clk | at most 1.300 V at fast and 1.167 to 1.299 V at the nine crossings, clock to out 506 / 715 / 397 ps | benches/tb_div_toggle.sp through `SIGNOFF_CORNER=C python3 benches/crossings.py --toggle benches/tb_div_toggle.sp` |
+| pll_cml2cmos: 37 fF on the dummy driver's output | its drain-to-source peak at fast 1.306 V in the divider bench (1.315 V before) | `signoff sim signoff/pll.toml divider --corner fast` |
+| pfdcp bench: feedback through kit buffers at the reference rate, no divider in the measured path | static phase error 14.7 / 14.7 / 11.8 ps nominal (7.95 / 14.6 / 7.86 ps with the former TSPC stage), at most 23.6 / 27.6 / 22.5 ps over ten samples, 8.3 to 32.5 ps over ten samples at ss, -40 C, 1.14 V, wcs | CI run |
+| the loop | bw_low 1.60 / 1.45 / 1.67 MHz, bw_high 2.30 / 2.33 / 2.36 MHz, phase_margin 55.1 / 53.6 / 54.4 deg, lock_time 70.9 us, jitter 0.55 ps at tt (estimate), power 9.49 mW at tt, lock error 8.4 / 13.1 / 12.4 ps, agreement 4.5 / 6.1 / 8.2 %, lock point +0.126 / -0.012 / +0.020 V from V_mid | CI run |
 
-The clean clone's CI run of commit 0c92213 (61 minutes, 8 cores) ended SIGNOFF PASS for the bank and SIGNOFF OPEN for pll on exactly the three rows of signoff/pending (whole_lock_corners, oxide_oscillator, oxide_divider). In it static_phase_cold read 16.0 to 31.8 ps over ten samples, lock_typical and lock_corners 10.3 / 23.6 / 13.5 ps, agreement 4.7 / 5.1 / 6.4 %, power 9.26 / 7.70 / 10.50 mW and the deck's own lock point +0.051 / -0.075 / +0.096 V from V_mid (lock_point) at tt / slow / fast, with the substitute's settling run at every corner. With the PMOS slices and the former pll_div2, bw_high at tt read 2.614 MHz (`signoff sim signoff/pll.toml model
---corner tt`), over its limit; with the new pump and dividers the model reads 2.38 MHz there. Thin oxide is held to
-1.32 V because no tool here reads the kit's rating. pll_bank's off switches (up to 1.76 V at fast) and
-the TSPC stages of pll_tspc_div2 (up to 1.62 V) still exceed it, and stand open in signoff/pending with their attempts in the notes.
+Thin oxide is held to 1.32 V across any two terminals of every sg13_lv device, stricter than the kit's process
+specification, which rates the thin-oxide gate at 1.65 V from gate to source at 125 C (its Process Control
+Parameters for NMOS and PMOS). The detector's TSPC flops and the pump are not scanned.
+
+In the CI run the bank ended SIGNOFF PASS and pll met every row but whole_lock_corners, which stands open in
+signoff/pending. Its faults check failed on two of three faults, because under the pump-bias and filter-resistor
+faults the model bench at slow stopped at the pfdcp code's check on its offset readings (1.53 and 1.66 ps at
++400 ps against 1.5 ps). Each offset step now takes its own reading, and the faults were rerun alone with
+`signoff run signoff/pll.toml --only faults`; the result stands in the section on what was run.
 
 ## Ports of pll_core
 
@@ -486,16 +493,16 @@ The notes under doc/notes/ give the design of each block and each failure met.
 
 | Bench | CPU, one core | Run |
 |---|---|---|
-| vco | 215 s tt, 205 s slow, 221 s fast (CI run, extracted bank) | `signoff sim signoff/pll.toml vco --corner C` |
+| vco | 356 s tt, 344 s slow, 371 s fast (CI run of commit 41a49b4, extracted bank) | `signoff sim signoff/pll.toml vco --corner C` |
 | divider | 160 to 179 s a corner | `python3 benches/crossings.py --divider benches/tb_div.sp` |
-| pfdcp | 141 s tt, 127 s slow, 155 s fast (CI run); 108 to 167 s a mismatch sample (CI run) | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
-| model | 845 s tt (190 s of it the noise runs), 604 s slow, 684 s fast (CI run, extracted bank; the band sweep in two runs side by side) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
-| loop | 1097 s tt, 1034 s slow, 1115 s fast (substitute, CI run, extracted bank); 1605 and 1755 s whole runs at tt and fast on the schematic bank | `SIGNOFF_CORNER=C python3 benches/loop.py` |
+| pfdcp | 278 s tt, 254 s slow, 367 s fast (CI run of commit 41a49b4) | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
+| model | 1194 s tt (257 s of it the noise runs), 953 s slow, 1015 s fast (CI run of commit 41a49b4, extracted bank; the band sweep in two runs side by side) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
+| loop | 1292 s tt, 1262 s slow, 1316 s fast (substitute, CI run of commit 41a49b4, extracted bank); 1605 and 1755 s whole runs at tt and fast on the schematic bank | `SIGNOFF_CORNER=C python3 benches/loop.py` |
 | logic | 53 s (CI run) | `python3 benches/logic.py` |
 | flow | about 6.5 minutes of wall time on two cores | `python3 benches/flow.py` |
 
-In the last whole CI run (`bash .ci/run` in a clean clone, 8 cores, empty HOME, with up to three single-threaded
-simulations of other work on the machine for its last half hour) the whole run took 47 minutes (2840 s): the
+The CI run of commit 41a49b4 (`.ci/run` in a clean clone, 8 cores, empty HOME, nothing else running) took 66 minutes, of which the pll sign-off's benches took 48 minutes (2908 s) and its faults 16 minutes (982 s). An earlier whole CI run, with up to three single-threaded
+simulations of other work on the machine for its last half hour, took 47 minutes (2840 s): the
 install, the build (the bank's drawing and extraction among it), the tests and the bank's sign-off under a minute,
 the pll sign-off's benches 32 minutes (1907 s) and its faults 15 minutes (904 s). That is beyond the 45 minutes
 aimed at. The loop bench, which reruns the model's block runs before its own, sets the length of
@@ -509,26 +516,28 @@ bank, before the UP source was widened).
 
 ## What was run and what was not
 
-- Run: every sign-off bench above at tt, slow and fast (the flow once, at its own two corners), the vco, model,
-  pfdcp and loop benches on the extracted bank, the pfdcp bench's ten mismatch samples a corner, the bank's own
-  sign-off (DRC, LVS, extraction, bank_ratio at the three corners and its layout fault, caught by LVS), the logic
-  bench with its planted fault, and the jitter estimate at tt.
-- The loop, model, pfdcp, vco, divider, logic and flow figures above were read from the CI run of this edition
-  (`signoff run signoff/pll.toml` and `signoff run signoff/bank.toml` in a clean clone), unless a table names another
-  run.
-- The pump, detector and divider crossings were rerun at all nine crossings on the final pump, detector and
-  dividers, and the bias, forcing and oscillator crossings at ss, -40 C, 1.14 V and ff, 105 C, 1.14 V with bcs
-  passives on the final core (schematic blocks, extracted bank). Every band's start from a small kick was run once at tt, slow, fast
-  and ss, -40 C, 1.14 V with wcs passives (benches/vco_kick.py). The other crossings, the model at the gain trim's
-  crossings, the whole transistor settling runs and the plots of the lock transient were run on earlier editions
-  (the whole runs and the lock transient on the schematic bank), and the tables of those runs say so.
-- Open, in signoff/pending: whole_lock_corners (every corner still takes the two-run substitute), the thin-oxide
-  rows of the oscillator (pll_bank) and the dividers (pll_tspc_div2), the second reference rate, the fractional mode
-  and the drawn oscillator core, whose limits files are copied in but not yet part of a configuration.
+- Run: every sign-off bench at tt, slow and fast (the flow once, at its own two corners), the vco, model, pfdcp and
+  loop benches on the extracted bank, the pfdcp bench's ten mismatch samples a corner and at ss, -40 C, 1.14 V,
+  the bank's own sign-off (DRC, LVS, extraction, bank_ratio at the three corners and its layout fault, caught by
+  LVS), the logic bench with its planted fault, and the jitter estimate at tt, all in the CI run of commit 41a49b4.
+- The faults check of that run failed on the pump-bias and filter-resistor faults, whose model runs at slow stopped
+  at the pfdcp code's offset check. After the change to per-step offset readings the faults were run alone
+  (`signoff run signoff/pll.toml --only faults`, FAULTS_RESULT). The whole CI was not rerun after that change, so the
+  spec figures above come from the code before it.
+- The divider and pll_toggle crossings were run on this edition's dividers (see Crossings for which state of the
+  bench), the pump and detector crossings on the final pump and detector with the former feedback stage, and the
+  bias, forcing and oscillator crossings at ss, -40 C, 1.14 V and ff, 105 C, 1.14 V on an earlier core. The other
+  crossings, the model at the gain trim's crossings, the whole transistor settling runs and the plots of the lock
+  transient were run on earlier editions (the whole runs and the lock transient on the schematic bank), and the
+  tables of those runs say so.
+- Open, in signoff/pending: whole_lock_corners (every corner still takes the two-run substitute), the second
+  reference rate, the fractional mode, the drawn oscillator core, whose limits files are copied in but not yet part
+  of a configuration, and the review's findings on the benches, the model and the logic.
 - The jitter is an estimate at tt alone, with the reference's floor assumed. Supply noise, correlation between
   devices and every other corner are left out of it.
-- Not measured or not checked: the kit's own rating of its thin-oxide devices (1.32 V is assumed), the n-well
-  capacitance of the PMOS varactor slices, which the device model leaves out, the
-  bank's Q given up to its rppd bias and the spreading resistance of its partly contacted strips (BR-3, BR-7), supply ripple in any bench (FR-10), and the
-  loop's hold over temperature after calibration, which is an estimate from the band's drift. Resistance was not
-  extracted from the bank. The findings of the last review that are still open are listed in the design review.
+- Not measured or not checked: the thin-oxide stress of the detector (TSPC flops), the pump and the filter, which
+  no bench scans, the n-well capacitance of the PMOS varactor slices, which the device model leaves out, the
+  bank's Q given up to its rppd bias and the spreading resistance of its partly contacted strips (BR-3, BR-7),
+  supply ripple in any bench (FR-10), and the loop's hold over temperature after calibration, which is an estimate
+  from the band's drift. Resistance was not extracted from the bank, and the new divider cells have no layout. The
+  findings of the last review that are still open are listed in the design review.
