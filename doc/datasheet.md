@@ -27,6 +27,7 @@ run.
 | pll_toggle, a static divide-by-2 with slowed edges, for logic_clk and cnt_clk | at most 1.300 V at fast and 1.167 to 1.299 V at the nine crossings, clock to out 506 / 715 / 397 ps | benches/tb_div_toggle.sp through `SIGNOFF_CORNER=C python3 benches/crossings.py --toggle benches/tb_div_toggle.sp` |
 | pll_cml2cmos: 37 fF on the dummy driver's output | its drain-to-source peak at fast 1.306 V in the divider bench (1.315 V before) | `signoff sim signoff/pll.toml divider --corner fast` |
 | pfdcp bench: feedback through kit buffers at the reference rate, no divider in the measured path | static phase error 14.7 / 14.7 / 11.8 ps nominal (7.95 / 14.6 / 7.86 ps with the former TSPC stage), at most 23.6 / 27.6 / 22.5 ps over ten samples, 8.3 to 32.5 ps over ten samples at ss, -40 C, 1.14 V, wcs | CI run |
+| pll_cp, static error at code 0 by term, low / mid / high end of the window | buffer -0.5 / +0.3 / +0.7 ps, switch charge -5.7 / -6.4 / -5.2 ps, mismatch +7.3 / +10.5 / +11.8 ps at tt; buffer -1.4 / +0.7 / +0.7 ps, switch charge -19.7 / -19.9 / -10.5 ps, mismatch +7.4 / +13.3 / +14.4 ps at ss, -40 C, 1.14 V, wcs | `make cp-terms` on this pump, run while the pfdcp bench took its feedback from a TSPC stage, not rerun |
 | the loop | bw_low 1.60 / 1.45 / 1.67 MHz, bw_high 2.30 / 2.33 / 2.36 MHz, phase_margin 55.1 / 53.6 / 54.4 deg, lock_time 70.9 us, jitter 0.55 ps at tt (estimate), power 9.49 mW at tt, lock error 8.4 / 13.1 / 12.4 ps, agreement 4.5 / 6.1 / 8.2 %, lock point +0.126 / -0.012 / +0.020 V from V_mid | CI run |
 
 Thin oxide is held to 1.32 V across any two terminals of every sg13_lv device, stricter than the kit's process
