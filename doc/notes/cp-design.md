@@ -112,3 +112,12 @@ supply, then sg13g2_buf_2 on the core supply, as the detector's input buffers of
 in the measured path. At tt the static error at code 0 rose from 7.13 to 14.66 ps (`signoff sim signoff/pll.toml
 pfdcp --corner tt --samples 0`, schematic), because the feedback edge that the detector sees is now a buf_2's, as
 in pll_core, where it was the flop's output inverter's.
+
+The clean clone's CI run of commit 41a49b4 then met every pfdcp and model row, but under two planted faults (the
+pump's bias diode at four fingers, the filter's R1 at twice its length) the model bench at slow stopped at the same
+check: 1.53 and 1.66 ps from the set offset at +400 ps. The detector's input edges move with its state, so the
+reading at a large offset differs from the run's mean path skew by more than the 1.5 ps that the check allowed. Each
+offset step now takes its own reading at the detector's inputs (step_offsets in benches/pfdcp.py): its cycles must
+agree within 1.5 ps, and the step must lie within 5 ps of the set offset plus the mean skew, which still catches an
+edge paired with the wrong one. tests/test_pfdcp.py gives it a known answer, a scattered cycle, a step off in
+either direction and missing or garbled readings.
