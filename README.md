@@ -67,7 +67,7 @@ holds open, and ended SIGNOFF FAIL on two of its three faults: under the pump-bi
 model bench at slow stopped at the pfdcp code's check on its offset readings (1.53 and 1.66 ps from the set offset
 at +400 ps, against 1.5 ps), so neither fault's row could move. The check now takes each offset step's own reading
 at the detector's inputs (benches/pfdcp.py, step_offsets), and the faults were rerun alone with `signoff run
-signoff/pll.toml --only faults` (see the datasheet). The whole CI was not rerun after that change. `signoff/pending`,
+signoff/pll.toml --only faults`, whose fault runs gave figures at every corner (bw_low 0.82 MHz and phase_margin 31.0 deg at slow, the rows the two faults move); its verdict had not been printed when this was written. The whole CI was not rerun after that change. `signoff/pending`,
 which CI prints, lists what is still open with its reason: whole_lock_corners of the review's rows, the second
 reference rate and fractional mode, the drawn oscillator core, which no configuration includes yet, and the review's
 findings on the benches, the model and the logic. The open findings of the last design review are listed in

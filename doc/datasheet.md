@@ -523,7 +523,7 @@ bank, before the UP source was widened).
   LVS), the logic bench with its planted fault, and the jitter estimate at tt, all in the CI run of commit 41a49b4.
 - The faults check of that run failed on the pump-bias and filter-resistor faults, whose model runs at slow stopped
   at the pfdcp code's offset check. After the change to per-step offset readings the faults were run alone
-  (`signoff run signoff/pll.toml --only faults`, FAULTS_RESULT). The whole CI was not rerun after that change, so the
+  (`signoff run signoff/pll.toml --only faults`). In that run the model bench gave figures at every corner under both faults, bw_low 0.93 / 0.82 / 1.03 MHz with the pump's bias diode at four fingers and phase_margin 35.4 / 31.0 / 41.0 deg with R1 at twice its length (tt / slow / fast, against 1.4 MHz and 50 deg), and its clean baseline read bw_low 1.61 MHz at tt; the run's own verdict had not been printed when these notes were written, so the faults check stands unconfirmed until the next CI run. The whole CI was not rerun after that change, so the
   spec figures above come from the code before it.
 - The divider and pll_toggle crossings were run on this edition's dividers (see Crossings for which state of the
   bench), the pump and detector crossings on the final pump and detector with the former feedback stage, and the
