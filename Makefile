@@ -8,10 +8,20 @@ CORNER ?= tt
 # the target behind as up to date.
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists coil layout test lock plots bringup clean osc-tables logic flow model-crossings crossings \
+.PHONY: all python-packages netlists coil layout test lock plots bringup clean osc-tables logic flow model-crossings crossings \
   cp-terms
 
-all: netlists coil layout
+all: python-packages netlists coil layout
+
+# PYTHON PACKAGES
+# The packages of requirements.txt, installed once for each change of the list, so that `make lock` and `make test`
+# work on a fresh machine.
+python-packages: build/python-packages.stamp
+
+build/python-packages.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -26,7 +36,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 # COIL
 coil: build/spice/pll_coil.spice
 
-build/spice/pll_coil.spice: model/coil.py model/tank.toml
+build/spice/pll_coil.spice: model/coil.py model/tank.toml | build/python-packages.stamp
 	@mkdir -p build/spice doc/plots
 	$(PYTHON) -m model.coil --out $@ --plot doc/plots/coil_fom.png
 
@@ -36,7 +46,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/pll_bank.gds build/layout/pll_bank.spice
 
-build/layout/pll_bank.gds: layout/pll_bank.tcl layout/finish_gds.py
+build/layout/pll_bank.gds: layout/pll_bank.tcl layout/finish_gds.py | build/python-packages.stamp
 	@mkdir -p build/layout
 	rm -f build/layout/pll_bank_magic.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pll_bank.tcl < /dev/null > build/layout/magic.log 2>&1 \
@@ -45,7 +55,7 @@ build/layout/pll_bank.gds: layout/pll_bank.tcl layout/finish_gds.py
 
 # signoff's own extraction, with each switch's fingers merged back into one multi-finger device, which is what
 # the benches simulate
-build/layout/pll_bank.spice: build/layout/pll_bank.gds build/cells/pll_bank.spice layout/merge_fingers.py
+build/layout/pll_bank.spice: build/layout/pll_bank.gds build/cells/pll_bank.spice layout/merge_fingers.py | build/python-packages.stamp
 	signoff extract signoff/bank.toml pll_bank -D merged=
 	$(PYTHON) layout/merge_fingers.py build/extracted/pll_bank.spice $@
 
@@ -67,9 +77,9 @@ doc/plots/lock_transient.png doc/plots/loop_agreement.png &: benches/loop.py ben
 	@mkdir -p build/work/plots
 	SIGNOFF_CORNER=tt SIGNOFF_DIR=build/work/plots $(PYTHON) benches/loop.py --whole > build/work/plots/loop_whole.txt
 	$(PYTHON) benches/plot_lock.py build/work/plots/loop_settle doc/plots/lock_transient.png \
-	  --title "whole transistor settling run, tt, schematic"
+	  --title "whole transistor settling run, tt, extracted bank"
 	$(PYTHON) benches/plot_lock.py build/work/plots/loop_settle doc/plots/loop_agreement.png --compare \
-	  --title "phase step at tt: model and whole transistor run (schematic)"
+	  --title "phase step at tt: model and whole transistor run (extracted bank)"
 
 # The model bench at typical with its noise runs; the figures are kept in phase_noise.txt
 doc/plots/phase_noise.png: benches/model_bench.py benches/osc_noise.py benches/block_noise.py model/noise.py model/loop.py \

@@ -45,9 +45,9 @@ STEP_MAX = 5e-12
 # No node of the phase-domain deck moves faster than a detector edge, and the reference's breakpoints pin those
 PHASE_STEP_MAX = 100e-12
 
-# The whole bench must fit in this, or the two-run substitute takes the transistor settling run's place
+# The whole transistor settling run must fit in this, or the two-run substitute takes its place. The block runs
+# before it are covered by the bench's time-out.
 BUDGET_S = 30 * 60
-MARGIN_S = 3 * 60
 # A closed-loop run of the whole deck has taken up to 23 % more CPU than the probe's pump-off rate predicts
 ALLOWANCE = 1.25
 
@@ -127,7 +127,8 @@ def deck(vdd, band, icp, vctrl, pulses, enable_time, stop, core="pll_core", extr
     else:
         lines += [".ic v(xcore.xphase.x)=1 v(xcore.xphase.y)=0"]
 
-    lines += ["", ".option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 minbreak=1e-15",
+    # KLU takes about a tenth off the whole deck's CPU
+    lines += ["", ".option klu method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 minbreak=1e-15",
               f".tran 2p {stop:.6e} 0 {STEP_MAX if tank else PHASE_STEP_MAX:.3e}",
               ".control", "set wr_vecnames",
               # only what the analysis reads is kept, which saves memory and time on a long run
@@ -178,13 +179,33 @@ def check_preset(preset, vdd):
     return {"band": band, "icp": icp, "vctrl": vctrl, "c1": c1, "kvco": gain}
 
 
-def calibrate(here):
-    """The model bench's block runs and model at this corner. Returns its preset and loop parameters."""
+def model_figures(here):
+    """Every block run of the model bench at this corner and every figure of its model. Returns its preset."""
     bench = importlib.import_module(MODEL_BENCH)
     blocks = bench.measure_blocks(here)
     result = bench.evaluate(blocks)
     bench.print_figures(result)
     return result["preset"]
+
+
+def calibrate(here):
+    """The model's calibration and loop at this corner, from the block runs that they need. Returns its preset and
+    loop parameters."""
+    bench = importlib.import_module(MODEL_BENCH)
+    blocks = bench.loop_blocks(here)
+    preset = bench.loop_preset(blocks)
+    params = preset["params"]
+    for name, seconds in blocks["cpu_s"].items():
+        print(f"cpu_blocks_{name}_s = {seconds:.1f}")
+    levels = blocks["levels"]
+    print(f"model_v_mid = {levels['v_mid']:.4f}")
+    print(f"model_dn = {preset['dn']}")
+    print(f"model_trimmed = {int(preset['trimmed'])}")
+    print(f"model_icp_ua = {params.icp * 1e6:.3f}")
+    print(f"model_kd = {params.kd:.4f}")
+    print(f"model_c2_pf = {params.c2 * 1e12:.4f}")
+    print(f"model_divider_delay_ps = {params.delay * 1e12:.1f}")
+    return preset
 
 
 def settle_length(loop_model, params):
@@ -262,7 +283,7 @@ def transient(setup, name, found, step, cycles, shift_at=None):
     half = setup["vdd"] / 2
     ref = measure.crossings(t, wave["v(xcore.ref_det)"], half)
     fb = measure.crossings(t, wave["v(xcore.fb_det)"], half)
-    return folder, t, wave, ref[ref > enable], fb
+    return folder, t, wave, ref[ref > enable], fb, seconds
 
 
 # SETTLED FIGURES
@@ -412,14 +433,15 @@ def main():
                   "kvco": (fields[3] if len(fields) > 3 else 280) * 1e6}
     else:
         from model import loop as loop_model
-        preset = calibrate(here)
-        params = preset.get("params")
         if args.model_only:
+            preset = model_figures(here)
             # the jitter row is judged at typical alone, so its noise runs are spent there only
             if spice.corner_name() == "tt":
                 importlib.import_module(MODEL_BENCH).jitter_figures(here, preset)
             print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
             return
+        preset = calibrate(here)
+        params = preset["params"]
     preset = check_preset(preset, vdd)
     print(f"preset_band = {preset['band']}")
     print(f"preset_icp = {preset['icp']}")
@@ -469,7 +491,7 @@ def main():
                   + found["seconds"]
                   + predicted_cpu(found["seconds"], found["first"] + (HOLD_CYCLES + JUDGED_CYCLES + 1.5) * T_REF))
     spent = spent_cpu()
-    full = (spent + ALLOWANCE * whole + MARGIN_S < BUDGET_S or args.whole) and not args.substitute
+    full = (ALLOWANCE * whole <= BUDGET_S or args.whole) and not args.substitute
     print(f"probe_ms_per_point = {found['seconds'] / found['points'] * 1e3:.3f}")
     print(f"probe_predicted_min = {whole / 60:.2f}")
     print(f"substitute_predicted_min = {substitute / 60:.2f}")
@@ -484,7 +506,9 @@ def main():
     # the reference moves half a cycle after the last edge held in place, so no edge sits near the shift
     if full:
         shift_at = found["first"] + (run_cycles + 0.5) * T_REF
-        folder, t, wave, ref, fb = transient(setup, "settle", found, PHASE_STEP, run_cycles + JUDGED_CYCLES, shift_at)
+        folder, t, wave, ref, fb, seconds = transient(setup, "settle", found, PHASE_STEP, run_cycles + JUDGED_CYCLES,
+                                                      shift_at)
+        print(f"settle_over_probe = {seconds / whole:.3f}")
         settled = ref[ref < shift_at]
         errors, static = settling(folder, settled, fb)
         last = settled[-HOLD_CYCLES:]
@@ -493,7 +517,7 @@ def main():
         judge(t, wave, ref[ref > shift_at], fb, static, expected, capacitors)
     else:
         # settling with the oscillator and dividers in the phase domain, fitted to the model's oscillator table
-        folder, t, wave, ref, fb = transient(phase, "settle", phase_found, PHASE_STEP, run_cycles)
+        folder, t, wave, ref, fb, _ = transient(phase, "settle", phase_found, PHASE_STEP, run_cycles)
         errors, static = settling(folder, ref, fb)
         locked = {"vctrl": float(wave["v(xcore.vctrl)"][-1]), "c1": float(wave["v(xcore.xlf.c1)"][-1])}
 
@@ -501,7 +525,7 @@ def main():
         cycles = setup | locked
         cycles_found = probe(cycles, "cycles_probe")
         shift_at = cycles_found["first"] + (HOLD_CYCLES + 0.5) * T_REF
-        _, t, wave, ref, fb = transient(cycles, "cycles", cycles_found, static, HOLD_CYCLES + JUDGED_CYCLES, shift_at)
+        _, t, wave, ref, fb, _ = transient(cycles, "cycles", cycles_found, static, HOLD_CYCLES + JUDGED_CYCLES, shift_at)
         hold = ref[ref < shift_at]
         held(hold, fb, *pins(t, wave, vdd, hold[0] - T_REF / 2, shift_at), prefix="hold_")
         power(t, wave, vdd, hold[-JUDGED_CYCLES], hold[-1])

@@ -260,18 +260,20 @@ def settling_time(time, value, start, level, final_share=0.25):
 
 
 # DETECTOR AND PUMP
-def pump_blocks(here, levels, code):
+def pump_blocks(here, levels, code, every_code=True):
     """Currents at every code across the lock window, the nominal code's charge against offset out to 1.2 ns,
     and the slopes at the lock point over I_cp, all from the PFD and pump bench. The nominal code's slope comes
-    from its own curve, which holds points within 20 ps of the lock point, so it needs no run of its own."""
+    from its own curve, which holds points within 20 ps of the lock point, so it needs no run of its own. With
+    every_code false only the nominal code is run."""
     import pfdcp
     v_mid = levels["v_mid"]
     window = [v_mid - WINDOW, v_mid, v_mid + WINDOW]
-    currents = pfdcp.pump_currents(here, range(CODES), window)
+    currents = pfdcp.pump_currents(here, range(CODES) if every_code else [code], window)
     offsets, charges = pfdcp.charge_curve(here, code, pfdcp.CURVE_OFFSETS, v_mid)
     offsets, unique = np.unique(np.asarray(offsets, dtype=float), return_index=True)
     charges = np.asarray(charges, dtype=float)[unique]
-    slopes = {each: pfdcp.lock_slope(here, each, v_mid) for each in sorted({0, CODES - 1} - {code})}
+    others = sorted({0, CODES - 1} - {code}) if every_code else []
+    slopes = {each: pfdcp.lock_slope(here, each, v_mid) for each in others}
     lock = pfdcp.zero_crossing(offsets, charges)
     slopes[code] = pfdcp.slope_at(offsets, charges, lock) / (sum(currents[code, v_mid]) / 2)
     return {"levels": window, "currents": currents, "curve_code": code, "offsets": offsets.tolist(),
@@ -298,6 +300,31 @@ def measure_blocks(here):
     blocks["delay"] = timed("divider", divider_delay, here)
     blocks["startup"] = timed("bias", bias_startup, here)
     return blocks
+
+
+def loop_blocks(here):
+    """The block runs that the settling run's preset and the model's step response need: no other pump code, no
+    start-up run."""
+    blocks = {"corner": here, "cpu_s": {}}
+    before = _cpu()
+    blocks["levels"] = force_levels(here)
+    blocks["table"], blocks["table_extra"] = band_table(here, blocks["levels"])
+    blocks["cpu_s"]["vco"] = _cpu() - before
+    preset = nominal(blocks["table"], blocks["levels"], constants.read())
+    before = _cpu()
+    blocks["pump"] = pump_blocks(here, blocks["levels"], preset["icp"], every_code=False)
+    blocks["filter"] = filter_values(here)
+    blocks["delay"] = divider_delay(here)
+    blocks["cpu_s"]["others"] = _cpu() - before
+    return blocks
+
+
+def loop_preset(blocks):
+    """The nominal calibration's band and code, locked where its band reaches 5.0 GHz, and the loop there."""
+    preset = nominal(blocks["table"], blocks["levels"], constants.read())
+    params = loop_at(blocks, preset["band"], preset["icp"], preset["vctrl"], curve=True)
+    return {"band": preset["band"], "icp": preset["icp"], "vctrl": preset["vctrl"], "c1": preset["vctrl"],
+            "kvco": params.kvco, "trimmed": preset["trimmed"], "dn": preset["dn"], "params": params}
 
 
 # MODEL

@@ -224,7 +224,7 @@ def test_settling_length_refuses_a_bad_answer(cycles):
         loop.settle_length(StandInModel(cycles), {})
 
 
-def test_calibrate_runs_the_model_bench_in_order(monkeypatch):
+def test_model_figures_run_the_model_bench_in_order(monkeypatch):
     calls = []
 
     class Bench:
@@ -243,9 +243,39 @@ def test_calibrate_runs_the_model_bench_in_order(monkeypatch):
             calls.append(("print", result["preset"]["band"]))
 
     monkeypatch.setattr(loop.importlib, "import_module", lambda name: Bench)
-    assert loop.calibrate({"name": "slow"}) is PRESET
+    assert loop.model_figures({"name": "slow"}) is PRESET
     assert calls == [("blocks", "slow"), ("evaluate", {"table": 1}), ("print", 15)]
 
+
+
+def test_calibrate_runs_only_the_loop_blocks(monkeypatch, capsys):
+    calls = []
+
+    class Params:
+        icp, kd, c2, delay = 70e-6, 1.1, 1.1e-12, 900e-12
+
+    class Bench:
+        @staticmethod
+        def loop_blocks(here):
+            calls.append(("blocks", here["name"]))
+            return {"levels": {"v_mid": 0.6}, "cpu_s": {"vco": 2.0}}
+
+        @staticmethod
+        def loop_preset(blocks):
+            calls.append(("preset", blocks["levels"]["v_mid"]))
+            return PRESET | {"params": Params, "dn": 24, "trimmed": True}
+
+        @staticmethod
+        def measure_blocks(here):
+            raise AssertionError("the settling run needs no other block run")
+
+    monkeypatch.setattr(loop.importlib, "import_module", lambda name: Bench)
+    preset = loop.calibrate({"name": "fast"})
+    assert preset["band"] == 15 and preset["params"] is Params
+    assert calls == [("blocks", "fast"), ("preset", 0.6)]
+    printed = capsys.readouterr().out
+    assert "cpu_blocks_vco_s = 2.0" in printed and "model_icp_ua = 70.000" in printed
+    assert "model_divider_delay_ps = 900.0" in printed
 
 # SETTLED FIGURES
 def test_drift_is_the_change_of_the_mean_between_the_last_two_windows():

@@ -303,3 +303,15 @@ def test_a_smaller_gain_constant_lowers_every_bandwidth():
     own, smaller = results
     assert smaller["bw_max_mhz"] < own["bw_max_mhz"] and smaller["bw_min_mhz"] < own["bw_min_mhz"]
     assert smaller["icp"] < own["icp"]
+
+
+def test_the_loop_preset_is_the_model_preset():
+    blocks = blocks_for_bandwidth()
+    offsets = [-1.2e-9, -0.1e-9, 0.0, 0.1e-9, 1.2e-9]
+    blocks["pump"] |= {"offsets": offsets, "charges": [70e-6 * offset for offset in offsets]}
+    blocks |= {"startup": 500e-9, "cpu_s": {}}
+    model = model_bench.evaluate(blocks)["preset"]
+    preset = model_bench.loop_preset(blocks)
+    for name in ("band", "icp", "vctrl", "c1", "kvco"):
+        assert preset[name] == pytest.approx(model[name]), name
+    assert preset["params"] == model["params"]
