@@ -39,6 +39,8 @@ RESET_CYCLES = 2           # reset synchroniser
 # The band sweep was the model's longest run (676 s of CPU at tt in one transient), so it is split in two. Four
 # runs starved the vco bench past its time-out in CI, where three corners of this bench run side by side.
 SWEEP_RUNS = 2
+# The loop bench's sweep comes before its long settling run, so it takes more cores for a shorter while.
+LOOP_SWEEP_RUNS = 4
 STDCELLS = spice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 DIVIDER_CELLS = ["pll_cmldiv2", "pll_cmldiv2_low", "pll_cml2cmos_slow"]
@@ -92,9 +94,9 @@ def force_levels(here):
 
 
 # BAND TABLE
-def band_table(here, levels):
-    """Every band at five control voltages evenly spaced from V_lo to V_hi, in one transient, with the lock
-    window's edges added where they lie more than EDGE_MARGIN beyond those."""
+def band_table(here, levels, runs=SWEEP_RUNS):
+    """Every band at five control voltages evenly spaced from V_lo to V_hi, in `runs` transients side by side,
+    with the lock window's edges added where they lie more than EDGE_MARGIN beyond those."""
     v_lo, v_mid, v_hi = levels["v_lo"], levels["v_mid"], levels["v_hi"]
     points = [v_lo, (v_lo + v_mid) / 2, v_mid, (v_mid + v_hi) / 2, v_hi]
     edges = [level for level in (v_mid - WINDOW, v_mid + WINDOW)
@@ -103,7 +105,7 @@ def band_table(here, levels):
 
     # runs side by side, each a stretch of the Gray order, so a band change still moves one bit
     order = vco.gray(vco.BANDS)
-    size = -(-len(order) // SWEEP_RUNS)
+    size = -(-len(order) // runs)
 
     def sweep(index):
         text, segments = vco.deck(here, order[index * size:(index + 1) * size], points)
@@ -111,8 +113,8 @@ def band_table(here, levels):
         return vco.table(found, segments)
 
     frequencies = {}
-    with ThreadPoolExecutor(max_workers=SWEEP_RUNS) as pool:
-        for part in pool.map(sweep, range(SWEEP_RUNS)):
+    with ThreadPoolExecutor(max_workers=runs) as pool:
+        for part in pool.map(sweep, range(runs)):
             frequencies |= part
     return calibration.BandTable.from_dict(frequencies, points), {"edges": edges}
 
@@ -308,7 +310,7 @@ def loop_blocks(here):
     blocks = {"corner": here, "cpu_s": {}}
     before = _cpu()
     blocks["levels"] = force_levels(here)
-    blocks["table"], blocks["table_extra"] = band_table(here, blocks["levels"])
+    blocks["table"], blocks["table_extra"] = band_table(here, blocks["levels"], LOOP_SWEEP_RUNS)
     blocks["cpu_s"]["vco"] = _cpu() - before
     preset = nominal(blocks["table"], blocks["levels"], constants.read())
     before = _cpu()
