@@ -63,9 +63,11 @@ def tally(records, results):
     if not results.exists():
         raise BenchError(f"no results file {results}")
     try:
-        cases = [case.get("name") for case in ElementTree.parse(results).getroot().iter("testcase")]
+        testcases = list(ElementTree.parse(results).getroot().iter("testcase"))
     except ElementTree.ParseError as error:
         raise BenchError(f"garbled results file {results}: {error}") from None
+    cases = [case.get("name") for case in testcases]
+    verdicts = {case.get("name"): next(case.iter("failure"), next(case.iter("error"), None)) for case in testcases}
     if not cases:
         raise BenchError(f"{results} lists no case")
     entries = {}
@@ -92,6 +94,10 @@ def tally(records, results):
         if entry["crash"]:
             failures += 1
             misses.append(f"{case}: stopped by {entry['crash']}")
+        elif not entry["failed"] and verdicts[case] is not None:
+            # cocotb can fail a case after its record was written, for instance on a task left running.
+            failures += 1
+            misses.append(f"{case}: failed in cocotb after its checks: {verdicts[case].get('message')}")
     return checks, failures, unknown, misses
 
 

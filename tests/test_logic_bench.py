@@ -27,6 +27,13 @@ def test_tally_counts_a_crash_as_a_failure():
     assert "phase_sweep: stopped by KeyError('GAIN')" in misses
 
 
+def test_tally_counts_a_case_failed_after_its_record():
+    _, failures, _, misses = logic.tally(CASES / "logic_records_two.jsonl", CASES / "logic_results_late_failure.xml")
+    # phase_sweep's record is clean but cocotb failed it; corner_tables' failure is its two failed checks
+    assert failures == 3
+    assert "phase_sweep: failed in cocotb after its checks: Task was cancelled, but continued running." in misses
+
+
 def test_tally_without_records_fails_every_case():
     checks, failures, _, _ = logic.tally(CASES / "logic_records_absent.jsonl", CASES / "logic_results_two.xml")
     assert (checks, failures) == (0, 3)
