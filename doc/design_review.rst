@@ -447,8 +447,8 @@ Calibrated loop, away from the corners
 
 The edition that met every row of the specification's table was read again as at a design review, with a clean
 clone's CI run, single-block decks and pfdcp's own functions run at the crossing ss, -40 C, 1.14 V with wcs passives.
-The rows below are the ones mended here. R4-2 to R4-5 and R4-8 of the same review concern the benches, the model and
-the logic, and stand open in signoff/pending or the rows of the review's limits file until they are built. Figures in
+The rows below are the ones mended here. R4-2 to R4-5 of the same review concern the benches and the model, and stand
+open in signoff/pending or the rows of the review's limits file until they are built. Figures in
 the failing cases are the review's; those in the last two columns are ours, from the schematic blocks with the
 extracted bank.
 
@@ -506,6 +506,20 @@ extracted bank.
        extracted bank), and the crossings of the dividers and of pll_toggle (`python3 benches/crossings.py --blocks
        dividers pll_toggle --no-half-rs`). Figures in the notes on the oscillator's and the dividers' thin-oxide
        stress. tests/test_oxide.py gives the scan known answers.
+   * - R4-8
+     - logic_clk's watchdog set lol after 6 or 7 missing logic_clk cycles (7: 4 of 4 runs, 6: 1 of 4) where the
+       datasheet gives 8 cnt_clk cycles. The watchdog fired on a heartbeat interval of 9 cnt_clk periods, and the
+       heartbeat toggled every second logic cycle, so that is a logic_clk gap of 8 periods, or 7 missing cycles.
+       Sampling on one edge moved it by a whole period either way.
+     - Minor
+     - The heartbeat toggles every logic cycle and is sampled on both cnt_clk edges, each through its own two-flop
+       synchroniser. The watchdog counts half cnt_clk periods without a change and sets its stall flag when no
+       logic_clk rising edge has come for 9 cnt_clk periods, to within half a period. The datasheet states the gap in
+       both units. Attempts and figures are in the note on the watchdog's count.
+     - Logic bench logic_clk_seven_missing (lock held and lol low through the gap and the next window at eight phases
+       of cnt_clk against the stop) and logic_clk_nine_missing (lock cleared and lol set at four phases, then relock),
+       RTL, `python3 benches/logic.py`: failures 0, unknown outputs 0. The former logic fails the first case at 8 of 8
+       phases.
    * - R4-9
      - FR-3 still open: at ss, -40 C, 1.14 V with wcs passives bands 29 to 31 did not start from a small kick.
      - Serious

@@ -25,8 +25,8 @@ set_timing_derate -late 1.05
 set_clock_groups -name unrelated -asynchronous -allow_paths -group [get_clocks clk] -group [get_clocks cnt_clk]
 
 # Every crossing lands on a two-flop synchroniser (reset_sync, cnt_reset_sync, rise_run, fall_run, beat_sync,
-# stall_ack_sync, rise_ack_sync, fall_ack_sync, stall_sync) or on window_count, which takes the counts only after
-# both counters acknowledged the stop. We bound their data paths to half the faster period, without clock
+# beat_fall_sync, stall_ack_sync, rise_ack_sync, fall_ack_sync, stall_sync) or on window_count, which takes the
+# counts only after both counters acknowledged the stop. We bound their data paths to half the faster period, without clock
 # latency, and drop the hold checks between the unrelated edges.
 set_max_delay $crossing_bound -ignore_clock_latency -from [get_clocks clk] -to [get_clocks cnt_clk]
 set_max_delay $crossing_bound -ignore_clock_latency -from [get_clocks cnt_clk] -to [get_clocks clk]

@@ -27,6 +27,7 @@ module pll_ctrl
   localparam logic signed [SUM_BITS+1:0] LOL_DRIFT = (SUM_BITS + 2)'(LOL_SLIP);
   localparam logic signed [SUM_BITS:0] GAIN_MIN = (SUM_BITS + 1)'(DN_MIN);
   localparam logic signed [SUM_BITS:0] GAIN_MAX = (SUM_BITS + 1)'(DN_MAX);
+  localparam int STALL_HALVES = 2 * WATCHDOG_CYCLES + 1;   // quiet half cnt_clk periods that set stall
 
   // STATES
   localparam logic [3:0] S_IDLE    = 4'd0;
@@ -50,7 +51,7 @@ module pll_ctrl
 
   logic [3:0] state;
   logic       window_run;
-  logic [1:0] beat;
+  logic       beat;
   logic       stall_ack;
 
   // RESET SYNCHRONISERS
@@ -102,26 +103,42 @@ module pll_ctrl
     end
 
   // WATCHDOG ON CNT_CLK
-  // beat toggles every second logic cycle, so a sample taken on a coincident edge still sees a change within two
-  // cnt_clk cycles when both clocks run at the same rate in lock.
+  // beat toggles every logic cycle and is sampled on both cnt_clk edges, each edge through its own two-flop
+  // synchroniser as for the counters. The gap is counted in half cnt_clk periods, so a sample that resolves either
+  // way on a coincident edge moves the decision by half a period at each end of the gap and never by a whole one.
   logic [2:0] beat_sync;
-  logic [3:0] idle_cycles;
+  logic [1:0] beat_fall_sync;
+  logic       beat_fall;
+  logic       early_change, late_change;
+  logic [4:0] idle_halves, quiet_halves;
   logic [1:0] stall_ack_sync;
   logic       stall;
+
+  always_ff @(negedge cnt_clk or negedge cnt_reset_n)
+    if (!cnt_reset_n) beat_fall_sync <= '0;
+    else              beat_fall_sync <= {beat_fall_sync[0], beat};
+
+  // Samples in time order: beat_sync[2], beat_fall (half a period later), beat_sync[1].
+  assign early_change = beat_fall != beat_sync[2];
+  assign late_change  = beat_sync[1] != beat_fall;
+  assign quiet_halves = idle_halves + {4'd0, !early_change};
 
   always_ff @(posedge cnt_clk or negedge cnt_reset_n)
     if (!cnt_reset_n) begin
       beat_sync      <= '0;
-      idle_cycles    <= '0;
+      beat_fall      <= 1'b0;
+      idle_halves    <= '0;
       stall_ack_sync <= '0;
       stall          <= 1'b0;
     end else begin
-      beat_sync      <= {beat_sync[1:0], beat[1]};
+      beat_sync      <= {beat_sync[1:0], beat};
+      beat_fall      <= beat_fall_sync[1];
       stall_ack_sync <= {stall_ack_sync[0], stall_ack};
-      if (beat_sync[2] != beat_sync[1]) idle_cycles <= '0;
-      else if (idle_cycles != 4'(WATCHDOG_CYCLES)) idle_cycles <= idle_cycles + 1'b1;
+      if (late_change) idle_halves <= '0;
+      else if (early_change) idle_halves <= 5'd1;
+      else if (idle_halves < 5'(STALL_HALVES)) idle_halves <= idle_halves + 5'd2;
       if (stall_ack_sync[1]) stall <= 1'b0;
-      else if (idle_cycles == 4'(WATCHDOG_CYCLES)) stall <= 1'b1;
+      else if (quiet_halves >= 5'(STALL_HALVES)) stall <= 1'b1;
     end
 
   // CLOCK-DOMAIN CROSSINGS INTO CLK
@@ -140,7 +157,7 @@ module pll_ctrl
       fall_ack_sync <= {fall_ack_sync[0], fall_run[2]};
       stall_sync    <= {stall_sync[0], stall};
       stall_ack     <= stall_sync[1];
-      beat          <= beat + 1'b1;
+      beat          <= !beat;
     end
 
   assign stall_seen = stall_sync[1] && !stall_ack;

@@ -72,6 +72,7 @@ class Bench:
         self.lock_shift = 0.0        # closed loop settles at the target times (1 + lock_shift)
         self.forced_hz = None        # oscillator frequency whatever the codes
         self.cnt_stopped = False
+        self.cnt_delay = 0.0         # s added once to the next cnt_clk half period
         self.tau = TAU
         self.clock = Clock(dut.clk, CLOCK_FS, unit="fs")
         self.tasks = []
@@ -160,6 +161,8 @@ class Bench:
                 # A new band or forcing starts the divider at an arbitrary phase.
                 wait += 2 * half * self.rng.random()
             previous = codes
+            wait += self.cnt_delay
+            self.cnt_delay = 0.0
             await Timer(round(wait / FS), "fs")
             step = wait
             if not self.cnt_stopped:
@@ -276,6 +279,47 @@ class Bench:
             self.check(error is not None and error <= best + 2 * count_hz,
                        f"{label}: band {actual}, expected {band} or one within two counts as near")
 
+    # LOGIC_CLK GAPS
+    async def cnt_phase(self):
+        """Delay from a clk rising edge to the next cnt_clk rising edge, as a fraction of the clk period."""
+        await RisingEdge(self.dut.clk)
+        edge = now()
+        await RisingEdge(self.dut.cnt_clk)
+        return round((now() - edge) / (CLOCK_FS * FS), 4) % 1.0
+
+    async def window_closed(self):
+        """Wait for the end of the next count window. The counters then idle for a few cycles, so a move of cnt_clk
+        or a gap in clk leaves every count whole."""
+        await self.wait_for(lambda: self.level(self.dut.window_run) == 1, 4 * K["LOCK_WINDOW"])
+        await self.wait_for(lambda: self.level(self.dut.window_run) == 0, 4 * K["LOCK_WINDOW"])
+
+    async def set_cnt_phase(self, phase):
+        await self.window_closed()
+        self.cnt_delay = (phase - await self.cnt_phase()) % 1.0 * CLOCK_FS * FS
+        await self.wait_for(lambda: False, 2)
+        return await self.cnt_phase()
+
+    async def logic_clk_gap(self, missing):
+        """Hold clk low over missing rising edges from the next falling edge. Returns the time between the rising
+        edges either side of the gap."""
+        await RisingEdge(self.dut.clk)
+        before = now()
+        await FallingEdge(self.dut.clk)
+        self.clock.stop()
+        self.dut.clk.value = 0
+        await Timer(missing * CLOCK_FS, "fs")
+        self.clock.start(start_high=False)
+        await RisingEdge(self.dut.clk)
+        return now() - before
+
+    async def watch_loss(self, events, cycles):
+        """Record every rise of lol and fall of lock over the next cycles clk periods, clk running or not."""
+        end = get_sim_time("fs") + cycles * CLOCK_FS
+        while get_sim_time("fs") < end:
+            await First(RisingEdge(self.dut.lol), FallingEdge(self.dut.lock), Timer(end - get_sim_time("fs"), "fs"))
+            if get_sim_time("fs") < end:
+                events.append((now(), self.out("lock"), self.out("lol")))
+
     async def calibrate(self, label, source=None, phase=None):
         released = await self.restart(source, phase)
         locked, elapsed = await self.lock_from(released)
@@ -382,6 +426,52 @@ async def stopped_reference(bench):
     await bench.write(STATUS, 0b10)
     await Timer(20, "ns")
     bench.check(bench.out("lol") == 0, "lol cleared by writing 1")
+
+
+# A gap of 8 missing logic_clk cycles is where the watchdog decides, so 7 and 9 must each give one answer at every
+# phase of cnt_clk against the stop.
+@case
+async def logic_clk_seven_missing(bench):
+    await bench.calibrate("before the gaps", table("tt"), 0.25)
+    for step in range(8):
+        label = f"7 missing, phase {step}/8"
+        phase = await bench.set_cnt_phase(step / 8)
+        bench.check(abs((phase - step / 8 + 0.5) % 1.0 - 0.5) < 1e-3, f"{label}: cnt_clk phase {phase:.4f}")
+        await bench.window_closed()
+        events = []
+        watcher = cocotb.start_soon(bench.watch_loss(events, K["LOCK_WINDOW"] + 48))
+        gap = await bench.logic_clk_gap(7)
+        bench.check(round(gap / FS) == 8 * CLOCK_FS, f"{label}: {gap * 1e9:.1f} ns between rising edges")
+        await watcher
+        lock, lol = bench.out("lock"), bench.out("lol")
+        bench.check(not events and lock == 1 and lol == 0, f"{label}: lock held and lol low through the gap and the "
+                                                           f"next window, saw {len(events)} changes, lock {lock} lol {lol}")
+        if events or lock != 1:
+            # Relock before the next phase, so each phase is judged on its own.
+            await bench.lock_from(now())
+            await bench.write(STATUS, 0b10)
+
+
+@case
+async def logic_clk_nine_missing(bench):
+    await bench.calibrate("before the gaps", table("tt"), 0.25)
+    for step in range(4):
+        label = f"9 missing, phase {step}/4"
+        phase = await bench.set_cnt_phase(step / 4)
+        bench.check(abs((phase - step / 4 + 0.5) % 1.0 - 0.5) < 1e-3, f"{label}: cnt_clk phase {phase:.4f}")
+        await bench.window_closed()
+        events = []
+        watcher = cocotb.start_soon(bench.watch_loss(events, 40))
+        gap = await bench.logic_clk_gap(9)
+        returned = now()
+        bench.check(round(gap / FS) == 10 * CLOCK_FS, f"{label}: {gap * 1e9:.1f} ns between rising edges")
+        await watcher
+        after = [f"{(time - returned) / (CLOCK_FS * FS):+.2f}" for time, _, _ in events]
+        bench.dut._log.info("%s: lock or lol changed %s cycles after clk returned", label, ", ".join(after))
+        bench.check(bench.out("lock") == 0 and bench.out("lol") == 1, f"{label}: lock cleared, lol set")
+        locked, _ = await bench.lock_from(now())
+        bench.check(locked and bench.out("lol") == 1, f"{label}: relock, lol still set")
+        await bench.write(STATUS, 0b10)
 
 
 @case

@@ -390,9 +390,16 @@ Calibration fails (cal_fail, loop closed on the kept band at icp 9) when the sea
 one band step from the target, when dn lies outside 13 to 97, when lock is not reached within 4096 cycles of
 closing, or when a count window gets no acknowledgement within twice its length (a stopped oscillator or divider).
 In lock, two windows 3 or more counts off, a slip of 3 or more counts in all since lock (the sum of each lock window's
-count less that of the window that closed the lock), a window time-out, or logic_clk stopped for 8 cnt_clk cycles
-clears lock and sets lol, and the logic recalibrates if relock is enabled. The slip sum catches a loop at the end of
-its range, which loses a count or two a window (logic bench case slow_slip_in_lock). Register overrides take effect at the next start.
+count less that of the window that closed the lock), a window time-out, or logic_clk stopped for 8 cnt_clk cycles (no
+logic_clk rising edge for 9 cnt_clk periods) clears lock and sets lol, and the logic recalibrates if relock is
+enabled. The slip sum catches a loop at the end of its range, which loses a count or two a window (logic bench case
+slow_slip_in_lock). Register overrides take effect at the next start.
+
+The watchdog measures the time between successive rising edges of logic_clk in cnt_clk periods and decides to within
+half a cnt_clk period either way of the 9 periods. In lock both clocks run at f_ref/2, so a missing logic_clk cycle
+lasts one cnt_clk cycle, and a gap of 7 missing logic_clk cycles never sets lol while one of 9 always does (logic
+bench cases logic_clk_seven_missing and logic_clk_nine_missing, RTL, at eight and four phases of cnt_clk against the
+stop).
 
 The varactor bias taps settle within 13 us of a supply step (benches/vco.py note on supply pushing), so the supply
 must be stable for at least 13 us before rst_n is released.
@@ -415,13 +422,13 @@ pll_ctrl goes through the stock ORFS flow for ihp-sg13g2 (flow/, `make flow` or 
 
 | Figure (stock flow, its own extraction of the routed block) | Value | Limit |
 |---|---|---|
-| Worst setup slack, slow and fast (flow_setup) | 0.422 ns | at least 0 |
-| Worst hold slack, slow and fast (flow_hold) | 0.090 ns | at least 0 |
+| Worst setup slack, slow and fast (flow_setup) | 0.530 ns | at least 0 |
+| Worst hold slack, slow and fast (flow_hold) | 0.097 ns | at least 0 |
 | Violations after detailed routing (flow_route) | 0 | 0 |
-| Instances without fill, design area | 2818, 40,546 um2 (43 % of the core) | |
+| Instances without fill, design area | 2780, 40,888 um2 (42 % of the core) | |
 
-These come from `signoff sim signoff/pll.toml flow` on this edition's logic. The worst setup path is the stall flag of
-the cnt_clk domain to the lol port, inside the 5 ns crossing bound less the 3.84 ns output delay.
+These come from `python3 benches/flow.py` on this edition's logic. The worst setup path is the stall flag of the
+cnt_clk domain to the lol port, inside the 5 ns crossing bound less the 3.84 ns output delay.
 
 ## Supply
 
@@ -499,7 +506,7 @@ The notes under doc/notes/ give the design of each block and each failure met.
 | pfdcp | 278 s tt, 254 s slow, 367 s fast (CI run of commit 41a49b4) | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
 | model | 1194 s tt (257 s of it the noise runs), 953 s slow, 1015 s fast (CI run of commit 41a49b4, extracted bank; the band sweep in two runs side by side) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
 | loop | 1292 s tt, 1262 s slow, 1316 s fast (substitute, CI run of commit 41a49b4, extracted bank); 1605 and 1755 s whole runs at tt and fast on the schematic bank | `SIGNOFF_CORNER=C python3 benches/loop.py` |
-| logic | 53 s (CI run) | `python3 benches/logic.py` |
+| logic | 53 s (CI run); 67.5 s with the watchdog's two cases (`python3 benches/logic.py`) | `python3 benches/logic.py` |
 | flow | about 6.5 minutes of wall time on two cores | `python3 benches/flow.py` |
 
 The CI run of commit 41a49b4 (`.ci/run` in a clean clone, 8 cores, empty HOME, nothing else running) took 66 minutes, of which the pll sign-off's benches took 48 minutes (2908 s) and its faults 16 minutes (982 s). An earlier whole CI run, with up to three single-threaded

@@ -30,7 +30,7 @@ flow/constraint.sdc names ports and clocks only.
 
 - clk is 12.8 ns (78.125 MHz) and cnt_clk 10 ns (100 MHz). Uncertainty is 0.2 ns for setup and 0.05 ns for hold.
 - Both corners are derated by 5 %, early 0.95 and late 1.05, on cells and nets.
-- The two clocks are declared asynchronous with `set_clock_groups -allow_paths`. Every crossing lands on a two-flop synchroniser (reset_sync, cnt_reset_sync, rise_run, fall_run, beat_sync, stall_ack_sync, rise_ack_sync, fall_ack_sync, stall_sync) or on window_count, which the handshake loads only after the counts stopped. We bound every crossing with `set_max_delay 5.0 -ignore_clock_latency` in both directions and drop its hold checks.
+- The two clocks are declared asynchronous with `set_clock_groups -allow_paths`. Every crossing lands on a two-flop synchroniser (reset_sync, cnt_reset_sync, rise_run, fall_run, beat_sync, beat_fall_sync, stall_ack_sync, rise_ack_sync, fall_ack_sync, stall_sync) or on window_count, which the handshake loads only after the counts stopped. We bound every crossing with `set_max_delay 5.0 -ignore_clock_latency` in both directions and drop its hold checks.
 - Register port inputs and all outputs are budgeted at 30 % of the clk period against the mean clock arrival (`at_mean_arrival` from signoff's sdc.tcl). Inputs are driven by sg13g2_buf_4 and outputs carry 10 fF.
 - rst_n has a zero input delay, the same 5 ns bound and no removal check, because it is asynchronous to both clocks and reaches only the two reset synchronisers.
 
@@ -47,7 +47,7 @@ Last run: `signoff sim signoff/pll.toml flow`, timed by the flow on its own extr
 | Cell area | 33,829 um² | 44 % of a 77,087 um² core, die 315.1 um square |
 | Run time | 6 min 20 s wall, 633 s CPU | two cores, 262 s of it in detailed routing |
 
-After the logic gained its slip sum in lock, the same command gave 0.422 ns of setup slack (the same path), 0.090 ns of hold slack and no violation, with 2818 instances and 40,546 um² of design area.
+After the logic gained its slip sum in lock, the same command gave 0.422 ns of setup slack (the same path), 0.090 ns of hold slack and no violation, with 2818 instances and 40,546 um² of design area. After the watchdog moved to samples on both cnt_clk edges, `python3 benches/flow.py` gave 0.530 ns of setup slack at slow (the same path, 0.902 ns at fast), 0.097 ns of hold slack at fast (0.300 ns at slow) and no violation, with 2780 instances and 40,888 um² of design area, in 424 s of wall time and 690 s of CPU.
 
 Every other setup path has more than 3 ns of slack at slow. The worst one is the combinational lock and lol outputs, where the stall flag of the cnt_clk domain must reach the port within the 5 ns crossing bound less the 3.84 ns output delay.
 

@@ -6,7 +6,7 @@ pll_ctrl is one SystemVerilog module (rtl/pll_ctrl.sv) with its constants in rtl
 
 Each edge of cnt_clk has its own counter and its own two-flop synchroniser for the window flag window_run, clocked on that edge. The third flop of each chain is the acknowledgement sent back to clk. A window raises window_run for exactly its length, drops it, and waits until both acknowledgements have been seen high and then low again. Only then are the two frozen counts added in the clk domain, so no multi-bit value crosses while it moves. The sum resolves half a cnt_clk cycle, and a window of W cycles at 5.0 GHz reads 2 W. A window of 128 cycles spanning 63.5 cnt_clk cycles reads 127 at any phase.
 
-The watchdog runs on cnt_clk. A heartbeat bit toggles every second clk cycle and is synchronised into the cnt_clk domain. We toggle it every second cycle rather than every cycle because in lock both clocks run at the same rate with coincident edges, and a sample taken on an edge must still see a change within two cnt_clk cycles. After 8 cnt_clk cycles without a change a stall flag gates lock low and lol high directly, since clk is not there to do it. When clk returns, the flag is handed to the clk domain by a four-phase handshake and sets the sticky lol.
+The watchdog runs on cnt_clk. A heartbeat bit toggles on every clk cycle and is sampled on both cnt_clk edges, each edge through its own two-flop synchroniser, and the negative-edge sample is retimed onto the positive edge. The watchdog counts half cnt_clk periods without a change. When no clk rising edge has come for 9 cnt_clk periods (8 cnt_clk cycles beyond the normal period), a stall flag gates lock low and lol high directly, since clk is not there to do it. In lock both clocks run at the same rate with nearly coincident edges, so a sample can resolve either way. With half-period samples that moves the decision by half a period at each end of the gap, and 7 missing clk cycles stay clear of it while 9 reach it. When clk returns, the flag is handed to the clk domain by a four-phase handshake and sets the sticky lol. The note on the watchdog's count has the figures.
 
 Every window waits for its acknowledgement for at most twice its length. A time-out during calibration sets cal_fail and closes the loop on the codes in hand at icp = 9. In lock it counts as a loss of lock. A stopped oscillator or divider is seen this way, because the watchdog needs cnt_clk to run.
 
@@ -35,7 +35,7 @@ The counts, the acknowledgements and the stall flag cross between clk and cnt_cl
 
 ## Bench
 
-The bench (tests/logic, run by benches/logic.py) simulates the RTL in Icarus under cocotb. clk comes from a 12.8 ns clock. cnt_clk comes from a plant that reads band, forcing and pump enable every half cycle and runs at f/64. Its oscillator is the band table of one corner (tests/cases/osc_table_C.csv, written by `make osc-tables` from the vco bench on the schematic), taken as a straight line per band through the points at V_mid - 0.15 V and V_mid + 0.15 V. While a voltage is forced, vctrl is the forcing block's own V_lo, V_mid or V_hi at that corner. With the loop closed it moves with a 0.5 µs time constant towards the voltage that puts the band at 5.0 GHz, clamped to V_mid +/- 0.4 V. Every change of band or forcing restarts cnt_clk at a seeded random phase, and each calibration starts at a chosen phase.
+The bench (tests/logic, run by benches/logic.py) simulates the RTL in Icarus under cocotb. clk comes from a 12.8 ns clock. cnt_clk comes from a plant that reads band, forcing and pump enable every half cycle and runs at f/64. Its oscillator is the band table of one corner (tests/cases/osc_table_C.csv, written by `make osc-tables` from the vco bench on the schematic), taken as a straight line per band through the points at V_mid - 0.15 V and V_mid + 0.15 V. While a voltage is forced, vctrl is the forcing block's own V_lo, V_mid or V_hi at that corner. With the loop closed it moves with a 0.5 µs time constant towards the voltage that puts the band at 5.0 GHz, clamped to V_mid +/- 0.4 V. Every change of band or forcing restarts cnt_clk at a seeded random phase, and each calibration starts at a chosen phase. A case can also delay cnt_clk once by part of a period, to set its phase against clk in lock.
 
 An output monitor counts every output that is x or z at each falling clk edge, from the first clk edge after rst_n is asserted to the end of each case. Checks never stop a case, and each case writes its checks, misses and unknown outputs to a record that benches/logic.py adds up.
 
@@ -47,6 +47,8 @@ An output monitor counts every output that is x or z at each falling clk edge, f
 | count_of_63_5_cycles | 127 counts in each coarse window at four phases |
 | target_outside_bank | every band above or below 5.0 GHz ends in FAILED on band 31 or 0 with the loop closed at icp 9, and half a step beyond band 0 still locks |
 | stopped_reference | clk stopped 2 µs in lock: lock low and lol high within 200 ns, lol sticky, relock, lol cleared by writing 1 |
+| logic_clk_seven_missing | clk stopped for 7 cycles between lock windows at eight phases of cnt_clk: lock held and lol low |
+| logic_clk_nine_missing | clk stopped for 9 cycles between lock windows at four phases of cnt_clk: lock cleared, lol set, relock |
 | cnt_clk_stopped_in_calibration | stopped in SEARCH and in GAIN: FAILED within the time-out |
 | cnt_clk_stopped_in_lock | lock cleared and lol set, then the relock attempt ends in cal_fail |
 | gain_out_of_range | K_vco 0, -250 MHz/V and 2.5 GHz/V: cal_fail, GAIN clamped to 0 to 255, no unknown output |
