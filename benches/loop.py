@@ -45,11 +45,6 @@ STEP_MAX = 5e-12
 # No node of the phase-domain deck moves faster than a detector edge, and the reference's breakpoints pin those
 PHASE_STEP_MAX = 100e-12
 
-# The whole transistor settling run must fit in this, or the two-run substitute takes its place. The block runs
-# before it are covered by the bench's time-out.
-BUDGET_S = 30 * 60
-# A closed-loop run of the whole deck has taken up to 23 % more CPU than the probe's pump-off rate predicts
-ALLOWANCE = 1.25
 
 WAVES = ["v(xcore.ref_det)", "v(xcore.fb_det)", "v(ref_in)", "v(xcore.fb)", "osc", "icore", "v(xcore.vctrl)",
          "v(xcore.xlf.c1)"]
@@ -416,9 +411,8 @@ def main():
     parser.add_argument("--probe-only", action="store_true")
     parser.add_argument("--model-only", action="store_true", help="stop after the model's block runs and figures "
                         "(bench model)")
-    choice = parser.add_mutually_exclusive_group()
-    choice.add_argument("--substitute", action="store_true", help="take the two-run substitute whatever the probe says")
-    choice.add_argument("--whole", action="store_true", help="take the whole transistor run whatever the probe says")
+    parser.add_argument("--substitute", action="store_true", help="the two-run substitute in place of the whole "
+                        "transistor settling run, as for a mode whose whole run would take over 30 minutes")
     parser.add_argument("--behavioural", default="", help="blocks to swap for stand-ins while bringing the loop up: pfd,cp,osc")
     args = parser.parse_args()
     blocks = [block for block in args.behavioural.split(",") if block]
@@ -482,20 +476,21 @@ def main():
             each |= {"vctrl": level, "c1": level}
     else:
         anchor = preset["vctrl"], F_TARGET
-    phase = dict(transistors) | {"core": "pll_core_b", "tank": False,
-                                 "extra": behavioural_core(blocks + ["osc"], spice.workdir("loop_phase_core"), vdd,
-                                                           anchor[0], preset["kvco"], anchor[1])}
-    phase_found = probe(phase, "phase_probe")
+    # the integer mode's settling run is the whole transistor deck, whose CPU the probe predicts for the record
     whole = predicted_cpu(found["seconds"], found["first"] + (run_cycles + JUDGED_CYCLES + 1.5) * T_REF)
-    substitute = (predicted_cpu(phase_found["seconds"], phase_found["first"] + (run_cycles + 1.5) * T_REF)
-                  + found["seconds"]
-                  + predicted_cpu(found["seconds"], found["first"] + (HOLD_CYCLES + JUDGED_CYCLES + 1.5) * T_REF))
-    spent = spent_cpu()
-    full = (ALLOWANCE * whole <= BUDGET_S or args.whole) and not args.substitute
+    full = not args.substitute
     print(f"probe_ms_per_point = {found['seconds'] / found['points'] * 1e3:.3f}")
     print(f"probe_predicted_min = {whole / 60:.2f}")
-    print(f"substitute_predicted_min = {substitute / 60:.2f}")
-    print(f"spent_before_probe_min = {spent / 60:.2f}")
+    print(f"spent_before_probe_min = {spent_cpu() / 60:.2f}")
+    if not full:
+        phase = dict(transistors) | {"core": "pll_core_b", "tank": False,
+                                     "extra": behavioural_core(blocks + ["osc"], spice.workdir("loop_phase_core"),
+                                                               vdd, anchor[0], preset["kvco"], anchor[1])}
+        phase_found = probe(phase, "phase_probe")
+        substitute = (predicted_cpu(phase_found["seconds"], phase_found["first"] + (run_cycles + 1.5) * T_REF)
+                      + found["seconds"]
+                      + predicted_cpu(found["seconds"], found["first"] + (HOLD_CYCLES + JUDGED_CYCLES + 1.5) * T_REF))
+        print(f"substitute_predicted_min = {substitute / 60:.2f}")
     print(f"probe_choice = {1 if full else 2}")
     print(f"choice: {'whole transistor settling run' if full else 'two-run substitute'}", file=sys.stderr)
     if args.probe_only:
