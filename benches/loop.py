@@ -41,7 +41,9 @@ PROBE_PULSE = 2e-9
 PROBE_FIT = 10e-9       # the tank's amplitude has settled by then
 AVERAGE = 1e-9          # five oscillator periods, over which vctrl's ripple at the tank's harmonics cancels
 HOLD_CYCLES = 20
-STEP_MAX = 5e-12
+# 33 steps an oscillator cycle. Against 5 ps it takes a sixth off the whole run's CPU and reads the tank about
+# 4 MHz lower (probe at tt), which the probe's own frequency carries into the lock level.
+STEP_MAX = 6e-12
 # No node of the phase-domain deck moves faster than a detector edge, and the reference's breakpoints pin those
 PHASE_STEP_MAX = 100e-12
 
