@@ -39,6 +39,8 @@ RESET_CYCLES = 2           # reset synchroniser
 # The band sweep was the model's longest run (676 s of CPU at tt in one transient), so it is split in two. Four
 # runs starved the vco bench past its time-out in CI, where three corners of this bench run side by side.
 SWEEP_RUNS = 2
+VCTRL_FREQUENCY = 2e6      # near the loop's crossover
+PROBE_NAMES = ("current_re", "current_im", "inner_re", "inner_im")
 STDCELLS = spice.PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 DIVIDER_CELLS = ["pll_cmldiv2", "pll_cmldiv2_low", "pll_cml2cmos_slow"]
@@ -136,6 +138,73 @@ def filter_values(here):
             raise BenchError(f"the filter run gave {name} = {found.get(name)}")
         values[name] = found[name]
     return values
+
+
+# WHOLE CAPACITANCE ON VCTRL
+def capacitance_probe(v_lock):
+    """Cards that hold vctrl at v_lock with 1 V of AC on it and print, at VCTRL_FREQUENCY, the current into the
+    node and the voltage of pll_lf's inner node (xlf.c1)."""
+    frequency = f"{VCTRL_FREQUENCY:.6e}"
+    return [f"vprobe vctrl 0 dc {v_lock:.4f} ac 1",
+            ".control", f"ac lin 1 {frequency} {frequency}",
+            "let current = -i(vprobe)", "let inner = v(xlf.c1)",
+            "let current_re = real(current)", "let current_im = imag(current)",
+            "let inner_re = real(inner)", "let inner_im = imag(inner)",
+            *(f'echo "{name} = $&{name}"' for name in PROBE_NAMES),
+            ".endc", ".end", ""]
+
+
+def rest_capacitance(found, c1, frequency=VCTRL_FREQUENCY):
+    """Capacitance on vctrl less C1's branch, from the printed probe: the node's susceptance less that of the
+    current which reaches C1 through R1 (j omega C1 times the inner node's voltage)."""
+    values = []
+    for name in PROBE_NAMES:
+        value = found.get(name)
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise BenchError(f"the vctrl capacitance run gave {name} = {value}")
+        values.append(value)
+    if not isinstance(c1, float) or not 1e-12 < c1 < 1e-10:
+        raise BenchError(f"C1 of {c1} F cannot split the vctrl current")
+    current_re, current_im, inner_re, inner_im = values
+    if not 0 < abs(complex(inner_re, inner_im)) < 1:
+        raise BenchError(f"pll_lf's inner node reads {inner_re:+.4g}{inner_im:+.4g}j of the 1 V on vctrl")
+    omega = 2 * math.pi * frequency
+    rest = (current_im - omega * c1 * inner_re) / omega
+    if not 1e-14 < rest < 1e-11:
+        raise BenchError(f"the capacitance on vctrl less C1's branch reads {rest:.4g} F")
+    return rest
+
+
+def vctrl_capacitance(here, levels, preset, c1):
+    """Whole capacitance on vctrl less C1's branch, small signal at V_mid: pll_lf, pll_cp enabled with no UP or
+    DN pulse, pll_vforce with every forcing gate off, and pll_osc at the nominal band."""
+    vdd = here["vdd"]
+    band, code = preset["band"], preset["icp"]
+    controls = {"pd": 0, "cp_en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1, "frc_mid": 0, "frc_lo": 0, "frc_hi": 0}
+    controls |= {f"icp{bit}": (code >> bit) & 1 for bit in range(5)}
+    controls |= {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
+    lines = ["* whole capacitance on vctrl", spice.header(),
+             spice.netlist(["pll_bias", "pll_cp", "pll_lf", "pll_vforce", "pll_vco", "pll_bank"]),
+             spice.include("spice/pll_osc.spice", "build/spice/pll_coil.spice"),
+             f"vsupply vdd 0 {vdd}",
+             *(f"v{name} {name}_src 0 {vdd * level}\nr{name} {name}_src {name} 1k" for name, level in controls.items()),
+             "xbias vdd 0 pd ib_cp ib_vf ib_div ib_osc pll_bias",
+             "xdiv_load ib_div ib_div 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1",
+             "xcp vdd 0 ib_cp cp_en up upb dn dnb icp4 icp3 icp2 icp1 icp0 vctrl pll_cp",
+             "xvf vdd 0 ib_vf frc_mid frc_lo frc_hi vctrl pll_vforce",
+             "xlf vctrl 0 pll_lf",
+             "xosc vdd 0 ib_osc vctrl outp outn band4 band3 band2 band1 band0 pll_osc",
+             *capacitance_probe(levels["v_mid"])]
+    found = spice.measures(spice.run("\n".join(lines), spice.workdir("model_vctrl"), "vctrl"))
+    return rest_capacitance(found, c1)
+
+
+def whole_c2(blocks):
+    """The model's C2: the whole capacitance on vctrl less C1's branch."""
+    value = blocks.get("vctrl_c2")
+    if not isinstance(value, float) or not 1e-14 < value < 1e-11:
+        raise BenchError(f"the blocks hold no capacitance on vctrl (vctrl_c2 = {value!r})")
+    return value
 
 
 # DIVIDER DELAY
@@ -295,6 +364,7 @@ def measure_blocks(here):
     preset = nominal(blocks["table"], levels, constants.read())
     blocks["pump"] = timed("pfdcp", pump_blocks, here, levels, preset["icp"])
     blocks["filter"] = timed("filter", filter_values, here)
+    blocks["vctrl_c2"] = timed("vctrl", vctrl_capacitance, here, levels, preset, blocks["filter"]["c1"])
     blocks["delay"] = timed("divider", divider_delay, here)
     blocks["startup"] = timed("bias", bias_startup, here)
     return blocks
@@ -335,7 +405,7 @@ def loop_at(blocks, band, code, vctrl, curve=False):
     """Loop parameters of a band locked at vctrl on pump code `code`."""
     pump, values = blocks["pump"], blocks["filter"]
     arguments = {"kvco": blocks["table"].gain(band, vctrl), "icp": pump_current(pump, code, vctrl),
-                 "kd": detector_gain(pump, code), "r1": values["r1"], "c1": values["c1"], "c2": values["c2"],
+                 "kd": detector_gain(pump, code), "r1": values["r1"], "c1": values["c1"], "c2": whole_c2(blocks),
                  "delay": blocks["delay"], "v_lock": vctrl}
     if curve:
         arguments |= {"offsets": tuple(pump["offsets"]), "charges": tuple(pump["charges"])}
@@ -344,7 +414,9 @@ def loop_at(blocks, band, code, vctrl, curve=False):
 
 def bandwidth(blocks, logic, window_v):
     """Unity-gain frequency and phase margin over every band, every gain reading within two counts of the exact
-    difference, and lock points at V_mid and V_mid +- window_v. K_vco is the band's local gain there."""
+    difference, and lock points at V_mid and V_mid +- window_v. K_vco is the band's local gain there. A reading
+    that fails the trim's range check is judged as the logic leaves it, closed at ICP_DEFAULT with cal_fail, and
+    is listed in failed as well."""
     table, levels = blocks["table"], blocks["levels"]
     v_mid = levels["v_mid"]
     cases, failed = [], []
@@ -353,12 +425,12 @@ def bandwidth(blocks, logic, window_v):
             code = calibration.trim(dn, logic)
             if code is None:
                 failed.append((band, dn))
-                continue
+                code = logic["ICP_DEFAULT"]
             for vctrl in (v_mid - window_v, v_mid, v_mid + window_v):
                 frequency, margin = phase_loop.crossover(loop_at(blocks, band, code, vctrl))
                 cases.append((frequency, margin, band, dn, code, vctrl))
     if not cases:
-        raise BenchError("no band passes the trim's range check")
+        raise BenchError("the band table holds no band")
     return cases, failed
 
 
@@ -370,6 +442,8 @@ def lock_time(blocks, logic, cases):
     before = (RESET_CYCLES + calibration.sequence_cycles(logic) + WINDOW_OVERHEAD * windows) * logic_period
     before += max(0.0, blocks["startup"] - logic["POWERUP_CYCLES"] * logic_period)
 
+    # A case whose trim fails ends in cal_fail and never asserts lock, so it has no lock time and only the
+    # trimmed cases are timed. The own row on search_trim_fails holds the others at 0.
     trimmed = [case for case in cases if case["icp"] is not None]
     if not trimmed:
         raise BenchError("no case of the sweep passes the trim")
@@ -380,7 +454,7 @@ def lock_time(blocks, logic, cases):
         params = phase_loop.Loop(kvco=case["table"].gain(case["band"], case["vctrl"]),
                                  icp=pump_current(blocks["pump"], case["icp"], case["vctrl"]),
                                  kd=detector_gain(blocks["pump"], case["icp"]), r1=blocks["filter"]["r1"],
-                                 c1=blocks["filter"]["c1"], c2=blocks["filter"]["c2"], delay=blocks["delay"],
+                                 c1=blocks["filter"]["c1"], c2=whole_c2(blocks), delay=blocks["delay"],
                                  v_lock=case["vctrl"])
         for phase in ACQUIRE_PHASES:
             count = phase_loop.lock_windows(params, v_mid, phase * params.t_ref, 2 * logic["LOCK_WINDOW"],
@@ -406,7 +480,10 @@ def evaluate(blocks, k_t=None):
     result |= {"band": preset["band"], "icp": preset["icp"], "dn": preset["dn"], "vctrl_lock": preset["vctrl"],
                "trimmed": int(preset["trimmed"]), "kd": params.kd, "icp_ua": params.icp * 1e6,
                "kvco_mhz_per_v": params.kvco / 1e6, "r1_kohm": params.r1 / 1e3, "c1_pf": params.c1 * 1e12,
-               "c2_pf": params.c2 * 1e12, "v_lo": v_lo, "v_mid": v_mid, "v_hi": v_hi,
+               "c2_pf": blocks["filter"]["c2"] * 1e12, "vctrl_c2_pf": params.c2 * 1e12,
+               "vctrl_others_pf": (params.c2 - blocks["filter"]["c2"]) * 1e12,
+               "c1_over_vctrl_c2": params.c1 / params.c2,
+               "v_lo": v_lo, "v_mid": v_mid, "v_hi": v_hi,
                "divider_delay_ps": blocks["delay"] * 1e12, "bias_startup_ns": blocks["startup"] * 1e9}
     frequency, margin = phase_loop.crossover(params)
     result |= {"bw_nominal_mhz": frequency / 1e6, "pm_nominal_deg": margin,
@@ -420,7 +497,7 @@ def evaluate(blocks, k_t=None):
                "search_bands": len({case["band"] for case in cases}),
                "search_trim_fails": sum(case["icp"] is None for case in cases)}
 
-    # bandwidth over every band after trim
+    # bandwidth over every band as the logic leaves it
     loops, failed = bandwidth(blocks, logic, result["window_v"])
     result |= {"bw_min_mhz": min(case[0] for case in loops) / 1e6, "bw_max_mhz": max(case[0] for case in loops) / 1e6,
                "pm_min_deg": min(case[1] for case in loops), "trim_fail_readings": len(failed)}

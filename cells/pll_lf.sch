@@ -24,7 +24,7 @@ T {C1} 300 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1A model=cap_cmim w=27.03u l=27.03u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l11 lab=c1}
 C {lab_pin.sym} 300 30 0 0 {name=l12 lab=vss}
-T {twelve C2 units, so C1/C2 = 12 at every corner} 360 -20 0 0 0.15 0.15 {}
+T {twelve units of 1.10 pF, twelve times the whole C2 on vctrl at typical} 360 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 450 0 0 0 {name=C1B model=cap_cmim w=27.03u l=27.03u m=1 spiceprefix=X}
 C {lab_pin.sym} 450 -30 0 0 {name=l13 lab=c1}
 C {lab_pin.sym} 450 30 0 0 {name=l14 lab=vss}
@@ -59,7 +59,7 @@ C {sg13g2_pr/cap_cmim.sym} 1050 160 0 0 {name=C1L model=cap_cmim w=27.03u l=27.0
 C {lab_pin.sym} 1050 130 0 0 {name=l33 lab=c1}
 C {lab_pin.sym} 1050 190 0 0 {name=l34 lab=vss}
 T {C2} 300 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C2 model=cap_cmim w=27.03u l=27.03u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C2 model=cap_cmim w=21.1u l=21.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 470 0 0 {name=l35 lab=vctrl}
 C {lab_pin.sym} 300 530 0 0 {name=l36 lab=vss}
-T {one unit, 1.10 pF at typical} 360 480 0 0 0.15 0.15 {}
+T {0.69 pF, C1/12 at typical less the 0.41 pF that pll_cp, pll_vforce and the varactors add on vctrl} 360 480 0 0 0.15 0.15 {}

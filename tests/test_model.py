@@ -244,7 +244,7 @@ def blocks_for_bandwidth():
     levels = {"v_lo": 0.45, "v_mid": 0.6, "v_hi": 0.75}
     rows = [[5.9e9 - 45e6 * band + 84e6 * share for share in (0.0, 0.5, 1.0)] for band in range(32)]
     return {"levels": levels, "table": BandTable([0.45, 0.6, 0.75], rows), "pump": pump_blocks(),
-            "filter": {"r1": 21.8e3, "c1": 13.2e-12, "c2": 1.1e-12}, "delay": 0.0}
+            "filter": {"r1": 21.8e3, "c1": 13.2e-12, "c2": 0.7e-12}, "vctrl_c2": 1.1e-12, "delay": 0.0}
 
 
 def test_bandwidth_extremes_come_from_the_worst_readings():
@@ -272,7 +272,8 @@ def test_evaluate_gives_every_figure_and_the_preset():
     result = model_bench.evaluate(blocks)
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "window_v", "lock_time_us", "band", "icp", "dn",
                  "vctrl_lock", "kd", "icp_ua", "kvco_mhz_per_v", "r1_kohm", "c1_pf", "c2_pf", "v_lo", "v_mid", "v_hi",
-                 "bias_startup_ns", "settle_cycles", "cpu_s"):
+                 "bias_startup_ns", "settle_cycles", "cpu_s", "vctrl_c2_pf", "vctrl_others_pf", "c1_over_vctrl_c2",
+                 "trim_fail_readings", "search_trim_fails"):
         assert np.isfinite(result[name]), name
     preset = result["preset"]
     assert set(preset) == {"band", "icp", "vctrl", "c1", "kvco", "params"}
@@ -303,3 +304,98 @@ def test_a_smaller_gain_constant_lowers_every_bandwidth():
     own, smaller = results
     assert smaller["bw_max_mhz"] < own["bw_max_mhz"] and smaller["bw_min_mhz"] < own["bw_min_mhz"]
     assert smaller["icp"] < own["icp"]
+
+
+# BANDS AS THE LOGIC LEAVES THEM
+def blocks_with_weak_bands(weak=()):
+    """blocks_for_bandwidth with the bands in weak at 8/34.4 of the gain, so that their gain count reads about 8,
+    below DN_MIN. Every band keeps its frequency at V_mid."""
+    blocks = blocks_for_bandwidth()
+    rows = []
+    for band in range(32):
+        slope = 84e6 / 0.3 * (8 / 34.4 if band in weak else 1.0)
+        rows.append([5.942e9 - 45e6 * band + slope * (level - 0.6) for level in (0.45, 0.6, 0.75)])
+    blocks["table"] = BandTable([0.45, 0.6, 0.75], rows)
+    offsets = [-1.2e-9, -0.1e-9, 0.0, 0.1e-9, 1.2e-9]
+    blocks["pump"] |= {"offsets": offsets, "charges": [70e-6 * offset for offset in offsets]}
+    blocks |= {"startup": 500e-9, "cpu_s": {}}
+    return blocks
+
+
+@pytest.mark.parametrize("weak", [(0, 1, 2, 3), (19, 20, 21, 22)])
+def test_failed_trims_close_at_the_default_code(weak):
+    logic = model_bench.constants.read()
+    healthy = model_bench.evaluate(blocks_with_weak_bands())
+    blocks = blocks_with_weak_bands(weak)
+    result = model_bench.evaluate(blocks)
+    assert healthy["trim_fail_readings"] == 0 and healthy["search_trim_fails"] == 0
+    assert result["trim_fail_readings"] == 4 * 4
+    for band in weak:
+        counts = model_bench.calibration.worst_gain_counts(blocks["table"], band, 0.45, 0.75, logic)
+        assert max(counts) < logic["DN_MIN"]
+
+    # the weakest loops are the weak bands closed at ICP_DEFAULT
+    v_mid, window = 0.6, result["window_v"]
+    weakest = [phase_loop.crossover(model_bench.loop_at(blocks, band, logic["ICP_DEFAULT"], vctrl))
+               for band in weak for vctrl in (v_mid - window, v_mid, v_mid + window)]
+    assert result["bw_min_mhz"] == pytest.approx(min(case[0] for case in weakest) / 1e6, rel=1e-9)
+    assert result["pm_min_deg"] == pytest.approx(min(case[1] for case in weakest), rel=1e-9)
+    assert result["bw_min_mhz"] < 0.5 * healthy["bw_min_mhz"]
+    assert result["pm_min_deg"] < healthy["pm_min_deg"] - 5
+
+    # with the nominal band among them, the preset is the untrimmed default too
+    if healthy["band"] in weak:
+        assert (result["trimmed"], result["icp"]) == (0, logic["ICP_DEFAULT"])
+        assert result["search_trim_fails"] > 0
+    else:
+        assert (result["trimmed"], result["search_trim_fails"]) == (1, 0)
+
+
+# WHOLE CAPACITANCE ON VCTRL
+def probe_reading(c2, extra, conductance=0.0, r1=21.8e3, c1=13.2e-12, frequency=model_bench.VCTRL_FREQUENCY):
+    """What the probe prints for pll_lf's R1, C1 and C2 with a capacitance and a conductance beside them."""
+    s = 2j * np.pi * frequency
+    inner = 1 / (1 + s * r1 * c1)
+    current = s * c1 * inner + s * (c2 + extra) + conductance
+    return {"current_re": current.real, "current_im": current.imag, "inner_re": inner.real, "inner_im": inner.imag}
+
+
+@pytest.mark.parametrize("extra, conductance", [(0.0, 0.0), (0.4e-12, 0.0), (0.25e-12, 2e-6)])
+def test_rest_capacitance_known_answer(extra, conductance):
+    found = probe_reading(0.7e-12, extra, conductance)
+    assert model_bench.rest_capacitance(found, 13.2e-12) == pytest.approx(0.7e-12 + extra, rel=1e-6)
+
+
+def test_capacitance_probe_reads_an_ideal_capacitor(tmp_path):
+    """The probe's cards in ngspice on an ideal stand-in of pll_lf with 0.4 pF more on the node."""
+    lines = ["* ideal filter", ".subckt pll_lf vctrl vss", "r1 vctrl c1 21.8k", "c1 c1 vss 13.2p",
+             "c2 vctrl vss 0.7p", ".ends", "xlf vctrl 0 pll_lf", "cextra vctrl 0 0.4p", "gleak vctrl 0 vctrl 0 2u",
+             *model_bench.capacitance_probe(0.6)]
+    found = model_bench.spice.measures(model_bench.spice.run("\n".join(lines), tmp_path, "probe"))
+    assert model_bench.rest_capacitance(found, 13.2e-12) == pytest.approx(1.1e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("change", [{"current_im": None}, {"inner_re": float("nan")},
+                                    {"inner_re": 0.0, "inner_im": 0.0}, {"current_im": -1e-6}, {"c1": None},
+                                    {"c1": 1e-9}])
+def test_rest_capacitance_refuses_a_garbled_reading(change):
+    found = probe_reading(0.7e-12, 0.4e-12)
+    c1 = change.pop("c1", 13.2e-12)
+    for name, value in change.items():
+        if value is None:
+            del found[name]
+        else:
+            found[name] = value
+    with pytest.raises(model_bench.BenchError):
+        model_bench.rest_capacitance(found, c1)
+
+
+def test_loop_without_the_vctrl_capacitance_fails():
+    blocks = blocks_for_bandwidth()
+    assert model_bench.loop_at(blocks, 16, 9, 0.6).c2 == 1.1e-12
+    del blocks["vctrl_c2"]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.loop_at(blocks, 16, 9, 0.6)
+    blocks["vctrl_c2"] = float("nan")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.loop_at(blocks, 16, 9, 0.6)
