@@ -447,8 +447,8 @@ Calibrated loop, away from the corners
 
 The edition that met every row of the specification's table was read again as at a design review, with a clean
 clone's CI run, single-block decks and pfdcp's own functions run at the crossing ss, -40 C, 1.14 V with wcs passives.
-The rows below are the ones mended here. R4-2 to R4-5 and R4-8 of the same review concern the benches, the model and
-the logic, and stand open in signoff/pending or the rows of the review's limits file until they are built. Figures in
+The rows below are the ones mended here. R4-3, R4-4 and R4-8 of the same review concern the benches and the logic,
+and stand open in signoff/pending or the rows of the review's limits file until they are built. Figures in
 the failing cases are the review's; those in the last two columns are ours, from the schematic blocks with the
 extracted bank.
 
@@ -478,6 +478,30 @@ extracted bank.
        buffers of pll_core, the CI run of commit 41a49b4 read 8.3 to 32.5 ps over the ten samples there and 14.7,
        14.7 and 11.8 ps nominal at tt, slow and fast. The error by term comes from `make cp-terms`. tests/test_pfdcp.py holds
        the far lock points. The pump's note on its static error at the cold crossing has the attempts.
+   * - R4-2
+     - The model bench dropped every gain count that failed the trim's range check, so with four bands' counts cut to
+       about 8 bw_low, bw_high, phase_margin and lock_time read exactly as for a healthy table, also with the nominal
+       band untrimmed.
+     - Serious
+     - Every band is judged as the logic leaves it. A failing count closes the loop at icp 9 (ICP_DEFAULT, with
+       cal_fail), and bw_min_mhz, bw_max_mhz and pm_min_deg take that case. The failed readings are counted in
+       trim_fail_readings, and the search sweep's in search_trim_fails. A failed trim never asserts lock, so the lock
+       time keeps the trimmed outcomes and the row on search_trim_fails holds the others at 0.
+     - Own rows trim_readings and search_trims (0 and 0 at tt, slow and fast, `signoff sim signoff/pll.toml model
+       --corner C`, schematic blocks, the rows judged at tt and fast). test_failed_trims_close_at_the_default_code in tests/test_model.py, with four
+       weak bands (gain counts 7 to 10), the nominal band among them in one variant: bw_min 0.67 MHz and pm_min 44.3 deg
+       against 1.94 MHz and 56.6 deg on the healthy table. The note on gain counts that fail the trim.
+   * - R4-5
+     - The model's C2 was pll_lf's alone and left out 0.18 to 0.31 pF of the varactors, pll_vforce and pll_cp on vctrl
+       (16 to 31 %), about 3 deg of phase margin at slow.
+     - Minor
+     - An AC run of the model bench at 2 MHz reads the whole capacitance on vctrl less C1's branch, with pll_cp enabled
+       and idle, pll_vforce off and pll_osc at the nominal band, and the model takes it as C2. The others read 0.411,
+       0.400 and 0.430 pF at tt, slow and fast. pll_lf's own C2 is cut to 0.691 pF at tt (cap_cmim of 21.1 um), so
+       the whole is C1/12.00 at tt, C1/12.55 at slow and C1/11.30 at fast.
+     - Rows phase_margin (55.37, 54.73 and 54.00 deg), bw_low and bw_high, `signoff sim signoff/pll.toml model
+       --corner C`, schematic blocks. tests/test_model.py reads an ideal capacitor back within 1 % through the probe's
+       cards in ngspice and refuses a garbled reading. The note on the whole capacitance on vctrl has the attempts.
    * - R4-6
      - The coil's R_s was 4.16 ohm at every temperature. With 1.30 times R_s at 105 C band 31 swings 0.33 V a side at
        slow, below the 0.4 V a side at which the divider bench proved pll_div2.

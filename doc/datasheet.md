@@ -109,13 +109,18 @@ The loop model (model/loop.py, model/calibration.py) takes its parameters from b
 corner, made by the bench itself: the band table of every band at V_lo, V_mid - 0.15 V, V_mid, V_mid + 0.15 V and V_hi
 in two transients run side by side, the pump's up and down currents at every code, the detector and pump's net charge against offset
 out to 1.2 ns at the nominal code and their slope at the lock point at codes 0 and 31, V_lo, V_mid and V_hi of
-pll_vforce, R1, C1 and C2 of pll_lf, the dividers' delay, and the start-up of pll_bias and of the oscillator's filtered
-tail. It runs pll_ctrl's own sequence with
-the constants read from rtl/pll_ctrl_pkg.sv and the counts quantised as the logic counts them. Bandwidth is the
+pll_vforce, R1, C1 and C2 of pll_lf, the whole capacitance on vctrl, the dividers' delay, and the start-up of pll_bias and
+of the oscillator's filtered tail. The model's C2 is the whole capacitance on vctrl less C1's branch, read by an AC run
+at 2 MHz at V_mid with pll_lf, pll_cp enabled and idle, pll_vforce off and pll_osc at the nominal band. pll_cp,
+pll_vforce and the varactors add 0.411, 0.400 and 0.430 pF there at tt, slow and fast, so pll_lf's own C2 is a 0.691 pF
+cap_cmim at tt and the whole is C1/12.00, C1/12.55 and C1/11.30 (`signoff sim signoff/pll.toml model --corner C`,
+schematic blocks). It runs pll_ctrl's own sequence with the constants read from rtl/pll_ctrl_pkg.sv and the counts quantised as the logic counts them. Bandwidth is the
 open-loop unity-gain frequency, with the detector's half-period sampling delay and the dividers' delay in the loop.
-The bandwidth rows take every band after the trim, every gain count within two of the exact difference, and lock
-points at V_mid and V_mid +/- window_v, with the band's local K_vco there. The local gain comes from one varactor
-shape fitted over all 32 bands, which agrees with the tuning curves at typical (the note on the model's design). The
+The bandwidth rows take every band as the logic leaves it, every gain count within two of the exact difference, and
+lock points at V_mid and V_mid +/- window_v, with the band's local K_vco there. A gain count outside the trim's range
+is judged closed at icp 9, as the logic leaves it with cal_fail, and is counted in trim_fail_readings. Such a case never
+asserts lock, so the lock time takes the trimmed outcomes alone, and own rows hold trim_fail_readings and the search
+sweep's search_trim_fails at 0. The local gain comes from one varactor shape fitted over all 32 bands, which agrees with the tuning curves at typical (the note on the model's design). The
 search window sweeps the target through a band step, sixteen count phases a window and the bank's capacitance by
 +/-10 %. The lock time adds the sequence as the logic bench logs it, the bias start-up and the acquisition of the
 worst residual.

@@ -38,7 +38,7 @@ The cap_cmim spread moves the bank's share of the tank capacitance by ±10 %. Th
 | Figure | How it is taken |
 |---|---|
 | window_v | largest \|vctrl_lock − V_mid\| over the table moved through ±1.5 % in 61 steps (about three band steps), the bank's share at −10 %, 0 and +10 %, and every count reading |
-| bw_min_mhz, bw_max_mhz, pm_min_deg | every band as if the search had chosen it, every Δn within two counts of the exact difference that passes the trim, lock points at V_mid and V_mid ± window_v with K_vco the band's local gain there, I_cp the mean of the code's up and down currents there, and K_d interpolated in code between the codes measured |
+| bw_min_mhz, bw_max_mhz, pm_min_deg | every band as if the search had chosen it, every Δn within two counts of the exact difference, each at its trimmed code or, where the trim's range check fails, at icp 9 as the logic leaves it (counted in trim_fail_readings), lock points at V_mid and V_mid ± window_v with K_vco the band's local gain there, I_cp the mean of the code's up and down currents there, and K_d interpolated in code between the codes measured |
 | lock_time_us | reset synchroniser, the sequence's own cycles with 8 cycles of handshake per window, any part of the bias start-up beyond the power-up wait, and the lock windows that the sampled loop needs after closing at V_mid, for the sweep's largest residual on each side and four phases at closing |
 | settle_cycles | the sampled loop at the nominal target's band, code and lock point, with the measured charge curve, for a 1 ns step |
 
@@ -50,6 +50,7 @@ The cap_cmim spread moves the bank's share of the tank capacitance by ±10 %. Th
 | pll_osc with its divider and buffer loads, one transient (vco bench sweep) | every band at five control voltages evenly spaced from V_lo to V_hi, and at the lock window's edges where those lie more than 50 mV beyond them |
 | detector and pump bench | up and down currents of every code at V_mid and V_mid ± 0.15 V, the charge against offset out to ±1.2 ns at the nominal code, and the slope at the lock point over I_cp at codes 0, 31 and the nominal code |
 | pll_lf, AC at 100 kHz | R1, C1 and C2 at the corner |
+| pll_lf, pll_cp enabled and idle, pll_vforce off and pll_osc at the nominal band, AC at 2 MHz at V_mid | the whole capacitance on vctrl less C1's branch, the model's C2 |
 | pll_div2, pll_div16 and the detector's input buffer, with the clk_out pll_cml2cmos as load, driven at 5.0 GHz and 0.4 V a side through 50 Ω | latency from a tank crossing to the feedback edge, traced stage by stage |
 | pll_bias with its input diodes, pd falling | time until every output stays within 1 % of its final current |
 
