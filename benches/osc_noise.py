@@ -79,16 +79,16 @@ def probe_cells(vco_text, osc_text):
 
 
 def base(here, band, vctrl):
-    """pll_osc with its bias and loads, band bits and vctrl each through 1 kohm."""
+    """pll_osc with its bias and loads, band bits through 1 kohm and vctrl loaded as in pll_core."""
     vdd = here["vdd"]
     if not 0 <= band < vco.BANDS or not 0 < vctrl < vdd:
         raise NoiseBenchError(f"no lock point at band {band}, vctrl {vctrl} V")
-    lines = [spice.header(), spice.netlist(vco.CELLS), spice.include(*vco.INCLUDES),
+    lines = [spice.header(), spice.netlist(vco.CELLS + vco.LOAD_CELLS), spice.include(*vco.INCLUDES),
              probe_cells(_cell_text("pll_vco"), (spice.ROOT / "spice/pll_osc.spice").read_text()),
              f"vsupply vdd 0 {vdd}", vco.bias()]
     for bit in range(5):
         lines += [f"vband{bit} drive{bit} 0 {vdd * ((band >> bit) & 1):.4f}", f"rband{bit} drive{bit} band{bit} 1k"]
-    lines += [f"vforce force 0 {vctrl:.5f}", "rforce force vctrl 1k",
+    lines += [vco.control(f"{vctrl:.5f}", vdd),
               f"xosc vdd 0 ib_osc vctrl outp outn band4 band3 band2 band1 band0 {' '.join(EXPOSED)} osc_noise_osc",
               vco.loads()]
     return lines
@@ -339,11 +339,12 @@ def device_path(name):
 
 
 def group_of(path):
-    """Group of an oscillator device; None for the testbench's own sources and resistors."""
+    """Group of an oscillator device; None for the testbench's own sources and resistors, and for the blocks on
+    vctrl, whose noise the loop's own sources carry."""
     for name, pattern in GROUPS:
         if re.search(pattern, path):
             return name
-    if "." not in path:
+    if "." not in path or path.split(".")[0] in vco.LOADS:
         return None
     raise NoiseBenchError(f"device {path} belongs to no group")
 

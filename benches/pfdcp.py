@@ -588,7 +588,7 @@ def _dc_run(here, codes, levels):
 # OSCILLATOR GAIN
 GUESS_BAND = 10             # first guess of the band nearest 5.0 GHz
 PROBE_BAND = 14             # gives the band step
-RETUNE = 8e-9               # vctrl step of 2 OSC_DELTA through the forcing resistance
+RETUNE = 8e-9               # vctrl step of 2 OSC_DELTA through the vco bench's choke
 BAND_RUNS = 4
 
 
@@ -612,7 +612,7 @@ def _osc_segments(vdd, runs):
 def _osc_run(here, runs, name):
     vdd = here["vdd"]
     segments = _osc_segments(vdd, runs)
-    body = ["* pfdcp oscillator gain", spice.header(), spice.netlist(OSC_CELLS),
+    body = ["* pfdcp oscillator gain", spice.header(), spice.netlist(OSC_CELLS + vco.LOAD_CELLS),
             spice.include("spice/pll_osc.spice", "build/spice/pll_coil.spice"),
             "vsupply vdd 0 {vdd}", vco.bias(), vco.stimulus(segments, vdd),
             "xosc vdd 0 ib_osc vctrl outp outn band4 band3 band2 band1 band0 pll_osc", vco.loads(),

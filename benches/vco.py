@@ -26,7 +26,12 @@ PUSH_STOP = 22.5e-9    # room for 64 periods down to 4.5 GHz
 PUSH_STEP_TIME = 4e-12
 
 CELLS = ["pll_bias", "pll_vco", "pll_bank", "pll_div2", "pll_cml2cmos"]
+LOAD_CELLS = ["pll_lf", "pll_cp", "pll_vforce"]
+LOADS = ("xlf", "xcp", "xvf")   # their instances on vctrl
 INCLUDES = ["spice/pll_osc.spice", "build/spice/pll_coil.spice"]
+CHOKE = 0.5e-6         # H from the forcing source to vctrl
+DAMPING = 300          # ohm across the choke
+PUMP_CODE = 9          # the logic's default pump code
 
 
 def gray(count):
@@ -79,15 +84,36 @@ def pwl(points):
 
 
 def stimulus(segments, vdd):
-    """Band bits through 1 kohm and vctrl through the 5 kohm of the forcing switches."""
+    """Band bits through 1 kohm, and vctrl through the choke with pll_core's blocks on it."""
     lines = []
     for bit in range(5):
         points = [(switch, vdd * ((band >> bit) & 1)) for band, _, switch, _, _ in segments]
         lines.append(f"vband{bit} drive{bit} 0 {pwl(points)}")
         lines.append(f"rband{bit} drive{bit} band{bit} 1k")
     points = [(switch, level) for _, level, switch, _, _ in segments]
-    lines.append(f"vforce force 0 {pwl(points)}")
-    lines.append("rforce force vctrl 5k")
+    lines.append(control(pwl(points), vdd))
+    return "\n".join(lines)
+
+
+def control(source, supply):
+    """vctrl as pll_core loads it (the loop filter, the pump's output with the pump disabled and pll_vforce with
+    its gates off), set by a source through a choke.
+
+    The filter's C1 hangs behind R1 (288 ns), so a forcing resistor of any size leaves the level short of its
+    value for microseconds after a step. The choke carries C1's charging current with no drop, and at the
+    tank's frequencies it and its damping resistor stand far above the impedance of C2 and the pump's input.
+    """
+    lines = [f"vforce force 0 {source}", f"lforce force vctrl {CHOKE:g}", f"rforce force vctrl {DAMPING:g}",
+             "xlf vctrl 0 pll_lf"]
+
+    # pump disabled, at the default code
+    lines += ["vcp_en cp_en 0 0", "vup up 0 0", f"vupb upb 0 {supply:.4f}", "vdn dn 0 0", f"vdnb dnb 0 {supply:.4f}"]
+    lines += [f"vicp{bit} icp{bit} 0 {supply * ((PUMP_CODE >> bit) & 1):.4f}" for bit in range(5)]
+    lines.append("xcp vdd 0 ib_cp cp_en up upb dn dnb icp4 icp3 icp2 icp1 icp0 vctrl pll_cp")
+
+    # forcing gates off
+    lines += ["vfrc_mid frc_mid 0 0", "vfrc_lo frc_lo 0 0", "vfrc_hi frc_hi 0 0",
+              "xvf vdd 0 ib_vf frc_mid frc_lo frc_hi vctrl pll_vforce"]
     return "\n".join(lines)
 
 
@@ -101,12 +127,10 @@ def loads():
 
 
 def bias():
-    """The bias cell, with its unused outputs run into resistors near their diode voltage."""
+    """The bias cell. ib_cp and ib_vf feed the pump and pll_vforce of control()."""
     return "\n".join([
         "vpd pd 0 0",
         "xbias vdd 0 pd ib_cp ib_vf ib_div ib_osc pll_bias",
-        "rcp ib_cp 0 45k",
-        "rvf ib_vf 0 45k",
     ])
 
 
@@ -121,7 +145,8 @@ def measure_cards(segments):
 
 def head(title):
     """Title, corner, cells, supply and bias: the opening of every pll_osc deck."""
-    return [f"* {title}", spice.header(), spice.netlist(CELLS), spice.include(*INCLUDES), "vsupply vdd 0 {vdd}", bias()]
+    return [f"* {title}", spice.header(), spice.netlist(CELLS + LOAD_CELLS), spice.include(*INCLUDES),
+            "vsupply vdd 0 {vdd}", bias()]
 
 
 def deck(here, bands=range(BANDS), levels=None):
@@ -184,7 +209,7 @@ def swings(found, segments):
 # The band table and both kick trains carry one measure a node pair of their sg13_lv devices. The band table is
 # read from the end of its start-up, because the off-balance initial condition that starts it throws every node far
 # past anything the circuit can reach. The pushing runs are left out, since they hold the supply 30 mV outside the
-# corner's.
+# corner's. The blocks that load vctrl are left out too, as their own benches judge them.
 OSCILLATOR = "xosc."
 DIVIDER = "xdiv."
 
@@ -193,7 +218,7 @@ class Stress:
     """The node pairs of a deck's thin-oxide devices, and the worst of them over the runs read so far."""
 
     def __init__(self, text):
-        self.found = oxide.devices(text, spice.ROOT)
+        self.found = [device for device in oxide.devices(text, spice.ROOT) if device.path.split(".")[0] not in LOADS]
         self.spans = oxide.pairs(self.found)
         self.worst = {}
 
@@ -277,7 +302,7 @@ def pushing_deck(here, band, supply):
     lines = [
         "* pll_osc supply pushing",
         spice.header(),
-        spice.netlist(CELLS),
+        spice.netlist(CELLS + LOAD_CELLS),
         spice.include(*INCLUDES),
         f"vsupply vdd 0 {supply:.4f}",
         bias(),
@@ -286,8 +311,7 @@ def pushing_deck(here, band, supply):
         lines.append(f"vband{bit} drive{bit} 0 {supply * ((band >> bit) & 1):.4f}")
         lines.append(f"rband{bit} drive{bit} band{bit} 1k")
     lines += [
-        f"vforce force 0 {here['vdd'] / 2:.4f}",
-        "rforce force vctrl 5k",
+        control(f"{here['vdd'] / 2:.4f}", supply),
         "xosc vdd 0 ib_osc vctrl outp outn band4 band3 band2 band1 band0 pll_osc",
         loads(),
         f".ic v(outp)={0.55 * supply:.3f} v(outn)={0.25 * supply:.3f}",

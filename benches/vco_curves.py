@@ -47,7 +47,7 @@ def deck(here):
         lines.append(f"vband{bit} drive{bit} 0 {vco.pwl(points)}")
         lines.append(f"rband{bit} drive{bit} band{bit} 1k")
     ramp = " ".join(f"{time:.4e} {value:.4f}" for time, value in control)
-    lines += [f"vforce force 0 pwl({ramp})", "rforce force vctrl 5k"]
+    lines.append(vco.control(f"pwl({ramp})", vdd))
     stop = plan[-1][3]
     text = "\n".join([
         *vco.head("pll_osc tuning curves"),

@@ -100,8 +100,7 @@ def deck(here, band, level):
         lines.append(f"vband{bit} drive{bit} 0 {vdd * ((band >> bit) & 1):.4f}")
         lines.append(f"rband{bit} drive{bit} band{bit} 1k")
     lines += [
-        f"vforce force 0 {level:.4f}",
-        "rforce force vctrl 5k",
+        vco.control(f"{level:.4f}", vdd),
         "xosc vdd 0 ib_osc vctrl outp outn band4 band3 band2 band1 band0 pll_osc",
         vco.loads(),
         f"ikick outn outp pulse(0 {current:.6e} {KICK_AT:.4e} 1e-12 1e-12 {KICK_WIDTH - 1e-12:.4e} 1)",
@@ -253,8 +252,7 @@ def train_deck(here, level, bands=range(vco.BANDS)):
         lines.append(f"vband{bit} drive{bit} 0 {vco.pwl(points)}")
         lines.append(f"rband{bit} drive{bit} band{bit} 1k")
     lines += [
-        f"vforce force 0 {level:.4f}",
-        "rforce force vctrl 5k",
+        vco.control(f"{level:.4f}", vdd),
         "xosc vdd 0 ib_osc vctrl outp outn band4 band3 band2 band1 band0 pll_osc",
         vco.loads(),
         # A conductance ramped by the control, since an ideal switch's step stops the time step at some corners

@@ -170,6 +170,68 @@ def test_stress_cards_join_an_existing_control_section():
     assert lines.index("run") < lines.index("wrdata x.dat v(p)") < first < lines.index(".endc")
 
 
+def test_stress_leaves_out_the_blocks_on_vctrl():
+    deck = BLOCKS_DECK.replace("xdiv n3 n4 cell", "xdiv n3 n4 cell\nxlf vctrl n5 cell\nxcp vctrl n6 cell\nxvf vctrl n7 cell")
+    stress = vco.Stress(deck)
+    assert {device.path.split(".")[0] for device in stress.found} == {"xosc", "xdiv"}
+    assert not any("vctrl" in pair for pair in stress.spans)
+
+
+# CONTROL VOLTAGE
+def test_control_puts_pll_core_s_blocks_on_vctrl():
+    lines = vco.control("pwl(0 0.45 1e-8 0.75)", 1.2).splitlines()
+    instances = {line.split()[0]: line.split() for line in lines if line.startswith("x")}
+    assert instances["xlf"] == ["xlf", "vctrl", "0", "pll_lf"]
+    assert instances["xcp"][-2:] == ["vctrl", "pll_cp"] and instances["xcp"][3:5] == ["ib_cp", "cp_en"]
+    assert instances["xvf"][-2:] == ["vctrl", "pll_vforce"] and instances["xvf"][3] == "ib_vf"
+    assert "vforce force 0 pwl(0 0.45 1e-8 0.75)" in lines
+    for name in ("vcp_en cp_en", "vup up", "vdn dn", "vfrc_mid frc_mid", "vfrc_lo frc_lo", "vfrc_hi frc_hi"):
+        assert f"{name} 0 0" in lines
+    assert "vupb upb 0 1.2000" in lines and "vdnb dnb 0 1.2000" in lines
+
+
+def test_control_holds_vctrl_through_a_choke_and_its_damping_alone():
+    lines = vco.control("0.6", 1.2).splitlines()
+    paths = [line.split() for line in lines if line[0] in "lr"]
+    assert sorted(path[0][0] for path in paths) == ["l", "r"]
+    assert all(path[1:3] == ["force", "vctrl"] for path in paths)
+
+
+def test_bias_leaves_the_pump_and_forcing_currents_to_their_blocks():
+    assert "ib_cp 0" not in vco.bias() and "ib_vf 0" not in vco.bias()
+
+
+# NETLISTS UNDER SIGNOFF
+@pytest.fixture
+def own_build(tmp_path, monkeypatch):
+    (tmp_path / "build/cells").mkdir(parents=True)
+    for cell in ("pll_vco", "pll_lf"):
+        (tmp_path / f"build/cells/{cell}.spice").write_text(f".subckt {cell} a b\n.ends\n")
+    given = tmp_path / "cells.spice"
+    given.write_text("* the cells of a bench\n.SUBCKT pll_vco vdd vss\n.ends\n.subckt pll_bank a b\n.ends\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    return tmp_path
+
+
+def test_netlist_adds_only_the_schematic_cells_that_signoff_leaves_out(own_build):
+    lines = spice.netlist(["pll_vco", "pll_bank", "pll_lf"]).splitlines()
+    assert lines == [f'.include "{own_build / "cells.spice"}"', f'.include "{own_build / "build/cells/pll_lf.spice"}"']
+
+
+def test_netlist_refuses_a_drawn_cell_that_signoff_leaves_out(own_build):
+    (own_build / "cells.spice").write_text(".subckt pll_vco vdd vss\n.ends\n")
+    with pytest.raises(spice.SimulationError, match="drawn"):
+        spice.netlist(["pll_vco", "pll_bank"])
+
+
+@pytest.mark.parametrize("missing", ["cells.spice", "build/cells/pll_lf.spice"])
+def test_netlist_refuses_a_missing_netlist(own_build, missing):
+    (own_build / missing).unlink()
+    with pytest.raises(spice.SimulationError):
+        spice.netlist(["pll_vco", "pll_lf"])
+
+
 # PRESET FROM THE MODEL
 PRESET = {"band": 15, "icp": 9, "vctrl": 0.62, "c1": 0.621, "kvco": 290e6, "params": {}}
 
