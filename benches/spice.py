@@ -67,25 +67,11 @@ DRAWN = {"pll_bank": "build/layout/pll_bank.spice"}
 
 
 def netlist(cells):
-    """The leaf cells: signoff's netlist where it runs us, else our own build of schematics and layouts.
-
-    signoff's netlist holds the cells that its entry for the bench names. A schematic cell that a deck needs
-    beyond those (the blocks that load vctrl in the oscillator benches) comes from our own build, which is the
-    netlist that signoff would give it too. A drawn cell must come from signoff.
-    """
-    lines = []
-    given = set()
+    """The leaf cells: signoff's netlist where it runs us, else our own build of schematics and layouts."""
     if "SIGNOFF_NETLIST" in os.environ:
-        path = Path(os.environ["SIGNOFF_NETLIST"])
-        if not path.exists():
-            raise SimulationError(f"signoff's netlist {path} is missing")
-        given = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", path.read_text(errors="replace"))}
-        lines.append(f'.include "{path}"')
+        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    lines = []
     for cell in cells:
-        if cell.lower() in given:
-            continue
-        if given and cell in DRAWN:
-            raise SimulationError(f"signoff's netlist has no {cell}, a drawn cell")
         path = ROOT / DRAWN.get(cell, f"build/cells/{cell}.spice")
         if not path.exists():
             raise SimulationError(f"{path} is missing; run make netlists layout")

@@ -201,37 +201,6 @@ def test_bias_leaves_the_pump_and_forcing_currents_to_their_blocks():
     assert "ib_cp 0" not in vco.bias() and "ib_vf 0" not in vco.bias()
 
 
-# NETLISTS UNDER SIGNOFF
-@pytest.fixture
-def own_build(tmp_path, monkeypatch):
-    (tmp_path / "build/cells").mkdir(parents=True)
-    for cell in ("pll_vco", "pll_lf"):
-        (tmp_path / f"build/cells/{cell}.spice").write_text(f".subckt {cell} a b\n.ends\n")
-    given = tmp_path / "cells.spice"
-    given.write_text("* the cells of a bench\n.SUBCKT pll_vco vdd vss\n.ends\n.subckt pll_bank a b\n.ends\n")
-    monkeypatch.setattr(spice, "ROOT", tmp_path)
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
-    return tmp_path
-
-
-def test_netlist_adds_only_the_schematic_cells_that_signoff_leaves_out(own_build):
-    lines = spice.netlist(["pll_vco", "pll_bank", "pll_lf"]).splitlines()
-    assert lines == [f'.include "{own_build / "cells.spice"}"', f'.include "{own_build / "build/cells/pll_lf.spice"}"']
-
-
-def test_netlist_refuses_a_drawn_cell_that_signoff_leaves_out(own_build):
-    (own_build / "cells.spice").write_text(".subckt pll_vco vdd vss\n.ends\n")
-    with pytest.raises(spice.SimulationError, match="drawn"):
-        spice.netlist(["pll_vco", "pll_bank"])
-
-
-@pytest.mark.parametrize("missing", ["cells.spice", "build/cells/pll_lf.spice"])
-def test_netlist_refuses_a_missing_netlist(own_build, missing):
-    (own_build / missing).unlink()
-    with pytest.raises(spice.SimulationError):
-        spice.netlist(["pll_vco", "pll_lf"])
-
-
 # PRESET FROM THE MODEL
 PRESET = {"band": 15, "icp": 9, "vctrl": 0.62, "c1": 0.621, "kvco": 290e6, "params": {}}
 
