@@ -101,7 +101,7 @@ def transient(here, band, vctrl, stop, step, extra=(), initial=(), vectors=("v(o
     lines = ["* pll_osc phase noise transient", *base(here, band, vctrl), *extra,
              # Start the tank off balance, because a symmetric tank sits at its metastable point.
              f".ic {' '.join(conditions)}",
-             ".option klu method=trap",
+             ".option method=trap",
              f".save {' '.join(vectors)}",
              f".tran {step:.4e} {stop:.5e} 0 {step:.4e}",
              ".control", "run", "set wr_vecnames", f"wrdata wave.dat {' '.join(vectors)}", ".endc", ".end", ""]

@@ -617,7 +617,7 @@ def _osc_run(here, runs, name):
             "vsupply vdd 0 {vdd}", vco.bias(), vco.stimulus(segments, vdd),
             "xosc vdd 0 ib_osc vctrl outp outn band4 band3 band2 band1 band0 pll_osc", vco.loads(),
             f".ic v(outp)={0.55 * vdd:.3f} v(outn)={0.25 * vdd:.3f}",
-            ".option klu method=trap", ".save v(outp) v(outn)",
+            ".option method=trap", ".save v(outp) v(outn)",
             f".tran {vco.STEP:.3e} {segments[-1][4]:.4e} 0 {vco.STEP:.3e}", vco.measure_cards(segments), ".end", ""]
     found = spice.measures(spice.run("\n".join(body), spice.workdir(name), "osc"))
     frequencies = {}

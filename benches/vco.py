@@ -160,8 +160,7 @@ def deck(here, bands=range(BANDS), levels=None):
         loads(),
         # Start the tank off balance, because a symmetric tank sits at its metastable point.
         f".ic v(outp)={0.55 * vdd:.3f} v(outn)={0.25 * vdd:.3f}",
-        # KLU takes about a quarter off the CPU of the oscillator decks
-        ".option klu method=trap",
+        ".option method=trap",
         ".save v(outp) v(outn)",
         f".tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
         measure_cards(segments),
@@ -316,7 +315,7 @@ def pushing_deck(here, band, supply):
         "xosc vdd 0 ib_osc vctrl outp outn band4 band3 band2 band1 band0 pll_osc",
         loads(),
         f".ic v(outp)={0.55 * supply:.3f} v(outn)={0.25 * supply:.3f}",
-        ".option klu method=trap",
+        ".option method=trap",
         ".save v(outp) v(outn)",
         f".tran {PUSH_STEP_TIME:.3e} {PUSH_STOP:.4e} 0 {PUSH_STEP_TIME:.3e}",
         f".meas tran first when v(outp)=v(outn) td={PUSH_START:.4e} rise=1",
