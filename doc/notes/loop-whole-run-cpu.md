@@ -23,7 +23,9 @@ stand-in oscillator the model's own K_vco and no divider delay.
   its band sweep split over four transients.
 - The integer mode's settling run is always the whole transistor deck. The probe still prints its prediction.
   The two-run substitute stays behind `--substitute` for a mode whose whole run would take over 30 minutes.
-- KLU in the whole deck and in the oscillator sweeps. It does not pay in pfdcp's smaller decks.
+- KLU in the whole deck. It does not pay in pfdcp's smaller decks, and in the vco bench's deck with vctrl loaded it
+  stopped at tt with a time step too small at 58 ns (`signoff sim signoff/pll.toml vco --corner tt`), which the
+  default solver passes, so the oscillator decks keep the default solver.
 - The whole deck's largest step is 6 ps instead of 5 ps.
 - The bench's time-out is 60 minutes, from the timed runs below.
 
