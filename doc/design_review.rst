@@ -447,10 +447,10 @@ Calibrated loop, away from the corners
 
 The edition that met every row of the specification's table was read again as at a design review, with a clean
 clone's CI run, single-block decks and pfdcp's own functions run at the crossing ss, -40 C, 1.14 V with wcs passives.
-The rows below are the ones mended here. R4-2 to R4-5 and R4-8 of the same review concern the benches, the model and
-the logic, and stand open in signoff/pending or the rows of the review's limits file until they are built. Figures in
-the failing cases are the review's; those in the last two columns are ours, from the schematic blocks with the
-extracted bank.
+The rows below are the ones mended here. R4-2, R4-3, R4-5 and R4-8 of the same review concern the benches, the
+model and the logic, and stand open in signoff/pending or the rows of the review's limits file until they are
+built. Figures in the failing cases are the review's; those in the last two columns are ours, from the schematic
+blocks with the extracted bank.
 
 .. list-table::
    :header-rows: 1
@@ -478,6 +478,22 @@ extracted bank.
        buffers of pll_core, the CI run of commit 41a49b4 read 8.3 to 32.5 ps over the ten samples there and 14.7,
        14.7 and 11.8 ps nominal at tt, slow and fast. The error by term comes from `make cp-terms`. tests/test_pfdcp.py holds
        the far lock points. The pump's note on its static error at the cold crossing has the attempts.
+   * - R4-4
+     - The oscillator benches forced vctrl through 5 kohm with nothing else on it, so the varactors' ripple at the
+       tank's harmonics moved vctrl freely and every band read about 20 MHz above pll_core's (band 10 at tt 5.0007
+       against 4.9804 GHz). The whole deck at tt locked at V_mid + 0.162 V, outside the lock window.
+     - Serious
+     - Every oscillator bench loads vctrl through vco.control() as pll_core does: pll_lf, pll_cp disabled and
+       pll_vforce with its gates off, by instance. The level comes through a 0.5 uH choke with 300 ohm across it,
+       since C1 behind R1 (288 ns) would hold any forcing resistor's level tens of mV short after the band table's
+       18 ns step (-60.7 mV with 5 kohm).
+     - Band 10 at tt with vctrl and C1 preset reads 1.9 MHz above pll_core with the pump disabled at the same 4 ps
+       step, against 13.3 MHz before (scripts compare.py and settle.py under build/work/vctrl). The loop's probe
+       gives probe_model_offset_mhz -1.15 and lock_offset_from_mid_v -0.057 V at tt, and +4.03 MHz and -0.011 V at slow
+       (`SIGNOFF_CORNER=C SIGNOFF_DIR=/work/runs/vctrl_probe_C python3 benches/loop.py --probe-only`). Rows vco_low,
+       vco_high, vco_overlap, divider_drive, oxide_oscillator, dead_bands and dead_bands_cold hold at tt, slow and
+       fast (`signoff sim signoff/pll.toml vco --corner C`). tests/test_benches.py checks the blocks on vctrl and
+       the netlists. Figures in the note on the oscillator benches with vctrl unloaded.
    * - R4-6
      - The coil's R_s was 4.16 ohm at every temperature. With 1.30 times R_s at 105 C band 31 swings 0.33 V a side at
        slow, below the 0.4 V a side at which the divider bench proved pll_div2.

@@ -91,9 +91,10 @@ error less the settling run's static error.
 | CPU of the bench, one core | 1097 s | 1034 s | 1115 s | 1800 s |
 
 The runs are the bench loop of `signoff run signoff/pll.toml` in a clean clone of this edition (CI on 8 cores, with
-K_T = 440 and the extracted bank). The model's band table comes from the vco bench, whose loads differ from
-pll_core's (nothing loads its vctrl, about 20 MHz high; design review FR-4), so the deck's own lock point lies 30 to
-147 mV from V_mid, inside the lock window at every corner and inside the pump's compliance.
+K_T = 440 and the extracted bank). In these runs the model's band table came from the vco bench with only 5 kohm
+on vctrl, which read about 20 MHz above pll_core (design review R4-4), so the deck's own lock point lies 30 to 147 mV
+from V_mid, inside the lock window at every corner and inside the pump's compliance. The oscillator benches now load
+vctrl as pll_core does (see Oscillator), and these figures have not been redone since.
 
 Whole transistor settling runs, taken with `--whole` on the schematic bank while the detector was being changed,
 gave lock errors of 1.57 and 4.79 ps, cycles 10 of 10 and agreement of 12.8 and 11.4 % at tt and fast, in 1605 and
@@ -166,7 +167,8 @@ the lock point of the model's own calibration (band 10, vctrl 0.663 V, 5.01 GHz)
 model/noise.py shapes each source by its closed-loop transfer at the same lock point (N G/(1+G) from the detector,
 1/(1+G) for the oscillator, 2 pi K_vco/s/(1+G) from vctrl), divides by 2 to clk_out, and integrates 10 kHz to 20 MHz.
 Not included: supply noise (see the supply section), correlation between devices, and any corner other than tt.
-The oscillator bench drives vctrl through 1 kohm and the band through 1 kohm, and its loads sit at their DC points.
+The oscillator bench drives the band through 1 kohm and vctrl as the vco bench does, with pll_core's blocks on it
+(their noise is the loop's own sources'), and its loads sit at their DC points.
 
 | Source at clk_out (estimate, schematic blocks with the extracted bank) | rms jitter, 10 kHz to 20 MHz | Budget of the architecture |
 |---|---|---|
@@ -236,7 +238,10 @@ its current to its drain voltage across the compliance range.
 
 The oscillator (pll_vco, pll_bank and the coil in spice/pll_osc.spice) is read by `benches/vco.py`, one transient a
 corner that steps every band across the lock window V_mid +/- 0.15 V, with the tank loaded by pll_div2 and a
-pll_cml2cmos, and a supply step of +/-30 mV at the band nearest 5.0 GHz.
+pll_cml2cmos, and a supply step of +/-30 mV at the band nearest 5.0 GHz. vctrl carries what pll_core puts on it
+(pll_lf, pll_cp with the pump disabled and pll_vforce with its gates off) in every oscillator bench, and each level
+comes from the source through a 0.5 uH choke with 300 ohm across it, which carries C1's charging current without a
+drop (note "Oscillator benches with vctrl unloaded").
 
 | Figure (schematic blocks with the extracted bank, benches/vco.py) | tt | slow | fast | Limit |
 |---|---|---|---|---|
