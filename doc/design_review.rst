@@ -489,8 +489,9 @@ blocks with the extracted bank.
        18 ns step (-60.7 mV with 5 kohm).
      - Band 10 at tt with vctrl and C1 preset reads 1.9 MHz above pll_core with the pump disabled at the same 4 ps
        step, against 13.3 MHz before (scripts compare.py and settle.py under build/work/vctrl). The loop's probe
-       gives probe_model_offset_mhz -1.15 and lock_offset_from_mid_v -0.057 V at tt, and +4.03 MHz and -0.011 V at slow
-       (`SIGNOFF_CORNER=C SIGNOFF_DIR=/work/runs/vctrl_probe_C python3 benches/loop.py --probe-only`). Rows vco_low,
+       gives probe_model_offset_mhz -1.15 and lock_offset_from_mid_v -0.057 V at tt, +4.03 MHz and -0.011 V at
+       slow, -7.58 MHz and +0.019 V at fast (`SIGNOFF_CORNER=C SIGNOFF_DIR=/work/runs/vctrl_probe_C python3
+       benches/loop.py --probe-only`). Rows vco_low,
        vco_high, vco_overlap, divider_drive, oxide_oscillator, dead_bands and dead_bands_cold hold at tt, slow and
        fast (`signoff sim signoff/pll.toml vco --corner C`). tests/test_benches.py checks the blocks on vctrl and
        the netlists. Figures in the note on the oscillator benches with vctrl unloaded.

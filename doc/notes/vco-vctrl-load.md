@@ -102,18 +102,18 @@ runs and the probe of the whole deck, schematic blocks with the extracted bank.
 
 | Figure | tt | slow | fast | CI before (tt / slow / fast) |
 |---|---|---|---|---|
-| Model's band / vctrl | 7 / 0.5389 V | 8 / 0.5720 V | not finished | |
-| probe_model_offset_mhz | -1.15 | +4.03 | not finished | -12.09 at tt |
-| lock_offset_from_mid_v | -0.0572 V | -0.0108 V | not finished | +0.1259 / -0.0117 / +0.0197 V |
-| CPU of the model's block runs | 1233 s | 1270 s | not finished | longest 801 s (fast) |
+| Model's band / vctrl | 7 / 0.5389 V | 8 / 0.5720 V | 5 / 0.6220 V | |
+| probe_model_offset_mhz | -1.15 | +4.03 | -7.58 | -12.09 at tt |
+| lock_offset_from_mid_v | -0.0572 V | -0.0108 V | +0.0193 V | +0.1259 / -0.0117 / +0.0197 V |
+| CPU of the model's block runs | 1233 s | 1270 s | 1509 s | longest 801 s (fast) |
 
-The model's block runs took 1233 s of CPU at tt and 1270 s at slow, against 801 s for the longest run before (fast,
-CI), and the band sweep carries the added blocks. Before the probe the loop bench had spent 21.3 min (tt) and
-21.9 min (slow) of its 30-minute budget, and it chose the two-run substitute at both.
+The model's block runs took 1233, 1270 and 1509 s of CPU at tt, slow and fast, against 801 s for the longest run
+before (fast, CI), and the band sweep carries the added blocks. Before the probe the loop bench had spent 21.3, 21.9 and
+26.3 min of its 30-minute budget at tt, slow and fast, and it chose the two-run substitute at each. The model's
+entry allows 20 minutes of wall time, and its sweep runs two transients side by side.
 
 ## Not run
 
-- The loop's probe at fast had not finished when this was written.
 - No `signoff run`, so neither the loop's settling runs nor the model, pfdcp and crossings benches at any corner. Of
   the changed benches, vco_curves.py, osc_noise.py and vco_kick.py on their own were not run. Their decks were
   built and read back, and the kick trains ran inside the vco bench.
