@@ -447,10 +447,8 @@ Calibrated loop, away from the corners
 
 The edition that met every row of the specification's table was read again as at a design review, with a clean
 clone's CI run, single-block decks and pfdcp's own functions run at the crossing ss, -40 C, 1.14 V with wcs passives.
-The rows below are the ones mended here. R4-3 and R4-4 of the same review concern the benches, and stand open in
-signoff/pending or the rows of the review's limits file until they are built. Figures in
-the failing cases are the review's; those in the last two columns are ours, from the schematic blocks with the
-extracted bank.
+The rows below are the ones mended here. Figures in the failing cases are the review's; those in the last two
+columns are ours, from the schematic blocks with the extracted bank.
 
 .. list-table::
    :header-rows: 1
@@ -491,6 +489,23 @@ extracted bank.
        --corner C`, schematic blocks, the rows judged at tt and fast). test_failed_trims_close_at_the_default_code in tests/test_model.py, with four
        weak bands (gain counts 7 to 10), the nominal band among them in one variant: bw_min 0.67 MHz and pm_min 44.3 deg
        against 1.94 MHz and 56.6 deg on the healthy table. The note on gain counts that fail the trim.
+   * - R4-4
+     - The oscillator benches forced vctrl through 5 kohm with nothing else on it, so the varactors' ripple at the
+       tank's harmonics moved vctrl freely and every band read about 20 MHz above pll_core's (band 10 at tt 5.0007
+       against 4.9804 GHz). The whole deck at tt locked at V_mid + 0.162 V, outside the lock window.
+     - Serious
+     - Every oscillator bench loads vctrl through vco.control() as pll_core does: pll_lf, pll_cp disabled and
+       pll_vforce with its gates off, by instance. The level comes through a 0.5 uH choke with 300 ohm across it,
+       since C1 behind R1 (288 ns) would hold any forcing resistor's level tens of mV short after the band table's
+       18 ns step (-60.7 mV with 5 kohm).
+     - Band 10 at tt with vctrl and C1 preset reads 1.9 MHz above pll_core with the pump disabled at the same 4 ps
+       step, against 13.3 MHz before (scripts compare.py and settle.py under build/work/vctrl). The loop's probe
+       gives probe_model_offset_mhz -1.15 and lock_offset_from_mid_v -0.057 V at tt, +4.03 MHz and -0.011 V at
+       slow, -7.58 MHz and +0.019 V at fast (`SIGNOFF_CORNER=C SIGNOFF_DIR=/work/runs/vctrl_probe_C python3
+       benches/loop.py --probe-only`). Rows vco_low,
+       vco_high, vco_overlap, divider_drive, oxide_oscillator, dead_bands and dead_bands_cold hold at tt, slow and
+       fast (`signoff sim signoff/pll.toml vco --corner C`). tests/test_benches.py checks the blocks on vctrl and
+       the netlists. Figures in the note on the oscillator benches with vctrl unloaded.
    * - R4-5
      - The model's C2 was pll_lf's alone and left out 0.18 to 0.31 pF of the varactors, pll_vforce and pll_cp on vctrl
        (16 to 31 %), about 3 deg of phase margin at slow.
