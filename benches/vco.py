@@ -26,12 +26,11 @@ PUSH_STOP = 22.5e-9    # room for 64 periods down to 4.5 GHz
 PUSH_STEP_TIME = 4e-12
 
 CELLS = ["pll_bias", "pll_vco", "pll_bank", "pll_div2", "pll_cml2cmos"]
-LOAD_CELLS = ["pll_lf", "pll_cp", "pll_vforce"]
-LOADS = ("xlf", "xcp", "xvf")   # their instances on vctrl
+LOAD_CELLS = ["pll_lf"]
+LOADS = ("xlf",)       # its instance on vctrl
 INCLUDES = ["spice/pll_osc.spice", "build/spice/pll_coil.spice"]
 CHOKE = 0.5e-6         # H from the forcing source to vctrl
 DAMPING = 300          # ohm across the choke
-PUMP_CODE = 9          # the logic's default pump code
 
 
 def gray(count):
@@ -96,25 +95,16 @@ def stimulus(segments, vdd):
 
 
 def control(source, supply):
-    """vctrl as pll_core loads it (the loop filter, the pump's output with the pump disabled and pll_vforce with
-    its gates off), set by a source through a choke.
+    """vctrl loaded by the loop filter as in pll_core, set by a source through a choke.
 
     The filter's C1 hangs behind R1 (288 ns), so a forcing resistor of any size leaves the level short of its
     value for microseconds after a step. The choke carries C1's charging current with no drop, and at the
-    tank's frequencies it and its damping resistor stand far above the impedance of C2 and the pump's input.
+    tank's frequencies it and its damping resistor stand far above the impedance of C2. The disabled pump and
+    pll_vforce with its gates off are left off: together they move band 10 at tt by 0.15 MHz and doubled the
+    bench's CPU.
     """
-    lines = [f"vforce force 0 {source}", f"lforce force vctrl {CHOKE:g}", f"rforce force vctrl {DAMPING:g}",
-             "xlf vctrl 0 pll_lf"]
-
-    # pump disabled, at the default code
-    lines += ["vcp_en cp_en 0 0", "vup up 0 0", f"vupb upb 0 {supply:.4f}", "vdn dn 0 0", f"vdnb dnb 0 {supply:.4f}"]
-    lines += [f"vicp{bit} icp{bit} 0 {supply * ((PUMP_CODE >> bit) & 1):.4f}" for bit in range(5)]
-    lines.append("xcp vdd 0 ib_cp cp_en up upb dn dnb icp4 icp3 icp2 icp1 icp0 vctrl pll_cp")
-
-    # forcing gates off
-    lines += ["vfrc_mid frc_mid 0 0", "vfrc_lo frc_lo 0 0", "vfrc_hi frc_hi 0 0",
-              "xvf vdd 0 ib_vf frc_mid frc_lo frc_hi vctrl pll_vforce"]
-    return "\n".join(lines)
+    return "\n".join([f"vforce force 0 {source}", f"lforce force vctrl {CHOKE:g}", f"rforce force vctrl {DAMPING:g}",
+                      "xlf vctrl 0 pll_lf"])
 
 
 def loads():
@@ -127,10 +117,12 @@ def loads():
 
 
 def bias():
-    """The bias cell. ib_cp and ib_vf feed the pump and pll_vforce of control()."""
+    """The bias cell, with its unused outputs run into resistors near their diode voltage."""
     return "\n".join([
         "vpd pd 0 0",
         "xbias vdd 0 pd ib_cp ib_vf ib_div ib_osc pll_bias",
+        "rcp ib_cp 0 45k",
+        "rvf ib_vf 0 45k",
     ])
 
 

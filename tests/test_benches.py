@@ -171,23 +171,18 @@ def test_stress_cards_join_an_existing_control_section():
 
 
 def test_stress_leaves_out_the_blocks_on_vctrl():
-    deck = BLOCKS_DECK.replace("xdiv n3 n4 cell", "xdiv n3 n4 cell\nxlf vctrl n5 cell\nxcp vctrl n6 cell\nxvf vctrl n7 cell")
+    deck = BLOCKS_DECK.replace("xdiv n3 n4 cell", "xdiv n3 n4 cell\nxlf vctrl n5 cell")
     stress = vco.Stress(deck)
     assert {device.path.split(".")[0] for device in stress.found} == {"xosc", "xdiv"}
     assert not any("vctrl" in pair for pair in stress.spans)
 
 
 # CONTROL VOLTAGE
-def test_control_puts_pll_core_s_blocks_on_vctrl():
+def test_control_puts_the_loop_filter_on_vctrl():
     lines = vco.control("pwl(0 0.45 1e-8 0.75)", 1.2).splitlines()
     instances = {line.split()[0]: line.split() for line in lines if line.startswith("x")}
-    assert instances["xlf"] == ["xlf", "vctrl", "0", "pll_lf"]
-    assert instances["xcp"][-2:] == ["vctrl", "pll_cp"] and instances["xcp"][3:5] == ["ib_cp", "cp_en"]
-    assert instances["xvf"][-2:] == ["vctrl", "pll_vforce"] and instances["xvf"][3] == "ib_vf"
+    assert instances == {"xlf": ["xlf", "vctrl", "0", "pll_lf"]}
     assert "vforce force 0 pwl(0 0.45 1e-8 0.75)" in lines
-    for name in ("vcp_en cp_en", "vup up", "vdn dn", "vfrc_mid frc_mid", "vfrc_lo frc_lo", "vfrc_hi frc_hi"):
-        assert f"{name} 0 0" in lines
-    assert "vupb upb 0 1.2000" in lines and "vdnb dnb 0 1.2000" in lines
 
 
 def test_control_holds_vctrl_through_a_choke_and_its_damping_alone():
@@ -195,10 +190,6 @@ def test_control_holds_vctrl_through_a_choke_and_its_damping_alone():
     paths = [line.split() for line in lines if line[0] in "lr"]
     assert sorted(path[0][0] for path in paths) == ["l", "r"]
     assert all(path[1:3] == ["force", "vctrl"] for path in paths)
-
-
-def test_bias_leaves_the_pump_and_forcing_currents_to_their_blocks():
-    assert "ib_cp 0" not in vco.bias() and "ib_vf 0" not in vco.bias()
 
 
 # PRESET FROM THE MODEL
