@@ -494,8 +494,9 @@ columns are ours, from the schematic blocks with the extracted bank.
        tank's harmonics moved vctrl freely and every band read about 20 MHz above pll_core's (band 10 at tt 5.0007
        against 4.9804 GHz). The whole deck at tt locked at V_mid + 0.162 V, outside the lock window.
      - Serious
-     - Every oscillator bench loads vctrl through vco.control() as pll_core does: pll_lf, pll_cp disabled and
-       pll_vforce with its gates off, by instance. The level comes through a 0.5 uH choke with 300 ohm across it,
+     - Every oscillator bench loads vctrl through vco.control() with pll_lf by instance, as in pll_core. The disabled
+       pump and pll_vforce moved band 10 at tt by 0.15 MHz and doubled the bench's CPU, so they are left off. The
+       level comes through a 0.5 uH choke with 300 ohm across it,
        since C1 behind R1 (288 ns) would hold any forcing resistor's level tens of mV short after the band table's
        18 ns step (-60.7 mV with 5 kohm).
      - Band 10 at tt with vctrl and C1 preset reads 1.9 MHz above pll_core with the pump disabled at the same 4 ps
@@ -504,8 +505,9 @@ columns are ours, from the schematic blocks with the extracted bank.
        slow, -7.58 MHz and +0.019 V at fast (`SIGNOFF_CORNER=C SIGNOFF_DIR=/work/runs/vctrl_probe_C python3
        benches/loop.py --probe-only`). Rows vco_low,
        vco_high, vco_overlap, divider_drive, oxide_oscillator, dead_bands and dead_bands_cold hold at tt, slow and
-       fast (`signoff sim signoff/pll.toml vco --corner C`). tests/test_benches.py checks the blocks on vctrl and
-       the netlists. Figures in the note on the oscillator benches with vctrl unloaded.
+       fast (`signoff sim signoff/pll.toml vco --corner C`, first version with the pump and pll_vforce on vctrl).
+       tests/test_benches.py checks the load on vctrl. Figures in the note on the oscillator benches with vctrl
+       unloaded.
    * - R4-5
      - The model's C2 was pll_lf's alone and left out 0.18 to 0.31 pF of the varactors, pll_vforce and pll_cp on vctrl
        (16 to 31 %), about 3 deg of phase margin at slow.

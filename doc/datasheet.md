@@ -243,8 +243,8 @@ its current to its drain voltage across the compliance range.
 
 The oscillator (pll_vco, pll_bank and the coil in spice/pll_osc.spice) is read by `benches/vco.py`, one transient a
 corner that steps every band across the lock window V_mid +/- 0.15 V, with the tank loaded by pll_div2 and a
-pll_cml2cmos, and a supply step of +/-30 mV at the band nearest 5.0 GHz. vctrl carries what pll_core puts on it
-(pll_lf, pll_cp with the pump disabled and pll_vforce with its gates off) in every oscillator bench, and each level
+pll_cml2cmos, and a supply step of +/-30 mV at the band nearest 5.0 GHz. vctrl carries pll_lf as in pll_core in every
+oscillator bench (the disabled pump and pll_vforce, which move band 10 by 0.15 MHz at tt, are left off), and each level
 comes from the source through a 0.5 uH choke with 300 ohm across it, which carries C1's charging current without a
 drop (note "Oscillator benches with vctrl unloaded").
 

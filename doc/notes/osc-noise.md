@@ -2,7 +2,7 @@
 
 benches/osc_noise.py estimates the free-running phase noise of pll_osc at the lock point that the model passes it, on the offset grid of the loop model (1 kHz to 100 MHz, 20 points a decade). ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure here is an estimate. We follow "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee, IEEE JSSC 1998): the impulse sensitivity function (ISF) comes from charge kicks in noiseless transients, and the noise currents come from .noise with the tank frozen at points of the settled cycle.
 
-The deck is that of the vco bench: pll_vco, the extracted pll_bank and the coil model, fed by pll_bias and loaded by pll_div2 and a pll_cml2cmos, with the band bits driven through 1 kohm and vctrl loaded and held as in the vco bench. The noise of pll_lf, pll_cp and pll_vforce on vctrl is left out here, because the loop's own sources carry it. The bench renames pll_vco and pll_osc in its own deck and brings out the tail, the three varactor taps and the six varactor gates as ports. It builds them from the netlists of the run, so they cannot drift from the cells.
+The deck is that of the vco bench: pll_vco, the extracted pll_bank and the coil model, fed by pll_bias and loaded by pll_div2 and a pll_cml2cmos, with the band bits driven through 1 kohm and vctrl loaded and held as in the vco bench. The noise of pll_lf on vctrl is left out here, because the loop's own sources carry it. The bench renames pll_vco and pll_osc in its own deck and brings out the tail, the three varactor taps and the six varactor gates as ports. It builds them from the netlists of the run, so they cannot drift from the cells.
 
 `oscillator_noise(here, band, vctrl)` returns:
 

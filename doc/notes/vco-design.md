@@ -53,7 +53,7 @@ The fixed part and the totals were 0.10 pF lower before the cross-coupled NMOS w
 
 ## Testbench
 
-benches/vco.py reads the whole band table in one transient per corner. pll_osc is biased from pll_bias (ib_osc), and its tank drives the clock inputs of one pll_div2, whose outputs drive one pll_cml2cmos. The band bits are PWL sources with 30 ps edges through 1 kohm. vctrl carries pll_lf, the disabled pll_cp and pll_vforce with its gates off, as in pll_core, and each level comes through a 0.5 uH choke with 300 ohm across it (see the note on the oscillator benches with vctrl unloaded). The deck comes from benches/spice.py, so signoff supplies the models and the cells through its own header and netlist. The blocks on vctrl, which the bench's entry in signoff/pll.toml does not list, come from our own schematic netlists.
+benches/vco.py reads the whole band table in one transient per corner. pll_osc is biased from pll_bias (ib_osc), and its tank drives the clock inputs of one pll_div2, whose outputs drive one pll_cml2cmos. The band bits are PWL sources with 30 ps edges through 1 kohm. vctrl carries pll_lf as in pll_core, and each level comes through a 0.5 uH choke with 300 ohm across it (see the note on the oscillator benches with vctrl unloaded). The deck comes from benches/spice.py, so signoff supplies the models and the cells through its own header and netlist. The blocks on vctrl, which the bench's entry in signoff/pll.toml does not list, come from our own schematic netlists.
 
 - The tank starts off balance from an initial condition, with vctrl at V_mid - 0.15 V.
 - Every band is read at V_mid - 0.15 V, then vctrl steps to V_mid + 0.15 V and every band is read again. V_mid is vdd/2 of the corner.

@@ -21,19 +21,18 @@ forcing resistor R leaves vctrl short of a new level by dV R / (R + R1) until C1
 
 ## Fix
 
-- `vco.control()` builds vctrl for every oscillator bench: pll_lf, pll_cp with cp_en low at the logic's default code
-  9, and pll_vforce with its three gates low, all by instance, with ib_cp and ib_vf of pll_bias feeding the pump and
-  pll_vforce (the 45 kohm dummy loads are gone). The level comes from the source through a 0.5 uH choke with 300 ohm
-  across it. The choke carries C1's charging current with no drop, and at 5 GHz the path is about 300 ohm against
-  the node's 20 ohm.
+- `vco.control()` builds vctrl for every oscillator bench: pll_lf by instance, with the level from the source through
+  a 0.5 uH choke with 300 ohm across it. The choke carries C1's charging current with no drop, and at 5 GHz the path
+  is about 300 ohm against the node's 20 ohm.
+- The disabled pump and pll_vforce with its gates off were on vctrl too in a first version. Together they moved band
+  10 at tt by 0.15 MHz and more than doubled the bench's CPU (table below), so they were taken off again and their
+  bias outputs go back into the 45 kohm dummy loads.
 - The band table (vco.py, with its kick trains and pushing runs), the model's band sweep, osc_table.py, the vco run of
   crossings.py, vco_curves.py, vco_kick.py, the oscillator gain run of pfdcp.py and osc_noise.py all use it.
   osc_noise counts no noise of the blocks on vctrl, since the loop's own sources carry them.
 - The thin-oxide scan of the vco bench stays on pll_osc, pll_bias and the divider loads, the blocks that its row
   names.
-- signoff's netlist for the vco bench holds only the cells that its entry names. `spice.netlist()` now adds a
-  schematic cell that the signoff netlist lacks from build/cells, the same netlist that signoff would give, and
-  refuses a drawn cell that it lacks.
+- The vco bench's entry in signoff/pll.toml names pll_lf, so signoff's netlist carries it.
 
 ## Settling of the level step
 
@@ -76,9 +75,11 @@ the loop deck at its own 5 ps step it read 16.4 MHz high before and 5.1 MHz now,
 ib_div, script divload.py) the bench reads 0.7 MHz lower again, 1.2 MHz above pll_core at 4 ps. pll_cp and
 pll_vforce move band 10 by 0.15 MHz, and pll_lf alone gives the rest of the change.
 
-## Figures after the change
+## Figures of the first version
 
-`signoff sim signoff/pll.toml vco --corner C`, schematic blocks with the extracted bank, against the CI run before.
+`signoff sim signoff/pll.toml vco --corner C`, schematic blocks with the extracted bank, with pll_lf, pll_cp and
+pll_vforce on vctrl, against the CI run before. The figures of the version with pll_lf alone come from the CI run
+that the datasheet names.
 
 | Figure | tt | slow | fast | CI before (tt / slow / fast) | Limit |
 |---|---|---|---|---|---|
@@ -95,7 +96,7 @@ most of it in pll_cp's devices: a single band with pll_lf alone ran in 18.6 s of
 with pll_cp 33.3 s, three runs side by side. Its wall time under signoff was 11 to 14 min a corner on a shared
 machine, close to the 15 minutes that its entry allows.
 
-## Loop probe
+## Loop probe of the first version
 
 `SIGNOFF_CORNER=C SIGNOFF_DIR=/work/runs/vctrl_probe_C python3 benches/loop.py --probe-only`, the model's block
 runs and the probe of the whole deck, schematic blocks with the extracted bank.
@@ -119,5 +120,4 @@ entry allows 20 minutes of wall time, and its sweep runs two transients side by 
   built and read back, and the kick trains ran inside the vco bench.
 - The extracted layout of the blocks on vctrl does not exist. Every figure here is from the schematic blocks with
   the extracted bank.
-- The vco bench's entry in signoff/pll.toml still names only the oscillator's cells, and signoff/pending still
-  lists R4-4. Both are signoff's files and were left as they are.
+- The first version's pll_cp and pll_vforce on vctrl were measured at band 10, tt only.
