@@ -77,13 +77,14 @@ doc/design_review.rst.
 
 The project needs the tools of the chip machine on its path: ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys
 and OpenROAD with the ORFS flow under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3.11 with the packages of requirements.txt, and `signoff`, the project's sign-off command. Only a last line
+Python 3.11, and `signoff`, the project's sign-off command. `make lock` and `make test` install the packages of
+requirements.txt themselves. Only a last line
 of `SIGNOFF PASS` from `signoff run` means signed off.
 
 | Command | What it does |
 |---|---|
-| `make lock` | builds every netlist and the coil model, then runs the closed loop at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`, about 17 minutes of CPU) |
-| `make test` | builds everything, the bank's layout and its extraction among it, and passes the Python tests |
+| `make lock` | installs the Python packages of requirements.txt, builds every netlist, the coil model and the bank's layout, then runs the closed loop at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`, the whole transistor settling run, about 40 minutes of CPU) |
+| `make test` | installs the packages, builds everything, the bank's layout and its extraction among it, and passes the Python tests |
 | `make layout` | draws pll_bank in Magic (build/layout/pll_bank.gds) and writes the extracted netlist that the benches simulate |
 | `signoff run signoff/bank.toml` | the bank's own sign-off: DRC, LVS, extraction and bank_ratio at the three corners, and its layout fault |
 | `signoff run signoff/pll.toml` | the whole sign-off: every bench at the typical, slow and fast corners against the locked limits |
