@@ -489,6 +489,22 @@ columns are ours, from the schematic blocks with the extracted bank.
        --corner C`, schematic blocks, the rows judged at tt and fast). test_failed_trims_close_at_the_default_code in tests/test_model.py, with four
        weak bands (gain counts 7 to 10), the nominal band among them in one variant: bw_min 0.67 MHz and pm_min 44.3 deg
        against 1.94 MHz and 56.6 deg on the healthy table. The note on gain counts that fail the trim.
+   * - R4-3
+     - Every corner took the two-run substitute, whose agreement row gives the stand-in oscillator the model's K_vco
+       and no divider delay. The whole transistor run alone was predicted at 19 to 25 minutes of CPU, and the model's
+       block runs before it pushed the bench past its budget.
+     - Serious
+     - The loop bench makes only the block runs that its preset and its comparison need (model_bench.loop_blocks)
+       and then always takes the whole transistor settling run on the extracted bank. The deck solves with KLU and
+       steps at most 6 ps. The probe's prediction is printed, and the bench's time-out is 60 minutes from timed
+       runs. The substitute stays behind --substitute.
+     - Locked row whole_lock_corners (probe_choice 1 at tt, slow and fast) and the rows lock_typical, lock_corners,
+       cycles_typical, cycles_corners, power and agreement from the whole runs: lock error 8.55, 2.03 and 18.61 ps, 10 judged cycles of 10, agreement 6.49, 14.41 and 4.24 % and
+       9.48 mW at tt, in 1907, 1938 and 1622 s of CPU for the whole runs at tt, slow and fast (CI run of commit
+       e11dfd0, schematic blocks, extracted bank). Under CI's load the runs at tt and slow took more than the 30 CPU
+       minutes that the specification allows before two runs may serve, and about 23 minutes run with few others
+       beside them. tests/test_benches.py
+       holds the loop's own block runs. The note on the whole run's CPU has the timed runs.
    * - R4-4
      - The oscillator benches forced vctrl through 5 kohm with nothing else on it, so the varactors' ripple at the
        tank's harmonics moved vctrl freely and every band read about 20 MHz above pll_core's (band 10 at tt 5.0007
@@ -502,8 +518,9 @@ columns are ours, from the schematic blocks with the extracted bank.
      - Band 10 at tt with vctrl and C1 preset reads 1.9 MHz above pll_core with the pump disabled at the same 4 ps
        step, against 13.3 MHz before (scripts compare.py and settle.py under build/work/vctrl). The loop's probe
        gives probe_model_offset_mhz -1.15 and lock_offset_from_mid_v -0.057 V at tt, +4.03 MHz and -0.011 V at
-       slow, -7.58 MHz and +0.019 V at fast (`SIGNOFF_CORNER=C SIGNOFF_DIR=/work/runs/vctrl_probe_C python3
-       benches/loop.py --probe-only`). Rows vco_low,
+       slow, -7.58 MHz and +0.019 V at fast (`SIGNOFF_CORNER=C python3 benches/loop.py --probe-only`, first
+       version). Locked row lock_point: -0.044, +0.003 and +0.032 V at tt, slow and fast with pll_lf alone on
+       vctrl (CI run of commit e11dfd0). Rows vco_low,
        vco_high, vco_overlap, divider_drive, oxide_oscillator, dead_bands and dead_bands_cold hold at tt, slow and
        fast (`signoff sim signoff/pll.toml vco --corner C`, first version with the pump and pll_vforce on vctrl).
        tests/test_benches.py checks the load on vctrl. Figures in the note on the oscillator benches with vctrl

@@ -25,53 +25,46 @@ model's figures).
 
 | Row | Figure at tt / slow / fast | Limit | Source and run |
 |---|---|---|---|
-| lock_typical, lock_corners | 8.36 / 13.1 / 12.4 ps | at most 100 ps | loop, the two-run substitute's settling run (transistor detector, pump and filter, phase-domain oscillator and dividers) |
-| cycles_typical, cycles_corners | 10 / 10 / 10 | 10 | schematic blocks, extracted bank, loop, ten transistor cycles with the reference 300 ps late |
-| power | 9.49 mW | at most 36 mW at tt | schematic blocks, extracted bank, loop, pll_core in lock |
-| agreement | 4.5 / 6.1 / 8.2 % | at most 20 % | model against the settling run, loop |
-| whole_lock_corners | substitute (2) at every corner | 1 | loop; open in signoff/pending |
-| lock_point | +0.126 / -0.012 / +0.020 V | within 0.15 V of V_mid | schematic blocks, extracted bank, loop's probe of the whole deck |
-| bw_low | 1.60 / 1.45 / 1.67 MHz | at least 1.4 MHz | model, bench model |
-| bw_high | 2.30 / 2.33 / 2.36 MHz | at most 2.6 MHz | model, bench model |
-| phase_margin | 55.1 / 53.6 / 54.4 deg | at least 50 deg | model, bench model |
-| search_window | 0.109 / 0.115 / 0.106 V | at most 0.15 V | model, bench model |
+| lock_typical, lock_corners | 8.55 / 2.03 / 18.6 ps | at most 100 ps | schematic blocks, extracted bank, loop, whole transistor settling run |
+| cycles_typical, cycles_corners | 10 / 10 / 10 | 10 | schematic blocks, extracted bank, loop, ten cycles of the whole run with the reference 300 ps late |
+| power | 9.48 mW | at most 36 mW at tt | schematic blocks, extracted bank, loop, pll_core in lock |
+| agreement | 6.5 / 14.4 / 4.2 % | at most 20 % | model against the whole transistor settling run, loop |
+| whole_lock_corners | whole run (1) at every corner | 1 | loop |
+| lock_point | -0.044 / +0.003 / +0.032 V | within 0.15 V of V_mid | schematic blocks, extracted bank, loop's probe of the whole deck |
+| bw_low | 1.68 / 1.55 / 1.80 MHz | at least 1.4 MHz | model, bench model |
+| bw_high | 2.20 / 2.24 / 2.32 MHz | at most 2.6 MHz | model, bench model |
+| phase_margin | 55.6 / 55.1 / 54.4 deg | at least 50 deg | model, bench model |
+| search_window | 0.103 / 0.111 / 0.104 V | at most 0.15 V | model, bench model |
 | lock_time | 70.9 / 70.9 / 70.9 us | at most 80 us | model, bench model |
-| spur, spur_stretch | -82.3 / -81.0 / -83.5 dBc nominal | at most -42 (-45) dBc | schematic, pfdcp, referred to the oscillator |
-| static_phase | 14.7 / 14.7 / 11.8 ps nominal, at most 23.6 / 27.6 / 22.5 ps over ten mismatch samples | at most 60 ps | schematic, pfdcp, every pump code across V_mid +/- 0.15 V |
-| static_phase_cold | 8.3 to 32.5 ps over ten mismatch samples at ss, -40 C, 1.14 V, wcs | at most 60 ps | schematic, pfdcp |
-| vco_low | 4.189 / 4.114 / 4.211 GHz | at most 4.9 GHz | schematic blocks with the extracted bank, vco |
-| vco_high | 5.351 / 5.444 / 5.200 GHz | at least 5.1 GHz | schematic blocks with the extracted bank, vco |
-| vco_overlap | 24.5 / 27.5 / 26.0 MHz | at least 10 MHz | schematic blocks with the extracted bank, vco |
+| spur, spur_stretch | -79.1 / -77.4 / -80.2 dBc nominal | at most -42 (-45) dBc | schematic, pfdcp, referred to the oscillator |
+| static_phase | 12.7 / 13.9 / 10.4 ps nominal, at most 23.1 / 24.6 / 22.0 ps over ten mismatch samples | at most 60 ps | schematic, pfdcp, every pump code across V_mid +/- 0.15 V |
+| static_phase_cold | 6.7 to 32.5 ps over ten mismatch samples at ss, -40 C, 1.14 V, wcs | at most 60 ps | schematic, pfdcp |
+| vco_low | 4.184 / 4.112 / 4.203 GHz | at most 4.9 GHz | schematic blocks with the extracted bank, vco |
+| vco_high | 5.336 / 5.434 / 5.182 GHz | at least 5.1 GHz | schematic blocks with the extracted bank, vco |
+| vco_overlap | 26.2 / 29.5 / 26.7 MHz | at least 10 MHz | schematic blocks with the extracted bank, vco |
 | dead_bands, dead_bands_cold | 0 / 0 / 0, and 0 at ss, -40 C, 1.14 V, wcs | 0 | schematic blocks with the extracted bank, vco, every band from a 10 mV kick at both window edges |
 | bank_ratio | 3.08 / 3.25 / 2.90 | at least 2.5 | extracted layout, bank (signoff/bank.toml) |
-| logic_failures, logic_checks, logic_unknown | 0 failed of 386 checks, 0 unknown outputs | 0, at least 20, 0 | RTL in Icarus 13 under cocotb, logic |
+| logic_failures, logic_checks, logic_unknown | 0 failed of 442 checks, 0 unknown outputs | 0, at least 20, 0 | RTL in Icarus 13 under cocotb, logic |
 | divider_count (own) | 0.0008 / 0.0007 / 0.0007 input periods | at most 0.5 | schematic, divider, 4.3 to 6 GHz at 0.30 V a side |
 | crossing_ss_cold_divider (own) | 0.0014 input periods at ss, -40 C, 1.14 V | at most 0.5 | schematic, divider |
-| divider_drive (own) | 0.459 / 0.309 / 0.529 V a side | at least 0.30 V | schematic blocks with the extracted bank, vco, least swing over every band |
-| oxide_oscillator (own) | 1.270 / 1.228 / 1.314 V | at most 1.32 V | schematic blocks with the extracted bank, vco |
+| divider_drive (own) | 0.456 / 0.306 / 0.523 V a side | at least 0.30 V | schematic blocks with the extracted bank, vco, least swing over every band |
+| oxide_oscillator (own) | 1.268 / 1.228 / 1.312 V | at most 1.32 V | schematic blocks with the extracted bank, vco |
 | oxide_divider (own) | 1.257 / 1.193 / 1.314 V | at most 1.32 V | schematic, divider |
+| trim_readings, search_trims (own) | 0 / 0 / 0 and 0 / 0 / 0 gain readings that fail the trim | 0 | model, bench model, bandwidth and search sweeps |
 | coil | 2 turns, 270 um, L_s 1.199 nH, Q 9.1 at 5 GHz, R_s following temperature | L_s 1.10 to 1.20 nH | model, `make coil` |
-| jitter, jitter_stretch | 0.55 ps at tt (estimate) | at most 1.5 (1.2) ps | model, bench model, from .noise of the blocks and the oscillator's impulse sensitivity (schematic blocks, extracted bank) |
-| flow_setup, flow_hold | 0.422 ns, 0.090 ns, worst of slow and fast | at least 0 | stock ORFS flow on pll_ctrl, bench flow |
+| jitter, jitter_stretch | 0.57 ps at tt (estimate) | at most 1.5 (1.2) ps | model, bench model, from .noise of the blocks and the oscillator's impulse sensitivity (schematic blocks, extracted bank) |
+| flow_setup, flow_hold | 0.530 ns, 0.097 ns, worst of slow and fast | at least 0 | stock ORFS flow on pll_ctrl, bench flow |
 | flow_route | 0 violations | 0 | stock ORFS flow, bench flow |
 
 All figures were read from one `signoff run signoff/pll.toml` and one `signoff run signoff/bank.toml` in a clean
-clone of commit 41a49b4 (CI, 8 cores, empty HOME, 66 minutes), whose static_phase rows ran ten mismatch samples a
-corner, except the coil's (`make coil`). Whole transistor settling runs (no substitute) on the schematic bank gave
-lock errors of 1.6 and 4.8 ps and agreement of 12.8 and 11.4 % at tt and fast, in runs made on an earlier edition
-while the detector was being changed, so they stand as a record only. The datasheet gives the details, the block
-figures and the CPU of every bench.
+clone of commit e11dfd0 (CI, 8 cores, empty HOME, @@CIMIN@@ minutes), whose static_phase rows ran ten mismatch
+samples a corner, except the coil's (`make coil`). The loop rows come from the whole transistor settling run at
+every corner, on the schematic blocks with the extracted bank. The datasheet gives the details, the block figures
+and the CPU of every bench.
 
-In that run the bank ended SIGNOFF PASS. pll met every row but whole_lock_corners, the one row that signoff/pending
-holds open, and ended SIGNOFF FAIL on two of its three faults: under the pump-bias and filter-resistor faults the
-model bench at slow stopped at the pfdcp code's check on its offset readings (1.53 and 1.66 ps from the set offset
-at +400 ps, against 1.5 ps), so neither fault's row could move. The check now takes each offset step's own reading
-at the detector's inputs (benches/pfdcp.py, step_offsets), and the faults were rerun alone with `signoff run
-signoff/pll.toml --only faults`, whose fault runs gave figures at every corner (bw_low 0.82 MHz and phase_margin 31.0 deg at slow, the rows the two faults move); its verdict had not been printed when this was written. The whole CI was not rerun after that change. `signoff/pending`,
-which CI prints, lists what is still open with its reason: whole_lock_corners of the review's rows, the second
-reference rate and fractional mode, the drawn oscillator core, which no configuration includes yet, and the review's
-findings on the benches, the model and the logic. The open findings of the last design review are listed in
-doc/design_review.rst.
+@@VERDICT@@ `signoff/pending`, which CI prints, lists what is still open with its reason: the second reference rate
+and fractional mode, and the drawn oscillator core, which no configuration includes yet. The open findings of the
+last design review are listed in doc/design_review.rst.
 
 ## Set-up
 

@@ -16,29 +16,26 @@ script at each corner with `SIGNOFF_CORNER=C`, the command that `signoff` runs f
 ## This edition
 
 The tables below keep the figures of earlier CI runs where their blocks did not change, and each says which run.
-This edition changed the bank, the dividers and the pfdcp bench's feedback path. Its figures come from the clean
-clone's CI run of commit 41a49b4 (schematic blocks, extracted bank, 8 cores, 66 minutes) unless a row names another
-run.
+This edition makes the settling run the whole transistor deck at every corner, loads vctrl with pll_lf in every
+oscillator bench, gives the model the whole capacitance on vctrl (pll_lf's own C2 cut to keep the whole at C1/12),
+judges a failed gain trim as the logic leaves it, and mends the watchdog of logic_clk. Its figures come from the
+clean clone's CI run of commit e11dfd0 (schematic blocks, extracted bank, 8 cores, @@CIMIN@@ minutes) unless a row
+names another run.
 
 | Change | Figure (tt / slow / fast) | Run |
 |---|---|---|
-| pll_bank: an NMOS clamp (gate at vdd) between each bit's pull-up and its bias resistors, and a 0.15/2 um bleed to vss | thin oxide of the oscillator bench 1.270 / 1.228 / 1.314 V (1.243 V at ss, -40 C, 1.14 V, wcs); bank_ratio 3.08 / 3.25 / 2.90; vco_low 4.189 / 4.114 / 4.211 GHz, vco_high 5.351 / 5.444 / 5.200 GHz, overlap 24.5 / 27.5 / 26.0 MHz, least swing 0.459 / 0.309 / 0.529 V a side, dead_bands 0 at every corner and at the cold crossing | CI run; the cold crossing's oxide from `signoff sim signoff/pll.toml vco --corner slow --at temp=-40 --at vdd=1.14 --samples 0` before the dummy load below |
-| pll_div16: four current-mode divide-by-2 stages (pll_cmldiv2, three pll_cmldiv2_low) and pll_cml2cmos_slow in place of the TSPC stages; the second pll_cml2cmos of pll_core removed | divider_count 0.0008 / 0.0007 / 0.0007 input periods, 0.0014 at ss, -40 C, 1.14 V; thin oxide of the divider bench 1.257 / 1.193 / 1.314 V; divider latency 902 / 951 / 879 ps; pll_div16 0.99 mA at tt | CI run; the current from `signoff sim signoff/pll.toml divider --corner tt` |
-| pll_toggle, a static divide-by-2 with slowed edges, for logic_clk and cnt_clk | at most 1.300 V at fast and 1.167 to 1.299 V at the nine crossings, clock to out 506 / 715 / 397 ps | benches/tb_div_toggle.sp through `SIGNOFF_CORNER=C python3 benches/crossings.py --toggle benches/tb_div_toggle.sp` |
-| pll_cml2cmos: 37 fF on the dummy driver's output | its drain-to-source peak at fast 1.306 V in the divider bench (1.315 V before) | `signoff sim signoff/pll.toml divider --corner fast` |
-| pfdcp bench: feedback through kit buffers at the reference rate, no divider in the measured path | static phase error 14.7 / 14.7 / 11.8 ps nominal (7.95 / 14.6 / 7.86 ps with the former TSPC stage), at most 23.6 / 27.6 / 22.5 ps over ten samples, 8.3 to 32.5 ps over ten samples at ss, -40 C, 1.14 V, wcs | CI run |
-| pll_cp, static error at code 0 by term, low / mid / high end of the window | buffer -0.5 / +0.3 / +0.7 ps, switch charge -5.7 / -6.4 / -5.2 ps, mismatch +7.3 / +10.5 / +11.8 ps at tt; buffer -1.4 / +0.7 / +0.7 ps, switch charge -19.7 / -19.9 / -10.5 ps, mismatch +7.4 / +13.3 / +14.4 ps at ss, -40 C, 1.14 V, wcs | `make cp-terms` on this pump, run while the pfdcp bench took its feedback from a TSPC stage, not rerun |
-| the loop | bw_low 1.60 / 1.45 / 1.67 MHz, bw_high 2.30 / 2.33 / 2.36 MHz, phase_margin 55.1 / 53.6 / 54.4 deg, lock_time 70.9 us, jitter 0.55 ps at tt (estimate), power 9.49 mW at tt, lock error 8.4 / 13.1 / 12.4 ps, agreement 4.5 / 6.1 / 8.2 %, lock point +0.126 / -0.012 / +0.020 V from V_mid | CI run |
+| The loop bench's settling run is the whole transistor deck on the extracted bank, after the block runs that its preset and comparison need | probe_choice 1 / 1 / 1; lock error 8.55 / 2.03 / 18.61 ps, 10 / 10 / 10 judged cycles, agreement 6.49 / 14.41 / 4.24 %, power 9.48 mW at tt; whole runs 1907 / 1938 / 1622 s of CPU | CI run |
+| vctrl loaded by pll_lf through a 0.5 uH choke in every oscillator bench | lock point -0.044 / +0.003 / +0.032 V from V_mid, probe_model_offset -5.8 / -1.3 / -12.5 MHz; vco_low 4.184 / 4.112 / 4.203 GHz, vco_high 5.336 / 5.434 / 5.182 GHz, overlap 26.2 / 29.5 / 26.7 MHz, least swing 0.456 / 0.306 / 0.523 V a side, thin oxide 1.268 / 1.228 / 1.312 V, dead_bands 0 at every corner and at the cold crossing | CI run |
+| The model's C2 is the whole capacitance on vctrl, and pll_lf's own C2 is a 0.691 pF cap_cmim | others on vctrl 0.411 / 0.400 / 0.430 pF, C1 over the whole C2 12.00 / 12.55 / 11.30; phase_margin 55.6 / 55.1 / 54.4 deg, bw_low 1.68 / 1.55 / 1.80 MHz, bw_high 2.20 / 2.24 / 2.32 MHz | CI run |
+| A gain count that fails the trim is judged at icp 9, counted, and held at 0 by own rows | trim_fail_readings 0 / 0 / 0, search_trim_fails 0 / 0 / 0; four weak bands give bw_min 0.67 MHz and pm_min 44.3 deg against 1.94 MHz and 56.6 deg | CI run; tests/test_model.py |
+| logic_clk's watchdog decides at 8 missing cnt_clk cycles, to half a period | 7 missing cycles never set lol, 9 always do, over 8 and 4 phases | logic bench cases logic_clk_seven_missing and logic_clk_nine_missing |
+| `make lock` and `make test` install the Python packages of requirements.txt | | Makefile, target python-packages |
 
 Thin oxide is held to 1.32 V across any two terminals of every sg13_lv device, stricter than the kit's process
 specification, which rates the thin-oxide gate at 1.65 V from gate to source at 125 C (its Process Control
 Parameters for NMOS and PMOS). The detector's TSPC flops and the pump are not scanned.
 
-In the CI run the bank ended SIGNOFF PASS and pll met every row but whole_lock_corners, which stands open in
-signoff/pending. Its faults check failed on two of three faults, because under the pump-bias and filter-resistor
-faults the model bench at slow stopped at the pfdcp code's check on its offset readings (1.53 and 1.66 ps at
-+400 ps against 1.5 ps). Each offset step now takes its own reading, and the faults were rerun alone with
-`signoff run signoff/pll.toml --only faults`; the result stands in the section on what was run.
+@@VERDICT@@
 
 ## Ports of pll_core
 
@@ -61,44 +58,43 @@ inputs and a load that does not change with the dividers' state.
 
 ## Closed loop
 
-The loop bench (benches/loop.py) first runs the model's block runs and calibration at the corner (bench model) and
-presets band, pump code, vctrl and the C1 voltage from it. It refuses a model vctrl more than 0.15 V from V_mid. A
-20 ns probe of the whole transistor deck (pump off) times the deck and finds where the deck itself runs at 5.0 GHz,
-and the run starts there with a 1 ns phase error. The settling run lasts the model's settling length (the cycles
-after which the model's own error stays within 1 % of the step) plus 20 cycles. The whole transistor run is taken
-when the model's block runs, 125 % of the probe's prediction and 3 minutes still fit in 30 minutes of CPU. Otherwise
-two runs serve: the settling run with the oscillator and dividers as one phase-domain block fitted to the deck's
-own frequency and the model's K_vco, then 20 locked cycles and ten judged cycles on transistors alone with the
-reference 300 ps late. Phase error is t_fb - t_ref at the detector's inputs. A judged cycle counts when the
-oscillator gave 32 cycles and the net filter charge (a 1 ns mean around each reference edge) has the sign of the
-error less the settling run's static error.
+The loop bench (benches/loop.py) makes the block runs that its preset and its comparison need (the forced levels,
+the band table in four transients side by side, the nominal code's pump currents and charge curve, pll_lf, the
+whole capacitance on vctrl and the dividers' delay), runs the model's calibration on them and presets band, pump
+code, vctrl and the C1 voltage from it. It refuses a model vctrl more than 0.15 V from V_mid. A 20 ns probe of the
+whole transistor deck (pump off) times the deck and finds where the deck itself runs at 5.0 GHz, and the run starts
+there with a 1 ns phase error. The settling run is the whole transistor deck at every corner, on the extracted bank.
+It lasts the model's settling length (the cycles after which the model's own error stays within 1 % of the step)
+plus 20 cycles, and then ten judged cycles with the reference 300 ps late. Phase error is t_fb - t_ref at the
+detector's inputs. A judged cycle counts when the oscillator gave 32 cycles and the net filter charge (a 1 ns mean
+around each reference edge) has the sign of the error less the settling run's static error. The deck steps at most
+6 ps and solves with KLU (note on the whole run's CPU). The two-run substitute of earlier editions stays behind
+`--substitute`, for a mode whose whole run would take over 30 minutes.
 
-| Figure (bench loop: the settling rows from the substitute's run, transistor detector, pump and filter with a phase-domain oscillator and dividers; judged cycles and power on schematic blocks with the extracted bank) | tt | slow | fast | Limit |
+| Figure (bench loop, whole transistor settling run, schematic blocks with the extracted bank) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Model's band / pump code / vctrl | 10 / 8 / 0.663 V | 10 / 5 / 0.570 V | 9 / 11 / 0.680 V | within 0.15 V of V_mid |
-| Deck's own lock vctrl, from V_mid | +0.126 V | +0.030 V | +0.147 V | pump compliance 0.35 to vdd - 0.35 V |
-| Model's settling length | 128 cycles | 156 cycles | 109 cycles | |
-| Probe: whole run / substitute, predicted | 22.3 / 5.8 min | 24.3 / 5.5 min | 20.0 / 5.8 min | |
-| Choice | substitute | substitute | substitute | |
-| Largest error over the last ten cycles (lock_typical, lock_corners) | 7.53 ps | 24.08 ps | 10.62 ps | at most 100 ps |
-| Drift of the mean error between the last two ten-cycle windows | 0.69 ps | 7.41 ps | 1.45 ps | |
-| Static error, mean of the last ten cycles | -6.78 ps | -15.21 ps | -9.72 ps | |
-| Alternation, odd against even cycles | 0.40 ps | 0.49 ps | 0.29 ps | |
-| Skew the detector's input buffers add between ref_in and fb | -7.25 ps | -10.50 ps | -4.71 ps | |
+| Model's band / pump code / vctrl | 7 / 8 / 0.537 V | 8 / 5 / 0.569 V | 5 / 11 / 0.617 V | within 0.15 V of V_mid |
+| Deck against the model's table at the probe's vctrl | -5.8 MHz | -1.3 MHz | -12.5 MHz | |
+| Deck's own lock vctrl, from V_mid (lock_point) | -0.044 V | +0.003 V | +0.032 V | within 0.15 V |
+| Model's settling length, cycles of the run | 134, 154 | 156, 176 | 110, 130 | |
+| Kind of run (whole_lock_corners) | whole (1) | whole (1) | whole (1) | 1 |
+| Largest error over the last ten cycles (lock_typical, lock_corners) | 8.55 ps | 2.03 ps | 18.61 ps | at most 100 ps |
+| Drift of the mean error between the last two ten-cycle windows | 2.07 ps | 1.78 ps | 8.26 ps | |
+| Static error, mean of the last ten cycles | -7.70 ps | +1.34 ps | +16.45 ps | |
+| Alternation, odd against even cycles | 0.00 ps | 0.00 ps | 0.01 ps | |
+| Skew the detector's input buffers add between ref_in and fb | -26.9 ps | -23.7 ps | -28.4 ps | |
 | Judged cycles that counted (cycles_typical, cycles_corners) | 10 | 10 | 10 | 10 |
-| Power of pll_core in lock | 9.19 mW | 7.58 mW | 10.49 mW | at most 36 mW at tt |
-| Model against the settling run (agreement) | 4.69 % | 4.27 % | 5.16 % | at most 20 % |
-| CPU of the bench, one core | 1097 s | 1034 s | 1115 s | 1800 s |
+| Power of pll_core in lock | 9.48 mW | 8.12 mW | 10.40 mW | at most 36 mW at tt |
+| Model against the settling run (agreement) | 6.49 % | 14.41 % | 4.24 % | at most 20 % |
+| Probe's prediction of the whole run | 37.1 min | 32.1 min | 32.8 min | |
+| CPU of the whole run; of the bench | 1907 s; 2977 s | 1938 s; 3014 s | 1622 s; 2666 s | |
 
-The runs are the bench loop of `signoff run signoff/pll.toml` in a clean clone of this edition (CI on 8 cores, with
-K_T = 440 and the extracted bank). In these runs the model's band table came from the vco bench with only 5 kohm
-on vctrl, which read about 20 MHz above pll_core (design review R4-4), so the deck's own lock point lies 30 to 147 mV
-from V_mid, inside the lock window at every corner and inside the pump's compliance. The oscillator benches now load
-vctrl as pll_core does (see Oscillator), and these figures have not been redone since.
-
-Whole transistor settling runs, taken with `--whole` on the schematic bank while the detector was being changed,
-gave lock errors of 1.57 and 4.79 ps, cycles 10 of 10 and agreement of 12.8 and 11.4 % at tt and fast, in 1605 and
-1755 s of CPU. The plots below come from the tt run of these. No whole run has been made on the extracted bank.
+The runs are the bench loop of `signoff run signoff/pll.toml` in the clean clone's CI run of commit e11dfd0 (8 cores,
+K_T = 440). The whole runs took 27 to 32 minutes of CPU on the loaded machine of CI, beyond the 30 minutes that the
+specification allows a corner before two runs may serve at tt and slow, and 23.1 and 23.4 minutes at slow and tt
+run with only a few other simulations beside them (`signoff sim signoff/pll.toml loop --corner slow` and `make
+doc/plots/lock_transient.png`, the same code). The probe predicts from a pump-off run and read 0.82 to 1.03 of the
+run's CPU. The plots below come from the tt run of the make target.
 
 ![lock transient](plots/lock_transient.png)
 
@@ -128,19 +124,22 @@ worst residual.
 
 | Figure (model on block runs with the extracted bank, bench model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Detector and pump slope at the nominal code, over I_cp | 1.22 | 1.13 | 1.16 | |
-| Nominal band / pump code / gain count | 10 / 8 / 34 | 10 / 5 / 42 | 9 / 11 / 28 | |
-| Bandwidth, lowest (bw_low) | 1.82 MHz | 1.61 MHz | 1.85 MHz | at least 1.4 MHz |
-| Bandwidth, highest (bw_high) | 2.51 MHz | 2.38 MHz | 2.45 MHz | at most 2.6 MHz |
-| Phase margin, lowest (phase_margin) | 54.7 deg | 53.5 deg | 55.3 deg | at least 50 deg |
-| Distance of the locked vctrl from V_mid (search_window) | 0.114 V | 0.122 V | 0.100 V | at most 0.15 V |
+| Detector and pump slope at the nominal code, over I_cp | 1.03 | 1.00 | 1.08 | |
+| Nominal band / pump code / gain count | 7 / 8 / 35 | 8 / 5 / 45 | 5 / 11 / 28 | |
+| Whole C2 on vctrl (pll_lf's own C2) | 1.102 (0.691) pF | 1.158 (0.758) pF | 1.054 (0.624) pF | C1/12 at tt |
+| Bandwidth, lowest (bw_low) | 1.68 MHz | 1.55 MHz | 1.80 MHz | at least 1.4 MHz |
+| Bandwidth, highest (bw_high) | 2.20 MHz | 2.24 MHz | 2.32 MHz | at most 2.6 MHz |
+| Phase margin, lowest (phase_margin) | 55.6 deg | 55.1 deg | 54.4 deg | at least 50 deg |
+| Gain readings that fail the trim, bandwidth sweep and search sweep (own rows) | 0, 0 | 0, 0 | 0, 0 | 0 |
+| Distance of the locked vctrl from V_mid (search_window) | 0.103 V | 0.111 V | 0.104 V | at most 0.15 V |
 | Reset to lock (lock_time) | 70.9 us | 70.9 us | 70.9 us | at most 80 us |
-| CPU of the bench, all its runs | 845 s (of which 190 s noise) | 604 s | 684 s | 1200 s |
+| Model's settling length | 134 cycles | 155 cycles | 110 cycles | |
+| CPU of the bench, all its runs | 1283 s (with the noise runs) | 1026 s | 1020 s | 1800 s |
 
-The runs are the bench model of `signoff run signoff/pll.toml` in a clean clone of this edition (the command
-`SIGNOFF_CORNER=C python3 benches/loop.py --model-only`), with K_T = 440. K_T is 500 divided by the detector and pump's measured slope at the lock point at typical (1.14 when it was set), as the
-trim rule of the architecture allows. With K_T = 500 the highest bandwidth at tt was 2.66 MHz (model). The slope
-moves from 0.91 to 1.07 with code, level and corner (pfdcp), and the model takes the measured value at each code.
+The runs are the bench model of `signoff run signoff/pll.toml` in the clean clone's CI run of commit e11dfd0 (the
+command `SIGNOFF_CORNER=C python3 benches/loop.py --model-only`), with K_T = 440. K_T is 500 divided by the detector
+and pump's measured slope at the lock point at typical (1.14 when it was set), as the trim rule of the architecture
+allows. The model takes the measured slope at each code.
 
 The calibration at the gain trim's crossings (`make model-crossings`, model, K_T = 500 and the detector before its
 last change) gave V_hi - V_lo of 0.410 V and a gain count of 43 at the nominal band and 58.8 at band 0 at ss, 105 C,
@@ -154,7 +153,7 @@ kohm) the model crosses at 1.99 MHz with 56.7 deg of margin (tests/test_model.py
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is an estimate from
 simulated sensitivities and device noise. The model bench makes it at tt alone, where the jitter row is judged, at
-the lock point of the model's own calibration (band 10, vctrl 0.663 V, 5.01 GHz).
+the lock point of the model's own calibration (band 7, vctrl 0.539 V in the CI run of commit e11dfd0).
 
 - Oscillator (benches/osc_noise.py): the impulse sensitivity function of outp and the tail from 16 small charge
   kicks each in one transient, against an unkicked run, and .noise of every device at 16 frozen points of the cycle
@@ -172,20 +171,20 @@ the lock point of the model's own calibration (band 10, vctrl 0.663 V, 5.01 GHz)
 model/noise.py shapes each source by its closed-loop transfer at the same lock point (N G/(1+G) from the detector,
 1/(1+G) for the oscillator, 2 pi K_vco/s/(1+G) from vctrl), divides by 2 to clk_out, and integrates 10 kHz to 20 MHz.
 Not included: supply noise (see the supply section), correlation between devices, and any corner other than tt.
-The oscillator bench drives the band through 1 kohm and vctrl as the vco bench does, with pll_core's blocks on it
-(their noise is the loop's own sources'), and its loads sit at their DC points.
+The oscillator bench drives the band through 1 kohm and vctrl as the vco bench does, with pll_lf on it (its noise
+is the loop's own source), and its loads sit at their DC points.
 
-| Source at clk_out (estimate, schematic blocks with the extracted bank) | rms jitter, 10 kHz to 20 MHz | Budget of the architecture |
+| Source at clk_out (estimate, schematic blocks with the extracted bank, CI run of commit e11dfd0) | rms jitter, 10 kHz to 20 MHz | Budget of the architecture |
 |---|---|---|
-| pump, thermal and flicker | 291 fs | 200 fs |
-| oscillator's own devices | 194 fs | 300 fs (oscillator) |
-| pll_bias through the oscillator's tail | 133 fs | |
-| loop filter (R1 and the off pump and forcing switches) | 130 fs | 150 fs |
-| detector and feedback dividers | 104 fs | 150 fs |
-| reference, -150 dBc/Hz assumed | 102 fs | 100 fs |
-| pll_bias through the pump | 31 fs | |
-| output divider and buffer | 29 fs | 100 fs |
-| sum (jitter, jitter_stretch) | 0.42 ps | at most 1.5 ps (1.2 ps stretch) |
+| pump, thermal and flicker | 341 fs | 200 fs |
+| detector and feedback dividers | 295 fs | 150 fs |
+| oscillator's own devices | 233 fs | 300 fs (oscillator) |
+| pll_bias through the oscillator's tail | 172 fs | |
+| loop filter (R1 and the off pump and forcing switches) | 155 fs | 150 fs |
+| reference, -150 dBc/Hz assumed | 99 fs | 100 fs |
+| pll_bias through the pump | 28 fs | |
+| output divider and buffer | 24 fs | 100 fs |
+| sum (jitter, jitter_stretch) | 0.568 ps | at most 1.5 ps (1.2 ps stretch) |
 
 | Oscillator figure (estimate, free running, tt) | Value |
 |---|---|
@@ -509,48 +508,32 @@ The notes under doc/notes/ give the design of each block and each failure met.
 
 ## CPU of the benches
 
-| Bench | CPU, one core | Run |
+| Bench | CPU, one core (CI run of commit e11dfd0, extracted bank) | Run |
 |---|---|---|
-| vco | 356 s tt, 344 s slow, 371 s fast (CI run of commit 41a49b4, extracted bank) | `signoff sim signoff/pll.toml vco --corner C` |
-| divider | 160 to 179 s a corner | `python3 benches/crossings.py --divider benches/tb_div.sp` |
-| pfdcp | 278 s tt, 254 s slow, 367 s fast (CI run of commit 41a49b4) | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
-| model | 1194 s tt (257 s of it the noise runs), 953 s slow, 1015 s fast (CI run of commit 41a49b4, extracted bank; the band sweep in two runs side by side) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
-| loop | 1292 s tt, 1262 s slow, 1316 s fast (substitute, CI run of commit 41a49b4, extracted bank); 1605 and 1755 s whole runs at tt and fast on the schematic bank | `SIGNOFF_CORNER=C python3 benches/loop.py` |
-| logic | 53 s (CI run); 67.5 s with the watchdog's two cases (`python3 benches/logic.py`) | `python3 benches/logic.py` |
-| flow | about 6.5 minutes of wall time on two cores | `python3 benches/flow.py` |
+| vco | 370 s tt, 360 s slow, 387 s fast | `signoff sim signoff/pll.toml vco --corner C` |
+| divider | 160 to 179 s a corner (an earlier CI run) | `python3 benches/crossings.py --divider benches/tb_div.sp` |
+| pfdcp | 348 s tt, 316 s slow, 385 s fast, for each nominal run and about as much for each of 40 mismatch samples | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
+| model | 1283 s tt (with the noise runs), 1026 s slow, 1020 s fast (the band sweep in two runs side by side) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
+| loop | 2977 s tt, 3014 s slow, 2666 s fast, of which the whole run 1907, 1938 and 1622 s and the block runs 1016, 1030 and 991 s (the band sweep in four runs side by side) | `SIGNOFF_CORNER=C python3 benches/loop.py` |
+| logic | 87 s | `python3 benches/logic.py` |
+| flow | about 7 minutes of wall time on two cores | `python3 benches/flow.py` |
 
-The CI run of commit 41a49b4 (`.ci/run` in a clean clone, 8 cores, empty HOME, nothing else running) took 66 minutes, of which the pll sign-off's benches took 48 minutes (2908 s) and its faults 16 minutes (982 s). An earlier whole CI run, with up to three single-threaded
-simulations of other work on the machine for its last half hour, took 47 minutes (2840 s): the
-install, the build (the bank's drawing and extraction among it), the tests and the bank's sign-off under a minute,
-the pll sign-off's benches 32 minutes (1907 s) and its faults 15 minutes (904 s). That is beyond the 45 minutes
-aimed at. The loop bench, which reruns the model's block runs before its own, sets the length of
-the bench stage, and the model bench, which two of the three faults rerun at every corner, sets that of the faults.
-The model's band sweep runs as two transients side by side; with four, the vco bench ran past its 7-minute time-out
-in CI. Each planted fault reruns its rows with 2 jobs. The pump's DN-source fault reruns the sampled static_phase
-row, 33 runs of about 3.5 minutes, and passed the fault stage's 60-minute time-out in an earlier run, so it runs only
-with the release sign-off. The pump's CI fault is the ib diode drawn at four fingers, which halves I_cp at every code
-and is judged by bw_low (bench model at slow with the fault applied gave bw_min_mhz 0.948 against 1.4, schematic
-bank, before the UP source was widened).
+@@CPU@@
 
 ## What was run and what was not
 
 - Run: every sign-off bench at tt, slow and fast (the flow once, at its own two corners), the vco, model, pfdcp and
-  loop benches on the extracted bank, the pfdcp bench's ten mismatch samples a corner and at ss, -40 C, 1.14 V,
-  the bank's own sign-off (DRC, LVS, extraction, bank_ratio at the three corners and its layout fault, caught by
-  LVS), the logic bench with its planted fault, and the jitter estimate at tt, all in the CI run of commit 41a49b4.
-- The faults check of that run failed on the pump-bias and filter-resistor faults, whose model runs at slow stopped
-  at the pfdcp code's offset check. After the change to per-step offset readings the faults were run alone
-  (`signoff run signoff/pll.toml --only faults`). In that run the model bench gave figures at every corner under both faults, bw_low 0.93 / 0.82 / 1.03 MHz with the pump's bias diode at four fingers and phase_margin 35.4 / 31.0 / 41.0 deg with R1 at twice its length (tt / slow / fast, against 1.4 MHz and 50 deg), and its clean baseline read bw_low 1.61 MHz at tt; the run's own verdict had not been printed when these notes were written, so the faults check stands unconfirmed until the next CI run. The whole CI was not rerun after that change, so the
-  spec figures above come from the code before it.
+  loop benches on the extracted bank, the whole transistor settling run at every corner, the pfdcp bench's ten
+  mismatch samples a corner and at ss, -40 C, 1.14 V, the bank's own sign-off (DRC, LVS, extraction, bank_ratio at
+  the three corners and its layout fault, caught by LVS), the three planted faults of pll, and the jitter estimate
+  at tt, all in the CI run of commit e11dfd0. @@FAULTS@@
 - The divider and pll_toggle crossings were run on this edition's dividers (see Crossings for which state of the
   bench), the pump and detector crossings on the final pump and detector with the former feedback stage, and the
   bias, forcing and oscillator crossings at ss, -40 C, 1.14 V and ff, 105 C, 1.14 V on an earlier core. The other
-  crossings, the model at the gain trim's crossings, the whole transistor settling runs and the plots of the lock
-  transient were run on earlier editions (the whole runs and the lock transient on the schematic bank), and the
-  tables of those runs say so.
-- Open, in signoff/pending: whole_lock_corners (every corner still takes the two-run substitute), the second
-  reference rate, the fractional mode, the drawn oscillator core, whose limits files are copied in but not yet part
-  of a configuration, and the review's findings on the benches, the model and the logic.
+  crossings and the model at the gain trim's crossings were run on earlier editions, and the tables of those runs say
+  so. Neither was rerun with vctrl loaded in the oscillator benches or with pll_lf's new C2.
+- Open, in signoff/pending: the second reference rate, the fractional mode and the drawn oscillator core, whose
+  limits files are copied in but not yet part of a configuration.
 - The jitter is an estimate at tt alone, with the reference's floor assumed. Supply noise, correlation between
   devices and every other corner are left out of it.
 - Not measured or not checked: the thin-oxide stress of the detector (TSPC flops), the pump and the filter, which

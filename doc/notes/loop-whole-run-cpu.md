@@ -56,3 +56,15 @@ side by side:
 
 The 6 ps step reads the tank 4.1 MHz lower than 5 ps, about 16 mV more on lock_point at tt. The probe's own
 frequency carries that into the settling run's start, so the locked rows see the deck as it is simulated.
+
+## In CI
+
+The clean clone's CI run of commit e11dfd0 (8 cores, every bench at once) took the whole run at every corner, in
+1907, 1938 and 1622 s of CPU at tt, slow and fast, and the loop bench in 2977, 3014 and 2666 s. The pll sign-off's
+benches took 4575 s of wall time. The loop bench started 32 minutes in, after the pfdcp bench's mismatch samples,
+because signoff starts the benches in the order of the rows, and it set the end of that stage.
+
+The whole runs at tt and slow took more than 30 minutes of CPU there, against 23 minutes beside few other runs. CPU
+a time point rises by up to a third on the loaded machine. CI's length is over the 80 minutes aimed at (see the
+datasheet's CPU section). What would shorten it most is less CPU before the loop bench starts (the oscillator decks,
+which pll_lf on vctrl made dearer, and pfdcp's 43 runs) and a shorter faults stage.
