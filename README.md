@@ -57,12 +57,12 @@ model's figures).
 | flow_route | 0 violations | 0 | stock ORFS flow, bench flow |
 
 All figures were read from one `signoff run signoff/pll.toml` and one `signoff run signoff/bank.toml` in a clean
-clone of commit e11dfd0 (CI, 8 cores, empty HOME, @@CIMIN@@ minutes), whose static_phase rows ran ten mismatch
+clone of commit e11dfd0 (CI, 8 cores, empty HOME, 104 minutes), whose static_phase rows ran ten mismatch
 samples a corner, except the coil's (`make coil`). The loop rows come from the whole transistor settling run at
 every corner, on the schematic blocks with the extracted bank. The datasheet gives the details, the block figures
 and the CPU of every bench.
 
-@@VERDICT@@ `signoff/pending`, which CI prints, lists what is still open with its reason: the second reference rate
+In that run bank and pll both ended SIGNOFF PASS: every row of the specification's tables and every own row was met, and each planted fault of pll moved its row (bw_low 0.99 / 0.93 / 1.07 MHz with the pump's bias diode at four fingers, phase_margin 37.1 / 33.1 / 40.0 deg with R1 at twice its length, 26 logic failures under the trim-rounding bug). CI took 104 minutes, over the 80 minutes aimed at: the pll benches 76 minutes and their faults 28 minutes. `signoff/pending`, which CI prints, lists what is still open with its reason: the second reference rate
 and fractional mode, and the drawn oscillator core, which no configuration includes yet. The open findings of the
 last design review are listed in doc/design_review.rst.
 

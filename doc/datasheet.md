@@ -19,7 +19,7 @@ The tables below keep the figures of earlier CI runs where their blocks did not 
 This edition makes the settling run the whole transistor deck at every corner, loads vctrl with pll_lf in every
 oscillator bench, gives the model the whole capacitance on vctrl (pll_lf's own C2 cut to keep the whole at C1/12),
 judges a failed gain trim as the logic leaves it, and mends the watchdog of logic_clk. Its figures come from the
-clean clone's CI run of commit e11dfd0 (schematic blocks, extracted bank, 8 cores, @@CIMIN@@ minutes) unless a row
+clean clone's CI run of commit e11dfd0 (schematic blocks, extracted bank, 8 cores, 104 minutes) unless a row
 names another run.
 
 | Change | Figure (tt / slow / fast) | Run |
@@ -35,7 +35,7 @@ Thin oxide is held to 1.32 V across any two terminals of every sg13_lv device, s
 specification, which rates the thin-oxide gate at 1.65 V from gate to source at 125 C (its Process Control
 Parameters for NMOS and PMOS). The detector's TSPC flops and the pump are not scanned.
 
-@@VERDICT@@
+In that run bank and pll both ended SIGNOFF PASS: every row of the specification's tables and every own row was met, and each planted fault of pll moved its row (bw_low 0.99 / 0.93 / 1.07 MHz with the pump's bias diode at four fingers, phase_margin 37.1 / 33.1 / 40.0 deg with R1 at twice its length, 26 logic failures under the trim-rounding bug). CI took 104 minutes, over the 80 minutes aimed at: the pll benches 76 minutes and their faults 28 minutes.
 
 ## Ports of pll_core
 
@@ -518,7 +518,14 @@ The notes under doc/notes/ give the design of each block and each failure met.
 | logic | 87 s | `python3 benches/logic.py` |
 | flow | about 7 minutes of wall time on two cores | `python3 benches/flow.py` |
 
-@@CPU@@
+The CI run of commit e11dfd0 (`.ci/run` in a clean clone, 8 cores, empty HOME, nothing else running) took 104
+minutes (6267 s): the install, the build, the tests and the bank's sign-off under two minutes, the pll sign-off's
+benches 76 minutes (4575 s) and its faults 28 minutes (1650 s). That is over the 80 minutes aimed at. signoff starts
+the benches in the order of the rows, so the loop bench starts 32 minutes in, after the pfdcp bench's 43 runs, and
+its whole settling runs (27 to 32 minutes of CPU each on the loaded machine) set the end of the bench stage. The
+faults stage reruns the model bench at every corner under each of the two circuit faults, two jobs a fault, so the
+fast corner waits for the first wave. The pump's DN-source fault reruns the sampled static_phase row and runs only
+with the release sign-off.
 
 ## What was run and what was not
 
@@ -526,7 +533,9 @@ The notes under doc/notes/ give the design of each block and each failure met.
   loop benches on the extracted bank, the whole transistor settling run at every corner, the pfdcp bench's ten
   mismatch samples a corner and at ss, -40 C, 1.14 V, the bank's own sign-off (DRC, LVS, extraction, bank_ratio at
   the three corners and its layout fault, caught by LVS), the three planted faults of pll, and the jitter estimate
-  at tt, all in the CI run of commit e11dfd0. @@FAULTS@@
+  at tt, all in the CI run of commit e11dfd0. The faults check passed: bw_low 0.99 / 0.93 / 1.07 MHz under the pump's bias
+  diode at four fingers, phase_margin 37.1 / 33.1 / 40.0 deg with R1 at twice its length, and 26 logic failures
+  under the trim-rounding bug.
 - The divider and pll_toggle crossings were run on this edition's dividers (see Crossings for which state of the
   bench), the pump and detector crossings on the final pump and detector with the former feedback stage, and the
   bias, forcing and oscillator crossings at ss, -40 C, 1.14 V and ff, 105 C, 1.14 V on an earlier core. The other

@@ -65,6 +65,6 @@ benches took 4575 s of wall time. The loop bench started 32 minutes in, after th
 because signoff starts the benches in the order of the rows, and it set the end of that stage.
 
 The whole runs at tt and slow took more than 30 minutes of CPU there, against 23 minutes beside few other runs. CPU
-a time point rises by up to a third on the loaded machine. CI's length is over the 80 minutes aimed at (see the
-datasheet's CPU section). What would shorten it most is less CPU before the loop bench starts (the oscillator decks,
+a time point rises by up to a third on the loaded machine. CI took 104 minutes, over the 80 aimed at (the datasheet's CPU
+section). What would shorten it most is less CPU before the loop bench starts (the oscillator decks,
 which pll_lf on vctrl made dearer, and pfdcp's 43 runs) and a shorter faults stage.
