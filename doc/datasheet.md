@@ -90,9 +90,9 @@ around each reference edge) has the sign of the error less the settling run's st
 | CPU of the whole run; of the bench | 1907 s; 2977 s | 1938 s; 3014 s | 1622 s; 2666 s | |
 
 The runs are the bench loop of `signoff run signoff/pll.toml` in the clean clone's CI run of commit e11dfd0 (8 cores,
-K_T = 440). The whole runs took 27 to 32 minutes of CPU on the loaded machine of CI, beyond the 30 minutes that the
-specification allows a corner before two runs may serve at tt and slow, and 23.1 and 23.4 minutes at slow and tt
-run with only a few other simulations beside them (`signoff sim signoff/pll.toml loop --corner slow` and `make
+K_T = 440). The whole runs took 27 to 32 minutes of CPU on CI's loaded machine. At tt and slow that is beyond the 30 minutes a
+corner that the specification allows before two runs may serve. Run with only a few other simulations beside them,
+the same runs took 23.1 and 23.4 minutes at slow and tt (`signoff sim signoff/pll.toml loop --corner slow` and `make
 doc/plots/lock_transient.png`, the same code). The probe predicts from a pump-off run and read 0.82 to 1.03 of the
 run's CPU. The plots below come from the tt run of the make target.
 
@@ -194,8 +194,9 @@ is the loop's own source), and its loads sit at their DC points.
 | L at 100 kHz, 1 MHz, 10 MHz | -66.8, -104.4, -129.2 dBc/Hz |
 | L at 1 MHz, by group: pll_bias, pairs, tail, varactor network, coil, bank, loads | -108.8, -110.3, -110.4, -114.3, -119.6, -126.2, -135.9 dBc/Hz |
 
-All figures are from the bench model at tt in the CI run of this edition (`signoff run signoff/pll.toml`; the noise
-runs took 175 s of CPU for the oscillator and 15 s for the other blocks). The plot's run, made on the same pump,
+The source table is from the bench model at tt in the CI run of commit e11dfd0. The oscillator figures above come
+from an earlier edition's CI run, with vctrl unloaded (its noise runs took 175 s of CPU for the oscillator and 15 s
+for the other blocks). The plot's run, made on the same pump,
 detector and core before pll_div2's latch pairs were changed, gave 0.43 ps. The tail's
 filter (74 kohm and 19.9 pF, 110 kHz) took the estimate from 1.93 to 0.52 ps (`signoff sim signoff/pll.toml model
 --corner tt` before and after). Without it pll_bias's flicker reached the tail unfiltered and gave 1.77 ps alone (the
@@ -217,19 +218,19 @@ narrowband FM sideband of the vctrl ripple at the reference in lock, referred to
 
 | Figure (schematic blocks, the oscillator run with the extracted bank, benches/pfdcp.py) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Static phase error, worst code and level (static_phase) | 32.5 ps | 35.3 ps | 37.0 ps | at most 60 ps |
-| Same, worst of ten mismatch samples | 38.4 ps | 44.0 ps | 44.9 ps | at most 60 ps |
-| Reference spur (spur, spur_stretch) | -80.9 dBc | -70.2 dBc | -83.8 dBc | at most -42 (-45) dBc |
-| Same, worst of ten mismatch samples | -76.6 dBc | -66.4 dBc | -82.1 dBc | |
-| Slope at the lock point over I_cp, code 0 (window low / mid / high) | 0.97 / 1.06 / 0.92 | 0.97 / 0.99 / 0.95 | 0.98 / 1.00 / 0.91 | |
-| Slope at the lock point over I_cp, code 31 | 1.01 / 1.02 / 0.98 | 0.91 / 0.98 / 0.94 | 1.01 / 1.04 / 0.97 | |
-| UP/DN overlap | 246 ps | 356 ps | 174 ps | |
-| CPU of a run, one core | 141 s | 127 s | 155 s | |
+| Static phase error, worst code and level (static_phase) | 12.7 ps | 13.9 ps | 10.4 ps | at most 60 ps |
+| Same, worst of ten mismatch samples | 23.1 ps | 24.6 ps | 22.0 ps | at most 60 ps |
+| Reference spur (spur, spur_stretch) | -79.1 dBc | -77.4 dBc | -80.2 dBc | at most -42 (-45) dBc |
+| Same, worst of ten mismatch samples | -74.2 dBc | -69.9 dBc | -78.3 dBc | |
+| Slope at the lock point over I_cp, code 0 (window low / mid / high) | 1.06 / 1.03 / 0.95 | 1.00 / 1.01 / 0.97 | 1.10 / 1.07 / 1.00 | |
+| Slope at the lock point over I_cp, code 31 | 1.00 / 1.05 / 1.14 | 0.95 / 1.04 / 1.09 | 1.00 / 1.05 / 1.14 | |
+| UP/DN overlap | 250 ps | 361 ps | 176 ps | |
+| CPU of a run, one core | 348 s | 316 s | 385 s | |
 
-Every figure of this table is from the bench pfdcp in the CI run of this edition, the mismatch samples those of the
-static_phase row (the kit's mismatch sections, seeds 1 to 10). The reset delay is longer than the plan's 150 ps at slow, because with a late pulse
+Every figure of this table is from the bench pfdcp in the CI run of commit e11dfd0, the mismatch samples those of
+the static_phase row (the kit's mismatch sections, seeds 1 to 10). The reset delay is longer than the plan's 150 ps at slow, because with a late pulse
 of only three output stage delays the detector's gain near lock was 1.2 to 2.1 times I_cp. The note on the
-lock-point gain records the three attempts. The plan's 3 % on that gain is not met (0.91 to 1.06).
+lock-point gain records the three attempts. The plan's 3 % on that gain is not met (0.95 to 1.14 in this run).
 
 That long reset also weakens frequency detection, because every reference edge that arrives while DN is high gives
 an UP pulse as long as the overlap. pll_pfd therefore has a second pull-up on its reset node, a NAND2 of the reset NOR
@@ -249,13 +250,16 @@ drop (note "Oscillator benches with vctrl unloaded").
 
 | Figure (schematic blocks with the extracted bank, benches/vco.py) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lowest band at V_mid + 0.15 V (vco_low) | 4.241 GHz | 4.173 GHz | 4.299 GHz | at most 4.9 GHz |
-| Highest band at V_mid - 0.15 V (vco_high) | 5.482 GHz | 5.583 GHz | 5.358 GHz | at least 5.1 GHz |
-| Least overlap of adjacent bands (vco_overlap) | 24.5 MHz | 21.1 MHz | 29.8 MHz | at least 10 MHz |
-| Supply pushing at the band nearest 5.0 GHz | -656 MHz/V (band 10) | -585 MHz/V (band 10) | -613 MHz/V (band 9) | |
-| CPU of the bench, one core | 215 s | 205 s | 221 s | 840 s |
+| Lowest band at V_mid + 0.15 V (vco_low) | 4.184 GHz | 4.112 GHz | 4.203 GHz | at most 4.9 GHz |
+| Highest band at V_mid - 0.15 V (vco_high) | 5.336 GHz | 5.434 GHz | 5.182 GHz | at least 5.1 GHz |
+| Least overlap of adjacent bands (vco_overlap) | 26.2 MHz | 29.5 MHz | 26.7 MHz | at least 10 MHz |
+| Least swing a side over every band (divider_drive) | 0.456 V | 0.306 V | 0.523 V | at least 0.30 V |
+| Supply pushing at the band nearest 5.0 GHz | -690 MHz/V (band 7) | -630 MHz/V (band 8) | -703 MHz/V (band 5) | |
+| CPU of the bench, one core | 370 s | 360 s | 387 s | 900 s |
 
-These come from the bench vco in the CI run of this edition, on the final drawing. At tt 5.0 GHz lies in the lock
+These come from the bench vco in the CI run of commit e11dfd0, with pll_lf on vctrl. The sentences below on K_vco
+and the bands around 5.0 GHz come from an earlier run with vctrl unloaded, which read every band about 10 MHz
+higher. At tt 5.0 GHz lies in the lock
 window of bands 9 and 10. K_vco across the lock window falls from 338 MHz/V at band 0 to 178 MHz/V at band 31
 (283 MHz/V at band 9). The cross-coupled NMOS pair is 48 um at 0.2 um and the tail mirror is at 0.5 um, because at
 ss, -40 C, 1.14 V with wcs passives the top bands on the extracted bank did not start from a small kick with the
