@@ -285,7 +285,8 @@ counted, and prints dead_bands for the locked rows dead_bands and dead_bands_col
 ![tuning curves](plots/vco_tuning.png)
 
 The tuning curves above come from `python3 benches/vco_curves.py` at tt (every band, vctrl from 0.2 to 1.0 V,
-schematic blocks with the extracted bank).
+schematic blocks with the extracted bank), drawn before vctrl was loaded in the oscillator benches, so every band
+reads about 10 MHz higher than the table above.
 
 ### Band bank
 
