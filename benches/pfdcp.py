@@ -139,7 +139,7 @@ def transient_deck(here, code, level, offsets, skew=0.0, hold=HOLD):
              # the detector's dynamic nodes have no DC state, so they start idle
              f".ic v(out)={level:.4f} v(filter)={level:.4f} v(xlf.c1)={level:.4f}",
              f".ic v(xpfd.qu)={vdd} v(xpfd.qd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd}",
-             "", ".option method=trap reltol=1e-4",
+             "", ".option method=trap reltol=1e-4 klu",
              f".tran 1p {stop:.6e} 0 50p",
              ".control", "set wr_vecnames", "run", "rusage all",
              "wrdata charge.dat v(ref) v(fb) v(up) v(dn) i(vfilter) v(out) v(xcp.vcp) v(xcp.vcn)",
@@ -742,7 +742,9 @@ def main():
         levels = window_levels(here["vdd"])
         currents = pump_currents(here, range(CODES), levels, idle=True)
         overlap_s = overlap(here)
-        band, centre, gain = oscillator_gain(here)
+        # The spur row is judged on the nominal runs alone, so a mismatch sample spends no oscillator runs on it.
+        sample = spice.mismatch_sample()
+        band, centre, gain = oscillator_gain(here) if sample is None else (None, None, None)
         measured, figures, spurs = {}, {}, {}
         for code in (0, 31):
             for name, level in zip(("low", "mid", "high"), levels):
@@ -752,8 +754,9 @@ def main():
                 measured[code, level] = (lock, slope)
                 figures[f"lock_c{code}_{name}_ps"] = lock * 1e12
                 figures[f"slope_c{code}_{name}"] = slope / ((up + down) / 2)
-                spurs[code, name] = spur_dbc(gain, ripple_at(steps, lock))
-                figures[f"spur_c{code}_{name}_dbc"] = spurs[code, name]
+                if gain is not None:
+                    spurs[code, name] = spur_dbc(gain, ripple_at(steps, lock))
+                    figures[f"spur_c{code}_{name}_dbc"] = spurs[code, name]
         errors = phase_errors(currents, measured, overlap_s)
         (code, level), error = worst(errors)
         mismatch = {key: abs(up - down) / min(up, down) for key, (up, down, _) in currents.items()}
@@ -766,7 +769,8 @@ def main():
     print(f"spe_ps = {abs(error) * 1e12:.3f}")
     print(f"spe_code = {code}")
     print(f"spe_level_v = {level:.3f}")
-    print(f"spur_dbc = {max(spurs.values()):.2f}")
+    if spurs:
+        print(f"spur_dbc = {max(spurs.values()):.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     kicks = [step["kick"] for run in _STEPS.values() for step in run]
@@ -775,9 +779,12 @@ def main():
     print(f"bias_tail_mv = {1e3 * max(kick[1] for kick in kicks):.3f}")
     print(f"mismatch_pct = {100 * max(mismatch.values()):.3f}")
     print(f"leak_na = {abs(leak) * 1e9:.4f}")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
-    print(f"osc_band = {band}")
-    print(f"osc_ghz = {centre / 1e9:.4f}")
+    if gain is not None:
+        print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
+        print(f"osc_band = {band}")
+        print(f"osc_ghz = {centre / 1e9:.4f}")
+    else:
+        print(f"# mismatch sample {sample}: no oscillator runs, so no spur or K_vco figures")
     for level in levels:
         print(f"icp_c9_ua_{level * 1000:.0f}mv = {1e6 * sum(currents[9, level][:2]) / 2:.3f}")
     print(f"cpu_s = {_cpu() - start:.1f}")

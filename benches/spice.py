@@ -35,6 +35,12 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
+def mismatch_sample():
+    """The mismatch sample of this run (signoff's seed), or None for a nominal run."""
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    return int(seed) if seed else None
+
+
 def corner():
     """The corner of this run: signoff's variables where it runs us, else the locked table."""
     name = corner_name()

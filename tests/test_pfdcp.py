@@ -509,3 +509,48 @@ def test_step_offsets_missing_or_garbled_readings_fail():
     readings[5] = np.nan
     with pytest.raises(MeasureError, match="readings"):
         pfdcp.step_offsets(readings, requested)
+
+
+# RUNS OF A MISMATCH SAMPLE
+def _stub_bench(monkeypatch, seed):
+    """The bench's main with its simulations stubbed: every code's currents equal, a lock point of +2 ps with
+    I_cp of slope at code 0 and -1 ps at code 31. Returns the list of oscillator-gain calls."""
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.setattr(pfdcp.spice, "corner", lambda: {"name": "tt", "vdd": 1.2, "temp": 27})
+    levels = pfdcp.window_levels(1.2)
+    monkeypatch.setattr(pfdcp, "pump_currents", lambda here, codes, levels, idle: {
+        (code, level): (I_CP, I_CP, 0.0) for code in codes for level in levels})
+    monkeypatch.setattr(pfdcp, "overlap", lambda here: 100e-12)
+    calls = []
+    monkeypatch.setattr(pfdcp, "oscillator_gain", lambda here: calls.append(here) or (6, 5.0e9, 250e6))
+    monkeypatch.setattr(pfdcp, "lock_point",
+                        lambda here, code, level, run: ((2e-12 if code == 0 else -1e-12), I_CP, []))
+    monkeypatch.setattr(pfdcp, "ripple_at", lambda steps, lock: 1e-6)
+    monkeypatch.setattr(pfdcp, "spur_dbc", lambda gain, ripple: -80.0)
+    monkeypatch.setattr(pfdcp, "_STEPS", {"run": [{"kick": (1e-3, 1e-4)}]})
+    assert len(levels) == 3
+    return calls
+
+
+def test_a_mismatch_sample_runs_no_oscillator_and_prints_no_spur(monkeypatch, capsys):
+    calls = _stub_bench(monkeypatch, "3")
+    pfdcp.main()
+    out = capsys.readouterr().out
+    assert calls == []
+    assert "spe_ps = 2.000" in out
+    assert "spur_dbc" not in out and "kvco_mhz_per_v" not in out
+
+
+def test_a_nominal_run_measures_the_oscillator_and_prints_the_spur(monkeypatch, capsys):
+    calls = _stub_bench(monkeypatch, "")
+    pfdcp.main()
+    out = capsys.readouterr().out
+    assert len(calls) == 1
+    assert "spur_dbc = -80.00" in out and "kvco_mhz_per_v = 250.00" in out
+    assert "spe_ps = 2.000" in out
+
+
+def test_a_garbled_seed_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "three")
+    with pytest.raises(ValueError):
+        pfdcp.spice.mismatch_sample()
