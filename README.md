@@ -62,7 +62,7 @@ samples a corner, except the coil's (`make coil`). The loop rows come from the w
 every corner, on the schematic blocks with the extracted bank. The datasheet gives the details, the block figures
 and the CPU of every bench.
 
-In that run bank and pll both ended SIGNOFF PASS: every row of the specification's tables and every own row was met, and each planted fault of pll moved its row (bw_low 0.99 / 0.93 / 1.07 MHz with the pump's bias diode at four fingers, phase_margin 37.1 / 33.1 / 40.0 deg with R1 at twice its length, 26 logic failures under the trim-rounding bug). CI took 104 minutes, over the 80 minutes aimed at: the pll benches 76 minutes and their faults 28 minutes. `signoff/pending`, which CI prints, lists what is still open with its reason: the second reference rate
+In that run bank and pll both ended SIGNOFF PASS: every row of the specification's tables and every own row was met, and each planted fault of pll moved its row (bw_low 0.99 / 0.93 / 1.07 MHz with the pump's bias diode at four fingers, phase_margin 37.1 / 33.1 / 40.0 deg with R1 at twice its length, 26 logic failures under the trim-rounding bug). On another machine the same commit failed, because three pfdcp samples at fast passed the bench's 12-minute time-out. Commit 0c709af gives pfdcp 25 minutes, runs no oscillator transients in a mismatch sample and solves the lock-point transients with KLU. Its clean clone's CI run ended SIGNOFF PASS for bank and pll in 92 minutes (the pll benches 64 minutes, their faults 27 minutes), with the same figures but for the static phase samples, which moved by up to 0.38 ps (the worst cold sample 32.53 to 32.73 ps). That is still over the 80 minutes aimed at. `signoff/pending`, which CI prints, lists what is still open with its reason: the second reference rate
 and fractional mode, and the drawn oscillator core, which no configuration includes yet. The open findings of the
 last design review are listed in doc/design_review.rst.
 

@@ -20,7 +20,9 @@ This edition makes the settling run the whole transistor deck at every corner, l
 oscillator bench, gives the model the whole capacitance on vctrl (pll_lf's own C2 cut to keep the whole at C1/12),
 judges a failed gain trim as the logic leaves it, and mends the watchdog of logic_clk. Its figures come from the
 clean clone's CI run of commit e11dfd0 (schematic blocks, extracted bank, 8 cores, 104 minutes) unless a row
-names another run.
+names another run. The clean clone's CI run of commit 0c709af (pfdcp's time-out, no oscillator runs in its mismatch
+samples, KLU in its lock-point transients) ended SIGNOFF PASS with the same figures, but for the static phase
+samples, which moved by up to 0.38 ps (the worst cold sample 32.53 to 32.73 ps), and agreement at tt (6.48 %).
 
 | Change | Figure (tt / slow / fast) | Run |
 |---|---|---|
@@ -513,24 +515,25 @@ The notes under doc/notes/ give the design of each block and each failure met.
 
 ## CPU of the benches
 
-| Bench | CPU, one core (CI run of commit e11dfd0, extracted bank) | Run |
+| Bench | CPU, one core (CI run of commit 0c709af, extracted bank) | Run |
 |---|---|---|
-| vco | 370 s tt, 360 s slow, 387 s fast | `signoff sim signoff/pll.toml vco --corner C` |
-| divider | 160 to 179 s a corner (an earlier CI run) | `python3 benches/crossings.py --divider benches/tb_div.sp` |
-| pfdcp | 348 s tt, 316 s slow, 385 s fast, for each nominal run and about as much for each of 40 mismatch samples | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
-| model | 1283 s tt (with the noise runs), 1026 s slow, 1020 s fast (the band sweep in two runs side by side) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
-| loop | 2977 s tt, 3014 s slow, 2666 s fast, of which the whole run 1907, 1938 and 1622 s and the block runs 1016, 1030 and 991 s (the band sweep in four runs side by side) | `SIGNOFF_CORNER=C python3 benches/loop.py` |
-| logic | 87 s | `python3 benches/logic.py` |
-| flow | about 7 minutes of wall time on two cores | `python3 benches/flow.py` |
+| vco | 329 s tt, 325 s slow, 358 s fast, 377 s at the cold crossing | `signoff sim signoff/pll.toml vco --corner C` |
+| divider | 180 to 200 s of wall time a corner | `python3 benches/crossings.py --divider benches/tb_div.sp` |
+| pfdcp | 300 s tt, 276 s slow, 384 s fast for each nominal run, 232 to 342 s for each of 40 mismatch samples (no oscillator runs) | `SIGNOFF_CORNER=C python3 benches/pfdcp.py` |
+| model | 1192 s tt (with the noise runs), 962 s slow, 963 s fast (the band sweep in two runs side by side) | `SIGNOFF_CORNER=C python3 benches/loop.py --model-only` |
+| loop | 2475 s tt, 2454 s slow, 2254 s fast, of which the whole run 1561, 1514 and 1322 s and the block runs 907, 934 and 923 s (the band sweep in four runs side by side) | `SIGNOFF_CORNER=C python3 benches/loop.py` |
+| logic | 72 s | `python3 benches/logic.py` |
+| flow | about 11 minutes of wall time on two cores | `python3 benches/flow.py` |
 
-The CI run of commit e11dfd0 (`.ci/run` in a clean clone, 8 cores, empty HOME, nothing else running) took 104
-minutes (6267 s): the install, the build, the tests and the bank's sign-off under two minutes, the pll sign-off's
-benches 76 minutes (4575 s) and its faults 28 minutes (1650 s). That is over the 80 minutes aimed at. signoff starts
-the benches in the order of the rows, so the loop bench starts 32 minutes in, after the pfdcp bench's 43 runs, and
-its whole settling runs (27 to 32 minutes of CPU each on the loaded machine) set the end of the bench stage. The
-faults stage reruns the model bench at every corner under each of the two circuit faults, two jobs a fault, so the
-fast corner waits for the first wave. The pump's DN-source fault reruns the sampled static_phase row and runs only
-with the release sign-off.
+The CI run of commit 0c709af (`.ci/run` in a clean clone, 8 cores, empty HOME, nothing else running for its first
+minutes and two light helpers' runs beside it after that) took 92 minutes (5536 s): the install, the build, the
+tests and the bank's sign-off under two minutes, the pll sign-off's benches 64 minutes (3854 s) and its faults 27
+minutes (1638 s). That is over the 80 minutes aimed at. The run of commit e11dfd0 took 104 minutes, with the
+benches at 76 minutes. signoff starts the benches in the order of the rows, so the loop bench starts 27 minutes in,
+after the pfdcp bench's 43 runs, and its whole settling runs set the end of the bench stage. The faults stage
+reruns the model bench at every corner under each of the two circuit faults, two jobs a fault, so the fast corner
+waits for the first wave. The pump's DN-source fault reruns the sampled static_phase row and runs only with the
+release sign-off.
 
 ## What was run and what was not
 
