@@ -525,8 +525,8 @@ The notes under doc/notes/ give the design of each block and each failure met.
 | logic | 72 s | `python3 benches/logic.py` |
 | flow | about 11 minutes of wall time on two cores | `python3 benches/flow.py` |
 
-The CI run of commit 0c709af (`.ci/run` in a clean clone, 8 cores, empty HOME, nothing else running for its first
-minutes and two light helpers' runs beside it after that) took 92 minutes (5536 s): the install, the build, the
+The CI run of commit 0c709af (`.ci/run` in a clean clone, 8 cores, empty HOME, with up to two single simulations
+of other work beside it for part of the run) took 92 minutes (5536 s): the install, the build, the
 tests and the bank's sign-off under two minutes, the pll sign-off's benches 64 minutes (3854 s) and its faults 27
 minutes (1638 s). That is over the 80 minutes aimed at. The run of commit e11dfd0 took 104 minutes, with the
 benches at 76 minutes. signoff starts the benches in the order of the rows, so the loop bench starts 27 minutes in,
